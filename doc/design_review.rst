@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked
+concrete cases through it and reported faults they could show. The table keeps each finding,
+its severity, the fix that the design carries and the test or run that covers it. A finding whose
+part is not built yet names the pending row that holds it open.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Counting lane_clk alone cannot set the frequency close enough for the bang-bang loop
+       to capture (±1,600 ppm after a 2 µs count).
+     - blocker
+     - Phase lock to refclk after the band search, then switch the same loop filter to the
+       data detector.
+     - Logic and model are not built yet: pending rows ``teal:spec:lock_time`` and
+       ``teal:spec:phase_error``.
+   * - R2
+     - 16 bands of 3 % cannot cover 4.75 to 5.25 GHz from slow_hot to fast_cold.
+     - blocker
+     - 32 bands, step at most 2 %, ratio at least 1.75, fine range at least 4 %.
+     - ``vco`` bench rows vco_low, vco_high, vco_gap at every corner.
+   * - R3
+     - A single-instance input pair gives about 11 mV offset at 3 sigma from the kit's
+       HBT area mismatch alone.
+     - blocker
+     - Each sampler input transistor is four separate instances.
+     - ``sampler`` bench, row sampler_offset (30 mismatch samples at typ).
+   * - R4
+     - Two follower shifts put the cml2cmos input at 0.23 to 0.8 V over the corners.
+     - blocker
+     - One follower and an rppd shift whose current comes from a replica loop in bias,
+       holding 0.85 V ± 0.05 V.
+     - ``cml2cmos`` bench rows at every corner.
+   * - R5
+     - The transistor lane has no loop, so its sampling phase and the coupling
+       capacitors' charge are left to chance.
+     - blocker
+     - The lane script measures the period and I edges in an idle run and places the
+       transmitter at the lock point; the PWL starts at 0 V differential.
+     - ``lane`` bench figures sampling_offset_ui and sampling_drift_ui, and the recorded
+       run with the transmitter shifted by 0.5 UI (``make lane-shift``).
+   * - R6
+     - Q leading I flips the phase detector's sign while every frequency row passes.
+     - major
+     - The lane records the edge lanes and counts edge samples that disagree with two equal
+       neighbouring data bits; the vco bench prints the I-to-Q phase.
+     - ``lane`` row edge_errors, ``vco`` figure iq_phase_deg.
+   * - R7
+     - One stream always changes within 25 to 50 ps of a divider edge, and a three-latch
+       1:2 leaves only 300 of 400 ps valid.
+     - major
+     - Edge retiming latches, five-latch 1:2 stages, margins restated after aperture and
+       skew.
+     - ``deser`` bench rows at every corner, edge_errors and prbs_errors.
+   * - R8
+     - The dither budget left out the vote window and the DAC residual.
+     - major
+     - Six fractional bits and a first-order sigma-delta to fine[7:0], proportional step at
+       most 60 ppm.
+     - Logic and model are not built yet: pending rows ``teal:spec:phase_error`` and
+       ``teal:spec:jitter_tolerance``.
+   * - R9
+     - sg13_lv DAC sinks and HBT sources past their voltage limits at 2.625 V and 105 °C.
+     - major
+     - npn13G2 common-base cascodes between sg13_lv devices and 2.5 V nodes, degenerated
+       HBT sources.
+     - ``stress`` rows hbt_soa and lv_overstress at 2.625 V, -40 and 105 °C, every process
+       corner, with VCC rising before VDD.
+   * - R10
+     - A dead input can end in LOCKED, and flops in the lane_clk domain stay unknown if
+       reset is released before the oscillator runs.
+     - major
+     - Transition count in the lock check, all-zero and all-one flags in the checker,
+       asynchronous reset held until lane_clk has been counted.
+     - Logic is not built yet: pending rows ``teal:spec:logic_failures`` and
+       ``teal:spec:logic_cases``.
+   * - R11
+     - The sampler headroom table put the clock high above the follower rule.
+     - minor
+     - The table follows the rule, and the sampler tail is an sg13_lv NMOS source.
+     - ``lane`` rows prbs_errors and eye_height at slow_cold.

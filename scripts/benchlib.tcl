@@ -1,0 +1,126 @@
+# Shared procedures of the command benches (lane, stress)
+
+namespace eval bench {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable dir ""
+}
+
+proc bench::fail {message} {
+    puts stderr "bench: $message"
+    exit 1
+}
+
+proc bench::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        bench::fail "environment variable $name is not set"
+    }
+    return $::env($name)
+}
+
+proc bench::read_file {path} {
+    if {![file readable $path]} {
+        bench::fail "cannot read $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc bench::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Run folder with the kit's OSDI models and one thread
+proc bench::setup {} {
+    variable dir
+    set dir [bench::env SIGNOFF_DIR]
+    file mkdir $dir
+    set osdi [file join [bench::env PDK_ROOT] ihp-sg13g2 libs.tech ngspice osdi]
+    set lines [list "set num_threads=1" "set ng_nomodcheck" "set norefvalue"]
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        set path [file join $osdi $model.osdi]
+        if {![file exists $path]} {
+            bench::fail "missing kit model $path"
+        }
+        lappend lines "osdi $path"
+    }
+    bench::write_file [file join $dir .spiceinit] "[join $lines \n]\n"
+    return $dir
+}
+
+# Header, cells and the parents above them, for every deck of a bench
+proc bench::includes {} {
+    variable root
+    set lines [list ".include [bench::env SIGNOFF_HEADER]" ".include [bench::env SIGNOFF_NETLIST]"]
+    foreach parent {top/ctle.spice top/clocking.spice top/deser.spice build/netlist/rx_slice.spice} {
+        set path [file join $root $parent]
+        if {![file exists $path]} {
+            bench::fail "missing $parent (run make first)"
+        }
+        lappend lines ".include $path"
+    }
+    foreach part {channel pad tx} {
+        lappend lines ".include [file join $root benches lib $part.spice]"
+    }
+    return [join $lines \n]
+}
+
+# ngspice in batch mode; any error line or a non-zero exit voids the run
+proc bench::ngspice {deck} {
+    variable dir
+    set log [file rootname $deck].log
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b [file tail $deck] >& [file tail $log] << ""} result]
+    cd $here
+    set text [bench::read_file $log]
+    if {$status} {
+        bench::fail "ngspice failed on [file tail $deck]: see $log"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error|simulation interrupted|aborted|timestep too small} $line]} {
+            bench::fail "ngspice reported '[string trim $line]' in [file tail $deck]: see $log"
+        }
+    }
+    return $text
+}
+
+# name = value lines of a log or of a measurement's output
+proc bench::figures {text} {
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                bench::fail "unreadable value '$value' for $name"
+            }
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+proc bench::figure {figures name} {
+    if {![dict exists $figures $name]} {
+        bench::fail "figure $name was not measured"
+    }
+    return [dict get $figures $name]
+}
+
+# Python measurement with name = value lines on stdout
+proc bench::measure {args} {
+    variable root
+    set ::env(PYTHONPATH) $root
+    set status [catch {exec python3 -m teal.cli {*}$args 2>@ stderr} output]
+    if {$status} {
+        bench::fail "measurement '[lindex $args 0]' failed: $output"
+    }
+    return [bench::figures $output]
+}
+
+proc bench::say {name value} {
+    puts "$name = $value"
+    flush stdout
+}
