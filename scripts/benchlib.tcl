@@ -74,9 +74,12 @@ proc bench::ngspice {deck} {
     set log [file rootname $deck].log
     set here [pwd]
     cd $dir
-    set status [catch {exec ngspice -b [file tail $deck] >& [file tail $log] << ""} result]
+    # stderr apart, because ngspice buffers stdout and would splice warnings into its lines
+    set errors [file rootname $deck].err
+    set status [catch {exec ngspice -b [file tail $deck] > [file tail $log] \
+                           2> [file tail $errors] << ""} result]
     cd $here
-    set text [bench::read_file $log]
+    set text "[bench::read_file $log]\n[bench::read_file $errors]"
     if {$status} {
         bench::fail "ngspice failed on [file tail $deck]: see $log"
     }

@@ -1,0 +1,121 @@
+"""PRBS7 patterns and the PWL sources that carry them into a deck."""
+
+import argparse
+
+ORDER = 7
+PERIOD = 2**ORDER - 1
+RAMP_PER_20_80 = 1 / 0.6
+PAIRS_PER_LINE = 6
+
+
+class PrbsError(ValueError):
+    pass
+
+
+def prbs7(count, seed=0x7F):
+    """count bits of x^7 + x^6 + 1 from a register that starts at seed.
+
+    The register holds the last seven bits with the oldest in bit 6. The
+    oldest bit is sent, and stages 7 and 6 (bits 6 and 5) are XORed into the
+    new bit, so the seven bits of the seed leave first, MSB first.
+    """
+    if isinstance(seed, bool) or not isinstance(seed, int):
+        raise PrbsError(f"seed must be an integer, not {seed!r}")
+    if not 0 < seed <= PERIOD:
+        raise PrbsError(f"seed must be 1 to {PERIOD}, not {seed}")
+    if isinstance(count, bool) or not isinstance(count, int) or count < 0:
+        raise PrbsError(f"count must be a non-negative integer, not {count!r}")
+
+    state = seed
+    bits = []
+    for _ in range(count):
+        oldest = (state >> 6) & 1
+        feedback = oldest ^ ((state >> 5) & 1)
+        state = ((state << 1) | feedback) & PERIOD
+        bits.append(oldest)
+    return bits
+
+
+def _checked_bits(bits):
+    bits = list(bits)
+    if not bits:
+        raise PrbsError("no bits to send")
+    for bit in bits:
+        if isinstance(bit, bool) or bit not in (0, 1):
+            raise PrbsError(f"bits must be 0 or 1, not {bit!r}")
+    return bits
+
+
+def pwl_points(bits, period, start, edge=30e-12, low=0.0, high=1.0):
+    """Corner points (time, volts) of the true data source.
+
+    Every edge is a straight ramp centred on its bit boundary, 30 ps from 20 to
+    80 % by default. Before start the source idles at mid level, and the first
+    bit is reached by half a ramp of the same slope, so the mid crossing of
+    every edge, the first included, falls exactly on a boundary.
+    """
+    bits = _checked_bits(bits)
+    if not period > 0:
+        raise PrbsError(f"period must be positive, not {period}")
+    if not edge > 0:
+        raise PrbsError(f"edge must be positive, not {edge}")
+    if not start >= 0:
+        raise PrbsError(f"start must not be negative, not {start}")
+    ramp = edge * RAMP_PER_20_80
+    if ramp >= period:
+        raise PrbsError(f"a {edge * 1e12:g} ps edge does not fit in a {period * 1e12:g} ps bit")
+
+    middle = (low + high) / 2
+    level = {0: low, 1: high}
+    points = [(0.0, middle)]
+    if start > 0:
+        points.append((start, middle))
+    points.append((start + ramp / 2, level[bits[0]]))
+
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            boundary = start + index * period
+            points.append((boundary - ramp / 2, level[bits[index - 1]]))
+            points.append((boundary + ramp / 2, level[bits[index]]))
+    return points
+
+
+def _source_lines(name, node, reference, points):
+    pairs = [f"{time * 1e12:.4f}p {volts:.6g}" for time, volts in points]
+    lines = [f"{name} {node} {reference} pwl("]
+    for first in range(0, len(pairs), PAIRS_PER_LINE):
+        lines.append("+ " + " ".join(pairs[first:first + PAIRS_PER_LINE]))
+    lines.append("+ )")
+    return lines
+
+
+def pwl_sources(bits, period, start, edge=30e-12, names=("vdp", "vdn"),
+                nodes=("dp", "dn"), reference="0", low=0.0, high=1.0):
+    """ngspice lines for the complementary dp and dn data sources."""
+    true_points = pwl_points(bits, period, start, edge, low, high)
+    complement = [(time, low + high - volts) for time, volts in true_points]
+    lines = _source_lines(names[0], nodes[0], reference, true_points)
+    lines += _source_lines(names[1], nodes[1], reference, complement)
+    return "\n".join(lines) + "\n"
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="PRBS7 PWL sources for dp and dn")
+    parser.add_argument("--bits", type=int, required=True, help="number of bits")
+    parser.add_argument("--ui-ns", type=float, required=True, help="bit period in ns")
+    parser.add_argument("--start-ns", type=float, default=0.0, help="first bit boundary in ns")
+    parser.add_argument("--seed", type=lambda text: int(text, 0), default=0x7F,
+                        help="register start state, 1 to 127 (0x.. allowed)")
+    parser.add_argument("--edge-ps", type=float, default=30.0, help="20 to 80 %% edge in ps")
+    options = parser.parse_args(arguments)
+    try:
+        bits = prbs7(options.bits, seed=options.seed)
+        text = pwl_sources(bits, options.ui_ns * 1e-9, options.start_ns * 1e-9,
+                           edge=options.edge_ps * 1e-12)
+    except PrbsError as error:
+        parser.error(str(error))
+    print(text, end="")
+
+
+if __name__ == "__main__":
+    main()
