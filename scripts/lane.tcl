@@ -11,10 +11,13 @@ if {$mode ni {lane}} {
 # Run settings, all by count
 set target_ghz 5.000
 set compared_bits 256
-set latency_bits 160
-set idle_periods 60
-set settle_ns 3.0
-set tx_start_ns 4.0
+set latency_bits 128
+set search_bits 192
+set tail_bits 32
+set lane_clock_edge falling
+set idle_periods 52
+set settle_ns 5.0
+set tx_start_ns 5.0
 set shift_ui 0.0
 if {[info exists ::env(LANE_SHIFT_UI)]} {
     set shift_ui $::env(LANE_SHIFT_UI)
@@ -23,39 +26,339 @@ if {[info exists ::env(LANE_SHIFT_UI)]} {
 set dir [bench::setup]
 set root $bench::root
 
-# Reset is held by the logic until the oscillator runs
+# ngspice finds no operating point of the whole slice from scratch, and the bias block takes
+# far longer than a lane run to start from zero. Every run therefore solves a normal operating
+# point, seeded by nodesets: the bias block's own operating point at this corner, and for the
+# whole slice the state reached by a short ramp-up with the bias outputs held at those values.
+# Nodesets only guide the solver; the run itself uses the real bias block.
+# Reset is held by the logic until the oscillator runs.
 proc lane_supplies {} {
     return "vvcc vcc 0 dc \{vcc\}
 vvdd vdd 0 dc \{vdd\}
 iiref vcc iref dc 100u
-brst rst 0 v = v(vdd) * (time < 2n ? 1 : 0)"
+brst rst 0 v = v(vdd) * (time < 2.5n ? 1 : 0)"
 }
 
-# 1. Band and fine code nearest the target on the clocking parent with its real loads
-proc map_deck {} {
-    global target_ghz
+proc bias_op {} {
+    if {[info exists ::bias_op]} {
+        return $::bias_op
+    }
+    set deck [file join $bench::dir bias_op.sp]
+    set text "lane: bias operating point\n[bench::includes]\n[lane_supplies]\n"
+    append text "xbias iref vbn vbm vcm vshift vcc vdd 0 bias\n"
+    append text ".control\nop\nprint all\n.endc\n.end\n"
+    bench::write_file $deck $text
+    set ::bias_op [dict create]
+    foreach line [split [bench::ngspice $deck] \n] {
+        if {[regexp {^([A-Za-z0-9_.]+) = ([-+0-9.eE]+)$} [string trim $line] -> node value]} {
+            dict set ::bias_op $node $value
+        }
+    }
+    foreach port {vbn vbm vcm vshift} {
+        if {![dict exists $::bias_op $port]} {
+            bench::fail "bias operating point: no value for $port"
+        }
+    }
+    return $::bias_op
+}
+
+# Nodesets of the bias block's nets; inner is its instance path, outer the prefix of its port nets
+proc bias_nodeset {inner outer} {
+    set lines {}
+    dict for {node value} [bias_op] {
+        if {$node in {vcc vdd} || [regexp {^xbias\.[^.]+\.} $node]} {
+            continue
+        } elseif {$node eq "iref"} {
+            set name iref
+        } elseif {[string match xbias.* $node]} {
+            set name $inner.[string range $node 6 end]
+        } else {
+            set name $outer$node
+        }
+        lappend lines ".nodeset v($name)=$value"
+    }
+    return [join $lines \n]
+}
+
+# Nodesets of the whole slice: a 4 ns ramp-up from zero with the bias block's outputs held at its
+# operating point, read at its last time point
+proc slice_nodeset {band fine} {
+    set op [bias_op]
+    set cells [bench::read_file [bench::env SIGNOFF_NETLIST]]
+    set first [string first ".subckt bias " $cells]
+    set last [string first ".ends bias" $cells]
+    if {$first < 0 || $last < 0} {
+        bench::fail "no bias cell in [bench::env SIGNOFF_NETLIST]"
+    }
+    set held ".subckt bias iref vbn vbm vcm vshift vcc vdd vss\nriref iref vss 15k\n"
+    foreach port {vbn vbm vcm vshift} {
+        append held "e$port $port vss vcc vss [expr {[dict get $op $port] / [bench::env SIGNOFF_VCC]}]\n"
+    }
+    set cells "[string range $cells 0 [expr {$first - 1}]]$held[string range $cells $last end]"
+    bench::write_file [file join $bench::dir ramp_cells.spice] $cells
+
+    set text "lane: ramp-up for the nodesets\n.include [bench::env SIGNOFF_HEADER]\n"
+    append text ".include [file join $bench::dir ramp_cells.spice]\n"
+    append text [join [lrange [split [bench::includes] \n] 2 end] \n]\n
+    append text "vvcc vcc 0 pwl(0 0 1n \{vcc\})\nvvdd vdd 0 pwl(0 0 1n \{vdd\})\n"
+    append text "iiref vcc iref pwl(0 0 1n 100u)\nbrst rst 0 v = v(vdd)\n"
+    append text "[slice::code_sources $band $fine vdd]\n[slice::lane_loads]\n"
+    append text "vdp dp 0 dc 0.5\nvdn dn 0 dc 0.5\n[slice::transmitter {}]\n[slice::instance]\n"
+    append text ".tran 5p 4n 3.98n 20p uic\n.control\nrun\nset wr_vecnames\n"
+    append text "wrdata ramp.txt all\n.endc\n.end\n"
+    set deck [file join $bench::dir ramp.sp]
+    bench::write_file $deck $text
+    bench::ngspice $deck
+    set rows [split [string trim [bench::read_file [file join $bench::dir ramp.txt]]] \n]
+    set names [lindex $rows 0]
+    set values [lindex $rows end]
+    if {[llength $rows] < 2 || [llength $names] != [llength $values]} {
+        bench::fail "ramp-up: unreadable table"
+    }
+    set lines {}
+    # wrdata gives a scale column before every vector
+    for {set column 1} {$column < [llength $names]} {incr column 2} {
+        set name [lindex $names $column]
+        if {![regexp {^v\(([A-Za-z0-9_.]+)\)$} $name -> node] && ![regexp {^([A-Za-z0-9_.]+)$} $name -> node]} {
+            continue
+        }
+        if {$node in {vcc vdd time} || [string match *xbias* $node]} {
+            continue
+        }
+        lappend lines ".nodeset v($node)=[lindex $values $column]"
+    }
+    if {[llength $lines] < 100} {
+        bench::fail "ramp-up: only [llength $lines] node voltages read"
+    }
+    return "[join $lines \n]\n[bias_nodeset xslice.xbias xslice.]"
+}
+
+# A transient has no noise to start a symmetric ring, so a 1 fC kick stands in for it
+proc kick {node} {
+    return "ikick $node 0 pulse(0 20u 1.5n 10p 10p 30p 1)"
+}
+
+proc run_options {} {
+    return ".option method=trap"
+}
+
+# 1. Band and fine code nearest the target, on the clocking parent with the real bias and the
+# real clock loads. Each point is a 4 ns run measured over five periods after 2.2 ns.
+proc map_deck {points} {
     set text "lane: oscillator map\n[bench::includes]\n[lane_supplies]\n"
-    append text "[slice::code_sources 16 128 vdd]\n"
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        append text ".param b$bit=0\nvband$bit band$bit 0 dc \{b$bit*vdd\}\n"
+    }
+    for {set bit 7} {$bit >= 0} {incr bit -1} {
+        append text ".param f$bit=0\nvfine$bit fine$bit 0 dc \{f$bit*vdd\}\n"
+    }
     append text "xbias iref vbn vbm vcm vshift vcc vdd 0 bias\n"
     append text "xclk cki_p cki_n ckq_p ckq_n band4 band3 band2 band1 band0 fine7 fine6 fine5\
                  fine4 fine3 fine2 fine1 fine0 vbn vbm vcc vdd 0 clocking\n"
+    append text "vdp vdp 0 dc \{vcc-0.1\}\nvdn vdn 0 dc \{vcc-0.2\}\n"
     foreach {name ckp ckn} {d0 cki_p cki_n d1 cki_n cki_p e0 ckq_p ckq_n e1 ckq_n ckq_p} {
-        append text "x$name vcm vcm $ckp $ckn ${name}p ${name}n vbm vcc 0 sampler\n"
+        append text "x$name vdp vdn $ckp $ckn ${name}p ${name}n vbm vcc 0 sampler\n"
     }
-    append text "xr0 e0p e0n cki_n cki_p r0p r0n vbm vcc 0 cml_latch\n"
-    append text "xr1 e1p e1n cki_p cki_n r1p r1n vbm vcc 0 cml_latch\n"
-    append text "xdiv cki_p cki_n c2ip c2in c2qp c2qn vbn vcc 0 cml_div2\n"
+    append text "xr0 vdp vdn cki_n cki_p r0p r0n vbm vcc 0 cml_latch\n"
+    append text "xr1 vdp vdn cki_p cki_n r1p r1n vbm vcc 0 cml_latch\n"
+    append text "xdiv cki_p cki_n c2ip c2in c2qp c2qn vbm vcc 0 cml_div2\n"
+    append text "[kick xclk.ip]\n[run_options]\n[bias_nodeset xbias {}]\n"
     append text ".control\n"
+    append text "echo \"band fine f_ghz\" > map.txt\n"
+    foreach {band fine} $points {
+        for {set bit 4} {$bit >= 0} {incr bit -1} {
+            append text "alterparam b$bit = [expr {($band >> $bit) & 1}]\n"
+        }
+        for {set bit 7} {$bit >= 0} {incr bit -1} {
+            append text "alterparam f$bit = [expr {($fine >> $bit) & 1}]\n"
+        }
+        append text "reset\ntran 2p 5n 0 2p\nlet ckd = v(cki_p) - v(cki_n)\n"
+        append text "meas tran ta when ckd=0 rise=1 td=3.5n\nmeas tran tb when ckd=0 rise=6 td=3.5n\n"
+        append text "let fghz = 5e-9 / (tb - ta)\necho \"$band $fine \$&fghz\" >> map.txt\n"
+    }
     append text ".endc\n.end\n"
     return $text
 }
 
-# 2. Idle and lane runs share every line but the transmitter's PWL
-proc slice_deck {title band fine pwl stop_ns vectors} {
-    set text "$title\n[bench::includes]\n[lane_supplies]\n"
+# Frequencies of the points, in GHz, as a dict keyed by {band fine}
+proc map_run {name points} {
+    set deck [file join $bench::dir $name.sp]
+    bench::write_file $deck [map_deck $points]
+    bench::ngspice $deck
+    set table [file join $bench::dir map.txt]
+    set rows [lrange [split [string trim [bench::read_file $table]] \n] 1 end]
+    if {[llength $rows] != [llength $points] / 2} {
+        bench::fail "oscillator map: [llength $rows] of [expr {[llength $points] / 2}] points measured"
+    }
+    set result [dict create]
+    foreach row $rows {
+        lassign $row band fine ghz
+        if {![string is double -strict $ghz] || $ghz <= 0} {
+            bench::fail "oscillator map: no frequency at band $band fine $fine"
+        }
+        dict set result [list $band $fine] $ghz
+    }
+    file rename -force $table [file join $bench::dir $name.txt]
+    return $result
+}
+
+proc nearest {map target} {
+    set best ""
+    dict for {key ghz} $map {
+        set error [expr {abs($ghz - $target)}]
+        if {$best eq "" || $error < $best_error} {
+            set best $key
+            set best_error $error
+        }
+    }
+    return $best
+}
+
+proc choose_codes {} {
+    global target_ghz
+    set points {}
+    for {set band 0} {$band < 32} {incr band} { lappend points $band 128 }
+    set bands [map_run map_bands $points]
+    set band [lindex [nearest $bands $target_ghz] 0]
+
+    set points {}
+    foreach fine {0 32 64 96 128 160 192 224 255} { lappend points $band $fine }
+    set coarse [map_run map_fine $points]
+    set fine [lindex [nearest $coarse $target_ghz] 1]
+
+    set points {}
+    for {set code [expr {max(0, $fine - 16)}]} {$code <= min(255, $fine + 16)} {incr code 4} {
+        lappend points $band $code
+    }
+    set near [map_run map_near $points]
+    set fine [lindex [nearest $near $target_ghz] 1]
+    set points {}
+    for {set code [expr {max(0, $fine - 3)}]} {$code <= min(255, $fine + 3)} {incr code} {
+        lappend points $band $code
+    }
+    set last [map_run map_last $points]
+    set best [nearest $last $target_ghz]
+    return [list {*}$best [dict get $last $best]]
+}
+
+# 2. Delay from a transmitter bit's centre to the peak of its pulse at the sampler input.
+# The front end is the slice's own (bias, termination, CTLE) loaded by four samplers.
+proc pulse_delay {} {
+    set ui_ns 0.1
+    set centre_ns 3.05
+    set text "lane: pulse response at the sampler input\n[bench::includes]\n[lane_supplies]\n"
+    append text "vdp dp 0 pwl(0 0.5 2.95n 0.5 2.975n 1 3.125n 1 3.15n 0.5)\n"
+    append text "vdn dn 0 pwl(0 0.5 2.95n 0.5 2.975n 0 3.125n 0 3.15n 0.5)\n"
+    append text "xtx dp dn txp txn tx_nrz\nxch txp txn chp chn channel\n"
+    append text "xpadp chp vcc 0 rx_pad\nxpadn chn vcc 0 rx_pad\n"
+    append text "xbias iref vbn vbm vcm vshift vcc vdd 0 bias\n"
+    append text "xterm chp chn vcm 0 rx_term\n"
+    append text "xctle chp chn ctp ctn vbn vcc 0 ctle\n"
+    append text "vckh ckh 0 dc \{vcc-0.9\}\nvckl ckl 0 dc \{vcc-1.2\}\n"
+    foreach name {d0 d1 e0 e1} {
+        append text "x$name ctp ctn ckh ckl ${name}p ${name}n vbm vcc 0 sampler\n"
+    }
+    append text "[run_options]\n[bias_nodeset xbias {}]\n"
+    append text ".tran 1p 5n 0 2p\n.control\nrun\nlet ctd = v(ctp) - v(ctn)\n"
+    append text "meas tran peak max ctd from=3n to=5n\nmeas tran tpeak when ctd=peak\n"
+    append text "echo \"pulse_peak_v = \$&peak\"\necho \"pulse_peak_s = \$&tpeak\"\n.endc\n.end\n"
+    set deck [file join $bench::dir pulse.sp]
+    bench::write_file $deck $text
+    set figures [bench::figures [bench::ngspice $deck]]
+    return [expr {[bench::figure $figures pulse_peak_s] * 1e9 - $centre_ns}]
+}
+
+# 3. Idle and lane runs share every line but the transmitter's PWL
+proc slice_deck {name band fine pwl stop_ns vectors} {
+    set text "lane: $name\n[bench::includes]\n[lane_supplies]\n"
     append text "[slice::code_sources $band $fine vdd]\n[slice::lane_loads]\n"
     append text "[slice::transmitter $pwl]\n[slice::instance]\n"
-    append text ".tran 1p ${stop_ns}n 0 2p\n"
-    append text ".control\nrun\nwrite lane.raw $vectors\n.endc\n.end\n"
-    return $text
+    append text "[kick xslice.xclk.ip]\n[run_options]\n$::slice_nodeset\n"
+    append text ".tran 2p ${stop_ns}n 0 5p \n"
+    append text ".control\nrun\nwrite $name.raw $vectors\n.endc\n.end\n"
+    set deck [file join $bench::dir $name.sp]
+    bench::write_file $deck $text
+    bench::ngspice $deck
+    return [file join $bench::dir $name.raw]
 }
+
+set idle_pwl "vdp dp 0 dc 0.5\nvdn dn 0 dc 0.5"
+set clock_vectors "v(xslice.cki_p) v(xslice.cki_n)"
+
+lassign [choose_codes] band fine map_ghz
+set ::slice_nodeset [slice_nodeset $band $fine]
+set delay_ns [pulse_delay]
+
+# Idle run: period and I edges at the sampler clock pins, with at most two fine-code corrections
+set idle_stop_ns [expr {$settle_ns + $idle_periods * 0.2 + 0.4}]
+for {set attempt 0} {$attempt < 3} {incr attempt} {
+    set raw [slice_deck idle $band $fine $idle_pwl $idle_stop_ns $clock_vectors]
+    set idle [bench::measure period --raw $raw --vector xslice.cki_p --minus xslice.cki_n \
+                  --periods $idle_periods --start ${settle_ns}e-9]
+    set period_ns [expr {[bench::figure $idle period_s] * 1e9}]
+    set osc_ghz [expr {1.0 / $period_ns}]
+    set error [expr {$osc_ghz / $target_ghz - 1.0}]
+    if {abs($error) < 0.0005} {
+        break
+    }
+    # about 156 ppm a code
+    set step [expr {int(round(-$error / 156e-6))}]
+    if {$step == 0} {
+        break
+    }
+    set fine [expr {max(0, min(255, $fine + $step))}]
+}
+set last_edge_ns [expr {[bench::figure $idle last_edge_s] * 1e9}]
+set ui_ns [expr {$period_ns / 2.0}]
+
+# Transmitter placed so each bit's pulse peak reaches the samplers at a data clock edge
+set bits [expr {$compared_bits + $search_bits + $tail_bits}]
+set first [expr {int(ceil(($tx_start_ns + $delay_ns + 0.5 * $ui_ns - $last_edge_ns) / $ui_ns))}]
+set lock_ns [expr {$last_edge_ns + $first * $ui_ns}]
+set tx_ns [expr {$lock_ns - $delay_ns - (0.5 + $shift_ui) * $ui_ns}]
+set sent [file join $dir sent.txt]
+set ::env(PYTHONPATH) $root
+if {[catch {exec python3 -m teal.prbs --bits $bits --ui-ns $ui_ns --start-ns $tx_ns \
+                --sent $sent 2>@ stderr} pwl]} {
+    bench::fail "PRBS7 PWL: $pwl"
+}
+set stop_ns [expr {$tx_ns + $bits * $ui_ns}]
+set skip_words [expr {int(floor(($lock_ns + $latency_bits * $ui_ns) / (32 * $ui_ns)))}]
+
+# 4. The whole transistor lane
+set vectors "$clock_vectors v(xslice.ctp) v(xslice.ctn) v(lane_clk) i(vvcc) i(vvdd)"
+foreach net [slice::lane_nets] {
+    append vectors " v($net)"
+}
+set raw [slice_deck lane $band $fine $pwl $stop_ns $vectors]
+
+# 5. Figures over the compared window
+set window_start [expr {$lock_ns + $latency_bits * $ui_ns}]e-9
+set window_stop [expr {$stop_ns - $ui_ns}]e-9
+set vdd [bench::env SIGNOFF_VDD]
+set compare [bench::measure compare --raw $raw --data "data{k}" --edges "edge{k}" --clock lane_clk \
+                 --vdd $vdd --clock-edge $lane_clock_edge --sent $sent \
+                 --skip-words $skip_words --max-offset $search_bits --min-bits $compared_bits]
+set eye [bench::measure eye --raw $raw --vector xslice.ctp --minus xslice.ctn \
+             --clock xslice.cki_p --clock-minus xslice.cki_n --clock-edge both \
+             --start $window_start --stop $window_stop --sent $sent --max-offset $search_bits \
+             --min-bits 100]
+set energy [bench::measure energy --raw $raw --supply "vcc,i(vvcc)" --supply "vdd,i(vvdd)" \
+                --start $window_start --stop $window_stop --ui ${ui_ns}e-9]
+set offset [bench::measure offset --raw $raw --vector xslice.cki_p --minus xslice.cki_n \
+                --edge both --lock-start ${lock_ns}e-9 --ui ${ui_ns}e-9 --start ${lock_ns}e-9 \
+                --stop $window_stop]
+
+bench::say errors [bench::figure $compare errors]
+bench::say edge_errors [bench::figure $compare edge_errors]
+bench::say bits [bench::figure $compare bits]
+bench::say edge_bits [bench::figure $compare edge_bits]
+bench::say rate_gbd [format %.5f [expr {1.0 / $ui_ns}]]
+bench::say eye_height_mv [bench::figure $eye eye_height_mv]
+bench::say energy_pj [bench::figure $energy energy_pj]
+bench::say sampling_offset_ui [bench::figure $offset offset_ui]
+bench::say sampling_drift_ui [bench::figure $offset drift_ui]
+bench::say band $band
+bench::say fine $fine
+bench::say oscillator_ghz [format %.5f $osc_ghz]
+bench::say period_spread_ppm [bench::figure $idle spread_ppm]

@@ -107,6 +107,7 @@ def main(arguments=None):
     parser.add_argument("--seed", type=lambda text: int(text, 0), default=0x7F,
                         help="register start state, 1 to 127 (0x.. allowed)")
     parser.add_argument("--edge-ps", type=float, default=30.0, help="20 to 80 %% edge in ps")
+    parser.add_argument("--sent", help="also write the bits to this file as 0 and 1")
     options = parser.parse_args(arguments)
     try:
         bits = prbs7(options.bits, seed=options.seed)
@@ -114,6 +115,9 @@ def main(arguments=None):
                            edge=options.edge_ps * 1e-12)
     except PrbsError as error:
         parser.error(str(error))
+    if options.sent:
+        with open(options.sent, "w") as sent:
+            sent.write("".join(str(bit) for bit in bits) + "\n")
     print(text, end="")
 
 

@@ -155,3 +155,10 @@ def test_command_line_refuses_a_bad_seed(seed):
     result = run_module("--bits", "10", "--ui-ns", "0.1", "--seed", seed)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def test_command_line_writes_the_sent_bits(tmp_path, capsys):
+    sent = tmp_path / "sent.txt"
+    prbs.main(["--bits", "20", "--ui-ns", "0.1", "--seed", "0x7f", "--sent", str(sent)])
+    assert sent.read_text().strip() == "11111110000001000001"
+    assert "vdp" in capsys.readouterr().out

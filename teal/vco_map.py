@@ -1,0 +1,187 @@
+"""Oscillator band map figures from the vco bench table.
+
+The bench writes one row per simulated point (band, fine code, frequency,
+start time, I-to-Q phase, current) and a waveform of the I and Q clocks at
+mid code on the band centred nearest 5 GHz. We take the coverage of the
+4.75 to 5.25 GHz window from the table and the I/Q phase from the waveform.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+WINDOW_GHZ = (4.75, 5.25)
+COLUMNS = ("band", "fine", "f_ghz", "start_ns", "iq_deg", "icc_ma")
+FINE_MID = 128
+FINE_ENDS = (0, 255)
+
+
+class MapError(ValueError):
+    """The table or waveform is missing, garbled or incomplete."""
+
+
+def read_table(path):
+    if not os.path.isfile(path):
+        raise MapError(f"no band table at {path}")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines or tuple(lines[0]) != COLUMNS:
+        raise MapError(f"{path}: header must be {' '.join(COLUMNS)}")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(COLUMNS):
+            raise MapError(f"{path}:{number}: expected {len(COLUMNS)} fields, got {len(fields)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MapError(f"{path}:{number}: not a number in {fields}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MapError(f"{path}:{number}: non-finite value")
+        row = dict(zip(COLUMNS, values))
+        row["band"] = int(row["band"])
+        row["fine"] = int(row["fine"])
+        if row["f_ghz"] <= 0:
+            raise MapError(f"{path}:{number}: frequency must be positive")
+        rows.append(row)
+    if not rows:
+        raise MapError(f"{path}: no rows")
+    return rows
+
+
+def band_ranges(rows):
+    """Lowest and highest frequency of each band over the fine codes given."""
+    ranges = {}
+    for row in rows:
+        low, high = ranges.get(row["band"], (math.inf, -math.inf))
+        ranges[row["band"]] = (min(low, row["f_ghz"]), max(high, row["f_ghz"]))
+    return ranges
+
+
+def gap_mhz(ranges, window=WINDOW_GHZ):
+    """Widest stretch of the window that no band range reaches, in MHz."""
+    low, high = window
+    widest = 0.0
+    reached = low
+    for start, stop in sorted(ranges.values()):
+        if stop < reached:
+            continue
+        if start > reached:
+            widest = max(widest, min(start, high) - reached)
+        reached = max(reached, stop)
+        if reached >= high:
+            break
+    widest = max(widest, high - reached)
+    return max(widest, 0.0) * 1e3
+
+
+def fine_reach(rows):
+    """Smallest fine reach up and down from mid code, and the largest band
+    step at mid code, over the bands that have a mid-code row (percent)."""
+    by_point = {(row["band"], row["fine"]): row["f_ghz"] for row in rows}
+    mid_bands = sorted(band for band, fine in by_point if fine == FINE_MID)
+    if not mid_bands:
+        raise MapError("no mid-code rows")
+    up, down = math.inf, math.inf
+    for band in mid_bands:
+        try:
+            low, mid, high = (by_point[(band, fine)] for fine in (FINE_ENDS[0], FINE_MID, FINE_ENDS[1]))
+        except KeyError:
+            raise MapError(f"band {band} lacks a fine-code end") from None
+        up = min(up, 100 * (high / mid - 1))
+        down = min(down, 100 * (1 - low / mid))
+    steps = [100 * abs(by_point[(band, FINE_MID)] / by_point[(band + 1, FINE_MID)] - 1)
+             for band in mid_bands if band + 1 in mid_bands]
+    if not steps:
+        raise MapError("mid-code rows on adjacent bands are needed for the band step")
+    return up, down, max(steps)
+
+
+def rising_crossings(time, signal):
+    """Times where the signal crosses zero upwards, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    index = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
+    fraction = -signal[index] / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def frequency(time, signal, min_cycles=3):
+    crossings = rising_crossings(time, signal)
+    if len(crossings) < min_cycles + 1:
+        raise MapError(f"only {len(crossings)} rising crossings")
+    return (len(crossings) - 1) / (crossings[-1] - crossings[0])
+
+
+def iq_phase_deg(time, clock_i, clock_q, min_cycles=3):
+    """Mean lag of Q behind I in degrees, wrapped to (-180, 180]."""
+    rise_i = rising_crossings(time, clock_i)
+    rise_q = rising_crossings(time, clock_q)
+    if len(rise_i) < min_cycles + 1 or len(rise_q) < min_cycles:
+        raise MapError("too few crossings for the I/Q phase")
+    period = (rise_i[-1] - rise_i[0]) / (len(rise_i) - 1)
+    lags = []
+    for start in rise_i[:-1]:
+        later = rise_q[rise_q >= start]
+        if len(later):
+            lags.append((later[0] - start) / period * 360.0)
+    phase = float(np.mean(lags))
+    return phase - 360.0 if phase > 180.0 else phase
+
+
+def read_wave(path, settled_from=0.5):
+    """Time, I and Q clock from the bench waveform, keeping only the part after
+    the given fraction of the record, once the oscillation has started."""
+    if not os.path.isfile(path):
+        raise MapError(f"no waveform at {path}")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise MapError(f"{path}: {error}") from None
+    if data.shape[1] != 3 or data.shape[0] < 10:
+        raise MapError(f"{path}: expected time, I and Q columns")
+    time = data[:, 0]
+    keep = time >= time[0] + settled_from * (time[-1] - time[0])
+    return time[keep], data[keep, 1], data[keep, 2]
+
+
+def figures(table_path, wave_path=None):
+    rows = read_table(table_path)
+    ranges = band_ranges(rows)
+    up, down, step = fine_reach(rows)
+    result = {
+        "low_ghz": min(low for low, _ in ranges.values()),
+        "high_ghz": max(high for _, high in ranges.values()),
+        "gap_mhz": gap_mhz(ranges),
+        "start_ns": max(row["start_ns"] for row in rows),
+        "fine_up_pct": up,
+        "fine_down_pct": down,
+        "band_step_max_pct": step,
+    }
+    if wave_path is not None:
+        time, clock_i, clock_q = read_wave(wave_path)
+        result["iq_phase_deg"] = iq_phase_deg(time, clock_i, clock_q)
+        result["wave_ghz"] = frequency(time, clock_i) * 1e-9
+    return result
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        print("usage: python3 -m teal.vco_map TABLE [WAVEFORM]", file=sys.stderr)
+        return 2
+    table = argv[1]
+    # signoff starts the post step in the project root, the deck writes in its run folder
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder and not os.path.isabs(table):
+        table = os.path.join(folder, table)
+    wave = argv[2] if len(argv) == 3 else os.path.join(os.path.dirname(table), "vco_wave.txt")
+    if folder and not os.path.isabs(wave):
+        wave = os.path.join(folder, wave)
+    for name, value in figures(table, wave).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,159 @@
+# Deserialiser: CML tree and timing
+
+The CML part of the deserialiser takes the four 5 Gb/s streams from the
+samplers and edge latches down to sixteen 1.25 Gb/s streams. It is built from
+two leaf cells, cml_div2 and cml_demux, together with clk_buf from the
+oscillator, and it hands over to the cml2cmos converters and the CMOS 1:4
+stages. The parent is top/deser.spice, which only instantiates leaves.
+
+## Cells
+
+Both cells are stacked HBT CML latches: input and hold pairs on top, a clock
+pair at clock level below them, and an sg13_lv NMOS tail on vbm. The tail node
+sits one Vbe below the clock level, about 0.43 V at slow_cold, which leaves
+too little room for a degenerated HBT source, so we use the NMOS tail like the
+sampler does.
+
+| Cell | Latches | Tail per latch | Load | vbias |
+|---|---|---|---|---|
+| cml_div2 | 2, in a loop | 17 vbm units, 1 mA | 300 ohm rppd | vbm |
+| cml_demux | 5 (master-slave-master and master-slave) | 8 vbm units, 0.5 mA | 600 ohm rppd | vbm |
+
+A vbm unit carries 50 uA at 0.3 V, but these tails sit at 0.5 to 0.8 V, where
+a unit carries about 60 uA. We therefore use fewer units than the current
+alone suggests. With the bias cell the currents come out as follows (operating
+point, clock pins held apart at clock level by two followers).
+
+| Corner | cml_div2 | cml_demux |
+|---|---|---|
+| typ | 2.02 mA | 2.40 mA |
+| slow_hot | 1.93 mA | 2.29 mA |
+| slow_cold | 1.82 mA | 2.17 mA |
+| fast_cold | 2.10 mA | 2.49 mA |
+
+In cml_div2 the I latch is transparent while ckn is high, so ip changes after
+every falling edge of ckp, and the Q latch changes after every rising edge.
+Q therefore lags I by 90 degrees of the divided clock. Both outputs are at
+data level and go back to clock level through a clk_buf.
+
+In cml_demux the b path is a master-slave flip-flop that samples on the rising
+edge of ckp. The a path adds a latch in front that holds the bit present at the
+previous falling edge. Both outputs change just after the rising edge, with a
+carrying the earlier bit of the pair and b the later one.
+
+The 2.5 GHz and 1.25 GHz instances use the same cells. The architecture
+budgets 1 mA for the second divider and 1.25 mA for the L2 demuxes, so a
+half-current size of each would save 1 mA plus 10 mA at VCC. That needs two
+more leaf cells, which we have not made yet.
+
+## Clock phases
+
+| Stream | Changes after | L1 clock | L2 clock |
+|---|---|---|---|
+| D0, E1 | rising 5 GHz I edge | 2.5 GHz I phase | 1.25 GHz |
+| D1, E0 | falling 5 GHz I edge | 2.5 GHz Q phase | 1.25 GHz |
+
+The 2.5 GHz I phase rises after a falling 5 GHz edge, so it samples D0 and E1
+in mid-bit, and the Q phase does the same for D1 and E0. The second divider is
+clocked by the 2.5 GHz I phase, and its ip output feeds both the 1.25 GHz
+clk_buf and the clock cml2cmos. Its edges come about 220 ps after the D0 type
+L1 outputs change and 120 ps after the D1 type ones, so one 1.25 GHz clock
+serves all eight L2 demuxes and all sixteen L2 outputs change on the same
+edge.
+
+## Bit offsets
+
+Each edge latch leaves its edge bit in the time slot of the data bit that
+follows it, so every edge k travels with data bit k + 1. We number the bits so
+that each 1.25 GHz cycle carries data bits 8r to 8r + 7. Each L2 adds 0 on its
+a output and 4 on its b output.
+
+| L1 output | Data offset | Edge offset |
+|---|---|---|
+| D0 a | 0 | |
+| D1 a | 1 | |
+| D0 b | 2 | |
+| D1 b | 3 | |
+| E0 a | | 0 |
+| E1 b | | 1 |
+| E0 b | | 2 |
+| E1 a | | 3, one L1 cycle late |
+
+For example, data stream 5 is the b output of the L2 behind D1 a, and edge
+stream 3 is the b output of the L2 behind E1 a. The a output of that same L2
+carries edge 7 of the previous cycle, the edge between the previous cycle's
+data bit 7 and this cycle's data bit 0.
+
+In the CMOS 1:4 stages lane s + 8 j takes q j of stream s. Edge stream 7 is
+the exception: q1 to q3 go to edge lanes 7, 15 and 23, and q0 goes to edge
+lane 31 but holds edge 31 of the previous word. The logic must pair edge lane
+31 with the previous word's data lane 31 and this word's data lane 0. The
+offsets hold whatever state the dividers start in, because every divider
+state moves all streams together by a whole number of cycles.
+
+## Timing bench
+
+benches/deser.sp runs the real clock chain (a 5 GHz sine at data level through
+200 ohm, clk_buf, cml_div2, clk_buf) into two L1 demuxes, one of each type,
+with an L2 behind each of their four outputs and one more L2 fed by its own
+source. The swept sources are PRBS7 segments at data level with 40 ps ramps,
+240 ohm like a sampler output for L1 and 600 ohm like a demux output for L2.
+Twenty steps move the L1 sources across one 200 ps bit and the L2 source
+across one 400 ps bit. The three other L2 demuxes and the two edge-stream L1
+demuxes are stand-in capacitors of 35 fF per clock pin, because the full set
+made a corner run too slow for the shared machine.
+
+A reference sampler and a reference cml_latch on the same 5 GHz clock give
+the instants where D0 and E1 really change, and the L1 outputs give the same
+for L2. teal/window.py reads the tables, finds the run of phases where each
+demux keeps one alignment with no bit error, and prints the window and the
+margin each side of the real instant. The edge between a passing and a failing
+step is taken half way, so each figure carries half a step of uncertainty
+(5 ps at L1, 10 ps at L2). l1_margin_ps already has the 30 ps
+divider-to-sampler skew taken off.
+
+| Figure | Meaning | Needed |
+|---|---|---|
+| l1_d0_window_ps, l1_d1_window_ps | pass window of the L1 demux | |
+| l1_STREAM_early_ps, l1_STREAM_late_ps | margin before and after the real instant of d0, d1, e0, e1 | |
+| l1_margin_ps | smallest L1 margin less 30 ps skew | 40 ps or more |
+| l2_window_ps | pass window of the L2 demux | |
+| l2_d0_early_ps ... l2_d1_late_ps | margin from the L1 output instants | |
+| l2_margin_ps | smallest L2 margin | 100 ps or more |
+| l2_chain_errors | bit errors at the eight L2 outputs behind the L1 pair, with the offsets of the table above and one alignment for both sources | 0 |
+| l2_chain_bits | bits compared for l2_chain_errors | |
+
+A window printed as a whole bit (200 or 400 ps) means that the demux changed
+from one bit to the next between two neighbouring steps without a failing step
+in between, so its aperture is below the step.
+
+## Results
+
+Schematic with wire-load estimates, bias from the bench replicas, hand runs of
+benches/deser.sp with the corner header of signoff (20 steps each).
+
+| Figure | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| sampler_tcq_ps | 9.3 | 11.4 | 10.0 | 7.5 |
+| l1_d0_window_ps | 200 | 200 | 190 | 200 |
+| l1_d0_early_ps / late | 92 / 108 | 87 / 113 | 84 / 106 | 89 / 111 |
+| l1_e1_early_ps / late | 91 / 109 | 86 / 114 | 83 / 107 | 88 / 112 |
+| l1_d1_window_ps | 200 | 200 | 200 | 190 |
+| l1_d1_early_ps / late | 92 / 108 | 87 / 113 | 94 / 106 | 89 / 101 |
+| l1_e0_early_ps / late | 91 / 109 | 86 / 114 | 93 / 107 | 88 / 102 |
+| l1_margin_ps | 61 | 56 | 53 | 58 |
+| l2_window_ps | 400 | 400 | 400 | 400 |
+| l2_d0_early_ps / late | 176 / 224 | 169 / 230 | 180 / 220 | 185 / 215 |
+| l2_d1_early_ps / late | 274 / 126 | 267 / 133 | 278 / 122 | 284 / 116 |
+| l2_margin_ps | 126 | 133 | 122 | 116 |
+| l2_chain_errors (bits) | 0 (40) | 0 (40) | 0 (40) | 0 (40) |
+
+The L1 demuxes sample 101 to 114 ps after the real transition, a little late
+of mid-bit, because the divider and clk_buf together take longer than the
+sampler's clock-to-output delay. The L2 demuxes sample 116 to 133 ps after the
+D1 type L1 outputs change and 100 ps later than that after the D0 type ones,
+which is the spacing of the two L1 clock phases. The smallest L2 margin is
+therefore always on the late side of the D1 type streams.
+
+The divider alone, driven by a clk_buf from a sine through 200 ohm, divides
+from 2 to 7 GHz at all four corners with Q lagging I by 90 degrees.
