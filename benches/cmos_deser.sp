@@ -41,22 +41,29 @@ xcvck ckdp ckdn ck vshift vbn vcc vdd vss cml2cmos
 xcvd ddp ddn d vshift vbn vcc vdd vss cml2cmos
 
 * reset from the logic, stand-in output inverter
-* rst falls between rising edges of ck at every corner, so every corner starts on the same bit.
 vrst rsts 0 pulse(0 {vdd} 1.75n 50p 50p 1 2)
 xrsn rst rsts vss vss sg13_lv_nmos w=0.6u l=0.13u
 xrsp rst rsts vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 
 * divider, one active lane and the clock pins of the other fifteen
-* The fifteen idle lanes are a stand-in: each clock pin is the demux input inverter (m=15),
-* loaded by fifteen times the local clock net (inverter gate, flop clock gates and wire).
+* The fifteen idle lanes are a stand-in: each clock pin carries the gates a demux puts on it (m=15),
+* the inverters and nand inputs loaded by fifteen times the nets they drive, the pass gates as plain gates.
 xdiv ck ck2 ck4 lane_clk rst vdd_div vss cmos_clkdiv
 xdmx d ck2 ck4 q3 q2 q1 q0 vdd_dmx vss cmos_demux4
-xl2n l2 ck2 vss vss sg13_lv_nmos w=0.6u l=0.13u m=15
-xl2p l2 ck2 vdd_load vdd_load sg13_lv_pmos w=1.2u l=0.13u m=15
-cl2 l2 vss 120f
-xl4n l4 ck4 vss vss sg13_lv_nmos w=0.6u l=0.13u m=15
-xl4p l4 ck4 vdd_load vdd_load sg13_lv_pmos w=1.2u l=0.13u m=15
-cl4 l4 vss 150f
+xl2an l2a ck2 vss vss sg13_lv_nmos w=0.3u l=0.13u m=15
+xl2ap l2a ck2 vdd_load vdd_load sg13_lv_pmos w=0.6u l=0.13u m=15
+cl2a l2a vss 50f
+xl2bn l2b ck2 vss vss sg13_lv_nmos w=1.2u l=0.13u m=15
+xl2bp l2b ck2 vdd_load vdd_load sg13_lv_pmos w=1.2u l=0.13u m=15
+cl2b l2b vss 80f
+xl4an l4a ck4 vss vss sg13_lv_nmos w=0.5u l=0.13u m=15
+xl4ap l4a ck4 vdd_load vdd_load sg13_lv_pmos w=1.0u l=0.13u m=15
+cl4a l4a vss 105f
+xl4bn l4b ck4 vss vss sg13_lv_nmos w=0.6u l=0.13u m=15
+xl4bp l4b ck4 vdd_load vdd_load sg13_lv_pmos w=0.6u l=0.13u m=15
+cl4b l4b vss 80f
+xl4cn vss ck4 vss vss sg13_lv_nmos w=0.6u l=0.13u m=15
+xl4cp vdd_load ck4 vdd_load vdd_load sg13_lv_pmos w=1.2u l=0.13u m=15
 
 * logic inputs, stand-ins until the routed logic exists
 xq0n y0 q0 vss vss sg13_lv_nmos w=0.5u l=0.13u

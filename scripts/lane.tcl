@@ -14,10 +14,10 @@ set compared_bits 256
 set latency_bits 128
 set search_bits 192
 set tail_bits 32
-set lane_clock_edge falling
+set lane_clock_edge rising
 set idle_periods 52
-set settle_ns 5.0
-set tx_start_ns 5.0
+set settle_ns 6.0
+set tx_start_ns 6.0
 set shift_ui 0.0
 if {[info exists ::env(LANE_SHIFT_UI)]} {
     set shift_ui $::env(LANE_SHIFT_UI)
@@ -26,17 +26,20 @@ if {[info exists ::env(LANE_SHIFT_UI)]} {
 set dir [bench::setup]
 set root $bench::root
 
-# ngspice finds no operating point of the whole slice from scratch, and the bias block takes
-# far longer than a lane run to start from zero. Every run therefore solves a normal operating
-# point, seeded by nodesets: the bias block's own operating point at this corner, and for the
-# whole slice the state reached by a short ramp-up with the bias outputs held at those values.
-# Nodesets only guide the solver; the run itself uses the real bias block.
+# ngspice finds no operating point of the whole slice, and the bias block takes microseconds
+# to start from zero, far longer than a lane run. So the supplies ramp up from zero, and during
+# the first 3 ns bench switches hold every net of the bias block, scaled with VCC, at its own
+# operating point at this corner, and hold the transmitter's coupling capacitors at the
+# receiver's common mode. The switches open at 3 ns and the slice runs on its own from there.
 # Reset is held by the logic until the oscillator runs.
+set release_ns 3.0
+
 proc lane_supplies {} {
-    return "vvcc vcc 0 dc \{vcc\}
-vvdd vdd 0 dc \{vdd\}
-iiref vcc iref dc 100u
-brst rst 0 v = v(vdd) * (time < 2.5n ? 1 : 0)"
+    global release_ns
+    return "vvcc vcc 0 pwl(0 0 1n \{vcc\})
+vvdd vdd 0 pwl(0 0 1n \{vdd\})
+iiref vcc iref pwl(0 0 1n 100u)
+brst rst 0 v = v(vdd) * (time < [expr {$release_ns + 1.5}]n ? 1 : 0)"
 }
 
 proc bias_op {} {
@@ -44,7 +47,8 @@ proc bias_op {} {
         return $::bias_op
     }
     set deck [file join $bench::dir bias_op.sp]
-    set text "lane: bias operating point\n[bench::includes]\n[lane_supplies]\n"
+    set text "lane: bias operating point\n[bench::includes]\n"
+    append text "vvcc vcc 0 dc \{vcc\}\nvvdd vdd 0 dc \{vdd\}\niiref vcc iref dc 100u\n"
     append text "xbias iref vbn vbm vcm vshift vcc vdd 0 bias\n"
     append text ".control\nop\nprint all\n.endc\n.end\n"
     bench::write_file $deck $text
@@ -62,84 +66,48 @@ proc bias_op {} {
     return $::bias_op
 }
 
-# Nodesets of the bias block's nets; inner is its instance path, outer the prefix of its port nets
-proc bias_nodeset {inner outer} {
-    set lines {}
+# Start-up switches; inner is the bias instance path, outer the prefix of its port nets
+proc precharge {inner outer {transmitter 1}} {
+    global release_ns
+    set vcc [bench::env SIGNOFF_VCC]
+    set lines [list ".model swstart sw vt=0.5 vh=0.1 ron=10 roff=1e12" \
+                   ".model swcouple sw vt=0.5 vh=0.1 ron=0.05 roff=1e12" \
+                   "vstart start 0 pwl(0 1 ${release_ns}n 1 [expr {$release_ns + 0.1}]n 0)"]
+    set count 0
     dict for {node value} [bias_op] {
-        if {$node in {vcc vdd} || [regexp {^xbias\.[^.]+\.} $node]} {
+        if {$node in {vcc vdd iref} || [regexp {^xbias\.[^.]+\.} $node]} {
             continue
-        } elseif {$node eq "iref"} {
-            set name iref
         } elseif {[string match xbias.* $node]} {
             set name $inner.[string range $node 6 end]
         } else {
             set name $outer$node
         }
-        lappend lines ".nodeset v($name)=$value"
+        incr count
+        lappend lines "bstart$count held$count 0 v = $value * v(vcc) / $vcc" \
+            "sstart$count $name held$count start 0 swstart"
+    }
+    if {$count < 5} {
+        bench::fail "bias operating point: only $count nets to hold"
+    }
+    if {$transmitter} {
+        set vcm [dict get [bias_op] vcm]
+        lappend lines "bcouple couple 0 v = $vcm * v(vcc) / $vcc" \
+            "scouplep txp couple start 0 swcouple" "scouplen txn couple start 0 swcouple" \
+            "scapp xtx.capp 0 start 0 swcouple" "scapn xtx.capn 0 start 0 swcouple"
     }
     return [join $lines \n]
 }
 
-# Nodesets of the whole slice: a 4 ns ramp-up from zero with the bias block's outputs held at its
-# operating point, read at its last time point
-proc slice_nodeset {band fine} {
-    set op [bias_op]
-    set cells [bench::read_file [bench::env SIGNOFF_NETLIST]]
-    set first [string first ".subckt bias " $cells]
-    set last [string first ".ends bias" $cells]
-    if {$first < 0 || $last < 0} {
-        bench::fail "no bias cell in [bench::env SIGNOFF_NETLIST]"
-    }
-    set held ".subckt bias iref vbn vbm vcm vshift vcc vdd vss\nriref iref vss 15k\n"
-    foreach port {vbn vbm vcm vshift} {
-        append held "e$port $port vss vcc vss [expr {[dict get $op $port] / [bench::env SIGNOFF_VCC]}]\n"
-    }
-    set cells "[string range $cells 0 [expr {$first - 1}]]$held[string range $cells $last end]"
-    bench::write_file [file join $bench::dir ramp_cells.spice] $cells
-
-    set text "lane: ramp-up for the nodesets\n.include [bench::env SIGNOFF_HEADER]\n"
-    append text ".include [file join $bench::dir ramp_cells.spice]\n"
-    append text [join [lrange [split [bench::includes] \n] 2 end] \n]\n
-    append text "vvcc vcc 0 pwl(0 0 1n \{vcc\})\nvvdd vdd 0 pwl(0 0 1n \{vdd\})\n"
-    append text "iiref vcc iref pwl(0 0 1n 100u)\nbrst rst 0 v = v(vdd)\n"
-    append text "[slice::code_sources $band $fine vdd]\n[slice::lane_loads]\n"
-    append text "vdp dp 0 dc 0.5\nvdn dn 0 dc 0.5\n[slice::transmitter {}]\n[slice::instance]\n"
-    append text ".tran 5p 4n 3.98n 20p uic\n.control\nrun\nset wr_vecnames\n"
-    append text "wrdata ramp.txt all\n.endc\n.end\n"
-    set deck [file join $bench::dir ramp.sp]
-    bench::write_file $deck $text
-    bench::ngspice $deck
-    set rows [split [string trim [bench::read_file [file join $bench::dir ramp.txt]]] \n]
-    set names [lindex $rows 0]
-    set values [lindex $rows end]
-    if {[llength $rows] < 2 || [llength $names] != [llength $values]} {
-        bench::fail "ramp-up: unreadable table"
-    }
-    set lines {}
-    # wrdata gives a scale column before every vector
-    for {set column 1} {$column < [llength $names]} {incr column 2} {
-        set name [lindex $names $column]
-        if {![regexp {^v\(([A-Za-z0-9_.]+)\)$} $name -> node] && ![regexp {^([A-Za-z0-9_.]+)$} $name -> node]} {
-            continue
-        }
-        if {$node in {vcc vdd time} || [string match *xbias* $node]} {
-            continue
-        }
-        lappend lines ".nodeset v($node)=[lindex $values $column]"
-    }
-    if {[llength $lines] < 100} {
-        bench::fail "ramp-up: only [llength $lines] node voltages read"
-    }
-    return "[join $lines \n]\n[bias_nodeset xslice.xbias xslice.]"
-}
-
 # A transient has no noise to start a symmetric ring, so a 1 fC kick stands in for it
 proc kick {node} {
-    return "ikick $node 0 pulse(0 20u 1.5n 10p 10p 30p 1)"
+    global release_ns
+    return "ikick $node 0 pulse(0 100u [expr {$release_ns + 0.5}]n 10p 10p 50p 1)"
 }
 
+# KLU is about twice as fast as the sparse solver here; no run of this bench has an operating
+# point of its own to solve
 proc run_options {} {
-    return ".option method=trap"
+    return ".option method=trap klu"
 }
 
 # 1. Band and fine code nearest the target, on the clocking parent with the real bias and the
@@ -162,7 +130,7 @@ proc map_deck {points} {
     append text "xr0 vdp vdn cki_n cki_p r0p r0n vbm vcc 0 cml_latch\n"
     append text "xr1 vdp vdn cki_p cki_n r1p r1n vbm vcc 0 cml_latch\n"
     append text "xdiv cki_p cki_n c2ip c2in c2qp c2qn vbm vcc 0 cml_div2\n"
-    append text "[kick xclk.ip]\n[run_options]\n[bias_nodeset xbias {}]\n"
+    append text "[kick xclk.ip]\n[run_options]\n[precharge xbias {} 0]\n"
     append text ".control\n"
     append text "echo \"band fine f_ghz\" > map.txt\n"
     foreach {band fine} $points {
@@ -172,8 +140,8 @@ proc map_deck {points} {
         for {set bit 7} {$bit >= 0} {incr bit -1} {
             append text "alterparam f$bit = [expr {($fine >> $bit) & 1}]\n"
         }
-        append text "reset\ntran 2p 5n 0 2p\nlet ckd = v(cki_p) - v(cki_n)\n"
-        append text "meas tran ta when ckd=0 rise=1 td=3.5n\nmeas tran tb when ckd=0 rise=6 td=3.5n\n"
+        append text "reset\ntran 2p 7.5n 0 5p\nlet ckd = v(cki_p) - v(cki_n)\n"
+        append text "meas tran ta when ckd=0 rise=1 td=5.8n\nmeas tran tb when ckd=0 rise=6 td=5.8n\n"
         append text "let fghz = 5e-9 / (tb - ta)\necho \"$band $fine \$&fghz\" >> map.txt\n"
     }
     append text ".endc\n.end\n"
@@ -245,10 +213,10 @@ proc choose_codes {} {
 # The front end is the slice's own (bias, termination, CTLE) loaded by four samplers.
 proc pulse_delay {} {
     set ui_ns 0.1
-    set centre_ns 3.05
+    set centre_ns 5.05
     set text "lane: pulse response at the sampler input\n[bench::includes]\n[lane_supplies]\n"
-    append text "vdp dp 0 pwl(0 0.5 2.95n 0.5 2.975n 1 3.125n 1 3.15n 0.5)\n"
-    append text "vdn dn 0 pwl(0 0.5 2.95n 0.5 2.975n 0 3.125n 0 3.15n 0.5)\n"
+    append text "vdp dp 0 pwl(0 0.5 4.95n 0.5 4.975n 1 5.125n 1 5.15n 0.5)\n"
+    append text "vdn dn 0 pwl(0 0.5 4.95n 0.5 4.975n 0 5.125n 0 5.15n 0.5)\n"
     append text "xtx dp dn txp txn tx_nrz\nxch txp txn chp chn channel\n"
     append text "xpadp chp vcc 0 rx_pad\nxpadn chn vcc 0 rx_pad\n"
     append text "xbias iref vbn vbm vcm vshift vcc vdd 0 bias\n"
@@ -258,9 +226,12 @@ proc pulse_delay {} {
     foreach name {d0 d1 e0 e1} {
         append text "x$name ctp ctn ckh ckl ${name}p ${name}n vbm vcc 0 sampler\n"
     }
-    append text "[run_options]\n[bias_nodeset xbias {}]\n"
-    append text ".tran 1p 5n 0 2p\n.control\nrun\nlet ctd = v(ctp) - v(ctn)\n"
-    append text "meas tran peak max ctd from=3n to=5n\nmeas tran tpeak when ctd=peak\n"
+    append text "[run_options]\n[precharge xbias {}]\n"
+    append text ".tran 1p 7n 0 2p\n.control\nrun\nlet ctd = v(ctp) - v(ctn)\n"
+    # the centre of the main lobe at 90 % of the peak
+    append text "meas tran peak max ctd from=5n to=7n\nlet level = 0.9 * peak\n"
+    append text "meas tran early when ctd=\$&level rise=1 td=5n\n"
+    append text "meas tran late when ctd=\$&level fall=1 td=5n\nlet tpeak = (early + late) / 2\n"
     append text "echo \"pulse_peak_v = \$&peak\"\necho \"pulse_peak_s = \$&tpeak\"\n.endc\n.end\n"
     set deck [file join $bench::dir pulse.sp]
     bench::write_file $deck $text
@@ -273,7 +244,7 @@ proc slice_deck {name band fine pwl stop_ns vectors} {
     set text "lane: $name\n[bench::includes]\n[lane_supplies]\n"
     append text "[slice::code_sources $band $fine vdd]\n[slice::lane_loads]\n"
     append text "[slice::transmitter $pwl]\n[slice::instance]\n"
-    append text "[kick xslice.xclk.ip]\n[run_options]\n$::slice_nodeset\n"
+    append text "[kick xslice.xclk.ip]\n[run_options]\n[precharge xslice.xbias xslice.]\n"
     append text ".tran 2p ${stop_ns}n 0 5p \n"
     append text ".control\nrun\nwrite $name.raw $vectors\n.endc\n.end\n"
     set deck [file join $bench::dir $name.sp]
@@ -286,7 +257,6 @@ set idle_pwl "vdp dp 0 dc 0.5\nvdn dn 0 dc 0.5"
 set clock_vectors "v(xslice.cki_p) v(xslice.cki_n)"
 
 lassign [choose_codes] band fine map_ghz
-set ::slice_nodeset [slice_nodeset $band $fine]
 set delay_ns [pulse_delay]
 
 # Idle run: period and I edges at the sampler clock pins, with at most two fine-code corrections
