@@ -91,3 +91,53 @@ First review
      - minor
      - The table follows the rule, and the sampler tail is an sg13_lv NMOS source.
      - ``lane`` rows prbs_errors and eye_height at slow_cold.
+
+Second review
+-------------
+
+A second reading of the plan found four more cases. The oscillator cases were checked on the
+schematic with the ``vco`` bench and hand runs of the clocking parent with its real loads; the
+logic and model cases wait for those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A five-step band search can stop a whole band step from 5 GHz, and the 128-edge count
+       adds 0.8 %, more than the fine code reaches from mid code.
+     - blocker
+     - The fine reach from mid code must exceed the worst band step plus the count error at
+       every corner; the search must pick the nearer of the two neighbouring bands, and the
+       lock test must sweep the residue. Measured reach is 3.4 to 4.7 % against 2.8 to 3.2 %
+       needed, except at slow_hot (2.5 % against 2.8 %), which is still open.
+     - ``vco`` rows vco_fine_up and vco_fine_down at every corner; the search rule waits for
+       the logic (pending ``logic``).
+   * - S2
+     - After a lock at -40 °C the port warms to 105 °C at a fixed band, and the frequency
+       drifts past the fine range.
+     - major
+     - Measured drift at a fixed band and code is 3.8 % from -40 to 105 °C (tt, 2.5 V), more
+       than the 1.6 % of reach left after the search residue. The oscillator needs
+       temperature compensation or a wider DAC, or the logic must search the band again
+       when the fine code reaches an end. Still open.
+     - Pending row ``review2_temperature_drift``.
+   * - S3
+     - A dead input with opposite sampler offsets reads 1010…, passes a transition count and
+       ends in LOCKED.
+     - major
+     - The lock check must also need equal neighbouring data bits with almost no differing
+       edge sample; the logic bench must test dead inputs with opposite offsets and with
+       random bits.
+     - Logic not built yet: pending row ``review2_dead_input_lock``.
+   * - S4
+     - The ring's own phase noise is left out of the phase budget and the loop model.
+     - major
+     - Estimate the phase noise at each corner from device noise, inject it as a random walk
+       in the closed-loop model, and give it a share of the phase budget.
+     - Model not built yet: pending row ``review2_ring_phase_noise``.

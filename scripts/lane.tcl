@@ -42,22 +42,26 @@ iiref vcc iref pwl(0 0 1n 100u)
 brst rst 0 v = v(vdd) * (time < [expr {$release_ns + 1.5}]n ? 1 : 0)"
 }
 
+proc read_op {log} {
+    set values [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^([A-Za-z0-9_.]+) = ([-+0-9.eE]+)$} [string trim $line] -> node value]} {
+            dict set values $node $value
+        }
+    }
+    return $values
+}
+
 proc bias_op {} {
     if {[info exists ::bias_op]} {
         return $::bias_op
     }
     set deck [file join $bench::dir bias_op.sp]
-    set text "lane: bias operating point\n[bench::includes]\n"
-    append text "vvcc vcc 0 dc \{vcc\}\nvvdd vdd 0 dc \{vdd\}\niiref vcc iref dc 100u\n"
+    set text "lane: bias operating point\n[bench::includes]\n[dc_supplies]\n"
     append text "xbias iref vbn vbm vcm vshift vcc vdd 0 bias\n"
     append text ".control\nop\nprint all\n.endc\n.end\n"
     bench::write_file $deck $text
-    set ::bias_op [dict create]
-    foreach line [split [bench::ngspice $deck] \n] {
-        if {[regexp {^([A-Za-z0-9_.]+) = ([-+0-9.eE]+)$} [string trim $line] -> node value]} {
-            dict set ::bias_op $node $value
-        }
-    }
+    set ::bias_op [read_op [bench::ngspice $deck]]
     foreach port {vbn vbm vcm vshift} {
         if {![dict exists $::bias_op $port]} {
             bench::fail "bias operating point: no value for $port"
@@ -66,28 +70,69 @@ proc bias_op {} {
     return $::bias_op
 }
 
-# Start-up switches; inner is the bias instance path, outer the prefix of its port nets
-proc precharge {inner outer {transmitter 1}} {
+proc dc_supplies {} {
+    return "vvcc vcc 0 dc \{vcc\}\nvvdd vdd 0 dc \{vdd\}\niiref vcc iref dc 100u"
+}
+
+# The clocking parent with the real clock loads of the slice. Its operating point does not
+# converge with the bias block in it, so here the bias nets are sources at the bias block's own
+# operating-point voltages; the idle run then measures the oscillator on the real bias block.
+proc clock_circuit {} {
+    set text ""
+    foreach port {vbn vbm} {
+        append text "v$port $port 0 dc [dict get [bias_op] $port]\n"
+    }
+    append text "xclk cki_p cki_n ckq_p ckq_n band4 band3 band2 band1 band0 fine7 fine6 fine5\
+                 fine4 fine3 fine2 fine1 fine0 vbn vbm vcc vdd 0 clocking\n"
+    append text "vdp vdp 0 dc \{vcc-0.1\}\nvdn vdn 0 dc \{vcc-0.2\}\n"
+    foreach {name ckp ckn} {d0 cki_p cki_n d1 cki_n cki_p e0 ckq_p ckq_n e1 ckq_n ckq_p} {
+        append text "x$name vdp vdn $ckp $ckn ${name}p ${name}n vbm vcc 0 sampler\n"
+    }
+    append text "xr0 vdp vdn cki_n cki_p r0p r0n vbm vcc 0 cml_latch\n"
+    append text "xr1 vdp vdn cki_p cki_n r1p r1n vbm vcc 0 cml_latch\n"
+    append text "xdiv cki_p cki_n c2ip c2in c2qp c2qn vbm vcc 0 cml_div2\n"
+    return $text
+}
+
+# Operating point of the oscillator at its codes, for the start-up switches of the slice
+proc clock_op {band fine} {
+    set deck [file join $bench::dir clock_op.sp]
+    set text "lane: oscillator operating point\n[bench::includes]\n[dc_supplies]\n"
+    append text "[slice::code_sources $band $fine vdd]\n[clock_circuit]\n"
+    append text ".control\nop\nprint all\n.endc\n.end\n"
+    bench::write_file $deck $text
+    set values [read_op [bench::ngspice $deck]]
+    if {![dict exists $values xclk.ip]} {
+        bench::fail "oscillator operating point: no value for the ring"
+    }
+    return $values
+}
+
+# Start-up switches. Each net of a block's operating point (thermal nodes of the HBTs too) is
+# held at its value scaled with VCC; held maps an operating point's instance name to its path here.
+proc precharge {held {transmitter 1}} {
     global release_ns
     set vcc [bench::env SIGNOFF_VCC]
     set lines [list ".model swstart sw vt=0.5 vh=0.1 ron=10 roff=1e12" \
                    ".model swcouple sw vt=0.5 vh=0.1 ron=0.05 roff=1e12" \
                    "vstart start 0 pwl(0 1 ${release_ns}n 1 [expr {$release_ns + 0.1}]n 0)"]
     set count 0
-    dict for {node value} [bias_op] {
-        if {$node in {vcc vdd iref} || [regexp {^xbias\.[^.]+\.} $node]} {
-            continue
-        } elseif {[string match xbias.* $node]} {
-            set name $inner.[string range $node 6 end]
-        } else {
-            set name $outer$node
+    foreach {values instance path} $held {
+        dict for {node value} $values {
+            if {[string match $instance.* $node]} {
+                set name $path[string range $node [string length $instance] end]
+            } elseif {$instance eq "xbias" && $node in {vbn vbm vcm vshift}} {
+                set name [string range $path 0 end-5]$node
+            } else {
+                continue
+            }
+            incr count
+            lappend lines "bstart$count held$count 0 v = $value * v(vcc) / $vcc" \
+                "sstart$count $name held$count start 0 swstart"
         }
-        incr count
-        lappend lines "bstart$count held$count 0 v = $value * v(vcc) / $vcc" \
-            "sstart$count $name held$count start 0 swstart"
     }
     if {$count < 5} {
-        bench::fail "bias operating point: only $count nets to hold"
+        bench::fail "start-up switches: only $count nets to hold"
     }
     if {$transmitter} {
         set vcm [dict get [bias_op] vcm]
@@ -110,64 +155,24 @@ proc run_options {} {
     return ".option method=trap klu"
 }
 
-# 1. Band and fine code nearest the target, on the clocking parent with the real bias and the
-# real clock loads. Each point is a 4 ns run measured over five periods after 2.2 ns.
-proc map_deck {points} {
-    set text "lane: oscillator map\n[bench::includes]\n[lane_supplies]\n"
-    for {set bit 4} {$bit >= 0} {incr bit -1} {
-        append text ".param b$bit=0\nvband$bit band$bit 0 dc \{b$bit*vdd\}\n"
-    }
-    for {set bit 7} {$bit >= 0} {incr bit -1} {
-        append text ".param f$bit=0\nvfine$bit fine$bit 0 dc \{f$bit*vdd\}\n"
-    }
-    append text "xbias iref vbn vbm vcm vshift vcc vdd 0 bias\n"
-    append text "xclk cki_p cki_n ckq_p ckq_n band4 band3 band2 band1 band0 fine7 fine6 fine5\
-                 fine4 fine3 fine2 fine1 fine0 vbn vbm vcc vdd 0 clocking\n"
-    append text "vdp vdp 0 dc \{vcc-0.1\}\nvdn vdn 0 dc \{vcc-0.2\}\n"
-    foreach {name ckp ckn} {d0 cki_p cki_n d1 cki_n cki_p e0 ckq_p ckq_n e1 ckq_n ckq_p} {
-        append text "x$name vdp vdn $ckp $ckn ${name}p ${name}n vbm vcc 0 sampler\n"
-    }
-    append text "xr0 vdp vdn cki_n cki_p r0p r0n vbm vcc 0 cml_latch\n"
-    append text "xr1 vdp vdn cki_p cki_n r1p r1n vbm vcc 0 cml_latch\n"
-    append text "xdiv cki_p cki_n c2ip c2in c2qp c2qn vbm vcc 0 cml_div2\n"
-    append text "[kick xclk.ip]\n[run_options]\n[precharge xbias {} 0]\n"
-    append text ".control\n"
-    append text "echo \"band fine f_ghz\" > map.txt\n"
-    foreach {band fine} $points {
-        for {set bit 4} {$bit >= 0} {incr bit -1} {
-            append text "alterparam b$bit = [expr {($band >> $bit) & 1}]\n"
-        }
-        for {set bit 7} {$bit >= 0} {incr bit -1} {
-            append text "alterparam f$bit = [expr {($fine >> $bit) & 1}]\n"
-        }
-        append text "reset\ntran 2p 7.5n 0 5p\nlet ckd = v(cki_p) - v(cki_n)\n"
-        append text "meas tran ta when ckd=0 rise=1 td=5.8n\nmeas tran tb when ckd=0 rise=6 td=5.8n\n"
-        append text "let fghz = 5e-9 / (tb - ta)\necho \"$band $fine \$&fghz\" >> map.txt\n"
-    }
-    append text ".endc\n.end\n"
-    return $text
-}
-
-# Frequencies of the points, in GHz, as a dict keyed by {band fine}
-proc map_run {name points} {
+# 1. Band and fine code nearest the target, on the clocking parent with the real clock loads.
+# One ngspice run a point: each starts from its operating point, and a 5 fC pulse into one ring
+# node starts the ring. The band is found by bisection (f falls with band), then the fine code.
+proc map_point {band fine} {
+    set name map_${band}_$fine
+    set text "lane: oscillator at band $band fine $fine\n[bench::includes]\n[dc_supplies]\n"
+    append text "[slice::code_sources $band $fine vdd]\n[clock_circuit]\n"
+    append text "ikick xclk.ip 0 pulse(0 100u 0.3n 10p 10p 50p 1)\n"
+    append text ".tran 2p 3.5n 0 5p\n.control\nrun\nlet ckd = v(cki_p) - v(cki_n)\n"
+    append text "meas tran ta when ckd=0 rise=1 td=2.2n\nmeas tran tb when ckd=0 rise=6 td=2.2n\n"
+    append text "let fghz = 5e-9 / (tb - ta)\necho \"map_ghz = \$&fghz\"\n.endc\n.end\n"
     set deck [file join $bench::dir $name.sp]
-    bench::write_file $deck [map_deck $points]
-    bench::ngspice $deck
-    set table [file join $bench::dir map.txt]
-    set rows [lrange [split [string trim [bench::read_file $table]] \n] 1 end]
-    if {[llength $rows] != [llength $points] / 2} {
-        bench::fail "oscillator map: [llength $rows] of [expr {[llength $points] / 2}] points measured"
+    bench::write_file $deck $text
+    set ghz [bench::figure [bench::figures [bench::ngspice $deck]] map_ghz]
+    if {$ghz <= 0} {
+        bench::fail "oscillator map: no frequency at band $band fine $fine"
     }
-    set result [dict create]
-    foreach row $rows {
-        lassign $row band fine ghz
-        if {![string is double -strict $ghz] || $ghz <= 0} {
-            bench::fail "oscillator map: no frequency at band $band fine $fine"
-        }
-        dict set result [list $band $fine] $ghz
-    }
-    file rename -force $table [file join $bench::dir $name.txt]
-    return $result
+    return $ghz
 }
 
 proc nearest {map target} {
@@ -184,29 +189,52 @@ proc nearest {map target} {
 
 proc choose_codes {} {
     global target_ghz
-    set points {}
-    for {set band 0} {$band < 32} {incr band} { lappend points $band 128 }
-    set bands [map_run map_bands $points]
-    set band [lindex [nearest $bands $target_ghz] 0]
-
-    set points {}
-    foreach fine {0 32 64 96 128 160 192 224 255} { lappend points $band $fine }
-    set coarse [map_run map_fine $points]
-    set fine [lindex [nearest $coarse $target_ghz] 1]
-
-    set points {}
-    for {set code [expr {max(0, $fine - 16)}]} {$code <= min(255, $fine + 16)} {incr code 4} {
-        lappend points $band $code
+    set map [dict create]
+    set low 0
+    set high 31
+    for {set step 0} {$step < 5} {incr step} {
+        set band [expr {($low + $high) / 2}]
+        set ghz [map_point $band 128]
+        dict set map [list $band 128] $ghz
+        if {$ghz > $target_ghz} {
+            set low $band
+        } else {
+            set high $band
+        }
     }
-    set near [map_run map_near $points]
-    set fine [lindex [nearest $near $target_ghz] 1]
-    set points {}
-    for {set code [expr {max(0, $fine - 3)}]} {$code <= min(255, $fine + 3)} {incr code} {
-        lappend points $band $code
+    foreach band [list $low $high] {
+        if {![dict exists $map [list $band 128]]} {
+            dict set map [list $band 128] [map_point $band 128]
+        }
     }
-    set last [map_run map_last $points]
-    set best [nearest $last $target_ghz]
-    return [list {*}$best [dict get $last $best]]
+    set band [lindex [nearest $map $target_ghz] 0]
+
+    # f rises with the fine code
+    set low 0
+    set high 255
+    for {set step 0} {$step < 8} {incr step} {
+        set fine [expr {($low + $high) / 2}]
+        if {![dict exists $map [list $band $fine]]} {
+            dict set map [list $band $fine] [map_point $band $fine]
+        }
+        if {[dict get $map [list $band $fine]] < $target_ghz} {
+            set low $fine
+        } else {
+            set high $fine
+        }
+    }
+    foreach fine [list $low $high] {
+        if {![dict exists $map [list $band $fine]]} {
+            dict set map [list $band $fine] [map_point $band $fine]
+        }
+    }
+    set table ""
+    dict for {key ghz} $map {
+        append table "$key $ghz\n"
+    }
+    bench::write_file [file join $bench::dir map.txt] $table
+    set best [nearest [dict filter $map script {key ghz} {expr {[lindex $key 0] == $band}}] $target_ghz]
+    return [list {*}$best [dict get $map $best]]
 }
 
 # 2. Delay from a transmitter bit's centre to the peak of its pulse at the sampler input.
@@ -226,8 +254,8 @@ proc pulse_delay {} {
     foreach name {d0 d1 e0 e1} {
         append text "x$name ctp ctn ckh ckl ${name}p ${name}n vbm vcc 0 sampler\n"
     }
-    append text "[run_options]\n[precharge xbias {}]\n"
-    append text ".tran 1p 7n 0 2p\n.control\nrun\nlet ctd = v(ctp) - v(ctn)\n"
+    append text "[run_options]\n[precharge [list [bias_op] xbias xbias]]\n"
+    append text ".tran 1p 7n 0 2p uic\n.control\nrun\nlet ctd = v(ctp) - v(ctn)\n"
     # the centre of the main lobe at 90 % of the peak
     append text "meas tran peak max ctd from=5n to=7n\nlet level = 0.9 * peak\n"
     append text "meas tran early when ctd=\$&level rise=1 td=5n\n"
@@ -244,8 +272,9 @@ proc slice_deck {name band fine pwl stop_ns vectors} {
     set text "lane: $name\n[bench::includes]\n[lane_supplies]\n"
     append text "[slice::code_sources $band $fine vdd]\n[slice::lane_loads]\n"
     append text "[slice::transmitter $pwl]\n[slice::instance]\n"
-    append text "[kick xslice.xclk.ip]\n[run_options]\n[precharge xslice.xbias xslice.]\n"
-    append text ".tran 2p ${stop_ns}n 0 5p \n"
+    set held [list [bias_op] xbias xslice.xbias [clock_op $band $fine] xclk xslice.xclk]
+    append text "[kick xslice.xclk.ip]\n[run_options]\n[precharge $held]\n"
+    append text ".tran 2p ${stop_ns}n 0 5p uic\n"
     append text ".control\nrun\nwrite $name.raw $vectors\n.endc\n.end\n"
     set deck [file join $bench::dir $name.sp]
     bench::write_file $deck $text

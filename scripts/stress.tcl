@@ -19,7 +19,7 @@ set dir [bench::setup]
 # time point.
 set vdd_on [expr {$vdd_start_ns + $vdd_rise_ns}]
 set text "stress: power-up with VCC ahead of VDD, then PRBS7\n[bench::includes]\n"
-append text ".option warn=1 maxwarns=100000 savecurrents interp\n"
+append text ".option warn=1 maxwarns=100000 savecurrents interp klu method=trap\n"
 append text "vvcc vcc 0 pwl(0 0 ${vcc_rise_ns}n \{vcc\})\n"
 append text "vvdd vdd 0 pwl(0 0 ${vdd_start_ns}n 0 ${vdd_on}n \{vdd\})\n"
 append text "iiref vcc iref pwl(0 0 ${vcc_rise_ns}n 100u)\n"
@@ -30,7 +30,7 @@ append text "[slice::transmitter [slice::prbs_pwl $data_bits $ui_ns $tx_start_ns
 append text "[slice::instance]\n"
 append text ".tran 5p ${stop_ns}n 0 5p\n"
 append text ".control\nrun\nwrite stress.raw all\nlisting expand > stress.listing\n"
-append text "meas tran vbn_end find v(xslice.vbn) at=${stop_ns}n\n"
+append text "meas tran vbn_end find v(xslice.vbn) at=[expr {$stop_ns - 0.1}]n\n"
 append text "echo \"stress_vbn_v = \$&vbn_end\"\n.endc\n.end\n"
 bench::write_file [file join $dir stress.sp] $text
 
