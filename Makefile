@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLIST := build/netlist/rx_slice.spice
 CELLS := $(wildcard cells/*.spice) $(wildcard top/*.spice)
 
-.PHONY: all netlist schematic test lane-typ signoff plots clean
+.PHONY: all netlist schematic test lane-typ lane-shift signoff plots clean
 
 all: netlist
 
@@ -30,6 +30,11 @@ test: netlist
 # whole lane at the typical corner, printing its figures
 lane-typ: netlist
 	signoff sim signoff/teal.toml lane --corner typ
+
+# the same lane with the transmitter half a unit interval late: the printed sampling offset must
+# move by 0.5 UI and errors must appear
+lane-shift: netlist
+	LANE_SHIFT_UI=0.5 signoff sim signoff/teal.toml lane --corner typ
 
 signoff: netlist
 	signoff run signoff/teal.toml

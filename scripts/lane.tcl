@@ -150,9 +150,10 @@ proc kick {node} {
 }
 
 # KLU is about twice as fast as the sparse solver here; no run of this bench has an operating
-# point of its own to solve
+# point of its own to solve. Without the 10 Gohm shunts the clock converter's pull-down stalls the
+# time step just after the supplies reach their values.
 proc run_options {} {
-    return ".option method=trap klu"
+    return ".option method=trap klu rshunt=1e10"
 }
 
 # 1. Band and fine code nearest the target, on the clocking parent with the real clock loads.

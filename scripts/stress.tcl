@@ -19,7 +19,7 @@ set dir [bench::setup]
 # time point.
 set vdd_on [expr {$vdd_start_ns + $vdd_rise_ns}]
 set text "stress: power-up with VCC ahead of VDD, then PRBS7\n[bench::includes]\n"
-append text ".option warn=1 maxwarns=100000 savecurrents interp klu method=trap\n"
+append text ".option warn=1 maxwarns=100000 savecurrents interp klu method=trap rshunt=1e10\n"
 append text "vvcc vcc 0 pwl(0 0 ${vcc_rise_ns}n \{vcc\})\n"
 append text "vvdd vdd 0 pwl(0 0 ${vdd_start_ns}n 0 ${vdd_on}n \{vdd\})\n"
 append text "iiref vcc iref pwl(0 0 ${vcc_rise_ns}n 100u)\n"
