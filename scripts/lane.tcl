@@ -326,7 +326,7 @@ set stop_ns [expr {$tx_ns + $bits * $ui_ns}]
 set skip_words [expr {int(floor(($lock_ns + $latency_bits * $ui_ns) / (32 * $ui_ns)))}]
 
 # 4. The whole transistor lane
-set vectors "$clock_vectors v(xslice.ctp) v(xslice.ctn) v(lane_clk) i(vvcc) i(vvdd)"
+set vectors "$clock_vectors v(xslice.ctp) v(xslice.ctn) v(lane_clk) v(vcc) v(vdd) i(vvcc) i(vvdd)"
 foreach net [slice::lane_nets] {
     append vectors " v($net)"
 }
