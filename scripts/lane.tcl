@@ -143,7 +143,7 @@ proc precharge {held {transmitter 1}} {
     return [join $lines \n]
 }
 
-# A transient has no noise to start a symmetric ring, so a 1 fC kick stands in for it
+# A transient has no noise to start a symmetric ring, so a 5 fC kick stands in for it
 proc kick {node} {
     global release_ns
     return "ikick $node 0 pulse(0 100u [expr {$release_ns + 0.5}]n 10p 10p 50p 1)"
