@@ -18,10 +18,8 @@ oscillator run from VCC = 2.5 V, the CMOS side from VDD = 1.2 V.
 ## Results
 
 The figures below come from one whole run of `bash .ci/run` (`signoff run signoff/teal.toml`)
-on a clean clone of commit 4fa1b1e, read from its report, on the schematic with estimated wire
-loads. That commit's pending list was older, so the run ended SIGNOFF FAIL; the items that fail
-now stand in `signoff/pending` with their reasons, which is what turns the verdict to SIGNOFF
-OPEN.
+on a clean clone of commit f5ebb81, on the schematic with estimated wire loads. Its last line
+is SIGNOFF OPEN: the items that fail stand, with their reasons, in `signoff/pending`.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Met |
 |---|---|---|---|---|---|---|
@@ -45,6 +43,7 @@ OPEN.
 | lane at slow_hot: rate (GBd) | 9.98 to 10.02 | | 9.974 | | | no |
 | lane at slow_hot: eye height at the sampler input (mV) | ≥ 60 | | -502 | | | no |
 | lane at slow_hot: sampling drift over the run (UI) | < 0.05 | | 5.2 | | | no |
+| lane at slow_hot: energy (pJ/bit, row held at typ) | ≤ 20 | | 17.8 | | | |
 | lane at typ, fast_cold, slow_cold | | no result | | no result | no result | no |
 
 The lane runs end to end only at slow_hot so far. There the whole slice carried 288 PRBS7
@@ -52,10 +51,8 @@ bits from the transmitter through the channel to the 32 data lanes, and the comp
 errors: the oscillator had not settled when the transmitter was placed (its period spread over
 the idle run was 4.5 %), so the sampling instant slid 5.2 UI through the run and the eye at
 the sampling instants was closed. At typ and fast_cold the idle run stalls in the clock
-cml2cmos, and at slow_cold the oscillator map stops at a band below 4.3 GHz; the design notes
-under doc/notes describe both. The slow_hot lane figures were read from that run's waveforms
-with the project's measurement commands, because its bench stopped at the energy measurement
-(a supply vector was not saved, fixed since).
+cml2cmos, and at slow_cold the oscillator map stops at a band below 4.3 GHz. The design notes
+under doc/notes describe each of these.
 
 The stress figures come from a power-up in which VCC rises before VDD; the bias block was
 still starting at the end of the 12 ns run, and the overstress happens in that window. The
