@@ -24,7 +24,6 @@ if {[info exists ::env(LANE_SHIFT_UI)]} {
 }
 
 set dir [bench::setup]
-set root $bench::root
 
 # ngspice finds no operating point of the whole slice, and the bias block takes microseconds
 # to start from zero, far longer than a lane run. So the supplies ramp up from zero, and during
@@ -317,11 +316,7 @@ set first [expr {int(ceil(($tx_start_ns + $delay_ns + 0.5 * $ui_ns - $last_edge_
 set lock_ns [expr {$last_edge_ns + $first * $ui_ns}]
 set tx_ns [expr {$lock_ns - $delay_ns - (0.5 + $shift_ui) * $ui_ns}]
 set sent [file join $dir sent.txt]
-set ::env(PYTHONPATH) $root
-if {[catch {exec python3 -m teal.prbs --bits $bits --ui-ns $ui_ns --start-ns $tx_ns \
-                --sent $sent 2>@ stderr} pwl]} {
-    bench::fail "PRBS7 PWL: $pwl"
-}
+set pwl [slice::prbs_pwl $bits $ui_ns $tx_ns 0x7f $sent]
 set stop_ns [expr {$tx_ns + $bits * $ui_ns}]
 set skip_words [expr {int(floor(($lock_ns + $latency_bits * $ui_ns) / (32 * $ui_ns)))}]
 

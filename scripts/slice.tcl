@@ -47,11 +47,14 @@ xpadp chp vcc 0 rx_pad
 xpadn chn vcc 0 rx_pad"
 }
 
-# Seeded PRBS7 as PWL sources on dp and dn
-proc slice::prbs_pwl {bits ui_ns start_ns {seed 0x5b}} {
+# Seeded PRBS7 as PWL sources on dp and dn, and the bits as 0 and 1 in sent if it is given
+proc slice::prbs_pwl {bits ui_ns start_ns {seed 0x5b} {sent ""}} {
     set ::env(PYTHONPATH) $bench::root
-    if {[catch {exec python3 -m teal.prbs --bits $bits --ui-ns $ui_ns --start-ns $start_ns \
-                    --seed $seed 2>@ stderr} pwl]} {
+    set options [list --bits $bits --ui-ns $ui_ns --start-ns $start_ns --seed $seed]
+    if {$sent ne ""} {
+        lappend options --sent $sent
+    }
+    if {[catch {exec python3 -m teal.prbs {*}$options 2>@ stderr} pwl]} {
         bench::fail "PRBS7 PWL: $pwl"
     }
     return $pwl
