@@ -65,79 +65,221 @@ set wr_singlescale
 set wr_vecnames
 echo "band fine f_ghz start_ns iq_deg icc_ma" > vco_map.txt
 
-* Loop counters are shell variables because every tran opens a new plot and
-* hides the vectors of the one before. Points 0 to 31 are every band at fine
-* code 0, points 32 to 63 every band at fine code 255, and points 64 to 66 mid
-* code on the band centred nearest 5 GHz and its two neighbours.
-set bestband = 1
-set bestdist = 1e3
-set point = 0
-while $point < 67
-  if $point lt 64
-    let bandv = $point - 32 * floor($point / 32)
-    let finev = 255 * floor($point / 32)
-  else
-    let bandv = $bestband + $point - 65
-    let finev = 128
-  end
-  set band = "$&bandv"
-  set fine = "$&finev"
+* band search window (GHz)
+set window_low = 4.75
+set window_high = 5.25
 
-  set rest = $band
-  foreach bit 0 1 2 3 4
-    let bitval = $rest - 2 * floor($rest / 2)
-    let next = floor($rest / 2)
-    set rest = "$&next"
-    alterparam b$bit = $&bitval
-  end
-  set rest = $fine
-  foreach bit 0 1 2 3 4 5 6 7
-    let bitval = $rest - 2 * floor($rest / 2)
-    let next = floor($rest / 2)
-    set rest = "$&next"
-    alterparam f$bit = $&bitval
-  end
+* frequency of each band at fine codes 0, 128 and 255, zero until run
+* They sit in the const plot, which destroy all keeps.
+let fine0 = vector(32) * 0
+let fine128 = vector(32) * 0
+let fine255 = vector(32) * 0
 
-  reset
-  tran 5p 3.5n 0 5p
-  let ckd = v(ckip) - v(ckin)
-  let ckq = v(ckqp) - v(ckqn)
-  let ckabs = abs(ckd)
-  meas tran tstart when ckabs=0.2 rise=1
-  meas tran ta when ckd=0 rise=1 td=2n
-  meas tran tb when ckd=0 rise=4 td=2n
-  meas tran tq when ckq=0 rise=1 td=2n
-  meas tran icc avg i(vccosc) from=2n to=3.5n
-  let period = (tb - ta) / 3
-  let fghz = 1e-9 / period
-  let iq = 360 * (tq - ta) / period
-  if iq gt 180
-    let iq = iq - 360
-  end
-  if iq le -180
-    let iq = iq + 360
-  end
-  let startns = tstart * 1e9
-  let iccma = -icc * 1e3
-  echo "$band $fine $&fghz $&startns $&iq $&iccma" >> vco_map.txt
-  if $point = 65
-    wrdata vco_wave.txt ckd ckq
-  end
+* The map is monotonic by design (f falls as the band code rises and rises with
+* the fine code), so band 31 at fine 0 and band 0 at fine 255 are its ends and
+* no band outside the walk below can reach the window. The walk runs
+* neighbouring bands in turn, and teal.vco_map fails the table if any two
+* points are out of order.
+*
+* Stage 0 runs the two ends and the slowest start. Stage 1 bisects on band at
+* fine 0 for the first band at or below the window top, stage 2 walks on from
+* it through both fine ends of each band until one ends below the window, and
+* stage 3 runs mid code. The last band bisected above the window and the band
+* that ends the walk are the neighbours outside it, so a gap at either edge is
+* seen. Loop state is in shell variables because every tran opens a new plot
+* and hides the vectors of the one before.
+set stage = 0
+set step = 0
+set above = -1
+set below = 31
+set walk = 0
+set centre = -1
+while $stage lt 4
+  set run = 0
 
-  * Mid code sits about 3.4 % above fine code 0, so the band whose code 0 is
-  * nearest 4.83 GHz is centred nearest 5 GHz. It is kept off the ends so that
-  * it has two neighbours.
-  if $fine = 0
-    let dist = abs(fghz - 4.83)
-    if dist lt $bestdist
-      set bestdist = "$&dist"
-      let centre = min(max($band, 1), 30)
-      set bestband = "$&centre"
+  * ends of the map, and the slowest start
+  * Band 31 at fine 255 is no end of the map, but its start is the slowest of
+  * the full map at typ and slow_hot.
+  if $stage = 0
+    if $step lt 3
+      let bandv = 31 - 31 * floor($step / 2)
+      let finev = 255 * min($step, 1)
+      set run = 1
+    else
+      set stage = 1
+      if fine0[31] gt $window_high
+        set above = 31
+        set below = 32
+      end
     end
   end
 
-  let next = $point + 1
-  set point = "$&next"
+  * bisection at fine code 0
+  if $stage = 1
+    if $below - $above gt 1
+      let bandv = floor(($above + $below) / 2)
+      let finev = 0
+      set run = 1
+    else
+      set stage = 2
+      set walk = $below
+    end
+  end
+
+  * walk through the window
+  if $stage = 2
+    if $walk gt 31
+      set stage = 3
+    else
+      if fine255[$walk] = 0
+        let bandv = $walk
+        let finev = 255
+        set run = 1
+      else
+        if fine255[$walk] lt $window_low
+          set stage = 3
+        else
+          if fine0[$walk] = 0
+            let bandv = $walk
+            let finev = 0
+            set run = 1
+          else
+            let next = $walk + 1
+            set walk = "$&next"
+          end
+        end
+      end
+    end
+  end
+
+  * mid code on the centre band and its neighbours
+  * Mid code sits about 3.4 % above fine code 0, so the band whose code 0 is
+  * nearest 4.83 GHz is centred nearest 5 GHz. It is kept off the ends so that
+  * it has two neighbours, and a neighbour the walk missed gets its fine-code
+  * ends first.
+  if $stage = 3
+    if $centre lt 0
+      set bestdist = 1e3
+      set band = 0
+      while $band lt 32
+        if fine0[$band] gt 0
+          let dist = abs(fine0[$band] - 4.83)
+          if dist lt $bestdist
+            set bestdist = "$&dist"
+            let nearest = min(max($band, 1), 30)
+            set centre = "$&nearest"
+          end
+        end
+        let next = $band + 1
+        set band = "$&next"
+      end
+      set step = 0
+    end
+    if $step lt 3
+      let bandv = $centre - 1 + $step
+      set band = "$&bandv"
+      set run = 1
+      if fine0[$band] = 0
+        let finev = 0
+      else
+        if fine255[$band] = 0
+          let finev = 255
+        else
+          if fine128[$band] = 0
+            let finev = 128
+          else
+            set run = 0
+            let next = $step + 1
+            set step = "$&next"
+          end
+        end
+      end
+    else
+      set stage = 4
+    end
+  end
+
+  if $run = 1
+    set band = "$&bandv"
+    set fine = "$&finev"
+
+    set rest = $band
+    foreach bit 0 1 2 3 4
+      let bitval = $rest - 2 * floor($rest / 2)
+      let next = floor($rest / 2)
+      set rest = "$&next"
+      alterparam b$bit = $&bitval
+    end
+    set rest = $fine
+    foreach bit 0 1 2 3 4 5 6 7
+      let bitval = $rest - 2 * floor($rest / 2)
+      let next = floor($rest / 2)
+      set rest = "$&next"
+      alterparam f$bit = $&bitval
+    end
+
+    * A tran that fails leaves the last plot current and a failed meas leaves
+    * its vector as it was, so either would repeat the previous point. We drop
+    * every plot first and preset each result to a value no measure can give.
+    destroy all
+    reset
+    tran 5p 3.5n 0 5p
+    let ckd = v(ckip) - v(ckin)
+    let ckq = v(ckqp) - v(ckqn)
+    let ckabs = abs(ckd)
+    let tstart = -1
+    let ta = -1
+    let tb = -1
+    let tq = -1
+    let icc = 1
+    meas tran tstart when ckabs=0.2 rise=1
+    meas tran ta when ckd=0 rise=1 td=2n
+    meas tran tb when ckd=0 rise=4 td=2n
+    meas tran tq when ckq=0 rise=1 td=2n
+    meas tran icc avg i(vccosc) from=2n to=3.5n
+    if tstart lt 0 or ta lt 0 or tb lt 0 or tq lt 0 or icc gt 0
+      echo "$band $fine failed failed failed failed" >> vco_map.txt
+      break
+    end
+
+    let period = (tb - ta) / 3
+    let fghz = 1e-9 / period
+    let iq = 360 * (tq - ta) / period
+    if iq gt 180
+      let iq = iq - 360
+    end
+    if iq le -180
+      let iq = iq + 360
+    end
+    let startns = tstart * 1e9
+    let iccma = -icc * 1e3
+    echo "$band $fine $&fghz $&startns $&iq $&iccma" >> vco_map.txt
+    if $fine = 128 and $band = $centre
+      wrdata vco_wave.txt ckd ckq
+    end
+
+    * record the point and move the stage on
+    if $fine = 0
+      let fine0[$band] = fghz
+    end
+    if $fine = 128
+      let fine128[$band] = fghz
+    end
+    if $fine = 255
+      let fine255[$band] = fghz
+    end
+    if $stage = 0
+      let next = $step + 1
+      set step = "$&next"
+    end
+    if $stage = 1
+      if fghz le $window_high
+        set below = $band
+      else
+        set above = $band
+      end
+    end
+  end
 end
 .endc
 .end

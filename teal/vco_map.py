@@ -2,8 +2,10 @@
 
 The bench writes one row per simulated point (band, fine code, frequency,
 start time, I-to-Q phase, current) and a waveform of the I and Q clocks at
-mid code on the band centred nearest 5 GHz. We take the coverage of the
-4.75 to 5.25 GHz window from the table and the I/Q phase from the waveform.
+mid code on the band centred nearest 5 GHz. It runs only the two ends of the
+map, the bands around the 4.75 to 5.25 GHz window and the mid-code bands, so
+we check that the points it ran are in the order the design promises before
+taking the range from the ends and the coverage from the window bands.
 """
 
 import math
@@ -16,6 +18,9 @@ WINDOW_GHZ = (4.75, 5.25)
 COLUMNS = ("band", "fine", "f_ghz", "start_ns", "iq_deg", "icc_ma")
 FINE_MID = 128
 FINE_ENDS = (0, 255)
+LOWEST_POINT = (31, 0)
+HIGHEST_POINT = (0, 255)
+FAILED = "failed"
 
 
 class MapError(ValueError):
@@ -30,9 +35,12 @@ def read_table(path):
     if not lines or tuple(lines[0]) != COLUMNS:
         raise MapError(f"{path}: header must be {' '.join(COLUMNS)}")
     rows = []
+    seen = set()
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(COLUMNS):
             raise MapError(f"{path}:{number}: expected {len(COLUMNS)} fields, got {len(fields)}")
+        if FAILED in fields:
+            raise MapError(f"{path}:{number}: measure failed at band {fields[0]} fine {fields[1]}")
         try:
             values = [float(field) for field in fields]
         except ValueError:
@@ -44,10 +52,38 @@ def read_table(path):
         row["fine"] = int(row["fine"])
         if row["f_ghz"] <= 0:
             raise MapError(f"{path}:{number}: frequency must be positive")
+        point = (row["band"], row["fine"])
+        if point in seen:
+            raise MapError(f"{path}:{number}: band {point[0]} fine {point[1]} appears twice")
+        seen.add(point)
         rows.append(row)
     if not rows:
         raise MapError(f"{path}: no rows")
     return rows
+
+
+def check_order(rows):
+    """Fail unless the frequency falls as the band code rises and rises with
+    the fine code. Every pair of points whose codes are ordered is compared,
+    because the bench runs only a few points of most bands."""
+    points = sorted((row["band"], row["fine"], row["f_ghz"]) for row in rows)
+    for band, fine, f_ghz in points:
+        for other_band, other_fine, other_ghz in points:
+            if (other_band, other_fine) == (band, fine):
+                continue
+            if other_band >= band and other_fine <= fine and other_ghz >= f_ghz:
+                raise MapError(
+                    f"map out of order: band {other_band} fine {other_fine} at {other_ghz:.4f} GHz "
+                    f"is not below band {band} fine {fine} at {f_ghz:.4f} GHz")
+
+
+def map_ends(rows):
+    """Lowest and highest frequency of the map, taken at its two end points."""
+    by_point = {(row["band"], row["fine"]): row["f_ghz"] for row in rows}
+    for point in (LOWEST_POINT, HIGHEST_POINT):
+        if point not in by_point:
+            raise MapError(f"no row for band {point[0]} fine {point[1]}")
+    return by_point[LOWEST_POINT], by_point[HIGHEST_POINT]
 
 
 def band_ranges(rows):
@@ -148,12 +184,15 @@ def read_wave(path, settled_from=0.5):
 
 def figures(table_path, wave_path=None):
     rows = read_table(table_path)
+    check_order(rows)
+    low, high = map_ends(rows)
     ranges = band_ranges(rows)
     up, down, step = fine_reach(rows)
     result = {
-        "low_ghz": min(low for low, _ in ranges.values()),
-        "high_ghz": max(high for _, high in ranges.values()),
+        "low_ghz": low,
+        "high_ghz": high,
         "gap_mhz": gap_mhz(ranges),
+        # worst over the points the bench ran, not over the whole map
         "start_ns": max(row["start_ns"] for row in rows),
         "fine_up_pct": up,
         "fine_down_pct": down,

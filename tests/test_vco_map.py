@@ -71,6 +71,7 @@ def test_missing_table_raises(tmp_path):
     HEADER + "0 0 five 0.6 88 8.9\n",
     HEADER + "0 0 nan 0.6 88 8.9\n",
     HEADER + "0 0 -5.0 0.6 88 8.9\n",
+    HEADER + "0 0 5.0 0.6 88 8.9\n0 0 5.0 0.6 88 8.9\n",
 ])
 def test_garbled_table_raises(tmp_path, text):
     path = tmp_path / "map.txt"
@@ -115,6 +116,10 @@ def mid_rows(mid):
     return rows
 
 
+# the two ends of the map and the slowest start, as the bench runs them
+ENDS = [(31, 0, 3.61), (31, 255, 3.88), (0, 255, 6.98)]
+
+
 # band 14 reaches 3 % up and 2 % down, band 15 reaches 2.5 % up and 3.5 % down;
 # the steps at mid code are 2 % and 1 %
 MID = [(14, 5.0 * 0.98, 5.0, 5.0 * 1.03), (15, 4.9 * 0.965, 4.9, 4.9 * 1.025),
@@ -139,8 +144,8 @@ def test_fine_reach_needs_mid_rows(tmp_path):
 @pytest.mark.parametrize("order", [1, -1])
 def test_figures_pick_extremes_in_either_order(tmp_path, order):
     path = tmp_path / "map.txt"
-    rows = mid_rows(MID)[::order]
-    starts = {14: 0.4, 15: 1.3, 16: 0.7}
+    rows = (ENDS + mid_rows(MID))[::order]
+    starts = {0: 0.3, 14: 0.4, 15: 1.3, 16: 0.7, 31: 0.5}
     with open(path, "w") as handle:
         handle.write(HEADER)
         for band, fine, f_ghz in rows:
@@ -150,22 +155,22 @@ def test_figures_pick_extremes_in_either_order(tmp_path, order):
     _, clock_q = sine(5e9, phase_deg=88)
     np.savetxt(wave, np.column_stack((time, clock_i, clock_q)), header="time ckd ckq", comments="")
     result = vco_map.figures(path, wave)
-    assert result["low_ghz"] == pytest.approx(4.851 * 0.97)
-    assert result["high_ghz"] == pytest.approx(5.0 * 1.03)
+    assert result["low_ghz"] == pytest.approx(3.61)
+    assert result["high_ghz"] == pytest.approx(6.98)
     assert result["start_ns"] == pytest.approx(1.3)
     assert result["iq_phase_deg"] == pytest.approx(88, abs=0.5)
     assert result["wave_ghz"] == pytest.approx(5.0, rel=1e-3)
 
 
 def test_missing_waveform_raises(tmp_path):
-    path = write_table(tmp_path / "map.txt", mid_rows(MID))
-    with pytest.raises(vco_map.MapError):
+    path = write_table(tmp_path / "map.txt", ENDS + mid_rows(MID))
+    with pytest.raises(vco_map.MapError, match="no waveform"):
         vco_map.figures(path, tmp_path / "absent.txt")
 
 
 def test_main_prints_figures(tmp_path, capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    path = write_table(tmp_path / "map.txt", mid_rows(MID))
+    path = write_table(tmp_path / "map.txt", ENDS + mid_rows(MID))
     time, clock_i = sine(5e9)
     _, clock_q = sine(5e9, phase_deg=90)
     np.savetxt(tmp_path / "vco_wave.txt", np.column_stack((time, clock_i, clock_q)),
@@ -174,6 +179,8 @@ def test_main_prints_figures(tmp_path, capsys, monkeypatch):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert math.isclose(float(printed["iq_phase_deg"]), 90, abs_tol=0.5)
     assert float(printed["gap_mhz"]) == pytest.approx(100)
+    assert float(printed["low_ghz"]) == pytest.approx(3.61)
+    assert float(printed["high_ghz"]) == pytest.approx(6.98)
 
 
 def test_start_of_waveform_is_ignored(tmp_path):
@@ -189,3 +196,70 @@ def test_start_of_waveform_is_ignored(tmp_path):
     time, clock_i, clock_q = vco_map.read_wave(wave)
     assert vco_map.frequency(time, clock_i) == pytest.approx(5e9, rel=1e-3)
     assert vco_map.iq_phase_deg(time, clock_i, clock_q) == pytest.approx(90, abs=0.5)
+
+
+def test_failed_point_names_its_codes(tmp_path):
+    path = tmp_path / "map.txt"
+    path.write_text(HEADER + "31 0 3.61 0.6 88 8.9\n12 255 failed failed failed failed\n")
+    with pytest.raises(vco_map.MapError, match="measure failed at band 12 fine 255"):
+        vco_map.read_table(path)
+
+
+# bands 10 to 13 reach the window, band 9 and band 14 are the neighbours outside
+# it, and bands 7 and 15 are bisection points at fine 0
+WALK = ENDS + [(7, 0, 5.60), (15, 0, 4.45), (9, 0, 5.30), (10, 0, 5.20), (10, 255, 5.56),
+               (11, 0, 5.05), (11, 255, 5.40), (12, 0, 4.90), (12, 255, 5.25),
+               (13, 0, 4.75), (13, 255, 5.09), (14, 255, 4.70)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_reduced_map_figures(tmp_path, order):
+    rows = vco_map.read_table(write_table(tmp_path / "map.txt", WALK[::order]))
+    vco_map.check_order(rows)
+    assert vco_map.map_ends(rows) == (3.61, 6.98)
+    assert vco_map.gap_mhz(vco_map.band_ranges(rows)) == 0
+
+
+# band 10 stops 30 MHz short of the window top, with band 9 above it at fine 0
+TOP_GAP = ENDS + [(9, 0, 5.30), (10, 0, 4.95), (10, 255, 5.22), (11, 0, 4.80), (11, 255, 5.10),
+                  (12, 0, 4.65), (12, 255, 4.95), (13, 255, 4.70)]
+# band 12 stops 40 MHz short of the window bottom, with band 13 below it at fine 255
+BOTTOM_GAP = ENDS + [(9, 0, 5.30), (10, 0, 5.05), (10, 255, 5.40), (11, 0, 4.90), (11, 255, 5.25),
+                     (12, 0, 4.79), (12, 255, 5.10), (13, 255, 4.72)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("table, gap", [(TOP_GAP, 30), (BOTTOM_GAP, 40)])
+def test_reduced_map_sees_edge_gaps(tmp_path, order, table, gap):
+    rows = vco_map.read_table(write_table(tmp_path / "map.txt", table[::order]))
+    vco_map.check_order(rows)
+    assert vco_map.gap_mhz(vco_map.band_ranges(rows)) == pytest.approx(gap, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("swap", [((11, 0), (12, 0)), ((12, 0), (12, 255)), ((10, 255), (11, 0))])
+def test_map_out_of_order_raises(tmp_path, order, swap):
+    frequencies = {(band, fine): f_ghz for band, fine, f_ghz in WALK}
+    first, second = swap
+    frequencies[first], frequencies[second] = frequencies[second], frequencies[first]
+    table = [(band, fine, f_ghz) for (band, fine), f_ghz in frequencies.items()]
+    rows = vco_map.read_table(write_table(tmp_path / "map.txt", table[::order]))
+    with pytest.raises(vco_map.MapError, match="out of order"):
+        vco_map.check_order(rows)
+
+
+@pytest.mark.parametrize("missing", [(31, 0), (0, 255)])
+def test_map_ends_are_required(tmp_path, missing):
+    table = [row for row in WALK if row[:2] != missing]
+    rows = vco_map.read_table(write_table(tmp_path / "map.txt", table))
+    with pytest.raises(vco_map.MapError, match=f"band {missing[0]} fine {missing[1]}"):
+        vco_map.map_ends(rows)
+
+
+def test_map_ends_are_not_table_extremes(tmp_path):
+    # a band 5 faster than band 0 is caught by the order check, not hidden in the ends
+    table = [(31, 0, 3.61), (0, 255, 6.98), (5, 0, 7.50)]
+    rows = vco_map.read_table(write_table(tmp_path / "map.txt", table))
+    assert vco_map.map_ends(rows) == (3.61, 6.98)
+    with pytest.raises(vco_map.MapError, match="out of order"):
+        vco_map.check_order(rows)
