@@ -1,6 +1,9 @@
 TEAL deserialiser timing bench (L1 and L2 cml_demux windows)
 
-.param td1=0.8n td3=0.8n
+* Source delays of the first point. At typ the D0 source then changes at the
+* reference sampler's own instant and the L2 source sits mid-window.
+* scripts/deser.tcl sets both again for every later point.
+.param td1=820p td3=770p
 
 * supplies
 vcc vcc 0 {vcc}
@@ -115,24 +118,18 @@ cl2san l2san 0 10f
 cl2sbp l2sbp 0 10f
 cl2sbn l2sbn 0 10f
 
-* The shunt on every node and the 5 ps step keep the transient from stalling
-* on the HBTs near start-up. A 10 ps step stalls.
+* The shunt on every node and the 2.5 ps step keep the transient from stalling
+* on the HBTs. A 10 ps step stalls near start-up, and a 5 ps step stalls at
+* some delays that put a demux input transition within a few ps of its clock
+* edge, which is where the window search places its points.
 .option rshunt=1e12
 
 .control
 set wr_singlescale
 set wr_vecnames
-let step = 0
-while step < 20
-  let delay1 = 0.8n + step*10p
-  let delay3 = 0.8n + step*20p
-  alterparam td1 = $&delay1
-  alterparam td3 = $&delay3
-  reset
-  tran 5p 6n
-  wrdata deser_step_$&step v(s1pr)-v(s1nr) v(s2pr)-v(s2nr) v(s3pr)-v(s3nr) v(ck5p)-v(ck5n) v(ck2ip)-v(ck2in) v(ck2qp)-v(ck2qn) v(ck4p)-v(ck4n) v(srp)-v(srn) v(lrp)-v(lrn) v(l1ap)-v(l1an) v(l1bp)-v(l1bn) v(m1ap)-v(m1an) v(m1bp)-v(m1bn) v(l2sap)-v(l2san) v(l2sbp)-v(l2sbn) v(l2aap)-v(l2aan) v(l2abp)-v(l2abn) v(l2bap)-v(l2ban) v(l2bbp)-v(l2bbn) v(l2cap)-v(l2can) v(l2cbp)-v(l2cbn) v(l2dap)-v(l2dan) v(l2dbp)-v(l2dbn)
-  let step = step + 1
-end
+set numdgt=10
+tran 2.5p 6n
+wrdata deser_point v(s1pr)-v(s1nr) v(s2pr)-v(s2nr) v(s3pr)-v(s3nr) v(ck5p)-v(ck5n) v(ck2ip)-v(ck2in) v(ck2qp)-v(ck2qn) v(ck4p)-v(ck4n) v(srp)-v(srn) v(lrp)-v(lrn) v(l1ap)-v(l1an) v(l1bp)-v(l1bn) v(m1ap)-v(m1an) v(m1bp)-v(m1bn) v(l2sap)-v(l2san) v(l2sbp)-v(l2sbn) v(l2aap)-v(l2aan) v(l2abp)-v(l2abn) v(l2bap)-v(l2ban) v(l2bbp)-v(l2bbn) v(l2cap)-v(l2can) v(l2cbp)-v(l2cbn) v(l2dap)-v(l2dan) v(l2dbp)-v(l2dbn)
 .endc
 
 .end

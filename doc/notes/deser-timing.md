@@ -96,10 +96,10 @@ state moves all streams together by a whole number of cycles.
 benches/deser.sp runs the real clock chain (a 5 GHz sine at data level through
 200 ohm, clk_buf, cml_div2, clk_buf) into two L1 demuxes, one of each type,
 with an L2 behind each of their four outputs and one more L2 fed by its own
-source. The swept sources are PRBS7 segments at data level with 40 ps ramps,
-240 ohm like a sampler output for L1 and 600 ohm like a demux output for L2.
-Twenty steps move the L1 sources across one 200 ps bit and the L2 source
-across one 400 ps bit. The three other L2 demuxes and the two edge-stream L1
+source. The sources are PRBS7 segments at data level with 40 ps ramps, 240 ohm
+like a sampler output for L1 and 600 ohm like a demux output for L2. The delay
+td1 moves both L1 sources (the D1 one runs 100 ps behind the D0 one) and td3
+moves the L2 source. The three other L2 demuxes and the two edge-stream L1
 demuxes are stand-in capacitors of 35 fF per clock pin, because the full set
 made a corner run too slow for the shared machine.
 
@@ -108,9 +108,9 @@ the instants where D0 and E1 really change, and the L1 outputs give the same
 for L2. teal/window.py reads the tables, finds the run of phases where each
 demux keeps one alignment with no bit error, and prints the window and the
 margin each side of the real instant. The edge between a passing and a failing
-step is taken half way, so each figure carries half a step of uncertainty
-(5 ps at L1, 10 ps at L2). l1_margin_ps already has the 30 ps
-divider-to-sampler skew taken off.
+point is taken half way, so each figure carries half the final bracket of
+uncertainty (at most 5 ps at L1 and 10 ps at L2). l1_margin_ps already has the
+30 ps divider-to-sampler skew taken off.
 
 | Figure | Meaning | Needed |
 |---|---|---|
@@ -124,36 +124,77 @@ divider-to-sampler skew taken off.
 | l2_chain_bits | bits compared for l2_chain_errors | |
 
 A window printed as a whole bit (200 or 400 ps) means that the demux changed
-from one bit to the next between two neighbouring steps without a failing step
-in between, so its aperture is below the step.
+from one bit to the next between two neighbouring points without a failing
+point in between, so its aperture is below the bracket.
+
+## Window search
+
+The bench is a command, scripts/deser.tcl. It runs the deck once for each pair
+of delays, each point a fresh 6 ns transient, and after every point asks
+`python3 -m teal.window --next` for the next pair. The first point takes the
+delays written in the deck, which at typ put the D0 source on the reference
+sampler's instant and the L2 source in the middle of its window. The chain
+check uses the point nearest the D0 instant, which is normally this first one.
+
+A source delayed by one whole bit is sampled the same way with the alignment
+one higher, so every point also tells us about the phase one bit away, and
+both edges of a window are searched at once. A demux switches from one bit to
+the next where its input changes at its own clock crossing, so each window's
+first cut goes to that crossing, measured in the first point. Later cuts walk
+away from it, 9 ps at L1 and 18 ps at L2 and then twice as far each time,
+until the edge is bracketed, and then halve the bracket. The search stops when
+both edges of every window lie between a passing and a failing point at most
+10 ps apart at L1 and 20 ps at L2, and it gives up after 16 points. The two L1
+windows share td1, so each point serves the one with the wider bracket, and
+the other learns from it too. A point that fails at every alignment lies in
+the aperture, so a bracket ending on it looks for its edge right there.
+
+At typ the switch lies about 4 ps before the L1 clock crossing and 2 ps before
+the L2 one, so three points are enough: the first, the crossing, and one step
+back. A corner then costs about a fifth of the old sweep of twenty points
+(2.6 against 13 CPU minutes at typ, run side by side on the same machine). An
+expected edge that is 30 ps off costs about four more points.
+
+The transient runs with a 2.5 ps maximum step. With 5 ps, ngspice stopped
+with "Timestep too small" at some delays that put the L1 input transition a
+few ps after the switch (td1 from 931 to 932.5 ps at typ, and 930 ps with
+td3 = 970 ps), always about 5 ps after an L1 clock crossing. The fixed sweep
+never met such a delay, but the search looks for exactly these places. With
+2.5 ps every one of them ran, and so did 25 points with td1 from 924 to 936 ps
+in 0.5 ps steps.
 
 ## Results
 
-Schematic with wire-load estimates, bias from the bench replicas, hand runs of
-benches/deser.sp with the corner header of signoff (20 steps each).
+Schematic with wire-load estimates, bias from the bench replicas, runs of
+`signoff sim signoff/teal.toml deser --corner CORNER` with the window search.
 
 | Figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| sampler_tcq_ps | 9.3 | 11.4 | 10.0 | 7.5 |
-| l1_d0_window_ps | 200 | 200 | 190 | 200 |
-| l1_d0_early_ps / late | 92 / 108 | 87 / 113 | 84 / 106 | 89 / 111 |
-| l1_e1_early_ps / late | 91 / 109 | 86 / 114 | 83 / 107 | 88 / 112 |
-| l1_d1_window_ps | 200 | 200 | 200 | 190 |
-| l1_d1_early_ps / late | 92 / 108 | 87 / 113 | 94 / 106 | 89 / 101 |
-| l1_e0_early_ps / late | 91 / 109 | 86 / 114 | 93 / 107 | 88 / 102 |
-| l1_margin_ps | 61 | 56 | 53 | 58 |
+| sampler_tcq_ps | 9.2 | 11.5 | 10.0 | 7.4 |
+| l1_d0_window_ps | 200 | 200 | 200 | 200 |
+| l1_d0_early_ps / late | 89 / 111 | 85 / 115 | 88 / 112 | 93 / 107 |
+| l1_e1_early_ps / late | 88 / 112 | 84 / 116 | 87 / 113 | 92 / 108 |
+| l1_d1_window_ps | 200 | 200 | 191 | 200 |
+| l1_d1_early_ps / late | 89 / 111 | 85 / 115 | 88 / 103 | 93 / 107 |
+| l1_e0_early_ps / late | 88 / 112 | 84 / 116 | 87 / 104 | 92 / 108 |
+| l1_margin_ps | 58 | 54 | 57 | 62 |
 | l2_window_ps | 400 | 400 | 400 | 400 |
-| l2_d0_early_ps / late | 176 / 224 | 169 / 230 | 180 / 220 | 185 / 215 |
-| l2_d1_early_ps / late | 274 / 126 | 267 / 133 | 278 / 122 | 284 / 116 |
-| l2_margin_ps | 126 | 133 | 122 | 116 |
+| l2_d0_early_ps / late | 183 / 216 | 177 / 222 | 175 / 224 | 189 / 211 |
+| l2_d1_early_ps / late | 281 / 119 | 274 / 126 | 273 / 127 | 287 / 113 |
+| l2_margin_ps | 119 | 126 | 127 | 113 |
 | l2_chain_errors (bits) | 0 (40) | 0 (40) | 0 (40) | 0 (40) |
+| points | 3 | 3 | 4 | 3 |
 
-The L1 demuxes sample 101 to 114 ps after the real transition, a little late
+The L1 demuxes sample 103 to 116 ps after the real transition, a little late
 of mid-bit, because the divider and clk_buf together take longer than the
-sampler's clock-to-output delay. The L2 demuxes sample 116 to 133 ps after the
+sampler's clock-to-output delay. The L2 demuxes sample 113 to 127 ps after the
 D1 type L1 outputs change and 100 ps later than that after the D0 type ones,
 which is the spacing of the two L1 clock phases. The smallest L2 margin is
 therefore always on the late side of the D1 type streams.
+
+These figures agree with those of the old fixed sweep (20 points of 10 ps at
+L1 and 20 ps at L2) to within its step. The largest moves are 4 ps in
+l1_margin_ps and 7 ps in l2_margin_ps.
 
 The divider alone, driven by a clk_buf from a sine through 200 ohm, divides
 from 2 to 7 GHz at all four corners with Q lagging I by 90 degrees.
