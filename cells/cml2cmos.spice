@@ -2,14 +2,14 @@
 .subckt cml2cmos ip in out vshift vbias vcc vdd vss
 
 * followers
-xqfp vcc ip fp vss npn13G2 Nx=1
-xqfn vcc in fn vss npn13G2 Nx=1
+xqfp vcc ip fp vss npn13G2 Nx=1 selft=0
+xqfn vcc in fn vss npn13G2 Nx=1 selft=0
 
 * level shift
 xrs1p fp tp vss rppd w=1e-6 l=9.6e-6                             ; 2.5 kohm
 xrs1n fn tn vss rppd w=1e-6 l=9.6e-6
-xqpp tp vbias pep vss npn13G2 Nx=1                                ; follower bias from vbn, about 40 uA
-xqpn tn vbias pen vss npn13G2 Nx=1
+xqpp tp vbias pep vss npn13G2 Nx=1 selft=0                                ; follower bias from vbn, about 40 uA
+xqpn tn vbias pen vss npn13G2 Nx=1 selft=0
 xrpp pep vss vss rppd w=1e-6 l=23.1e-6                           ; 6 kohm
 xrpn pen vss vss rppd w=1e-6 l=23.1e-6
 xrs2p tp sp vss rppd w=1e-6 l=14.2e-6                            ; 3.7 kohm

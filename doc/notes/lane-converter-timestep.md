@@ -1,13 +1,53 @@
-# Lane runs stall in the clock converter
+# Whole-slice runs stall after a NaN in the HBT self-heating
 
-In the first whole-lane runs the time step collapsed to 1e-23 s in the clock cml2cmos
-(xdes.xcvck), at the npn13G2 that pulls its shifted node down (xqpn), after ngspice reported a
-NaN in the HBT self-heating temperature. At typ it happened 1.3 ns into the supply ramp; with
-10 Gohm shunts on every node (`rshunt=1e10`) the same run went on to 13.1 ns at typ and failed
-there, and at fast_cold the idle run failed the same way. Gear integration failed sooner
-(3.6 ns). The sixteen data converters, which have the same devices, never stalled, so the
-clock converter's input (a cml_div2 output at 1.25 GHz) is the likely difference.
+The first idle runs of the slice at typ and fast_cold stopped with the time step collapsing to
+1e-23 s. Just before, ngspice printed that the VBIC temperature-limiting function had received
+a NaN. The device named in the stall is only the last npn13G2 in the netlist. With the clock
+converter listed first the run got to 10.9 ns and stalled in another converter, and with
+self-heating off in the four HBTs of every cml2cmos it stalled at 8.6 ns in a demux latch. The
+named devices were in plain forward operation (Vce 1.07 V, Ic 44 µA, 0.02 K of self-heating).
+The sparse solver, gear integration, reltol=1e-4 and gmin=1e-10 only moved the stall between
+1.3 and 15.8 ns.
 
-The cause is not found yet. The next step is a deck with the clock path alone (cml_div2,
-clk_buf, cml2cmos and the bias block held as in the lane) to see the node voltages of xqpn at
-the failing step, and whether its collector is driven below its emitter.
+No single group of cells causes it. Runs with self-heating on in one group only (CTLE,
+samplers and latches, the ring with its buffers and dividers, demux, cml2cmos, bias, DAC) all
+completed, and so did several pairs. With it on everywhere except cml2cmos, or in demux,
+cml2cmos, bias and the ring together, the run failed. We did not get it into a short deck. The
+same message and a time-step failure that goes away with self-heating off are known on the
+kit's own issue tracker ("Transient simulation converges on one computer but not on another",
+IHP Open PDK), where the advice is `selft=0` on the instances.
+
+## Workaround
+
+Self-heating is off (`selft=0`) in the 19 npn13G2 of bias and the 4 of every cml2cmos. These
+devices carry 2.5 to 100 µA at under 1.6 V, except the 250 µA unit replica, so their
+self-heating is a few tenths of a kelvin, and about 3 K for the replica (11 kK/W for Nx=1).
+Every other HBT keeps it. With this
+change the idle run at typ ran its whole 30.4 ns.
+
+What it changes, from runs at typ:
+
+| Figure | Self-heating on | Off in bias and cml2cmos |
+|---|---|---|
+| cml2cmos mid-level | 0.8633 V | 0.8615 V |
+| cml2cmos delay | 467.0 ps | 466.1 ps |
+| cml2cmos duty | 49.905 % | 49.928 % |
+| cml2cmos tail room | 0.4142 V | 0.4131 V |
+
+In the bias block alone (operating point at typ, both ways) vbm and vcm move by less than
+0.01 mV and vshift by 0.9 mV, but vbn rises by 2.0 mV, from 1.0184 to 1.0204 V. The unit
+replica carries 250 µA, and without its own self-heating it no longer follows the tail units,
+which keep theirs, so every vbn tail in the slice runs about 1 % above its design current. The
+block benches bias their tails from their own self-heated replicas and do not see this.
+
+## Operating points and the stop time
+
+The same NaN hits single operating points of the clocking parent. At typ, band 15 fine 128
+and band 14 fine 255 failed with the sparse solver alone, passed with 10 Gohm shunts
+(`rshunt=1e10`) or with gmin=1e-11, and which of these passes changes from code to code. The
+lane script therefore tries three solver settings in turn for every operating point, and a map
+point that fails with all three is taken at the next fine code.
+
+Whole-slice transients have also collapsed exactly at their stop time (the pulse deck at 7,
+7.05 and 7.5 ns, not at 8 ns), after every earlier point was solved. The lane keeps such a run
+and says so on its error output. A collapse anywhere else fails the bench.
