@@ -141,3 +141,83 @@ logic and model cases wait for those parts.
      - Estimate the phase noise at each corner from device noise, inject it as a random walk
        in the closed-loop model, and give it a share of the phase budget.
      - Model not built yet: pending row ``review2_ring_phase_noise``.
+
+Third review
+------------
+
+The third review read the landed slice and ran parts of it. Cases T2, T3, T4, T7 and T10 bear
+on the lane and are fixed; the others are open and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The ring's frequency follows VCC through the cross-coupled tail reference, about
+       -680 ppm/mV at typ, so 1 mV of ripple at 10 MHz is worth 0.6 UI of phase.
+     - blocker
+     - Not fixed yet.
+     - Pending row ``review3_vcc_pushing``.
+   * - T2
+     - The idle run corrected the fine code at a fixed 156 ppm a code and could end on a
+       code it never measured; one failed map point ended the search.
+     - major
+     - The correction uses the slope of the measured map on the chosen band and is
+       followed by another calibration run, so the lane always runs on a measured code. A
+       map point that fails is taken at the next fine code, and every operating point tries
+       three solver settings.
+     - ``lane`` figures calibration_runs, map_ghz, oscillator_ghz and map_error_ppm at every
+       corner.
+   * - T3
+     - The oscillator drifts for tens of nanoseconds after the start-up switches open,
+       because the bias block settles to its state in the running slice.
+     - major
+     - A settle run with traffic gives every bias net and HBT thermal node its settled
+       value, the map is taken again in that state, and the calibration and lane runs start
+       from it (``doc/notes/lane-oscillator-settling.md``).
+     - ``lane`` figures period_shift_ppm and sampling_drift_ui, project rows
+       lane_period_shift and lane_sampling_drift.
+   * - T4
+     - Whole-slice runs stall after a NaN in the VBIC temperature limiting.
+     - blocker
+     - Self-heating off in bias and cml2cmos, a 50 ps reset edge, and one rerun with a 4 ps
+       maximum step after a stall (``doc/notes/lane-converter-timestep.md``).
+     - ``lane`` at every corner; the ``cml2cmos`` rows with the change.
+   * - T5
+     - The stress bench ends 12 ns after power-up, so the biased slice at 2.625 V is never
+       checked.
+     - major
+     - Not fixed yet.
+     - Pending row ``review3_stress_split``.
+   * - T6
+     - Nothing tells the logic that bias is ready.
+     - minor
+     - Not fixed yet.
+     - Pending row ``review3_bias_ready``.
+   * - T7
+     - A whole CI run took 306 CPU minutes.
+     - major
+     - The vco bench runs the map ends and the bands around the window, the deser bench
+       bisects each window, the lane makes one calibration run and searches the alignment
+       over one word.
+     - The README's CPU table from the whole CI run.
+   * - T8
+     - rx_slice.sch is label pins with no wires, written by a script.
+     - minor
+     - Not fixed yet.
+     - Pending row ``review3_schematic``.
+   * - T9
+     - The bias block uses sg13_hv devices where bias belongs on sg13_lv.
+     - minor
+     - Not fixed yet.
+     - Pending row ``review3_bias_devices``.
+   * - T10
+     - The lane's pulse deck drove 175 ps at half height, not one UI.
+     - minor
+     - The pulse is one UI of 30 ps edges.
+     - ``lane`` figure pulse_peak_mv, 196 mV at typ against 200 mV in the review's run.

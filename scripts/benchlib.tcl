@@ -70,6 +70,16 @@ proc bench::includes {} {
 
 # ngspice in batch mode; any error line or a non-zero exit voids the run
 proc bench::ngspice {deck} {
+    lassign [bench::try_ngspice $deck] problem text
+    if {$problem ne ""} {
+        bench::fail $problem
+    }
+    return $text
+}
+
+# The same run, returning the problem (empty when the run is good) and the log, for searches
+# that must survive one failed point
+proc bench::try_ngspice {deck} {
     variable dir
     set log [file rootname $deck].log
     set here [pwd]
@@ -81,14 +91,14 @@ proc bench::ngspice {deck} {
     cd $here
     set text "[bench::read_file $log]\n[bench::read_file $errors]"
     if {$status} {
-        bench::fail "ngspice failed on [file tail $deck]: see $log"
+        return [list "ngspice failed on [file tail $deck]: see $log" $text]
     }
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*error|simulation interrupted|aborted|timestep too small} $line]} {
-            bench::fail "ngspice reported '[string trim $line]' in [file tail $deck]: see $log"
+            return [list "ngspice reported '[string trim $line]' in [file tail $deck]: see $log" $text]
         }
     }
-    return $text
+    return [list "" $text]
 }
 
 # name = value lines of a log or of a measurement's output

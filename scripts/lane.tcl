@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Whole receive lane on transistors: oscillator codes, idle run, transmitter placement, PRBS7 run
+# Whole receive lane on transistors: oscillator codes, settle and calibration runs, PRBS7 run
 source [file join [file dirname [info script]] benchlib.tcl]
 source [file join [file dirname [info script]] slice.tcl]
 
@@ -11,34 +11,46 @@ if {$mode ni {lane}} {
 # Run settings, all by count
 set target_ghz 5.000
 set compared_bits 256
-set latency_bits 128
-set search_bits 192
-set tail_bits 32
-set lane_clock_edge rising
-set idle_periods 52
+set word_bits 32
+set calibration_periods 64
+set release_ns 3.0
 set settle_ns 6.0
-set tx_start_ns 6.0
+set tx_start_ns 4.0
+set map_stop_ns 4.4
+set settle_span_ns 22.0
+set settle_average_ns 2.0
+set map_search_points 12
+set rate_tolerance 1e-3
+set lane_clock_edge rising
 set shift_ui 0.0
 if {[info exists ::env(LANE_SHIFT_UI)]} {
     set shift_ui $::env(LANE_SHIFT_UI)
 }
 
+# Sampler to lane output, lane 0 of a word: 6.3 ns at typ and 6.7 ns at slow_hot. The
+# comparison starts a word after it, so a longer latency never puts bits from before the
+# transmitter started into the first word, and the alignment search spans one word around it.
+set latency_ns 6.3
+
 set dir [bench::setup]
 
 # ngspice finds no operating point of the whole slice, and the bias block takes microseconds
 # to start from zero, far longer than a lane run. So the supplies ramp up from zero, and during
-# the first 3 ns bench switches hold every net of the bias block, scaled with VCC, at its own
-# operating point at this corner, and hold the transmitter's coupling capacitors at the
-# receiver's common mode. The switches open at 3 ns and the slice runs on its own from there.
-# Reset is held by the logic until the oscillator runs.
-set release_ns 3.0
-
+# the first 3 ns bench switches hold the bias block, the clocking parent and the HBT thermal
+# nodes at their settled values at this corner, scaled with VCC, and hold the transmitter's
+# coupling capacitors at the receiver's common mode. The switches open at 3 ns and the slice
+# runs on its own from there. Reset is held by the logic until the oscillator runs and falls
+# with a 50 ps edge; a step there stalled the time step in the demux behind it.
 proc lane_supplies {} {
     global release_ns
     return "vvcc vcc 0 pwl(0 0 1n \{vcc\})
 vvdd vdd 0 pwl(0 0 1n \{vdd\})
 iiref vcc iref pwl(0 0 1n 100u)
-brst rst 0 v = v(vdd) * (time < [expr {$release_ns + 1.5}]n ? 1 : 0)"
+vrst rst 0 pwl(0 0 1n \{vdd\} [expr {$release_ns + 1.5}]n \{vdd\} [expr {$release_ns + 1.55}]n 0)"
+}
+
+proc dc_supplies {} {
+    return "vvcc vcc 0 dc \{vcc\}\nvvdd vdd 0 dc \{vdd\}\niiref vcc iref dc 100u"
 }
 
 proc read_op {log} {
@@ -51,35 +63,65 @@ proc read_op {log} {
     return $values
 }
 
-proc bias_op {} {
-    if {[info exists ::bias_op]} {
-        return $::bias_op
-    }
-    set deck [file join $bench::dir bias_op.sp]
-    set text "lane: bias operating point\n[bench::includes]\n[dc_supplies]\n"
-    append text "xbias iref vbn vbm vcm vshift vcc vdd 0 bias\n"
-    append text ".control\nop\nprint all\n.endc\n.end\n"
-    bench::write_file $deck $text
-    set ::bias_op [read_op [bench::ngspice $deck]]
-    foreach port {vbn vbm vcm vshift} {
-        if {![dict exists $::bias_op $port]} {
-            bench::fail "bias operating point: no value for $port"
+proc require {values names what} {
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            bench::fail "$what: no value for $name"
         }
     }
-    return $::bias_op
 }
 
-proc dc_supplies {} {
-    return "vvcc vcc 0 dc \{vcc\}\nvvdd vdd 0 dc \{vdd\}\niiref vcc iref dc 100u"
+# Operating points of the clocking parent return NaN at some codes after the VBIC temperature
+# limiting received a NaN (band 15 fine 128 and band 14 fine 255 at typ). Which of a few solver
+# settings converges changes from code to code, so a deck with an operating point is run with
+# each in turn until one gives a good run. OPTIONS in the deck text stands for the setting.
+set op_settings {".option rshunt=1e10" ".option gmin=1e-11" ".option gmin=1e-10 rshunt=1e10"}
+
+proc op_run {deck text} {
+    foreach setting $::op_settings {
+        bench::write_file $deck [string map [list OPTIONS $setting] $text]
+        lassign [bench::try_ngspice $deck] problem log
+        if {$problem eq ""} {
+            return [list "" $log]
+        }
+        puts stderr "lane: $problem"
+    }
+    return [list "no solver setting gave an operating point for [file tail $deck]" $log]
 }
 
-# The clocking parent with the real clock loads of the slice. Its operating point does not
-# converge with the bias block in it, so here the bias nets are sources at the bias block's own
-# operating-point voltages; the idle run then measures the oscillator on the real bias block.
-proc clock_circuit {} {
+proc op_values {deck text} {
+    lassign [op_run $deck $text] problem log
+    if {$problem ne ""} {
+        bench::fail $problem
+    }
+    return [read_op $log]
+}
+
+# 1. Bias block at its loaded operating point
+#
+# The tails draw base current from vbn and the CTLE input pair from vcm. Solved without them,
+# vbn sat 7 mV high and the slice drifted for tens of nanoseconds after the switches opened,
+# so the bias block is solved with its loads as current sinks.
+set bias_ports {vbn vbm vcm vshift}
+
+proc bias_op {name {loads {}}} {
+    set deck [file join $bench::dir $name.sp]
+    set text "lane: bias operating point\n[bench::includes]\n[dc_supplies]\n"
+    append text "xbias iref vbn vbm vcm vshift vcc vdd 0 bias\n"
+    dict for {port current} $loads {
+        append text "iload$port $port 0 dc $current\n"
+    }
+    append text "OPTIONS\n.control\nop\nprint all\n.endc\n.end\n"
+    set values [op_values $deck $text]
+    require $values $::bias_ports "bias operating point"
+    return $values
+}
+
+# The clocking parent and its clock loads, with the bias nets as sources
+proc clock_circuit {bias} {
     set text ""
     foreach port {vbn vbm} {
-        append text "v$port $port 0 dc [dict get [bias_op] $port]\n"
+        append text "v$port $port 0 dc [dict get $bias $port]\n"
     }
     append text "xclk cki_p cki_n ckq_p ckq_n band4 band3 band2 band1 band0 fine7 fine6 fine5\
                  fine4 fine3 fine2 fine1 fine0 vbn vbm vcc vdd 0 clocking\n"
@@ -93,48 +135,244 @@ proc clock_circuit {} {
     return $text
 }
 
-# Operating point of the oscillator at its codes, for the start-up switches of the slice
-proc clock_op {band fine} {
-    set deck [file join $bench::dir clock_op.sp]
-    set text "lane: oscillator operating point\n[bench::includes]\n[dc_supplies]\n"
-    append text "[slice::code_sources $band $fine vdd]\n[clock_circuit]\n"
-    append text ".control\nop\nprint all\n.endc\n.end\n"
-    bench::write_file $deck $text
-    set values [read_op [bench::ngspice $deck]]
-    if {![dict exists $values xclk.ip]} {
-        bench::fail "oscillator operating point: no value for the ring"
+# Instances of the load deck and their paths in the slice
+set load_paths {
+    xclk xslice.xclk xd0 xslice.xd0 xd1 xslice.xd1 xe0 xslice.xe0 xe1 xslice.xe1
+    xr0 xslice.xr0 xr1 xslice.xr1 xdiv xslice.xdes.xdiv1 xctle xslice.xctle
+    xbuf2i xslice.xdes.xbuf2i xbuf2q xslice.xdes.xbuf2q xbuf4 xslice.xdes.xbuf4
+}
+set converters {xcvd0 xcvd1 xcvd2 xcvd3 xcvd4 xcvd5 xcvd6 xcvd7 xcve0 xcve1 xcve2 xcve3 xcve4 xcve5
+    xcve6 xcve7 xcvck}
+foreach converter $converters {
+    lappend load_paths $converter xslice.xdes.$converter
+}
+
+# Every DC load of the bias outputs at the oscillator's codes: the clocking parent with its
+# clock loads, the CTLE behind the termination, and the deserialiser's clock buffers and
+# converters. Inputs that the slice drives sit at static CML levels.
+proc loads_op {name bias band fine} {
+    set deck [file join $bench::dir $name.sp]
+    set text "lane: loads of the bias block\n[bench::includes]\n[dc_supplies]\n"
+    append text "[slice::code_sources $band $fine vdd]\n[clock_circuit $bias]\n"
+    foreach port {vcm vshift} {
+        append text "v$port $port 0 dc [dict get $bias $port]\n"
     }
+    append text "xterm inp inn vcm 0 rx_term\nxctle inp inn ctp ctn vbn vcc 0 ctle\n"
+    foreach buffer {xbuf2i xbuf2q xbuf4} {
+        append text "$buffer vdp vdn ${buffer}p ${buffer}n vbn vcc 0 clk_buf\n"
+    }
+    foreach converter $::converters {
+        append text "$converter vdp vdn ${converter}o vshift vbn vcc vdd 0 cml2cmos\n"
+    }
+    append text "OPTIONS\n.control\nop\nprint all\n"
+    foreach port $::bias_ports {
+        append text "let load_$port = -i(v$port)\nprint load_$port\n"
+    }
+    append text ".endc\n.end\n"
+    set values [op_values $deck $text]
+    require $values {xclk.ip load_vbn load_vbm load_vcm load_vshift} "load operating point"
     return $values
 }
 
-# Start-up switches. Each net of a block's operating point (thermal nodes of the HBTs too) is
-# held at its value scaled with VCC; held maps an operating point's instance name to its path here.
-proc precharge {held {transmitter 1}} {
+proc load_currents {values} {
+    set loads [dict create]
+    foreach port $::bias_ports {
+        dict set loads $port [dict get $values load_$port]
+    }
+    return $loads
+}
+
+# Thermal node of an npn13G2 instance: its t node, beside the s1 node of the same instance
+proc thermal_nodes {values} {
+    set nodes {}
+    foreach node [dict keys $values *.t] {
+        if {[dict exists $values [string range $node 0 end-2].s1]} {
+            lappend nodes $node
+        }
+    }
+    return $nodes
+}
+
+# 2. Band and fine code nearest the target, on the clocking parent with the real clock loads
+#
+# One ngspice run a point: each starts from its operating point, and a 5 fC pulse into one ring
+# node starts the ring. The period is taken over five periods after 2.2 ns, which fits down to
+# 2.8 GHz. The bias nets are sources at the given values, and the HBT thermal nodes, where
+# given, are sources at the settled rises of the slice, so the map sees the slice's own state.
+proc map_point {bias band fine} {
+    global map_stop_ns
+    set name map_${band}_$fine
+    set text "lane: oscillator at band $band fine $fine\n[bench::includes]\n[dc_supplies]\n"
+    append text "[slice::code_sources $band $fine vdd]\n[clock_circuit $bias]\n"
+    set count 0
+    dict for {node rise} [dict filter $bias script {node rise} {
+        expr {[string match *.t $node] && ![string match xbias.* $node]}
+    }] {
+        append text "vthermal[incr count] $node 0 dc $rise\n"
+    }
+    append text "ikick xclk.ip 0 pulse(0 100u 0.3n 10p 10p 50p 1)\nOPTIONS\n"
+    append text ".tran 2p ${map_stop_ns}n 0 5p\n.control\nrun\nlet ckd = v(cki_p) - v(cki_n)\n"
+    append text "meas tran ta when ckd=0 rise=1 td=2.2n\nmeas tran tb when ckd=0 rise=6 td=2.2n\n"
+    append text "let fghz = 5e-9 / (tb - ta)\necho \"map_ghz = \$&fghz\"\n.endc\n.end\n"
+    lassign [op_run [file join $bench::dir $name.sp] $text] problem log
+    if {$problem ne ""} {
+        puts stderr "lane: map point band $band fine $fine failed, $problem"
+        return {}
+    }
+    set figures [bench::figures $log]
+    if {![dict exists $figures map_ghz] || [dict get $figures map_ghz] <= 0} {
+        puts stderr "lane: map point band $band fine $fine gave no frequency"
+        return {}
+    }
+    return [dict get $figures map_ghz]
+}
+
+proc nearest {map target} {
+    set best ""
+    dict for {key ghz} $map {
+        set error [expr {abs($ghz - $target)}]
+        if {$best eq "" || $error < $best_error} {
+            set best $key
+            set best_error $error
+        }
+    }
+    return $best
+}
+
+# A point whose run fails is taken once more at the next fine code; the search stops only when
+# both fail.
+proc map_frequency {bias band fine} {
+    foreach code [list $fine [expr {$fine < 255 ? $fine + 1 : $fine - 1}]] {
+        if {[dict exists $::map [list $band $code]]} {
+            return [list $code [dict get $::map [list $band $code]]]
+        }
+        set ghz [map_point $bias $band $code]
+        if {$ghz ne ""} {
+            dict set ::map [list $band $code] $ghz
+            return [list $code $ghz]
+        }
+    }
+    bench::fail "oscillator map: no frequency at band $band near fine code $fine"
+}
+
+# Fine-code slope of the map on one band, in GHz a code, from the two measured codes nearest
+# the given one
+proc map_slope {band fine} {
+    set points {}
+    dict for {key ghz} $::map {
+        if {[lindex $key 0] == $band} {
+            lappend points [list [expr {abs([lindex $key 1] - $fine)}] [lindex $key 1] $ghz]
+        }
+    }
+    set points [lsort -real -index 0 $points]
+    if {[llength $points] < 2} {
+        bench::fail "oscillator map: fewer than two codes measured on band $band"
+    }
+    lassign [lindex $points 0] -> code_a ghz_a
+    lassign [lindex $points 1] -> code_b ghz_b
+    set slope [expr {($ghz_b - $ghz_a) / double($code_b - $code_a)}]
+    if {$slope <= 0} {
+        bench::fail "oscillator map: frequency does not rise with the fine code on band $band"
+    }
+    return $slope
+}
+
+# f falls with the band code, so the band is found by bisection at mid fine code. On that band
+# the fine code follows the secant of the measured map, which lands within a code or two in
+# three or four points.
+proc choose_codes {bias} {
+    global target_ghz map_search_points
+    set ::map [dict create]
+    set low 0
+    set high 31
+    while {$high - $low > 1} {
+        set band [expr {($low + $high) / 2}]
+        lassign [map_frequency $bias $band 128] code ghz
+        if {$ghz > $target_ghz} {
+            set low $band
+        } else {
+            set high $band
+        }
+    }
+    set mid [dict create]
+    foreach band [list $low $high] {
+        lassign [map_frequency $bias $band 128] code ghz
+        dict set mid [list $band $code] $ghz
+    }
+    set band [lindex [nearest $mid $target_ghz] 0]
+
+    set end [expr {[dict get $mid [nearest $mid $target_ghz]] < $target_ghz ? 255 : 0}]
+    map_frequency $bias $band $end
+    set fine 128
+    for {set point 0} {$point < $map_search_points} {incr point} {
+        set ghz [dict get $::map [list $band $fine]]
+        set next [expr {$fine + int(round(($target_ghz - $ghz) / [map_slope $band $fine]))}]
+        set next [expr {max(0, min(255, $next))}]
+        if {$next == $fine || [dict exists $::map [list $band $next]]} {
+            break
+        }
+        lassign [map_frequency $bias $band $next] fine ghz
+    }
+    set on_band [dict filter $::map script {key ghz} {expr {[lindex $key 0] == $band}}]
+    set best [nearest $on_band $target_ghz]
+
+    set table ""
+    dict for {key ghz} $::map {
+        append table "$key $ghz\n"
+    }
+    bench::write_file [file join $bench::dir map.txt] $table
+    return [list {*}$best [dict get $::map $best]]
+}
+
+# 3. Delay from a transmitter bit's centre to the peak of its pulse at the sampler input. One
+# UI of 30 ps edges (20 to 80 %) from the idle level, into the slice's own front end (bias,
+# termination, CTLE) loaded by four samplers on static clocks.
+proc pulse_delay {held} {
+    set centre_ns 5.05
+    set text "lane: pulse response at the sampler input\n[bench::includes]\n[lane_supplies]\n"
+    append text "vdp dp 0 pwl(0 0.5 4.975n 0.5 5.025n 1 5.075n 1 5.125n 0.5)\n"
+    append text "vdn dn 0 pwl(0 0.5 4.975n 0.5 5.025n 0 5.075n 0 5.125n 0.5)\n"
+    append text "xtx dp dn txp txn tx_nrz\nxch txp txn chp chn channel\n"
+    append text "xpadp chp vcc 0 rx_pad\nxpadn chn vcc 0 rx_pad\n"
+    append text "xbias iref vbn vbm vcm vshift vcc vdd 0 bias\n"
+    append text "xterm chp chn vcm 0 rx_term\n"
+    append text "xctle chp chn ctp ctn vbn vcc 0 ctle\n"
+    append text "vckh ckh 0 dc \{vcc-0.9\}\nvckl ckl 0 dc \{vcc-1.2\}\n"
+    foreach name {d0 d1 e0 e1} {
+        append text "x$name ctp ctn ckh ckl ${name}p ${name}n vbm vcc 0 sampler\n"
+    }
+    append text "[run_options]\n[precharge $held [dict get $held vcm]]\n"
+    append text ".tran 1p 8n 0 2p uic\n.control\nrun\nlet ctd = v(ctp) - v(ctn)\n"
+    # the centre of the main lobe at 90 % of the peak
+    append text "meas tran peak max ctd from=5n to=7n\nlet level = 0.9 * peak\n"
+    append text "meas tran early when ctd=\$&level rise=1 td=5n\n"
+    append text "meas tran late when ctd=\$&level fall=1 td=5n\nlet tpeak = (early + late) / 2\n"
+    append text "echo \"pulse_peak_v = \$&peak\"\necho \"pulse_peak_s = \$&tpeak\"\n.endc\n.end\n"
+    set deck [file join $bench::dir pulse.sp]
+    bench::write_file $deck $text
+    set figures [bench::figures [slice_run $deck 8]]
+    return [list [expr {[bench::figure $figures pulse_peak_s] * 1e9 - $centre_ns}] \
+                [bench::figure $figures pulse_peak_v]]
+}
+
+# Start-up switches. held maps nets of the deck to their values; each is held at its value
+# scaled with VCC as it ramps. vcm is the receiver's common mode for the coupling capacitors.
+proc precharge {held vcm {transmitter 1}} {
     global release_ns
     set vcc [bench::env SIGNOFF_VCC]
     set lines [list ".model swstart sw vt=0.5 vh=0.1 ron=10 roff=1e12" \
                    ".model swcouple sw vt=0.5 vh=0.1 ron=0.05 roff=1e12" \
                    "vstart start 0 pwl(0 1 ${release_ns}n 1 [expr {$release_ns + 0.1}]n 0)"]
     set count 0
-    foreach {values instance path} $held {
-        dict for {node value} $values {
-            if {[string match $instance.* $node]} {
-                set name $path[string range $node [string length $instance] end]
-            } elseif {$instance eq "xbias" && $node in {vbn vbm vcm vshift}} {
-                set name [string range $path 0 end-5]$node
-            } else {
-                continue
-            }
-            incr count
-            lappend lines "bstart$count held$count 0 v = $value * v(vcc) / $vcc" \
-                "sstart$count $name held$count start 0 swstart"
-        }
+    dict for {name value} $held {
+        incr count
+        lappend lines "bstart$count held$count 0 v = $value * v(vcc) / $vcc" \
+            "sstart$count $name held$count start 0 swstart"
     }
     if {$count < 5} {
         bench::fail "start-up switches: only $count nets to hold"
     }
     if {$transmitter} {
-        set vcm [dict get [bias_op] vcm]
         lappend lines "bcouple couple 0 v = $vcm * v(vcc) / $vcc" \
             "scouplep txp couple start 0 swcouple" "scouplen txn couple start 0 swcouple" \
             "scapp xtx.capp 0 start 0 swcouple" "scapn xtx.capn 0 start 0 swcouple"
@@ -155,199 +393,247 @@ proc run_options {} {
     return ".option method=trap klu rshunt=1e10"
 }
 
-# 1. Band and fine code nearest the target, on the clocking parent with the real clock loads.
-# One ngspice run a point: each starts from its operating point, and a 5 fC pulse into one ring
-# node starts the ring. The band is found by bisection (f falls with band), then the fine code.
-proc map_point {band fine} {
-    set name map_${band}_$fine
-    set text "lane: oscillator at band $band fine $fine\n[bench::includes]\n[dc_supplies]\n"
-    append text "[slice::code_sources $band $fine vdd]\n[clock_circuit]\n"
-    append text "ikick xclk.ip 0 pulse(0 100u 0.3n 10p 10p 50p 1)\n"
-    append text ".tran 2p 3.5n 0 5p\n.control\nrun\nlet ckd = v(cki_p) - v(cki_n)\n"
-    append text "meas tran ta when ckd=0 rise=1 td=2.2n\nmeas tran tb when ckd=0 rise=6 td=2.2n\n"
-    append text "let fghz = 5e-9 / (tb - ta)\necho \"map_ghz = \$&fghz\"\n.endc\n.end\n"
-    set deck [file join $bench::dir $name.sp]
-    bench::write_file $deck $text
-    set ghz [bench::figure [bench::figures [bench::ngspice $deck]] map_ghz]
-    if {$ghz <= 0} {
-        bench::fail "oscillator map: no frequency at band $band fine $fine"
+# Nets of one instance of a value dictionary, renamed to its path in the slice
+proc renamed {values instance path} {
+    set result [dict create]
+    dict for {node value} $values {
+        if {[string match $instance.* $node]} {
+            dict set result $path[string range $node [string length $instance] end] $value
+        }
     }
-    return $ghz
+    return $result
 }
 
-proc nearest {map target} {
-    set best ""
-    dict for {key ghz} $map {
-        set error [expr {abs($ghz - $target)}]
-        if {$best eq "" || $error < $best_error} {
-            set best $key
-            set best_error $error
+# Whole-slice runs stall now and then with the time step collapsing after a NaN in the VBIC
+# temperature limiting, at a time that moves with any change of the deck. A run that stalls is
+# made once more with a 4 ps maximum step in place of 5 ps, which changes every step after the
+# start. Runs have also collapsed exactly at their stop time (the pulse deck at 7, 7.05 and
+# 7.5 ns, not at 8 ns), after every point up to it was solved and written; such a run is kept.
+proc slice_run {deck stop_ns {retry 1}} {
+    lassign [bench::try_ngspice $deck] problem log
+    if {$problem eq ""} {
+        return $log
+    }
+    set times [regexp -all -inline {Timestep too small; time = ([-+0-9.eE]+)} $log]
+    if {![llength $times]} {
+        bench::fail $problem
+    }
+    foreach {match time} $times {
+        if {abs($time / ($stop_ns * 1e-9) - 1.0) > 1e-5} {
+            set text [bench::read_file $deck]
+            if {!$retry || ![string match "* 5p uic*" $text]} {
+                bench::fail $problem
+            }
+            puts stderr "lane: [file tail $deck] stalled at $time s, run again with a 4 ps step"
+            bench::write_file $deck [string map {" 5p uic" " 4p uic"} $text]
+            return [slice_run $deck $stop_ns 0]
         }
     }
-    return $best
+    puts stderr "lane: [file tail $deck] collapsed at its stop time, $time s, and is kept"
+    return $log
 }
 
-proc choose_codes {} {
-    global target_ghz
-    set map [dict create]
-    set low 0
-    set high 31
-    for {set step 0} {$step < 5} {incr step} {
-        set band [expr {($low + $high) / 2}]
-        set ghz [map_point $band 128]
-        dict set map [list $band 128] $ghz
-        if {$ghz > $target_ghz} {
-            set low $band
-        } else {
-            set high $band
-        }
-    }
-    foreach band [list $low $high] {
-        if {![dict exists $map [list $band 128]]} {
-            dict set map [list $band 128] [map_point $band 128]
-        }
-    }
-    set band [lindex [nearest $map $target_ghz] 0]
-
-    # f rises with the fine code
-    set low 0
-    set high 255
-    for {set step 0} {$step < 8} {incr step} {
-        set fine [expr {($low + $high) / 2}]
-        if {![dict exists $map [list $band $fine]]} {
-            dict set map [list $band $fine] [map_point $band $fine]
-        }
-        if {[dict get $map [list $band $fine]] < $target_ghz} {
-            set low $fine
-        } else {
-            set high $fine
-        }
-    }
-    foreach fine [list $low $high] {
-        if {![dict exists $map [list $band $fine]]} {
-            dict set map [list $band $fine] [map_point $band $fine]
-        }
-    }
-    set table ""
-    dict for {key ghz} $map {
-        append table "$key $ghz\n"
-    }
-    bench::write_file [file join $bench::dir map.txt] $table
-    set best [nearest [dict filter $map script {key ghz} {expr {[lindex $key 0] == $band}}] $target_ghz]
-    return [list {*}$best [dict get $map $best]]
-}
-
-# 2. Delay from a transmitter bit's centre to the peak of its pulse at the sampler input.
-# The front end is the slice's own (bias, termination, CTLE) loaded by four samplers.
-proc pulse_delay {} {
-    set ui_ns 0.1
-    set centre_ns 5.05
-    set text "lane: pulse response at the sampler input\n[bench::includes]\n[lane_supplies]\n"
-    append text "vdp dp 0 pwl(0 0.5 4.95n 0.5 4.975n 1 5.125n 1 5.15n 0.5)\n"
-    append text "vdn dn 0 pwl(0 0.5 4.95n 0.5 4.975n 0 5.125n 0 5.15n 0.5)\n"
-    append text "xtx dp dn txp txn tx_nrz\nxch txp txn chp chn channel\n"
-    append text "xpadp chp vcc 0 rx_pad\nxpadn chn vcc 0 rx_pad\n"
-    append text "xbias iref vbn vbm vcm vshift vcc vdd 0 bias\n"
-    append text "xterm chp chn vcm 0 rx_term\n"
-    append text "xctle chp chn ctp ctn vbn vcc 0 ctle\n"
-    append text "vckh ckh 0 dc \{vcc-0.9\}\nvckl ckl 0 dc \{vcc-1.2\}\n"
-    foreach name {d0 d1 e0 e1} {
-        append text "x$name ctp ctn ckh ckl ${name}p ${name}n vbm vcc 0 sampler\n"
-    }
-    append text "[run_options]\n[precharge [list [bias_op] xbias xbias]]\n"
-    append text ".tran 1p 7n 0 2p uic\n.control\nrun\nlet ctd = v(ctp) - v(ctn)\n"
-    # the centre of the main lobe at 90 % of the peak
-    append text "meas tran peak max ctd from=5n to=7n\nlet level = 0.9 * peak\n"
-    append text "meas tran early when ctd=\$&level rise=1 td=5n\n"
-    append text "meas tran late when ctd=\$&level fall=1 td=5n\nlet tpeak = (early + late) / 2\n"
-    append text "echo \"pulse_peak_v = \$&peak\"\necho \"pulse_peak_s = \$&tpeak\"\n.endc\n.end\n"
-    set deck [file join $bench::dir pulse.sp]
-    bench::write_file $deck $text
-    set figures [bench::figures [bench::ngspice $deck]]
-    return [expr {[bench::figure $figures pulse_peak_s] * 1e9 - $centre_ns}]
-}
-
-# 3. Idle and lane runs share every line but the transmitter's PWL
-proc slice_deck {name band fine pwl stop_ns vectors} {
+# 4. Settle, calibration and lane runs share every line but the transmitter's PWL
+proc slice_deck {name band fine pwl stop_ns vectors held {output ""}} {
     set text "lane: $name\n[bench::includes]\n[lane_supplies]\n"
     append text "[slice::code_sources $band $fine vdd]\n[slice::lane_loads]\n"
     append text "[slice::transmitter $pwl]\n[slice::instance]\n"
-    set held [list [bias_op] xbias xslice.xbias [clock_op $band $fine] xclk xslice.xclk]
-    append text "[kick xslice.xclk.ip]\n[run_options]\n[precharge $held]\n"
-    append text ".tran 2p ${stop_ns}n 0 5p uic\n"
+    append text "[kick xslice.xclk.ip]\n[run_options]\n"
+    append text "[precharge $held [dict get $held xslice.vcm]]\n"
+    if {$output eq ""} {
+        append text ".tran 2p ${stop_ns}n 0 5p uic\n"
+    } else {
+        lassign $output step start
+        append text ".option interp\n.tran $step ${stop_ns}n $start 5p uic\n"
+    }
     append text ".control\nrun\nwrite $name.raw $vectors\n.endc\n.end\n"
     set deck [file join $bench::dir $name.sp]
     bench::write_file $deck $text
-    bench::ngspice $deck
+    slice_run $deck $stop_ns
     return [file join $bench::dir $name.raw]
 }
 
-set idle_pwl "vdp dp 0 dc 0.5\nvdn dn 0 dc 0.5"
-set clock_vectors "v(xslice.cki_p) v(xslice.cki_n)"
-
-lassign [choose_codes] band fine map_ghz
-set delay_ns [pulse_delay]
-
-# Idle run: period and I edges at the sampler clock pins, with at most two fine-code corrections
-set idle_stop_ns [expr {$settle_ns + $idle_periods * 0.2 + 0.4}]
-for {set attempt 0} {$attempt < 3} {incr attempt} {
-    set raw [slice_deck idle $band $fine $idle_pwl $idle_stop_ns $clock_vectors]
-    set idle [bench::measure period --raw $raw --vector xslice.cki_p --minus xslice.cki_n \
-                  --periods $idle_periods --start ${settle_ns}e-9]
-    set period_ns [expr {[bench::figure $idle period_s] * 1e9}]
-    set osc_ghz [expr {1.0 / $period_ns}]
-    set error [expr {$osc_ghz / $target_ghz - 1.0}]
-    if {abs($error) < 0.0005} {
-        break
-    }
-    # about 156 ppm a code
-    set step [expr {int(round(-$error / 156e-6))}]
-    if {$step == 0} {
-        break
-    }
-    set fine [expr {max(0, min(255, $fine + $step))}]
+# PRBS7 on the transmitter at twice a given oscillator frequency, from tx_start_ns to stop_ns
+proc traffic {ghz stop_ns} {
+    global tx_start_ns
+    set ui_ns [expr {0.5 / $ghz}]
+    set bits [expr {int(ceil(($stop_ns - $tx_start_ns) / $ui_ns)) + 1}]
+    return [slice::prbs_pwl $bits $ui_ns $tx_start_ns 0x7f]
 }
-set last_edge_ns [expr {[bench::figure $idle last_edge_s] * 1e9}]
+
+# Calibration run: period and I edges at the sampler clock pins, over one PRBS7 pattern of
+# traffic at the map's rate. Data moves the ring's frequency (by about 1,400 ppm at typ, through
+# the bias lines and the clock loads), so the run that sets the transmitter carries data too.
+proc calibration_run {name band fine held ghz} {
+    global settle_ns calibration_periods
+    set stop_ns [expr {$settle_ns + ($calibration_periods + 1) * 0.2 + 0.4}]
+    set raw [slice_deck $name $band $fine [traffic $ghz $stop_ns] $stop_ns \
+                 "v(xslice.cki_p) v(xslice.cki_n)" $held]
+    return [bench::measure period --raw $raw --vector xslice.cki_p --minus xslice.cki_n \
+                --periods $calibration_periods --start ${settle_ns}e-9]
+}
+
+# Slow nodes of the slice after a settle run: every bias net and every HBT thermal node,
+# averaged over the last nanoseconds. The bias block reaches its state in the running slice only
+# tens of nanoseconds after the switches open (at typ vbn ends 10 mV under its operating point,
+# and the ring runs 4 % slower), so every later run starts from this state.
+proc settle_run {held band fine ghz} {
+    global release_ns settle_span_ns settle_average_ns
+    set stop_ns [expr {$release_ns + $settle_span_ns}]
+    set start_ns [expr {$stop_ns - $settle_average_ns}]
+    set raw [slice_deck settle $band $fine [traffic $ghz $stop_ns] $stop_ns "" $held \
+                 [list 20p [expr {$start_ns - 0.1}]n]]
+    set ::env(PYTHONPATH) $bench::root
+    if {[catch {exec python3 -m teal.cli averages --raw $raw --start ${start_ns}e-9 \
+                    --stop ${stop_ns}e-9 2>@ stderr} output]} {
+        bench::fail "settle run averages: $output"
+    }
+    file delete $raw
+    set values [read_op $output]
+    set slow [dict filter $values script {node value} {
+        expr {[string match xslice.xbias.* $node] || $node in {xslice.vbn xslice.vbm xslice.vcm
+            xslice.vshift}}
+    }]
+    foreach node [thermal_nodes $values] {
+        dict set slow $node [dict get $values $node]
+    }
+    require $slow {xslice.vbn xslice.vbm xslice.vcm xslice.vshift} "settle run"
+    return $slow
+}
+
+# Clocking-deck view of the slice's slow nodes: the bias ports, and the thermal nodes of the
+# clocking parent and its clock loads under their names in the clocking deck
+proc clock_view {slow} {
+    set view [dict create]
+    foreach port $::bias_ports {
+        dict set view $port [dict get $slow xslice.$port]
+    }
+    foreach {instance path} $::load_paths {
+        if {$instance in {xctle xbuf2i xbuf2q xbuf4} || [string match xcv* $instance]} {
+            continue
+        }
+        dict for {node rise} [renamed $slow $path $instance] {
+            if {[string match *.t $node]} {
+                dict set view $node $rise
+            }
+        }
+    }
+    return $view
+}
+
+# Held nets of a slice run: the slow nodes, and every other net of the clocking parent at its
+# operating point at the codes
+proc held_nets {slow operating} {
+    set held [renamed $operating xclk xslice.xclk]
+    dict for {node value} $slow {
+        dict set held $node $value
+    }
+    return $held
+}
+
+# Operating points. The bias block is solved alone, its loads at that bias give the currents it
+# must deliver, and it is solved again with them as sinks. That state and a first map start the
+# settle run, whose slow nodes every later run holds. The map is then taken again in that state,
+# and the loads at the chosen codes give the clocking nets that the switches hold.
+set unloaded [bias_op bias_unloaded]
+set loads [load_currents [loads_op loads_unloaded $unloaded 15 128]]
+set bias [bias_op bias_loaded $loads]
+lassign [choose_codes $bias] band fine map_ghz
+set operating [loads_op loads_first $bias $band $fine]
+set start [renamed $bias xbias xslice.xbias]
+foreach port $bias_ports {
+    dict set start xslice.$port [dict get $bias $port]
+}
+foreach {instance path} $load_paths {
+    foreach node [thermal_nodes [renamed $operating $instance $path]] {
+        dict set start $node [dict get [renamed $operating $instance $path] $node]
+    }
+}
+set slow [settle_run [held_nets $start $operating] $band $fine $map_ghz]
+
+set settled [clock_view $slow]
+lassign [choose_codes $settled] band fine map_ghz
+set operating [loads_op loads_settled $settled $band $fine]
+set held [held_nets $slow $operating]
+
+set front [dict create]
+dict for {node value} $slow {
+    if {[string match xslice.xbias.* $node] || [string match xslice.xctle.* $node]
+        || $node in {xslice.vbn xslice.vbm xslice.vcm xslice.vshift}} {
+        dict set front [string range $node 7 end] $value
+    }
+}
+lassign [pulse_delay $front] delay_ns pulse_peak_v
+
+# Calibration run. A rate further from the target than the tolerance moves the fine code by the
+# map's slope on this band, and the run is made again, so the lane always runs on a measured code.
+set calibration [calibration_run calibration $band $fine $held $map_ghz]
+set period_ns [expr {[bench::figure $calibration period_s] * 1e9}]
+set error [expr {1.0 / $period_ns / $target_ghz - 1.0}]
+set calibration_runs 1
+if {abs($error) > $rate_tolerance} {
+    set step [expr {int(round(-$error * $target_ghz / [map_slope $band $fine]))}]
+    set corrected [expr {max(0, min(255, $fine + $step))}]
+    if {$corrected != $fine} {
+        set fine $corrected
+        set held [held_nets $slow [loads_op loads_corrected $settled $band $fine]]
+        set calibration [calibration_run calibration_corrected $band $fine $held $target_ghz]
+        set period_ns [expr {[bench::figure $calibration period_s] * 1e9}]
+        incr calibration_runs
+    }
+}
+set osc_ghz [expr {1.0 / $period_ns}]
+set last_edge_ns [expr {[bench::figure $calibration last_edge_s] * 1e9}]
 set ui_ns [expr {$period_ns / 2.0}]
 
-# Transmitter placed so each bit's pulse peak reaches the samplers at a data clock edge
-set bits [expr {$compared_bits + $search_bits + $tail_bits}]
+# Transmitter placed so each bit's pulse peak reaches the samplers at a data clock edge. The
+# first compared word is the first one read a word after lock_ns plus the latency; the PRBS
+# runs two words past the compared bits for the alignment search and the word boundary.
 set first [expr {int(ceil(($tx_start_ns + $delay_ns + 0.5 * $ui_ns - $last_edge_ns) / $ui_ns))}]
 set lock_ns [expr {$last_edge_ns + $first * $ui_ns}]
 set tx_ns [expr {$lock_ns - $delay_ns - (0.5 + $shift_ui) * $ui_ns}]
+set latency_bits [expr {int(ceil($latency_ns / $ui_ns))}]
+set bits [expr {$latency_bits + $compared_bits + 3 * $word_bits}]
 set sent [file join $dir sent.txt]
 set pwl [slice::prbs_pwl $bits $ui_ns $tx_ns 0x7f $sent]
 set stop_ns [expr {$tx_ns + $bits * $ui_ns}]
-set skip_words [expr {int(floor(($lock_ns + $latency_bits * $ui_ns) / (32 * $ui_ns)))}]
 
-# 4. The whole transistor lane
-set vectors "$clock_vectors v(xslice.ctp) v(xslice.ctn) v(lane_clk) v(vcc) v(vdd) i(vvcc) i(vvdd)"
+# 5. The whole transistor lane
+set vectors "v(xslice.cki_p) v(xslice.cki_n) v(xslice.ctp) v(xslice.ctn) v(lane_clk)\
+             v(vcc) v(vdd) i(vvcc) i(vvdd)"
 foreach net [slice::lane_nets] {
     append vectors " v($net)"
 }
-set raw [slice_deck lane $band $fine $pwl $stop_ns $vectors]
+set raw [slice_deck lane $band $fine $pwl $stop_ns $vectors $held]
 
-# 5. Figures over the compared window
-set window_start [expr {$lock_ns + $latency_bits * $ui_ns}]e-9
-set window_stop [expr {$stop_ns - $ui_ns}]e-9
+# 6. Figures over the compared window
+set compare_start [expr {$lock_ns + $latency_ns + $word_bits * $ui_ns}]e-9
 set vdd [bench::env SIGNOFF_VDD]
 set compare [bench::measure compare --raw $raw --data "data{k}" --edges "edge{k}" --clock lane_clk \
                  --vdd $vdd --clock-edge $lane_clock_edge --sent $sent \
-                 --skip-words $skip_words --max-offset $search_bits --min-bits $compared_bits]
+                 --skip-before $compare_start --lock-start ${lock_ns}e-9 --ui ${ui_ns}e-9 \
+                 --latency ${latency_ns}e-9 --search $word_bits --min-bits $compared_bits]
+set window_start [expr {$lock_ns + $latency_ns - 32 * $ui_ns}]e-9
+set window_stop [expr {$stop_ns - $ui_ns}]e-9
 set eye [bench::measure eye --raw $raw --vector xslice.ctp --minus xslice.ctn \
              --clock xslice.cki_p --clock-minus xslice.cki_n --clock-edge both \
-             --start $window_start --stop $window_stop --sent $sent --max-offset $search_bits \
-             --min-bits 100]
+             --start $window_start --stop $window_stop --sent $sent --lock-start ${lock_ns}e-9 \
+             --ui ${ui_ns}e-9 --search 4 --min-bits $compared_bits]
 set energy [bench::measure energy --raw $raw --supply "vcc,i(vvcc)" --supply "vdd,i(vvdd)" \
                 --start $window_start --stop $window_stop --ui ${ui_ns}e-9]
+# two PRBS7 patterns, 254 bits, are 127 periods
+set pattern_periods 127
+set lane_period [bench::measure period --raw $raw --vector xslice.cki_p --minus xslice.cki_n \
+                     --periods $pattern_periods --start $window_start --stop $window_stop]
 set offset [bench::measure offset --raw $raw --vector xslice.cki_p --minus xslice.cki_n \
-                --edge both --lock-start ${lock_ns}e-9 --ui ${ui_ns}e-9 --start ${lock_ns}e-9 \
+                --edge both --lock-start ${lock_ns}e-9 --ui ${ui_ns}e-9 --start $window_start \
                 --stop $window_stop]
 
 bench::say errors [bench::figure $compare errors]
 bench::say edge_errors [bench::figure $compare edge_errors]
 bench::say bits [bench::figure $compare bits]
 bench::say edge_bits [bench::figure $compare edge_bits]
+bench::say latency_ns [bench::figure $compare latency_ns]
 bench::say rate_gbd [format %.5f [expr {1.0 / $ui_ns}]]
 bench::say eye_height_mv [bench::figure $eye eye_height_mv]
 bench::say energy_pj [bench::figure $energy energy_pj]
@@ -355,5 +641,10 @@ bench::say sampling_offset_ui [bench::figure $offset offset_ui]
 bench::say sampling_drift_ui [bench::figure $offset drift_ui]
 bench::say band $band
 bench::say fine $fine
+bench::say map_ghz [format %.5f $map_ghz]
 bench::say oscillator_ghz [format %.5f $osc_ghz]
-bench::say period_spread_ppm [bench::figure $idle spread_ppm]
+bench::say map_error_ppm [format %.0f [expr {($osc_ghz / $map_ghz - 1.0) * 1e6}]]
+bench::say period_shift_ppm [format %.0f [expr {([bench::figure $lane_period period_s] * 1e9 \
+                                                    / $period_ns - 1.0) * 1e6}]]
+bench::say calibration_runs $calibration_runs
+bench::say pulse_peak_mv [format %.1f [expr {$pulse_peak_v * 1e3}]]

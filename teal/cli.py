@@ -6,6 +6,7 @@ Subcommands:
   eye      eye height at the sampler input at the data sampling instants
   energy   energy per bit drawn from the supplies over a window
   offset   sampling offset of the I clock edges against the lock points
+  averages every node voltage averaged over a window, one `node = value` line each
   soa      HBTs named by the ngspice SOA check in a run log
   lvmax    largest voltage across any sg13_lv device in a transient
   emitter  largest npn13G2 emitter current per emitter in a transient
@@ -79,6 +80,20 @@ def run_period(args):
     ]
 
 
+def run_averages(args):
+    plot = transient(args.raw)
+    figures = []
+    for name, kind in zip(plot.names[1:], plot.kinds[1:]):
+        if kind != "voltage":
+            continue
+        node = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
+        value = wave.average(plot.axis, np.real(plot.vector(name)), args.start, args.stop)
+        figures.append((node, value))
+    if not figures:
+        raise UsageError(f"{args.raw} holds no node voltage")
+    return figures
+
+
 def lane_vectors(plot, pattern, count):
     if "{k}" not in pattern:
         raise UsageError(f"lane pattern '{pattern}' holds no {{k}}")
@@ -104,8 +119,14 @@ def run_compare(args):
                              args.clock_edge, args.delay)
     sent = lane.read_bits(args.sent)
 
-    skip = args.skip_words * args.lanes
-    result = lane.compare(data.bits, sent, skip, args.max_offset, args.min_bits)
+    # the first compared word is the first one read at or after --skip-before
+    words = int(np.count_nonzero(data.instants < args.skip_before))
+    if words >= len(data.instants):
+        raise UsageError("no lane_clk edge after --skip-before")
+    first = data.instants[words]
+    low, high = lane.search_window(first, args.lock_start, args.ui, args.latency, args.search)
+    skip = words * args.lanes
+    result = lane.compare(data.bits, sent, skip, high, args.min_bits, low)
     span = slice(skip, skip + result.bits)
     wrong, checked = lane.edge_errors(data.bits[span], edge.bits[span])
 
@@ -113,6 +134,7 @@ def run_compare(args):
         ("errors", result.errors),
         ("bits", result.bits),
         ("offset", result.offset),
+        ("latency_ns", (first - args.lock_start - result.offset * args.ui) * 1e9),
         ("edge_errors", wrong),
         ("edge_bits", checked),
         ("words", len(data.instants)),
@@ -134,7 +156,8 @@ def run_eye(args):
 
     # the sent bit at each instant comes from the alignment with the fewest errors
     sent = lane.read_bits(args.sent)
-    aligned = lane.compare(decided, sent, 0, args.max_offset, args.min_bits)
+    low, high = lane.search_window(instants[0], args.lock_start, args.ui, 0.0, args.search)
+    aligned = lane.compare(decided, sent, 0, high, args.min_bits, low)
     bits = sent[aligned.offset:aligned.offset + aligned.bits]
     height = lane.eye_height_mv(time, differential, instants[:aligned.bits], bits)
 
@@ -268,10 +291,15 @@ def parser():
     compare.add_argument("--delay", type=float, default=0.0, help="sampling delay after the edge (s)")
     compare.add_argument("--lanes", type=int, default=lane.LANES)
     compare.add_argument("--sent", required=True, help="text file of the sent bits (0 and 1)")
-    compare.add_argument("--skip-words", type=int, default=0, help="leading words not compared")
-    compare.add_argument("--max-offset", type=int, default=127,
-                         help="largest alignment searched (bits), so the sent file must "
-                              "hold the compared bits plus this many")
+    compare.add_argument("--skip-before", type=float, required=True,
+                         help="words read before this time (s) are not compared")
+    compare.add_argument("--lock-start", type=float, required=True,
+                         help="sampling instant of sent bit 0 (s)")
+    compare.add_argument("--ui", type=float, required=True, help="unit interval (s)")
+    compare.add_argument("--latency", type=float, required=True,
+                         help="expected time from sampling lane 0 to reading its word (s)")
+    compare.add_argument("--search", type=int, default=lane.LANES,
+                         help="alignments searched, centred on the expected one")
     compare.add_argument("--min-bits", type=int, required=True, help="fail below this many compared bits")
     compare.set_defaults(run=run_compare)
 
@@ -285,7 +313,11 @@ def parser():
     eye.add_argument("--start", type=float, help="first sampling instant (s)")
     eye.add_argument("--stop", type=float, help="last sampling instant (s)")
     eye.add_argument("--sent", required=True, help="text file of the sent bits (0 and 1)")
-    eye.add_argument("--max-offset", type=int, default=127)
+    eye.add_argument("--lock-start", type=float, required=True,
+                     help="sampling instant of sent bit 0 (s)")
+    eye.add_argument("--ui", type=float, required=True, help="unit interval (s)")
+    eye.add_argument("--search", type=int, default=4,
+                     help="alignments searched, centred on the one the instants give")
     eye.add_argument("--min-bits", type=int, required=True)
     eye.set_defaults(run=run_eye)
 
@@ -309,6 +341,12 @@ def parser():
     offset.add_argument("--stop", type=float)
     offset.add_argument("--min-edges", type=int, default=2)
     offset.set_defaults(run=run_offset)
+
+    averages = commands.add_parser("averages", help="node voltages averaged over a window")
+    averages.add_argument("--raw", required=True)
+    averages.add_argument("--start", type=float, required=True)
+    averages.add_argument("--stop", type=float, required=True)
+    averages.set_defaults(run=run_averages)
 
     soa = commands.add_parser("soa", help="HBTs past the SOA in an ngspice log")
     soa.add_argument("--log", required=True, help="ngspice output of the run")

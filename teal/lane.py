@@ -74,18 +74,20 @@ class Comparison:
     offset: int
 
 
-def compare(received, sent, skip=0, max_offset=127, min_bits=1):
+def compare(received, sent, skip=0, max_offset=127, min_bits=1, min_offset=0):
     """Errors of received bits against sent bits at the best alignment.
 
     Received bit skip + i is compared with sent bit offset + i for every
-    offset from 0 to max_offset, over the same count of bits for each, and
-    the offset with the fewest errors wins (the first one on a tie).
-    Polarity is never inverted.
+    offset from min_offset to max_offset, over the same count of bits for
+    each, and the offset with the fewest errors wins (the first one on a
+    tie). Polarity is never inverted.
     """
     received = as_bits(received, "received bits")
     sent = as_bits(sent, "sent bits")
-    if skip < 0 or max_offset < 0:
-        raise LaneError("skip and max_offset must not be negative")
+    if skip < 0 or min_offset < 0:
+        raise LaneError("skip and offsets must not be negative")
+    if max_offset < min_offset:
+        raise LaneError(f"no offset from {min_offset} to {max_offset}")
     count = min(len(received) - skip, len(sent) - max_offset)
     if count < max(min_bits, 1):
         raise LaneError(f"only {max(count, 0)} bits can be compared, {min_bits} asked "
@@ -93,9 +95,24 @@ def compare(received, sent, skip=0, max_offset=127, min_bits=1):
                         f"offsets up to {max_offset})")
     window = received[skip:skip + count]
     errors = [int(np.count_nonzero(window != sent[offset:offset + count]))
-              for offset in range(max_offset + 1)]
+              for offset in range(min_offset, max_offset + 1)]
     best = int(np.argmin(errors))
-    return Comparison(errors[best], count, best)
+    return Comparison(errors[best], count, min_offset + best)
+
+
+def search_window(instant, lock, ui, latency, search):
+    """Offsets to search for the bit seen at instant, latency after it was sampled.
+
+    Sent bit n is sampled at lock + n * ui. Returns the lowest and highest
+    of search offsets centred on the expected one, never below 0.
+    """
+    if not ui > 0:
+        raise LaneError("ui must be positive")
+    if search < 1:
+        raise LaneError("the search must hold at least one offset")
+    expected = int(round((instant - latency - lock) / ui))
+    low = max(0, expected - search // 2)
+    return low, low + search - 1
 
 
 def edge_errors(data, edge):

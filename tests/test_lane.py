@@ -131,6 +131,28 @@ def test_compare_never_inverts():
     assert result.errors > result.bits // 4
 
 
+def test_compare_searches_only_its_window():
+    sent = prbs7(600)
+    received = received_from(sent, 37, 300, 32)
+    inside = lane.compare(received, sent, skip=32, max_offset=50, min_bits=254, min_offset=20)
+    assert (inside.errors, inside.offset) == (0, 37)
+    outside = lane.compare(received, sent, skip=32, max_offset=80, min_bits=254, min_offset=49)
+    assert outside.offset != 37 and outside.errors > 50
+    with pytest.raises(lane.LaneError):
+        lane.compare(received, sent, skip=32, max_offset=10, min_offset=20)
+
+
+def test_search_window_centres_on_the_latency():
+    # a word read at 10 ns holds the bit sampled 4 ns before, bit 50 after a lock at 1 ns
+    assert lane.search_window(10e-9, 1e-9, 0.1e-9, 4e-9, 32) == (34, 65)
+    assert lane.search_window(10e-9, 1e-9, 0.1e-9, 6e-9, 32) == (14, 45)
+    assert lane.search_window(10e-9, 1e-9, 0.1e-9, 8.5e-9, 32) == (0, 31)
+    with pytest.raises(lane.LaneError):
+        lane.search_window(10e-9, 1e-9, 0.0, 4e-9, 32)
+    with pytest.raises(lane.LaneError):
+        lane.search_window(10e-9, 1e-9, 0.1e-9, 4e-9, 0)
+
+
 def test_compare_refuses_short_or_garbled_input():
     sent = prbs7(300)
     received = received_from(sent, 10, 200, 64)
@@ -321,15 +343,28 @@ def test_compare_command(tmp_path):
     command = [sys.executable, "-m", "teal.cli", "compare", "--raw", str(tmp_path / "lanes.raw"),
                "--data", "d{k}", "--edges", "e{k}", "--clock", "lane_clk", "--vdd", "1.2",
                "--clock-edge", "falling", "--sent", str(tmp_path / "sent.txt"),
-               "--skip-words", "2", "--min-bits", "254"]
-    done = subprocess.run(command, capture_output=True, text=True)
+               "--skip-before", "7e-9", "--lock-start", "0", "--ui", "1e-10",
+               "--min-bits", "254"]
+
+    # word 2 is read mid-way down the clock's 50 ps fall after 8.8 ns, and holds sent bit 20
+    # onwards, sampled at 2 ns
+    done = subprocess.run(command + ["--latency", "6e-9"], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert figures["errors"] == "2"
     assert figures["bits"] == "320"
     assert figures["offset"] == "20"
+    assert float(figures["latency_ns"]) == pytest.approx(6.825)
     assert figures["edge_errors"] == "1"
     assert figures["unsettled"] == "0"
+
+    # a latency two words off puts the true alignment outside the search
+    done = subprocess.run(command + ["--latency", "2e-9"], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert int(figures["errors"]) > 50 and figures["offset"] != "20"
+
+    command += ["--latency", "6e-9"]
 
     (tmp_path / "sent.txt").write_text("0120")
     done = subprocess.run(command, capture_output=True, text=True)
@@ -382,7 +417,7 @@ def test_eye_offset_and_energy_commands(tmp_path):
 
     eye = figures("eye", "--raw", raw_file, "--vector", "data", "--clock", "clk",
                   "--start", f"{start:g}", "--sent", str(tmp_path / "sent.txt"),
-                  "--max-offset", "20", "--min-bits", "150")
+                  "--lock-start", f"{start + ui / 2:g}", "--ui", f"{ui:g}", "--min-bits", "150")
     assert eye["eye_height_mv"] == pytest.approx(150.0, abs=0.5)
     assert (eye["eye_errors"], eye["eye_offset"]) == (0, 0)
 

@@ -161,3 +161,55 @@ def test_period_command(tmp_path):
     assert done.returncode != 0
     assert done.stdout == ""
     assert "crossings" in done.stderr
+
+
+# window averages
+
+def test_average_of_a_ramp_and_a_step():
+    time = np.array([0.0, 1.0, 2.0, 4.0])
+    ramp = np.array([0.0, 1.0, 2.0, 4.0])
+    assert wave.average(time, ramp, 1.0, 3.0) == pytest.approx(2.0)
+    assert wave.average(time, ramp, 0.5, 1.5) == pytest.approx(1.0)
+    step = np.array([0.0, 0.0, 3.0, 3.0])
+    # a quarter of the window on the rising ramp, the rest at 3
+    assert wave.average(time, step, 1.0, 4.0) == pytest.approx((1.5 + 2 * 3.0) / 3.0)
+
+
+def test_average_refuses_a_bad_window():
+    time = np.array([0.0, 1.0, 2.0])
+    level = np.ones(3)
+    with pytest.raises(wave.WaveError):
+        wave.average(time, level, 1.5, 1.0)
+    with pytest.raises(wave.WaveError):
+        wave.average(time, level, 0.5, 2.5)
+    with pytest.raises(wave.WaveError):
+        wave.average(time, np.array([1.0, np.nan, 1.0]), 0.0, 2.0)
+
+
+def test_averages_command(tmp_path):
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not installed")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "levels.cir").write_text(
+        "averages check\n"
+        "vhigh xb.high 0 dc 0.75\n"
+        "vslope slope 0 pwl(0 0 4n 2)\n"
+        "rload slope 0 1k\n"
+        ".tran 10p 4n\n.end\n")
+    subprocess.run(["ngspice", "-b", "-r", "levels.raw", "levels.cir"], cwd=tmp_path,
+                   check=True, capture_output=True, timeout=60)
+    command = [sys.executable, "-m", "teal.cli", "averages", "--raw", str(tmp_path / "levels.raw"),
+               "--start", "1e-9", "--stop", "3e-9"]
+    done = subprocess.run(command, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in done.stdout.splitlines())}
+    assert figures["xb.high"] == pytest.approx(0.75)
+    assert figures["slope"] == pytest.approx(1.0, rel=1e-6)
+    assert not any("#branch" in name for name in figures)
+
+    done = subprocess.run(command[:-2] + ["--stop", "5e-9"], capture_output=True, text=True)
+    assert done.returncode == 2 and done.stdout == ""
+    (tmp_path / "levels.raw").write_text("Title: cut short\n")
+    done = subprocess.run(command, capture_output=True, text=True)
+    assert done.returncode == 2 and done.stdout == ""
