@@ -545,8 +545,9 @@ foreach port $bias_ports {
     dict set start xslice.$port [dict get $bias $port]
 }
 foreach {instance path} $load_paths {
-    foreach node [thermal_nodes [renamed $operating $instance $path]] {
-        dict set start $node [dict get [renamed $operating $instance $path] $node]
+    set nets [renamed $operating $instance $path]
+    foreach node [thermal_nodes $nets] {
+        dict set start $node [dict get $nets $node]
     }
 }
 set slow [settle_run [held_nets $start $operating] $band $fine $map_ghz]
