@@ -39,6 +39,10 @@ rck4 ck4s ck4 200
 xload out ck2 ck4 q3 q2 q1 q0 vdd 0 cmos_demux4
 xloadb outb ck2 ck4 qb3 qb2 qb1 qb0 vdd 0 cmos_demux4
 
+* The operating point at slow_cold failed after a NaN in the VBIC temperature limiting; the
+* 10 Gohm shunts let it converge.
+.option rshunt=1e10
+
 .control
 tran 2p 12n
 meas tran vddm avg v(vdd) from=4n to=12n
