@@ -51,7 +51,9 @@ The same NaN hits single operating points of the clocking parent. At typ, band 1
 and band 14 fine 255 failed with the sparse solver alone, passed with 10 Gohm shunts
 (`rshunt=1e10`) or with gmin=1e-11, and which of these passes changes from code to code. The
 lane script therefore tries three solver settings in turn for every operating point, and a map
-point that fails with all three is taken at the next fine code.
+point that fails with all three is taken at the next fine code. The cml2cmos bench, whose
+operating point failed the same way at slow_cold once self-heating was off in its cells, has
+the 10 Gohm shunts too; they moved its figures at typ by under 0.01 ps and 0.1 mV.
 
 Whole-slice transients have also collapsed exactly at their stop time (the pulse deck at 7,
 7.05 and 7.5 ns, not at 8 ns), after every earlier point was solved. The lane keeps such a run
