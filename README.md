@@ -18,50 +18,78 @@ oscillator run from VCC = 2.5 V, the CMOS side from VDD = 1.2 V.
 ## Results
 
 The figures below come from one whole run of `bash .ci/run` (`signoff run signoff/teal.toml`)
-on a clean clone of commit f5ebb81, on the schematic with estimated wire loads. Its last line
-is SIGNOFF OPEN: the items that fail stand, with their reasons, in `signoff/pending`.
+on a clean clone of commit 66d708f, on the schematic with estimated wire loads. That run ended
+SIGNOFF FAIL, because the cml2cmos bench lost its operating point at slow_cold and some rows
+were not yet in `signoff/pending`. Commit 1ec703c gave the cml2cmos bench the 10 Gohm shunts
+it needs there, and its slow_cold column comes from `signoff sim signoff/teal.toml cml2cmos
+--corner slow_cold` on that commit. `signoff/pending` now lists every item that run left
+failing, with its reason. No whole CI run has been made since.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Met |
 |---|---|---|---|---|---|---|
 | channel_loss (dB) | 14 to 14.5 | 14.20 | | | | yes |
-| sampler_offset, 30 samples, mean ± 3σ (mV) | ±10 | -6.3 / +6.3 | | | | yes |
+| sampler_offset, 30 samples, mean ± 3σ (mV) | ±10 | -6.31 / +6.30 | | | | yes |
 | vco_low (GHz) | ≤ 4.75 | 3.609 | 3.625 | 3.743 | 3.338 | yes |
 | vco_high (GHz) | ≥ 5.25 | 6.977 | 6.718 | 7.497 | 6.730 | yes |
 | vco_gap (MHz) | 0 | 0 | 0 | 0 | 0 | yes |
 | vco_iq_phase (deg, Q lags I) | 80 to 100 | 85.3 | 83.8 | 85.0 | 86.5 | yes |
+| vco_start (ns) | ≤ 2 | 0.63 | 1.53 | 0.71 | 0.36 | yes |
 | vco_fine_up / down (%) | ≥ 3.0 | 3.51 / 3.45 | 2.64 / 2.61 | 4.48 / 4.33 | 4.75 / 4.67 | no (slow_hot) |
-| cml2cmos mid-level (V) | 0.8 to 0.9 | 0.863 | 0.848 | 0.856 | 0.876 | yes |
+| cml2cmos mid-level (V) | 0.8 to 0.9 | 0.862 | 0.846 | 0.854 | 0.875 | yes |
 | cml2cmos duty (%) | 45 to 55 | 49.9 | 50.2 | 51.3 | 49.8 | yes |
-| cml2cmos delay (ps) | ≤ 650 | 467 | 598 | 664 | 372 | no (slow_cold) |
-| deser L1 margin (ps) | ≥ 40 | 61 | 56 | 53 | 58 | yes |
-| deser L2 margin (ps) | ≥ 100 | 126 | 133 | 122 | 116 | yes |
+| cml2cmos delay (ps) | ≤ 650 | 466 | 597 | 661 | 371 | no (slow_cold) |
+| deser L1 margin (ps) | ≥ 40 | 58.3 | 54.0 | 56.6 | 62.0 | yes |
+| deser L2 margin (ps) | ≥ 100 | 119.2 | 125.8 | 127.2 | 112.6 | yes |
 | hbt_soa at 2.625 V, -40 / 105 °C (devices) | 0 | 60 / 60 | 60 / 61 | 60 / 61 | 60 / 60 | no |
 | lv_overstress at 2.625 V, -40 / 105 °C (V) | ≤ 1.32 | 1.99 / 2.15 | 1.97 / 2.14 | 1.97 / 2.14 | 2.02 / 2.16 | no |
 | hbt_emitter at 2.625 V (mA per emitter) | ≤ 3.5 | 2.39 | 2.06 | 2.06 | 2.70 | yes |
-| lane at slow_hot: errors / compared bits | 0 / ≥ 254 | | 96 / 288 | | | no |
-| lane at slow_hot: edge errors / checked | 0 | | 7 / 150 | | | no |
-| lane at slow_hot: rate (GBd) | 9.98 to 10.02 | | 9.974 | | | no |
-| lane at slow_hot: eye height at the sampler input (mV) | ≥ 60 | | -502 | | | no |
-| lane at slow_hot: sampling drift over the run (UI) | < 0.05 | | 5.2 | | | no |
-| lane at slow_hot: energy (pJ/bit, row held at typ) | ≤ 20 | | 17.8 | | | |
-| lane at typ, fast_cold, slow_cold | | no result | | no result | no result | no |
+| lane: PRBS7 errors / compared bits | 0 / ≥ 254 | 0 / 320 | 0 / 320 | 0 / 288 | no result | typ, slow_hot, slow_cold |
+| lane: rate (GBd) | 9.98 to 10.02 | 10.0047 | 9.9968 | 9.9939 | no result | typ, slow_hot, slow_cold |
+| lane: edge errors / checked | 0 | 5 / 156 | 1 / 158 | 1 / 141 | no result | no |
+| lane: eye height at the sampler input (mV) | ≥ 60 at the slow corners | 147 | 255 | 146 | no result | yes |
+| lane: energy (pJ/bit, held at typ) | ≤ 20 | 19.44 | 17.63 | 16.85 | no result | yes |
+| lane: period shift, compared bits against calibration (ppm) | ±100 | 1114 | -71 | 947 | no result | slow_hot only |
+| lane: sampling drift over the compared bits (UI) | < 0.05 | 0.33 | 0.08 | 0.28 | no result | no |
 
-The lane runs end to end only at slow_hot so far. There the whole slice carried 288 PRBS7
-bits from the transmitter through the channel to the 32 data lanes, and the comparison found 96
-errors: the oscillator had not settled when the transmitter was placed (its period spread over
-the idle run was 4.5 %), so the sampling instant slid 5.2 UI through the run and the eye at
-the sampling instants was closed. At typ and fast_cold the idle run stalls in the clock
-cml2cmos, and at slow_cold the oscillator map stops at a band below 4.3 GHz. The design notes
-under doc/notes describe each of these.
+The whole lane now carries PRBS7 from the bench transmitter through the channel, the CTLE,
+the four samplers and the deserialiser to the 32 data lanes without an error at typ, slow_hot
+and slow_cold. Each corner makes a settle run with traffic, takes the oscillator map in the
+settled state, calibrates the period over one PRBS7 pattern and then runs the lane at twice
+the calibrated frequency (doc/notes/lane-oscillator-settling.md). At fast_cold the lane run
+stalled after a NaN in the HBT self-heating model, twice, so that corner has no result
+(doc/notes/lane-converter-timestep.md). The sampling instant still drifts 0.08 to 0.33 UI
+through a run. The oscillator runs about 1,000 ppm faster over the compared bits than in the
+calibration run at typ and slow_cold, and its frequency wanders by about 0.15 % with the
+PRBS7 pattern, through the bias lines it shares with the data path and the data-dependent
+clock loads. The eye stays open at 146 to 255 mV, so no data bit is lost, but a few edge
+samples between equal bits are.
 
-The stress figures come from a power-up in which VCC rises before VDD; the bias block was
+The stress figures come from a power-up in which VCC rises before VDD; the bias block is
 still starting at the end of the 12 ns run, and the overstress happens in that window. The
 model, the logic, the flow and the oscillator layout are not built yet, so their rows are open.
 
+### CPU time
+
+The CI run above took 75 minutes on 8 cores and 290 CPU minutes, with one to three other lane
+runs sharing the machine for most of it. The lane is most of it:
+
+| Bench | CPU minutes a corner | Runs |
+|---|---|---|
+| lane | 35 to 65 (settle, map, calibration and lane runs, each made again after a stall) | 4 corners |
+| stress | 4 | 8 (4 corners, -40 and 105 °C) |
+| vco | 3 to 5 | 4 corners |
+| sampler | 4 in all | 30 samples at typ |
+| deser | 1.5 to 3 | 4 corners |
+| cml2cmos | 0.4 | 4 corners |
+| channel | under 0.1 | typ |
+
+The lane and stress numbers are from `time` on `signoff sim` at typ and from the CI run's
+logs; the others from `signoff sim` at typ and slow_hot. The target of 30 minutes and 180 CPU
+minutes is not met yet (`signoff/pending`, row ci_time).
+
 ## Running it
 
-The whole lane at the typical corner, printing its figures (about half an hour on one core;
-it does not finish yet, see `signoff/pending`):
+The whole lane at the typical corner, printing its figures (35 to 65 minutes on one core):
 
     make lane-typ
 

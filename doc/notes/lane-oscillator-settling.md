@@ -53,3 +53,15 @@ its 1 ns period averages between 199.87 and 200.01 ps from 5 to 17 ns.
 
 The lane prints the calibration run's period drift (the mean period of its last quarter
 against its first, in ppm) and the sampling drift over the compared bits.
+
+## What is left
+
+In the whole CI run of commit 66d708f the lane had no data error at typ, slow_hot and
+slow_cold, but the oscillator still ran faster over the compared bits than in the calibration
+run: 1,114 ppm at typ, 947 ppm at slow_cold and -71 ppm at slow_hot. The sampling instant
+drifted 0.33, 0.28 and 0.08 UI, against 0.05 UI. Some node still settles after the 25 ns
+settle run, and a second settle pass or a longer one, and a look at which bias net moves, are
+the next steps. The frequency wander with the PRBS7 pattern (about ±0.3 ps of period) is a
+design fault of its own: the ring shares vbn and vbm with the data path, and it will show up
+as data-dependent jitter once the loop runs. A separate bias line for the oscillator is the
+likely fix.
