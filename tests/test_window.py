@@ -25,23 +25,8 @@ def ideal_sweep(sample_offset, blind, period=BIT, steps=20, first_start=1e-9):
     """Points of an ideal demux that reads its input sample_offset after each clock
     edge (second output) and one bit earlier (first output), and reads the wrong
     bit when a transition lies within blind / 2 of its instant."""
-    bits = pattern(60)
-    edges = 1.1e-9 + 2 * period * np.arange(3, 14)
-    points = []
-    for k in range(steps):
-        start = first_start + k * period / steps
-
-        def read(instant):
-            position = (instant - start) / period
-            index = int(np.floor(position))
-            distance = min(position - index, index + 1 - position) * period
-            value = bits[index]
-            return 1 - value if distance < blind / 2 else value
-
-        second = np.array([read(edge + sample_offset) for edge in edges])
-        first = np.array([read(edge + sample_offset - period) for edge in edges])
-        points.append((start, window.alignment_errors(start, bits, edges, first, second, period, edges[0])))
-    return points
+    return [ideal_point(first_start + k * period / steps, sample_offset, blind, period)
+            for k in range(steps)]
 
 
 def test_known_window_and_margins():
