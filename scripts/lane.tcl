@@ -593,6 +593,8 @@ set ui_ns [expr {$period_ns / 2.0}]
 set first [expr {int(ceil(($tx_start_ns + $delay_ns + 0.5 * $ui_ns - $last_edge_ns) / $ui_ns))}]
 set lock_ns [expr {$last_edge_ns + $first * $ui_ns}]
 set tx_ns [expr {$lock_ns - $delay_ns - (0.5 + $shift_ui) * $ui_ns}]
+# where the pulse peaks really arrive; lock_ns itself unless the transmitter is shifted
+set data_lock_ns [expr {$tx_ns + $delay_ns + 0.5 * $ui_ns}]
 set latency_bits [expr {int(ceil($latency_ns / $ui_ns))}]
 set bits [expr {$latency_bits + $compared_bits + 3 * $word_bits}]
 set sent [file join $dir sent.txt]
@@ -612,13 +614,13 @@ set compare_start [expr {$lock_ns + $latency_ns + $word_bits * $ui_ns}]e-9
 set vdd [bench::env SIGNOFF_VDD]
 set compare [bench::measure compare --raw $raw --data "data{k}" --edges "edge{k}" --clock lane_clk \
                  --vdd $vdd --clock-edge $lane_clock_edge --sent $sent \
-                 --skip-before $compare_start --lock-start ${lock_ns}e-9 --ui ${ui_ns}e-9 \
+                 --skip-before $compare_start --lock-start ${data_lock_ns}e-9 --ui ${ui_ns}e-9 \
                  --latency ${latency_ns}e-9 --search $word_bits --min-bits $compared_bits]
 set window_start [expr {$lock_ns + $latency_ns - 32 * $ui_ns}]e-9
 set window_stop [expr {$stop_ns - $ui_ns}]e-9
 set eye [bench::measure eye --raw $raw --vector xslice.ctp --minus xslice.ctn \
              --clock xslice.cki_p --clock-minus xslice.cki_n --clock-edge both \
-             --start $window_start --stop $window_stop --sent $sent --lock-start ${lock_ns}e-9 \
+             --start $window_start --stop $window_stop --sent $sent --lock-start ${data_lock_ns}e-9 \
              --ui ${ui_ns}e-9 --search 4 --min-bits $compared_bits]
 set energy [bench::measure energy --raw $raw --supply "vcc,i(vvcc)" --supply "vdd,i(vvdd)" \
                 --start $window_start --stop $window_stop --ui ${ui_ns}e-9]
@@ -627,7 +629,7 @@ set pattern_periods 127
 set lane_period [bench::measure period --raw $raw --vector xslice.cki_p --minus xslice.cki_n \
                      --periods $pattern_periods --start $window_start --stop $window_stop]
 set offset [bench::measure offset --raw $raw --vector xslice.cki_p --minus xslice.cki_n \
-                --edge both --lock-start ${lock_ns}e-9 --ui ${ui_ns}e-9 --start $window_start \
+                --edge both --lock-start ${data_lock_ns}e-9 --ui ${ui_ns}e-9 --start $window_start \
                 --stop $window_stop]
 
 bench::say errors [bench::figure $compare errors]
