@@ -99,9 +99,9 @@ proc op_values {deck text} {
 
 # 1. Bias block at its loaded operating point
 #
-# The tails draw base current from vbn and the CTLE input pair from vcm. Solved without them,
-# vbn sat 7 mV high and the slice drifted for tens of nanoseconds after the switches opened,
-# so the bias block is solved with its loads as current sinks.
+# The tails draw base current from vbn and the CTLE input pair from vcm, so the bias block is
+# solved with its loads as current sinks. This moves vcm by 36 mV at typ but vbn by only
+# 0.07 mV; the larger shift of the running slice comes from the settle run below.
 set bias_ports {vbn vbm vcm vshift}
 
 proc bias_op {name {loads {}}} {
@@ -299,11 +299,10 @@ proc choose_codes {bias} {
         lassign [map_frequency $bias $band 128] code ghz
         dict set mid [list $band $code] $ghz
     }
-    set band [lindex [nearest $mid $target_ghz] 0]
+    lassign [nearest $mid $target_ghz] band fine
 
     set end [expr {[dict get $mid [nearest $mid $target_ghz]] < $target_ghz ? 255 : 0}]
     map_frequency $bias $band $end
-    set fine 128
     for {set point 0} {$point < $map_search_points} {incr point} {
         set ghz [dict get $::map [list $band $fine]]
         set next [expr {$fine + int(round(($target_ghz - $ghz) / [map_slope $band $fine]))}]
