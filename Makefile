@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLIST := build/netlist/rx_slice.spice
 CELLS := $(wildcard cells/*.spice) $(wildcard top/*.spice)
 
-.PHONY: all netlist schematic test lane-typ lane-shift signoff plots clean
+.PHONY: all netlist test lane-typ lane-shift signoff plots clean logic synth reset-test jtol-sweep
 
 all: netlist
 
@@ -20,11 +20,7 @@ $(NETLIST): xschem/rx_slice.sch $(wildcard xschem/*.sym)
 	@grep -q '^\.subckt rx_slice ' $@ || { echo "netlist of rx_slice is missing or cut off"; rm -f $@; exit 1; }
 	@grep -q '^\.ends' $@ || { echo "netlist of rx_slice has no .ends"; rm -f $@; exit 1; }
 
-# symbols and the rx_slice schematic, written from the cells' port lists
-schematic:
-	$(PYTHON) scripts/xschem_gen.py
-
-test: netlist
+test: netlist synth reset-test
 	$(PYTHON) -m pytest -q tests
 
 # whole lane at the typical corner, printing its figures
@@ -41,6 +37,32 @@ signoff: netlist
 
 plots:
 	$(PYTHON) scripts/plot_channel.py
+	$(PYTHON) scripts/plot_schematic.py
+
+# logic: self-checking bench around the closed-loop model, synthesis and reset test
+RTL := $(addprefix rtl/,rx_word.sv rx_bbpd.sv rx_ref_pd.sv rx_loop_filter.sv rx_band_search.sv \
+	rx_sequencer.sv rx_prbs_check.sv rx_regs.sv rx_logic.sv)
+
+logic:
+	$(PYTHON) tests/logic/run.py
+
+# Yosys with read_slang built in; abc can hang on a long TMPDIR
+synth:
+	@mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p "read_slang $(RTL); synth -top rx_logic; \
+	  select -assert-none t:\$$dlatch* t:\$$adlatch* t:\$$_DLATCH* t:\$$_SR_*; check -assert; stat" \
+	  > build/synth/stat.txt
+	@echo "synth: rx_logic, no latch, no error"
+
+reset-test:
+	@mkdir -p build/reset
+	iverilog -g2012 -o build/reset/reset.vvp $(RTL) tests/logic/reset_tb.sv
+	vvp -n build/reset/reset.vvp | tee build/reset/reset.log
+	@grep -q '^RESET TEST PASS$$' build/reset/reset.log
+
+# jitter tolerance over a finer amplitude grid, not part of CI
+jtol-sweep:
+	$(PYTHON) -m model.loop figures --sweep --params $(or $(PARAMS),tests/cases/logic_params.json) --build build/jtol-sweep
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ vss vss 0 0
 
 * bias block from a bench reference current
 iref vcc iref 100u
-xbias iref vbn vbm vcm vshift vcc vdd vss bias
+xbias iref vbn vbm vcm vshift bias_ready vcc vdd vss bias
 
 * 1.25 GHz clock and 1.25 Gb/s PRBS7 data at data level, 30 ps edges
 * Stand-in for the L2 cml_demux and cml_div2 output stages: 0.5 mA switched into 600 ohm loads.

@@ -1,5 +1,5 @@
-* TEAL bias: IREF mirror, unit-source replicas, VCM and the cml2cmos shift loop
-.subckt bias iref vbn vbm vcm vshift vcc vdd vss
+* TEAL bias: IREF mirror, unit-source replicas, VCM, the cml2cmos shift loop and ready
+.subckt bias iref vbn vbm vcm vshift ready vcc vdd vss
 
 * reference mirror
 xm0 iref iref vss vss sg13_hv_nmos w=4u l=2u ng=1 m=1            ; IREF diode, hv because iref can rise towards VCC before it conducts
@@ -24,9 +24,11 @@ xmr vx vbm vss vss sg13_lv_nmos w=4u l=0.5u ng=2 m=2             ; two unit tail
 xcm vbm vss cap_cmim w=36e-6 l=36e-6                             ; vbm decoupling
 
 * vcm and the data mid-level tap
-xra vcc vmid vss rppd w=1e-6 l=11.5e-6                           ; 3 kohm
-xrb vmid vcm vss rppd w=1e-6 l=19.2e-6                           ; 5 kohm
-xrd vcm vss vss rppd w=1e-6 l=162e-6                             ; 42 kohm
+* The divider is low in impedance so that vcm settles (about 20 ns with the rx_term capacitor)
+* well before the vbm check passes. ready does not sense vcm itself.
+xra vcc vmid vss rppd w=1e-6 l=2.65e-6                           ; 750 ohm
+xrb vmid vcm vss rppd w=1e-6 l=4.59e-6                           ; 1.25 kohm
+xrd vcm vss vss rppd w=1e-6 l=40.58e-6                           ; 10.5 kohm
 xcv vcm vss cap_cmim w=58e-6 l=58e-6                             ; centre tap decoupling
 xcmid vmid vss cap_cmim w=20e-6 l=20e-6
 
@@ -73,5 +75,93 @@ xmb vd rs vt vss sg13_lv_nmos w=8u l=1u ng=2 m=1
 xmpb vd vd vrail vrail sg13_lv_pmos w=16u l=0.5u ng=4 m=1
 xmpa vshift vd vrail vrail sg13_lv_pmos w=16u l=0.5u ng=4 m=1
 xcs vshift vss cap_cmim w=36e-6 l=36e-6                          ; loop compensation and vshift decoupling
+
+* ready checks, on VDD
+* The check currents come from the IREF mirror on VCC, and the NOR that forms ready is pulled
+* up by one of them, so ready stays low while VDD or IREF is missing. A check passes by pulling
+* its node low.
+xmkc check_sink pg vcc vcc sg13_hv_pmos w=8u l=2u ng=1 m=1         ; 20 uA
+xmkn check_sink check_sink vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1
+xmkr check_mirror check_sink vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1
+xmkd check_mirror check_mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
+xmkm check_vbm_first check_mirror vdd vdd sg13_lv_pmos w=20u l=1u ng=4 m=1   ; 50 uA
+xmku check_vbm_first vbm vss vss sg13_lv_nmos w=4u l=0.5u ng=2 m=1 ; unit tail copy
+xmkb check_vbm_high check_vbm_first vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1   ; passing level is only 0.3 to 0.4 V
+xmka check_vbm_high check_vbm_first vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xmke check_vbm check_vbm_high vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xmkh check_vbm check_vbm_high vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+
+* vbn check, a unit source with four times its emitter resistor against 40 uA
+xqkn vbn_copy vbn vbn_emitter vss npn13G2 Nx=1 selft=0
+xrkn vbn_emitter vss vss rppd w=1e-6 l=11.36e-6                  ; 3.2 kohm, about 70 uA
+xmkp vbn_copy vbn_copy vdd vdd sg13_lv_pmos w=16u l=1u ng=4 m=1
+xmkq check_vbn_high vbn_copy vdd vdd sg13_lv_pmos w=16u l=1u ng=4 m=1
+xmks check_vbn_high check_sink vss vss sg13_lv_nmos w=4u l=1u ng=2 m=1   ; 40 uA
+xmki check_vbn check_vbn_high vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xmkj check_vbn check_vbn_high vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+
+* shift replica window, rs within about 40 mV of vref
+* The pairs are unequal (3:1) to place each edge of the window, and their tails copy vbm. The
+* first stage only swings down to the pair's source, so a PMOS stage restores the level.
+xmht window_high_tail vbm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1
+xmha window_high_first rs window_high_tail vss sg13_lv_nmos w=2u l=1u ng=1 m=1
+xmhb window_high_diode vref window_high_tail vss sg13_lv_nmos w=6u l=1u ng=2 m=1
+xmhd window_high_diode window_high_diode vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
+xmhc window_high_first window_high_diode vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
+xmhs window_high window_high_first vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1
+xmhk window_high check_sink vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1   ; 10 uA
+xmlt window_low_tail vbm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1
+xmla window_low_diode rs window_low_tail vss sg13_lv_nmos w=6u l=1u ng=2 m=1
+xmlb window_low_first vref window_low_tail vss sg13_lv_nmos w=2u l=1u ng=1 m=1
+xmld window_low_diode window_low_diode vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
+xmlc window_low_first window_low_diode vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
+xmls window_low window_low_first vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1
+xmlk window_low check_sink vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1    ; 10 uA
+
+* vref check, against 0.64 of VDD (0.73 to 0.81 V)
+xrr3 vdd vdd_tap vss rppd w=1e-6 l=139.8e-6                      ; 36 kohm
+xrr4 vdd_tap vss vss rppd w=1e-6 l=248.8e-6                      ; 64 kohm
+xmrt reference_tail vbm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1
+xmra reference_diode vref reference_tail vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+xmrb reference_first vdd_tap reference_tail vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+xmrd reference_diode reference_diode vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
+xmrc reference_first reference_diode vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
+xmrs check_vref reference_first vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1
+xmrk check_vref check_sink vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1   ; 10 uA
+
+* VCC check, a divider tap against vref, passes above about 2.25 V
+xrv1 vcc supply_tap vss rppd w=1e-6 l=241.8e-6                   ; 62.2 kohm
+xrv2 supply_tap vss vss rppd w=1e-6 l=146.8e-6                   ; 37.8 kohm
+xmvt supply_tail vbm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1
+xmva supply_diode supply_tap supply_tail vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+xmvb supply_first vref supply_tail vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+xmvd supply_diode supply_diode vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
+xmvc supply_first supply_diode vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
+xmvs check_vcc supply_first vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1
+xmvk check_vcc check_sink vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1    ; 10 uA
+
+* six-input NOR and output buffer
+* Checks can pass for a few nanoseconds while the supplies ramp, so the NOR's 10 uA pull-up
+* charges 0.4 pF and every check must hold for about 25 ns before ready rises.
+xmn1 all_ok check_vbm vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xmn2 all_ok check_vref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xmn3 all_ok check_vbn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xmn4 all_ok window_high vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xmn5 all_ok window_low vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xmn6 all_ok check_vcc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xmkt nor_source check_mirror vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1   ; 10 uA pull-up
+xmp1n nor1 check_vbm nor_source vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xmp2n nor2 check_vref nor1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xmp3n nor3 check_vbn nor2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xmp4n nor4 window_high nor3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xmp5n nor5 window_low nor4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xmp6n all_ok check_vcc nor5 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xmkw all_ok vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1 m=1   ; about 1 uA keeper
+xcok all_ok vss cap_cmim w=16e-6 l=16e-6                           ; 0.4 pF
+xmo1n ready_n all_ok vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xmo1p ready_n all_ok vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xmo2n ready ready_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xmo2p ready ready_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+cwready ready vss 5f ; wire load estimate
 
 .ends bias

@@ -24,8 +24,9 @@ First review
      - blocker
      - Phase lock to refclk after the band search, then switch the same loop filter to the
        data detector.
-     - Logic and model are not built yet: pending rows ``teal:spec:lock_time`` and
-       ``teal:spec:phase_error``.
+     - ``logic`` bench cases lock at +100 and -100 ppm, band out of range and the search
+       residue sweep; ``model`` rows lock_time and phase_error at every corner, with the loop
+       in Icarus around the model.
    * - R2
      - 16 bands of 3 % cannot cover 4.75 to 5.25 GHz from slow_hot to fast_cold.
      - blocker
@@ -69,8 +70,8 @@ First review
      - major
      - Six fractional bits and a first-order sigma-delta to fine[7:0], proportional step at
        most 60 ppm.
-     - Logic and model are not built yet: pending rows ``teal:spec:phase_error`` and
-       ``teal:spec:jitter_tolerance``.
+     - ``model`` rows phase_error and jitter_tolerance at every corner (SJ at 6, 7.8 and
+       10 MHz, 72 identical digits at ±100 ppm), ``logic`` bench tracking cases.
    * - R9
      - sg13_lv DAC sinks and HBT sources past their voltage limits at 2.625 V and 105 °C.
      - major
@@ -84,8 +85,9 @@ First review
      - major
      - Transition count in the lock check, all-zero and all-one flags in the checker,
        asynchronous reset held until lane_clk has been counted.
-     - Logic is not built yet: pending rows ``teal:spec:logic_failures`` and
-       ``teal:spec:logic_cases``.
+     - ``logic`` bench cases with the input at 0, at 1, as 1010 and as random bits, a dead
+       oscillator, and reset released 3 µs before lane_clk runs; ``make reset-test`` in
+       Icarus fails on any unknown output.
    * - R11
      - The sampler headroom table put the clock high above the follower rule.
      - minor
@@ -114,10 +116,11 @@ logic and model cases wait for those parts.
      - blocker
      - The fine reach from mid code must exceed the worst band step plus the count error at
        every corner; the search must pick the nearer of the two neighbouring bands, and the
-       lock test must sweep the residue. Measured reach is 3.4 to 4.7 % against 2.8 to 3.2 %
-       needed, except at slow_hot (2.5 % against 2.8 %), which is still open.
-     - ``vco`` rows vco_fine_up and vco_fine_down at every corner; the search rule waits for
-       the logic (pending ``logic``).
+       lock test must sweep the residue. The search takes the nearer of the two bands, and
+       with the DAC cells copying a 256-cell diode the reach from mid code is 3.11 to 4.92 %
+       at every corner against 3.0 %.
+     - ``vco`` rows vco_fine_up and vco_fine_down at every corner; ``logic`` bench case
+       sweeping the residue over a band step (0, 25, 50 and 75 %).
    * - S2
      - After a lock at -40 °C the port warms to 105 °C at a fixed band, and the frequency
        drifts past the fine range.
@@ -134,13 +137,17 @@ logic and model cases wait for those parts.
      - The lock check must also need equal neighbouring data bits with almost no differing
        edge sample; the logic bench must test dead inputs with opposite offsets and with
        random bits.
-     - Logic not built yet: pending row ``review2_dead_input_lock``.
+     - ``logic`` bench cases: dead input as 1010 from opposite sampler offsets, as random
+       bits and held at 0, each FAILED with the no-signal reason.
    * - S4
      - The ring's own phase noise is left out of the phase budget and the loop model.
      - major
      - Estimate the phase noise at each corner from device noise, inject it as a random walk
        in the closed-loop model, and give it a share of the phase budget.
-     - Model not built yet: pending row ``review2_ring_phase_noise``.
+     - The ``model`` bench estimates the phase noise at each corner from the ring's measured
+       stage current, swing and temperature (phase_noise_dbc_hz_1mhz) and the loop model
+       injects it as a random walk of the period; it is in the phase_error and
+       jitter_tolerance rows.
 
 Third review
 ------------
@@ -161,8 +168,13 @@ on the lane and are fixed; the others are open and stand in ``signoff/pending``.
      - The ring's frequency follows VCC through the cross-coupled tail reference, about
        -680 ppm/mV at typ, so 1 mV of ripple at 10 MHz is worth 0.6 UI of phase.
      - blocker
-     - Not fixed yet.
-     - Pending row ``review3_vcc_pushing``.
+     - The cross-coupled tails' reference comes from one vbn unit through a 3:1 PMOS mirror
+       on VCC, and the DAC cells copy a diode of 256 cells fed from one vbm unit, so the ring
+       follows IREF. Pushing is -17 to -45 ppm/mV over the corners, against -510 to -870
+       before (``doc/notes/vco-vcc-pushing.md``).
+     - ``vco`` project row vcc_pushing (-50 to 50 ppm/mV) at every corner; the model carries
+       the measured pushing with 1 mV of ripple at 10 MHz in phase_error and
+       jitter_tolerance.
    * - T2
      - The idle run corrected the fine code at a fixed 156 ppm a code and could end on a
        code it never measured; one failed map point ended the search.

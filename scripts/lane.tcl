@@ -1,11 +1,17 @@
 #!/usr/bin/env tclsh
-# Whole receive lane on transistors: oscillator codes, settle and calibration runs, PRBS7 run
+# Model bench, and the whole receive lane on transistors with the codes the logic found on it
 source [file join [file dirname [info script]] benchlib.tcl]
 source [file join [file dirname [info script]] slice.tcl]
+source [file join [file dirname [info script]] meter.tcl]
+source [file join [file dirname [info script]] model.tcl]
 
 set mode [lindex $argv 0]
-if {$mode ni {lane}} {
-    bench::fail "usage: lane.tcl lane"
+if {$mode ni {model lane}} {
+    bench::fail "usage: lane.tcl model|lane"
+}
+if {$mode eq "model"} {
+    model::run
+    exit 0
 }
 
 # Run settings, all by count
@@ -20,7 +26,6 @@ set map_stop_ns 4.4
 set settle_span_ns 22.0
 set settle_average_ns 2.0
 set map_search_points 12
-set rate_tolerance 1e-3
 set lane_clock_edge rising
 set shift_ui 0.0
 if {[info exists ::env(LANE_SHIFT_UI)]} {
@@ -33,6 +38,9 @@ if {[info exists ::env(LANE_SHIFT_UI)]} {
 set latency_ns 6.3
 
 set dir [bench::setup]
+
+# rx_slice with a meter on the VCC of each block group, for the lane run
+lassign [meter::includes $dir] group_metered meters
 
 # ngspice finds no operating point of the whole slice, and the bias block takes microseconds
 # to start from zero, far longer than a lane run. So the supplies ramp up from zero, and during
@@ -107,7 +115,7 @@ set bias_ports {vbn vbm vcm vshift}
 proc bias_op {name {loads {}}} {
     set deck [file join $bench::dir $name.sp]
     set text "lane: bias operating point\n[bench::includes]\n[dc_supplies]\n"
-    append text "xbias iref vbn vbm vcm vshift vcc vdd 0 bias\n"
+    append text "xbias iref vbn vbm vcm vshift bias_ready vcc vdd 0 bias\n"
     dict for {port current} $loads {
         append text "iload$port $port 0 dc $current\n"
     }
@@ -333,7 +341,7 @@ proc pulse_delay {held} {
     append text "vdn dn 0 pwl(0 0.5 4.975n 0.5 5.025n 0 5.075n 0 5.125n 0.5)\n"
     append text "xtx dp dn txp txn tx_nrz\nxch txp txn chp chn channel\n"
     append text "xpadp chp vcc 0 rx_pad\nxpadn chn vcc 0 rx_pad\n"
-    append text "xbias iref vbn vbm vcm vshift vcc vdd 0 bias\n"
+    append text "xbias iref vbn vbm vcm vshift bias_ready vcc vdd 0 bias\n"
     append text "xterm chp chn vcm 0 rx_term\n"
     append text "xctle chp chn ctp ctn vbn vcc 0 ctle\n"
     append text "vckh ckh 0 dc \{vcc-0.9\}\nvckl ckl 0 dc \{vcc-1.2\}\n"
@@ -404,9 +412,9 @@ proc renamed {values instance path} {
 }
 
 # Whole-slice runs stall now and then with the time step collapsing after a NaN in the VBIC
-# temperature limiting, at a time that moves with any change of the deck. A run that stalls is
-# made once more with a 4 ps maximum step in place of 5 ps, which changes every step after the
-# start. Runs have also collapsed exactly at their stop time (the pulse deck at 7, 7.05 and
+# temperature limiting, at a time that moves with any change of the deck. Every 5 ps run at typ
+# stalled once, so runs take a 4 ps maximum step, and one that stalls is made once more with
+# 3 ps, which changes every step after the start. Runs have also collapsed exactly at their stop time (the pulse deck at 7, 7.05 and
 # 7.5 ns, not at 8 ns), after every point up to it was solved and written; such a run is kept.
 proc slice_run {deck stop_ns {retry 1}} {
     lassign [bench::try_ngspice $deck] problem log
@@ -420,11 +428,11 @@ proc slice_run {deck stop_ns {retry 1}} {
     foreach {match time} $times {
         if {abs($time / ($stop_ns * 1e-9) - 1.0) > 1e-5} {
             set text [bench::read_file $deck]
-            if {!$retry || ![string match "* 5p uic*" $text]} {
+            if {!$retry || ![string match "* 4p uic*" $text]} {
                 bench::fail $problem
             }
-            puts stderr "lane: [file tail $deck] stalled at $time s, run again with a 4 ps step"
-            bench::write_file $deck [string map {" 5p uic" " 4p uic"} $text]
+            puts stderr "lane: [file tail $deck] stalled at $time s, run again with a 3 ps step"
+            bench::write_file $deck [string map {" 4p uic" " 3p uic"} $text]
             return [slice_run $deck $stop_ns 0]
         }
     }
@@ -433,17 +441,20 @@ proc slice_run {deck stop_ns {retry 1}} {
 }
 
 # 4. Settle, calibration and lane runs share every line but the transmitter's PWL
-proc slice_deck {name band fine pwl stop_ns vectors held {output ""}} {
-    set text "lane: $name\n[bench::includes]\n[lane_supplies]\n"
+proc slice_deck {name band fine pwl stop_ns vectors held {output ""} {includes ""}} {
+    if {$includes eq ""} {
+        set includes [bench::includes]
+    }
+    set text "lane: $name\n$includes\n[lane_supplies]\n"
     append text "[slice::code_sources $band $fine vdd]\n[slice::lane_loads]\n"
     append text "[slice::transmitter $pwl]\n[slice::instance]\n"
     append text "[kick xslice.xclk.ip]\n[run_options]\n"
     append text "[precharge $held [dict get $held xslice.vcm]]\n"
     if {$output eq ""} {
-        append text ".tran 2p ${stop_ns}n 0 5p uic\n"
+        append text ".tran 2p ${stop_ns}n 0 4p uic\n"
     } else {
         lassign $output step start
-        append text ".option interp\n.tran $step ${stop_ns}n $start 5p uic\n"
+        append text ".option interp\n.tran $step ${stop_ns}n $start 4p uic\n"
     }
     append text ".control\nrun\nwrite $name.raw $vectors\n.endc\n.end\n"
     set deck [file join $bench::dir $name.sp]
@@ -553,6 +564,21 @@ set slow [settle_run [held_nets $start $operating] $band $fine $map_ghz]
 
 set settled [clock_view $slow]
 lassign [choose_codes $settled] band fine map_ghz
+
+# Codes from the logic: band search and reference lock in Icarus around the model, with the
+# oscillator map measured in the slice's settled state in place of the model's own
+set params [model::run 0]
+set map_file [file join $dir map.txt]
+set ::env(PYTHONPATH) $bench::root
+if {[catch {exec python3 -m model.loop codes --params $params --map $map_file \
+                --build [file join $dir loop] 2>@ stderr} output]} {
+    bench::fail "logic on the model: $output"
+}
+set codes [bench::figures $output]
+set band [expr {int([bench::figure $codes band])}]
+set fine [expr {int([bench::figure $codes fine])}]
+lassign [map_frequency $settled $band $fine] fine map_ghz
+set logic_lock_us [bench::figure $codes lock_us]
 set operating [loads_op loads_settled $settled $band $fine]
 set held [held_nets $slow $operating]
 
@@ -565,23 +591,9 @@ dict for {node value} $slow {
 }
 lassign [pulse_delay $front] delay_ns pulse_peak_v
 
-# Calibration run. A rate further from the target than the tolerance moves the fine code by the
-# map's slope on this band, and the run is made again, so the lane always runs on a measured code.
+# Calibration run at the logic's codes; the transmitter then runs at the rate it measures
 set calibration [calibration_run calibration $band $fine $held $map_ghz]
 set period_ns [expr {[bench::figure $calibration period_s] * 1e9}]
-set error [expr {1.0 / $period_ns / $target_ghz - 1.0}]
-set calibration_runs 1
-if {abs($error) > $rate_tolerance} {
-    set step [expr {int(round(-$error * $target_ghz / [map_slope $band $fine]))}]
-    set corrected [expr {max(0, min(255, $fine + $step))}]
-    if {$corrected != $fine} {
-        set fine $corrected
-        set held [held_nets $slow [loads_op loads_corrected $settled $band $fine]]
-        set calibration [calibration_run calibration_corrected $band $fine $held $target_ghz]
-        set period_ns [expr {[bench::figure $calibration period_s] * 1e9}]
-        incr calibration_runs
-    }
-}
 set osc_ghz [expr {1.0 / $period_ns}]
 set last_edge_ns [expr {[bench::figure $calibration last_edge_s] * 1e9}]
 set ui_ns [expr {$period_ns / 2.0}]
@@ -606,7 +618,10 @@ set vectors "v(xslice.cki_p) v(xslice.cki_n) v(xslice.ctp) v(xslice.ctn) v(lane_
 foreach net [slice::lane_nets] {
     append vectors " v($net)"
 }
-set raw [slice_deck lane $band $fine $pwl $stop_ns $vectors $held]
+dict for {group currents} $meters {
+    append vectors " [join $currents]"
+}
+set raw [slice_deck lane $band $fine $pwl $stop_ns $vectors $held "" $group_metered]
 
 # 6. Figures over the compared window
 set compare_start [expr {$lock_ns + $latency_ns + $word_bits * $ui_ns}]e-9
@@ -623,6 +638,24 @@ set eye [bench::measure eye --raw $raw --vector xslice.ctp --minus xslice.ctn \
              --ui ${ui_ns}e-9 --search 4 --min-bits $compared_bits]
 set energy [bench::measure energy --raw $raw --supply "vcc,i(vvcc)" --supply "vdd,i(vvdd)" \
                 --start $window_start --stop $window_stop --ui ${ui_ns}e-9]
+# energy of each block group: its VCC meters, and VDD whole for the CMOS side
+set group_energy [dict create]
+dict for {group currents} $meters {
+    set supplies {}
+    foreach current $currents {
+        lappend supplies --supply "vcc,$current"
+    }
+    dict set group_energy $group [bench::figure [bench::measure energy --raw $raw {*}$supplies \
+        --start $window_start --stop $window_stop --ui ${ui_ns}e-9] energy_pj]
+}
+dict set group_energy cmos [bench::figure [bench::measure energy --raw $raw --supply "vdd,i(vvdd)" \
+    --start $window_start --stop $window_stop --ui ${ui_ns}e-9] energy_pj]
+# the rest: pads and the difference between the meters' sum and the whole
+set metered_sum 0.0
+dict for {group part} $group_energy {
+    set metered_sum [expr {$metered_sum + $part}]
+}
+dict set group_energy rest [format %.4f [expr {[bench::figure $energy energy_pj] - $metered_sum}]]
 # two PRBS7 patterns, 254 bits, are 127 periods
 set pattern_periods 127
 set lane_period [bench::measure period --raw $raw --vector xslice.cki_p --minus xslice.cki_n \
@@ -631,13 +664,22 @@ set offset [bench::measure offset --raw $raw --vector xslice.cki_p --minus xslic
                 --edge both --lock-start ${data_lock_ns}e-9 --ui ${ui_ns}e-9 --start $window_start \
                 --stop $window_stop]
 
+# the model's eye for the same bits at the same sampling offset
+set model_eye [bench::figures [model::python model.eye sequence --params $params --sent $sent \
+    --offset-ui [bench::figure $offset offset_ui] --first [bench::figure $eye eye_offset] \
+    --count [bench::figure $eye eye_bits]]]
+set model_eye_mv [bench::figure $model_eye eye_mv]
+set eye_mv [bench::figure $eye eye_height_mv]
+
 bench::say errors [bench::figure $compare errors]
 bench::say edge_errors [bench::figure $compare edge_errors]
 bench::say bits [bench::figure $compare bits]
 bench::say edge_bits [bench::figure $compare edge_bits]
 bench::say latency_ns [bench::figure $compare latency_ns]
 bench::say rate_gbd [format %.5f [expr {1.0 / $ui_ns}]]
-bench::say eye_height_mv [bench::figure $eye eye_height_mv]
+bench::say eye_height_mv $eye_mv
+bench::say model_eye_mv $model_eye_mv
+bench::say eye_error_pct [format %.2f [expr {abs($model_eye_mv - $eye_mv) / $eye_mv * 100.0}]]
 bench::say energy_pj [bench::figure $energy energy_pj]
 bench::say sampling_offset_ui [bench::figure $offset offset_ui]
 bench::say sampling_drift_ui [bench::figure $offset drift_ui]
@@ -648,5 +690,8 @@ bench::say oscillator_ghz [format %.5f $osc_ghz]
 bench::say map_error_ppm [format %.0f [expr {($osc_ghz / $map_ghz - 1.0) * 1e6}]]
 bench::say period_shift_ppm [format %.0f [expr {([bench::figure $lane_period period_s] * 1e9 \
                                                     / $period_ns - 1.0) * 1e6}]]
-bench::say calibration_runs $calibration_runs
+bench::say logic_lock_us $logic_lock_us
+dict for {group part} $group_energy {
+    bench::say energy_${group}_pj $part
+}
 bench::say pulse_peak_mv [format %.1f [expr {$pulse_peak_v * 1e3}]]

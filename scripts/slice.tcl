@@ -23,6 +23,7 @@ proc slice::lane_loads {} {
         lappend lines "cdata$k data$k 0 5f" "cedge$k edge$k 0 5f"
     }
     lappend lines "clane lane_clk 0 10f"
+    lappend lines "cready bias_ready 0 5f"
     return [join $lines \n]
 }
 
@@ -35,7 +36,7 @@ proc slice::lane_nets {} {
 
 proc slice::instance {} {
     return "xslice chp chn iref band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3\
-            fine2 fine1 fine0 rst lane_clk [slice::lane_nets] vcc vdd 0 rx_slice"
+            fine2 fine1 fine0 rst lane_clk bias_ready [slice::lane_nets] vcc vdd 0 rx_slice"
 }
 
 # Bench transmitter, channel and pads in front of the slice

@@ -1,50 +1,147 @@
 #!/usr/bin/env tclsh
-# Whole slice at the row's supply and temperature: power-up with VCC ahead of VDD, then data
+# Overstress of the slice at the row's supply and temperature: an operating run and a power-up
 source [file join [file dirname [info script]] benchlib.tcl]
 source [file join [file dirname [info script]] slice.tcl]
+source [file join [file dirname [info script]] operating.tcl]
 
 # Run settings, all by count
-set vcc_rise_ns 1.0
-set vdd_start_ns 2.0
-set vdd_rise_ns 1.0
-set tx_start_ns 5.0
-set data_bits 60
+set band 14
+set fine 128
+set tx_start_ns 3.5
+set data_bits 50
 set ui_ns 0.1
-set stop_ns [expr {$tx_start_ns + $data_bits * $ui_ns + 1.0}]
+set operating_stop_ns [expr {$tx_start_ns + $data_bits * $ui_ns + 0.5}]
+set judged_from_ns [expr {$operating::release_ns + 0.1}]
+set vcc_ramp_us 1.0
+set vdd_start_us 1.4
+set vdd_ramp_us 1.0
+set powerup_stop_us 2.6
+set powerup_end_us [expr {$powerup_stop_us - 0.001}]
 
 set dir [bench::setup]
 
-# Supplies ramp from zero: VCC first, VDD after it, the logic's codes and reset with VDD.
-# Output is interpolated to 5 ps to keep the raw file small; the SOA check itself sees every
-# time point.
-set vdd_on [expr {$vdd_start_ns + $vdd_rise_ns}]
-set text "stress: power-up with VCC ahead of VDD, then PRBS7\n[bench::includes]\n"
-append text ".option warn=1 maxwarns=100000 savecurrents interp klu method=trap rshunt=1e10\n"
-append text "vvcc vcc 0 pwl(0 0 ${vcc_rise_ns}n \{vcc\})\n"
-append text "vvdd vdd 0 pwl(0 0 ${vdd_start_ns}n 0 ${vdd_on}n \{vdd\})\n"
-append text "iiref vcc iref pwl(0 0 ${vcc_rise_ns}n 100u)\n"
-append text "[slice::code_sources 14 128 vdd]\n"
-append text "brst rst 0 v = v(vdd) * (time < [expr {$vdd_on + 1.0}]n ? 1 : 0)\n"
-append text "[slice::lane_loads]\n"
+proc control {name} {
+    return ".control\nrun\nwrite $name.raw all\nlisting expand > $name.listing\n.endc\n.end\n"
+}
+
+# Figures of one run, with SOA lines counted from start_s. The raw file is large and read once.
+proc overstress {name start_s} {
+    global dir
+    set raw [file join $dir $name.raw]
+    set listing [file join $dir $name.listing]
+    set ::env(PYTHONPATH) $bench::root
+    if {[catch {exec python3 -m teal.stress --log [file join $dir $name.log] \
+                    --deck [file join $dir $name.sp] --start $start_s 2>@ stderr} output]} {
+        bench::fail "measurement 'soa' of $name failed: $output"
+    }
+    set soa [bench::figures $output]
+    set lv [bench::measure lvmax --listing $listing --raw $raw]
+    set emitter [bench::measure emitter --listing $listing --raw $raw]
+    file delete $raw
+    return [dict create soa_devices [bench::figure $soa soa_devices] \
+                lv_max_v [bench::figure $lv lv_max_v] \
+                hbt_ie_max_ma [bench::figure $emitter hbt_ie_max_ma]]
+}
+
+# A run that fails is made again with the next solver setting. Whole-slice transients stall now
+# and then after a NaN in the VBIC temperature limiting, at a time that moves with any change of
+# the deck. Each setting maps words of the deck text (SOLVER, MAXSTEP) to their values.
+proc run_with {name text settings} {
+    global dir
+    set deck [file join $dir $name.sp]
+    foreach setting $settings {
+        bench::write_file $deck [string map $setting $text]
+        lassign [bench::try_ngspice $deck] problem log
+        if {$problem eq ""} {
+            return $log
+        }
+        puts stderr "stress: $problem"
+    }
+    bench::fail "$name: no solver setting completed the run"
+}
+
+# 1. Operating run: the whole slice with its bias block and the oscillator's DAC held at their
+# operating points for the first 3 ns, as the lane starts, then PRBS7. The ring starts from the
+# kick. Figures count from the release, since the 1 ns supply ramp under held nets is the
+# bench's own and the power-up run covers a real one.
+set held [operating::held_dac [operating::held_bias] $band $fine]
+set text "stress: operating slice with PRBS7\n[bench::includes]\n[operating::supplies]\n"
+append text "[slice::code_sources $band $fine vdd]\n[slice::lane_loads]\n"
 append text "[slice::transmitter [slice::prbs_pwl $data_bits $ui_ns $tx_start_ns]]\n"
-append text "[slice::instance]\n"
-append text ".tran 5p ${stop_ns}n 0 5p\n"
-append text ".control\nrun\nwrite stress.raw all\nlisting expand > stress.listing\n"
-append text "meas tran vbn_end find v(xslice.vbn) at=[expr {$stop_ns - 0.1}]n\n"
-append text "echo \"stress_vbn_v = \$&vbn_end\"\n.endc\n.end\n"
-bench::write_file [file join $dir stress.sp] $text
+append text "[slice::instance]\n[operating::kick xslice.xclk.ip]\n"
+append text "[operating::precharge $held [dict get $held xslice.vcm]]\n"
+append text ".option warn=1 maxwarns=100000 savecurrents interp klu method=trap rshunt=1e10\n"
+append text ".tran 5p ${operating_stop_ns}n ${judged_from_ns}n MAXSTEP uic\n"
+append text ".meas tran vbn_end find v(xslice.vbn) at=[expr {$operating_stop_ns - 0.1}]n\n"
+append text ".meas tran ready_end find v(bias_ready) at=[expr {$operating_stop_ns - 0.1}]n\n"
+append text [control operating]
+set log [run_with operating $text {{MAXSTEP 5p} {MAXSTEP 4p}}]
+set operating [overstress operating ${judged_from_ns}e-9]
+set figures [bench::figures $log]
 
-set figures [bench::figures [bench::ngspice [file join $dir stress.sp]]]
+# 2. Power-up of the bias block with one of each tail and converter, loaded as in the slice.
+# VCC and IREF rise in 1 us, and VDD in 1 us once the bias block has settled. Reset and the
+# codes follow VDD. Output stays at the solver's own points, since interpolated output of this
+# deck has come out wrong.
+set vdd_on_us [expr {$vdd_start_us + $vdd_ramp_us}]
+set text "stress: power-up of the bias block and one of each tail\n[bench::includes]\n"
+append text "vvcc vcc 0 pwl(0 0 ${vcc_ramp_us}u \{vcc\})\n"
+append text "vvdd vdd 0 pwl(0 0 ${vdd_start_us}u 0 ${vdd_on_us}u \{vdd\})\n"
+append text "iiref vcc iref pwl(0 0 ${vcc_ramp_us}u 100u)\n"
+append text "[slice::code_sources $band $fine vdd]\nbrst rst 0 v = v(vdd)\n"
+append text "xbias iref vbn vbm vcm vshift ready vcc vdd 0 bias\ncready ready 0 5f
+xterm inp inn vcm 0 rx_term
+xctle inp inn ctp ctn vbn vcc 0 ctle_stage
+xclk cki_p cki_n ckq_p ckq_n band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2\
+ fine1 fine0 vbn vbm vcc vdd 0 clocking
+xsampler ctp ctn cki_p cki_n sp sn vbm vcc 0 sampler
+xlatch sp sn cki_n cki_p lp ln vbm vcc 0 cml_latch
+xdiv cki_p cki_n c2ip c2in c2qp c2qn vbm vcc 0 cml_div2
+xbuffer c2ip c2in k2p k2n vbn vcc 0 clk_buf
+xdemux lp ln k2p k2n ap an bp bn vbm vcc 0 cml_demux
+xconvert ap an data vshift vbn vcc vdd 0 cml2cmos
+xconvertck c2ip c2in ck vshift vbn vcc vdd 0 cml2cmos
+xclkdiv ck ck2 ck4 lane_clk rst vdd 0 cmos_clkdiv
+xdemux4 data ck2 ck4 q3 q2 q1 q0 vdd 0 cmos_demux4
+.option warn=1 maxwarns=100000 savecurrents SOLVER
+.tran 0.5n ${powerup_stop_us}u 0 MAXSTEP uic
+.meas tran powerup_vcc_end find v(vcc) at=${powerup_end_us}u
+.meas tran powerup_vdd_end find v(vdd) at=${powerup_end_us}u
+.meas tran powerup_vbn_end find v(vbn) at=${powerup_end_us}u
+.meas tran powerup_ready_end find v(ready) at=${powerup_end_us}u
+"
+append text [control powerup]
+set log [run_with powerup $text {
+    {SOLVER "klu method=gear" MAXSTEP 10n} {SOLVER "klu method=trap" MAXSTEP 10n}
+    {SOLVER "klu method=trap" MAXSTEP 5n} {SOLVER "klu method=gear" MAXSTEP 5n}
+    {SOLVER "sparse method=trap rshunt=1e10" MAXSTEP 10n}
+    {SOLVER "sparse method=gear rshunt=1e10" MAXSTEP 10n}
+}]
+set powerup [overstress powerup 0]
+set powerup_figures [bench::figures $log]
 
-set soa [bench::measure soa --log [file join $dir stress.log] --deck [file join $dir stress.sp]]
-set lv [bench::measure lvmax --listing [file join $dir stress.listing] \
-            --raw [file join $dir stress.raw]]
-set emitter [bench::measure emitter --listing [file join $dir stress.listing] \
-                 --raw [file join $dir stress.raw]]
-bench::say soa_devices [bench::figure $soa soa_devices]
-bench::say lv_max_v [bench::figure $lv lv_max_v]
-bench::say hbt_ie_max_ma [bench::figure $emitter hbt_ie_max_ma]
-bench::say stress_vbn_v [bench::figure $figures stress_vbn_v]
+# The run must have reached its supplies and biased the tails
+set vcc [bench::env SIGNOFF_VCC]
+set vdd [bench::env SIGNOFF_VDD]
+foreach {figure expected} [list powerup_vcc_end $vcc powerup_vdd_end $vdd] {
+    set value [bench::figure $powerup_figures $figure]
+    if {abs($value - $expected) > 0.01 * $expected} {
+        bench::fail "power-up run ended with $figure = $value, not $expected"
+    }
+}
+if {[bench::figure $powerup_figures powerup_vbn_end] < 0.8} {
+    bench::fail "power-up run ended with vbn at [bench::figure $powerup_figures powerup_vbn_end] V"
+}
 
-# the run data is large and read once
-file delete [file join $dir stress.raw]
+foreach figure {soa_devices lv_max_v hbt_ie_max_ma} {
+    bench::say operating_$figure [dict get $operating $figure]
+    bench::say powerup_$figure [dict get $powerup $figure]
+}
+bench::say operating_vbn_v [bench::figure $figures vbn_end]
+bench::say operating_bias_ready_v [bench::figure $figures ready_end]
+bench::say powerup_ready_v [bench::figure $powerup_figures powerup_ready_end]
+
+# Both runs feed the rows, each with the worse of the two
+foreach figure {soa_devices lv_max_v hbt_ie_max_ma} {
+    bench::say $figure [expr {max([dict get $operating $figure], [dict get $powerup $figure])}]
+}

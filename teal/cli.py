@@ -6,7 +6,7 @@ Subcommands:
   eye      eye height at the sampler input at the data sampling instants
   energy   energy per bit drawn from the supplies over a window
   offset   sampling offset of the I clock edges against the lock points
-  averages every node voltage averaged over a window, one `node = value` line each
+  averages every node voltage (and branch current) averaged over a window, one `node = value` line each
   soa      HBTs named by the ngspice SOA check in a run log
   lvmax    largest voltage across any sg13_lv device in a transient
   emitter  largest npn13G2 emitter current per emitter in a transient
@@ -83,8 +83,9 @@ def run_period(args):
 def run_averages(args):
     plot = transient(args.raw)
     figures = []
+    kinds = ("voltage", "current") if args.currents else ("voltage",)
     for name, kind in zip(plot.names[1:], plot.kinds[1:]):
-        if kind != "voltage":
+        if kind not in kinds:
             continue
         node = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
         value = wave.average(plot.axis, np.real(plot.vector(name)), args.start, args.stop)
@@ -346,6 +347,8 @@ def parser():
     averages.add_argument("--raw", required=True)
     averages.add_argument("--start", type=float, required=True)
     averages.add_argument("--stop", type=float, required=True)
+    averages.add_argument("--currents", action="store_true",
+                          help="branch currents too, as i(SOURCE)")
     averages.set_defaults(run=run_averages)
 
     soa = commands.add_parser("soa", help="HBTs past the SOA in an ngspice log")

@@ -1,6 +1,9 @@
 """Overstress figures from ngspice logs, listings and raw files."""
 
+import argparse
+import math
 import re
+import sys
 from dataclasses import dataclass
 
 import numpy as np
@@ -52,13 +55,14 @@ def _number(text, line):
         raise StressError(f"unreadable number '{text}' in SOA line: {line}") from None
 
 
-def soa_report(log_text):
+def soa_report(log_text, start=None):
     """Every SOA line of an ngspice log, and the distinct devices named.
 
     ngspice counts each kind of message (Vce, Vbe, ...) over all devices
     and stops printing it after `maxwarns` lines (5 by default), so with
     more offenders than that the device count is a lower bound. A log with
-    no SOA line at all is exact.
+    no SOA line at all is exact. With start, lines of a transient before
+    that time are read but not counted. Operating-point lines always count.
     """
     violations = []
     for line in log_text.splitlines():
@@ -70,11 +74,13 @@ def soa_report(log_text):
             # have a warning spliced into the middle of an SOA line
             raise StressError(f"SOA line not understood: {line.strip()} "
                               "(if it is cut, write ngspice's stderr to its own file)")
-        time = match["time"]
+        time = _number(match["time"], line) if match["time"] is not None else float("nan")
+        if start is not None and not math.isnan(time) and time < start:
+            continue
         violations.append(SoaViolation(
             instance=match["instance"].lower(),
             model=match["model"].lower(),
-            time=_number(time, line) if time is not None else float("nan"),
+            time=time,
             quantity=match["quantity"].strip("|"),
             value=_number(match["value"], line),
             limit=_number(match["limit"], line),
@@ -259,3 +265,34 @@ def emitter_current(plot, emitters, limit=3.5e-3):
         if per_emitter[point] > worst[0]:
             worst = (float(per_emitter[point]), name, float(plot.axis[point]))
     return EmitterStress(worst[0], worst[1], worst[2], over, len(emitters))
+
+
+# SOA figures counted from a given time, for a run whose start is held by bench switches
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m teal.stress",
+                                     description="HBTs named by the ngspice SOA check from a time on")
+    parser.add_argument("--log", required=True, help="ngspice log of the run")
+    parser.add_argument("--deck", required=True, help="the deck that made it")
+    parser.add_argument("--start", type=float, required=True, help="count lines from this time (s)")
+    args = parser.parse_args(argv)
+    try:
+        texts = []
+        for path in (args.log, args.deck):
+            with open(path, errors="replace") as handle:
+                texts.append(handle.read())
+        log, deck = texts
+        check_soa_run(deck, log)
+        report = soa_report(log, args.start)
+    except (OSError, StressError) as error:
+        print(f"soa: {error}", file=sys.stderr)
+        return 2
+    for name in report.devices + report.other_devices:
+        print(f"SOA: {name}", file=sys.stderr)
+    print(f"soa_devices = {len(report.devices)}")
+    print(f"soa_other_devices = {len(report.other_devices)}")
+    print(f"soa_lines = {len(report.violations)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

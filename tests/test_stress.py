@@ -336,3 +336,49 @@ def test_emitter_command(emitter_run):
     assert float(figures["hbt_ie_max_ma"]) == pytest.approx(5.0, rel=1e-3)
     assert figures["hbt_ie_devices"] == "1"
     assert figures["hbts"] == "3"
+
+
+# SOA lines counted from a time
+
+def soa_line(instance, time, value=1.7):
+    return (f"Instance: {instance} Model: x:npn13g2_nx_vbic Time: {time} "
+            f"|Vce|={value} has exceeded Vce_max=1.6")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_soa_counts_from_start_in_either_order(order):
+    lines = [soa_line("q.xa.qnpn13g2", 1e-9), soa_line("q.xb.qnpn13g2", 5e-9)][::order]
+    operating_point = ("Instance: q.xc.qnpn13g2 Model: x:npn13g2_nx_vbic "
+                       "|Vbe|=1.7 has exceeded Vbe_max=1.6")
+    log = "\n".join(["Circuit: x", *lines, operating_point, "No. of Data Rows : 9"])
+    assert stress.soa_report(log).devices == ["q.xa.qnpn13g2", "q.xb.qnpn13g2", "q.xc.qnpn13g2"]
+    assert stress.soa_report(log, 3e-9).devices == ["q.xb.qnpn13g2", "q.xc.qnpn13g2"]
+    assert stress.soa_report(log, 5e-9).devices == ["q.xb.qnpn13g2", "q.xc.qnpn13g2"]
+    assert stress.soa_report(log, 6e-9).devices == ["q.xc.qnpn13g2"]
+
+
+def test_soa_before_start_must_still_be_readable():
+    log = "Circuit: x\n" + soa_line("q.xa.qnpn13g2", 1e-9).replace("1.7", "x1.7") + "\n"
+    with pytest.raises(stress.StressError, match="not understood"):
+        stress.soa_report(log, 3e-9)
+
+
+def test_soa_from_start_command(tmp_path):
+    log = "\n".join(["Circuit: x", soa_line("q.xa.qnpn13g2", 1e-9),
+                     soa_line("q.xb.qnpn13g2", 5e-9), "No. of Data Rows : 9"])
+    (tmp_path / "run.log").write_text(log)
+    (tmp_path / "run.sp").write_text("title\n.option warn=1\n.end\n")
+    command = [sys.executable, "-m", "teal.stress", "--log", str(tmp_path / "run.log"),
+               "--deck", str(tmp_path / "run.sp"), "--start", "3e-9"]
+    done = subprocess.run(command, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert figures["soa_devices"] == "1" and figures["soa_lines"] == "1"
+
+    (tmp_path / "run.sp").write_text("title\n.option reltol=1e-4\n.end\n")
+    done = subprocess.run(command, capture_output=True, text=True)
+    assert done.returncode == 2 and done.stdout == ""
+
+    command[command.index("--log") + 1] = str(tmp_path / "missing.log")
+    done = subprocess.run(command, capture_output=True, text=True)
+    assert done.returncode == 2 and done.stdout == ""

@@ -208,6 +208,14 @@ def test_averages_command(tmp_path):
     assert figures["slope"] == pytest.approx(1.0, rel=1e-6)
     assert not any("#branch" in name for name in figures)
 
+    # 1 mA into the 1k load at its mean of 1 V, out of the source's plus terminal
+    done = subprocess.run(command + ["--currents"], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    currents = {name: float(value) for name, value in
+                (line.split(" = ") for line in done.stdout.splitlines()) if name.startswith("i(")}
+    assert currents["i(vslope)"] == pytest.approx(-1e-3, rel=1e-6)
+    assert currents["i(vhigh)"] == pytest.approx(0.0, abs=1e-12)
+
     done = subprocess.run(command[:-2] + ["--stop", "5e-9"], capture_output=True, text=True)
     assert done.returncode == 2 and done.stdout == ""
     (tmp_path / "levels.raw").write_text("Title: cut short\n")

@@ -1,0 +1,530 @@
+# Model bench: block runs at the corner, the parameter file, the eye and the loop figures
+
+namespace eval model {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable coarse_bands {0 6 12 18 24 31}
+    variable target_ghz 5.0
+    variable vcc_step_mv 10
+    variable ac_points 4000
+    variable ac_step_hz 20e6
+    variable aperture_swing_mv 100
+    variable aperture_steps 8
+    variable bias_ports {vbn vbm vcm vshift}
+    # Operating points of the clocking parent fail at some codes and corners after a NaN in the
+    # VBIC temperature limiting, and which solver setting converges changes from code to code.
+    variable op_settings {".option rshunt=1e10" "" ".option gmin=1e-11" ".option gmin=1e-10 rshunt=1e10"}
+}
+
+# Deck pieces
+
+proc model::includes {} {
+    variable root
+    set lines [list ".include [bench::env SIGNOFF_HEADER]" ".include [bench::env SIGNOFF_NETLIST]"]
+    foreach part {top/ctle.spice top/clocking.spice benches/lib/channel.spice
+                  benches/lib/pad.spice benches/lib/tx.spice} {
+        set path [file join $root $part]
+        if {![file exists $path]} {
+            bench::fail "missing $part"
+        }
+        lappend lines ".include $path"
+    }
+    return [join $lines \n]
+}
+
+proc model::supplies {{vcc vcc} {iref 1}} {
+    set text "vvcc vcc 0 dc \{$vcc\}\nvvdd vdd 0 dc \{vdd\}\n"
+    if {$iref} {
+        append text "iiref vcc iref dc 100u\n"
+    }
+    return $text
+}
+
+proc model::bias_sources {bias ports} {
+    set text ""
+    foreach port $ports {
+        append text "vv$port $port 0 dc [dict get $bias $port]\n"
+    }
+    return $text
+}
+
+proc model::code_sources {band fine} {
+    set text ""
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        append text "bband$bit band$bit 0 v = [expr {($band >> $bit) & 1 ? "v(vdd)" : 0}]\n"
+    }
+    for {set bit 7} {$bit >= 0} {incr bit -1} {
+        append text "bfine$bit fine$bit 0 v = [expr {($fine >> $bit) & 1 ? "v(vdd)" : 0}]\n"
+    }
+    return $text
+}
+
+# Front end from the channel to the four samplers. Both clock buffers sit with their inputs
+# high, so D1 and E1 track and D0 and E0 hold, the average load of a running clock.
+proc model::front_end {vcc {bias ""}} {
+    if {$bias ne ""} {
+        set bias "xbias iref vbn vbm vcm vshift bias_ready vcc vdd 0 bias\n"
+    }
+    return "vdp dp 0 dc 0 ac 0.5
+vdn dn 0 dc 0 ac -0.5
+xtx dp dn txp txn tx_nrz
+xch txp txn chp chn channel
+xpadp chp vcc 0 rx_pad
+xpadn chn vcc 0 rx_pad
+${bias}xterm chp chn vcm 0 rx_term
+xctle chp chn ctp ctn vbn vcc 0 ctle
+vckh ckh 0 dc \{$vcc\}
+vckl ckl 0 dc \{$vcc-0.3\}
+xbufi ckh ckl cki_p cki_n vbn vcc 0 clk_buf
+xbufq ckh ckl ckq_p ckq_n vbn vcc 0 clk_buf
+xd0 ctp ctn cki_p cki_n d0p d0n vbm vcc 0 sampler
+xd1 ctp ctn cki_n cki_p d1p d1n vbm vcc 0 sampler
+xe0 ctp ctn ckq_p ckq_n e0p e0n vbm vcc 0 sampler
+xe1 ctp ctn ckq_n ckq_p e1p e1n vbm vcc 0 sampler
+"
+}
+
+# Clocking parent with its clock loads, data inputs at static CML levels
+proc model::clocking {vcc} {
+    set text "xclk cki_p cki_n ckq_p ckq_n band4 band3 band2 band1 band0 fine7 fine6 fine5\
+              fine4 fine3 fine2 fine1 fine0 vbn vbm vcc vdd 0 clocking\n"
+    append text "vsp sdp 0 dc \{$vcc-0.1\}\nvsn sdn 0 dc \{$vcc-0.2\}\n"
+    foreach {name ckp ckn} {d0 cki_p cki_n d1 cki_n cki_p e0 ckq_p ckq_n e1 ckq_n ckq_p} {
+        append text "x$name sdp sdn $ckp $ckn ${name}p ${name}n vbm vcc 0 sampler\n"
+    }
+    append text "xr0 sdp sdn cki_n cki_p r0p r0n vbm vcc 0 cml_latch\n"
+    append text "xr1 sdp sdn cki_p cki_n r1p r1n vbm vcc 0 cml_latch\n"
+    append text "xdiv cki_p cki_n c2ip c2in c2qp c2qn vbm vcc 0 cml_div2\n"
+    return $text
+}
+
+# The deserialiser's clock buffers as DC loads of vbn. The converters are left out, because they
+# draw only base current from vbn and their operating point needs shunts of its own.
+proc model::deser_loads {} {
+    set text ""
+    foreach buffer {b2i b2q b4} {
+        append text "x$buffer sdp sdn ${buffer}p ${buffer}n vbn vcc 0 clk_buf\n"
+    }
+    return $text
+}
+
+# Runs
+
+proc model::deck {name title body} {
+    set deck [file join $bench::dir model_$name.sp]
+    bench::write_file $deck "model: $title\n[model::includes]\n$body.end\n"
+    return $deck
+}
+
+proc model::node_values {log} {
+    set values [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^([A-Za-z0-9_.]+) = ([-+0-9.eE]+)$} [string trim $line] -> node value]} {
+            if {![string is double -strict $value]} {
+                bench::fail "unreadable operating point value '$value' for $node"
+            }
+            dict set values $node $value
+        }
+    }
+    return $values
+}
+
+proc model::require {values names what} {
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            bench::fail "$what: no value for $name"
+        }
+    }
+}
+
+proc model::operating_point {name title body} {
+    set deck [model::deck $name $title "$body.control\noption sparse\nop\nprint all\n.endc\n"]
+    return [model::node_values [bench::ngspice $deck]]
+}
+
+# The bias block alone, with its loads as current sinks where they are known
+proc model::bias_point {name vcc {loads {}}} {
+    set body "[model::supplies $vcc]xbias iref vbn vbm vcm vshift bias_ready vcc vdd 0 bias\n"
+    dict for {port current} $loads {
+        append body "iload$port $port 0 dc $current\n"
+    }
+    set values [model::operating_point $name "bias operating point" $body]
+    model::require $values $model::bias_ports "bias operating point"
+    return $values
+}
+
+# Currents that the slice's blocks draw from the bias nets, at the mid code of band 15
+proc model::bias_loads {bias} {
+    set body "[model::supplies vcc 0][model::bias_sources $bias {vbn vbm vcm}]"
+    append body "[model::code_sources 15 128][model::clocking vcc][model::deser_loads]"
+    append body "xterm inp inn vcm 0 rx_term\nxctle inp inn ctp ctn vbn vcc 0 ctle\n"
+    append body ".control\noption sparse\nop\n"
+    foreach port {vbn vbm vcm} {
+        append body "let load_$port = -i(vv$port)\necho \"load_$port = \$&load_$port\"\n"
+    }
+    append body ".endc\n"
+    set figures [bench::figures [bench::ngspice [model::deck loads "loads of the bias block" $body]]]
+    set loads [dict create]
+    foreach port {vbn vbm vcm} {
+        dict set loads $port [bench::figure $figures load_$port]
+    }
+    return $loads
+}
+
+# The nodes of the bias block and the front end, as a start for their joint operating point,
+# which does not converge from scratch (the VBIC temperature limiting receives a NaN)
+proc model::front_nodeset {bias} {
+    set body "[model::supplies vcc 0][model::bias_sources $bias {vbn vbm vcm}][model::front_end vcc]"
+    set front [model::operating_point front_op "front end on the bias values" $body]
+    model::require $front {ctp ctn cki_p} "front end operating point"
+    set text ""
+    foreach values [list $bias $front] {
+        dict for {node value} $values {
+            if {$node ne "iref"} {
+                append text ".nodeset v($node)=$value\n"
+            }
+        }
+    }
+    return $text
+}
+
+# 1. Front end: transfer by .ac, noise at the sampler input by .noise (sparse solver)
+#
+# The joint operating point of the bias block and the front end converges only from a close
+# start, and which start works changes with the bias values it was solved at (at typ the
+# unloaded bias block's values work and the loaded ones do not). So each set of bias values
+# is tried in turn as the start.
+proc model::front_run {starts} {
+    variable ac_points
+    variable ac_step_hz
+    set stop [expr {$ac_points * $ac_step_hz}]
+    set problem ""
+    foreach bias $starts {
+        set body "[model::supplies][model::front_end vcc bias][model::front_nodeset $bias]"
+        append body ".control\noption sparse\nop\nprint v(vbn) v(vbm) v(vcm)\n"
+        append body "ac lin $ac_points $ac_step_hz $stop\n"
+        append body "write model_front_ac.raw v(ctp) v(ctn) v(dp) v(dn)\n"
+        append body "noise v(ctp, ctn) vdp dec 20 1e6 3e10\n"
+        append body "let noise_mv = onoise_total * 1000\necho \"noise_mv = \$&noise_mv\"\n"
+        append body ".endc\n"
+        set deck [model::deck front "front end transfer and noise" $body]
+        lassign [bench::try_ngspice $deck] problem log
+        if {$problem eq ""} {
+            break
+        }
+        puts stderr "model: $problem"
+    }
+    if {$problem ne ""} {
+        bench::fail "front end: no start gave an operating point"
+    }
+    set noise [bench::figure [bench::figures $log] noise_mv]
+    if {!($noise > 0)} {
+        bench::fail "front end noise came out as $noise mV"
+    }
+    set joint [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^v\((vbn|vbm|vcm)\) = ([-+0-9.eE]+)$} [string trim $line] -> port value]} {
+            dict set joint $port $value
+        }
+    }
+    model::require $joint {vbn vbm vcm} "front end operating point"
+    return [list [file join $bench::dir model_front_ac.raw] $noise $joint]
+}
+
+# 2. One oscillator point. The bias nets are held at the values the bias block takes in the
+# front end's joint operating point, because the ring's operating point does not converge with
+# the bias block in the deck. The bias block alone, even with its loads as sinks, sits 10 mV
+# higher on vbn, and the ring then runs 4.5 % faster. A 5 fC pulse into one ring node starts
+# the ring, and the period is taken over five periods after 2.2 ns.
+proc model::oscillator_point {name bias band fine {vcc vcc}} {
+    set body "[model::supplies $vcc 0][model::bias_sources $bias {vbn vbm}]"
+    append body "[model::code_sources $band $fine][model::clocking $vcc]"
+    append body "ikick xclk.ip 0 pulse(0 100u 0.3n 10p 10p 50p 1)\n"
+    set devices {}
+    foreach device {xq9 xq12} {
+        lappend devices "@q.xclk.xcore.$device.qnpn13g2\[ic\]"
+    }
+    append body ".save v(cki_p) v(cki_n) v(xclk.ip) [join $devices]\n"
+    append body ".tran 2p 4.4n 0 5p\n.control\noption sparse\nrun\n"
+    append body "let ckd = v(cki_p) - v(cki_n)\n"
+    append body "meas tran ta when ckd=0 rise=1 td=2.2n\nmeas tran tb when ckd=0 rise=6 td=2.2n\n"
+    append body "meas tran high max v(xclk.ip) from=2.2n to=4.4n\n"
+    append body "meas tran low min v(xclk.ip) from=2.2n to=4.4n\n"
+    append body "meas tran itail avg [lindex $devices 0] from=ta to=tb\n"
+    append body "meas tran icross avg [lindex $devices 1] from=ta to=tb\n"
+    append body "let ghz = 5e-9 / (tb - ta)\nlet swing = high - low\nlet stage_ma = (itail + icross) * 1e3\n"
+    append body "echo \"ghz = \$&ghz\"\necho \"swing_v = \$&swing\"\necho \"stage_ma = \$&stage_ma\"\n"
+    append body ".endc\n"
+    foreach setting $model::op_settings {
+        set deck [model::deck $name "oscillator at band $band fine $fine" "$setting\n$body"]
+        lassign [bench::try_ngspice $deck] problem log
+        foreach line [split $log \n] {
+            if {$problem eq "" && [string match "*meas*failed*" $line]} {
+                set problem "[string trim $line] in [file tail $deck]"
+            }
+        }
+        if {$problem eq ""} {
+            set figures [bench::figures $log]
+            foreach name {ghz swing_v stage_ma} {
+                if {![dict exists $figures $name]} {
+                    set problem "no $name in [file tail $deck]"
+                }
+            }
+        }
+        if {$problem eq "" && !([dict get $figures ghz] > 1.0 && [dict get $figures ghz] < 20.0)} {
+            set problem "[dict get $figures ghz] GHz in [file tail $deck]"
+        }
+        if {$problem eq ""} {
+            return $figures
+        }
+        puts stderr "model: band $band fine $fine: $problem"
+    }
+    return {}
+}
+
+# A point that fails with every solver setting is taken at the neighbouring fine code; the map
+# fails only when both do. Returns the code used and its frequency.
+proc model::frequency {bias band fine} {
+    variable map
+    variable points
+    foreach code [list $fine [expr {$fine < 255 ? $fine + 1 : $fine - 1}]] {
+        if {![dict exists $map [list $band $code]]} {
+            set figures [model::oscillator_point map_${band}_$code $bias $band $code]
+            if {![dict size $figures]} {
+                continue
+            }
+            dict set map [list $band $code] [dict get $figures ghz]
+            dict set points [list $band $code] $figures
+        }
+        return [list $code [dict get $map [list $band $code]]]
+    }
+    bench::fail "oscillator map: no frequency at band $band near fine code $fine"
+}
+
+# Period is close to linear in the band code, so the coarse bands at mid code place the one
+# nearest the target; it and its neighbours are then measured, and the nearest gets its
+# fine-code ends.
+proc model::oscillator_map {bias} {
+    variable coarse_bands
+    variable target_ghz
+    variable map [dict create]
+    variable points [dict create]
+    set periods {}
+    foreach band $coarse_bands {
+        lappend periods $band [expr {1.0 / [lindex [model::frequency $bias $band 128] 1]}]
+    }
+    set guess ""
+    foreach {band period} $periods {
+        if {$guess eq "" || abs(1.0 / $period - $target_ghz) < $closest} {
+            set guess $band
+            set closest [expr {abs(1.0 / $period - $target_ghz)}]
+        }
+    }
+    foreach {band_a period_a} [lrange $periods 0 end-2] {band_b period_b} [lrange $periods 2 end] {
+        set band [expr {$band_a + (1.0 / $target_ghz - $period_a) / ($period_b - $period_a) * ($band_b - $band_a)}]
+        if {$band >= $band_a && $band <= $band_b} {
+            set guess [expr {int(round($band))}]
+        }
+    }
+    set best ""
+    foreach band [list [expr {$guess - 1}] $guess [expr {$guess + 1}]] {
+        if {$band < 0 || $band > 31} {
+            continue
+        }
+        lassign [model::frequency $bias $band 128] code ghz
+        if {$best eq "" || abs($ghz - $target_ghz) < $best} {
+            set best [expr {abs($ghz - $target_ghz)}]
+            set nearest [list $band $code]
+        }
+    }
+    foreach fine {0 255} {
+        model::frequency $bias [lindex $nearest 0] $fine
+    }
+    set text ""
+    foreach key [lsort -command model::by_code [dict keys $map]] {
+        append text "$key [dict get $map $key]\n"
+    }
+    bench::write_file [file join $bench::dir model_map.txt] $text
+    return $nearest
+}
+
+proc model::by_code {a b} {
+    foreach index {0 1} {
+        set order [expr {[lindex $a $index] - [lindex $b $index]}]
+        if {$order != 0} {
+            return $order
+        }
+    }
+    return 0
+}
+
+# 3. Sampler aperture: bisection of the setup and hold times of d0 for a step of the given
+# swing, clocked through a clk_buf from 30 ps data-level edges, its output into a cml_latch
+proc model::sampler_run {name bias data_pwl} {
+    set vcc [bench::env SIGNOFF_VCC]
+    set body "[model::supplies vcc 0][model::bias_sources $bias {vbn vbm}]"
+    append body "vcip cip 0 pulse(\{vcc-0.3\} \{vcc\} 85p 30p 30p 70p 200p)\n"
+    append body "vcin cin 0 pulse(\{vcc\} \{vcc-0.3\} 85p 30p 30p 70p 200p)\n"
+    append body "rcip cip bip 100\nrcin cin bin 100\n"
+    append body "xbuf bip bin ckp ckn vbn vcc 0 clk_buf\n"
+    append body "vdata dsrc 0 $data_pwl\n"
+    append body "bdp dpx 0 v = $vcc - 0.15 + 0.5 * v(dsrc)\nbdn dnx 0 v = $vcc - 0.15 - 0.5 * v(dsrc)\n"
+    append body "rdp dpx dp 86\nrdn dnx dn 86\n"
+    append body "xdut dp dn ckp ckn qp qn vbm vcc 0 sampler\n"
+    append body "xload qp qn ckn ckp lp ln vbm vcc 0 cml_latch\n"
+    append body ".tran 0.5p 0.42n\n.control\noption sparse\nrun\n"
+    append body "let ckd = v(ckp) - v(ckn)\nmeas tran crossing when ckd=0 rise=2\n"
+    append body "let qd = v(qp) - v(qn)\nmeas tran decision find qd at=0.4n\n"
+    append body "echo \"crossing_s = \$&crossing\"\necho \"decision_v = \$&decision\"\n.endc\n"
+    set log [bench::ngspice [model::deck $name "sampler aperture" $body]]
+    foreach line [split $log \n] {
+        if {[string match "*meas*failed*" $line]} {
+            bench::fail "sampler run $name: [string trim $line]"
+        }
+    }
+    set figures [bench::figures $log]
+    return [list [bench::figure $figures crossing_s] [bench::figure $figures decision_v]]
+}
+
+# Data source in volts differential: level changes at the given times (ps), 20 ps ramps
+proc model::steps {initial changes} {
+    variable aperture_swing_mv
+    set amplitude [expr {$aperture_swing_mv / 1000.0}]
+    set level [expr {$initial * $amplitude}]
+    set points "0 $level"
+    foreach {time next} $changes {
+        set value [expr {$next * $amplitude}]
+        append points " [format %.3f [expr {$time - 10}]]p $level [format %.3f [expr {$time + 10}]]p $value"
+        set level $value
+    }
+    return "pwl($points)"
+}
+
+proc model::aperture {bias} {
+    variable aperture_steps
+    lassign [model::sampler_run aperture_idle $bias [model::steps -1 {}]] crossing decision
+    if {$decision > -0.2} {
+        bench::fail "sampler aperture: a held zero reads $decision V"
+    }
+    set edge [expr {$crossing * 1e12}]
+
+    # setup: latest rise before the edge that is still taken
+    set early [expr {$edge - 60}]
+    set late [expr {$edge + 20}]
+    for {set step 0} {$step < $aperture_steps} {incr step} {
+        set time [expr {($early + $late) / 2}]
+        lassign [model::sampler_run aperture_setup $bias [model::steps -1 [list $time 1]]] -> decision
+        if {$decision > 0} {
+            set early $time
+        } else {
+            set late $time
+        }
+    }
+    set setup [expr {$edge - ($early + $late) / 2}]
+
+    # hold: earliest fall after a one that still leaves the one taken
+    set start [expr {$edge - 80}]
+    set early [expr {$edge - 60}]
+    set late [expr {$edge + 20}]
+    for {set step 0} {$step < $aperture_steps} {incr step} {
+        set time [expr {($early + $late) / 2}]
+        lassign [model::sampler_run aperture_hold $bias \
+                     [model::steps -1 [list $start 1 $time -1]]] -> decision
+        if {$decision > 0} {
+            set late $time
+        } else {
+            set early $time
+        }
+    }
+    set hold [expr {($early + $late) / 2 - $edge}]
+    return [list $setup $hold]
+}
+
+proc model::python {module args} {
+    variable root
+    set ::env(PYTHONPATH) $root
+    set status [catch {exec python3 -m $module {*}$args 2>@ stderr} output]
+    if {$status} {
+        bench::fail "python3 -m $module [lindex $args 0] failed: $output"
+    }
+    return $output
+}
+
+# The whole model bench; with loop 0 the block runs and the parameter file alone, for the lane
+proc model::run {{loop 1}} {
+    variable vcc_step_mv
+    set dir [bench::setup]
+    set corner [bench::env SIGNOFF_CORNER]
+    set vcc [bench::env SIGNOFF_VCC]
+    set temp [bench::env SIGNOFF_TEMP]
+
+    # bias block with the slice's DC loads
+    set unloaded [model::bias_point bias_unloaded vcc]
+    set loads [model::bias_loads $unloaded]
+    set bias [model::bias_point bias_loaded vcc $loads]
+
+    lassign [model::front_run [list $unloaded $bias]] ac noise_mv held
+
+    lassign [model::oscillator_map $held] band code
+    set ring [dict get $model::points [list $band $code]]
+
+    # VCC pushing on the same point. The held bias values move as the bias block alone moves
+    # between the two supplies.
+    set step [expr {$vcc_step_mv / 1000.0}]
+    foreach {name sign} {low - high +} {
+        set supply "vcc${sign}$step"
+        set alone [model::bias_point bias_$name $supply $loads]
+        set moved [dict create]
+        foreach port {vbn vbm} {
+            dict set moved $port [expr {[dict get $held $port] + [dict get $alone $port] - [dict get $bias $port]}]
+        }
+        set figures [model::oscillator_point push_$name $moved $band $code $supply]
+        if {![dict size $figures]} {
+            bench::fail "VCC pushing: no frequency at $supply V"
+        }
+        set pushed($name) [dict get $figures ghz]
+    }
+
+    lassign [model::aperture $held] setup hold
+
+    set params [file join $dir params.json]
+    set output [model::python model.blocks --corner $corner --ac $ac --noise-mv $noise_mv \
+                    --setup-ps $setup --hold-ps $hold --map [file join $dir model_map.txt] \
+                    --ring-ghz [bench::figure $ring ghz] \
+                    --ring-current-ma [bench::figure $ring stage_ma] \
+                    --ring-swing-v [bench::figure $ring swing_v] --vcc $vcc --temp $temp \
+                    --pushing-low-ghz $pushed(low) --pushing-high-ghz $pushed(high) \
+                    --pushing-step-mv $vcc_step_mv --out $params]
+    set blocks [bench::figures $output]
+    set eyes [bench::figures [model::python model.eye summary --params $params]]
+    foreach name {eye_pd_mv eye_prbs_mv pulse_main_mv cursor_m1_mv cursor_p1_mv cursor_p2_mv
+                  lock_offset_ui eye_prbs_lock_mv} {
+        bench::say $name [bench::figure $eyes $name]
+    }
+    foreach name {noise_mv_rms rj_ui_rms sampler_offset_mv aperture_ps aperture_delay_ps
+                  osc_pushing_ppm_mv phase_noise_dbc_hz_1mhz} {
+        bench::say $name [bench::figure $blocks $name]
+    }
+    bench::say osc_band $band
+    bench::say osc_ghz [bench::figure $ring ghz]
+
+    if {$loop} {
+        model::loop_figures $params
+    }
+    return $params
+}
+
+# Loop around the model, and the BER from the bathtub at the worst offset that the loop saw
+proc model::loop_figures {params} {
+    set loop [bench::figures [model::python model.loop figures --params $params]]
+    foreach name {lock_us phase_error_ui jtol_uipp cid_bit_errors} {
+        bench::say $name [bench::figure $loop $name]
+    }
+    set worst [bench::figure $loop phase_error_offset_ui]
+    set ber [bench::figures [model::python model.eye ber --params $params --offset-ui $worst --both-signs]]
+    bench::say ber [bench::figure $ber ber]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    source [file join [file dirname [info script]] benchlib.tcl]
+    model::run
+}

@@ -1,0 +1,106 @@
+"""Write tests/cases/logic_params.json, the fixed typical parameters of the logic bench."""
+
+import json
+import math
+import os
+
+import numpy as np
+
+UI_PS = 100.0
+STEP_PS = 1.0
+
+# Pulse at the sampler input at typ, design bench of the CTLE: peak 206.2 mV at 409.3 ps
+# after the centre of the sent bit, cursors at whole UI from the peak.
+PEAK_AFTER_CENTRE_PS = 409.3
+CURSORS_MV = {-2: 0.0, -1: 4.9, 0: 206.2, 1: -23.7, 2: -28.2, 3: -2.6, 4: 0.0}
+
+# Oscillator map at typ, vco bench on the schematic with wire loads
+POINTS = [
+    [0, 0, 6.540], [0, 128, 6.753], [0, 255, 6.973],
+    [15, 0, 4.707], [15, 128, 4.873], [15, 255, 5.044],
+    [31, 0, 3.609], [31, 128, 3.742], [31, 255, 3.879],
+]
+
+
+def hermite(times, knots, values):
+    """Catmull-Rom curve through the cursor values."""
+    slopes = np.gradient(values, knots)
+    result = np.zeros_like(times)
+    for index in range(len(knots) - 1):
+        low, high = knots[index], knots[index + 1]
+        inside = (times >= low) & (times <= high)
+        span = high - low
+        u = (times[inside] - low) / span
+        result[inside] = ((2 * u**3 - 3 * u**2 + 1) * values[index]
+                          + (u**3 - 2 * u**2 + u) * span * slopes[index]
+                          + (-2 * u**3 + 3 * u**2) * values[index + 1]
+                          + (u**3 - u**2) * span * slopes[index + 1])
+    return result
+
+
+def pulse():
+    peak_ps = UI_PS / 2 + PEAK_AFTER_CENTRE_PS
+    knots = np.array([peak_ps + UI_PS * cursor for cursor in sorted(CURSORS_MV)])
+    values = np.array([CURSORS_MV[cursor] for cursor in sorted(CURSORS_MV)])
+    times = np.arange(knots[0], knots[-1] + STEP_PS / 2, STEP_PS)
+    return float(knots[0]), hermite(times, knots, values)
+
+
+def bathtub(t0_ps, mv, noise_mv):
+    """Peak-distortion eye against sampling phase with Gaussian noise, for the figures
+    command's own tests. The model writes the real one."""
+    times = t0_ps + np.arange(len(mv)) * STEP_PS
+    peak = times[int(np.argmax(mv))]
+    points = []
+    for offset in np.arange(-0.5, 0.501, 0.05):
+        at = peak + offset * UI_PS + UI_PS * np.arange(-6, 7)
+        cursors = np.interp(at, times, mv, left=0.0, right=0.0)
+        half_eye = cursors[6] - np.abs(np.delete(cursors, 6)).sum()
+        if half_eye <= 0:
+            log10_ber = -0.3
+        else:
+            q = half_eye / noise_mv
+            log10_ber = max(math.log10(0.5 * math.erfc(q / math.sqrt(2)) + 1e-300), -40.0)
+        points.append([round(float(offset), 3), round(log10_ber, 3)])
+    return points
+
+
+def main():
+    t0_ps, mv = pulse()
+    noise_mv = 1.23
+    params = {
+        "note": ("Written by tests/logic/make_params.py. No model run existed when it was "
+                 "written, so the typical-corner values come from the design notes of the CTLE "
+                 "and the oscillator: the pulse is a cubic curve through the cursors of the CTLE "
+                 "design bench at typ, the noise is "
+                 "its .noise figure at the sampler input, the map points are the vco bench at "
+                 "typ, the VCC pushing is the clocking parent at typ (5.034 GHz at 2.49 V, "
+                 "4.966 GHz at 2.51 V). Phase noise and random jitter are assumed. The supply "
+                 "ripple is left at zero so that the cases judge the logic; with the measured "
+                 "pushing, 1 mV at 10 MHz alone moves the sampling phase by about 0.11 UI, which "
+                 "the model bench carries. The bathtub is a peak-distortion estimate made here, "
+                 "not the model's."),
+        "corner": "typ",
+        "source": "schematic with wire loads",
+        "ui_ps": UI_PS,
+        "pulse": {"t0_ps": round(t0_ps, 3), "step_ps": STEP_PS, "mv": [round(float(v), 3) for v in mv]},
+        "noise_mv_rms": noise_mv,
+        "rj_ui_rms": 0.01,
+        "sampler_offsets_mv": [0.0, 0.0, 0.0, 0.0],
+        "oscillator": {
+            "points": POINTS,
+            "phase_noise_dbc_hz_1mhz": -90.0,
+            "pushing_ppm_per_mv": -680.0,
+            "ripple_mv": 0.0,
+            "ripple_mhz": 10.0,
+        },
+        "bathtub": bathtub(t0_ps, mv, noise_mv),
+    }
+    path = os.path.join(os.path.dirname(__file__), "..", "cases", "logic_params.json")
+    with open(path, "w") as handle:
+        json.dump(params, handle, indent=1)
+        handle.write("\n")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,204 @@
+import copy
+import json
+
+import numpy as np
+import pytest
+
+from model import loop
+
+PARAMS = "tests/cases/logic_params.json"
+
+
+def params():
+    return loop.load_params(PARAMS)
+
+
+def quiet_transmitter(**settings):
+    values = copy.deepcopy(params())
+    values["rj_ui_rms"] = 0.0
+    return loop.Transmitter(values, bits=2000, **settings)
+
+
+# phase error
+
+@pytest.mark.parametrize("offset_ui", [0.1, -0.3, 0.0])
+def test_phase_error_of_a_known_offset(offset_ui):
+    transmitter = quiet_transmitter()
+    bits = np.arange(100, 120)
+    times = transmitter.bit_start_ps(bits) + transmitter.centre_ps + offset_ui * transmitter.ui_ps
+    assert np.allclose(loop.phase_errors_ui(transmitter, times), offset_ui, atol=1e-9)
+
+
+def test_phase_error_follows_the_frequency_offset():
+    transmitter = quiet_transmitter(ppm=100.0)
+    # sampling on the nominal 100 ps grid falls back against bits sent 100 ppm fast
+    times = transmitter.centre_ps + 100.0 * np.array([0, 1000])
+    errors = loop.phase_errors_ui(transmitter, times)
+    assert errors[1] - errors[0] == pytest.approx(0.1, abs=1e-4)
+
+
+def test_phase_error_needs_samples():
+    with pytest.raises(ValueError):
+        loop.phase_errors_ui(quiet_transmitter(), [])
+
+
+def test_centre_sits_half_a_ui_before_the_crossing():
+    values = params()
+    centre = loop.bit_centre_ps(values)
+    mv = np.array(values["pulse"]["mv"])
+    peak = values["pulse"]["t0_ps"] + np.argmax(mv) * values["pulse"]["step_ps"]
+    assert abs(centre - peak) < 10.0
+
+
+# frequency
+
+@pytest.mark.parametrize("ppm", [150.0, -80.0])
+def test_ppm_of_a_known_frequency(ppm):
+    period = 1e3 / (0.3125 * (1 + ppm * 1e-6))
+    edges = 1234.0 + period * np.arange(400)
+    assert loop.frequency_ppm(edges, 0.3125) == pytest.approx(ppm, abs=0.01)
+
+
+def test_ppm_rejects_too_few_or_unordered_edges():
+    with pytest.raises(ValueError):
+        loop.frequency_ppm([0.0, 3200.0], 0.3125)
+    with pytest.raises(ValueError):
+        loop.frequency_ppm([0.0, 3200.0, 3100.0, 9600.0], 0.3125)
+
+
+# oscillator
+
+def map_params(points):
+    values = copy.deepcopy(params())
+    values["oscillator"]["points"] = points
+    return values
+
+
+def test_map_period_linear_in_band_and_frequency_linear_in_fine():
+    oscillator = loop.Oscillator(map_params([[0, 0, 10.0], [0, 255, 12.0], [10, 0, 5.0], [10, 255, 6.0]]))
+    assert oscillator.frequency_ghz(0, 255) == pytest.approx(12.0)
+    assert oscillator.frequency_ghz(10, 51) == pytest.approx(5.2)
+    assert 1e3 / oscillator.frequency_ghz(5, 0) == pytest.approx(150.0)
+    assert oscillator.frequency_ghz(4, 128) > oscillator.frequency_ghz(6, 128)
+
+
+@pytest.mark.parametrize("near", [0, 20])
+def test_band_at_one_code_takes_the_shape_of_the_nearest_band(near):
+    # one band is measured at code 128 only; its fine shape comes from the nearer of 0 and 20
+    far = 20 - near
+    single = 5 if near == 0 else 15
+    points = [[near, 0, 10.0], [near, 255, 12.0], [far, 0, 4.0], [far, 255, 4.4], [single, 128, 8.0]]
+    oscillator = loop.Oscillator(map_params(points))
+    shape = oscillator.frequency_ghz(near, 255) / oscillator.frequency_ghz(near, 128)
+    assert oscillator.frequency_ghz(single, 128) == pytest.approx(8.0)
+    assert oscillator.frequency_ghz(single, 255) == pytest.approx(8.0 * shape)
+    assert shape == pytest.approx(12.0 / (10.0 + 2.0 * 128 / 255))
+
+
+def test_map_with_no_slope_fails():
+    with pytest.raises(loop.ParamsError):
+        loop.check_params(map_params([[0, 128, 10.0], [10, 128, 5.0], [20, 128, 4.0], [5, 128, 6.0]]))
+
+
+def test_map_of_the_typical_file_meets_its_own_point():
+    # band 14 at code 153 ran at 4.999 GHz in the vco bench at typ, and is not in the file
+    assert loop.Oscillator(params()).frequency_ghz(14, 153) == pytest.approx(4.999, abs=0.01)
+
+
+def test_period_jitter_from_phase_noise():
+    oscillator = loop.Oscillator(params(), seed=4)
+    # -90 dBc/Hz at 1 MHz, 5 GHz: c = 1e-9 1e12 / 25e18 s, sigma_T = sqrt(c 200 ps) = 0.0894 ps
+    assert oscillator.period_jitter_ps(200.0) == pytest.approx(0.0894, rel=1e-3)
+    lengths = oscillator.periods(20000, 14, 153)
+    assert np.std(lengths) == pytest.approx(0.0894, rel=0.05)
+
+
+def test_pushing_moves_the_frequency_with_its_sign():
+    values = params()
+    values["oscillator"]["ripple_mv"] = 1.0
+    values["oscillator"]["phase_noise_dbc_hz_1mhz"] = -200.0
+    oscillator = loop.Oscillator(values)
+    oscillator.time_ps = 25e3  # a quarter of the 10 MHz ripple, sin = 1
+    period = oscillator.periods(1, 14, 153)[0]
+    nominal = 1e3 / oscillator.frequency_ghz(14, 153)
+    assert period / nominal - 1 == pytest.approx(680e-6, rel=0.01)
+
+
+# transmitter
+
+def test_identical_digits_are_inserted_where_asked():
+    transmitter = quiet_transmitter(cid_at=[500])
+    run = transmitter.bits[500:572]
+    assert np.all(run == transmitter.bits[499])
+    assert len(transmitter.bits) == 2000
+
+
+def test_signal_is_the_pulse_for_a_lone_one():
+    values = copy.deepcopy(params())
+    values["rj_ui_rms"] = 0.0
+    transmitter = loop.Transmitter(values, pattern=[0] * 20 + [1] + [0] * 40, bits=61)
+    mv = np.array(values["pulse"]["mv"])
+    peak_time = transmitter.bit_start_ps(20) + values["pulse"]["t0_ps"] + np.argmax(mv)
+    all_zero = loop.Transmitter(values, pattern=[0] * 61, bits=61).signal_mv([peak_time])[0]
+    assert transmitter.signal_mv([peak_time])[0] - all_zero == pytest.approx(2 * mv.max(), rel=1e-6)
+
+
+# bathtub
+
+def test_worst_ber_takes_the_worse_side_in_either_order():
+    bathtub = [[-0.4, -3.0], [-0.2, -14.0], [0.0, -20.0], [0.2, -10.0], [0.4, -2.0]]
+    assert loop.worst_log10_ber(bathtub, -0.2, 0.2) == pytest.approx(-10.0)
+    assert loop.worst_log10_ber(bathtub, 0.2, -0.2) == pytest.approx(-10.0)
+    assert loop.log10_ber(bathtub, 0.1) == pytest.approx(-15.0)
+
+
+# parameter file
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(loop.ParamsError):
+        loop.load_params(str(tmp_path / "none.json"))
+    assert loop.main(["codes", "--params", str(tmp_path / "none.json")]) == 2
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    path = tmp_path / "garbled.json"
+    path.write_text('{"ui_ps": 100.0, "pulse": ')
+    with pytest.raises(loop.ParamsError):
+        loop.load_params(str(path))
+
+
+@pytest.mark.parametrize("damage", [
+    lambda values: values.pop("pulse"),
+    lambda values: values["oscillator"].pop("points"),
+    lambda values: values["oscillator"]["points"].append([14, 0, "fast"]),
+    lambda values: values["oscillator"]["points"].append([0, 0, 6.0]),
+    lambda values: values.__setitem__("sampler_offsets_mv", [0.0, 0.0]),
+    lambda values: values.__setitem__("noise_mv_rms", float("nan")),
+])
+def test_incomplete_parameter_file_fails(tmp_path, damage):
+    values = json.loads(open(PARAMS).read())
+    damage(values)
+    path = tmp_path / "damaged.json"
+    path.write_text(json.dumps(values))
+    with pytest.raises(loop.ParamsError):
+        loop.load_params(str(path))
+
+
+def test_figures_need_the_bathtub(tmp_path):
+    values = json.loads(open(PARAMS).read())
+    values.pop("bathtub")
+    path = tmp_path / "nobathtub.json"
+    path.write_text(json.dumps(values))
+    assert loop.main(["figures", "--params", str(path)]) == 2
+
+
+def test_map_file_replaces_the_points(tmp_path):
+    path = tmp_path / "map.txt"
+    path.write_text("14 128 5.0123\n\n13 128 5.1\n14 255 5.3\n")
+    assert loop.read_map(str(path)) == [[14, 128, 5.0123], [13, 128, 5.1], [14, 255, 5.3]]
+    for garbled in ("14 128\n", "14 x 5.0\n", "14 300 5.0\n", "14 128 -5\n", "14 128 5.0 1\n"):
+        path.write_text(garbled)
+        with pytest.raises(loop.ParamsError):
+            loop.read_map(str(path))
+    with pytest.raises(loop.ParamsError):
+        loop.read_map(str(tmp_path / "missing.txt"))

@@ -1,0 +1,190 @@
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Stand-ins for the ngspice runs, so the script's own search logic runs on known answers
+IDEAL_SAMPLER = """
+proc model::sampler_run {name bias data_pwl} {
+    set points [regexp -all -inline {[-+0-9.eE]+p?} [string range $data_pwl 4 end-1]]
+    set instant [expr {$::edge_ps - $::delay_ps}]
+    set level [lindex $points 1]
+    set last_time 0.0
+    foreach {time value} $points {
+        set time [string trimright $time p]
+        if {$time > $instant} {
+            set level [expr {$level + ($value - $level) * ($instant - $last_time) / ($time - $last_time)}]
+            break
+        }
+        set level $value
+        set last_time $time
+    }
+    return [list [expr {$::edge_ps * 1e-12}] [expr {$level > 0 ? 0.3 : -0.3}]]
+}
+"""
+
+RING = """
+proc model::oscillator_point {name bias band fine {vcc vcc}} {
+    set ghz [expr {1.0 / (0.148 + $::band_ps * 1e-3 * $band) * (1 + 2.6e-4 * ($fine - 128))}]
+    if {[lsearch -exact $::failing [list $band $fine]] >= 0} {
+        return {}
+    }
+    return [dict create ghz $ghz swing_v 0.2 stage_ma 1.5]
+}
+"""
+
+
+def tcl(tmp_path, body):
+    script = tmp_path / "run.tcl"
+    script.write_text(f"""
+source {ROOT / 'scripts' / 'benchlib.tcl'}
+source {ROOT / 'scripts' / 'model.tcl'}
+set bench::dir {tmp_path}
+{body}
+""")
+    return subprocess.run(["tclsh", str(script)], capture_output=True, text=True, timeout=60)
+
+
+@pytest.mark.parametrize("delay", [13.0, -6.0])
+def test_aperture_search_finds_an_ideal_sampler(tmp_path, delay):
+    result = tcl(tmp_path, IDEAL_SAMPLER + f"""
+set edge_ps 320.0
+set delay_ps {delay}
+lassign [model::aperture {{}}] setup hold
+puts "$setup $hold"
+""")
+    assert result.returncode == 0, result.stderr
+    setup, hold = map(float, result.stdout.split())
+    assert setup == pytest.approx(delay, abs=0.35)
+    assert hold == pytest.approx(-delay, abs=0.35)
+
+
+def test_aperture_fails_when_the_sampler_does_not_hold_a_zero(tmp_path):
+    result = tcl(tmp_path, IDEAL_SAMPLER + """
+proc model::sampler_run {name bias data_pwl} { return {3.2e-10 0.3} }
+model::aperture {}
+""")
+    assert result.returncode != 0
+    assert "held zero" in result.stderr
+
+
+@pytest.mark.parametrize("band_ps,nearest", [(3.8, 14), (3.0, 17)])
+def test_map_finds_the_band_nearest_5_ghz(tmp_path, band_ps, nearest):
+    result = tcl(tmp_path, RING + f"""
+set band_ps {band_ps}
+set failing {{}}
+puts [model::oscillator_map {{}}]
+""")
+    assert result.returncode == 0, result.stderr
+    band, code = map(int, result.stdout.split())
+    assert (band, code) == (nearest, 128)
+    rows = [line.split() for line in (tmp_path / "model_map.txt").read_text().splitlines()]
+    codes = {(int(row[0]), int(row[1])) for row in rows}
+    assert {(nearest, 0), (nearest, 255), (nearest - 1, 128), (nearest + 1, 128)} <= codes
+    assert {(band, 128) for band in (0, 6, 12, 18, 24, 31)} <= codes
+
+
+def test_map_takes_the_next_code_after_a_failed_point(tmp_path):
+    result = tcl(tmp_path, RING + """
+set band_ps 3.8
+set failing {{12 128} {14 255}}
+puts [model::oscillator_map {}]
+""")
+    assert result.returncode == 0, result.stderr
+    codes = {tuple(map(int, line.split()[:2]))
+             for line in (tmp_path / "model_map.txt").read_text().splitlines()}
+    assert (12, 129) in codes and (14, 254) in codes
+    assert (12, 128) not in codes
+
+
+def test_map_fails_when_both_codes_fail(tmp_path):
+    result = tcl(tmp_path, RING + """
+set band_ps 3.8
+set failing {{18 128} {18 129}}
+model::oscillator_map {}
+""")
+    assert result.returncode != 0
+    assert "band 18" in result.stderr
+
+
+LOOP = """
+rename model::python model::real_python
+proc model::python {module args} {
+    if {$module eq "model.loop"} {
+        return $::loop_output
+    }
+    return [model::real_python $module {*}$args]
+}
+"""
+
+
+def test_loop_figures_and_the_ber_at_the_worst_offset(tmp_path):
+    from test_model_eye import cursor_pulse, write_params
+
+    path = write_params(tmp_path, cursor_pulse({0: 100.0}),
+                        [(-0.5, -1.0), (-0.25, -5.0), (0.0, -20.0), (0.25, -11.0), (0.5, -1.0)])
+    result = tcl(tmp_path, LOOP + f"""
+set loop_output "lock_us = 4.2\\ncid_bit_errors = 0\\nphase_error_ui = 0.125\\nphase_error_offset_ui = 0.25\\njtol_uipp = 0.3"
+model::loop_figures {path}
+""")
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(lines["lock_us"]) == pytest.approx(4.2)
+    assert float(lines["jtol_uipp"]) == pytest.approx(0.3)
+    # the worse side of +-0.25 UI is -0.25, at 1e-5
+    assert float(lines["ber"]) == pytest.approx(1e-5)
+
+
+def test_loop_figures_fail_without_the_worst_offset(tmp_path):
+    from test_model_eye import cursor_pulse, write_params
+
+    path = write_params(tmp_path, cursor_pulse({0: 100.0}), [(-0.5, -1.0), (0.0, -20.0),
+                                                             (0.5, -1.0)])
+    result = tcl(tmp_path, LOOP + f"""
+set loop_output "lock_us = 4.2\\ncid_bit_errors = 0\\nphase_error_ui = 0.125\\njtol_uipp = 0.3"
+model::loop_figures {path}
+""")
+    assert result.returncode != 0
+    assert "phase_error_offset_ui" in result.stderr
+
+
+SOLVER = """
+proc bench::try_ngspice {deck} {
+    set text [bench::read_file $deck]
+    set setting [lindex [split $text \\n] [expr {[llength [split [model::includes] \\n]] + 1}]]
+    if {[dict exists $::answers $setting]} {
+        return [list "" [dict get $::answers $setting]]
+    }
+    return [list "ngspice failed on [file tail $deck]" ""]
+}
+"""
+
+
+def oscillator_point(tmp_path, answers):
+    pairs = " ".join("{%s} {%s}" % pair for pair in answers.items())
+    return tcl(tmp_path, SOLVER + f"""
+set env(SIGNOFF_HEADER) header.spice
+set env(SIGNOFF_NETLIST) cells.spice
+set answers [dict create {pairs}]
+puts [model::oscillator_point map_14_128 {{vbn 1.0 vbm 0.5}} 14 128]
+""")
+
+
+def test_oscillator_point_tries_the_next_solver_setting(tmp_path):
+    result = oscillator_point(tmp_path, {
+        ".option gmin=1e-11": "ghz = 4.97\nswing_v = 0.2\nstage_ma = 1.5\n"})
+    assert result.returncode == 0, result.stderr
+    assert dict(zip(*[iter(result.stdout.split())] * 2))["ghz"] == "4.97"
+    assert result.stderr.count("band 14 fine 128") == 2
+
+
+def test_oscillator_point_without_a_frequency_counts_as_failed(tmp_path):
+    result = oscillator_point(tmp_path, {
+        ".option rshunt=1e10": "ghz = nan\nswing_v = 0.2\nstage_ma = 1.5\n",
+        "": "ghz = 40.0\nswing_v = 0.2\nstage_ma = 1.5\n",
+        ".option gmin=1e-11": " meas tran ta when ckd=0 rise=1 td=2.2n failed!\n"})
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == ""
+    assert result.stderr.count("band 14 fine 128") == 4

@@ -97,15 +97,17 @@ The tests and the sign-off, as CI runs them:
 
     bash .ci/run
 
-`make test` runs the unit tests alone, and `make plots` redraws the channel loss plot.
+`make test` runs the synthesis check, the reset test in Icarus and the unit tests, `make logic`
+the logic bench, and `make plots` redraws the channel loss plot and the schematic picture.
 
 ## Tools
 
-The project needs ngspice 45, xschem, Tcl 8.6, Python 3.11 with numpy, pytest and matplotlib, the
-IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. A run of
-`signoff run signoff/teal.toml` is signed off only when its last line is `SIGNOFF PASS`. A last
-line of `SIGNOFF OPEN` means that every item still failing stands in `signoff/pending` with its
-reason; CI passes on it, and no release is cut while it stands.
+The project needs ngspice 45, xschem, Tcl 8.6, Icarus Verilog 13, Yosys with read_slang, Python
+3.11 with numpy, pytest, matplotlib and cocotb, the IHP SG13G2 kit under `$PDK_ROOT`, and
+`signoff`, the project's sign-off tool. A run of `signoff run signoff/teal.toml` is signed off
+only when its last line is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every item
+still failing stands in `signoff/pending` with its reason; CI passes on it, and no release is
+cut while it stands.
 
 ## Layout of the tree
 
@@ -113,9 +115,12 @@ reason; CI passes on it, and no release is cut while it stands.
 |---|---|
 | cells/ | one leaf subcircuit a file, kit devices only, wire loads marked as estimates |
 | top/ | the parents ctle, clocking and deser, which only instantiate leaves |
-| xschem/ | the rx_slice schematic and a symbol for each cell, written by `make schematic` |
+| xschem/ | the drawn rx_slice schematic and a symbol for each cell and parent |
 | benches/ | ngspice decks of the blocks, and the bench-only channel, pads and transmitter |
-| scripts/ | the lane and stress bench drivers (Tcl) and the schematic generator |
-| teal/ | waveform measurements in Python, with their tests in tests/ |
+| scripts/ | the model, lane, deser and stress bench drivers (Tcl) and the plot scripts |
+| rtl/ | the receive logic in SystemVerilog, with its register table |
+| model/ | the Python model: eye, block parameters and the closed loop around the logic |
+| teal/ | waveform measurements in Python |
+| tests/ | unit tests, the logic bench (tests/logic), planted faults and test inputs |
 | doc/ | the design review table, design notes and plots |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
