@@ -32,12 +32,9 @@ xrsh nbm nvx 0 rppd w=1e-6 l=7.49e-6
 xmbm nvx nbm 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=2
 ebm vbm 0 nbm 0 1
 
-* start values
-* Without them the operating point of the core's reference mirror failed at
-* slow_cold (band 31, fine 0). Any value near the solution will do. With the
-* default gmin of 1e-12 S it still failed at single points (typ band 31 fine 0,
-* fast_cold band 24 fine 255), so gmin is raised to 1e-11 S, 25 pA at VCC.
-.nodeset v(xclk.xcore.pref)=1.15 v(xclk.itune)=1.1
+* With the default gmin of 1e-12 S the operating point failed at single points
+* (typ band 31 fine 0, fast_cold band 24 fine 255), so gmin is 1e-11 S, 25 pA
+* at VCC.
 .option gmin=1e-11
 
 * code bits at CMOS levels

@@ -32,13 +32,7 @@ xr8 smq vss vss rppd w=3e-6 l=2.84e-6     ; 800/3 ohm
 * cross-coupled tails
 * The DAC pulls itune out of the reference, so a higher fine code leaves less
 * regeneration current and the ring runs faster.
-* The reference is one vbn unit mirrored 3:1 from VCC, so it follows IREF. A
-* resistor from VCC made the ring follow VCC at about -680 ppm/mV. The mirror
-* is sg13_hv because its drains sit 1.2 to 1.7 V below VCC.
-xq14 pref vbias sref vss npn13G2 Nx=1       ; one vbn unit, 0.25 mA
-xr15 sref vss vss rppd w=1e-6 l=2.84e-6      ; 800 ohm, as the bias unit
-xmp1 pref pref vcc vcc sg13_hv_pmos w=100u l=2u ng=10 m=1   ; 0.25 mA diode, long channel for the ratio
-xmp2 itune pref vcc vcc sg13_hv_pmos w=300u l=2u ng=30 m=1  ; 3:1, 0.75 mA into the reference
+xr9 vcc itune vss rppd w=1e-6 l=7.0e-6    ; 1.87 kohm, 0.75 mA into the reference at fine code 0
 xq11 itune itune sxr vss npn13G2 Nx=3     ; reference diode, 1:1 with each cross tail
 xr10 sxr vss vss rppd w=3e-6 l=2.84e-6    ; 800/3 ohm, as the tails
 xr11 exi txi vss rppd w=1e-6 l=1.28e-6    ; 400 ohm Vce relief

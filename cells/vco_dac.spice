@@ -10,35 +10,26 @@ xr1 vcc cb vss rppd w=0.5e-6 l=50e-6       ; 26 kohm, about 50 uA of bias
 xq2 cb cb ce vss npn13G2 Nx=1              ; Vbe tracking diode
 xr2 ce vss vss rppd w=0.5e-6 l=13.3e-6     ; 7 kohm, 0.35 V
 
-* cell gate reference
-* The cells copy a diode of 256 identical cells fed with one vbm unit's current,
-* so the full scale follows IREF. Driven straight from vbm, a long cell ran from
-* -14 % to +18 % of typical over the corners.
-xmu pu ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=2 m=1       ; one vbm unit, 50 uA
-xmpd pu pu vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1           ; 50 uA diode
-xmpc gc pu vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1           ; 1:1 into the cell diode
-xmd gc gc vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=256       ; 256 cells, 0.195 uA each
-
 * binary sources
-* Every bit is 2^k copies of one long-channel cell, about 0.2 uA each, because
-* the core moves about 1.5 % per 10 uA of itune. The switches scale with the bit
-* too. With one small switch per bit the 128 cells of bit 7 sat lower and code
-* 128 ran 80 ppm slower than code 127.
-xms7 s7 gc vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=128   ; 128 LSB cells
+* Every bit is 2^k copies of one long-channel cell at the vbm gate, about 0.2 uA
+* each, because the core moves about 1 % per 10 uA of itune. The switches scale
+* with the bit too. With one small switch per bit the 128 cells of bit 7 sat
+* lower and code 128 ran 80 ppm slower than code 127.
+xms7 s7 ibias vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=128   ; 128 LSB cells
 xmw7 sum fine7 s7 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=128   ; one switch unit per cell, so every cell sees the same drop
-xms6 s6 gc vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=64   ; 64 LSB cells
+xms6 s6 ibias vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=64   ; 64 LSB cells
 xmw6 sum fine6 s6 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=64   ; one switch unit per cell, so every cell sees the same drop
-xms5 s5 gc vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=32   ; 32 LSB cells
+xms5 s5 ibias vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=32   ; 32 LSB cells
 xmw5 sum fine5 s5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=32   ; one switch unit per cell, so every cell sees the same drop
-xms4 s4 gc vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=16   ; 16 LSB cells
+xms4 s4 ibias vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=16   ; 16 LSB cells
 xmw4 sum fine4 s4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16   ; one switch unit per cell, so every cell sees the same drop
-xms3 s3 gc vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=8   ; 8 LSB cells
+xms3 s3 ibias vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=8   ; 8 LSB cells
 xmw3 sum fine3 s3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8   ; one switch unit per cell, so every cell sees the same drop
-xms2 s2 gc vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=4   ; 4 LSB cells
+xms2 s2 ibias vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=4   ; 4 LSB cells
 xmw2 sum fine2 s2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4   ; one switch unit per cell, so every cell sees the same drop
-xms1 s1 gc vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=2   ; 2 LSB cells
+xms1 s1 ibias vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=2   ; 2 LSB cells
 xmw1 sum fine1 s1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2   ; one switch unit per cell, so every cell sees the same drop
-xms0 s0 gc vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1   ; 1 LSB cells
+xms0 s0 ibias vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1   ; 1 LSB cells
 xmw0 sum fine0 s0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1   ; one switch unit per cell, so every cell sees the same drop
 
 * wire load estimates

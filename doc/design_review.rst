@@ -153,7 +153,7 @@ Third review
 ------------
 
 The third review read the landed slice and ran parts of it. Cases T2, T3, T4, T7 and T10 bear
-on the lane and are fixed; the others are open and stand in ``signoff/pending``.
+on the lane. Where a case is only partly closed, its open part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -179,12 +179,12 @@ on the lane and are fixed; the others are open and stand in ``signoff/pending``.
      - The idle run corrected the fine code at a fixed 156 ppm a code and could end on a
        code it never measured; one failed map point ended the search.
      - major
-     - The correction uses the slope of the measured map on the chosen band and is
-       followed by another calibration run, so the lane always runs on a measured code. A
-       map point that fails is taken at the next fine code, and every operating point tries
-       three solver settings.
-     - ``lane`` figures calibration_runs, map_ghz, oscillator_ghz and map_error_ppm at every
-       corner.
+     - The lane now runs on the codes that the logic finds in Icarus around the model, with
+       the oscillator map measured in the slice's settled state, and the transmitter follows
+       the rate measured at those codes. A map point that fails is taken at the next fine
+       code, and every operating point tries three solver settings.
+     - ``lane`` figures band, fine, logic_lock_us, map_ghz, oscillator_ghz and
+       map_error_ppm at every corner.
    * - T3
      - The oscillator drifts for tens of nanoseconds after the start-up switches open,
        because the bias block settles to its state in the running slice.
@@ -197,20 +197,31 @@ on the lane and are fixed; the others are open and stand in ``signoff/pending``.
    * - T4
      - Whole-slice runs stall after a NaN in the VBIC temperature limiting.
      - blocker
-     - Self-heating off in bias and cml2cmos, a 50 ps reset edge, and one rerun with a 4 ps
-       maximum step after a stall (``doc/notes/lane-converter-timestep.md``).
+     - Self-heating off in bias, cml2cmos and cml_demux, a 50 ps reset edge, a 4 ps
+       maximum step, and one rerun with 3 ps after a stall
+       (``doc/notes/lane-converter-timestep.md``). The cause inside the model was not found.
      - ``lane`` at every corner; the ``cml2cmos`` rows with the change.
    * - T5
      - The stress bench ends 12 ns after power-up, so the biased slice at 2.625 V is never
        checked.
      - major
-     - Not fixed yet.
-     - Pending row ``review3_stress_split``.
+     - The stress bench makes two runs a corner and temperature at 2.625 V: the whole slice
+       started as the lane starts, then 50 bits of PRBS7, judged from 3.1 ns; and a 2.6 µs
+       power-up of the bias block with one of each tail and converter, VCC rising in 1 µs and
+       VDD from 1.4 µs (``doc/notes/stress-bench.md``).
+     - ``stress`` rows hbt_soa, lv_overstress and hbt_emitter, worst of both runs. The
+       operating run found two faults still open: 4.7 mA per emitter in the followers of the
+       1.25 GHz clock buffer and 1.58 V inside the stacked delay devices of cmos_demux4.
    * - T6
      - Nothing tells the logic that bias is ready.
      - minor
-     - Not fixed yet.
-     - Pending row ``review3_bias_ready``.
+     - bias has a ready output from six checks (vbm, vbn, the shift replica within its
+       window, vref, VCC) that must hold for about 25 ns; the sequencer waits for it with a
+       time-out and its own reason code. With a 1 ns ramp at slow_cold it still rises while
+       the shift loop settles, so the datasheet asks for VCC first and ramps of 1 µs or
+       slower (``doc/notes/bias-ready-early.md``).
+     - ``benches/bias.sp`` at every corner (1 ns and 10 µs ramps); ``logic`` bench case
+       bias never ready; pending row ``review3_bias_ready`` for the fast-ramp case.
    * - T7
      - A whole CI run took 306 CPU minutes.
      - major
@@ -221,13 +232,17 @@ on the lane and are fixed; the others are open and stand in ``signoff/pending``.
    * - T8
      - rx_slice.sch is label pins with no wires, written by a script.
      - minor
-     - Not fixed yet.
-     - Pending row ``review3_schematic``.
+     - rx_slice.sch is drawn in xschem as the block diagram with wires and buses; the
+       generator is removed.
+     - ``tests/test_schematic.py`` netlists the schematic and compares every instance's
+       nets and the port order with ``tests/cases/rx_slice_connections.txt``.
    * - T9
      - The bias block uses sg13_hv devices where bias belongs on sg13_lv.
      - minor
-     - Not fixed yet.
-     - Pending row ``review3_bias_devices``.
+     - Kept, and stated as a deviation in ``doc/notes/bias-design.md``: the mirrors that
+       source current from VCC are PMOS, and an npn13G2 cannot cascode a device that sources
+       current. The ring's new reference mirror is sg13_hv for the same reason.
+     - The datasheet repeats the deviation.
    * - T10
      - The lane's pulse deck drove 175 ps at half height, not one UI.
      - minor

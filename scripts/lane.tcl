@@ -414,8 +414,9 @@ proc renamed {values instance path} {
 # Whole-slice runs stall now and then with the time step collapsing after a NaN in the VBIC
 # temperature limiting, at a time that moves with any change of the deck. Every 5 ps run at typ
 # stalled once, so runs take a 4 ps maximum step, and one that stalls is made once more with
-# 3 ps, which changes every step after the start. Runs have also collapsed exactly at their stop time (the pulse deck at 7, 7.05 and
-# 7.5 ns, not at 8 ns), after every point up to it was solved and written; such a run is kept.
+# 3 ps, which changes every step after the start. Runs have also collapsed exactly at their
+# stop time (the pulse deck at 7, 7.05 and 7.5 ns, not at 8 ns), after every point up to it was
+# solved and written; such a run is kept.
 proc slice_run {deck stop_ns {retry 1}} {
     lassign [bench::try_ngspice $deck] problem log
     if {$problem eq ""} {

@@ -114,7 +114,7 @@ def reference():
     return ports, instances
 
 
-def test_ports_in_contract_order(drawn, reference):
+def test_ports_in_order(drawn, reference):
     assert drawn[0] == reference[0]
 
 

@@ -58,3 +58,11 @@ the 10 Gohm shunts too; they moved its figures at typ by under 0.01 ps and 0.1 m
 Whole-slice transients have also collapsed exactly at their stop time (the pulse deck at 7,
 7.05 and 7.5 ns, not at 8 ns), after every earlier point was solved. The lane keeps such a run
 and says so on its error output. A collapse anywhere else fails the bench.
+
+## Maximum step
+
+Every whole-slice run at typ with a 5 ps maximum step stalled once, and the rerun with 4 ps
+passed in every case but fast_cold's lane run. The lane now takes 4 ps from the start and
+reruns a stalled run once with 3 ps. A 7 ns run of the settle deck at typ cost about the same
+CPU at 4 and 5 ps (KLU; the step is set by the edges, not by the limit), and a 10 ps limit
+stalled at 4.4 ns.
