@@ -6,36 +6,20 @@ TEAL oscillator band and fine-code map
 
 * supplies
 * The clocking parent has its own VCC source so i(vccosc) is its current alone.
-* dvcc moves every VCC node of the bench for the pushing points.
-.param dvcc=0
-vccosc vcco 0 dc {vcc+dvcc}
-vccload vcc 0 dc {vcc+dvcc}
+vccosc vcco 0 dc {vcc}
+vccload vcc 0 dc {vcc}
 vddsup vdd 0 dc {vdd}
 
-* bias replica
-* The replica copies the vbn and vbm paths of the bias block (PMOS mirror on
-* VCC, unit devices at the same drain voltages, vbm replica), so that vbn and
-* vbm move with VCC much as the block's do. IREF is drawn straight from the
-* PMOS diode and each net is buffered by a VCVS, because with the block's hv
-* NMOS input mirror or its beta helper the operating point of this deck fails.
-* Its HBTs keep self-heating on, unlike the block's. With it off the operating
-* point failed at band 0 fine 255 (typ).
-iref nipg 0 dc 100u
-xmp0 nipg nipg vcc vcc sg13_hv_pmos w=40u l=2u ng=4 m=1
-xmp1 nvc nipg vcc vcc sg13_hv_pmos w=100u l=2u ng=10 m=1
-xmp2 nbm nipg vcc vcc sg13_hv_pmos w=40u l=2u ng=4 m=1
-xqd nvc nvc nbn 0 npn13G2 Nx=1
+* bias replicas
+* Bench replicas stand in for the bias block: an ideal current into one unit
+* device, buffered by a VCVS.
+ibn vcc nbn dc 250u
 xqbn nbn nbn nbe 0 npn13G2 Nx=1
 xrbn nbe 0 0 rppd w=1e-6 l=2.84e-6
 ebn vbn 0 nbn 0 1
-xrsh nbm nvx 0 rppd w=1e-6 l=7.49e-6
-xmbm nvx nbm 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=2
+ibm vdd nbm dc 50u
+xmbm nbm nbm 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1
 ebm vbm 0 nbm 0 1
-
-* With the default gmin of 1e-12 S the operating point failed at single points
-* (typ band 31 fine 0, fast_cold band 24 fine 255), so gmin is 1e-11 S, 25 pA
-* at VCC.
-.option gmin=1e-11
 
 * code bits at CMOS levels
 vb4 nb4 0 dc {b4*vdd}
@@ -62,8 +46,8 @@ xclk ckip ckin ckqp ckqn nb4 nb3 nb2 nb1 nb0 nf7 nf6 nf5 nf4 nf3 nf2 nf1 nf0 vbn
 ikick ckip 0 pulse(0 10u 10p 10p 10p 20p 1)
 
 * sampler and divider data inputs, static at data level
-vdp ndp 0 dc {vcc+dvcc-0.1}
-vdn ndn 0 dc {vcc+dvcc-0.2}
+vdp ndp 0 dc {vcc-0.1}
+vdn ndn 0 dc {vcc-0.2}
 
 * loads on clock I: data samplers D0 and D1, edge latches, 5 GHz divider
 xsd0 ndp ndn ckip ckin sd0p sd0n vbm vcc 0 sampler
@@ -80,7 +64,6 @@ xse1 ndp ndn ckqn ckqp se1p se1n vbm vcc 0 sampler
 set wr_singlescale
 set wr_vecnames
 echo "band fine f_ghz start_ns iq_deg icc_ma" > vco_map.txt
-echo "band fine dvcc_mv f_ghz" > vco_push.txt
 
 * band search window (GHz)
 set window_low = 4.75
@@ -111,8 +94,7 @@ set above = -1
 set below = 31
 set walk = 0
 set centre = -1
-set push = 0
-while $stage lt 5
+while $stage lt 4
   set run = 0
 
   * ends of the map, and the slowest start
@@ -214,20 +196,6 @@ while $stage lt 5
       end
     else
       set stage = 4
-      set step = 0
-    end
-  end
-
-  * VCC pushing on the centre band at mid code, VCC 10 mV down and up
-  if $stage = 4
-    if $step lt 2
-      let bandv = $centre
-      let finev = 128
-      let dvmv = 20 * $step - 10
-      set run = 1
-      set push = 1
-    else
-      set stage = 5
     end
   end
 
@@ -250,46 +218,12 @@ while $stage lt 5
       alterparam f$bit = $&bitval
     end
 
-    * supply step
-    if $push = 1
-      set dvcc = "$&dvmv"
-      let dvvolt = dvmv * 1e-3
-      alterparam dvcc = $&dvvolt
-    end
-
     * A tran that fails leaves the last plot current and a failed meas leaves
     * its vector as it was, so either would repeat the previous point. We drop
     * every plot first and preset each result to a value no measure can give.
     destroy all
     reset
-    if $push = 1
-      tran 2p 5.5n 0 2p
-    else
-      tran 5p 3.5n 0 5p
-    end
-
-    * pushing point
-    * Ten periods from 2.5 ns on a 2 ps step resolve a few ppm. The operating
-    * point goes back to nominal VCC once both are in.
-    if $push = 1
-      let ckd = v(ckip) - v(ckin)
-      let ta = -1
-      let tb = -1
-      meas tran ta when ckd=0 rise=1 td=2.5n
-      meas tran tb when ckd=0 rise=11 td=2.5n
-      if ta lt 0 or tb lt 0
-        echo "$band $fine $dvcc failed" >> vco_push.txt
-        break
-      end
-      let fghz = 10e-9 / (tb - ta)
-      echo "$band $fine $dvcc $&fghz" >> vco_push.txt
-      let next = $step + 1
-      set step = "$&next"
-      set push = 0
-      alterparam dvcc = 0
-      continue
-    end
-
+    tran 5p 3.5n 0 5p
     let ckd = v(ckip) - v(ckin)
     let ckq = v(ckqp) - v(ckqn)
     let ckabs = abs(ckd)

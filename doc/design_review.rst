@@ -116,9 +116,9 @@ logic and model cases wait for those parts.
      - blocker
      - The fine reach from mid code must exceed the worst band step plus the count error at
        every corner; the search must pick the nearer of the two neighbouring bands, and the
-       lock test must sweep the residue. The search takes the nearer of the two bands, and
-       with the DAC cells copying a 256-cell diode the reach from mid code is 3.11 to 4.92 %
-       at every corner against 3.0 %.
+       lock test must sweep the residue. The search takes the nearer of the two bands.
+       Measured reach is 3.4 to 4.7 % against 3.0 %, except at slow_hot (2.64 / 2.61 %),
+       which is still open.
      - ``vco`` rows vco_fine_up and vco_fine_down at every corner; ``logic`` bench case
        sweeping the residue over a band step (0, 25, 50 and 75 %).
    * - S2
@@ -168,13 +168,14 @@ on the lane. Where a case is only partly closed, its open part stands in ``signo
      - The ring's frequency follows VCC through the cross-coupled tail reference, about
        -680 ppm/mV at typ, so 1 mV of ripple at 10 MHz is worth 0.6 UI of phase.
      - blocker
-     - The cross-coupled tails' reference comes from one vbn unit through a 3:1 PMOS mirror
-       on VCC, and the DAC cells copy a diode of 256 cells fed from one vbm unit, so the ring
-       follows IREF. Pushing is -17 to -45 ppm/mV over the corners, against -510 to -870
-       before (``doc/notes/vco-vcc-pushing.md``).
-     - ``vco`` project row vcc_pushing (-50 to 50 ppm/mV) at every corner; the model carries
-       the measured pushing with 1 mV of ripple at 10 MHz in phase_error and
-       jitter_tolerance.
+     - Not fixed. A reference fed from one vbn unit through a PMOS mirror met every vco row
+       at every corner (pushing -17 to -45 ppm/mV), but in the slice the clocking parent's
+       operating points failed at the slow corners, the reference unit saw 2.3 V Vce at
+       2.625 V and the lane at typ sampled 0.28 UI early, so the core went back
+       (``doc/notes/vco-vcc-pushing.md``).
+     - Project row vcc_pushing (-50 to 50 ppm/mV, vco bench, no figure yet); the model bench
+       measures the pushing at every corner and carries it with 1 mV of ripple at 10 MHz.
+       Pending rows ``teal:spec:vcc_pushing`` and ``review3_vcc_pushing``.
    * - T2
      - The idle run corrected the fine code at a fixed 156 ppm a code and could end on a
        code it never measured; one failed map point ended the search.

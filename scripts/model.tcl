@@ -193,14 +193,26 @@ proc model::front_nodeset {bias} {
 # start, and which start works changes with the bias values it was solved at (at typ the
 # unloaded bias block's values work and the loaded ones do not). So each set of bias values
 # is tried in turn as the start.
+# Each start first with the default solver, then with gmin 1e-11 S and 10 Gohm shunts, which
+# the joint operating point of the bias block with its ready checks needed at typ
+proc model::front_attempts {starts} {
+    set attempts {}
+    foreach setting {"" "option gmin=1e-11 rshunt=1e10"} {
+        foreach bias $starts {
+            lappend attempts $bias $setting
+        }
+    }
+    return $attempts
+}
+
 proc model::front_run {starts} {
     variable ac_points
     variable ac_step_hz
     set stop [expr {$ac_points * $ac_step_hz}]
     set problem ""
-    foreach bias $starts {
+    foreach {bias setting} [model::front_attempts $starts] {
         set body "[model::supplies][model::front_end vcc bias][model::front_nodeset $bias]"
-        append body ".control\noption sparse\nop\nprint v(vbn) v(vbm) v(vcm)\n"
+        append body ".control\noption sparse\n$setting\nop\nprint v(vbn) v(vbm) v(vcm)\n"
         append body "ac lin $ac_points $ac_step_hz $stop\n"
         append body "write model_front_ac.raw v(ctp) v(ctn) v(dp) v(dn)\n"
         append body "noise v(ctp, ctn) vdp dec 20 1e6 3e10\n"
@@ -515,7 +527,8 @@ proc model::run {{loop 1}} {
 
 # Loop around the model, and the BER from the bathtub at the worst offset that the loop saw
 proc model::loop_figures {params} {
-    set loop [bench::figures [model::python model.loop figures --params $params]]
+    set loop [bench::figures [model::python model.loop figures --params $params \
+                                  --build [file join $bench::dir loop]]]
     foreach name {lock_us phase_error_ui jtol_uipp cid_bit_errors} {
         bench::say $name [bench::figure $loop $name]
     }

@@ -1,9 +1,8 @@
 """Oscillator band map figures from the vco bench table.
 
 The bench writes one row per simulated point (band, fine code, frequency,
-start time, I-to-Q phase, current), a waveform of the I and Q clocks at
-mid code on the band centred nearest 5 GHz, and that point again with VCC
-10 mV down and up. It runs only the two ends of the
+start time, I-to-Q phase, current) and a waveform of the I and Q clocks at
+mid code on the band centred nearest 5 GHz. It runs only the two ends of the
 map, the bands around the 4.75 to 5.25 GHz window and the mid-code bands, so
 we check that the points it ran are in the order the design promises before
 taking the range from the ends and the coverage from the window bands.
@@ -22,8 +21,6 @@ FINE_ENDS = (0, 255)
 LOWEST_POINT = (31, 0)
 HIGHEST_POINT = (0, 255)
 FAILED = "failed"
-PUSH_COLUMNS = ("band", "fine", "dvcc_mv", "f_ghz")
-PUSH_STEP_MV = 10
 
 
 class MapError(ValueError):
@@ -169,48 +166,6 @@ def iq_phase_deg(time, clock_i, clock_q, min_cycles=3):
     return phase - 360.0 if phase > 180.0 else phase
 
 
-def read_push(path):
-    """Frequency at VCC 10 mV down and 10 mV up, as (band, fine, f_down, f_up)."""
-    if not os.path.isfile(path):
-        raise MapError(f"no pushing table at {path}")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if not lines or tuple(lines[0]) != PUSH_COLUMNS:
-        raise MapError(f"{path}: header must be {' '.join(PUSH_COLUMNS)}")
-    points = {}
-    for number, fields in enumerate(lines[1:], start=2):
-        if FAILED in fields:
-            raise MapError(f"{path}:{number}: pushing point failed")
-        if len(fields) != len(PUSH_COLUMNS):
-            raise MapError(f"{path}:{number}: expected {len(PUSH_COLUMNS)} fields, got {len(fields)}")
-        try:
-            band, fine, step = (int(float(field)) for field in fields[:3])
-            f_ghz = float(fields[3])
-        except ValueError:
-            raise MapError(f"{path}:{number}: not a number in {fields}") from None
-        if not math.isfinite(f_ghz) or f_ghz <= 0:
-            raise MapError(f"{path}:{number}: frequency must be positive")
-        if step not in (-PUSH_STEP_MV, PUSH_STEP_MV) or step in points:
-            raise MapError(f"{path}:{number}: VCC step must be -{PUSH_STEP_MV} or +{PUSH_STEP_MV} mV, once each")
-        points[step] = (band, fine, f_ghz)
-    if len(points) != 2:
-        raise MapError(f"{path}: needs one point {PUSH_STEP_MV} mV down and one up")
-    down, up = points[-PUSH_STEP_MV], points[PUSH_STEP_MV]
-    if down[:2] != up[:2]:
-        raise MapError(f"{path}: pushing points are on different codes")
-    return down[0], down[1], down[2], up[2]
-
-
-def vcc_pushing(push, rows):
-    """(f(+10 mV) - f(-10 mV)) / f / 20 mV in ppm/mV, f from the map at the
-    same band and code, sign kept."""
-    band, fine, f_down, f_up = push
-    by_point = {(row["band"], row["fine"]): row["f_ghz"] for row in rows}
-    if (band, fine) not in by_point:
-        raise MapError(f"no map row for the pushing code, band {band} fine {fine}")
-    return (f_up - f_down) / by_point[(band, fine)] / (2 * PUSH_STEP_MV) * 1e6
-
-
 def read_wave(path, settled_from=0.5):
     """Time, I and Q clock from the bench waveform, keeping only the part after
     the given fraction of the record, once the oscillation has started."""
@@ -227,7 +182,7 @@ def read_wave(path, settled_from=0.5):
     return time[keep], data[keep, 1], data[keep, 2]
 
 
-def figures(table_path, wave_path=None, push_path=None):
+def figures(table_path, wave_path=None):
     rows = read_table(table_path)
     check_order(rows)
     low, high = map_ends(rows)
@@ -243,8 +198,6 @@ def figures(table_path, wave_path=None, push_path=None):
         "fine_down_pct": down,
         "band_step_max_pct": step,
     }
-    if push_path is not None:
-        result["vcc_pushing_ppm_mv"] = vcc_pushing(read_push(push_path), rows)
     if wave_path is not None:
         time, clock_i, clock_q = read_wave(wave_path)
         result["iq_phase_deg"] = iq_phase_deg(time, clock_i, clock_q)
@@ -264,8 +217,7 @@ def main(argv):
     wave = argv[2] if len(argv) == 3 else os.path.join(os.path.dirname(table), "vco_wave.txt")
     if folder and not os.path.isabs(wave):
         wave = os.path.join(folder, wave)
-    push = os.path.join(os.path.dirname(table), "vco_push.txt")
-    for name, value in figures(table, wave, push).items():
+    for name, value in figures(table, wave).items():
         print(f"{name} = {value:.6g}")
     return 0
 

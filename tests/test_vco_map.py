@@ -175,11 +175,9 @@ def test_main_prints_figures(tmp_path, capsys, monkeypatch):
     _, clock_q = sine(5e9, phase_deg=90)
     np.savetxt(tmp_path / "vco_wave.txt", np.column_stack((time, clock_i, clock_q)),
                header="time ckd ckq", comments="")
-    write_push(tmp_path / "vco_push.txt", [(15, 128, -10, 4.9 * 1.002), (15, 128, 10, 4.9 * 0.999)])
     assert vco_map.main(["vco_map", str(path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert math.isclose(float(printed["iq_phase_deg"]), 90, abs_tol=0.5)
-    assert float(printed["vcc_pushing_ppm_mv"]) == pytest.approx(-150)
     assert float(printed["gap_mhz"]) == pytest.approx(100)
     assert float(printed["low_ghz"]) == pytest.approx(3.61)
     assert float(printed["high_ghz"]) == pytest.approx(6.98)
@@ -265,69 +263,3 @@ def test_map_ends_are_not_table_extremes(tmp_path):
     assert vco_map.map_ends(rows) == (3.61, 6.98)
     with pytest.raises(vco_map.MapError, match="out of order"):
         vco_map.check_order(rows)
-
-
-PUSH_HEADER = "band fine dvcc_mv f_ghz\n"
-
-
-def write_push(path, points):
-    with open(path, "w") as handle:
-        handle.write(PUSH_HEADER)
-        for band, fine, step, f_ghz in points:
-            handle.write(f"{band} {fine} {step} {f_ghz}\n")
-    return path
-
-
-# 5 GHz at mid code on band 15; +1,000 ppm at -10 mV and -1,000 ppm at +10 mV
-# is -100 ppm/mV
-PUSH_MAP = [(15, 128, 5.0), (15, 0, 4.85), (15, 255, 5.15)]
-
-
-@pytest.mark.parametrize("order", [1, -1])
-@pytest.mark.parametrize("sign", [1, -1])
-def test_vcc_pushing_known_slope(tmp_path, order, sign):
-    points = [(15, 128, -10, 5.0 * (1 + sign * 1e-3)), (15, 128, 10, 5.0 * (1 - sign * 1e-3))]
-    push = vco_map.read_push(write_push(tmp_path / "push.txt", points[::order]))
-    rows = vco_map.read_table(write_table(tmp_path / "map.txt", PUSH_MAP))
-    assert vco_map.vcc_pushing(push, rows) == pytest.approx(-100 * sign, rel=1e-9)
-
-
-def test_vcc_pushing_uses_map_frequency(tmp_path):
-    # a map point twice as fast halves the figure
-    points = [(15, 128, -10, 5.0), (15, 128, 10, 5.01)]
-    push = vco_map.read_push(write_push(tmp_path / "push.txt", points))
-    rows = vco_map.read_table(write_table(tmp_path / "map.txt", [(15, 128, 10.0)]))
-    assert vco_map.vcc_pushing(push, rows) == pytest.approx(50)
-
-
-def test_vcc_pushing_needs_map_point(tmp_path):
-    push = vco_map.read_push(write_push(tmp_path / "push.txt", [(14, 128, -10, 5.0), (14, 128, 10, 5.0)]))
-    rows = vco_map.read_table(write_table(tmp_path / "map.txt", PUSH_MAP))
-    with pytest.raises(vco_map.MapError, match="band 14 fine 128"):
-        vco_map.vcc_pushing(push, rows)
-
-
-def test_missing_push_table_raises(tmp_path):
-    path = write_table(tmp_path / "map.txt", ENDS + mid_rows(MID))
-    with pytest.raises(vco_map.MapError, match="no pushing table"):
-        vco_map.figures(path, push_path=tmp_path / "absent.txt")
-
-
-@pytest.mark.parametrize("text", [
-    "",
-    "band fine f_ghz\n15 128 5.0\n",
-    PUSH_HEADER,
-    PUSH_HEADER + "15 128 -10 5.0\n",
-    PUSH_HEADER + "15 128 -10 5.0\n15 128 -10 5.0\n",
-    PUSH_HEADER + "15 128 -10 5.0\n15 128 20 5.0\n",
-    PUSH_HEADER + "15 128 -10 5.0\n16 128 10 5.0\n",
-    PUSH_HEADER + "15 128 -10 5.0\n15 128 10 fast\n",
-    PUSH_HEADER + "15 128 -10 5.0\n15 128 10 nan\n",
-    PUSH_HEADER + "15 128 -10 5.0\n15 128 10\n",
-    PUSH_HEADER + "15 128 -10 5.0\n15 128 10 failed\n",
-])
-def test_garbled_push_table_raises(tmp_path, text):
-    path = tmp_path / "push.txt"
-    path.write_text(text)
-    with pytest.raises(vco_map.MapError):
-        vco_map.read_push(path)

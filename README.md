@@ -17,79 +17,133 @@ oscillator run from VCC = 2.5 V, the CMOS side from VDD = 1.2 V.
 
 ## Results
 
-The figures below come from one whole run of `bash .ci/run` (`signoff run signoff/teal.toml`)
-on a clean clone of commit 66d708f, on the schematic with estimated wire loads. That run ended
-SIGNOFF FAIL, because the cml2cmos bench lost its operating point at slow_cold and some rows
-were not yet in `signoff/pending`. Commit 1ec703c gave the cml2cmos bench the 10 Gohm shunts
-it needs there, and its slow_cold column comes from `signoff sim signoff/teal.toml cml2cmos
---corner slow_cold` on that commit. `signoff/pending` now lists every item that run left
-failing, with its reason. No whole CI run has been made since.
+Every figure below comes from one whole run of `bash .ci/run` on a clean clone of commit
+fdab4ff (`signoff run signoff/teal.toml`, SIGNOFF OPEN), unless the row says otherwise. The
+transistor figures are on the schematic with estimated wire loads; the model rows come from the
+model bench, whose block parameters are simulated at the same corner in the same run.
 
-| Row | Limit | typ | slow_hot | slow_cold | fast_cold | Met |
-|---|---|---|---|---|---|---|
-| channel_loss (dB) | 14 to 14.5 | 14.20 | | | | yes |
-| sampler_offset, 30 samples, mean ± 3σ (mV) | ±10 | -6.31 / +6.30 | | | | yes |
-| vco_low (GHz) | ≤ 4.75 | 3.609 | 3.625 | 3.743 | 3.338 | yes |
-| vco_high (GHz) | ≥ 5.25 | 6.977 | 6.718 | 7.497 | 6.730 | yes |
-| vco_gap (MHz) | 0 | 0 | 0 | 0 | 0 | yes |
-| vco_iq_phase (deg, Q lags I) | 80 to 100 | 85.3 | 83.8 | 85.0 | 86.5 | yes |
-| vco_start (ns) | ≤ 2 | 0.63 | 1.53 | 0.71 | 0.36 | yes |
-| vco_fine_up / down (%) | ≥ 3.0 | 3.51 / 3.45 | 2.64 / 2.61 | 4.48 / 4.33 | 4.75 / 4.67 | no (slow_hot) |
-| cml2cmos mid-level (V) | 0.8 to 0.9 | 0.862 | 0.846 | 0.854 | 0.875 | yes |
-| cml2cmos duty (%) | 45 to 55 | 49.9 | 50.2 | 51.3 | 49.8 | yes |
-| cml2cmos delay (ps) | ≤ 650 | 466 | 597 | 661 | 371 | no (slow_cold) |
-| deser L1 margin (ps) | ≥ 40 | 58.3 | 54.0 | 56.6 | 62.0 | yes |
-| deser L2 margin (ps) | ≥ 100 | 119.2 | 125.8 | 127.2 | 112.6 | yes |
-| hbt_soa at 2.625 V, -40 / 105 °C (devices) | 0 | 60 / 60 | 60 / 61 | 60 / 61 | 60 / 60 | no |
-| lv_overstress at 2.625 V, -40 / 105 °C (V) | ≤ 1.32 | 1.99 / 2.15 | 1.97 / 2.14 | 1.97 / 2.14 | 2.02 / 2.16 | no |
-| hbt_emitter at 2.625 V (mA per emitter) | ≤ 3.5 | 2.39 | 2.06 | 2.06 | 2.70 | yes |
-| lane: PRBS7 errors / compared bits | 0 / ≥ 254 | 0 / 320 | 0 / 320 | 0 / 288 | no result | typ, slow_hot, slow_cold |
-| lane: rate (GBd) | 9.98 to 10.02 | 10.0047 | 9.9968 | 9.9939 | no result | typ, slow_hot, slow_cold |
-| lane: edge errors / checked | 0 | 5 / 156 | 1 / 158 | 1 / 141 | no result | no |
-| lane: eye height at the sampler input (mV) | ≥ 60 at the slow corners | 147 | 255 | 146 | no result | yes |
-| lane: energy (pJ/bit, held at typ) | ≤ 20 | 19.44 | 17.63 | 16.85 | no result | yes |
-| lane: period shift, compared bits against calibration (ppm) | ±100 | 1114 | -71 | 947 | no result | slow_hot only |
-| lane: sampling drift over the compared bits (UI) | < 0.05 | 0.33 | 0.08 | 0.28 | no result | no |
+| Row | Limit | typ | slow_hot | slow_cold | fast_cold | Source | Met |
+|---|---|---|---|---|---|---|---|
+| channel_loss (dB) | 14 to 14.5 | 14.20 | | | | channel deck | yes |
+| sampler_offset, 30 samples, mean ± 3σ (mV) | ±10 | -6.31 / +6.30 | | | | schematic, mismatch | yes |
+| vco_low (GHz) ¹ | ≤ 4.75 | 3.609 | 3.625 | 3.743 | 3.338 | schematic | yes |
+| vco_high (GHz) ¹ | ≥ 5.25 | 6.977 | 6.718 | 7.497 | 6.730 | schematic | yes |
+| vco_gap (MHz) ¹ | 0 | 0 | 0 | 0 | 0 | schematic | yes |
+| vco_iq_phase (deg, Q lags I) ¹ | 80 to 100 | 85.3 | 83.8 | 85.0 | 86.5 | schematic | yes |
+| vco_start (ns) ¹ | ≤ 2 | 0.63 | 1.53 | 0.71 | 0.36 | schematic | yes |
+| vco_fine_up / down (%) ¹ | ≥ 3.0 | 3.51 / 3.45 | 2.64 / 2.61 | 4.48 / 4.33 | 4.75 / 4.67 | schematic | no (slow_hot) |
+| vcc_pushing (ppm/mV) | ±50 | no figure | no figure | no figure | no figure | vco bench | no |
+| cml2cmos mid-level (V) | 0.8 to 0.9 | 0.860 | 0.843 | 0.851 | 0.874 | schematic | yes |
+| cml2cmos tail room (V) | ≥ 0.2 | 0.412 | 0.378 | 0.377 | 0.451 | schematic | yes |
+| cml2cmos duty (%) | 45 to 55 | 49.9 | 50.2 | 51.3 | 49.8 | schematic | yes |
+| cml2cmos delay (ps) | ≤ 650 | 465 | 594 | 659 | 371 | schematic | no (slow_cold) |
+| deser L1 margin (ps) | ≥ 40 | 58.3 | 54.0 | 56.6 | 62.0 | schematic | yes |
+| deser L2 margin (ps) | ≥ 100 | 119.2 | 125.8 | 127.2 | 112.6 | schematic | yes |
+| deser L2 chain errors | 0 | 0 | 0 | 0 | 0 | schematic | yes |
+| hbt_soa at 2.625 V, -40 / 105 °C (devices) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic | yes |
+| lv_overstress at 2.625 V, -40 / 105 °C (V) | ≤ 1.32 | 1.57 / 1.44 | 1.56 / 1.44 | 1.56 / 1.44 | 1.58 / 1.46 | schematic | no |
+| hbt_emitter at 2.625 V, -40 / 105 °C (mA) | ≤ 3.5 | 4.39 / 3.88 | 4.11 / 3.74 | 4.11 / 3.74 | 7.22 / 4.01 | schematic | no |
+| lane: PRBS7 errors / compared bits | 0 / ≥ 254 | @@TYPERR@@ | 5 / 288 | 0 / 288 | @@FCERR@@ | schematic | no |
+| lane: rate (GBd) | 9.98 to 10.02 | @@TYPRATE@@ | 9.9997 | 10.0082 | @@FCRATE@@ | schematic | @@RATEMET@@ |
+| lane: edge errors / checked | 0 | @@TYPEDGE@@ | 2 / 144 | 1 / 144 | @@FCEDGE@@ | schematic | no |
+| lane: eye height at the sampler input (mV) | ≥ 60 at the slow corners | @@TYPEYE@@ | 53.6 | 256.7 | @@FCEYE@@ | schematic | no (slow_hot) |
+| lane: energy (pJ/bit, held at typ) | ≤ 20 | @@TYPEN@@ | 17.92 | 17.09 | @@FCEN@@ | schematic | @@ENMET@@ |
+| model_agreement, lane eye against the model (%) | ≤ 20 | @@TYPAGR@@ | 276 | 3.0 | @@FCAGR@@ | schematic and model | no |
+| lane: period shift, compared bits against calibration (ppm) | ±100 | @@TYPSH@@ | -1087 | 579 | @@FCSH@@ | schematic | no |
+| lane: sampling drift over the compared bits (UI) | ≤ 0.05 | @@TYPDR@@ | 0.35 | 0.17 | @@FCDR@@ | schematic | no |
+| lock_time (µs) ² | ≤ 10 (stretch 5) | 6.96 | 6.97 | 7.40 | 6.97 | model | yes (stretch no) |
+| phase_error (UI) ² | ≤ 0.2 | 0.299 | 0.350 | 0.309 | 0.358 | model | no |
+| ber_estimate ² | ≤ 1e-12 | 2.7e-14 | 6.7e-3 | 8.9e-6 | 9.2e-6 | model | no |
+| jitter_tolerance (UIpp) ² | ≥ 0.15 | 0 | 0 | 0.15 | 0 | model | no |
+| logic_failures / logic_cases | 0 / ≥ 8 | 0 / 17 | | | | logic bench, Icarus | yes |
+| setup_slack, hold_slack, route_violations | | | | | | flow | not built |
 
-The whole lane now carries PRBS7 from the bench transmitter through the channel, the CTLE,
-the four samplers and the deserialiser to the 32 data lanes without an error at typ, slow_hot
-and slow_cold. Each corner makes a settle run with traffic, takes the oscillator map in the
-settled state, calibrates the period over one PRBS7 pattern and then runs the lane at twice
-the calibrated frequency (doc/notes/lane-oscillator-settling.md). At fast_cold the lane run
-stalled after a NaN in the HBT self-heating model, twice, so that corner has no result
-(doc/notes/lane-converter-timestep.md). The sampling instant still drifts 0.08 to 0.33 UI
-through a run. The oscillator runs about 1,000 ppm faster over the compared bits than in the
-calibration run at typ and slow_cold, and its frequency wanders by about 0.15 % with the
-PRBS7 pattern, through the bias lines it shares with the data path and the data-dependent
-clock loads. The eye stays open at 146 to 255 mV, so no data bit is lost, but a few edge
-samples between equal bits are.
+¹ From the whole CI run of 66d708f; the oscillator core and the vco bench are the same in
+fdab4ff's successor that carries this table. ² From `signoff sim signoff/teal.toml model
+--corner X` on the commit that carries this table, whose model bench differs from fdab4ff's in
+the solver retries of the front end's operating point and in a run folder of its own for the
+loop (in fdab4ff's run the four corners shared one and typ found no operating point).
 
-The stress figures come from a power-up in which VCC rises before VDD; the bias block is
-still starting at the end of the 12 ns run, and the overstress happens in that window. The
-model, the logic, the flow and the oscillator layout are not built yet, so their rows are open.
+The lane runs PRBS7 from the bench transmitter through the channel, the CTLE, the four
+samplers and the deserialiser to the 32 data lanes. Before it runs, the logic searches the band
+and locks to the reference in Icarus around the model, with the oscillator map measured in the
+slice's settled state, and the lane uses the codes it finds (lane figures band, fine and
+logic_lock_us). At slow_cold the lane ran 288 bits without an error, with the
+eye at 256.7 mV and the model within 3.0 % of it. At slow_hot it sampled 0.16 UI early on
+average and drifted 0.35 UI through the run, because the oscillator ran 1,087 ppm slower over
+the compared bits than in its calibration run, and 5 of 288 bits were wrong. The drift between
+calibration and lane runs (lane_period_shift) is the lane's main open problem; solving the bias
+block again with its running loads did not remove it (doc/notes/lane-bias-running-loads.md).
+
+The model gives the pulse response and eyes at the sampler input from an .ac and .noise run of
+the front end with the bias block at the corner, and closes the logic's loops in Icarus around
+an oscillator of the measured map, pushing and phase noise. It assumes sampler offsets of
+±10 mV (the specification's budget taken as 3 sigma), 0.01 UI rms of random jitter and 1 mV of
+VCC ripple at 10 MHz (doc/notes/model-design.md). Lock from wake takes 7.0 to 7.4 µs at every corner. The phase
+error misses 0.2 UI at every corner, because the ring follows VCC at about -650 ppm/mV and the
+assumed ripple alone moves the sampling phase by about 0.1 UI (doc/notes/phase-budget.md). A
+reference fed from IREF brought the pushing to -17 to -45 ppm/mV and met ber_estimate and
+jitter_tolerance at typ, but failed in the slice and was taken out
+(doc/notes/vco-vcc-pushing.md).
+
+The logic bench (`python3 tests/logic/run.py`, 85 CPU seconds) runs 17 cases around the model
+with one typical parameter file: lock from wake at ±100 ppm, 72 identical digits, sinusoidal
+jitter, a target outside the band range, dead inputs (0, 1010, random bits), a dead oscillator,
+bias never ready, the search residue over a band step and reset released before lane_clk runs.
+Every case passes. The register map and training sequence are in rtl/README.md.
+
+The stress bench makes two runs at 2.625 V for each corner and temperature: the whole slice
+started as the lane starts with 50 bits of PRBS7, and a 2.6 µs power-up of the bias block with
+one of each tail and converter, VCC rising in 1 µs before VDD (doc/notes/stress-bench.md).
+No HBT leaves the safe operating area in either run. Two faults
+remain, both found by the operating run: the followers of the deserialiser's 1.25 GHz clock
+buffer carry up to 7.2 mA per emitter (it drives 40 L2 latches), and the inner nodes of the
+stacked delay devices in cmos_demux4 reach 1.58 V (doc/notes/stress-clock-buffer-emitter.md,
+doc/notes/stress-demux4-stack.md).
+
+### Energy by block group
+
+The lane meters the VCC of each block group; the CMOS side is the whole VDD current. Figures
+from the lane at typ in the run above, over the compared window.
+
+| Group | Blocks | pJ/bit at slow_hot | Plan at typ |
+|---|---|---|---|
+| CTLE | two ctle_stage | 1.64 | 1.75 |
+| Samplers and latches | four samplers, two edge latches | 3.46 | 3.25 |
+| Oscillator | vco_core, vco_dac, two clk_buf | 2.01 | 2.25 |
+| Dividers | two cml_div2 | 0.92 | 0.75 |
+| CML demux tree | twelve cml_demux, three clk_buf | 8.36 | 5.5 |
+| Converters, VCC side | seventeen cml2cmos | 0.95 | 1.28 |
+| Bias | bias | 0.26 | 0.38 |
+| CMOS side | all of VDD | 0.30 | 1.08 |
+| Rest | pads, meters' closure | 0.02 | |
+| Total | | 17.92 | 16.2 |
+
+The CML demux tree with its clock buffers is where the slice exceeds the plan: 8.4 pJ/bit
+against 5.5. The lane at typ drew 19.44 pJ/bit in an earlier run of the same blocks
+(demux tree 9.07), just inside the 20 pJ/bit row (signoff/pending, energy_plan).
 
 ### CPU time
 
-The CI run above took 75 minutes on 8 cores and 290 CPU minutes, with one to three other lane
-runs sharing the machine for most of it. The lane is most of it:
+The whole CI run of fdab4ff took about 90 minutes on 8 cores, with other runs sharing the
+machine, against a target of 30 minutes and a hard limit of 120. The lane is most of it:
 
-| Bench | CPU minutes a corner | Runs |
+| Bench | CPU minutes | Runs |
 |---|---|---|
-| lane | 35 to 65 (settle, map, calibration and lane runs, each made again after a stall) | 4 corners |
-| stress | 4 | 8 (4 corners, -40 and 105 °C) |
-| vco | 3 to 5 | 4 corners |
+| lane | 45 to 55 a corner (settle, maps, the model's block runs, calibration and lane runs, a rerun after a stall) | 4 corners |
+| model | 8 to 12 a corner | 4 corners, and 4 more under the CTLE fault |
+| stress | 6 to 9 a run | 8 (4 corners, -40 and 105 °C) |
+| vco | 3 to 5 a corner | 4 corners |
 | sampler | 4 in all | 30 samples at typ |
-| deser | 1.5 to 3 | 4 corners |
-| cml2cmos | 0.4 | 4 corners |
-| channel | under 0.1 | typ |
+| deser | 1.5 to 3 a corner | 4 corners |
+| logic | 1.4 | once, and once under the logic fault |
+| cml2cmos | 0.4 a corner | 4 corners, and 4 more under the cml2cmos fault |
 
-The lane and stress numbers are from `time` on `signoff sim` at typ and from the CI run's
-logs; the others from `signoff sim` at typ and slow_hot. The target of 30 minutes and 180 CPU
-minutes is not met yet (`signoff/pending`, row ci_time).
+A machine with 2 cores would not finish inside the hard limit (signoff/pending, ci_time).
 
 ## Running it
 
-The whole lane at the typical corner, printing its figures (35 to 65 minutes on one core):
+The whole lane at the typical corner, printing its figures (about 50 minutes on one core):
 
     make lane-typ
 

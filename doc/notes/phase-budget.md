@@ -15,7 +15,9 @@ share, so the ring's noise gets its own share of about 0.08 UI peak and the budg
 closes with the plan's gains.
 
 The model's loop carries the noise as a seeded random walk of the period, so the
-phase_error and jitter_tolerance rows include it. At typ the model gives 0.267 UI of peak
-phase error (model bench, `signoff sim signoff/teal.toml model --corner typ`, schematic
-parameters), over the 0.2 UI limit; the row stands in signoff/pending until the loop gains
-are retuned against this share.
+phase_error and jitter_tolerance rows include it, together with the ring's VCC pushing times
+the assumed 1 mV of ripple at 10 MHz. With the resistor-fed reference the pushing is about
+-650 ppm/mV, and the ripple alone moves the sampling phase by about 0.1 UI, so the phase error
+passes 0.2 UI at every corner (README, model rows). With the reference fed from IREF, which
+was tried and taken out (doc/notes/vco-vcc-pushing.md), the model gave 0.267 UI at typ; the
+ring's noise share then still needs retuned loop gains.

@@ -12,7 +12,6 @@ The deck now picks its points in four stages and never runs a point twice, so bi
 | Bisection | five points at fine 0 for the first band at or below 5.25 GHz | |
 | Walk | fine 255, then fine 0, of each band from there on, until a band stays below 4.75 GHz at fine 255 | gap_mhz |
 | Mid code | fine 128 on the band whose code 0 lies nearest 4.83 GHz and on its two neighbours | fine_up_pct, fine_down_pct, iq_phase_deg |
-| Pushing | fine 128 on that centre band again, with VCC 10 mV down and then 10 mV up, ten periods on a 2 ps step | vcc_pushing_ppm_mv |
 
 The last band the bisection finds above 5.25 GHz at fine 0 and the band that ends the walk are the neighbours outside the window. A gap at either edge of the window is therefore measured against a band that is known not to reach it. If band 31 is above 5.25 GHz at fine 0 the bisection is skipped and the gap reads 500 MHz. Should a mid-code band lie outside the walk, its fine-code ends are run first.
 

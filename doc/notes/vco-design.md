@@ -6,10 +6,10 @@ The frequency is set by two things. A 5-bit binary bank of MIM caps on the four 
 
 | Block | Ports | Current at typ | vbias |
 |---|---|---|---|
-| vco_core | ip in qp qn band4..band0 itune vbias vcc vdd vss | 4.0 mA (two 1.5 mA stages, 0.75 mA reference, 0.25 mA for its mirror) | vbn |
-| vco_dac | fine7..fine0 itune ibias vcc vdd vss | 53 uA full scale through itune and 50 uA cascode bias from VCC, 0.1 mA cell reference from VDD | ibias on vbm |
+| vco_core | ip in qp qn band4..band0 itune vbias vcc vdd vss | 3.75 mA (two 1.5 mA stages, 0.75 mA reference) | vbn |
+| vco_dac | fine7..fine0 itune ibias vcc vdd vss | 55 uA full scale through itune, 50 uA cascode bias, both from VCC | ibias on vbm |
 | clk_buf | ip in op on vbias vcc vss | 2.5 mA (1 mA buffer, two 0.75 mA followers) | vbn |
-| clocking | ckip ckin ckqp ckqn band4..band0 fine7..fine0 vbn vbm vcc vdd vss | 8.9 mA from VCC | |
+| clocking | ckip ckin ckqp ckqn band4..band0 fine7..fine0 vbn vbm vcc vdd vss | 8.8 mA from VCC | |
 
 The vdd port of vco_core is not used inside. The band bits arrive at VDD level from the logic and drive the switch gates directly.
 
@@ -17,24 +17,22 @@ The vdd port of vco_core is not used inside. The band bits arrive at VDD level f
 
 Each stage runs 0.75 mA in its main pair (three vbn units) and up to 0.75 mA in its cross-coupled pair. The 200 ohm loads give 0.3 V at the full 1.5 mA, but the ring is RC limited and swings about 0.2 V single-ended (0.4 Vppd) between VCC - 0.25 V and VCC - 0.06 V. The clock buffer restores the full 0.6 Vppd. Every HBT source has a 400 ohm rppd in its collector. Without it the source would see 1.7 V Vce with VCC at 2.625 V and 105 C, because the pair emitters sit one hot Vbe below VCC.
 
-The cross-coupled tails mirror a diode-connected reference (Nx=3, 267 ohm). It is fed with 0.75 mA from one vbn unit through a 3:1 sg13_hv_pmos mirror on VCC, so the ring follows IREF and not VCC (the note on VCC pushing has the figures). The itune port is that reference node, near 1.0 to 1.1 V. The DAC sinks its current from it, and the tails follow the reference current down. We chose this over steering inside the stage, because a steering pair or a splitter below the ring pairs leaves no headroom at slow_cold, where each HBT in the stack costs about 0.7 V.
+The cross-coupled tails mirror a diode-connected reference (Nx=3, 267 ohm) that is fed from VCC through 1.87 kohm, 0.75 mA at typ. The itune port is that reference node, near 1.05 V. The DAC sinks its current from it, and the tails follow the reference current down. We chose this over steering inside the stage, because a steering pair or a splitter below the ring pairs leaves no headroom at slow_cold, where each HBT in the stack costs about 0.7 V.
 
 The band bank puts 2^k unit caps of 3.8 fF (1.6 um square) on each ring node for bit k, behind an sg13_lv switch of 2^k x 2 um between the two nodes of a stage. A fixed 27 fF sits on each node. The units are separate instances. The note on the cap multiplier says why. Each switch drain has a 10 kohm rppd bleed to vss. An off switch's drain would otherwise float behind its MIM cap and could be pushed to about 2 V by a VCC step at power-up, across a device that may see only 1.32 V. With the bleeds the drains stay at vss, and the switch sees VDD between gate and drain at most.
 
 ## Fine-tune DAC
 
-The DAC is 255 identical long-channel cells (sg13_lv, w = 0.3 um, l = 20 um), 2^k of them for bit k. Their gates sit on a diode of 256 more cells, which takes the current of one vbm unit through an sg13_lv PMOS mirror on VDD. One cell then carries about 0.2 uA at every corner. The cells run near weak inversion, so they need their drains well clear of 0.1 V. Each cell therefore has its own switch unit, and the sum node sits near 0.38 V. With one small switch per bit, bit 7 dropped about 0.25 % of its current and code 128 ran 80 ppm slower than code 127. The summing node goes to itune through one npn13G2 common-base cascode, whose base sits one Vbe plus 0.35 V above vss (a diode and 7 kohm fed with 50 uA from VCC). The sum node then stays between 0.32 and 0.38 V over the corners and no sg13_lv device of the DAC sees the 2.5 V domain (design review R9). The cell reference draws about 0.1 mA from VDD, well inside the DAC's 1 mA. The tuning current itself comes from VCC through the core.
+The DAC is 255 identical long-channel cells (sg13_lv, w = 0.3 um, l = 20 um) at the vbm gate, 2^k of them for bit k. One cell carries about 0.22 uA at typ, so the full scale is 55 uA. The cells run near weak inversion, so they need their drains well clear of 0.1 V. Each cell therefore has its own switch unit, and the sum node sits near 0.38 V. With one small switch per bit, bit 7 dropped about 0.25 % of its current and code 128 ran 80 ppm slower than code 127. The summing node goes to itune through one npn13G2 common-base cascode, whose base sits one Vbe plus 0.35 V above vss (a diode and 7 kohm fed with 50 uA from VCC). The sum node then stays between 0.32 and 0.38 V over the corners and no sg13_lv device of the DAC sees the 2.5 V domain (design review R9). The DAC draws nothing from VDD except leakage, so its 1 mA VDD budget is unused. Its current comes from VCC through the core.
 
-With the cells straight on vbm the full scale followed the long cells over the corners, which the vbm replica does not hold. From operating points of the DAC with itune at 1.05 V:
+The full scale follows the long cells over the corners, which the vbm replica does not hold. From operating points of the DAC alone with itune at 1.05 V:
 
-| Corner | Cells on vbm | Cells on their own diode |
-|---|---|---|
-| typ | 55.5 uA | 52.7 uA |
-| slow_hot | 47.8 uA | 48.4 uA |
-| slow_cold | 62.9 uA | 48.7 uA |
-| fast_cold | 65.7 uA | 57.1 uA |
-
-The first column is from the DAC alone, the second with the bias block. What spread is left comes from the vbm unit in the DAC. Its drain sits at the PMOS diode, 0.35 V at the slow corners, 0.45 V at typ and 0.56 V at fast_cold, against 0.3 V in the bias block's replica, and it draws 49.8 to 50.2 uA at the slow corners, 53.5 uA at typ and 57.4 uA at fast_cold against the block's 48.7 to 51.0 uA.
+| Corner | Full scale |
+|---|---|
+| typ | 55.5 uA |
+| slow_hot | 47.8 uA |
+| slow_cold | 62.9 uA |
+| fast_cold | 65.7 uA |
 
 ## Clock buffer
 
@@ -44,19 +42,19 @@ Clock I drives two data samplers, two edge latches and the 5 GHz divider. Clock 
 
 ## Voltage limits
 
-A power-up transient of the clocking parent with 100 fF and 60 fF clock loads (VCC to 2.625 V in 10 ns, then VDD to 1.26 V) was run at tt -40 C, tt 105 C, ss -40 C, ss 105 C, ff -40 C and ff 105 C with `.option warn=1`. No HBT left its safe operating area. The largest voltage between any two terminals of an sg13_lv device in the core and DAC was 1.263 V, the gate drive of an on band switch. itune stayed at or below 1.10 V and the DAC sum node at or below 0.66 V. That run was made before the reference mirror and the DAC cell reference went in and has not been repeated.
+A power-up transient of the clocking parent with 100 fF and 60 fF clock loads (VCC to 2.625 V in 10 ns, then VDD to 1.26 V) was run at tt -40 C, tt 105 C, ss -40 C, ss 105 C, ff -40 C and ff 105 C with `.option warn=1`. No HBT left its safe operating area. The largest voltage between any two terminals of an sg13_lv device in the core and DAC was 1.263 V, the gate drive of an on band switch. itune stayed at or below 1.10 V and the DAC sum node at or below 0.66 V.
 
 ## Bench
 
-benches/vco.sp runs the clocking parent with its real loads (four samplers, two cml_latch and one cml_div2, data inputs held at data level) and a bench replica of the bias block's vbn and vbm paths, which the note on VCC pushing describes. Each point is a fresh operating point and a 3.5 ns transient. A 20 ps, 10 uA pull on ckip starts the ring. It couples into the core only through the buffer, a few microvolts (6 uV at 50 ps in a run without the loads), about the level that noise would give. start_ns is the time at which the I clock first reaches 0.2 V differential, and the frequency comes from three periods after 2 ns. The deck runs the two ends of the map (band 31 fine 0, band 0 fine 255) and band 31 fine 255, finds by bisection at fine 0 the bands that reach 4.75 to 5.25 GHz and runs both fine ends of those and of one band beyond each side, then mid code on the band whose code 0 lies nearest 4.83 GHz and its two neighbours, 25 to 27 points (doc/notes/vco-bench-points.md). It writes vco_map.txt (band, fine, f_ghz, start_ns, iq_deg, icc_ma) and the I and Q clocks of the centre mid-code point to vco_wave.txt. It then runs the centre mid-code point with VCC 10 mV down and up and writes vco_push.txt (band, fine, dvcc_mv, f_ghz).
+benches/vco.sp runs the clocking parent with its real loads (four samplers, two cml_latch and one cml_div2, data inputs held at data level) and bench replicas of vbn and vbm. Each point is a fresh operating point and a 3.5 ns transient. A 20 ps, 10 uA pull on ckip starts the ring. It couples into the core only through the buffer, a few microvolts (6 uV at 50 ps in a run without the loads), about the level that noise would give. start_ns is the time at which the I clock first reaches 0.2 V differential, and the frequency comes from three periods after 2 ns. The deck runs the two ends of the map (band 31 fine 0, band 0 fine 255) and band 31 fine 255, finds by bisection at fine 0 the bands that reach 4.75 to 5.25 GHz and runs both fine ends of those and of one band beyond each side, then mid code on the band whose code 0 lies nearest 4.83 GHz and its two neighbours, 25 to 27 points (doc/notes/vco-bench-points.md). It writes vco_map.txt (band, fine, f_ghz, start_ns, iq_deg, icc_ma) and the I and Q clocks of the centre mid-code point to vco_wave.txt.
 
 `python3 -m teal.vco_map vco_map.txt` prints the figures. low_ghz and high_ghz are read at the two ends of the map, which is monotonic in both codes by design and is checked for order on the points run. gap_mhz is the widest part of 4.75 to 5.25 GHz that no band reaches anywhere between its fine code ends. iq_phase_deg is the mean lag of the Q clock's rising crossings behind the I clock's in the waveform, wrapped to (-180, 180], so a Q that leads reads near -90. fine_up_pct and fine_down_pct are the smallest reach from mid code to the fine code ends over the three mid-code bands, and band_step_max_pct is the largest step between them at mid code.
 
-A corner takes 4.6 to 6.0 CPU minutes with the two pushing points, about 40 % of it in the operating points.
+A corner takes 3 to 5 CPU minutes, about 40 % of it in the operating points.
 
 ## Results
 
-The results in this section and the two below are from the core before its reference was moved from VCC to IREF, and the note on VCC pushing has the figures since. Every figure here is from the schematic with the wire-load estimates, the real sampler, cml_latch and cml_div2 loads and the old ideal-current replicas of vbn and vbm. typ went through `signoff sim` on the full deck. slow_hot is a hand run of the same full deck. slow_cold and fast_cold are hand runs of a reduced point list (both fine code ends of the bands that reach 4.75 to 5.25 GHz plus their neighbours, band 31 at code 0, band 0 at code 255 and the mid-code trio), because a full corner takes about 30 minutes on this machine. The DAC switch fix came after the typ, slow_hot and fast_cold runs and before the second half of slow_cold. It leaves code 0 unchanged and raises code 255 by 0.1 to 0.3 %, which only widens each band's reach.
+Every figure here is from the schematic with the wire-load estimates, the real sampler, cml_latch and cml_div2 loads and bench replicas of vbn and vbm. typ went through `signoff sim` on the full deck. slow_hot is a hand run of the same full deck. slow_cold and fast_cold are hand runs of a reduced point list (both fine code ends of the bands that reach 4.75 to 5.25 GHz plus their neighbours, band 31 at code 0, band 0 at code 255 and the mid-code trio), because a full corner takes about 30 minutes on this machine. The DAC switch fix came after the typ, slow_hot and fast_cold runs and before the second half of slow_cold. It leaves code 0 unchanged and raises code 255 by 0.1 to 0.3 %, which only widens each band's reach.
 
 Frequency map at typ (GHz):
 
