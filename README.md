@@ -43,14 +43,14 @@ model bench, whose block parameters are simulated at the same corner in the same
 | hbt_soa at 2.625 V, -40 / 105 °C (devices) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic | yes |
 | lv_overstress at 2.625 V, -40 / 105 °C (V) | ≤ 1.32 | 1.57 / 1.44 | 1.56 / 1.44 | 1.56 / 1.44 | 1.58 / 1.46 | schematic | no |
 | hbt_emitter at 2.625 V, -40 / 105 °C (mA) | ≤ 3.5 | 4.39 / 3.88 | 4.11 / 3.74 | 4.11 / 3.74 | 7.22 / 4.01 | schematic | no |
-| lane: PRBS7 errors / compared bits | 0 / ≥ 254 | @@TYPERR@@ | 5 / 288 | 0 / 288 | @@FCERR@@ | schematic | no |
-| lane: rate (GBd) | 9.98 to 10.02 | @@TYPRATE@@ | 9.9997 | 10.0082 | @@FCRATE@@ | schematic | @@RATEMET@@ |
-| lane: edge errors / checked | 0 | @@TYPEDGE@@ | 2 / 144 | 1 / 144 | @@FCEDGE@@ | schematic | no |
-| lane: eye height at the sampler input (mV) | ≥ 60 at the slow corners | @@TYPEYE@@ | 53.6 | 256.7 | @@FCEYE@@ | schematic | no (slow_hot) |
-| lane: energy (pJ/bit, held at typ) | ≤ 20 | @@TYPEN@@ | 17.92 | 17.09 | @@FCEN@@ | schematic | @@ENMET@@ |
-| model_agreement, lane eye against the model (%) | ≤ 20 | @@TYPAGR@@ | 276 | 3.0 | @@FCAGR@@ | schematic and model | no |
-| lane: period shift, compared bits against calibration (ppm) | ±100 | @@TYPSH@@ | -1087 | 579 | @@FCSH@@ | schematic | no |
-| lane: sampling drift over the compared bits (UI) | ≤ 0.05 | @@TYPDR@@ | 0.35 | 0.17 | @@FCDR@@ | schematic | no |
+| lane: PRBS7 errors / compared bits | 0 / ≥ 254 | 0 / 320 | 5 / 288 | 0 / 288 | 15 / 288 | schematic | no |
+| lane: rate (GBd) | 9.98 to 10.02 | 10.0059 | 9.9997 | 10.0082 | 10.0041 | schematic | yes |
+| lane: edge errors / checked | 0 | 5 / 156 | 2 / 144 | 1 / 144 | 3 / 141 | schematic | no |
+| lane: eye height at the sampler input (mV) | ≥ 60 at the slow corners | 280.4 | 53.6 | 256.7 | -357.1 | schematic | no (slow_hot) |
+| lane: energy (pJ/bit, held at typ) | ≤ 20 | 19.77 | 17.92 | 17.09 | 21.76 | schematic | yes |
+| model_agreement, lane eye against the model (%) | ≤ 20 | 8.8 | 276 | 3.0 | -86.3 | schematic and model | no |
+| lane: period shift, compared bits against calibration (ppm) | ±100 | 294 | -1087 | 579 | 1615 | schematic | no |
+| lane: sampling drift over the compared bits (UI) | ≤ 0.05 | 0.08 | 0.35 | 0.17 | 0.57 | schematic | no |
 | lock_time (µs) ² | ≤ 10 (stretch 5) | 6.96 | 6.97 | 7.40 | 6.97 | model | yes (stretch no) |
 | phase_error (UI) ² | ≤ 0.2 | 0.299 | 0.350 | 0.309 | 0.358 | model | no |
 | ber_estimate ² | ≤ 1e-12 | 2.7e-14 | 6.7e-3 | 8.9e-6 | 9.2e-6 | model | no |
@@ -62,7 +62,9 @@ model bench, whose block parameters are simulated at the same corner in the same
 fdab4ff's successor that carries this table. ² From `signoff sim signoff/teal.toml model
 --corner X` on the commit that carries this table, whose model bench differs from fdab4ff's in
 the solver retries of the front end's operating point and in a run folder of its own for the
-loop (in fdab4ff's run the four corners shared one and typ found no operating point).
+loop (in fdab4ff's run the four corners shared one and typ found no operating point). The lane's
+typ column comes from `signoff sim signoff/teal.toml lane --corner typ` on the same commit, for
+the same reason.
 
 The lane runs PRBS7 from the bench transmitter through the channel, the CTLE, the four
 samplers and the deserialiser to the 32 data lanes. Before it runs, the logic searches the band
