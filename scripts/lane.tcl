@@ -19,7 +19,7 @@ set target_ghz 5.000
 set compared_bits 256
 set word_bits 32
 set calibration_periods 64
-set release_ns 3.0
+set release_ns $slice::release_ns
 set settle_ns 6.0
 set tx_start_ns 4.0
 set map_stop_ns 4.4
@@ -42,33 +42,8 @@ set dir [bench::setup]
 # rx_slice with a meter on the VCC of each block group, for the lane run
 lassign [meter::includes $dir] group_metered meters
 
-# ngspice finds no operating point of the whole slice, and the bias block takes microseconds
-# to start from zero, far longer than a lane run. So the supplies ramp up from zero, and during
-# the first 3 ns bench switches hold the bias block, the clocking parent and the HBT thermal
-# nodes at their settled values at this corner, scaled with VCC, and hold the transmitter's
-# coupling capacitors at the receiver's common mode. The switches open at 3 ns and the slice
-# runs on its own from there. Reset is held by the logic until the oscillator runs and falls
-# with a 50 ps edge; a step there stalled the time step in the demux behind it.
-proc lane_supplies {} {
-    global release_ns
-    return "vvcc vcc 0 pwl(0 0 1n \{vcc\})
-vvdd vdd 0 pwl(0 0 1n \{vdd\})
-iiref vcc iref pwl(0 0 1n 100u)
-vrst rst 0 pwl(0 0 1n \{vdd\} [expr {$release_ns + 1.5}]n \{vdd\} [expr {$release_ns + 1.55}]n 0)"
-}
-
 proc dc_supplies {} {
     return "vvcc vcc 0 dc \{vcc\}\nvvdd vdd 0 dc \{vdd\}\niiref vcc iref dc 100u"
-}
-
-proc read_op {log} {
-    set values [dict create]
-    foreach line [split $log \n] {
-        if {[regexp {^([A-Za-z0-9_.]+) = ([-+0-9.eE]+)$} [string trim $line] -> node value]} {
-            dict set values $node $value
-        }
-    }
-    return $values
 }
 
 proc require {values names what} {
@@ -77,32 +52,6 @@ proc require {values names what} {
             bench::fail "$what: no value for $name"
         }
     }
-}
-
-# Operating points of the clocking parent return NaN at some codes after the VBIC temperature
-# limiting received a NaN (band 15 fine 128 and band 14 fine 255 at typ). Which of a few solver
-# settings converges changes from code to code, so a deck with an operating point is run with
-# each in turn until one gives a good run. OPTIONS in the deck text stands for the setting.
-set op_settings {".option rshunt=1e10" ".option gmin=1e-11" ".option gmin=1e-10 rshunt=1e10"}
-
-proc op_run {deck text} {
-    foreach setting $::op_settings {
-        bench::write_file $deck [string map [list OPTIONS $setting] $text]
-        lassign [bench::try_ngspice $deck] problem log
-        if {$problem eq ""} {
-            return [list "" $log]
-        }
-        puts stderr "lane: $problem"
-    }
-    return [list "no solver setting gave an operating point for [file tail $deck]" $log]
-}
-
-proc op_values {deck text} {
-    lassign [op_run $deck $text] problem log
-    if {$problem ne ""} {
-        bench::fail $problem
-    }
-    return [read_op $log]
 }
 
 # 1. Bias block at its loaded operating point
@@ -120,7 +69,7 @@ proc bias_op {name {loads {}}} {
         append text "iload$port $port 0 dc $current\n"
     }
     append text "OPTIONS\n.control\nop\nprint all\n.endc\n.end\n"
-    set values [op_values $deck $text]
+    set values [slice::op_values $deck $text]
     require $values $::bias_ports "bias operating point"
     return $values
 }
@@ -177,7 +126,7 @@ proc loads_op {name bias band fine} {
         append text "let load_$port = -i(v$port)\nprint load_$port\n"
     }
     append text ".endc\n.end\n"
-    set values [op_values $deck $text]
+    set values [slice::op_values $deck $text]
     require $values {xclk.ip load_vbn load_vbm load_vcm load_vshift} "load operating point"
     return $values
 }
@@ -222,7 +171,7 @@ proc map_point {bias band fine} {
     append text ".tran 2p ${map_stop_ns}n 0 5p\n.control\nrun\nlet ckd = v(cki_p) - v(cki_n)\n"
     append text "meas tran ta when ckd=0 rise=1 td=2.2n\nmeas tran tb when ckd=0 rise=6 td=2.2n\n"
     append text "let fghz = 5e-9 / (tb - ta)\necho \"map_ghz = \$&fghz\"\n.endc\n.end\n"
-    lassign [op_run [file join $bench::dir $name.sp] $text] problem log
+    lassign [slice::op_run [file join $bench::dir $name.sp] $text] problem log
     if {$problem ne ""} {
         puts stderr "lane: map point band $band fine $fine failed, $problem"
         return {}
@@ -336,7 +285,7 @@ proc choose_codes {bias} {
 # termination, CTLE) loaded by four samplers on static clocks.
 proc pulse_delay {held} {
     set centre_ns 5.05
-    set text "lane: pulse response at the sampler input\n[bench::includes]\n[lane_supplies]\n"
+    set text "lane: pulse response at the sampler input\n[bench::includes]\n[slice::supplies]\n"
     append text "vdp dp 0 pwl(0 0.5 4.975n 0.5 5.025n 1 5.075n 1 5.125n 0.5)\n"
     append text "vdn dn 0 pwl(0 0.5 4.975n 0.5 5.025n 0 5.075n 0 5.125n 0.5)\n"
     append text "xtx dp dn txp txn tx_nrz\nxch txp txn chp chn channel\n"
@@ -348,7 +297,7 @@ proc pulse_delay {held} {
     foreach name {d0 d1 e0 e1} {
         append text "x$name ctp ctn ckh ckl ${name}p ${name}n vbm vcc 0 sampler\n"
     }
-    append text "[run_options]\n[precharge $held [dict get $held vcm]]\n"
+    append text "[run_options]\n[slice::precharge $held [dict get $held vcm]]\n"
     append text ".tran 1p 8n 0 2p uic\n.control\nrun\nlet ctd = v(ctp) - v(ctn)\n"
     # the centre of the main lobe at 90 % of the peak
     append text "meas tran peak max ctd from=5n to=7n\nlet level = 0.9 * peak\n"
@@ -360,37 +309,6 @@ proc pulse_delay {held} {
     set figures [bench::figures [slice_run $deck 8]]
     return [list [expr {[bench::figure $figures pulse_peak_s] * 1e9 - $centre_ns}] \
                 [bench::figure $figures pulse_peak_v]]
-}
-
-# Start-up switches. held maps nets of the deck to their values; each is held at its value
-# scaled with VCC as it ramps. vcm is the receiver's common mode for the coupling capacitors.
-proc precharge {held vcm {transmitter 1}} {
-    global release_ns
-    set vcc [bench::env SIGNOFF_VCC]
-    set lines [list ".model swstart sw vt=0.5 vh=0.1 ron=10 roff=1e12" \
-                   ".model swcouple sw vt=0.5 vh=0.1 ron=0.05 roff=1e12" \
-                   "vstart start 0 pwl(0 1 ${release_ns}n 1 [expr {$release_ns + 0.1}]n 0)"]
-    set count 0
-    dict for {name value} $held {
-        incr count
-        lappend lines "bstart$count held$count 0 v = $value * v(vcc) / $vcc" \
-            "sstart$count $name held$count start 0 swstart"
-    }
-    if {$count < 5} {
-        bench::fail "start-up switches: only $count nets to hold"
-    }
-    if {$transmitter} {
-        lappend lines "bcouple couple 0 v = $vcm * v(vcc) / $vcc" \
-            "scouplep txp couple start 0 swcouple" "scouplen txn couple start 0 swcouple" \
-            "scapp xtx.capp 0 start 0 swcouple" "scapn xtx.capn 0 start 0 swcouple"
-    }
-    return [join $lines \n]
-}
-
-# A transient has no noise to start a symmetric ring, so a 5 fC kick stands in for it
-proc kick {node} {
-    global release_ns
-    return "ikick $node 0 pulse(0 100u [expr {$release_ns + 0.5}]n 10p 10p 50p 1)"
 }
 
 # KLU is about twice as fast as the sparse solver here; no run of this bench has an operating
@@ -446,11 +364,11 @@ proc slice_deck {name band fine pwl stop_ns vectors held {output ""} {includes "
     if {$includes eq ""} {
         set includes [bench::includes]
     }
-    set text "lane: $name\n$includes\n[lane_supplies]\n"
+    set text "lane: $name\n$includes\n[slice::supplies]\n"
     append text "[slice::code_sources $band $fine vdd]\n[slice::lane_loads]\n"
     append text "[slice::transmitter $pwl]\n[slice::instance]\n"
-    append text "[kick xslice.xclk.ip]\n[run_options]\n"
-    append text "[precharge $held [dict get $held xslice.vcm]]\n"
+    append text "[slice::kick xslice.xclk.ip]\n[run_options]\n"
+    append text "[slice::precharge $held [dict get $held xslice.vcm]]\n"
     if {$output eq ""} {
         append text ".tran 2p ${stop_ns}n 0 4p uic\n"
     } else {
@@ -500,7 +418,7 @@ proc settle_run {held band fine ghz} {
         bench::fail "settle run averages: $output"
     }
     file delete $raw
-    set values [read_op $output]
+    set values [slice::read_op $output]
     set slow [dict filter $values script {node value} {
         expr {[string match xslice.xbias.* $node] || $node in {xslice.vbn xslice.vbm xslice.vcm
             xslice.vshift}}
@@ -680,7 +598,7 @@ bench::say latency_ns [bench::figure $compare latency_ns]
 bench::say rate_gbd [format %.5f [expr {1.0 / $ui_ns}]]
 bench::say eye_height_mv $eye_mv
 bench::say model_eye_mv $model_eye_mv
-bench::say eye_error_pct [format %.2f [expr {abs($model_eye_mv - $eye_mv) / $eye_mv * 100.0}]]
+bench::say eye_error_pct [format %.2f [expr {abs($model_eye_mv - $eye_mv) / abs($eye_mv) * 100.0}]]
 bench::say energy_pj [bench::figure $energy energy_pj]
 bench::say sampling_offset_ui [bench::figure $offset offset_ui]
 bench::say sampling_drift_ui [bench::figure $offset drift_ui]

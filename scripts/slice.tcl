@@ -1,6 +1,9 @@
 # Deck pieces around rx_slice, shared by the lane and stress benches
 
-namespace eval slice {}
+namespace eval slice {
+    variable release_ns 3.0
+    variable op_settings {".option rshunt=1e10" ".option gmin=1e-11" ".option gmin=1e-10 rshunt=1e10"}
+}
 
 # Static codes from the logic, at the level of a supply node (a net name or {vdd})
 proc slice::code_sources {band fine supply} {
@@ -59,4 +62,85 @@ proc slice::prbs_pwl {bits ui_ns start_ns {seed 0x5b} {sent ""}} {
         bench::fail "PRBS7 PWL: $pwl"
     }
     return $pwl
+}
+
+proc slice::read_op {log} {
+    set values [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^([A-Za-z0-9_.]+) = ([-+0-9.eE]+)$} [string trim $line] -> node value]} {
+            dict set values $node $value
+        }
+    }
+    return $values
+}
+
+# Operating points of the clocking parent return NaN at some codes after the VBIC temperature
+# limiting received a NaN (band 15 fine 128 and band 14 fine 255 at typ). Which of a few solver
+# settings converges changes from code to code, so a deck with an operating point is run with
+# each in turn until one gives a good run. OPTIONS in the deck text stands for the setting.
+proc slice::op_run {deck text} {
+    variable op_settings
+    foreach setting $op_settings {
+        bench::write_file $deck [string map [list OPTIONS $setting] $text]
+        lassign [bench::try_ngspice $deck] problem log
+        if {$problem eq ""} {
+            return [list "" $log]
+        }
+        puts stderr $problem
+    }
+    return [list "no solver setting gave an operating point for [file tail $deck]" $log]
+}
+
+proc slice::op_values {deck text} {
+    lassign [slice::op_run $deck $text] problem log
+    if {$problem ne ""} {
+        bench::fail $problem
+    }
+    return [slice::read_op $log]
+}
+
+# ngspice finds no operating point of the whole slice, and the bias block takes microseconds
+# to start from zero, far longer than a lane run. So the supplies ramp up from zero, and during
+# the first 3 ns bench switches hold the bias block, the clocking parent and the HBT thermal
+# nodes at their settled values at this corner, scaled with VCC, and hold the transmitter's
+# coupling capacitors at the receiver's common mode. The switches open at 3 ns and the slice
+# runs on its own from there. Reset is held by the logic until the oscillator runs and falls
+# with a 50 ps edge; a step there stalled the time step in the demux behind it.
+proc slice::supplies {} {
+    variable release_ns
+    return "vvcc vcc 0 pwl(0 0 1n \{vcc\})
+vvdd vdd 0 pwl(0 0 1n \{vdd\})
+iiref vcc iref pwl(0 0 1n 100u)
+vrst rst 0 pwl(0 0 1n \{vdd\} [expr {$release_ns + 1.5}]n \{vdd\} [expr {$release_ns + 1.55}]n 0)"
+}
+
+# Start-up switches. held maps nets of the deck to their values; each is held at its value
+# scaled with VCC as it ramps. vcm is the receiver's common mode for the coupling capacitors.
+proc slice::precharge {held vcm {transmitter 1}} {
+    variable release_ns
+    set vcc [bench::env SIGNOFF_VCC]
+    set lines [list ".model swstart sw vt=0.5 vh=0.1 ron=10 roff=1e12" \
+                   ".model swcouple sw vt=0.5 vh=0.1 ron=0.05 roff=1e12" \
+                   "vstart start 0 pwl(0 1 ${release_ns}n 1 [expr {$release_ns + 0.1}]n 0)"]
+    set count 0
+    dict for {name value} $held {
+        incr count
+        lappend lines "bstart$count held$count 0 v = $value * v(vcc) / $vcc" \
+            "sstart$count $name held$count start 0 swstart"
+    }
+    if {$count < 5} {
+        bench::fail "start-up switches: only $count nets to hold"
+    }
+    if {$transmitter} {
+        lappend lines "bcouple couple 0 v = $vcm * v(vcc) / $vcc" \
+            "scouplep txp couple start 0 swcouple" "scouplen txn couple start 0 swcouple" \
+            "scapp xtx.capp 0 start 0 swcouple" "scapn xtx.capn 0 start 0 swcouple"
+    }
+    return [join $lines \n]
+}
+
+# A transient has no noise to start a symmetric ring, so a 5 fC kick stands in for it
+proc slice::kick {node} {
+    variable release_ns
+    return "ikick $node 0 pulse(0 100u [expr {$release_ns + 0.5}]n 10p 10p 50p 1)"
 }

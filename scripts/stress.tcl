@@ -11,7 +11,7 @@ set tx_start_ns 3.5
 set data_bits 50
 set ui_ns 0.1
 set operating_stop_ns [expr {$tx_start_ns + $data_bits * $ui_ns + 0.5}]
-set judged_from_ns [expr {$operating::release_ns + 0.1}]
+set judged_from_ns [expr {$slice::release_ns + 0.1}]
 set vcc_ramp_us 1.0
 set vdd_start_us 1.4
 set vdd_ramp_us 1.0
@@ -65,11 +65,11 @@ proc run_with {name text settings} {
 # kick. Figures count from the release, since the 1 ns supply ramp under held nets is the
 # bench's own and the power-up run covers a real one.
 set held [operating::held_dac [operating::held_bias] $band $fine]
-set text "stress: operating slice with PRBS7\n[bench::includes]\n[operating::supplies]\n"
+set text "stress: operating slice with PRBS7\n[bench::includes]\n[slice::supplies]\n"
 append text "[slice::code_sources $band $fine vdd]\n[slice::lane_loads]\n"
 append text "[slice::transmitter [slice::prbs_pwl $data_bits $ui_ns $tx_start_ns]]\n"
-append text "[slice::instance]\n[operating::kick xslice.xclk.ip]\n"
-append text "[operating::precharge $held [dict get $held xslice.vcm]]\n"
+append text "[slice::instance]\n[slice::kick xslice.xclk.ip]\n"
+append text "[slice::precharge $held [dict get $held xslice.vcm]]\n"
 append text ".option warn=1 maxwarns=100000 savecurrents interp klu method=trap rshunt=1e10\n"
 append text ".tran 5p ${operating_stop_ns}n ${judged_from_ns}n MAXSTEP uic\n"
 append text ".meas tran vbn_end find v(xslice.vbn) at=[expr {$operating_stop_ns - 0.1}]n\n"
