@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLIST := build/netlist/rx_slice.spice
 CELLS := $(wildcard cells/*.spice) $(wildcard top/*.spice)
 
-.PHONY: all netlist test lane-typ lane-shift signoff plots clean logic synth reset-test jtol-sweep
+.PHONY: all netlist test lane-typ lane-shift signoff plots clean logic synth reset-test jtol-sweep crossed
 
 all: netlist
 
@@ -63,6 +63,19 @@ reset-test:
 # jitter tolerance over a finer amplitude grid, not part of CI
 jtol-sweep:
 	$(PYTHON) -m model.loop figures --sweep --params $(or $(PARAMS),tests/cases/logic_params.json) --build build/jtol-sweep
+
+# short block benches at the crossed corners of benches/crossed.toml, not part of CI
+CROSSED := ss_bcs_cold ff_wcs_hot ff_bcs_hot slow_hot_vcc_high fast_cold_vcc_low sf_cold
+
+crossed: netlist
+	@failed=""; \
+	for corner in $(CROSSED); do \
+	  for bench in cml2cmos deser vco front; do \
+	    signoff sim benches/crossed.toml $$bench --corner $$corner || failed="$$failed $$bench@$$corner"; \
+	  done; \
+	  signoff sim benches/crossed.toml sampler --corner $$corner --samples 0 || failed="$$failed sampler@$$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossed: runs that failed:$$failed"; exit 1; fi
 
 clean:
 	rm -rf build

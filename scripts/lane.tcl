@@ -168,7 +168,7 @@ proc map_point {bias band fine} {
         append text "vthermal[incr count] $node 0 dc $rise\n"
     }
     append text "ikick xclk.ip 0 pulse(0 100u 0.3n 10p 10p 50p 1)\nOPTIONS\n"
-    append text ".tran 2p ${map_stop_ns}n 0 5p\n.control\nrun\nlet ckd = v(cki_p) - v(cki_n)\n"
+    append text ".tran 2p ${map_stop_ns}n 0 ${::step_ps}p\n.control\nrun\nlet ckd = v(cki_p) - v(cki_n)\n"
     append text "meas tran ta when ckd=0 rise=1 td=2.2n\nmeas tran tb when ckd=0 rise=6 td=2.2n\n"
     append text "let fghz = 5e-9 / (tb - ta)\necho \"map_ghz = \$&fghz\"\n.endc\n.end\n"
     lassign [slice::op_run [file join $bench::dir $name.sp] $text] problem log
@@ -331,38 +331,49 @@ proc renamed {values instance path} {
 
 # Whole-slice runs stall now and then with the time step collapsing after a NaN in the VBIC
 # temperature limiting, at a time that moves with any change of the deck. Every 5 ps run at typ
-# stalled once, so runs take a 4 ps maximum step, and one that stalls is made once more with
-# 3 ps, which changes every step after the start. Runs have also collapsed exactly at their
-# stop time (the pulse deck at 7, 7.05 and 7.5 ns, not at 8 ns), after every point up to it was
-# solved and written; such a run is kept.
-proc slice_run {deck stop_ns {retry 1}} {
+# stalled once, so runs take a 4 ps maximum step. A run that stalls is made once more with 3 ps,
+# which changes every step after the start. The maximum step also moves the ring: at typ the
+# settled map ran 1,000 to 1,500 ppm slower with 8 ps than with 4 ps, and a 3 ps lane ran 500 to
+# 800 ppm off its 4 ps calibration run. So the map, calibration and lane runs share one step, and
+# a stall in either of the last two repeats both with 3 ps. Runs have also collapsed exactly at
+# their stop time (the pulse deck at 7, 7.05 and 7.5 ns, not at 8 ns), after every point up to it
+# was solved and written; such a run is kept.
+set step_ps 4
+set stall_step_ps 3
+
+proc stalled {log stop_ns} {
+    foreach {match time} [regexp -all -inline {Timestep too small; time = ([-+0-9.eE]+)} $log] {
+        if {abs($time / ($stop_ns * 1e-9) - 1.0) > 1e-5} {
+            return $time
+        }
+    }
+    return ""
+}
+
+# Returns the log, or fails; a stall returns an error with the code STALL for the caller
+proc slice_run {deck stop_ns} {
     lassign [bench::try_ngspice $deck] problem log
     if {$problem eq ""} {
         return $log
     }
-    set times [regexp -all -inline {Timestep too small; time = ([-+0-9.eE]+)} $log]
-    if {![llength $times]} {
+    if {![regexp {Timestep too small; time = ([-+0-9.eE]+)} $log]} {
         bench::fail $problem
     }
-    foreach {match time} $times {
-        if {abs($time / ($stop_ns * 1e-9) - 1.0) > 1e-5} {
-            set text [bench::read_file $deck]
-            if {!$retry || ![string match "* 4p uic*" $text]} {
-                bench::fail $problem
-            }
-            puts stderr "lane: [file tail $deck] stalled at $time s, run again with a 3 ps step"
-            bench::write_file $deck [string map {" 4p uic" " 3p uic"} $text]
-            return [slice_run $deck $stop_ns 0]
-        }
+    set time [stalled $log $stop_ns]
+    if {$time ne ""} {
+        return -code error -errorcode STALL "[file tail $deck] stalled at $time s"
     }
-    puts stderr "lane: [file tail $deck] collapsed at its stop time, $time s, and is kept"
+    puts stderr "lane: [file tail $deck] collapsed at its stop time and is kept"
     return $log
 }
 
-# 4. Settle, calibration and lane runs share every line but the transmitter's PWL
-proc slice_deck {name band fine pwl stop_ns vectors held {output ""} {includes ""}} {
+# Settle, calibration and lane runs share every line but the transmitter's PWL
+proc slice_deck {name band fine pwl stop_ns vectors held {output ""} {includes ""} {step ""}} {
     if {$includes eq ""} {
         set includes [bench::includes]
+    }
+    if {$step eq ""} {
+        set step $::step_ps
     }
     set text "lane: $name\n$includes\n[slice::supplies]\n"
     append text "[slice::code_sources $band $fine vdd]\n[slice::lane_loads]\n"
@@ -370,10 +381,10 @@ proc slice_deck {name band fine pwl stop_ns vectors held {output ""} {includes "
     append text "[slice::kick xslice.xclk.ip]\n[run_options]\n"
     append text "[slice::precharge $held [dict get $held xslice.vcm]]\n"
     if {$output eq ""} {
-        append text ".tran 2p ${stop_ns}n 0 4p uic\n"
+        append text ".tran 2p ${stop_ns}n 0 ${step}p uic\n"
     } else {
-        lassign $output step start
-        append text ".option interp\n.tran $step ${stop_ns}n $start 4p uic\n"
+        lassign $output interval start
+        append text ".option interp\n.tran $interval ${stop_ns}n $start ${step}p uic\n"
     }
     append text ".control\nrun\nwrite $name.raw $vectors\n.endc\n.end\n"
     set deck [file join $bench::dir $name.sp]
@@ -393,11 +404,11 @@ proc traffic {ghz stop_ns} {
 # Calibration run: period and I edges at the sampler clock pins, over one PRBS7 pattern of
 # traffic at the map's rate. Data moves the ring's frequency (by about 1,400 ppm at typ, through
 # the bias lines and the clock loads), so the run that sets the transmitter carries data too.
-proc calibration_run {name band fine held ghz} {
+proc calibration_run {name band fine held ghz step} {
     global settle_ns calibration_periods
     set stop_ns [expr {$settle_ns + ($calibration_periods + 1) * 0.2 + 0.4}]
     set raw [slice_deck $name $band $fine [traffic $ghz $stop_ns] $stop_ns \
-                 "v(xslice.cki_p) v(xslice.cki_n)" $held]
+                 "v(xslice.cki_p) v(xslice.cki_n)" $held "" "" $step]
     return [bench::measure period --raw $raw --vector xslice.cki_p --minus xslice.cki_n \
                 --periods $calibration_periods --start ${settle_ns}e-9]
 }
@@ -407,11 +418,18 @@ proc calibration_run {name band fine held ghz} {
 # tens of nanoseconds after the switches open (at typ vbn ends 10 mV under its operating point,
 # and the ring runs 4 % slower), so every later run starts from this state.
 proc settle_run {held band fine ghz} {
-    global release_ns settle_span_ns settle_average_ns
+    global release_ns settle_span_ns settle_average_ns step_ps stall_step_ps
     set stop_ns [expr {$release_ns + $settle_span_ns}]
     set start_ns [expr {$stop_ns - $settle_average_ns}]
-    set raw [slice_deck settle $band $fine [traffic $ghz $stop_ns] $stop_ns "" $held \
-                 [list 20p [expr {$start_ns - 0.1}]n]]
+    set pwl [traffic $ghz $stop_ns]
+    set output [list 20p [expr {$start_ns - 0.1}]n]
+    if {[catch {slice_deck settle $band $fine $pwl $stop_ns "" $held $output} raw options]} {
+        if {[dict get $options -errorcode] ne "STALL"} {
+            error $raw [dict get $options -errorinfo]
+        }
+        puts stderr "lane: $raw, run again with $stall_step_ps ps"
+        set raw [slice_deck settle $band $fine $pwl $stop_ns "" $held $output "" $stall_step_ps]
+    }
     set ::env(PYTHONPATH) $bench::root
     if {[catch {exec python3 -m teal.cli averages --raw $raw --start ${start_ns}e-9 \
                     --stop ${stop_ns}e-9 2>@ stderr} output]} {
@@ -510,37 +528,48 @@ dict for {node value} $slow {
 }
 lassign [pulse_delay $front] delay_ns pulse_peak_v
 
-# Calibration run at the logic's codes; the transmitter then runs at the rate it measures
-set calibration [calibration_run calibration $band $fine $held $map_ghz]
-set period_ns [expr {[bench::figure $calibration period_s] * 1e9}]
-set osc_ghz [expr {1.0 / $period_ns}]
-set last_edge_ns [expr {[bench::figure $calibration last_edge_s] * 1e9}]
-set ui_ns [expr {$period_ns / 2.0}]
+# Calibration and lane runs at one step; a stall in either repeats both with the smaller one
+foreach step [list $step_ps $stall_step_ps] {
+    if {![catch {
+        # Calibration run at the logic's codes; the transmitter then runs at the rate it measures
+        set calibration [calibration_run calibration $band $fine $held $map_ghz $step]
+        set period_ns [expr {[bench::figure $calibration period_s] * 1e9}]
+        set osc_ghz [expr {1.0 / $period_ns}]
+        set last_edge_ns [expr {[bench::figure $calibration last_edge_s] * 1e9}]
+        set ui_ns [expr {$period_ns / 2.0}]
 
-# Transmitter placed so each bit's pulse peak reaches the samplers at a data clock edge. The
-# first compared word is the first one read a word after lock_ns plus the latency; the PRBS
-# runs two words past the compared bits for the alignment search and the word boundary.
-set first [expr {int(ceil(($tx_start_ns + $delay_ns + 0.5 * $ui_ns - $last_edge_ns) / $ui_ns))}]
-set lock_ns [expr {$last_edge_ns + $first * $ui_ns}]
-set tx_ns [expr {$lock_ns - $delay_ns - (0.5 + $shift_ui) * $ui_ns}]
-# where the pulse peaks really arrive; lock_ns itself unless the transmitter is shifted
-set data_lock_ns [expr {$tx_ns + $delay_ns + 0.5 * $ui_ns}]
-set latency_bits [expr {int(ceil($latency_ns / $ui_ns))}]
-set bits [expr {$latency_bits + $compared_bits + 3 * $word_bits}]
-set sent [file join $dir sent.txt]
-set pwl [slice::prbs_pwl $bits $ui_ns $tx_ns 0x7f $sent]
-set stop_ns [expr {$tx_ns + $bits * $ui_ns}]
+        # Transmitter placed so each bit's pulse peak reaches the samplers at a data clock edge. The
+        # first compared word is the first one read a word after lock_ns plus the latency; the PRBS
+        # runs two words past the compared bits for the alignment search and the word boundary.
+        set first [expr {int(ceil(($tx_start_ns + $delay_ns + 0.5 * $ui_ns - $last_edge_ns) / $ui_ns))}]
+        set lock_ns [expr {$last_edge_ns + $first * $ui_ns}]
+        set tx_ns [expr {$lock_ns - $delay_ns - (0.5 + $shift_ui) * $ui_ns}]
+        # where the pulse peaks really arrive; lock_ns itself unless the transmitter is shifted
+        set data_lock_ns [expr {$tx_ns + $delay_ns + 0.5 * $ui_ns}]
+        set latency_bits [expr {int(ceil($latency_ns / $ui_ns))}]
+        set bits [expr {$latency_bits + $compared_bits + 3 * $word_bits}]
+        set sent [file join $dir sent.txt]
+        set pwl [slice::prbs_pwl $bits $ui_ns $tx_ns 0x7f $sent]
+        set stop_ns [expr {$tx_ns + $bits * $ui_ns}]
 
-# 5. The whole transistor lane
-set vectors "v(xslice.cki_p) v(xslice.cki_n) v(xslice.ctp) v(xslice.ctn) v(lane_clk)\
-             v(vcc) v(vdd) i(vvcc) i(vvdd)"
-foreach net [slice::lane_nets] {
-    append vectors " v($net)"
+        # 5. The whole transistor lane
+        set vectors "v(xslice.cki_p) v(xslice.cki_n) v(xslice.ctp) v(xslice.ctn) v(lane_clk)\
+                     v(vcc) v(vdd) i(vvcc) i(vvdd)"
+        foreach net [slice::lane_nets] {
+            append vectors " v($net)"
+        }
+        dict for {group currents} $meters {
+            append vectors " [join $currents]"
+        }
+        set raw [slice_deck lane $band $fine $pwl $stop_ns $vectors $held "" $group_metered $step]
+    } message options]} {
+        break
+    }
+    if {[dict get $options -errorcode] ne "STALL" || $step == $stall_step_ps} {
+        error $message [dict get $options -errorinfo]
+    }
+    puts stderr "lane: $message, calibration and lane again with $stall_step_ps ps"
 }
-dict for {group currents} $meters {
-    append vectors " [join $currents]"
-}
-set raw [slice_deck lane $band $fine $pwl $stop_ns $vectors $held "" $group_metered]
 
 # 6. Figures over the compared window
 set compare_start [expr {$lock_ns + $latency_ns + $word_bits * $ui_ns}]e-9

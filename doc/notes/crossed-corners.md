@@ -1,0 +1,87 @@
+# Crossed corners
+
+The locked corners move everything together, so slow MOS always comes with slow passives, slow HBTs and both supplies low, and fast MOS with fast parts and both supplies high. The specification lets each of these move on its own, so we ran the short block benches once at six crossings that the locked set never reaches. The crossings live in benches/crossed.toml, which holds the same cells and benches as signoff/teal.toml but no rows and no locked limits. Each run was `signoff sim benches/crossed.toml BENCH --corner NAME`, on the schematic with wire-load estimates.
+
+## Crossings
+
+Both supplies hold 5 % on their own regulators and the temperature runs from -40 to 105 °C.
+
+| Corner | MOS | res, cap, HBT | Temp (°C) | VDD (V) | VCC (V) | Why |
+|---|---|---|---|---|---|---|
+| ss_bcs_cold | ss | bcs | -40 | 1.14 | 2.375 | slow sg13_lv tails and switches against the smallest CML swing (rppd 10 % low), and the ring's fast end with slow band switches |
+| ff_wcs_hot | ff | wcs | 105 | 1.14 | 2.375 | fast MOS hot at low supply against slow passives and HBTs, the ring's slow end with fully effective band caps |
+| ff_bcs_hot | ff | bcs | 105 | 1.14 | 2.375 | everything fast and hot at low supply, which no locked corner pairs |
+| slow_hot_vcc_high | ss | wcs | 105 | 1.14 | 2.625 | slow_hot with VCC at its top, the ring's slow end because its frequency falls with VCC (about -650 ppm/mV) |
+| fast_cold_vcc_low | ff | bcs | -40 | 1.26 | 2.375 | fast_cold with VCC at its bottom, the fast HBT end where the L2 margin was smallest |
+| sf_cold | sf | wcs | -40 | 1.14 | 2.375 | slow_cold with the PMOS fast, to see the skew alone in the converter's mirrors and inverters |
+
+signoff wants a typical corner and two process extremes in a configuration of kind analog, so the file also carries typ. It is the locked one and was only run for the sampler's reference.
+
+Not every bench ran at every crossing. The ring follows RC, temperature and VCC, so the vco bench ran at its fast end (ss_bcs_cold) and its two slow ends (ff_wcs_hot, slow_hot_vcc_high). The deserialiser has only HBTs and vbm tails, so sf_cold adds nothing there. The bench front is the model bench up to its parameter file and eyes, without the loop around the logic. It takes 2 to 8 CPU minutes a corner, so it ran at the two corners most unlike the locked ones (ss_bcs_cold, ff_bcs_hot) and at ff_wcs_hot, where it stopped.
+
+The sampler ran without mismatch (`--samples 0`). signoff refuses a single sample (it takes 0, or 2 or more), and a few draws say nothing about a 3 sigma row. The nominal run shows whether the sampler still resolves and how its hysteresis moves.
+
+## Results
+
+The limits are those of the project's rows (the specification's for the binding ones), given here for reading. The last column is the spread over the four locked corners in the results table of the README.
+
+| Figure | Limit | ss_bcs_cold | ff_wcs_hot | ff_bcs_hot | slow_hot_vcc_high | fast_cold_vcc_low | sf_cold | Locked corners |
+|---|---|---|---|---|---|---|---|---|
+| cml2cmos mid_v (V) | 0.8 to 0.9 | 0.874 | **0.797** | 0.842 | 0.869 | 0.851 | 0.844 | 0.843 to 0.874 |
+| cml2cmos tail_room_v (V) | ≥ 0.2 | 0.350 | 0.453 | 0.445 | 0.347 | 0.467 | 0.413 | 0.377 to 0.451 |
+| cml2cmos duty_pct (%) | 45 to 55 | 51.2 | 48.7 | 48.1 | 50.5 | 49.2 | 49.6 | 49.8 to 51.3 |
+| cml2cmos delay_ps (ps) | ≤ 650 | 570 | 504 | 472 | 532 | 467 | 602 | 371 to 659 |
+| sampler hysteresis_mv, no mismatch (mV) | | 0.88 | 2.63 | 1.63 | 2.63 | 0.88 | 1.63 | 1.63 at typ (same run) |
+| sampler supply_ma (mA) | | 2.49 | 2.72 | 2.78 | 2.79 | 2.60 | 2.45 | 2.71 at typ (same run) |
+| vco low_ghz (GHz) | ≤ 4.75 | 4.171 | 3.622 | | 3.146 | | | 3.338 to 3.743 |
+| vco high_ghz (GHz) | ≥ 5.25 | 8.115 | 6.791 | | 5.937 | | | 6.718 to 7.497 |
+| vco gap_mhz (MHz) | 0 | 0 | 0 | | 0 | | | 0 |
+| vco start_ns (ns) | ≤ 2 | 0.41 | 1.53 | | 1.14 | | | 0.36 to 1.53 |
+| vco fine_up_pct / fine_down_pct (%) | ≥ 3.0 | 4.61 / 4.46 | **2.69 / 2.67** | | **2.62 / 2.58** | | | 2.64 / 2.61 to 4.75 / 4.67 |
+| vco band_step_max_pct (%) | | 1.90 | 2.04 | | 2.17 | | | |
+| vco iq_phase_deg (deg) | 80 to 100 | 86.5 | 83.8 | | 83.9 | | | 83.8 to 86.5 |
+| deser l1_margin_ps (ps) | ≥ 40 | 62.0 | 54.0 | 59.5 | 54.0 | 62.0 | | 54.0 to 62.0 |
+| deser l2_margin_ps (ps) | ≥ 100 | 112.2 | 126.0 | 116.6 | 126.0 | 112.4 | | 112.6 to 127.2 |
+| deser l2_chain_errors, of 40 bits | 0 | 0 | 0 | 0 | 0 | 0 | | 0 |
+| front eye_pd_mv (mV) | | 282.2 | no figure | 233.9 | | | | |
+| front eye_prbs_mv (mV) | | 306.2 | no figure | 250.3 | | | | |
+| front pulse_main_mv (mV) | | 205.9 | no figure | 153.8 | | | | |
+| front noise_mv_rms (mV) | | 1.22 | no figure | 1.13 | | | | |
+| front osc_pushing_ppm_mv (ppm/mV) | ±50 on the vco bench | -796 | no figure | -614 | | | | |
+
+Apart from the misses below, every block works at every crossing it was run at. The sampler resolves everywhere with no offset of its own. The deserialiser's margins match the locked corners, with the L2 margin at most 0.4 ps below their smallest. The ring covers 4.75 to 5.25 GHz without a gap, but the crossings come closer to both edges of the window than any locked corner, with the lowest frequency at 4.171 GHz at ss_bcs_cold and the highest at 5.937 GHz at slow_hot_vcc_high. The front end's eye is smallest at ff_bcs_hot, 234 mV peak distortion against the 60 mV that the lane's eye row asks at the slow corners. It is a model figure from the front end's .ac and .noise runs, with a main cursor 25 % below the one at ss_bcs_cold.
+
+## What failed
+
+**cml2cmos mid-level at ff_wcs_hot (0.797 V against 0.8 V).** The shift loop in bias does not close there. In a hand run of the same deck with more measures, the replica node rs sat at 0.817 V against the 0.851 V reference, with vshift at 0.571 V. The fast, hot shift sources need so little gate voltage that the loop amplifier's output device (xma) is left with 0.12 V across it, and the two halves of the amplifier then run at very different drain voltages (vshift 0.57 V, vd 0.77 V). At slow_hot the same replica reaches 0.850 V. On top of that the converter's input mid-level sits 23 mV below the replica's VCC tap at ff_wcs_hot (10 mV at slow_hot), because the L2 demux swings further with wcs rppd, and further still with fast tails.
+
+Proposed fix: lengthen the shift sources from 1 µm to 2 µm at the same width, in the replica (xmrs in bias) and in the converter (xmsp, xmsn, and xmt, which keeps half their width). They then need 0.07 to 0.15 V more gate voltage, and the amplifier stays in its range. Hand runs of copies of both cells gave:
+
+| Corner | Replica rs (V) | vshift (V) | mid_v (V) | tail_room_v (V) | duty_pct (%) | delay_ps (ps) |
+|---|---|---|---|---|---|---|
+| ff_wcs_hot, as drawn | 0.817 | 0.571 | 0.797 | 0.453 | 48.7 | 504 |
+| ff_wcs_hot, 2 µm shift sources | 0.848 | 0.718 | 0.828 | 0.473 | 48.4 | 520 |
+| slow_cold, as drawn | 0.849 | 0.588 | 0.851 | 0.377 | 51.3 | 659 |
+| slow_cold, 2 µm shift sources | 0.854 | 0.661 | 0.856 | 0.376 | 51.3 | 651 |
+
+A narrower, longer amplifier pair (4u/2u in place of 8u/1u) lowered the amplifier's tail node by 0.14 V but left rs at 0.827 V and mid_v at 0.808 V, so the shift sources are the better lever. The fix has not been run at typ, slow_hot, fast_cold or the other crossings, nor in the power-up run, and the cml2cmos delay at slow_cold stays above 650 ps with it.
+
+**Fine reach at ff_wcs_hot and slow_hot_vcc_high (2.62 to 2.69 % against 3.0 %).** This is the miss already open at slow_hot (2.64 / 2.61 %). It is slightly worse with VCC at its top and it also appears with fast MOS, so it follows the slow passives, the heat and VCC through the resistor-fed cross-coupled reference, not the DAC's MOS corner. It goes with the reference work of design review case T1 and needs no local fix of its own. At the same two corners the largest band step is 2.04 and 2.17 %, past the 2 % of the frequency plan.
+
+**Model front end at ff_wcs_hot, no figure.** The operating point that measures the bias block's loads (clocking parent, demux clock buffers, CTLE, bias nets held) found no solution, with nan on every node. The same deck by hand also failed with 10 Gohm shunts, with gmin 1e-11 S and shunts, and with self-heating off in every npn13G2. ngspice prints its VBIC NaN message in these runs, but also in the ones that converge, so the message does not locate the fault. It converged at slow_hot, at ff_bcs_hot and at ff with wcs passives at -40 °C on the same bias values. It is a convergence failure at one corner, not a shown fault of the circuit. The bench could retry that operating point with the solver settings that the oscillator points already use, and with start values from the bias point, before it fails.
+
+## Not run
+
+The CMOS deserialiser bench (benches/cmos_deser.sp) is not a bench of the sign-off configuration and was not run, although the dynamic cmos_demux4 is just what leakage at fast, hot and low VDD attacks. The lane and the stress bench were not run at any crossing. The vco bench did not run at ff_bcs_hot, fast_cold_vcc_low or sf_cold, and the deserialiser not at sf_cold.
+
+## CPU time
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| vco | 3 | 15.5 (3.9 to 7.0 a run) |
+| front | 3 | 12.1 (7.6 at ss_bcs_cold with map retries, 2.2 each at the other two) |
+| deser | 5 | 9.5 |
+| cml2cmos | 6 | 6.0 |
+| sampler, no mismatch | 7 | 1.3 |
+| hand runs of the cml2cmos deck and the loads operating point | 8 and 6 | 7.9 |
+| Total | | 52 |
