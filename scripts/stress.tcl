@@ -20,8 +20,15 @@ set powerup_end_us [expr {$powerup_stop_us - 0.001}]
 
 set dir [bench::setup]
 
-proc control {name} {
-    return ".control\nrun\nwrite $name.raw all\nlisting expand > $name.listing\n.endc\n.end\n"
+# Measures go in the control section, because a .meas card makes ngspice in batch mode run the
+# whole analysis again after the control section
+proc control {name measures} {
+    set lines [list .control run]
+    foreach measure $measures {
+        lappend lines "meas tran $measure"
+    }
+    lappend lines "write $name.raw all" "listing expand > $name.listing" "rusage accept time" .endc .end
+    return "[join $lines \n]\n"
 }
 
 # Figures of one run, with SOA lines counted from start_s. The raw file is large and read once.
@@ -72,9 +79,9 @@ append text "[slice::instance]\n[slice::kick xslice.xclk.ip]\n"
 append text "[slice::precharge $held [dict get $held xslice.vcm]]\n"
 append text ".option warn=1 maxwarns=100000 savecurrents interp klu method=trap rshunt=1e10\n"
 append text ".tran 5p ${operating_stop_ns}n ${judged_from_ns}n MAXSTEP uic\n"
-append text ".meas tran vbn_end find v(xslice.vbn) at=[expr {$operating_stop_ns - 0.1}]n\n"
-append text ".meas tran ready_end find v(bias_ready) at=[expr {$operating_stop_ns - 0.1}]n\n"
-append text [control operating]
+set end [expr {$operating_stop_ns - 0.1}]n
+append text [control operating [list "vbn_end find v(xslice.vbn) at=$end" \
+                                     "ready_end find v(bias_ready) at=$end"]]
 set log [run_with operating $text {{MAXSTEP 5p} {MAXSTEP 4p}}]
 set operating [overstress operating ${judged_from_ns}e-9]
 set figures [bench::figures $log]
@@ -105,12 +112,12 @@ xclkdiv ck ck2 ck4 lane_clk rst vdd 0 cmos_clkdiv
 xdemux4 data ck2 ck4 q3 q2 q1 q0 vdd 0 cmos_demux4
 .option warn=1 maxwarns=100000 savecurrents SOLVER
 .tran 0.5n ${powerup_stop_us}u 0 MAXSTEP uic
-.meas tran powerup_vcc_end find v(vcc) at=${powerup_end_us}u
-.meas tran powerup_vdd_end find v(vdd) at=${powerup_end_us}u
-.meas tran powerup_vbn_end find v(vbn) at=${powerup_end_us}u
-.meas tran powerup_ready_end find v(ready) at=${powerup_end_us}u
 "
-append text [control powerup]
+set end ${powerup_end_us}u
+append text [control powerup [list "powerup_vcc_end find v(vcc) at=$end" \
+                                   "powerup_vdd_end find v(vdd) at=$end" \
+                                   "powerup_vbn_end find v(vbn) at=$end" \
+                                   "powerup_ready_end find v(ready) at=$end"]]
 set log [run_with powerup $text {
     {SOLVER "klu method=gear" MAXSTEP 10n} {SOLVER "klu method=trap" MAXSTEP 10n}
     {SOLVER "klu method=trap" MAXSTEP 5n} {SOLVER "klu method=gear" MAXSTEP 5n}

@@ -39,4 +39,28 @@ The old single run (a 12 ns power-up with 1 ns ramps) gave 60 to 61 HBTs past SO
 
 ## Cost
 
-One run (one corner and temperature) took 6 to 7 CPU minutes at slow_hot and slow_cold, where the machine was otherwise quiet: the operating run about 5, the measurements on its raw file, the operating points and the power-up run the rest. Under the load of other benches the same work took about 9. A stalled run is made again and adds up to 5 minutes for the operating run (typ at -40 C needed one) or under half a minute for the power-up. That is above the 5 minutes we aimed at, and the 9 ns operating run is most of it, because the whole slice runs at a 5 ps step.
+Each run used to be analysed twice. When a deck holds a `.meas` card and its control section holds `run`, ngspice in batch mode repeats the whole transient after the control section and prints the same results again. The measures now sit in the control section as `meas tran` commands, so each deck is analysed once, and the log ends with ngspice's accepted time points and analysis time (`rusage accept time`). A measure that fails still prints an error line, so the run is voided as before.
+
+The table gives the CPU time (user and system) of `signoff sim signoff/teal.toml stress --corner CORNER -j 2`, which runs both temperatures, before and after that change. The machine was shared with other benches at a load of about 11 on 8 cores, so a quiet machine will show less. At both corners and both temperatures every figure and every device named came out the same to the last printed digit. At fast_cold and -40 C the 5 ps run failed before and after the change, and the 4 ps run gave the figures.
+
+| Corner | Before | After | Operating analysis at -40 / 105 C, after |
+|---|---|---|---|
+| typ | 1119 s | 604 s | 358 s / 284 s |
+| fast_cold | 1473 s | 677 s | 390 s / 312 s, plus the stalled 5 ps attempt |
+
+One point (one corner and temperature) now takes 5 to 6 CPU minutes here, still above the 3 CPU minutes a point that the CI budget leaves this bench. Almost all of it is the operating run. A run of its deck at typ and -40 C with `rusage all` split it as follows.
+
+| Part | CPU |
+|---|---|
+| Reading and expanding the deck | 15 s |
+| Held start, 0 to 3.1 ns (638 time points) | 85 s |
+| Judged window, 3.1 to 9 ns (1366 time points) | 210 s |
+| Power-up run, operating points and measurements | about 20 s |
+
+Device evaluation takes 87 % of the analysis, and nearly every step is at the 5 ps maximum (2004 accepted points in 9 ns, 5.5 Newton iterations each), so the cost follows the simulated time. Three further cuts were tried and none was kept:
+
+- Naming the 638 emitter currents in `.save` cards, with every node voltage, in place of `.option savecurrents` gave identical figures and saved 9 s of 300. The names need an expanded listing of the deck before the run, and reading the deck costs 15 s.
+- A coarser output step saves nothing, because the output is interpolated from the solver's own points, and it would miss part of the peaks that the figures are read from.
+- A shorter run lowers the emitter figure. The peak comes from the followers of the deserialiser's 1.25 GHz clock buffer and varies from 4.15 to 4.39 mA between clock cycles at typ and -40 C. The highest falls at 7.7 ns at -40 C and at 8.9 ns at 105 C.
+
+The held start is about 30 % of the operating run. It is the lane's own start (slice.tcl), so it stays as it is here.
