@@ -18,9 +18,8 @@ if {$mode eq "model"} {
 set target_ghz 5.000
 set compared_bits 256
 set word_bits 32
-set calibration_periods 64
 set release_ns $slice::release_ns
-set settle_ns 6.0
+set instants_from_ns 4.5
 set tx_start_ns 4.0
 set map_stop_ns 4.4
 set settle_span_ns 22.0
@@ -401,16 +400,15 @@ proc traffic {ghz stop_ns} {
     return [slice::prbs_pwl $bits $ui_ns $tx_start_ns 0x7f]
 }
 
-# Calibration run: period and I edges at the sampler clock pins, over one PRBS7 pattern of
-# traffic at the map's rate. Data moves the ring's frequency (by about 1,400 ppm at typ, through
-# the bias lines and the clock loads), so the run that sets the transmitter carries data too.
-proc calibration_run {name band fine held ghz step} {
-    global settle_ns calibration_periods
-    set stop_ns [expr {$settle_ns + ($calibration_periods + 1) * 0.2 + 0.4}]
-    set raw [slice_deck $name $band $fine [traffic $ghz $stop_ns] $stop_ns \
-                 "v(xslice.cki_p) v(xslice.cki_n)" $held "" "" $step]
-    return [bench::measure period --raw $raw --vector xslice.cki_p --minus xslice.cki_n \
-                --periods $calibration_periods --start ${settle_ns}e-9]
+# Calibration run: the lane's own start with PRBS7 at the map's rate, as long as the lane run.
+# Its sampling instants, with the wander within a pattern averaged out, place the lane's bits.
+# The slice's slow nodes are still settling here (the ring's period moves by up to 1,000 ppm
+# over 40 ns at slow_cold), which the real bias block has done long before lock, so the
+# transmitter follows that drift as the phase loop would. The data-dependent wander within a
+# pattern stays in the lane run as sampling jitter.
+proc calibration_run {band fine held ghz stop_ns step} {
+    return [slice_deck calibration $band $fine [traffic $ghz $stop_ns] $stop_ns \
+                "v(xslice.cki_p) v(xslice.cki_n)" $held "" "" $step]
 }
 
 # Slow nodes of the slice after a settle run: every bias net and every HBT thermal node,
@@ -528,39 +526,42 @@ dict for {node value} $slow {
 }
 lassign [pulse_delay $front] delay_ns pulse_peak_v
 
-# Calibration and lane runs at one step; a stall in either repeats both with the smaller one
+# Calibration and lane runs at one step; a stall in either repeats both with the smaller one.
+# The first compared word is the first one read a word after the first bit's lock point plus the
+# latency; the PRBS runs two words past the compared bits for the alignment search and the word
+# boundary.
+set map_ui_ns [expr {0.5 / $map_ghz}]
+set latency_bits [expr {int(ceil($latency_ns / $map_ui_ns))}]
+set bits [expr {$latency_bits + $compared_bits + 3 * $word_bits}]
+set calibration_stop_ns [expr {$instants_from_ns + ($bits + 16) * $map_ui_ns + $delay_ns}]
+set sent [file join $dir sent.txt]
+set boundaries [file join $dir boundaries.txt]
+set locks [file join $dir locks.txt]
+set vectors "v(xslice.cki_p) v(xslice.cki_n) v(xslice.ctp) v(xslice.ctn) v(lane_clk)\
+             v(vcc) v(vdd) i(vvcc) i(vvdd)"
+foreach net [slice::lane_nets] {
+    append vectors " v($net)"
+}
+dict for {group currents} $meters {
+    append vectors " [join $currents]"
+}
 foreach step [list $step_ps $stall_step_ps] {
     if {![catch {
-        # Calibration run at the logic's codes; the transmitter then runs at the rate it measures
-        set calibration [calibration_run calibration $band $fine $held $map_ghz $step]
-        set period_ns [expr {[bench::figure $calibration period_s] * 1e9}]
+        set calibration [calibration_run $band $fine $held $map_ghz $calibration_stop_ns $step]
+        set plan [bench::measure track --raw $calibration --vector xslice.cki_p \
+                      --minus xslice.cki_n --start ${instants_from_ns}e-9 --delay ${delay_ns}e-9 \
+                      --tx-start ${tx_start_ns}e-9 --bits $bits --shift-ui $shift_ui \
+                      --boundaries $boundaries --locks $locks]
+        set ui_ns [expr {[bench::figure $plan ui_s] * 1e9}]
+        set period_ns [expr {2 * $ui_ns}]
         set osc_ghz [expr {1.0 / $period_ns}]
-        set last_edge_ns [expr {[bench::figure $calibration last_edge_s] * 1e9}]
-        set ui_ns [expr {$period_ns / 2.0}]
-
-        # Transmitter placed so each bit's pulse peak reaches the samplers at a data clock edge. The
-        # first compared word is the first one read a word after lock_ns plus the latency; the PRBS
-        # runs two words past the compared bits for the alignment search and the word boundary.
-        set first [expr {int(ceil(($tx_start_ns + $delay_ns + 0.5 * $ui_ns - $last_edge_ns) / $ui_ns))}]
-        set lock_ns [expr {$last_edge_ns + $first * $ui_ns}]
-        set tx_ns [expr {$lock_ns - $delay_ns - (0.5 + $shift_ui) * $ui_ns}]
-        # where the pulse peaks really arrive; lock_ns itself unless the transmitter is shifted
-        set data_lock_ns [expr {$tx_ns + $delay_ns + 0.5 * $ui_ns}]
-        set latency_bits [expr {int(ceil($latency_ns / $ui_ns))}]
-        set bits [expr {$latency_bits + $compared_bits + 3 * $word_bits}]
-        set sent [file join $dir sent.txt]
-        set pwl [slice::prbs_pwl $bits $ui_ns $tx_ns 0x7f $sent]
-        set stop_ns [expr {$tx_ns + $bits * $ui_ns}]
+        # where the pulse peaks arrive; one UI later for each UI the transmitter is shifted
+        set data_lock_ns [expr {[bench::figure $plan lock_start_s] * 1e9}]
+        set lock_ns [expr {$data_lock_ns - $shift_ui * $ui_ns}]
+        set stop_ns [expr {[bench::figure $plan last_boundary_s] * 1e9}]
+        set pwl [slice::prbs_boundaries $bits $boundaries 0x7f $sent]
 
         # 5. The whole transistor lane
-        set vectors "v(xslice.cki_p) v(xslice.cki_n) v(xslice.ctp) v(xslice.ctn) v(lane_clk)\
-                     v(vcc) v(vdd) i(vvcc) i(vvdd)"
-        foreach net [slice::lane_nets] {
-            append vectors " v($net)"
-        }
-        dict for {group currents} $meters {
-            append vectors " [join $currents]"
-        }
         set raw [slice_deck lane $band $fine $pwl $stop_ns $vectors $held "" $group_metered $step]
     } message options]} {
         break
@@ -608,8 +609,11 @@ dict set group_energy rest [format %.4f [expr {[bench::figure $energy energy_pj]
 set pattern_periods 127
 set lane_period [bench::measure period --raw $raw --vector xslice.cki_p --minus xslice.cki_n \
                      --periods $pattern_periods --start $window_start --stop $window_stop]
+set calibration_period [bench::measure period --raw $calibration --vector xslice.cki_p \
+                            --minus xslice.cki_n --periods $pattern_periods --start $window_start \
+                            --stop $window_stop]
 set offset [bench::measure offset --raw $raw --vector xslice.cki_p --minus xslice.cki_n \
-                --edge both --lock-start ${data_lock_ns}e-9 --ui ${ui_ns}e-9 --start $window_start \
+                --edge both --locks $locks --ui ${ui_ns}e-9 --start $window_start \
                 --stop $window_stop]
 
 # the model's eye for the same bits at the same sampling offset
@@ -636,8 +640,8 @@ bench::say fine $fine
 bench::say map_ghz [format %.5f $map_ghz]
 bench::say oscillator_ghz [format %.5f $osc_ghz]
 bench::say map_error_ppm [format %.0f [expr {($osc_ghz / $map_ghz - 1.0) * 1e6}]]
-bench::say period_shift_ppm [format %.0f [expr {([bench::figure $lane_period period_s] * 1e9 \
-                                                    / $period_ns - 1.0) * 1e6}]]
+bench::say period_shift_ppm [format %.0f [expr {([bench::figure $lane_period period_s] \
+    / [bench::figure $calibration_period period_s] - 1.0) * 1e6}]]
 bench::say logic_lock_us $logic_lock_us
 dict for {group part} $group_energy {
     bench::say energy_${group}_pj $part

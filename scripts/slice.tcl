@@ -51,6 +51,16 @@ xpadp chp vcc 0 rx_pad
 xpadn chn vcc 0 rx_pad"
 }
 
+# Seeded PRBS7 with each bit between two times of a boundary file, and the bits in sent
+proc slice::prbs_boundaries {bits boundaries seed sent} {
+    set ::env(PYTHONPATH) $bench::root
+    if {[catch {exec python3 -m teal.prbs --bits $bits --boundaries $boundaries --seed $seed \
+                    --sent $sent 2>@ stderr} pwl]} {
+        bench::fail "PRBS7 PWL: $pwl"
+    }
+    return $pwl
+}
+
 # Seeded PRBS7 as PWL sources on dp and dn, and the bits as 0 and 1 in sent if it is given
 proc slice::prbs_pwl {bits ui_ns start_ns {seed 0x5b} {sent ""}} {
     set ::env(PYTHONPATH) $bench::root

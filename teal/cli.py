@@ -192,18 +192,61 @@ def run_energy(args):
     ]
 
 
+def run_track(args):
+    plot = transient(args.raw)
+    clock = signal(plot, args.vector, args.minus)
+    instants = window(wave.crossings(plot.axis, clock, 0.0, "both"), args.start, args.stop)
+    plan = lane.transmitter_plan(instants, args.delay, args.tx_start, args.bits, args.shift_ui,
+                                 args.span)
+    write_times(args.boundaries, plan.boundaries)
+    write_times(args.locks, plan.locks)
+    return [
+        ("ui_s", plan.ui),
+        ("period_s", 2 * plan.ui),
+        ("lock_start_s", plan.locks[0]),
+        ("first_boundary_s", plan.boundaries[0]),
+        ("last_boundary_s", plan.boundaries[-1]),
+        ("wander_ps", plan.jitter * 1e12),
+    ]
+
+
+def write_times(path, times):
+    with open(path, "w") as handle:
+        handle.write("".join(f"{float(time)!r}\n" for time in times))
+
+
+def read_times(path):
+    times = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            text = line.strip()
+            if text:
+                try:
+                    times.append(float(text))
+                except ValueError:
+                    raise UsageError(f"{path}:{number}: not a time: {text!r}") from None
+    if not times:
+        raise UsageError(f"{path}: no times")
+    return np.array(times)
+
+
 def run_offset(args):
     if not args.ui > 0:
         raise UsageError("--ui must be positive")
+    if (args.lock_start is None) == (args.locks is None):
+        raise UsageError("give exactly one of --lock-start and --locks")
     plot = transient(args.raw)
     clock = signal(plot, args.vector, args.minus)
     edges = wave.crossings(plot.axis, clock, args.level, args.edge)
     edges = window(edges, args.start, args.stop)
     if len(edges) == 0:
         raise UsageError("no clock edge inside the window")
-    last = max(edges[-1], args.lock_start) + args.ui
-    count = int(math.floor((last - args.lock_start) / args.ui)) + 1
-    locks = args.lock_start + args.ui * np.arange(count)
+    if args.locks:
+        locks = read_times(args.locks)
+    else:
+        last = max(edges[-1], args.lock_start) + args.ui
+        count = int(math.floor((last - args.lock_start) / args.ui)) + 1
+        locks = args.lock_start + args.ui * np.arange(count)
     result = lane.sampling_offset(edges, locks, args.ui, args.min_edges)
     return [
         ("offset_ui", result.mean_ui),
@@ -336,12 +379,28 @@ def parser():
     waveform(offset, help_text="I clock at the sampler clock pins, plus side")
     offset.add_argument("--level", type=float, default=0.0)
     offset.add_argument("--edge", choices=wave.DIRECTIONS, default="both")
-    offset.add_argument("--lock-start", type=float, required=True, help="first ideal lock point (s)")
+    offset.add_argument("--lock-start", type=float, help="first ideal lock point (s)")
+    offset.add_argument("--locks", help="file of lock points (s), one a line, in place of a grid")
     offset.add_argument("--ui", type=float, required=True, help="unit interval (s)")
     offset.add_argument("--start", type=float)
     offset.add_argument("--stop", type=float)
     offset.add_argument("--min-edges", type=int, default=2)
     offset.set_defaults(run=run_offset)
+
+    track = commands.add_parser("track", help="transmitter bit boundaries on the calibration "
+                                "run's smoothed sampling instants")
+    waveform(track, help_text="I clock at the sampler clock pins, plus side")
+    track.add_argument("--start", type=float, required=True, help="first instant used (s)")
+    track.add_argument("--stop", type=float, help="last instant used (s)")
+    track.add_argument("--delay", type=float, required=True,
+                       help="transmitter bit centre to pulse peak at the samplers (s)")
+    track.add_argument("--tx-start", type=float, required=True, help="earliest first boundary (s)")
+    track.add_argument("--bits", type=int, required=True)
+    track.add_argument("--shift-ui", type=float, default=0.0, help="transmitter moved late by this")
+    track.add_argument("--span", type=int, default=127, help="instants averaged (127)")
+    track.add_argument("--boundaries", required=True, help="output: bits + 1 boundary times")
+    track.add_argument("--locks", required=True, help="output: lock point of each bit")
+    track.set_defaults(run=run_track)
 
     averages = commands.add_parser("averages", help="node voltages averaged over a window")
     averages.add_argument("--raw", required=True)

@@ -226,3 +226,64 @@ def read_bits(path):
     if set(text) - {"0", "1"}:
         raise LaneError(f"{path} holds characters other than 0 and 1")
     return np.frombuffer(text.encode("ascii"), dtype=np.uint8) - ord("0")
+
+
+@dataclass
+class Plan:
+    boundaries: np.ndarray
+    locks: np.ndarray
+    ui: float
+    jitter: float
+
+
+def smoothed_instants(instants, span=127):
+    """Sampling instants with the data-dependent wander averaged out.
+
+    The instants are both crossings of the I clock, one a unit interval. A
+    straight line through them plus its residual averaged over span
+    instants (shrinking at the ends) follows the slow drift of the ring but
+    not the wander within a PRBS7 pattern. The mean difference between even
+    and odd instants, the clock's duty error, is kept. Returns the smoothed
+    instants and the rms of what was averaged out.
+    """
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or len(instants) < 2 * span:
+        raise LaneError(f"need at least {2 * span} sampling instants, not {len(instants)}")
+    if span < 3 or span % 2 == 0:
+        raise LaneError(f"span must be odd and at least 3, not {span}")
+    if np.any(np.diff(instants) <= 0):
+        raise LaneError("sampling instants must rise")
+    index = np.arange(len(instants))
+    slope, intercept = np.polyfit(index, instants, 1)
+    residual = instants - (intercept + slope * index)
+    parity = np.where(index % 2 == 0, 0.5, -0.5)
+    duty = residual[index % 2 == 0].mean() - residual[index % 2 == 1].mean()
+    kernel = np.ones(span)
+    count = np.convolve(np.ones(len(residual)), kernel, "same")
+    average = np.convolve(residual - parity * duty, kernel, "same") / count
+    smooth = intercept + slope * index + average + parity * duty
+    return smooth, float(np.sqrt(np.mean((instants - smooth) ** 2)))
+
+
+def transmitter_plan(instants, delay, tx_start, bits, shift_ui=0.0, span=127):
+    """Bit boundaries of a transmitter whose bit k peaks at the samplers on a sampling instant.
+
+    instants are the calibration run's sampling instants, delay is the time
+    from a bit's centre at the transmitter to its pulse peak at the samplers.
+    Bit 0 is the first whose start falls at or after tx_start; each later bit
+    takes the next instant, and its boundaries lie midway between
+    neighbouring instants, moved back by delay and forward by shift_ui. The
+    lock points are the instants where the bit centres arrive.
+    """
+    if bits < 1:
+        raise LaneError(f"bits must be positive, not {bits}")
+    smooth, jitter = smoothed_instants(instants, span)
+    ui = float(np.mean(np.diff(smooth)))
+    middles = (smooth[:-1] + smooth[1:]) / 2 - delay + shift_ui * ui
+    first = int(np.searchsorted(middles, tx_start))
+    if first + bits >= len(middles):
+        raise LaneError(f"the calibration run ends {bits - (len(middles) - first) + 1} unit "
+                        f"intervals before the last bit's sampling instant")
+    boundaries = middles[first:first + bits + 1]
+    locks = smooth[first + 1:first + bits + 1] + shift_ui * ui
+    return Plan(boundaries, locks, ui, jitter)

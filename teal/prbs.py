@@ -57,14 +57,29 @@ def pwl_points(bits, period, start, edge=30e-12, low=0.0, high=1.0):
     bits = _checked_bits(bits)
     if not period > 0:
         raise PrbsError(f"period must be positive, not {period}")
+    boundaries = [start + index * period for index in range(len(bits) + 1)]
+    return pwl_points_at(bits, boundaries, edge, low, high)
+
+
+def pwl_points_at(bits, boundaries, edge=30e-12, low=0.0, high=1.0):
+    """Corner points of the true data source with bit k from boundaries[k] to boundaries[k + 1].
+
+    The edges are as in pwl_points; each bit may have its own length.
+    """
+    bits = _checked_bits(bits)
+    boundaries = [float(time) for time in boundaries]
+    if len(boundaries) != len(bits) + 1:
+        raise PrbsError(f"{len(bits)} bits need {len(bits) + 1} boundaries, not {len(boundaries)}")
     if not edge > 0:
         raise PrbsError(f"edge must be positive, not {edge}")
-    if not start >= 0:
-        raise PrbsError(f"start must not be negative, not {start}")
+    if not boundaries[0] >= 0:
+        raise PrbsError(f"start must not be negative, not {boundaries[0]}")
     ramp = edge * RAMP_PER_20_80
-    if ramp >= period:
-        raise PrbsError(f"a {edge * 1e12:g} ps edge does not fit in a {period * 1e12:g} ps bit")
+    shortest = min(later - earlier for earlier, later in zip(boundaries, boundaries[1:]))
+    if not ramp < shortest:
+        raise PrbsError(f"a {edge * 1e12:g} ps edge does not fit in a {shortest * 1e12:g} ps bit")
 
+    start = boundaries[0]
     middle = (low + high) / 2
     level = {0: low, 1: high}
     points = [(0.0, middle)]
@@ -74,7 +89,7 @@ def pwl_points(bits, period, start, edge=30e-12, low=0.0, high=1.0):
 
     for index in range(1, len(bits)):
         if bits[index] != bits[index - 1]:
-            boundary = start + index * period
+            boundary = boundaries[index]
             points.append((boundary - ramp / 2, level[bits[index - 1]]))
             points.append((boundary + ramp / 2, level[bits[index]]))
     return points
@@ -90,30 +105,63 @@ def _source_lines(name, node, reference, points):
 
 
 def pwl_sources(bits, period, start, edge=30e-12, names=("vdp", "vdn"),
-                nodes=("dp", "dn"), reference="0", low=0.0, high=1.0):
-    """ngspice lines for the complementary dp and dn data sources."""
-    true_points = pwl_points(bits, period, start, edge, low, high)
+                nodes=("dp", "dn"), reference="0", low=0.0, high=1.0, boundaries=None):
+    """ngspice lines for the complementary dp and dn data sources.
+
+    With boundaries, bit k runs from boundaries[k] to boundaries[k + 1] and
+    period and start are not used.
+    """
+    if boundaries is None:
+        true_points = pwl_points(bits, period, start, edge, low, high)
+    else:
+        true_points = pwl_points_at(bits, boundaries, edge, low, high)
     complement = [(time, low + high - volts) for time, volts in true_points]
     lines = _source_lines(names[0], nodes[0], reference, true_points)
     lines += _source_lines(names[1], nodes[1], reference, complement)
     return "\n".join(lines) + "\n"
 
 
+def read_times(path):
+    """Times in s, one a line"""
+    times = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            text = line.strip()
+            if not text:
+                continue
+            try:
+                times.append(float(text))
+            except ValueError:
+                raise PrbsError(f"{path}:{number}: not a time: {text!r}") from None
+    if not times:
+        raise PrbsError(f"{path}: no times")
+    return times
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="PRBS7 PWL sources for dp and dn")
     parser.add_argument("--bits", type=int, required=True, help="number of bits")
-    parser.add_argument("--ui-ns", type=float, required=True, help="bit period in ns")
+    parser.add_argument("--ui-ns", type=float, help="bit period in ns")
+    parser.add_argument("--boundaries", help="file of bits + 1 boundary times in s, one a line, "
+                        "in place of --ui-ns and --start-ns")
     parser.add_argument("--start-ns", type=float, default=0.0, help="first bit boundary in ns")
     parser.add_argument("--seed", type=lambda text: int(text, 0), default=0x7F,
                         help="register start state, 1 to 127 (0x.. allowed)")
     parser.add_argument("--edge-ps", type=float, default=30.0, help="20 to 80 %% edge in ps")
     parser.add_argument("--sent", help="also write the bits to this file as 0 and 1")
     options = parser.parse_args(arguments)
+    if (options.ui_ns is None) == (options.boundaries is None):
+        parser.error("give exactly one of --ui-ns and --boundaries")
     try:
         bits = prbs7(options.bits, seed=options.seed)
-        text = pwl_sources(bits, options.ui_ns * 1e-9, options.start_ns * 1e-9,
-                           edge=options.edge_ps * 1e-12)
-    except PrbsError as error:
+        if options.boundaries:
+            boundaries = read_times(options.boundaries)
+            text = pwl_sources(bits, None, None, edge=options.edge_ps * 1e-12,
+                               boundaries=boundaries)
+        else:
+            text = pwl_sources(bits, options.ui_ns * 1e-9, options.start_ns * 1e-9,
+                               edge=options.edge_ps * 1e-12)
+    except (PrbsError, OSError) as error:
         parser.error(str(error))
     if options.sent:
         with open(options.sent, "w") as sent:

@@ -438,3 +438,105 @@ def test_eye_offset_and_energy_commands(tmp_path):
         done = subprocess.run([sys.executable, "-m", "teal.cli", *command, "--raw", raw_file,
                                "--ui", "0"], capture_output=True, text=True)
         assert done.returncode == 2 and done.stdout == ""
+
+
+# transmitter on the calibration run's sampling instants
+
+def chirped_instants(count=700, ui=100e-12, start=1e-9, drift=2e-5, wander=3e-12, duty=1e-12):
+    index = np.arange(count)
+    clean = start + index * ui * (1 + drift * index / count)
+    duty_part = np.where(index % 2 == 0, duty / 2, -duty / 2)
+    return clean + duty_part, clean + duty_part + wander * np.sin(2 * np.pi * index / 127)
+
+
+def test_smoothing_keeps_the_drift_and_duty_but_not_the_pattern_wander():
+    truth, measured = chirped_instants()
+    smooth, wander = lane.smoothed_instants(measured)
+    assert np.abs(smooth - truth)[64:-64].max() < 0.05e-12
+    assert wander == pytest.approx(3e-12 / np.sqrt(2), rel=0.05)
+    # a drift twice as large is followed too, not flattened
+    truth, measured = chirped_instants(drift=4e-5)
+    assert np.abs(lane.smoothed_instants(measured)[0] - truth)[64:-64].max() < 0.05e-12
+
+
+def test_plan_places_bit_centres_on_the_instants():
+    truth, measured = chirped_instants()
+    delay = 80e-12
+    plan = lane.transmitter_plan(measured, delay, 3e-9, 400)
+    assert len(plan.boundaries) == 401 and len(plan.locks) == 400
+    assert plan.boundaries[0] >= 3e-9 and plan.boundaries[0] - 3e-9 < 101e-12
+    centres = (plan.boundaries[:-1] + plan.boundaries[1:]) / 2 + delay
+    assert np.abs(centres - plan.locks)[64:-64].max() < 1.5e-12
+    assert plan.ui == pytest.approx(100e-12 * (1 + 2e-5 * 0.5), rel=2e-5)
+    # a later transmitter moves the boundaries and the lock points together
+    later = lane.transmitter_plan(measured, delay, 3e-9, 400, shift_ui=0.5)
+    centres = (later.boundaries[:-1] + later.boundaries[1:]) / 2 + delay
+    assert np.abs(centres - later.locks)[64:-64].max() < 1.5e-12
+    before = truth[np.searchsorted(truth, later.locks) - 1]
+    assert np.abs(later.locks - before - 0.5 * plan.ui)[64:-64].max() < 1e-12
+
+
+def test_plan_needs_a_long_enough_calibration():
+    _, measured = chirped_instants(count=300)
+    with pytest.raises(lane.LaneError):
+        lane.transmitter_plan(measured, 80e-12, 3e-9, 290)
+    with pytest.raises(lane.LaneError):
+        lane.smoothed_instants(measured[::-1])
+    with pytest.raises(lane.LaneError):
+        lane.smoothed_instants(measured[:200])
+
+
+def test_track_and_offset_commands(tmp_path):
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not installed")
+    period = 200e-12
+    lines = ["track check", f"vclk clk 0 sin(0 0.3 {1 / period:.9g} 0)",
+             "rload clk 0 1k", f".tran 1p 70n 0 2p", ".end", ""]
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "clk.cir").write_text("\n".join(lines))
+    subprocess.run(["ngspice", "-b", "-r", "clk.raw", "clk.cir"], cwd=tmp_path,
+                   check=True, capture_output=True, timeout=60)
+    raw_file = str(tmp_path / "clk.raw")
+    boundaries, locks = tmp_path / "boundaries.txt", tmp_path / "locks.txt"
+
+    def run(*arguments):
+        return subprocess.run([sys.executable, "-m", "teal.cli", *arguments],
+                              capture_output=True, text=True)
+
+    done = run("track", "--raw", raw_file, "--vector", "clk", "--start", "5e-9",
+               "--delay", "150e-12", "--tx-start", "6e-9", "--bits", "400",
+               "--boundaries", str(boundaries), "--locks", str(locks))
+    assert done.returncode == 0, done.stderr
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in done.stdout.splitlines())}
+    assert figures["ui_s"] == pytest.approx(100e-12, rel=1e-4)
+    assert figures["wander_ps"] < 0.2
+    edges = np.array([float(line) for line in boundaries.read_text().split()])
+    lock = np.array([float(line) for line in locks.read_text().split()])
+    assert len(edges) == 401 and len(lock) == 400
+    # the sine crosses zero every 100 ps from 0; bit centres arrive there after the delay
+    assert np.allclose(lock / 100e-12, np.round(lock / 100e-12), atol=0.01)
+    assert np.allclose((edges[:-1] + edges[1:]) / 2 + 150e-12, lock, atol=0.5e-12)
+
+    done = run("offset", "--raw", raw_file, "--vector", "clk", "--locks", str(locks),
+               "--ui", "100e-12", "--start", "8e-9", "--stop", "40e-9")
+    assert done.returncode == 0, done.stderr
+    assert "offset_ui = 0" in done.stdout or abs(float(done.stdout.split()[2])) < 0.01
+
+    # lock points a quarter UI early read as a quarter UI late sampling
+    early = tmp_path / "early.txt"
+    early.write_text("".join(f"{float(time) - 25e-12!r}\n" for time in lock))
+    done = run("offset", "--raw", raw_file, "--vector", "clk", "--locks", str(early),
+               "--ui", "100e-12", "--start", "8e-9", "--stop", "40e-9")
+    offset = float(done.stdout.splitlines()[0].split(" = ")[1])
+    assert offset == pytest.approx(0.25, abs=0.01)
+
+    # too short a run, a garbled lock file, or both lock forms fail
+    assert run("track", "--raw", raw_file, "--vector", "clk", "--start", "5e-9",
+               "--delay", "150e-12", "--tx-start", "6e-9", "--bits", "700",
+               "--boundaries", str(boundaries), "--locks", str(locks)).returncode == 2
+    early.write_text("1e-9\nsoon\n")
+    assert run("offset", "--raw", raw_file, "--vector", "clk", "--locks", str(early),
+               "--ui", "100e-12").returncode == 2
+    assert run("offset", "--raw", raw_file, "--vector", "clk", "--locks", str(locks),
+               "--lock-start", "1e-9", "--ui", "100e-12").returncode == 2
