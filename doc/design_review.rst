@@ -192,7 +192,10 @@ on the lane. Where a case is only partly closed, its open part stands in ``signo
      - major
      - A settle run with traffic gives every bias net and HBT thermal node its settled
        value, the map is taken again in that state, and the calibration and lane runs start
-       from it (``doc/notes/lane-oscillator-settling.md``).
+       from it. What still settles after that run is followed by the transmitter: the
+       calibration run is as long as the lane run, and each lane bit is placed on its smoothed
+       sampling instant. Map, calibration and lane share one time step
+       (``doc/notes/lane-oscillator-settling.md``).
      - ``lane`` figures period_shift_ppm and sampling_drift_ui, project rows
        lane_period_shift and lane_sampling_drift.
    * - T4

@@ -54,14 +54,39 @@ its 1 ns period averages between 199.87 and 200.01 ps from 5 to 17 ns.
 The lane prints the calibration run's period drift (the mean period of its last quarter
 against its first, in ppm) and the sampling drift over the compared bits.
 
-## What is left
+## What was left, and the tracking transmitter
 
 In the whole CI run of commit 66d708f the lane had no data error at typ, slow_hot and
 slow_cold, but the oscillator still ran faster over the compared bits than in the calibration
 run: 1,114 ppm at typ, 947 ppm at slow_cold and -71 ppm at slow_hot. The sampling instant
-drifted 0.33, 0.28 and 0.08 UI, against 0.05 UI. Some node still settles after the 25 ns
-settle run, and a second settle pass or a longer one, and a look at which bias net moves, are
-the next steps. The frequency wander with the PRBS7 pattern (about ±0.3 ps of period) is a
-design fault of its own: the ring shares vbn and vbm with the data path, and it will show up
-as data-dependent jitter once the loop runs. A separate bias line for the oscillator is the
-likely fix.
+drifted 0.33, 0.28 and 0.08 UI, against 0.05 UI. In the whole CI run of 3ddbe09 the lanes at
+slow_hot and fast_cold had 5 and 15 errors. Their period, in 3 ns bins over both runs, showed
+two causes:
+
+- The ring's period depends on the maximum time step. Both corners had stalled in the lane
+  run and repeated it with 3 ps, while the calibration ran with 4 ps, and the 3 ps lane ran
+  450 to 800 ppm off the calibration from its first nanoseconds. The settled map, at 5 ps,
+  carried a similar offset, and in two runs of the settled map at typ with self-heating off in
+  every npn13G2, 8 ps put the ring 1,000 to 1,500 ppm slower than 4 ps. The map,
+  calibration and lane runs now share one step, and a stall repeats calibration and lane
+  together.
+- The slow nodes are still moving after the settle run. At slow_hot the period fell by
+  1,300 ppm over the first 15 ns after release and then held. At slow_cold and fast_cold it
+  rose about linearly, by about 1,000 ppm over 40 ns. A 19 ns calibration run measured its
+  period where the lane had not yet compared a bit.
+
+The real bias block settles within microseconds of power-up, long before lock, so this drift
+belongs to the simulation's start and not to the lane. The calibration run is therefore as
+long as the lane run, with the same start, codes and step, and PRBS7 at the map's rate. The
+sampling instants of its I clock (both crossings) are smoothed over 127 instants, one PRBS7
+pattern, around a straight line through them, keeping the clock's duty error (teal track).
+Each lane bit is placed so that its pulse peak reaches the samplers on the next smoothed
+instant. The transmitter then follows the ring's slow drift, as the phase loop would, while the
+wander within a pattern (about ±0.3 ps of period through the shared bias lines and the clock
+loads) stays in the lane as sampling jitter. The lane's sampling offset is taken against these
+lock points, and its period over the compared bits against the calibration run's over the same
+window. This costs a longer calibration run than before (about 46 ns against 19 ns).
+
+The wander with the PRBS7 pattern is a design fault of its own: the ring shares vbn and vbm with
+the data path, and it will show up as data-dependent jitter once the loop runs. A separate bias
+line for the oscillator is the likely fix.
