@@ -59,9 +59,9 @@ iterm vcm 0 5u
 
 * vshift load: the shift sources and pair tails of 17 converters
 vshifted shifted 0 0.85
-xmshift shifted vshift 0 0 sg13_lv_nmos w=4u l=1u ng=2 m=34
+xmshift shifted vshift 0 0 sg13_lv_nmos w=4u l=2u ng=2 m=34
 vtailroom tailroom 0 0.4
-xmshtail tailroom vshift 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=17
+xmshtail tailroom vshift 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=17
 
 .control
 op

@@ -38,7 +38,7 @@ xrs1 rf rt vss rppd w=1e-6 l=9.6e-6                              ; 2.5 kohm
 xqrp rt vbn rpe vss npn13G2 Nx=1 selft=0
 xrrp rpe vss vss rppd w=1e-6 l=23.1e-6                           ; 6 kohm, about 40 uA
 xrs2 rt rs vss rppd w=1e-6 l=14.2e-6                             ; 3.7 kohm
-xmrs rs vshift vss vss sg13_lv_nmos w=4u l=1u ng=2 m=1           ; shift source, about 80 uA at typ
+xmrs rs vshift vss vss sg13_lv_nmos w=4u l=2u ng=2 m=1           ; shift source, about 80 uA at typ, 2 um long to keep vshift in the amplifier's range
 
 * 0.85 V reference, bandgap core with cascodes
 xrl1 vcc bc1 vss rppd w=1e-6 l=77.1e-6                           ; 20 kohm

@@ -16,19 +16,19 @@ xrs2p tp sp vss rppd w=1e-6 l=14.2e-6                            ; 3.7 kohm
 xrs2n tn sn vss rppd w=1e-6 l=14.2e-6
 xcbp fp sp cap_cmim w=8e-6 l=8e-6                                ; edge bypass across the shift
 xcbn fn sn cap_cmim w=8e-6 l=8e-6
-xmsp sp vshift vss vss sg13_lv_nmos w=4u l=1u ng=2 m=1           ; shift source, copy of the replica in bias
-xmsn sn vshift vss vss sg13_lv_nmos w=4u l=1u ng=2 m=1
+xmsp sp vshift vss vss sg13_lv_nmos w=4u l=2u ng=2 m=1           ; shift source, copy of the replica in bias
+xmsn sn vshift vss vss sg13_lv_nmos w=4u l=2u ng=2 m=1
 cwsp sp vss 5f ; wire load estimate
 cwsn sn vss 5f ; wire load estimate
 
 * NMOS pair, both halves mirrored onto o1
-xmt tail vshift vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1          ; half the shift current, about 40 uA at typ
-xmp dp sp tail vss sg13_lv_nmos w=8u l=0.25u ng=2 m=1            ; wide for tail room at the 0.85 V mid-level
-xmn dn sn tail vss sg13_lv_nmos w=8u l=0.25u ng=2 m=1
-xmlp dp dp vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1 m=1
-xmln dn dn vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1 m=1
-xmop o1 dp vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1 m=1            ; sources the ip half current
-xmdn nd dn vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1 m=1
+xmt tail vshift vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1          ; half the shift current, about 40 uA at typ
+xmp dp sp tail vss sg13_lv_nmos w=4u l=0.25u ng=2 m=1            ; narrow for less load on dp and dn, still 0.3 V of tail room
+xmn dn sn tail vss sg13_lv_nmos w=4u l=0.25u ng=2 m=1
+xmlp dp dp vdd vdd sg13_lv_pmos w=1.5u l=0.18u ng=1 m=1          ; short for less load on dp, wide enough to keep the pair saturated when hot
+xmln dn dn vdd vdd sg13_lv_pmos w=1.5u l=0.18u ng=1 m=1
+xmop o1 dp vdd vdd sg13_lv_pmos w=1.5u l=0.18u ng=1 m=1          ; sources the ip half current, same size as its diode
+xmdn nd dn vdd vdd sg13_lv_pmos w=1.5u l=0.18u ng=1 m=1
 xmnd nd nd vss vss sg13_lv_nmos w=1u l=0.25u ng=1 m=1
 xmno o1 nd vss vss sg13_lv_nmos w=1u l=0.25u ng=1 m=1             ; sinks the in half current, so both edges of o1 see equal drive
 cwo1 o1 vss 2f ; wire load estimate

@@ -70,6 +70,8 @@ benches/bias.sp through signoff, schematic, with approximated loads: 150 HBT uni
 
 With IREF the cell draws about 1.2 mA from VCC at typ against the 1.5 mA budget, and 0.26 mA from VDD for the ready checks.
 
+These figures are from the cml2cmos shift sources of 1 um length. With the 2 um sources of cml2cmos-shift-range.md, hand runs of a copy of this bench with its vshift load changed to match gave vshift 0.747 V at typ and 0.659 V at slow_cold, the same replica mid-level within 1 mV and the same VCC current. The bench itself now loads vshift with the 2 um devices; the other corners have not been run since.
+
 The same bench brings both supplies and IREF up together in 1 ns, and then VCC and IREF in 10 us followed by VDD in 10 us. It prints when ready rises and how far each net is from its final value at that moment.
 
 | Power-up | typ | slow_hot | slow_cold | fast_cold |
@@ -83,4 +85,4 @@ The same bench brings both supplies and IREF up together in 1 ns, and then VCC a
 
 vbn and vcm are within 0.2 mV of their final values at every entry, and no run shows a second rise. In the 10 us runs every net is within 0.2 mV of its final value when ready rises, because VDD only starts once the bias block has settled.
 
-The 1 ns ramp at slow_cold is a miss. The reference loop is still settling when ready rises (vref passes the 0.73 V of the reference check at about 0.3 us and reaches 0.85 V at about 0.5 us), and the shift loop follows vref, so the replica mid-level is 79 mV low and vshift 25 mV high at that moment. That mid-level is outside the 0.8 to 0.9 V the cml2cmos needs. A threshold taken from VDD cannot be tighter, because VDD moves 5 % either way on its own. With the supply order of the datasheet it does not arise, since VDD comes up after the bias block has settled, but ready alone does not prove the reference loop settled after a fast VCC step.
+The 1 ns ramp at slow_cold is a miss (with the 2 um shift sources: ready at 345 ns, vshift 34 mV high and the mid-level 81 mV low at that moment). The reference loop is still settling when ready rises (vref passes the 0.73 V of the reference check at about 0.3 us and reaches 0.85 V at about 0.5 us), and the shift loop follows vref, so the replica mid-level is 79 mV low and vshift 25 mV high at that moment. That mid-level is outside the 0.8 to 0.9 V the cml2cmos needs. A threshold taken from VDD cannot be tighter, because VDD moves 5 % either way on its own. With the supply order of the datasheet it does not arise, since VDD comes up after the bias block has settled, but ready alone does not prove the reference loop settled after a fast VCC step.
