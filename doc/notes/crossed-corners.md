@@ -53,18 +53,24 @@ Apart from the misses below, every block works at every crossing it was run at. 
 
 ## What failed
 
-**cml2cmos mid-level at ff_wcs_hot (0.797 V against 0.8 V).** The shift loop in bias does not close there. In a hand run of the same deck with more measures, the replica node rs sat at 0.817 V against the 0.851 V reference, with vshift at 0.571 V. The fast, hot shift sources need so little gate voltage that the loop amplifier's output device (xma) is left with 0.12 V across it, and the two halves of the amplifier then run at very different drain voltages (vshift 0.57 V, vd 0.77 V). At slow_hot the same replica reaches 0.850 V. On top of that the converter's input mid-level sits 23 mV below the replica's VCC tap at ff_wcs_hot (10 mV at slow_hot), because the L2 demux swings further with wcs rppd, and further still with fast tails.
+**cml2cmos mid-level at ff_wcs_hot (0.797 V against 0.8 V), mended.** The shift loop in bias did not close there. The replica node rs sat at 0.817 V against the 0.851 V reference, with vshift at 0.571 V. The fast, hot shift sources need so little gate voltage that the loop amplifier's output device (xma) was left with 0.12 V across it. On top of that the converter's input mid-level sits 23 mV below the replica's VCC tap at ff_wcs_hot (10 mV at slow_hot), because the L2 demux swings further with wcs rppd.
 
-Proposed fix: lengthen the shift sources from 1 µm to 2 µm at the same width, in the replica (xmrs in bias) and in the converter (xmsp, xmsn, and xmt, which keeps half their width). They then need 0.07 to 0.15 V more gate voltage, and the amplifier stays in its range. Hand runs of copies of both cells gave:
+The shift sources are now 2 µm long in the replica and in every converter, with a wider input pair and shorter mirrors for the delay (cml2cmos-shift-range.md, cml2cmos-delay.md). The cml2cmos bench then meets every row at all ten corners:
 
-| Corner | Replica rs (V) | vshift (V) | mid_v (V) | tail_room_v (V) | duty_pct (%) | delay_ps (ps) |
-|---|---|---|---|---|---|---|
-| ff_wcs_hot, as drawn | 0.817 | 0.571 | 0.797 | 0.453 | 48.7 | 504 |
-| ff_wcs_hot, 2 µm shift sources | 0.848 | 0.718 | 0.828 | 0.473 | 48.4 | 520 |
-| slow_cold, as drawn | 0.849 | 0.588 | 0.851 | 0.377 | 51.3 | 659 |
-| slow_cold, 2 µm shift sources | 0.854 | 0.661 | 0.856 | 0.376 | 51.3 | 651 |
+| Corner | mid_v (V) | tail_room_v (V) | duty_pct (%) | delay_ps (ps) |
+|---|---|---|---|---|
+| typ | 0.867 | 0.380 | 49.8 | 387 |
+| slow_hot | 0.852 | 0.354 | 49.9 | 510 |
+| slow_cold | 0.855 | 0.332 | 51.0 | 547 |
+| fast_cold | 0.881 | 0.414 | 49.7 | 304 |
+| ss_bcs_cold | 0.878 | 0.313 | 50.9 | 480 |
+| ff_wcs_hot | 0.826 | 0.438 | 48.7 | 425 |
+| ff_bcs_hot | 0.861 | 0.429 | 48.2 | 401 |
+| slow_hot_vcc_high | 0.880 | 0.335 | 50.0 | 463 |
+| fast_cold_vcc_low | 0.861 | 0.433 | 49.2 | 384 |
+| sf_cold | 0.847 | 0.372 | 49.6 | 496 |
 
-A narrower, longer amplifier pair (4u/2u in place of 8u/1u) lowered the amplifier's tail node by 0.14 V but left rs at 0.827 V and mid_v at 0.808 V, so the shift sources are the better lever. The fix has not been run at typ, slow_hot, fast_cold or the other crossings, nor in the power-up run, and the cml2cmos delay at slow_cold stays above 650 ps with it.
+The table in Results above is from the converter as it was drawn before.
 
 **Fine reach at ff_wcs_hot and slow_hot_vcc_high (2.62 to 2.69 % against 3.0 %).** This is the miss already open at slow_hot (2.64 / 2.61 %). It is slightly worse with VCC at its top and it also appears with fast MOS, so it follows the slow passives, the heat and VCC through the resistor-fed cross-coupled reference, not the DAC's MOS corner. It goes with the reference work of design review case T1 and needs no local fix of its own. At the same two corners the largest band step is 2.04 and 2.17 %, past the 2 % of the frequency plan.
 
