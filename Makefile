@@ -70,7 +70,7 @@ CROSSED := ss_bcs_cold ff_wcs_hot ff_bcs_hot slow_hot_vcc_high fast_cold_vcc_low
 crossed: netlist
 	@failed=""; \
 	for corner in $(CROSSED); do \
-	  for bench in cml2cmos deser vco front; do \
+	  for bench in cml2cmos deser vco front cmos_deser bias; do \
 	    signoff sim benches/crossed.toml $$bench --corner $$corner || failed="$$failed $$bench@$$corner"; \
 	  done; \
 	  signoff sim benches/crossed.toml sampler --corner $$corner --samples 0 || failed="$$failed sampler@$$corner"; \
