@@ -231,6 +231,7 @@ class Transmitter:
         self.pulse_step = pulse["step_ps"]
         self.pulse_mv = np.array(pulse["mv"], dtype=float)
         self.pulse_span = self.pulse_step * (len(self.pulse_mv) - 1)
+        self.pulse_axis = np.arange(len(self.pulse_mv)) * self.pulse_step
         self.centre_ps = bit_centre_ps(params)
 
     def set_sj(self, sj_uipp):
@@ -247,16 +248,12 @@ class Transmitter:
         times_ps = np.asarray(times_ps, dtype=float)
         newest = np.floor((times_ps - self.start_ps - self.pulse_t0) / self.bit_ps).astype(int) + 1
         reach = int(math.ceil(self.pulse_span / self.bit_ps)) + 2
-        total = np.zeros_like(times_ps)
-        for back in range(reach):
-            index = newest - back
-            valid = (index >= 0) & (index < len(self.bits))
-            safe = np.clip(index, 0, len(self.bits) - 1)
-            offset = times_ps - self.bit_start_ps(safe) - self.pulse_t0
-            contribution = np.interp(offset, np.arange(len(self.pulse_mv)) * self.pulse_step,
-                                     self.pulse_mv, left=0.0, right=0.0)
-            total += np.where(valid, self.levels[safe] * contribution, 0.0)
-        return total
+        index = newest - np.arange(reach)[:, np.newaxis]
+        valid = (index >= 0) & (index < len(self.bits))
+        safe = np.clip(index, 0, len(self.bits) - 1)
+        offset = times_ps - self.bit_start_ps(safe) - self.pulse_t0
+        contribution = np.interp(offset, self.pulse_axis, self.pulse_mv, left=0.0, right=0.0)
+        return np.where(valid, self.levels[safe] * contribution, 0.0).sum(axis=0)
 
     def nearest_bit(self, times_ps):
         """Index of the bit whose centre is nearest each time."""

@@ -5,7 +5,9 @@ namespace eval model {
     variable coarse_bands {0 6 12 18 24 31}
     variable target_ghz 5.0
     variable vcc_step_mv 10
-    variable ac_points 4000
+    # The transfer stops at 40 GHz, four times the baud rate. Leaving out the points above it
+    # moved no pulse or eye figure by more than 0.001 % at typ.
+    variable ac_points 2000
     variable ac_step_hz 20e6
     variable aperture_swing_mv 100
     variable aperture_steps 8
@@ -192,34 +194,43 @@ proc model::front_nodeset {bias} {
 # The joint operating point of the bias block and the front end converges only from a close
 # start, and which start works changes with the bias values it was solved at (at typ the
 # unloaded bias block's values work and the loaded ones do not). So each set of bias values
-# is tried in turn as the start.
-# Each start first with the default solver, then with gmin 1e-11 S and 10 Gohm shunts, which
-# the joint operating point of the bias block with its ready checks needed at typ
+# is tried in turn as the start, first with the default solver, then with gmin 1e-11 S and
+# 10 Gohm shunts, which the joint operating point with the bias block's ready checks needed at
+# typ. The unloaded start takes both settings before the loaded one gets a try, because it
+# converged at typ (second setting), slow_hot and fast_cold. The shunts never go first,
+# because at slow_hot they fail where the default solver converges.
 proc model::front_attempts {starts} {
     set attempts {}
-    foreach setting {"" "option gmin=1e-11 rshunt=1e10"} {
-        foreach bias $starts {
+    foreach bias $starts {
+        foreach setting {"" "option gmin=1e-11 rshunt=1e10"} {
             lappend attempts $bias $setting
         }
     }
     return $attempts
 }
 
+# A failed operating point takes about two CPU minutes, and every analysis after it in the same
+# deck would fail again at the same cost. So the .ac deck, which keeps its operating point for
+# vbn, vbm and vcm, runs alone, and the .noise deck only follows when it converged. Both decks
+# start from the same nodes with the same setting, so ngspice takes the same path to the same
+# operating point.
 proc model::front_run {starts} {
     variable ac_points
     variable ac_step_hz
     set stop [expr {$ac_points * $ac_step_hz}]
     set problem ""
     foreach {bias setting} [model::front_attempts $starts] {
-        set body "[model::supplies][model::front_end vcc bias][model::front_nodeset $bias]"
-        append body ".control\noption sparse\n$setting\nop\nprint v(vbn) v(vbm) v(vcm)\n"
-        append body "ac lin $ac_points $ac_step_hz $stop\n"
+        set start "[model::supplies][model::front_end vcc bias][model::front_nodeset $bias]"
+        append start ".control\noption sparse\n$setting\n"
+        set body "${start}option keepopinfo\nac lin $ac_points $ac_step_hz $stop\n"
         append body "write model_front_ac.raw v(ctp) v(ctn) v(dp) v(dn)\n"
-        append body "noise v(ctp, ctn) vdp dec 20 1e6 3e10\n"
-        append body "let noise_mv = onoise_total * 1000\necho \"noise_mv = \$&noise_mv\"\n"
-        append body ".endc\n"
-        set deck [model::deck front "front end transfer and noise" $body]
-        lassign [bench::try_ngspice $deck] problem log
+        append body "setplot op1\nprint v(vbn) v(vbm) v(vcm)\n.endc\n"
+        lassign [bench::try_ngspice [model::deck front "front end transfer" $body]] problem log
+        if {$problem eq ""} {
+            set body "${start}noise v(ctp, ctn) vdp dec 20 1e6 3e10\n"
+            append body "let noise_mv = onoise_total * 1000\necho \"noise_mv = \$&noise_mv\"\n.endc\n"
+            lassign [bench::try_ngspice [model::deck front_noise "front end noise" $body]] problem noise_log
+        }
         if {$problem eq ""} {
             break
         }
@@ -228,7 +239,7 @@ proc model::front_run {starts} {
     if {$problem ne ""} {
         bench::fail "front end: no start gave an operating point"
     }
-    set noise [bench::figure [bench::figures $log] noise_mv]
+    set noise [bench::figure [bench::figures $noise_log] noise_mv]
     if {!($noise > 0)} {
         bench::fail "front end noise came out as $noise mV"
     }

@@ -143,6 +143,20 @@ def test_signal_is_the_pulse_for_a_lone_one():
     assert transmitter.signal_mv([peak_time])[0] - all_zero == pytest.approx(2 * mv.max(), rel=1e-6)
 
 
+def test_signal_sums_every_bit_that_the_pulse_reaches():
+    # a flat 1 mV pulse 40 UI long: mid-bit, exactly the 40 latest bits are heard
+    values = copy.deepcopy(params())
+    values["rj_ui_rms"] = 0.0
+    values["pulse"] = {"t0_ps": 0.0, "step_ps": 1.0, "mv": [1.0] * 4001}
+    pattern = [0] * 90 + [1] * 10 + [0] * 100
+    transmitter = loop.Transmitter(values, pattern=pattern, bits=len(pattern))
+    times = transmitter.bit_start_ps(np.array([99, 109, 139])) + 50.0
+    # bits 60 to 99: ten ones, thirty zeros; 70 to 109: the same; 100 to 139: forty zeros
+    assert transmitter.signal_mv(times) == pytest.approx([-20.0, -20.0, -40.0], abs=1e-9)
+    ones = loop.Transmitter(values, pattern=[1], bits=200)
+    assert ones.signal_mv(times) == pytest.approx([40.0, 40.0, 40.0], abs=1e-9)
+
+
 # bathtub
 
 def test_worst_ber_takes_the_worse_side_in_either_order():

@@ -188,3 +188,70 @@ def test_oscillator_point_without_a_frequency_counts_as_failed(tmp_path):
     assert result.returncode == 0, result.stderr
     assert result.stdout.strip() == ""
     assert result.stderr.count("band 14 fine 128") == 4
+
+
+# Stand-in for ngspice on the front end's decks: the answer depends on the start (vbn of its
+# nodeset), the solver setting and whether the deck runs .ac or .noise
+FRONT = """
+set runs {}
+proc bench::try_ngspice {deck} {
+    set text [bench::read_file $deck]
+    if {[string match "*front end on the bias values*" $text]} {
+        return [list "" "ctp = 2.3\\nctn = 2.3\\ncki_p = 1.6\\n"]
+    }
+    set start [expr {[string match "*.nodeset v(vbn)=1.02\\n*" $text] ? "unloaded" : "loaded"}]
+    set setting [expr {[string match "*gmin=1e-11 rshunt=1e10*" $text] ? "gmin" : "default"}]
+    set kind [expr {[string match "*\\nnoise v(ctp, ctn)*" $text] ? "noise" : "ac"}]
+    lappend ::runs "$kind $start $setting"
+    if {[lsearch -exact $::converging "$kind $start $setting"] < 0} {
+        return [list "ngspice reported 'Error: no operating point' in [file tail $deck]" ""]
+    }
+    if {$kind eq "ac"} {
+        if {![string match "*option keepopinfo\\nac lin 2000 20e6 40000000000.0\\n*setplot op1\\nprint v(vbn) v(vbm) v(vcm)*" $text]} {
+            return [list "unexpected ac deck" ""]
+        }
+        return [list "" "v(vbn) = 1.004\\nv(vbm) = 0.488\\nv(vcm) = 1.403\\n"]
+    }
+    return [list "" "noise_mv = 1.14\\n"]
+}
+"""
+
+
+def front_run(tmp_path, converging):
+    items = " ".join("{%s}" % run for run in converging)
+    return tcl(tmp_path, FRONT + f"""
+set env(SIGNOFF_HEADER) header.spice
+set env(SIGNOFF_NETLIST) cells.spice
+set converging [list {items}]
+set unloaded [dict create vbn 1.02 vbm 0.49 vcm 2.1 vshift 0.62]
+set loaded [dict create vbn 1.03 vbm 0.49 vcm 2.09 vshift 0.62]
+set result [model::front_run [list $unloaded $loaded]]
+puts [join $runs ,]
+puts "[lindex $result 1] [lindex $result 2]"
+""")
+
+
+def test_front_end_runs_noise_only_after_a_converged_transfer(tmp_path):
+    result = front_run(tmp_path, ["ac unloaded gmin", "noise unloaded gmin", "ac loaded default"])
+    assert result.returncode == 0, result.stderr
+    runs, figures = result.stdout.strip().splitlines()
+    # the unloaded start goes first with both settings, and a failed .ac deck runs no .noise
+    assert runs.split(",") == ["ac unloaded default", "ac unloaded gmin", "noise unloaded gmin"]
+    noise, joint = figures.split(" ", 1)
+    assert float(noise) == pytest.approx(1.14)
+    assert dict(zip(*[iter(joint.split())] * 2)) == {"vbn": "1.004", "vbm": "0.488", "vcm": "1.403"}
+
+
+def test_front_end_moves_on_when_the_noise_deck_fails(tmp_path):
+    result = front_run(tmp_path, ["ac unloaded default", "ac loaded default", "noise loaded default"])
+    assert result.returncode == 0, result.stderr
+    runs = result.stdout.splitlines()[0].split(",")
+    assert runs == ["ac unloaded default", "noise unloaded default", "ac unloaded gmin",
+                    "ac loaded default", "noise loaded default"]
+
+
+def test_front_end_fails_when_no_start_converges(tmp_path):
+    result = front_run(tmp_path, [])
+    assert result.returncode != 0
+    assert "no start gave an operating point" in result.stderr
+    assert result.stderr.count("Error: no operating point") == 4

@@ -13,7 +13,7 @@ that signoff gives a command bench.
 | Run | Deck | Gives |
 |---|---|---|
 | Bias block | bias alone, then with the DC currents that the clocking parent, its clock loads, the CTLE and the deserialiser's clock buffers draw | starts for the front end's operating point |
-| Front end | transmitter, channel, pads, rx_term, both CTLE stages, the bias block and the four samplers, clocks parked by two clk_buf with I and Q high | .ac transfer from the transmitter to the sampler input (4000 points, 20 MHz to 80 GHz), .noise at the sampler input (1 MHz to 30 GHz, sparse solver), vbn and vbm of the joint operating point |
+| Front end | transmitter, channel, pads, rx_term, both CTLE stages, the bias block and the four samplers, clocks parked by two clk_buf with I and Q high | .ac transfer from the transmitter to the sampler input (2000 points, 20 MHz to 40 GHz) with vbn, vbm and vcm of its operating point, then .noise at the sampler input in a deck of its own (1 MHz to 30 GHz, sparse solver) |
 | Oscillator map | clocking parent with its clock loads (four samplers, two cml_latch, cml_div2), 4.4 ns transient a point | frequency at bands 0, 6, 12, 18, 24 and 31 at fine 128, the band nearest 5 GHz and its neighbours at fine 128, and fine 0 and 255 on the nearest |
 | Ring | the map point nearest 5 GHz | stage current (main and cross-coupled tails), swing at a ring node |
 | VCC pushing | the same point at VCC - 10 mV and + 10 mV, the bias block solved at each supply | ppm/mV |
@@ -25,6 +25,16 @@ block alone and of the front end on sources at the bias values. The oscillator p
 sampler runs hold vbn and vbm with sources at the values of that joint operating point, because
 the ring's operating point with the bias block in the deck failed or took minutes. At typ the
 held map point lands within 0.12 % of one run with the bias block in the deck.
+
+At typ that joint operating point is not a DC solution. Direct iteration, gmin stepping and
+source stepping all fail there, and the point the bench uses is the end of ngspice's transient
+operating point, with vcm at 1.403 V and vbn at 1.0043 V. The bias block alone gives vcm =
+2.100 V, and at slow_hot, where true gmin stepping converges, the joint vcm is 1.971 V. A deck
+run by hand at typ, started from every node of that end state with gmin 1e-11 S and 10 Gohm
+shunts, converged by dynamic gmin stepping in 8 s to vcm = 2.091 V and vbn = 1.0101 V. Its .ac
+and .noise give pulse_main_mv 200.5, eye_pd_mv 274.1, eye_prbs_mv 292.2 and noise_mv_rms 1.176,
+against 193.9, 263.6, 285.4 and 1.143 from the bench. The bench still takes the transient end
+state, so at typ its eyes are 2 to 4 % low and the vbn it holds for the oscillator is 6 mV low.
 
 ## Eye
 
@@ -111,3 +121,47 @@ design review asks of the oscillator (T1), because its cross-coupled tail refere
 from VCC. The loop figures (lock_us, phase_error_ui, jtol_uipp and the BER at the loop's worst
 offset) wait for model/loop.py, so every run above ended with the bench failing at that step
 after printing the figures here.
+
+## Bench time
+
+Before the changes below, a model corner took 19.1 CPU minutes at typ and 8.2 at slow_hot,
+measured with `/usr/bin/time` around `signoff sim signoff/teal.toml model --corner C` on a
+shared machine. At typ 12.9 minutes
+of the 19.6 wall-clock minutes went to the front end and 3.8 to the loop.
+
+The front end's operating point is the expensive part. At typ a start that fails costs about two
+CPU minutes, and a start that converges still takes about a minute, through the transient
+operating point. When .op, .ac and .noise shared one deck, ngspice solved the operating point
+three times, and a failed start failed three times. The .ac deck now runs alone and keeps its
+operating point (`option keepopinfo`), which gives vbn, vbm and vcm without an `op` of its own,
+and the .noise deck runs only after a converged .ac deck. Both decks start from the same nodes
+with the same solver setting, so ngspice takes the same path to the same operating point. The
+unloaded start is tried with both settings before the loaded one, because it has converged at
+typ (with the shunts), slow_hot and fast_cold. At typ the bench now fails one start instead of
+two.
+
+The .ac run stops at 40 GHz, four times the baud rate and the least that the pulse needs. With
+the points above 40 GHz taken out of the typ transfer, no pulse, cursor or eye figure moved by
+more than 0.001 %. A 40 MHz step instead of 20 MHz moved eye_pd_mv by 1.1 %, so the step stays.
+
+The loop adds the pulses of every bit within reach of a sample in one array operation instead of
+one bit at a time. The sums are the same to the last bit: the loop's result file at typ and the
+logic bench's output came out identical, and the loop took 41 CPU s at typ instead of 261 s.
+
+| CPU minutes | typ | slow_hot |
+|---|---|---|
+| before | 19.1 | 8.2 |
+| after | 7.4 | 3.7 |
+
+Every printed figure of both corners came out the same, except cursor_m1_mv at typ (9.6828 to
+9.6827 mV) and ber (2.7131e-14 to 2.7134e-14 at typ, 0.00674112 to 0.00674115 at slow_hot).
+
+Other cuts would change the loop's figures. The six scenarios run one after another in one
+Icarus run, and each starts where the one before it ended. The SJ and the VCC ripple are
+functions of that absolute time, so a scenario that ends earlier moves the phases that every
+later one sees. Ending each jitter-tolerance staircase at its first miss left jtol_uipp at 0 at
+typ, but moved phase_error_ui from 0.2989 to 0.3161 UI. Fewer acquisitions and shorter holds
+would do the same. The oscillator map is kept whole too. The ring runs on the map from reset
+(band 16) and through the band search, so a point whose absence changes the interpolated
+frequency of any band it visits changes the number of periods drawn before lock, and with them
+the noise of every later sample.
