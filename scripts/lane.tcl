@@ -313,8 +313,8 @@ proc pulse_delay {held} {
 # KLU is about twice as fast as the sparse solver here; no run of this bench has an operating
 # point of its own to solve. Without the 10 Gohm shunts the clock converter's pull-down stalls the
 # time step just after the supplies reach their values.
-proc run_options {} {
-    return ".option method=trap klu rshunt=1e10"
+proc run_options {{shunt 1e10}} {
+    return ".option method=trap klu rshunt=$shunt"
 }
 
 # Nets of one instance of a value dictionary, renamed to its path in the slice
@@ -330,13 +330,13 @@ proc renamed {values instance path} {
 
 # Whole-slice runs stall now and then with the time step collapsing after a NaN in the VBIC
 # temperature limiting, at a time that moves with any change of the deck. Every 5 ps run at typ
-# stalled once, so runs take a 4 ps maximum step. A run that stalls is made once more with 3 ps,
-# which changes every step after the start. The maximum step also moves the ring: at typ the
+# stalled once, so runs take a 4 ps maximum step. The maximum step also moves the ring: at typ the
 # settled map ran 1,000 to 1,500 ppm slower with 8 ps than with 4 ps, and a 3 ps lane ran 500 to
-# 800 ppm off its 4 ps calibration run. So the map, calibration and lane runs share one step, and
-# a stall in either of the last two repeats both with 3 ps. Runs have also collapsed exactly at
-# their stop time (the pulse deck at 7, 7.05 and 7.5 ns, not at 8 ns), after every point up to it
-# was solved and written; such a run is kept.
+# 800 ppm off its 4 ps calibration run. So the map, calibration and lane runs share one step. A
+# stalled calibration or lane run is made again at that step with other shunts, and only when that
+# stalls too are both repeated with 3 ps. Runs have also collapsed exactly at their stop time (the
+# pulse deck at 7, 7.05 and 7.5 ns, not at 8 ns), after every point up to it was solved and
+# written; such a run is kept.
 set step_ps 4
 set stall_step_ps 3
 
@@ -367,7 +367,8 @@ proc slice_run {deck stop_ns} {
 }
 
 # Settle, calibration and lane runs share every line but the transmitter's PWL
-proc slice_deck {name band fine pwl stop_ns vectors held {output ""} {includes ""} {step ""}} {
+proc slice_deck {name band fine pwl stop_ns vectors held {output ""} {includes ""} {step ""}
+                 {shunt 1e10}} {
     if {$includes eq ""} {
         set includes [bench::includes]
     }
@@ -377,7 +378,7 @@ proc slice_deck {name band fine pwl stop_ns vectors held {output ""} {includes "
     set text "lane: $name\n$includes\n[slice::supplies]\n"
     append text "[slice::code_sources $band $fine vdd]\n[slice::lane_loads]\n"
     append text "[slice::transmitter $pwl]\n[slice::instance]\n"
-    append text "[slice::kick xslice.xclk.ip]\n[run_options]\n"
+    append text "[slice::kick xslice.xclk.ip]\n[run_options $shunt]\n"
     append text "[slice::precharge $held [dict get $held xslice.vcm]]\n"
     if {$output eq ""} {
         append text ".tran 2p ${stop_ns}n 0 ${step}p uic\n"
@@ -406,9 +407,25 @@ proc traffic {ghz stop_ns} {
 # over 40 ns at slow_cold), which the real bias block has done long before lock, so the
 # transmitter follows that drift as the phase loop would. The data-dependent wander within a
 # pattern stays in the lane run as sampling jitter.
-proc calibration_run {band fine held ghz stop_ns step} {
+proc calibration_run {band fine held ghz stop_ns step shunt} {
     return [slice_deck calibration $band $fine [traffic $ghz $stop_ns] $stop_ns \
-                "v(xslice.cki_p) v(xslice.cki_n)" $held "" "" $step]
+                "v(xslice.cki_p) v(xslice.cki_n)" $held "" "" $step $shunt]
+}
+
+# A stalled run is first made again at the same step with the shunts 10 % higher, which moves
+# the stall (it moves with any change of the deck) but not the ring, whose period follows the
+# step. Returns the script's result, or the STALL error of its last try.
+proc with_stall_retry {script} {
+    foreach shunt {1e10 1.1e10} {
+        if {![catch {uplevel 1 [string map [list SHUNT $shunt] $script]} result options]} {
+            return $result
+        }
+        if {[dict get $options -errorcode] ne "STALL"} {
+            return -options $options $result
+        }
+        puts stderr "lane: $result"
+    }
+    return -options $options $result
 }
 
 # Slow nodes of the slice after a settle run: every bias net and every HBT thermal node,
@@ -526,7 +543,8 @@ dict for {node value} $slow {
 }
 lassign [pulse_delay $front] delay_ns pulse_peak_v
 
-# Calibration and lane runs at one step; a stall in either repeats both with the smaller one.
+# Calibration and lane runs at one step; a stall that the shunt change does not move repeats both
+# with the smaller step.
 # The first compared word is the first one read a word after the first bit's lock point plus the
 # latency; the PRBS runs two words past the compared bits for the alignment search and the word
 # boundary.
@@ -547,7 +565,8 @@ dict for {group currents} $meters {
 }
 foreach step [list $step_ps $stall_step_ps] {
     if {![catch {
-        set calibration [calibration_run $band $fine $held $map_ghz $calibration_stop_ns $step]
+        set calibration [with_stall_retry {calibration_run $band $fine $held $map_ghz \
+                                               $calibration_stop_ns $step SHUNT}]
         set plan [bench::measure track --raw $calibration --vector xslice.cki_p \
                       --minus xslice.cki_n --start ${instants_from_ns}e-9 --delay ${delay_ns}e-9 \
                       --tx-start ${tx_start_ns}e-9 --bits $bits --shift-ui $shift_ui \
@@ -562,7 +581,8 @@ foreach step [list $step_ps $stall_step_ps] {
         set pwl [slice::prbs_boundaries $bits $boundaries 0x7f $sent]
 
         # 5. The whole transistor lane
-        set raw [slice_deck lane $band $fine $pwl $stop_ns $vectors $held "" $group_metered $step]
+        set raw [with_stall_retry {slice_deck lane $band $fine $pwl $stop_ns $vectors $held "" \
+                                       $group_metered $step SHUNT}]
     } message options]} {
         break
     }
