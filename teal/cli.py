@@ -128,8 +128,10 @@ def run_compare(args):
     low, high = lane.search_window(first, args.lock_start, args.ui, args.latency, args.search)
     skip = words * args.lanes
     result = lane.compare(data.bits, sent, skip, high, args.min_bits, low)
-    span = slice(skip, skip + result.bits)
-    wrong, checked = lane.edge_errors(data.bits[span], edge.bits[span])
+    # the last word's final edge is read only with the word after it
+    edges = lane.serial_edges(edge.bits, args.lanes)
+    span = slice(skip, min(skip + result.bits, len(edges)))
+    wrong, checked = lane.edge_errors(data.bits[span], edges[span])
 
     return [
         ("errors", result.errors),

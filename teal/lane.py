@@ -133,6 +133,24 @@ def edge_errors(data, edge):
     return int(np.count_nonzero(wrong)), checked
 
 
+def serial_edges(edge, lanes=LANES):
+    """Edge bits in serial order from the edge lanes.
+
+    The deserialiser's last edge lane holds the edge of the word before: in
+    word n it carries the edge between data lane 31 of word n - 1 and data
+    lane 0 of word n. So serial edge k (between data k and k + 1) is lane
+    bit k, except at the last lane of a word, where it is read one word
+    later. The result is one word shorter than the input.
+    """
+    edge = as_bits(edge, "edge bits")
+    if len(edge) <= lanes:
+        raise LaneError(f"{len(edge)} edge bits are not more than one word of {lanes}")
+    serial = edge[:len(edge) - lanes].copy()
+    last = np.arange(lanes - 1, len(serial), lanes)
+    serial[last] = edge[last + lanes]
+    return serial
+
+
 def eye_height_mv(time, differential, instants, bits):
     """Lowest one minus highest zero at the sampling instants, in mV."""
     bits = as_bits(bits, "sent bits")

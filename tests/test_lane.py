@@ -175,6 +175,20 @@ def test_edge_errors_alignment():
     assert lane.edge_errors(data, [1, 0, 1, 1, 0, 0, 1]) == (1, 4)
 
 
+def test_serial_edges_take_the_last_lane_from_the_next_word():
+    lanes = np.zeros(96, dtype=np.uint8)
+    lanes[31] = 1          # word 0's last lane: an edge of the word before it
+    lanes[63] = 1          # word 1's last lane: the edge after word 0's data lane 31
+    lanes[5] = 1
+    serial = lane.serial_edges(lanes)
+    assert len(serial) == 64
+    assert serial[31] == 1 and serial[5] == 1
+    assert serial[63] == 0  # word 2's last lane, read as the edge after word 1
+    assert np.count_nonzero(serial) == 2
+    with pytest.raises(lane.LaneError):
+        lane.serial_edges(lanes[:32])
+
+
 def test_edge_errors_refuse_bad_input():
     with pytest.raises(lane.LaneError):
         lane.edge_errors([0, 0, 1, 1], [0, 0])
@@ -314,8 +328,14 @@ def test_compare_command(tmp_path):
     equal = np.flatnonzero(data[:-1] == data[1:])
     planted = equal[equal > 100][0]
     edge[planted] ^= 1
+    # and one between data lane 31 and the next word's lane 0, inside the compared words
+    last_lane = equal[(equal % 32 == 31) & (equal > 100) & (equal < 32 * (words_count - 1))][0]
+    edge[last_lane] ^= 1
+    # the deserialiser's edge lane 31 carries the edge of the word before
+    lanes = edge.copy()
+    lanes[63::32] = edge[31:-32:32]
     words = data.reshape(words_count, 32)
-    edges = edge.reshape(words_count, 32)
+    edges = lanes.reshape(words_count, 32)
 
     # sparse breakpoints keep the deck small
     rises = FIRST_RISE + LANE_PERIOD * np.arange(words_count + 1)
@@ -355,7 +375,7 @@ def test_compare_command(tmp_path):
     assert figures["bits"] == "320"
     assert figures["offset"] == "20"
     assert float(figures["latency_ns"]) == pytest.approx(6.825)
-    assert figures["edge_errors"] == "1"
+    assert figures["edge_errors"] == "2"
     assert figures["unsettled"] == "0"
 
     # a latency two words off puts the true alignment outside the search
