@@ -70,12 +70,12 @@ The lane runs PRBS7 from the bench transmitter through the channel, the CTLE, th
 samplers and the deserialiser to the 32 data lanes. Before it runs, the logic searches the band
 and locks to the reference in Icarus around the model, with the oscillator map measured in the
 slice's settled state, and the lane uses the codes it finds (lane figures band, fine and
-logic_lock_us). At slow_cold the lane ran 288 bits without an error, with the
-eye at 256.7 mV and the model within 3.0 % of it. At slow_hot it sampled 0.16 UI early on
-average and drifted 0.35 UI through the run, because the oscillator ran 1,087 ppm slower over
-the compared bits than in its calibration run, and 5 of 288 bits were wrong. The drift between
-calibration and lane runs (lane_period_shift) is the lane's main open problem; solving the bias
-block again with its running loads did not remove it (doc/notes/lane-bias-running-loads.md).
+logic_lock_us). A simulated slice starts from held nets, and its slow nodes are still settling
+through the run, which moves the ring by up to 1,000 ppm over 40 ns. The real bias block has
+settled long before lock, so a calibration run as long as the lane run, with the same start,
+codes and time step, gives the ring's sampling instants, and the transmitter places each lane
+bit on them after averaging out the wander within a PRBS7 pattern (doc/notes/lane-oscillator-settling.md).
+That wander stays in the lane run as sampling jitter. @@LANETEXT@@
 
 The model gives the pulse response and eyes at the sampler input from an .ac and .noise run of
 the front end with the bias block at the corner, and closes the logic's loops in Icarus around
