@@ -201,9 +201,11 @@ on the lane. Where a case is only partly closed, its open part stands in ``signo
    * - T4
      - Whole-slice runs stall after a NaN in the VBIC temperature limiting.
      - blocker
-     - Self-heating off in bias, cml2cmos and cml_demux, a 50 ps reset edge, a 4 ps
-       maximum step, and one rerun with 3 ps after a stall
-       (``doc/notes/lane-converter-timestep.md``). The cause inside the model was not found.
+     - Self-heating off in bias, cml2cmos and cml_demux, a 50 ps reset edge and a 4 ps
+       maximum step (``doc/notes/lane-converter-timestep.md``). A stalled calibration or lane
+       run is made again with 10 % higher shunts at the same step, and only then are both
+       repeated with 3 ps, because the ring's period follows the step by hundreds of ppm. The
+       cause inside the model was not found.
      - ``lane`` at every corner; the ``cml2cmos`` rows with the change.
    * - T5
      - The stress bench ends 12 ns after power-up, so the biased slice at 2.625 V is never
@@ -230,8 +232,11 @@ on the lane. Where a case is only partly closed, its open part stands in ``signo
      - A whole CI run took 306 CPU minutes.
      - major
      - The vco bench runs the map ends and the bands around the window, the deser bench
-       bisects each window, the lane makes one calibration run and searches the alignment
-       over one word.
+       bisects each window, the lane searches the alignment over one word. The stress bench
+       no longer simulates each deck twice (a .meas card with a .control run did that), and
+       the model bench runs its front end's analyses in decks of their own. Not met: the lane's
+       calibration run grew to the length of the lane run for T3, and a lane corner takes about
+       an hour of CPU.
      - The README's CPU table from the whole CI run.
    * - T8
      - rx_slice.sch is label pins with no wires, written by a script.

@@ -76,9 +76,25 @@ The table in Results above is from the converter as it was drawn before.
 
 **Model front end at ff_wcs_hot, no figure.** The operating point that measures the bias block's loads (clocking parent, demux clock buffers, CTLE, bias nets held) found no solution, with nan on every node. The same deck by hand also failed with 10 Gohm shunts, with gmin 1e-11 S and shunts, and with self-heating off in every npn13G2. ngspice prints its VBIC NaN message in these runs, but also in the ones that converge, so the message does not locate the fault. It converged at slow_hot, at ff_bcs_hot and at ff with wcs passives at -40 °C on the same bias values. It is a convergence failure at one corner, not a shown fault of the circuit. The bench could retry that operating point with the solver settings that the oscillator points already use, and with start values from the bias point, before it fails.
 
+## CMOS deserialiser and bias
+
+The CMOS deserialiser bench (benches/cmos_deser.sp) and the bias bench (benches/bias.sp) were run later at the same six crossings and at typ, with the converter and shift sources of the mend above (`signoff sim benches/crossed.toml cmos_deser|bias --corner NAME`). The CMOS side captured every bit everywhere:
+
+| Corner | errors / bits | mid setup / hold (ps) | lane setup / hold (ps) | clkdiv / demux current (µA) |
+|---|---|---|---|---|
+| typ | 0 / 20 | 360 / 360 | 1374 / 1815 | 467 / 42.8 |
+| ss_bcs_cold | 0 / 20 | 380 / 300 | 1299 / 1883 | 434 / 39.9 |
+| ff_wcs_hot | 0 / 20 | 300 / 380 | 1386 / 1804 | 459 / 42.3 |
+| ff_bcs_hot | 0 / 20 | 320 / 380 | 1386 / 1804 | 459 / 42.3 |
+| slow_hot_vcc_high | 0 / 20 | 360 / 300 | 1278 / 1906 | 433 / 40.0 |
+| fast_cold_vcc_low | 0 / 20 | 320 / 380 | 1435 / 1757 | 505 / 45.9 |
+| sf_cold | 0 / 20 | 320 / 380 | 1347 / 1831 | 444 / 40.5 |
+
+The bias block settled to the expected levels at every crossing (vbn 0.916 to 1.097 V, vbm 0.424 to 0.550 V, VCC - vcm 0.386 to 0.426 V, replica mid-level 0.844 to 0.884 V), and ready rose once in each run. With the 1 ns supply ramp, ready rose while the replica mid-level was still 57 mV (ss_bcs_cold) and 81 mV (sf_cold) low, the cold case already open as review3_bias_ready; at the hot and fast crossings that error stayed within 15 mV. The bench's printout of the 10 µs ramps was not kept for the crossings.
+
 ## Not run
 
-The CMOS deserialiser bench (benches/cmos_deser.sp) is not a bench of the sign-off configuration and was not run, although the dynamic cmos_demux4 is just what leakage at fast, hot and low VDD attacks. The lane and the stress bench were not run at any crossing. The vco bench did not run at ff_bcs_hot, fast_cold_vcc_low or sf_cold, and the deserialiser not at sf_cold.
+The lane and the stress bench were not run at any crossing. The vco bench did not run at ff_bcs_hot, fast_cold_vcc_low or sf_cold, and the deserialiser not at sf_cold.
 
 ## CPU time
 
