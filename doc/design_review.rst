@@ -201,7 +201,8 @@ on the lane. Where a case is only partly closed, its open part stands in ``signo
    * - T4
      - Whole-slice runs stall after a NaN in the VBIC temperature limiting.
      - blocker
-     - Self-heating off in bias, cml2cmos and cml_demux, a 50 ps reset edge and a 4 ps
+     - Self-heating off in bias, cml2cmos, cml_demux and the clk_buf followers, a 50 ps reset
+       edge and a 4 ps
        maximum step (``doc/notes/lane-converter-timestep.md``). A stalled calibration or lane
        run is made again with 10 % higher shunts at the same step, and only then are both
        repeated with 3 ps, because the ring's period follows the step by hundreds of ppm. The
@@ -216,8 +217,9 @@ on the lane. Where a case is only partly closed, its open part stands in ``signo
        power-up of the bias block with one of each tail and converter, VCC rising in 1 µs and
        VDD from 1.4 µs (``doc/notes/stress-bench.md``).
      - ``stress`` rows hbt_soa, lv_overstress and hbt_emitter, worst of both runs. The
-       operating run found two faults still open: 4.7 mA per emitter in the followers of the
-       1.25 GHz clock buffer and 1.58 V inside the stacked delay devices of cmos_demux4.
+       operating run found two faults: up to 7.2 mA per emitter in the followers of the
+       1.25 GHz clock buffer, now 2.9 mA with two-emitter followers, and 1.58 V inside the
+       stacked delay devices of cmos_demux4, still open.
    * - T6
      - Nothing tells the logic that bias is ready.
      - minor

@@ -17,7 +17,8 @@ sampler does.
 | Cell | Latches | Tail per latch | Load | vbias |
 |---|---|---|---|---|
 | cml_div2 | 2, in a loop | 17 vbm units, 1 mA | 300 ohm rppd | vbm |
-| cml_demux | 5 (master-slave-master and master-slave) | 8 vbm units, 0.5 mA | 600 ohm rppd | vbm |
+| cml_demux, output latches a3 and b2 | 2 | 8 vbm units, 0.5 mA | 600 ohm rppd | vbm |
+| cml_demux, inner latches a1, a2 and b1 | 3 | 4 vbm units, 0.25 mA | 1.2 kohm rppd | vbm |
 
 A vbm unit carries 50 uA at 0.3 V, but these tails sit at 0.5 to 0.8 V, where
 a unit carries about 60 uA. We therefore use fewer units than the current
@@ -26,10 +27,10 @@ point, clock pins held apart at clock level by two followers).
 
 | Corner | cml_div2 | cml_demux |
 |---|---|---|
-| typ | 2.02 mA | 2.40 mA |
-| slow_hot | 1.93 mA | 2.29 mA |
-| slow_cold | 1.82 mA | 2.17 mA |
-| fast_cold | 2.10 mA | 2.49 mA |
+| typ | 2.02 mA | 1.69 mA |
+| slow_hot | 1.93 mA | 1.63 mA |
+| slow_cold | 1.82 mA | 1.54 mA |
+| fast_cold | 2.10 mA | 1.76 mA |
 
 In cml_div2 the I latch is transparent while ckn is high, so ip changes after
 every falling edge of ckp, and the Q latch changes after every rising edge.
@@ -42,9 +43,10 @@ previous falling edge. Both outputs change just after the rising edge, with a
 carrying the earlier bit of the pair and b the later one.
 
 The 2.5 GHz and 1.25 GHz instances use the same cells. The architecture
-budgets 1 mA for the second divider and 1.25 mA for the L2 demuxes, so a
-half-current size of each would save 1 mA plus 10 mA at VCC. That needs two
-more leaf cells, which we have not made yet.
+budgets 1.25 mA for an L2 demux, but rather than a cell of its own for L2,
+every cml_demux runs its three inner latches at half current, which saves
+8.0 mA at typ over the tree (doc/notes/deser-demux-energy.md). A 1 mA second
+divider would save another 1 mA but needs a leaf cell of its own.
 
 ## Clock phases
 
@@ -149,11 +151,14 @@ windows share td1, so each point serves the one with the wider bracket, and
 the other learns from it too. A point that fails at every alignment lies in
 the aperture, so a bracket ending on it looks for its edge right there.
 
-At typ the switch lies about 4 ps before the L1 clock crossing and 2 ps before
-the L2 one, so three points are enough: the first, the crossing, and one step
-back. A corner then costs about a fifth of the old sweep of twenty points
-(2.6 against 13 CPU minutes at typ, run side by side on the same machine). An
-expected edge that is 30 ps off costs about four more points.
+With the first cml_demux, whose five latches all ran at 0.5 mA, the switch lay
+about 4 ps before the L1 clock crossing and 2 ps before the L2 one at typ, so
+three points were enough: the first, the crossing, and one step back. A corner
+then cost about a fifth of the old sweep of twenty points (2.6 against 13 CPU
+minutes at typ, run side by side on the same machine). The present cell, with
+slower inner latches, takes five points at every corner, about 3.5 minutes of
+wall time a corner on the shared machine. An expected edge that is 30 ps off
+costs about four more points.
 
 The transient runs with a 2.5 ps maximum step. With 5 ps, ngspice stopped
 with "Timestep too small" at some delays that put the L1 input transition a
@@ -170,31 +175,33 @@ Schematic with wire-load estimates, bias from the bench replicas, runs of
 
 | Figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| sampler_tcq_ps | 9.2 | 11.5 | 10.0 | 7.4 |
+| sampler_tcq_ps | 9.1 | 11.4 | 9.8 | 7.3 |
 | l1_d0_window_ps | 200 | 200 | 200 | 200 |
-| l1_d0_early_ps / late | 89 / 111 | 85 / 115 | 88 / 112 | 93 / 107 |
-| l1_e1_early_ps / late | 88 / 112 | 84 / 116 | 87 / 113 | 92 / 108 |
-| l1_d1_window_ps | 200 | 200 | 191 | 200 |
-| l1_d1_early_ps / late | 89 / 111 | 85 / 115 | 88 / 103 | 93 / 107 |
-| l1_e0_early_ps / late | 88 / 112 | 84 / 116 | 87 / 104 | 92 / 108 |
-| l1_margin_ps | 58 | 54 | 57 | 62 |
-| l2_window_ps | 400 | 400 | 400 | 400 |
-| l2_d0_early_ps / late | 183 / 216 | 177 / 222 | 175 / 224 | 189 / 211 |
-| l2_d1_early_ps / late | 281 / 119 | 274 / 126 | 273 / 127 | 287 / 113 |
-| l2_margin_ps | 119 | 126 | 127 | 113 |
+| l1_d0_early_ps / late | 100 / 100 | 96 / 104 | 99 / 101 | 103 / 97 |
+| l1_e1_early_ps / late | 99 / 101 | 95 / 105 | 98 / 102 | 102 / 98 |
+| l1_d1_window_ps | 200 | 192 | 192 | 200 |
+| l1_d1_early_ps / late | 100 / 100 | 96 / 96 | 99 / 93 | 103 / 97 |
+| l1_e0_early_ps / late | 99 / 101 | 95 / 97 | 98 / 94 | 102 / 98 |
+| l1_margin_ps | 68.9 | 64.7 | 63.0 | 66.8 |
+| l2_window_ps | 396 | 396 | 393 | 396 |
+| l2_d0_early_ps / late | 184 / 209 | 179 / 211 | 185 / 203 | 189 / 205 |
+| l2_d1_early_ps / late | 283 / 112 | 277 / 118 | 283 / 110 | 288 / 108 |
+| l2_margin_ps | 112.3 | 118.1 | 109.7 | 107.5 |
 | l2_chain_errors (bits) | 0 (40) | 0 (40) | 0 (40) | 0 (40) |
-| points | 3 | 3 | 4 | 3 |
+| points | 5 | 5 | 5 | 5 |
 
-The L1 demuxes sample 103 to 116 ps after the real transition, a little late
-of mid-bit, because the divider and clk_buf together take longer than the
-sampler's clock-to-output delay. The L2 demuxes sample 113 to 127 ps after the
-D1 type L1 outputs change and 100 ps later than that after the D0 type ones,
-which is the spacing of the two L1 clock phases. The smallest L2 margin is
-therefore always on the late side of the D1 type streams.
+The L1 demuxes sample 93 to 105 ps after the real transition, close to
+mid-bit. The divider and clk_buf together take longer than the sampler's
+clock-to-output delay, and the slower input latches of cml_demux take most of
+that back, because a slow latch decides on what its input held a little before
+the clock edge. The L2 demuxes sample 108 to 118 ps after the D1 type L1
+outputs change and 100 ps later than that after the D0 type ones, which is the
+spacing of the two L1 clock phases. The smallest L2 margin is therefore always
+on the late side of the D1 type streams, and it is smallest at fast_cold.
 
-These figures agree with those of the old fixed sweep (20 points of 10 ps at
-L1 and 20 ps at L2) to within its step. The largest moves are 4 ps in
-l1_margin_ps and 7 ps in l2_margin_ps.
+With the first cml_demux the margins were 54 to 62 ps at L1 and 113 to 127 ps
+at L2 (doc/notes/deser-demux-energy.md), and they agreed with those of the old
+fixed sweep (20 points of 10 ps at L1 and 20 ps at L2) to within its step.
 
 The divider alone, driven by a clk_buf from a sine through 200 ohm, divides
 from 2 to 7 GHz at all four corners with Q lagging I by 90 degrees.

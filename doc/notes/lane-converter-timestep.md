@@ -19,16 +19,20 @@ IHP Open PDK), where the advice is `selft=0` on the instances.
 
 ## Workaround
 
-Self-heating is off (`selft=0`) in the 19 npn13G2 of bias, the 4 of every cml2cmos and the 30
-of every cml_demux. These
+Self-heating is off (`selft=0`) in the 19 npn13G2 of bias, the 4 of every cml2cmos, the 30
+of every cml_demux and the two followers of every clk_buf. The bias and cml2cmos
 devices carry 2.5 to 100 µA at under 1.6 V, except the 250 µA unit replica, so their
 self-heating is a few tenths of a kelvin, and about 3 K for the replica (11 kK/W for Nx=1).
 With bias and cml2cmos alone off, the idle run at typ ran its whole 30.4 ns, but longer lane
 runs still stalled now and then (a lane run at 36.1 of 41.1 ns, a settle run at 24.7 of 25
 ns). The 600 demux HBTs were then switched off too, which leaves self-heating in the front end,
-the samplers and latches, the clocking parent and the dividers, about 190 instances. A demux
+the samplers and latches, the clocking parent and the dividers. A demux
 latch carries about 0.5 mA, so its devices run about 3 K warm with self-heating, and the
 deser bench at typ gave the same margins without it (L1 58.3 ps, L2 119.2 ps, both ways).
+The clk_buf followers came off last, for the stress bench's power-up run
+(doc/notes/stress-clock-buffer-emitter.md). Each carries 0.75 mA at about 1 V, a few kelvin of
+self-heating by our estimate, and without it the deser margins moved by at most 0.1 ps. About
+180 instances keep their self-heating.
 
 What it changes, from runs at typ:
 
