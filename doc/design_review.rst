@@ -202,11 +202,10 @@ on the lane. Where a case is only partly closed, its open part stands in ``signo
      - Whole-slice runs stall after a NaN in the VBIC temperature limiting.
      - blocker
      - Self-heating off in bias, cml2cmos, cml_demux and the clk_buf followers, a 50 ps reset
-       edge and a 4 ps
-       maximum step (``doc/notes/lane-converter-timestep.md``). A stalled calibration or lane
-       run is made again with 10 % higher shunts at the same step, and only then are both
-       repeated with 3 ps, because the ring's period follows the step by hundreds of ppm. The
-       cause inside the model was not found.
+       edge and a 4 ps maximum step (``doc/notes/lane-converter-timestep.md``). A stalled
+       calibration or lane run is made again with 10 % higher shunts at the same step, and only
+       then are both repeated with 3 ps, because the ring's period follows the step by hundreds
+       of ppm. The cause inside the model was not found.
      - ``lane`` at every corner; the ``cml2cmos`` rows with the change.
    * - T5
      - The stress bench ends 12 ns after power-up, so the biased slice at 2.625 V is never
