@@ -97,11 +97,12 @@ Every case passes. The register map and training sequence are in rtl/README.md.
 The stress bench makes two runs at 2.625 V for each corner and temperature: the whole slice
 started as the lane starts with 50 bits of PRBS7, and a 2.6 µs power-up of the bias block with
 one of each tail and converter, VCC rising in 1 µs before VDD (doc/notes/stress-bench.md).
-No HBT leaves the safe operating area in either run. Two faults
-remain, both found by the operating run: the followers of the deserialiser's 1.25 GHz clock
-buffer carry up to 7.2 mA per emitter (it drives 40 L2 latches), and the inner nodes of the
-stacked delay devices in cmos_demux4 reach 1.58 V (doc/notes/stress-clock-buffer-emitter.md,
-doc/notes/stress-demux4-stack.md).
+No HBT leaves the safe operating area in the runs that completed. The followers of the
+deserialiser's 1.25 GHz clock buffer now have two emitters and carry at most 2.84 mA each,
+against 7.2 mA before (doc/notes/stress-clock-buffer-emitter.md). The inner nodes of the stacked
+delay devices in cmos_demux4 still reach 1.58 V (doc/notes/stress-demux4-stack.md). The power-up
+run at slow_hot and slow_cold at 105 °C found no solver setting that completed it with the new
+clock buffer and demux cells, so those two points have no figure.
 
 ### Energy by block group
 
