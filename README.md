@@ -17,54 +17,48 @@ oscillator run from VCC = 2.5 V, the CMOS side from VDD = 1.2 V.
 
 ## Results
 
-Every figure below comes from one whole run of `bash .ci/run` on a clean clone of commit
-fdab4ff (`signoff run signoff/teal.toml`, SIGNOFF OPEN), unless the row says otherwise. The
-transistor figures are on the schematic with estimated wire loads; the model rows come from the
-model bench, whose block parameters are simulated at the same corner in the same run.
+Every figure below comes from the whole local run of `bash .ci/run` on a clean clone of commit
+a6d5057 (`signoff run signoff/teal.toml`), as it stood when this table was written: its lanes
+at slow_cold and fast_cold were still running ("not finished"). The transistor figures are on the schematic with
+estimated wire loads; the model rows come from the model bench, whose block parameters are
+simulated at the same corner in the same run. "No figure" marks a run that failed, explained in
+signoff/pending.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Source | Met |
 |---|---|---|---|---|---|---|---|
-| channel_loss (dB) | 14 to 14.5 | 14.20 | | | | channel deck | yes |
-| sampler_offset, 30 samples, mean ± 3σ (mV) | ±10 | -6.31 / +6.30 | | | | schematic, mismatch | yes |
-| vco_low (GHz) ¹ | ≤ 4.75 | 3.609 | 3.625 | 3.743 | 3.338 | schematic | yes |
-| vco_high (GHz) ¹ | ≥ 5.25 | 6.977 | 6.718 | 7.497 | 6.730 | schematic | yes |
-| vco_gap (MHz) ¹ | 0 | 0 | 0 | 0 | 0 | schematic | yes |
-| vco_iq_phase (deg, Q lags I) ¹ | 80 to 100 | 85.3 | 83.8 | 85.0 | 86.5 | schematic | yes |
-| vco_start (ns) ¹ | ≤ 2 | 0.63 | 1.53 | 0.71 | 0.36 | schematic | yes |
-| vco_fine_up / down (%) ¹ | ≥ 3.0 | 3.51 / 3.45 | 2.64 / 2.61 | 4.48 / 4.33 | 4.75 / 4.67 | schematic | no (slow_hot) |
+| channel_loss (dB), run of fdab4ff | 14 to 14.5 | 14.20 | | | | channel deck | yes |
+| sampler_offset, 30 samples, mean ± 3σ (mV), run of fdab4ff | ±10 | -6.31 / +6.30 | | | | schematic, mismatch | yes |
+| vco_low (GHz) | ≤ 4.75 | 3.611 | 3.626 | 3.744 | 3.340 | schematic | yes |
+| vco_high (GHz) | ≥ 5.25 | 6.985 | 6.726 | 7.510 | 6.736 | schematic | yes |
+| vco_gap (MHz) | 0 | 0 | 0 | 0 | 0 | schematic | yes |
+| vco_iq_phase (deg, Q lags I) | 80 to 100 | 86.1 | 84.8 | 86.0 | 87.1 | schematic | yes |
+| vco_start (ns) | ≤ 2 | 0.63 | 1.43 | 0.71 | 0.35 | schematic | yes |
+| vco_fine_up / down (%) | ≥ 3.0 | 3.52 / 3.42 | 2.64 / 2.61 | 4.48 / 4.33 | 4.76 / 4.65 | schematic | no (slow_hot) |
 | vcc_pushing (ppm/mV) | ±50 | no figure | no figure | no figure | no figure | vco bench | no |
-| cml2cmos mid-level (V) | 0.8 to 0.9 | 0.860 | 0.843 | 0.851 | 0.874 | schematic | yes |
-| cml2cmos tail room (V) | ≥ 0.2 | 0.412 | 0.378 | 0.377 | 0.451 | schematic | yes |
-| cml2cmos duty (%) | 45 to 55 | 49.9 | 50.2 | 51.3 | 49.8 | schematic | yes |
-| cml2cmos delay (ps) | ≤ 650 | 465 | 594 | 659 | 371 | schematic | no (slow_cold) |
-| deser L1 margin (ps) | ≥ 40 | 58.3 | 54.0 | 56.6 | 62.0 | schematic | yes |
-| deser L2 margin (ps) | ≥ 100 | 119.2 | 125.8 | 127.2 | 112.6 | schematic | yes |
+| cml2cmos mid-level (V) | 0.8 to 0.9 | 0.867 | no figure | 0.854 | 0.881 | schematic | no (slow_hot, no figure) |
+| cml2cmos tail room (V) | ≥ 0.2 | 0.381 | no figure | 0.332 | 0.416 | schematic | no (slow_hot, no figure) |
+| cml2cmos duty (%) | 45 to 55 | 49.8 | no figure | 51.0 | 49.7 | schematic | no (slow_hot, no figure) |
+| cml2cmos delay (ps) | ≤ 650 | 387 | no figure | 547 | 303 | schematic | no (slow_hot, no figure) |
+| deser L1 margin (ps) | ≥ 40 | 68.8 | 64.7 | 63.0 | 66.8 | schematic | yes |
+| deser L2 margin (ps) | ≥ 100 | 112.3 | 118.1 | 109.7 | 107.5 | schematic | yes |
 | deser L2 chain errors | 0 | 0 | 0 | 0 | 0 | schematic | yes |
-| hbt_soa at 2.625 V, -40 / 105 °C (devices) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic | yes |
-| lv_overstress at 2.625 V, -40 / 105 °C (V) | ≤ 1.32 | 1.57 / 1.44 | 1.56 / 1.44 | 1.56 / 1.44 | 1.58 / 1.46 | schematic | no |
-| hbt_emitter at 2.625 V, -40 / 105 °C (mA) | ≤ 3.5 | 4.39 / 3.88 | 4.11 / 3.74 | 4.11 / 3.74 | 7.22 / 4.01 | schematic | no |
-| lane: PRBS7 errors / compared bits | 0 / ≥ 254 | 0 / 320 | 5 / 288 | 0 / 288 | 15 / 288 | schematic | no |
-| lane: rate (GBd) | 9.98 to 10.02 | 10.0059 | 9.9997 | 10.0082 | 10.0041 | schematic | yes |
-| lane: edge errors / checked | 0 | 5 / 156 | 2 / 144 | 1 / 144 | 3 / 141 | schematic | no |
-| lane: eye height at the sampler input (mV) | ≥ 60 at the slow corners | 280.4 | 53.6 | 256.7 | -357.1 | schematic | no (slow_hot) |
-| lane: energy (pJ/bit, held at typ) | ≤ 20 | 19.77 | 17.92 | 17.09 | 21.76 | schematic | yes |
-| model_agreement, lane eye against the model (%) | ≤ 20 | 8.8 | 276 | 3.0 | -86.3 | schematic and model | no |
-| lane: period shift, compared bits against calibration (ppm) | ±100 | 294 | -1087 | 579 | 1615 | schematic | no |
-| lane: sampling drift over the compared bits (UI) | ≤ 0.05 | 0.08 | 0.35 | 0.17 | 0.57 | schematic | no |
-| lock_time (µs) ² | ≤ 10 (stretch 5) | 6.96 | 6.97 | 7.40 | 6.97 | model | yes (stretch no) |
-| phase_error (UI) ² | ≤ 0.2 | 0.299 | 0.350 | 0.309 | 0.358 | model | no |
-| ber_estimate ² | ≤ 1e-12 | 2.7e-14 | 6.7e-3 | 8.9e-6 | 9.2e-6 | model | no |
-| jitter_tolerance (UIpp) ² | ≥ 0.15 | 0 | 0 | 0.15 | 0 | model | no |
+| hbt_soa at 2.625 V, -40 / 105 °C (devices) | 0 | 0 / 0 | 0 / no figure | 0 / no figure | 0 / 0 | schematic | no (no figure at 105 °C, slow corners) |
+| lv_overstress at 2.625 V, -40 / 105 °C (V) | ≤ 1.32 | 1.57 / 1.44 | 1.56 / no figure | 1.56 / no figure | 1.58 / 1.46 | schematic | no |
+| hbt_emitter at 2.625 V, -40 / 105 °C (mA) | ≤ 3.5 | 2.69 / 2.28 | 2.59 / no figure | 2.59 / no figure | 2.84 / 2.32 | schematic | no (no figure at 105 °C, slow corners) |
+| lane: PRBS7 errors / compared bits | 0 / ≥ 254 | 0 / 288 | no figure | not finished | not finished | schematic | no |
+| lane: rate (GBd) | 9.98 to 10.02 | 10.0060 | no figure | not finished | not finished | schematic | no (slow_hot, no figure) |
+| lane: edge errors / checked | 0 | 0 / 126 | no figure | not finished | not finished | schematic | no (slow_hot, no figure) |
+| lane: eye height at the sampler input (mV) | ≥ 60 at the slow corners | 270.2 | no figure | not finished | not finished | schematic | no (slow_hot, no figure) |
+| lane: energy (pJ/bit, held at typ) | ≤ 20 | 17.64 |  |  |  | schematic | yes |
+| model_agreement, lane eye against the model (%) | ≤ 20 | 8.6 | no figure | not finished | not finished | schematic and model | no (slow_hot, no figure) |
+| lane: period shift, compared bits against calibration (ppm) | ±100 | 112 | no figure | not finished | not finished | schematic | no |
+| lane: sampling drift over the compared bits (UI) | ≤ 0.05 | 0.071 | no figure | not finished | not finished | schematic | no |
+| lock_time (µs) | ≤ 10 (stretch 5) | 7.40 | no figure | 7.40 | 6.96 | model | no (slow_hot, no figure) |
+| phase_error (UI) | ≤ 0.2 | 0.334 | no figure | 0.356 | 0.360 | model | no |
+| ber_estimate | ≤ 1e-12 | 1.9e-06 | no figure | 2.9e-02 | 1.7e-05 | model | no |
+| jitter_tolerance (UIpp) | ≥ 0.15 | 0.00 | no figure | 0.15 | 0.00 | model | no |
 | logic_failures / logic_cases | 0 / ≥ 8 | 0 / 17 | | | | logic bench, Icarus | yes |
 | setup_slack, hold_slack, route_violations | | | | | | flow | not built |
-
-¹ From the whole CI run of 66d708f; the oscillator core and the vco bench are the same in
-fdab4ff's successor that carries this table. ² From `signoff sim signoff/teal.toml model
---corner X` on the commit that carries this table, whose model bench differs from fdab4ff's in
-the solver retries of the front end's operating point and in a run folder of its own for the
-loop (in fdab4ff's run the four corners shared one and typ found no operating point). The lane's
-typ column comes from `signoff sim signoff/teal.toml lane --corner typ` on the same commit, for
-the same reason.
 
 The lane runs PRBS7 from the bench transmitter through the channel, the CTLE, the four
 samplers and the deserialiser to the 32 data lanes. Before it runs, the logic searches the band
@@ -75,7 +69,14 @@ through the run, which moves the ring by up to 1,000 ppm over 40 ns. The real bi
 settled long before lock, so a calibration run as long as the lane run, with the same start,
 codes and time step, gives the ring's sampling instants, and the transmitter places each lane
 bit on them after averaging out the wander within a PRBS7 pattern (doc/notes/lane-oscillator-settling.md).
-That wander stays in the lane run as sampling jitter. @@LANETEXT@@
+That wander stays in the lane run as sampling jitter. In the run above the lane at typ compared 288 bits with no error
+and no edge error, at 10.0060 GBd, with the eye at 270.2 mV and the model within 8.6 %, but its
+sampling instant still drifted 0.071 UI and its period sat 112 ppm off the calibration run's over
+the same window. The lane at slow_hot gave no figure, because the model runs it makes for the
+logic's codes found no front-end operating point there (doc/notes/model-front-slow-hot.md).
+An earlier run of the lane at slow_hot on 8a04b32, with the tracking transmitter and the cells
+before this commit's converter and clock buffer changes, had no error in 320 bits, the eye at
+273.6 mV, the model within 7.6 %, 16 ppm of period shift and 0.028 UI of drift.
 
 The model gives the pulse response and eyes at the sampler input from an .ac and .noise run of
 the front end with the bias block at the corner, and closes the logic's loops in Icarus around
@@ -109,33 +110,36 @@ clock buffer and demux cells, so those two points have no figure.
 The lane meters the VCC of each block group; the CMOS side is the whole VDD current. Figures
 from the lane at typ in the run above, over the compared window.
 
-| Group | Blocks | pJ/bit at slow_hot | Plan at typ |
+| Group | Blocks | pJ/bit at typ | Plan at typ |
 |---|---|---|---|
-| CTLE | two ctle_stage | 1.64 | 1.75 |
-| Samplers and latches | four samplers, two edge latches | 3.46 | 3.25 |
-| Oscillator | vco_core, vco_dac, two clk_buf | 2.01 | 2.25 |
-| Dividers | two cml_div2 | 0.92 | 0.75 |
-| CML demux tree | twelve cml_demux, three clk_buf | 8.36 | 5.5 |
-| Converters, VCC side | seventeen cml2cmos | 0.95 | 1.28 |
-| Bias | bias | 0.26 | 0.38 |
-| CMOS side | all of VDD | 0.30 | 1.08 |
-| Rest | pads, meters' closure | 0.02 | |
-| Total | | 17.92 | 16.2 |
+| CTLE | two ctle_stage | 1.75 | 1.75 |
+| Samplers and latches | four samplers, two edge latches | 3.86 | 3.25 |
+| Oscillator | vco_core, vco_dac, two clk_buf | 2.21 | 2.25 |
+| Dividers | two cml_div2 | 1.02 | 0.75 |
+| CML demux tree | twelve cml_demux, three clk_buf | 7.01 | 5.5 |
+| Converters, VCC side | seventeen cml2cmos | 1.14 | 1.28 |
+| Bias | bias | 0.27 | 0.38 |
+| CMOS side | all of VDD | 0.34 | 1.08 |
+| Rest | pads, meters' closure | 0.03 | |
+| Total | | 17.64 | 16.2 |
 
-The CML demux tree with its clock buffers is where the slice exceeds the plan: 8.4 pJ/bit
-against 5.5. The lane at typ drew 19.44 pJ/bit in an earlier run of the same blocks
-(demux tree 9.07), just inside the 20 pJ/bit row (signoff/pending, energy_plan).
+The CML demux tree with its clock buffers is still where the slice exceeds the plan, 7.0 pJ/bit
+against 5.5, down from 9.1 at typ in an earlier run, since the first two latches of each
+cml_demux now run at 0.25 mA (doc/notes/deser-demux-energy.md). The lane at typ drew 17.64
+pJ/bit against the 20 pJ/bit row (signoff/pending, energy_plan).
 
 ### CPU time
 
-The whole CI run of fdab4ff took about 90 minutes on 8 cores, with other runs sharing the
-machine, against a target of 30 minutes and a hard limit of 120. The lane is most of it:
+The whole CI run of 3ddbe09 took 113 minutes on the CI machine, against a target of 30 minutes
+and a hard limit of 120. Since then the stress bench no longer simulates each deck twice and
+the model bench solves its front end once, but the lane's calibration run grew to the length
+of the lane run. CPU minutes of one bench run, from runs of this commit and the one before it:
 
 | Bench | CPU minutes | Runs |
 |---|---|---|
-| lane | 45 to 55 a corner (settle, maps, the model's block runs, calibration and lane runs, a rerun after a stall) | 4 corners |
-| model | 8 to 12 a corner | 4 corners, and 4 more under the CTLE fault |
-| stress | 6 to 9 a run | 8 (4 corners, -40 and 105 °C) |
+| lane | about 60 a corner (settle run, the model's block runs, calibration and lane runs) | 4 corners |
+| model | 4 to 7 a corner | 4 corners, and 4 more under the CTLE fault |
+| stress | 5 to 6 a point | 8 (4 corners, -40 and 105 °C) |
 | vco | 3 to 5 a corner | 4 corners |
 | sampler | 4 in all | 30 samples at typ |
 | deser | 1.5 to 3 a corner | 4 corners |
@@ -146,7 +150,7 @@ A machine with 2 cores would not finish inside the hard limit (signoff/pending, 
 
 ## Running it
 
-The whole lane at the typical corner, printing its figures (about 50 minutes on one core):
+The whole lane at the typical corner, printing its figures (about an hour on one core):
 
     make lane-typ
 
