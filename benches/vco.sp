@@ -6,15 +6,19 @@ TEAL oscillator band and fine-code map
 
 * supplies
 * The clocking parent has its own VCC source so i(vccosc) is its current alone.
-vccosc vcco 0 dc {vcc}
-vccload vcc 0 dc {vcc}
+* dvcc moves every VCC node of the bench for the pushing points. The bias replicas
+* below hold vbn and vbm, so the bias block's own share of the pushing is left to
+* the model bench.
+.param dvcc=0
+vccosc vcco 0 dc {vcc+dvcc}
+vccload vcc 0 dc {vcc+dvcc}
 vddsup vdd 0 dc {vdd}
 
 * bias replicas
 * Bench replicas stand in for the bias block: an ideal current into one unit
 * device, buffered by a VCVS.
 ibn vcc nbn dc 250u
-xqbn nbn nbn nbe 0 npn13G2 Nx=1
+xqbn nbn nbn nbe 0 npn13G2 Nx=1 selft=0
 xrbn nbe 0 0 rppd w=1e-6 l=2.84e-6
 ebn vbn 0 nbn 0 1
 ibm vdd nbm dc 50u
@@ -46,8 +50,8 @@ xclk ckip ckin ckqp ckqn nb4 nb3 nb2 nb1 nb0 nf7 nf6 nf5 nf4 nf3 nf2 nf1 nf0 vbn
 ikick ckip 0 pulse(0 10u 10p 10p 10p 20p 1)
 
 * sampler and divider data inputs, static at data level
-vdp ndp 0 dc {vcc-0.1}
-vdn ndn 0 dc {vcc-0.2}
+vdp ndp 0 dc {vcc+dvcc-0.1}
+vdn ndn 0 dc {vcc+dvcc-0.2}
 
 * loads on clock I: data samplers D0 and D1, edge latches, 5 GHz divider
 xsd0 ndp ndn ckip ckin sd0p sd0n vbm vcc 0 sampler
@@ -64,6 +68,7 @@ xse1 ndp ndn ckqn ckqp se1p se1n vbm vcc 0 sampler
 set wr_singlescale
 set wr_vecnames
 echo "band fine f_ghz start_ns iq_deg icc_ma" > vco_map.txt
+echo "band fine dvcc_mv f_ghz" > vco_push.txt
 
 * band search window (GHz)
 set window_low = 4.75
@@ -83,18 +88,20 @@ let fine255 = vector(32) * 0
 *
 * Stage 0 runs the two ends and the slowest start. Stage 1 bisects on band at
 * fine 0 for the first band at or below the window top, stage 2 walks on from
-* it through both fine ends of each band until one ends below the window, and
-* stage 3 runs mid code. The last band bisected above the window and the band
-* that ends the walk are the neighbours outside it, so a gap at either edge is
-* seen. Loop state is in shell variables because every tran opens a new plot
-* and hides the vectors of the one before.
+* it through both fine ends of each band until one ends below the window,
+* stage 3 runs mid code and stage 4 moves VCC on the centre band. The last
+* band bisected above the window and the band that ends the walk are the
+* neighbours outside it, so a gap at either edge is seen. Loop state is in
+* shell variables because every tran opens a new plot and hides the vectors of
+* the one before.
 set stage = 0
 set step = 0
 set above = -1
 set below = 31
 set walk = 0
 set centre = -1
-while $stage lt 4
+set push = 0
+while $stage lt 5
   set run = 0
 
   * ends of the map, and the slowest start
@@ -196,6 +203,20 @@ while $stage lt 4
       end
     else
       set stage = 4
+      set step = 0
+    end
+  end
+
+  * VCC pushing on the centre band at mid code, VCC 10 mV down and up
+  if $stage = 4
+    if $step lt 2
+      let bandv = $centre
+      let finev = 128
+      let dvmv = 20 * $step - 10
+      set run = 1
+      set push = 1
+    else
+      set stage = 5
     end
   end
 
@@ -218,12 +239,48 @@ while $stage lt 4
       alterparam f$bit = $&bitval
     end
 
+    * supply step
+    if $push = 1
+      set dvcc = "$&dvmv"
+      let dvvolt = dvmv * 1e-3
+      alterparam dvcc = $&dvvolt
+    end
+
     * A tran that fails leaves the last plot current and a failed meas leaves
     * its vector as it was, so either would repeat the previous point. We drop
     * every plot first and preset each result to a value no measure can give.
     destroy all
     reset
-    tran 5p 3.5n 0 5p
+    if $push = 1
+      tran 5p 5.5n 0 5p
+    else
+      tran 5p 3.5n 0 5p
+    end
+
+    * pushing point
+    * Ten periods from 2.5 ns resolve a few ppm of difference. Both points run on
+    * the same 5 ps step, each from its own operating point, so the step's error and
+    * the slow heating of the ring after the kick are nearly the same in both and
+    * drop out of the difference.
+    if $push = 1
+      let ckd = v(ckip) - v(ckin)
+      let ta = -1
+      let tb = -1
+      meas tran ta when ckd=0 rise=1 td=2.5n
+      meas tran tb when ckd=0 rise=11 td=2.5n
+      if ta lt 0 or tb lt 0
+        echo "$band $fine $dvcc failed" >> vco_push.txt
+        break
+      end
+      let fghz = 10e-9 / (tb - ta)
+      echo "$band $fine $dvcc $&fghz" >> vco_push.txt
+      let next = $step + 1
+      set step = "$&next"
+      set push = 0
+      alterparam dvcc = 0
+      continue
+    end
+
     let ckd = v(ckip) - v(ckin)
     let ckq = v(ckqp) - v(ckqn)
     let ckabs = abs(ckd)

@@ -6,41 +6,64 @@
 * stage Q makes Q lead and flips the phase detector sign.
 xr1 vcc ip vss rppd w=2e-6 l=1.29e-6      ; 200 ohm, 0.3 V at the 1.5 mA stage current
 xr2 vcc in vss rppd w=2e-6 l=1.29e-6      ; matched to xr1
-xq1 in qn ei vss npn13G2 Nx=1             ; main pair, 0.75 mA
-xq2 ip qp ei vss npn13G2 Nx=1             ; main pair
-xq3 in ip exi vss npn13G2 Nx=1            ; cross-coupled pair, up to 0.75 mA
-xq4 ip in exi vss npn13G2 Nx=1            ; cross-coupled pair
+xq1 in qn ei vss npn13G2 Nx=1 selft=0     ; main pair, 0.75 mA
+xq2 ip qp ei vss npn13G2 Nx=1 selft=0     ; main pair
+xq3 in ip exi vss npn13G2 Nx=1 selft=0    ; cross-coupled pair, up to 0.75 mA
+xq4 ip in exi vss npn13G2 Nx=1 selft=0    ; cross-coupled pair
 
 * stage Q, driven by I
 xr3 vcc qp vss rppd w=2e-6 l=1.29e-6      ; as xr1
 xr4 vcc qn vss rppd w=2e-6 l=1.29e-6      ; as xr1
-xq5 qn ip eq1 vss npn13G2 Nx=1            ; main pair
-xq6 qp in eq1 vss npn13G2 Nx=1            ; main pair
-xq7 qn qp exq vss npn13G2 Nx=1            ; cross-coupled pair
-xq8 qp qn exq vss npn13G2 Nx=1            ; cross-coupled pair
+xq5 qn ip eq1 vss npn13G2 Nx=1 selft=0    ; main pair
+xq6 qp in eq1 vss npn13G2 Nx=1 selft=0    ; main pair
+xq7 qn qp exq vss npn13G2 Nx=1 selft=0    ; cross-coupled pair
+xq8 qp qn exq vss npn13G2 Nx=1 selft=0    ; cross-coupled pair
+
+* ring bias line
+* Every tail of the ring sits on vring, a copy of vbn behind 1 kohm and 0.5 pF, so
+* the data path's fast ripple on vbn does not reach the ring.
+xr9 vbias vring vss rppd w=1e-6 l=3.6e-6    ; 1 kohm, about 4 mV of base current at typ
+xcr vring vss cap_cmim w=18e-6 l=18e-6      ; 0.5 pF
 
 * main tails
 * The 400 ohm in each collector takes 0.3 V off the source, which would otherwise
 * see 1.7 V Vce at VCC = 2.625 V and 105 C.
 xr5 ei tmi vss rppd w=1e-6 l=1.28e-6      ; 400 ohm Vce relief
-xq9 tmi vbias smi vss npn13G2 Nx=3        ; three vbn units, 0.75 mA
+xq9 tmi vring smi vss npn13G2 Nx=3 selft=0 ; three vbn units, 0.75 mA
 xr6 smi vss vss rppd w=3e-6 l=2.84e-6     ; 800/3 ohm
 xr7 eq1 tmq vss rppd w=1e-6 l=1.28e-6     ; 400 ohm Vce relief
-xq10 tmq vbias smq vss npn13G2 Nx=3       ; three vbn units, 0.75 mA
+xq10 tmq vring smq vss npn13G2 Nx=3 selft=0 ; three vbn units, 0.75 mA
 xr8 smq vss vss rppd w=3e-6 l=2.84e-6     ; 800/3 ohm
 
 * cross-coupled tails
-* The DAC pulls itune out of the reference, so a higher fine code leaves less
-* regeneration current and the ring runs faster.
-xr9 vcc itune vss rppd w=1e-6 l=7.0e-6    ; 1.87 kohm, 0.75 mA into the reference at fine code 0
-xq11 itune itune sxr vss npn13G2 Nx=3     ; reference diode, 1:1 with each cross tail
-xr10 sxr vss vss rppd w=3e-6 l=2.84e-6    ; 800/3 ohm, as the tails
+* The cross tails are vbn units like the main tails, so the ratio of regeneration
+* to main current, which sets the frequency, does not follow VCC. The DAC
+* draws its current through a PMOS diode at itune, and the diode is copied into the
+* emitter of each cross tail, which takes that current off the cross pair. So a
+* higher fine code leaves less regeneration current and the ring runs faster.
 xr11 exi txi vss rppd w=1e-6 l=1.28e-6    ; 400 ohm Vce relief
-xq12 txi itune sxi vss npn13G2 Nx=3       ; cross tail, stage I
-xr12 sxi vss vss rppd w=3e-6 l=2.84e-6    ; 800/3 ohm
+xq12 txi vring sxi vss npn13G2 Nx=3 selft=0 ; cross tail, stage I, 0.82 mA at typ
+xr12 sxi vss vss rppd w=3e-6 l=2.53e-6    ; 240 ohm, 11 % above a main tail
 xr13 exq txq vss rppd w=1e-6 l=1.28e-6    ; 400 ohm Vce relief
-xq13 txq itune sxq vss npn13G2 Nx=3       ; cross tail, stage Q
-xr14 sxq vss vss rppd w=3e-6 l=2.84e-6    ; 800/3 ohm
+xq13 txq vring sxq vss npn13G2 Nx=3 selft=0 ; cross tail, stage Q
+xr14 sxq vss vss rppd w=3e-6 l=2.53e-6    ; 240 ohm
+
+* fine-tune mirror
+* The copies are 4:3 to the diode, which keeps the fine reach above 3 % at
+* slow_hot, where the DAC's long cells run lowest. The channel is short so that
+* the gates charge quickly at power-up. The copies see nearly all of VCC, but at
+* 0.5 um the ring still moves by less than 2 ppm/mV with VCC.
+xm1 itune itune vcc vcc sg13_hv_pmos w=15u l=0.5u ng=3 m=1    ; diode, DAC and hold current
+xm2 sxi itune vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 m=1      ; copy into stage I
+xm3 sxq itune vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 m=1      ; copy into stage Q
+
+* hold current
+* One unit with ten times the emitter resistor keeps 26 uA in the diode at fine
+* code 0. Without it itune floats up to VCC less 0.35 V there, and the DAC cascode
+* then sees about 1.65 V Vce at VCC = 2.625 V, past the kit's 1.6 V.
+xr15 itune holdc vss rppd w=1e-6 l=38e-6  ; 10 kohm Vce relief
+xq11 holdc vring holde vss npn13G2 Nx=1 selft=0 ; hold unit
+xr10 holde vss vss rppd w=1e-6 l=38e-6    ; 10 kohm
 
 * fixed caps
 xcfip ip vss cap_cmim w=4.2e-6 l=4.2e-6    ; 27 fF, puts band 0 near 6.6 GHz

@@ -5,9 +5,9 @@
 * The npn13G2 cascode is the only device on itune, so no sg13_lv device sees
 * the 2.5 V domain. Its base sits one Vbe plus 0.35 V up, which holds the sum
 * node between 0.32 and 0.38 V over the corners.
-xq1 itune cb sum vss npn13G2 Nx=1          ; common-base cascode, 0 to 66 uA over the corners
+xq1 itune cb sum vss npn13G2 Nx=1 selft=0  ; common-base cascode, 0 to 66 uA over the corners
 xr1 vcc cb vss rppd w=0.5e-6 l=50e-6       ; 26 kohm, about 50 uA of bias
-xq2 cb cb ce vss npn13G2 Nx=1              ; Vbe tracking diode
+xq2 cb cb ce vss npn13G2 Nx=1 selft=0      ; Vbe tracking diode
 xr2 ce vss vss rppd w=0.5e-6 l=13.3e-6     ; 7 kohm, 0.35 V
 
 * binary sources

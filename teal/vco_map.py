@@ -5,7 +5,9 @@ start time, I-to-Q phase, current) and a waveform of the I and Q clocks at
 mid code on the band centred nearest 5 GHz. It runs only the two ends of the
 map, the bands around the 4.75 to 5.25 GHz window and the mid-code bands, so
 we check that the points it ran are in the order the design promises before
-taking the range from the ends and the coverage from the window bands.
+taking the range from the ends and the coverage from the window bands. A
+second table holds the same mid-code point with VCC moved either way, which
+gives the pushing.
 """
 
 import math
@@ -16,6 +18,10 @@ import numpy as np
 
 WINDOW_GHZ = (4.75, 5.25)
 COLUMNS = ("band", "fine", "f_ghz", "start_ns", "iq_deg", "icc_ma")
+PUSH_COLUMNS = ("band", "fine", "dvcc_mv", "f_ghz")
+# The pushing points run ten periods on a finer step than the map point at the
+# same codes, so their mean may differ from it by a little heating drift only.
+PUSH_MAP_TOLERANCE = 0.01
 FINE_MID = 128
 FINE_ENDS = (0, 255)
 LOWEST_POINT = (31, 0)
@@ -134,6 +140,60 @@ def fine_reach(rows):
     return up, down, max(steps)
 
 
+def read_pushing(path):
+    """Rows of the pushing table: one band and fine code at two or more supplies."""
+    if not os.path.isfile(path):
+        raise MapError(f"no pushing table at {path}")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines or tuple(lines[0]) != PUSH_COLUMNS:
+        raise MapError(f"{path}: header must be {' '.join(PUSH_COLUMNS)}")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if FAILED in fields:
+            raise MapError(f"{path}:{number}: measure failed at band {fields[0]} fine {fields[1]}, "
+                           f"VCC moved {fields[2] if len(fields) > 2 else '?'} mV")
+        if len(fields) != len(PUSH_COLUMNS):
+            raise MapError(f"{path}:{number}: expected {len(PUSH_COLUMNS)} fields, got {len(fields)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MapError(f"{path}:{number}: not a number in {fields}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MapError(f"{path}:{number}: non-finite value")
+        row = dict(zip(PUSH_COLUMNS, values))
+        if row["f_ghz"] <= 0:
+            raise MapError(f"{path}:{number}: frequency must be positive")
+        rows.append(row)
+    return rows
+
+
+def pushing_ppm_mv(rows):
+    """Frequency change per mV of VCC between the lowest and highest supply, in
+    ppm of their mean, with the codes of the point."""
+    codes = {(int(row["band"]), int(row["fine"])) for row in rows}
+    if len(codes) != 1:
+        raise MapError(f"pushing rows must share one band and fine code, not {sorted(codes)}")
+    steps = sorted(rows, key=lambda row: row["dvcc_mv"])
+    low, high = steps[0], steps[-1]
+    if len({row["dvcc_mv"] for row in rows}) != len(rows) or high["dvcc_mv"] <= low["dvcc_mv"]:
+        raise MapError("pushing needs distinct VCC steps")
+    mean = (low["f_ghz"] + high["f_ghz"]) / 2
+    slope = (high["f_ghz"] - low["f_ghz"]) / (high["dvcc_mv"] - low["dvcc_mv"])
+    return slope / mean * 1e6, codes.pop(), mean
+
+
+def check_pushing_point(rows, point, mean_ghz):
+    """Fail unless the pushing point is a mid-code point of the map and sits at
+    its frequency."""
+    by_point = {(row["band"], row["fine"]): row["f_ghz"] for row in rows}
+    if point not in by_point:
+        raise MapError(f"pushing point band {point[0]} fine {point[1]} is not in the map")
+    if abs(mean_ghz / by_point[point] - 1) > PUSH_MAP_TOLERANCE:
+        raise MapError(f"pushing point band {point[0]} fine {point[1]} runs at {mean_ghz:.4f} GHz "
+                       f"against {by_point[point]:.4f} GHz in the map")
+
+
 def rising_crossings(time, signal):
     """Times where the signal crosses zero upwards, linearly interpolated."""
     time = np.asarray(time, dtype=float)
@@ -182,7 +242,7 @@ def read_wave(path, settled_from=0.5):
     return time[keep], data[keep, 1], data[keep, 2]
 
 
-def figures(table_path, wave_path=None):
+def figures(table_path, wave_path=None, push_path=None):
     rows = read_table(table_path)
     check_order(rows)
     low, high = map_ends(rows)
@@ -202,12 +262,16 @@ def figures(table_path, wave_path=None):
         time, clock_i, clock_q = read_wave(wave_path)
         result["iq_phase_deg"] = iq_phase_deg(time, clock_i, clock_q)
         result["wave_ghz"] = frequency(time, clock_i) * 1e-9
+    if push_path is not None:
+        pushing, point, mean_ghz = pushing_ppm_mv(read_pushing(push_path))
+        check_pushing_point(rows, point, mean_ghz)
+        result["vcc_pushing_ppm_mv"] = pushing
     return result
 
 
 def main(argv):
-    if len(argv) not in (2, 3):
-        print("usage: python3 -m teal.vco_map TABLE [WAVEFORM]", file=sys.stderr)
+    if len(argv) not in (2, 3, 4):
+        print("usage: python3 -m teal.vco_map TABLE [WAVEFORM [PUSHING]]", file=sys.stderr)
         return 2
     table = argv[1]
     # signoff starts the post step in the project root, the deck writes in its run folder
@@ -217,7 +281,10 @@ def main(argv):
     wave = argv[2] if len(argv) == 3 else os.path.join(os.path.dirname(table), "vco_wave.txt")
     if folder and not os.path.isabs(wave):
         wave = os.path.join(folder, wave)
-    for name, value in figures(table, wave).items():
+    push = argv[3] if len(argv) == 4 else os.path.join(os.path.dirname(table), "vco_push.txt")
+    if folder and not os.path.isabs(push):
+        push = os.path.join(folder, push)
+    for name, value in figures(table, wave, push).items():
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -175,6 +175,7 @@ def test_main_prints_figures(tmp_path, capsys, monkeypatch):
     _, clock_q = sine(5e9, phase_deg=90)
     np.savetxt(tmp_path / "vco_wave.txt", np.column_stack((time, clock_i, clock_q)),
                header="time ckd ckq", comments="")
+    write_pushing(tmp_path / "vco_push.txt", FALLING)
     assert vco_map.main(["vco_map", str(path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert math.isclose(float(printed["iq_phase_deg"]), 90, abs_tol=0.5)
@@ -263,3 +264,93 @@ def test_map_ends_are_not_table_extremes(tmp_path):
     assert vco_map.map_ends(rows) == (3.61, 6.98)
     with pytest.raises(vco_map.MapError, match="out of order"):
         vco_map.check_order(rows)
+
+
+PUSH_HEADER = "band fine dvcc_mv f_ghz\n"
+
+
+def write_pushing(path, rows):
+    with open(path, "w") as handle:
+        handle.write(PUSH_HEADER)
+        for band, fine, step_mv, f_ghz in rows:
+            handle.write(f"{band} {fine} {step_mv} {f_ghz}\n")
+    return path
+
+
+# 1 MHz less at 20 mV more: -10.001 ppm/mV of the 4.9995 GHz mean
+FALLING = [(14, 128, -10, 5.000), (14, 128, 10, 4.999)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pushing_known_slope_in_either_order(tmp_path, order):
+    rows = vco_map.read_pushing(write_pushing(tmp_path / "push.txt", FALLING[::order]))
+    pushing, point, mean = vco_map.pushing_ppm_mv(rows)
+    assert pushing == pytest.approx(-0.001 / 20 / 4.9995 * 1e6, rel=1e-9)
+    assert point == (14, 128)
+    assert mean == pytest.approx(4.9995)
+
+
+def test_pushing_sign_and_step_size(tmp_path):
+    rising = [(14, 128, -10, 4.999), (14, 128, 10, 5.000)]
+    half_step = [(14, 128, -5, 5.000), (14, 128, 5, 4.999)]
+    up = vco_map.pushing_ppm_mv(vco_map.read_pushing(write_pushing(tmp_path / "a.txt", rising)))[0]
+    steep = vco_map.pushing_ppm_mv(vco_map.read_pushing(write_pushing(tmp_path / "b.txt", half_step)))[0]
+    assert up == pytest.approx(10.001, rel=1e-3)
+    assert steep == pytest.approx(-20.002, rel=1e-3)
+
+
+def test_missing_pushing_table_raises(tmp_path):
+    with pytest.raises(vco_map.MapError, match="no pushing table"):
+        vco_map.read_pushing(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "header"),
+    ("band fine f_ghz\n14 128 5.0\n", "header"),
+    (PUSH_HEADER + "14 128 -10 failed\n", "measure failed at band 14 fine 128"),
+    (PUSH_HEADER + "14 128 -10\n", "expected 4 fields"),
+    (PUSH_HEADER + "14 128 -10 five\n", "not a number"),
+    (PUSH_HEADER + "14 128 -10 inf\n", "non-finite"),
+    (PUSH_HEADER + "14 128 -10 -5.0\n", "positive"),
+])
+def test_garbled_pushing_table_raises(tmp_path, text, message):
+    path = tmp_path / "push.txt"
+    path.write_text(text)
+    with pytest.raises(vco_map.MapError, match=message):
+        vco_map.read_pushing(path)
+
+
+@pytest.mark.parametrize("rows", [
+    [],
+    [(14, 128, -10, 5.0)],
+    [(14, 128, 10, 5.0), (14, 128, 10, 4.999)],
+    [(14, 128, -10, 5.0), (15, 128, 10, 4.9)],
+])
+def test_pushing_needs_two_supplies_at_one_point(tmp_path, rows):
+    parsed = vco_map.read_pushing(write_pushing(tmp_path / "push.txt", rows))
+    with pytest.raises(vco_map.MapError):
+        vco_map.pushing_ppm_mv(parsed)
+
+
+def test_pushing_point_must_match_the_map(tmp_path):
+    rows = vco_map.read_table(write_table(tmp_path / "map.txt", ENDS + mid_rows(MID)))
+    vco_map.check_pushing_point(rows, (14, 128), 4.9995)
+    with pytest.raises(vco_map.MapError, match="not in the map"):
+        vco_map.check_pushing_point(rows, (20, 128), 4.9995)
+    with pytest.raises(vco_map.MapError, match="against"):
+        vco_map.check_pushing_point(rows, (15, 128), 4.9995)
+
+
+def test_main_prints_pushing_and_needs_its_table(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    path = write_table(tmp_path / "map.txt", ENDS + mid_rows(MID))
+    time, clock_i = sine(5e9)
+    _, clock_q = sine(5e9, phase_deg=90)
+    np.savetxt(tmp_path / "vco_wave.txt", np.column_stack((time, clock_i, clock_q)),
+               header="time ckd ckq", comments="")
+    with pytest.raises(vco_map.MapError, match="no pushing table"):
+        vco_map.main(["vco_map", str(path)])
+    write_pushing(tmp_path / "vco_push.txt", FALLING)
+    assert vco_map.main(["vco_map", str(path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["vcc_pushing_ppm_mv"]) == pytest.approx(-10.001, rel=1e-3)

@@ -6,18 +6,18 @@ The frequency is set by two things. A 5-bit binary bank of MIM caps on the four 
 
 | Block | Ports | Current at typ | vbias |
 |---|---|---|---|
-| vco_core | ip in qp qn band4..band0 itune vbias vcc vdd vss | 3.75 mA (two 1.5 mA stages, 0.75 mA reference) | vbn |
+| vco_core | ip in qp qn band4..band0 itune vbias vcc vdd vss | 3.15 mA at fine code 0 (two stages of 0.74 mA main and 0.82 mA cross tail, 26 uA hold) | vbn |
 | vco_dac | fine7..fine0 itune ibias vcc vdd vss | 55 uA full scale through itune, 50 uA cascode bias, both from VCC | ibias on vbm |
 | clk_buf | ip in op on vbias vcc vss | 2.5 mA (1 mA buffer, two 0.75 mA followers) | vbn |
-| clocking | ckip ckin ckqp ckqn band4..band0 fine7..fine0 vbn vbm vcc vdd vss | 8.8 mA from VCC | |
+| clocking | ckip ckin ckqp ckqn band4..band0 fine7..fine0 vbn vbm vcc vdd vss | 8.2 mA from VCC | |
 
 The vdd port of vco_core is not used inside. The band bits arrive at VDD level from the logic and drive the switch gates directly.
 
 ## Ring core
 
-Each stage runs 0.75 mA in its main pair (three vbn units) and up to 0.75 mA in its cross-coupled pair. The 200 ohm loads give 0.3 V at the full 1.5 mA, but the ring is RC limited and swings about 0.2 V single-ended (0.4 Vppd) between VCC - 0.25 V and VCC - 0.06 V. The clock buffer restores the full 0.6 Vppd. Every HBT source has a 400 ohm rppd in its collector. Without it the source would see 1.7 V Vce with VCC at 2.625 V and 105 C, because the pair emitters sit one hot Vbe below VCC.
+Each stage runs 0.74 mA in its main pair (three vbn units) and up to 0.82 mA in its cross-coupled pair. The 200 ohm loads give 0.3 V at the full 1.5 mA, but the ring is RC limited and swings about 0.2 V single-ended (0.4 Vppd) between VCC - 0.25 V and VCC - 0.06 V. The clock buffer restores the full 0.6 Vppd. Every HBT source has a 400 ohm rppd in its collector. Without it the source would see 1.7 V Vce with VCC at 2.625 V and 105 C, because the pair emitters sit one hot Vbe below VCC.
 
-The cross-coupled tails mirror a diode-connected reference (Nx=3, 267 ohm) that is fed from VCC through 1.87 kohm, 0.75 mA at typ. The itune port is that reference node, near 1.05 V. The DAC sinks its current from it, and the tails follow the reference current down. We chose this over steering inside the stage, because a steering pair or a splitter below the ring pairs leaves no headroom at slow_cold, where each HBT in the stack costs about 0.7 V.
+The cross-coupled tails are vbn units too (Nx=3, 240 ohm), and all four tails sit on vring, vbn behind 1 kohm and 0.5 pF. The itune port is the drain of an sg13_hv PMOS diode on VCC, between 1.35 and 1.91 V over the corners. The DAC draws its current through that diode, and two 4:3 copies of it feed the emitters of the cross tails, so the DAC current is taken off the cross pairs. The cross tails used to mirror a reference fed from VCC through 1.87 kohm, which made the ring follow VCC by about -680 ppm/mV. The note on the oscillator following VCC has the change and its figures. We chose this over steering inside the stage, because a steering pair or a splitter below the ring pairs leaves no headroom at slow_cold, where each HBT in the stack costs about 0.7 V.
 
 The band bank puts 2^k unit caps of 3.8 fF (1.6 um square) on each ring node for bit k, behind an sg13_lv switch of 2^k x 2 um between the two nodes of a stage. A fixed 27 fF sits on each node. The units are separate instances. The note on the cap multiplier says why. Each switch drain has a 10 kohm rppd bleed to vss. An off switch's drain would otherwise float behind its MIM cap and could be pushed to about 2 V by a VCC step at power-up, across a device that may see only 1.32 V. With the bleeds the drains stay at vss, and the switch sees VDD between gate and drain at most.
 
@@ -44,15 +44,19 @@ Clock I drives two data samplers, two edge latches and the 5 GHz divider. Clock 
 
 A power-up transient of the clocking parent with 100 fF and 60 fF clock loads (VCC to 2.625 V in 10 ns, then VDD to 1.26 V) was run at tt -40 C, tt 105 C, ss -40 C, ss 105 C, ff -40 C and ff 105 C with `.option warn=1`. No HBT left its safe operating area. The largest voltage between any two terminals of an sg13_lv device in the core and DAC was 1.263 V, the gate drive of an on band switch. itune stayed at or below 1.10 V and the DAC sum node at or below 0.66 V.
 
+That run was of the earlier, resistor-fed core. With the PMOS-fed itune the stress bench at fast_cold (2.625 V, -40 and 105 C) found no HBT past its safe operating area, in the operating run or at power-up. In operating points of the clocking parent at ff and 2.625 V the largest Vce in the core and DAC is 1.39 V, at the hold unit with fine code 0 and 105 C.
+
 ## Bench
 
-benches/vco.sp runs the clocking parent with its real loads (four samplers, two cml_latch and one cml_div2, data inputs held at data level) and bench replicas of vbn and vbm. Each point is a fresh operating point and a 3.5 ns transient. A 20 ps, 10 uA pull on ckip starts the ring. It couples into the core only through the buffer, a few microvolts (6 uV at 50 ps in a run without the loads), about the level that noise would give. start_ns is the time at which the I clock first reaches 0.2 V differential, and the frequency comes from three periods after 2 ns. The deck runs the two ends of the map (band 31 fine 0, band 0 fine 255) and band 31 fine 255, finds by bisection at fine 0 the bands that reach 4.75 to 5.25 GHz and runs both fine ends of those and of one band beyond each side, then mid code on the band whose code 0 lies nearest 4.83 GHz and its two neighbours, 25 to 27 points (doc/notes/vco-bench-points.md). It writes vco_map.txt (band, fine, f_ghz, start_ns, iq_deg, icc_ma) and the I and Q clocks of the centre mid-code point to vco_wave.txt.
+benches/vco.sp runs the clocking parent with its real loads (four samplers, two cml_latch and one cml_div2, data inputs held at data level) and bench replicas of vbn and vbm. Each point is a fresh operating point and a 3.5 ns transient. A 20 ps, 10 uA pull on ckip starts the ring. It couples into the core only through the buffer, a few microvolts (6 uV at 50 ps in a run without the loads), about the level that noise would give. start_ns is the time at which the I clock first reaches 0.2 V differential, and the frequency comes from three periods after 2 ns. The deck runs the two ends of the map (band 31 fine 0, band 0 fine 255) and band 31 fine 255, finds by bisection at fine 0 the bands that reach 4.75 to 5.25 GHz and runs both fine ends of those and of one band beyond each side, then mid code on the band whose code 0 lies nearest 4.83 GHz and its two neighbours, 25 to 27 points (doc/notes/vco-bench-points.md). It writes vco_map.txt (band, fine, f_ghz, start_ns, iq_deg, icc_ma) and the I and Q clocks of the centre mid-code point to vco_wave.txt. Last it runs the centre band at mid code twice more, with every VCC node of the bench 10 mV down and then up, for 5.5 ns each, and writes the frequency over ten periods from 2.5 ns to vco_push.txt.
 
-`python3 -m teal.vco_map vco_map.txt` prints the figures. low_ghz and high_ghz are read at the two ends of the map, which is monotonic in both codes by design and is checked for order on the points run. gap_mhz is the widest part of 4.75 to 5.25 GHz that no band reaches anywhere between its fine code ends. iq_phase_deg is the mean lag of the Q clock's rising crossings behind the I clock's in the waveform, wrapped to (-180, 180], so a Q that leads reads near -90. fine_up_pct and fine_down_pct are the smallest reach from mid code to the fine code ends over the three mid-code bands, and band_step_max_pct is the largest step between them at mid code.
+`python3 -m teal.vco_map vco_map.txt` prints the figures. low_ghz and high_ghz are read at the two ends of the map, which is monotonic in both codes by design and is checked for order on the points run. gap_mhz is the widest part of 4.75 to 5.25 GHz that no band reaches anywhere between its fine code ends. iq_phase_deg is the mean lag of the Q clock's rising crossings behind the I clock's in the waveform, wrapped to (-180, 180], so a Q that leads reads near -90. vcc_pushing_ppm_mv is the slope between the two pushing points in ppm of their mean, and the post step fails unless both points share one band and fine code, that point is in the map and their mean lies within 1 % of its map frequency. fine_up_pct and fine_down_pct are the smallest reach from mid code to the fine code ends over the three mid-code bands, and band_step_max_pct is the largest step between them at mid code.
 
-A corner takes 3 to 5 CPU minutes, about 40 % of it in the operating points.
+A corner takes 5 to 7 CPU minutes, about 40 % of it in the operating points.
 
 ## Results
+
+The figures in this section are of the earlier, resistor-fed core. The note on the oscillator following VCC gives the map rows of the present core at every corner.
 
 Every figure here is from the schematic with the wire-load estimates, the real sampler, cml_latch and cml_div2 loads and bench replicas of vbn and vbm. typ went through `signoff sim` on the full deck. slow_hot is a hand run of the same full deck. slow_cold and fast_cold are hand runs of a reduced point list (both fine code ends of the bands that reach 4.75 to 5.25 GHz plus their neighbours, band 31 at code 0, band 0 at code 255 and the mid-code trio), because a full corner takes about 30 minutes on this machine. The DAC switch fix came after the typ, slow_hot and fast_cold runs and before the second half of slow_cold. It leaves code 0 unchanged and raises code 255 by 0.1 to 0.3 %, which only widens each band's reach.
 
