@@ -12,37 +12,37 @@ cready ready 0 5f
 * vbn load: one measured unit and 150 more on a 1.2 V collector supply
 vcol col 0 1.2
 vun col colu 0
-xqu colu vbn eu 0 npn13G2 Nx=1
+xqu colu vbn eu 0 npn13G2 Nx=1 selft=0
 xru eu 0 0 rppd w=1e-6 l=2.84e-6
-xql1 col vbn el1 0 npn13G2 Nx=10
+xql1 col vbn el1 0 npn13G2 Nx=10 selft=0
 xrl1 el1 0 0 rppd w=2e-6 l=0.38e-6
-xql2 col vbn el2 0 npn13G2 Nx=10
+xql2 col vbn el2 0 npn13G2 Nx=10 selft=0
 xrl2 el2 0 0 rppd w=2e-6 l=0.38e-6
-xql3 col vbn el3 0 npn13G2 Nx=10
+xql3 col vbn el3 0 npn13G2 Nx=10 selft=0
 xrl3 el3 0 0 rppd w=2e-6 l=0.38e-6
-xql4 col vbn el4 0 npn13G2 Nx=10
+xql4 col vbn el4 0 npn13G2 Nx=10 selft=0
 xrl4 el4 0 0 rppd w=2e-6 l=0.38e-6
-xql5 col vbn el5 0 npn13G2 Nx=10
+xql5 col vbn el5 0 npn13G2 Nx=10 selft=0
 xrl5 el5 0 0 rppd w=2e-6 l=0.38e-6
-xql6 col vbn el6 0 npn13G2 Nx=10
+xql6 col vbn el6 0 npn13G2 Nx=10 selft=0
 xrl6 el6 0 0 rppd w=2e-6 l=0.38e-6
-xql7 col vbn el7 0 npn13G2 Nx=10
+xql7 col vbn el7 0 npn13G2 Nx=10 selft=0
 xrl7 el7 0 0 rppd w=2e-6 l=0.38e-6
-xql8 col vbn el8 0 npn13G2 Nx=10
+xql8 col vbn el8 0 npn13G2 Nx=10 selft=0
 xrl8 el8 0 0 rppd w=2e-6 l=0.38e-6
-xql9 col vbn el9 0 npn13G2 Nx=10
+xql9 col vbn el9 0 npn13G2 Nx=10 selft=0
 xrl9 el9 0 0 rppd w=2e-6 l=0.38e-6
-xql10 col vbn el10 0 npn13G2 Nx=10
+xql10 col vbn el10 0 npn13G2 Nx=10 selft=0
 xrl10 el10 0 0 rppd w=2e-6 l=0.38e-6
-xql11 col vbn el11 0 npn13G2 Nx=10
+xql11 col vbn el11 0 npn13G2 Nx=10 selft=0
 xrl11 el11 0 0 rppd w=2e-6 l=0.38e-6
-xql12 col vbn el12 0 npn13G2 Nx=10
+xql12 col vbn el12 0 npn13G2 Nx=10 selft=0
 xrl12 el12 0 0 rppd w=2e-6 l=0.38e-6
-xql13 col vbn el13 0 npn13G2 Nx=10
+xql13 col vbn el13 0 npn13G2 Nx=10 selft=0
 xrl13 el13 0 0 rppd w=2e-6 l=0.38e-6
-xql14 col vbn el14 0 npn13G2 Nx=10
+xql14 col vbn el14 0 npn13G2 Nx=10 selft=0
 xrl14 el14 0 0 rppd w=2e-6 l=0.38e-6
-xql15 col vbn el15 0 npn13G2 Nx=10
+xql15 col vbn el15 0 npn13G2 Nx=10 selft=0
 xrl15 el15 0 0 rppd w=2e-6 l=0.38e-6
 
 * vbm load: one measured unit at 0.3 V drain, 800 tail units and the DAC's 255 cells

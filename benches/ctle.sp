@@ -11,7 +11,7 @@ vdut vccd 0 dc {vcc}
 * vbn bench replica, stands in for the bias block
 * An ideal 250 uA into one diode-connected unit source, buffered by a VCVS.
 ibn vcc nbn dc 250u
-xqbn nbn nbn nbe 0 npn13G2 Nx=1
+xqbn nbn nbn nbe 0 npn13G2 Nx=1 selft=0
 xrbn nbe 0 0 rppd w=1e-6 l=2.84e-6
 ebn vbn 0 nbn 0 1
 
@@ -50,10 +50,10 @@ rcki ckid ckib 150
 rckib ckibd ckibb 150
 rckq ckqd ckqb 150
 rckqb ckqbd ckqbb 150
-xfi vcc ckib cki 0 npn13G2 Nx=1
-xfib vcc ckibb ckin 0 npn13G2 Nx=1
-xfq vcc ckqb ckq 0 npn13G2 Nx=1
-xfqb vcc ckqbb ckqn 0 npn13G2 Nx=1
+xfi vcc ckib cki 0 npn13G2 Nx=1 selft=0
+xfib vcc ckibb ckin 0 npn13G2 Nx=1 selft=0
+xfq vcc ckqb ckq 0 npn13G2 Nx=1 selft=0
+xfqb vcc ckqbb ckqn 0 npn13G2 Nx=1 selft=0
 * The followers are pulled down by resistors, near 1 mA, because ideal sinks
 * there drive the operating-point search into NaN at slow_hot.
 rfi cki 0 1.6k

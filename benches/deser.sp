@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 * Bench replicas of the bias block: an ideal current into one unit device,
 * buffered by a VCVS, stand in for vbn and vbm.
 ibn vcc rbn 250u
-xqbn rbn rbn ebn 0 npn13G2 Nx=1
+xqbn rbn rbn ebn 0 npn13G2 Nx=1 selft=0
 xrbn ebn 0 0 rppd w=1e-6 l=2.855e-6
 ebn vbn 0 rbn 0 1
 ibm vcc rbm 50u

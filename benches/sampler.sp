@@ -16,8 +16,8 @@ vckpd ckpd 0 pulse({vcc-0.3} {vcc} 185p 30p 30p 70p 200p)
 vcknd cknd 0 pulse({vcc} {vcc-0.3} 185p 30p 30p 70p 200p)
 rckp ckpd ckpb 150
 rckn cknd cknb 150
-xqfp vcc ckpb ckp 0 npn13G2 Nx=1
-xqfn vcc cknb ckn 0 npn13G2 Nx=1
+xqfp vcc ckpb ckp 0 npn13G2 Nx=1 selft=0
+xqfn vcc cknb ckn 0 npn13G2 Nx=1 selft=0
 ifp ckp 0 dc 1m
 ifn ckn 0 dc 1m
 

@@ -2,8 +2,8 @@
 .subckt ctle_stage inp inn outp outn vbias vcc vss
 
 * input pair
-xq1 outn inp ep vss npn13G2 Nx=2 ; Nx=2 keeps a fully steered side (3.5 mA) at half the emitter limit
-xq2 outp inn en vss npn13G2 Nx=2 ; matched to xq1, separate instance
+xq1 outn inp ep vss npn13G2 Nx=2 selft=0 ; Nx=2 keeps a fully steered side (3.5 mA) at half the emitter limit
+xq2 outp inn en vss npn13G2 Nx=2 selft=0 ; matched to xq1, separate instance
 
 * loads
 xrl1 vcc outn vss rppd w=6e-6 l=1.73e-6 ; 86 ohm, 1.75 mA puts the common mode at vcc - 0.15 V
@@ -16,9 +16,9 @@ xce ep en cap_cmim w=30e-6 l=30e-6 ; 1.35 pF, zero near 1 GHz with xre
 * split tails
 xrc1 ep tp vss rppd w=6e-6 l=1.12e-6 ; 60 ohm drop keeps the tail Vce below 1.6 V at vcc 2.625 V and 105 C
 xrc2 en tn vss rppd w=6e-6 l=1.12e-6 ; as xrc1
-xq3 tp vbias sp vss npn13G2 Nx=7 ; seven vbn units, 1.75 mA
+xq3 tp vbias sp vss npn13G2 Nx=7 selft=0 ; seven vbn units, 1.75 mA
 xrt1 sp vss vss rppd w=4e-6 l=1.5e-6 ; 800/7 ohm unit degeneration
-xq4 tn vbias sn vss npn13G2 Nx=7 ; seven vbn units, 1.75 mA
+xq4 tn vbias sn vss npn13G2 Nx=7 selft=0 ; seven vbn units, 1.75 mA
 xrt2 sn vss vss rppd w=4e-6 l=1.5e-6 ; 800/7 ohm unit degeneration
 
 * wire loads

@@ -1,5 +1,8 @@
 # Whole-slice runs stall after a NaN in the HBT self-heating
 
+Every npn13G2 of the cells and benches is now simulated without self-heating (`selft=0`), for
+the reason in the last section. Before that only some cells had it off, as told below.
+
 The first idle runs of the slice at typ and fast_cold stopped with the time step collapsing to
 1e-23 s. Just before, ngspice printed that the VBIC temperature-limiting function had received
 a NaN. The device named in the stall is only the last npn13G2 in the netlist. With the clock
@@ -70,3 +73,31 @@ passed in every case but fast_cold's lane run. The lane now takes 4 ps from the 
 reruns a stalled run once with 3 ps. A 7 ns run of the settle deck at typ cost about the same
 CPU at 4 and 5 ps (KLU; the step is set by the edges, not by the limit), and a 10 ps limit
 stalled at 4.4 ns.
+
+## Every HBT without self-heating
+
+ngspice 45 does not keep the devices apart. An npn13G2 with `selft=0` takes the temperature
+rise of the self-heated npn13G2 evaluated just before it. A deck of one `selft=0` device at
+105 °C gave an emitter at 2.1753 V alone and with a self-heated device listed before it, and
+1.9173 V with the self-heated device (6 mA at 2 V) listed after it. In the slice this ran the
+bias block about 10 K hot in the joint decks at slow_hot (vbn 0.9438 V against 0.9736 V
+alone, and 0.9452 V for the block alone at 135 °C), which explains the 10 mV gap between the
+joint and the separate bias operating points, and it broke the front end's operating point at
+slow_hot (doc/notes/model-front-slow-hot.md). A mix of settings in one deck is therefore wrong
+in either direction, and self-heating everywhere brings the stalls back, so every instance has
+`selft=0`. `tests/test_cells.py` holds the cells and benches to that.
+
+What is left out is the junction's own rise above the ambient corner temperature. In the load
+operating points of the lane at typ, slow_cold and fast_cold the largest rises were 12.0 to
+12.7 K in the first CTLE stage and 9.6 to 10.5 K in the retiming latches; most devices run a
+few kelvin warm. The corners reach 105 °C ambient, and the datasheet states the junction rise
+separately.
+
+What it changed, from `signoff sim` runs on the same tree with and without the change:
+
+| Figure | Mixed settings | Every HBT off |
+|---|---|---|
+| vco low / high at typ (GHz) | 3.611 / 6.985 | 3.607 / 6.988 |
+| vco fine reach up / down at typ (%) | 3.52 / 3.42 | 3.56 / 3.49 |
+| cml2cmos at slow_hot: mid, tail room, duty, delay | no operating point | 0.854 V, 0.356 V, 49.87 %, 512.1 ps |
+| model front end at slow_hot | no operating point | converged (eye_pd 255.2 mV) |
