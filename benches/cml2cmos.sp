@@ -18,8 +18,8 @@ rcp vcc cdp 600
 rcn vcc cdn 600
 icp cdp 0 pulse(0 0.5m 1.0n 30p 30p 0.37n 0.8n)
 icn cdn 0 pulse(0.5m 0 1.0n 30p 30p 0.37n 0.8n)
-xqcp vcc cdp ckp 0 npn13G2 Nx=2
-xqcn vcc cdn ckn 0 npn13G2 Nx=2
+xqcp vcc cdp ckp 0 npn13G2 Nx=2 selft=0
+xqcn vcc cdn ckn 0 npn13G2 Nx=2 selft=0
 iqcp ckp 0 1m
 iqcn ckn 0 1m
 
@@ -42,6 +42,13 @@ xloadb outb ck2 ck4 qb3 qb2 qb1 qb0 vdd 0 cmos_demux4
 * The operating point at slow_cold failed after a NaN in the VBIC temperature limiting; the
 * 10 Gohm shunts let it converge.
 .option rshunt=1e10
+
+* demux latches that hold at t = 0
+* With ckp high at the start, latches a2 and b1 hold, and in the operating point each has two
+* stable states and a balanced one. At 105 C direct iteration fails even on a lone npn13G2,
+* and gmin stepping lost the point on its way from the balanced state. Each held latch starts
+* with its p side high.
+.ic v(xdemux.a2p)={vcc} v(xdemux.a2n)={vcc-0.3} v(xdemux.b1p)={vcc} v(xdemux.b1n)={vcc-0.3}
 
 .control
 tran 2p 12n

@@ -91,8 +91,9 @@ def phase_noise_dbc_hz(frequency_hz, stage_current_a, swing_v, supply_v, temp_c,
 
     L = 8 / (3 eta) N (kT / P) (V / Vchar + V / Vswing) (f0 / df)^2, the differential ring
     of Hajimiri, Limotyrakis and Lee (Jitter and phase noise in ring oscillators, IEEE JSSC,
-    1999), with P = N V I. The collector shot noise 2 q I is written as 4 k T I / Vchar, so
-    Vchar = 2 kT/q for the HBT pairs.
+    1999), with P = N V I. Vchar comes from the pair in the middle of its transition, where
+    each transistor carries half of the stage current I: the shot noise 2 q (I / 2) is written
+    as 4 k T I / Vchar, so Vchar = 4 kT/q for the HBT pairs.
     """
     for name, value in (("frequency", frequency_hz), ("stage current", stage_current_a),
                         ("swing", swing_v), ("supply", supply_v), ("offset", offset_hz)):
@@ -103,7 +104,7 @@ def phase_noise_dbc_hz(frequency_hz, stage_current_a, swing_v, supply_v, temp_c,
         raise ModelError(f"temperature {temp_c} C is below absolute zero")
     thermal = BOLTZMANN * kelvin
     power = stages * supply_v * stage_current_a
-    characteristic = 2 * thermal / CHARGE
+    characteristic = 4 * thermal / CHARGE
     density = (8 / (3 * eta) * stages * thermal / power
                * (supply_v / characteristic + supply_v / swing_v)
                * (frequency_hz / offset_hz) ** 2)

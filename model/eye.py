@@ -13,6 +13,7 @@ from model.params import ModelError
 PRBS7_PERIOD = 127
 PHASE_STEPS = 64
 GRID_MV = 0.05
+SLIPPED_BER = 0.5
 FLOOR = 1e-300
 
 
@@ -321,14 +322,19 @@ def bathtub(pulse, ui_ps, noise_mv, rj_ui, thresholds_mv, lock_time_ps, steps=PH
 
 
 def ber_estimate(table, offset_ui):
-    """BER at a sampling offset, interpolated in log10 along the bathtub."""
+    """BER at a sampling offset, interpolated in log10 along the bathtub.
+
+    An offset past the bathtub's ends means the loop has slipped into a neighbouring bit, where
+    every decision is a coin toss, so it reads as 0.5.
+    """
     offsets = np.array([row[0] for row in table], dtype=float)
     logs = np.array([row[1] for row in table], dtype=float)
     if len(offsets) < 2 or np.any(np.diff(offsets) <= 0):
         raise ModelError("the bathtub needs rising offsets")
+    if not math.isfinite(offset_ui):
+        raise ModelError(f"offset {offset_ui!r} is not a number")
     if not offsets[0] <= offset_ui <= offsets[-1]:
-        raise ModelError(f"offset {offset_ui:g} UI lies outside the bathtub "
-                         f"({offsets[0]:g} to {offsets[-1]:g} UI)")
+        return SLIPPED_BER
     return float(10 ** np.interp(offset_ui, offsets, logs))
 
 

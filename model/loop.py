@@ -27,7 +27,8 @@ and edge samples at s + T/4 (Q) and s + 3T/4 (Qb). Sixteen periods make one lane
 Phase error. The centre of a received bit is where the data sampler sits when the edge
 samplers sit on the mean crossings: half a UI before the crossing of an isolated
 transition, found from the pulse. The phase error of a data sample is its time minus the
-centre of the nearest bit, in UI, positive when late.
+centre of the nearest bit without its own random jitter, in UI, positive when late. The random
+jitter is left out because the bathtub that the BER is read from already holds it.
 """
 
 import argparse
@@ -237,11 +238,14 @@ class Transmitter:
     def set_sj(self, sj_uipp):
         self.sj_uipp = sj_uipp
 
+    def mean_start_ps(self, index):
+        """Start of a bit with the sinusoidal jitter but without its own random jitter."""
+        nominal = self.start_ps + np.asarray(index) * self.bit_ps
+        return nominal + 0.5 * self.sj_uipp * self.ui_ps * np.sin(2 * np.pi * self.sj_per_ps * nominal)
+
     def bit_start_ps(self, index):
         index = np.asarray(index)
-        nominal = self.start_ps + index * self.bit_ps
-        sj = 0.5 * self.sj_uipp * self.ui_ps * np.sin(2 * np.pi * self.sj_per_ps * nominal)
-        return nominal + sj + self.rj_ps[np.clip(index, 0, len(self.rj_ps) - 1)]
+        return self.mean_start_ps(index) + self.rj_ps[np.clip(index, 0, len(self.rj_ps) - 1)]
 
     def signal_mv(self, times_ps):
         """Differential sampler input at these times, noise-free."""
@@ -336,12 +340,16 @@ class Lane:
 # Measurements
 
 def phase_errors_ui(transmitter, sample_times_ps):
-    """Sampling time minus the centre of the nearest received bit, in UI (late positive)."""
+    """Sampling time minus the centre of the nearest received bit, in UI (late positive).
+
+    The centre carries the sinusoidal jitter, which the loop must track, but not the bit's own
+    random jitter, which no clock can follow and which the bathtub already holds.
+    """
     sample_times_ps = np.asarray(sample_times_ps, dtype=float)
     if not len(sample_times_ps):
         raise ValueError("no sample times")
     index = transmitter.nearest_bit(sample_times_ps)
-    centre = transmitter.bit_start_ps(index) + transmitter.centre_ps
+    centre = transmitter.mean_start_ps(index) + transmitter.centre_ps
     return (sample_times_ps - centre) / transmitter.ui_ps
 
 

@@ -194,6 +194,9 @@ async def run_scenario(dut, scenario):
         await Timer(1, unit="ps")
         return int(dut.reg_rdata.value)
 
+    # the refclk domain leaves reset two cycles after rst_n, and a write before that is lost
+    if scenario.get("registers"):
+        await Timer(int(4 * loop.REFCLK_PS), unit="ps")
     for address, value in scenario.get("registers", {}).items():
         await write_register(int(address), value)
 

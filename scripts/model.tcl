@@ -194,15 +194,19 @@ proc model::front_nodeset {bias} {
 # The joint operating point of the bias block and the front end converges only from a close
 # start, and which start works changes with the bias values it was solved at (at typ the
 # unloaded bias block's values work and the loaded ones do not). So each set of bias values
-# is tried in turn as the start, first with the default solver, then with gmin 1e-11 S and
-# 10 Gohm shunts, which the joint operating point with the bias block's ready checks needed at
-# typ. The unloaded start takes both settings before the loaded one gets a try, because it
-# converged at typ (second setting), slow_hot and fast_cold. The shunts never go first,
-# because at slow_hot they fail where the default solver converges.
+# is tried in turn as the start, with the default solver, with gmin stepped by a factor of 3
+# and with gmin 1e-11 S and 10 Gohm shunts, which the joint operating point with the bias
+# block's ready checks needed at typ. The unloaded start takes every setting before the loaded
+# one gets a try.
+#
+# Direct iteration does not solve this deck, so the point always comes from ngspice's gmin or
+# source stepping or its transient fallback. At slow_hot true gmin stepping failed with its
+# default factor of 10 and converged with 3. Which factor gets through changes with small
+# changes to the cells.
 proc model::front_attempts {starts} {
     set attempts {}
     foreach bias $starts {
-        foreach setting {"" "option gmin=1e-11 rshunt=1e10"} {
+        foreach setting {"" "option gminfactor=3" "option gmin=1e-11 rshunt=1e10"} {
             lappend attempts $bias $setting
         }
     }
@@ -255,9 +259,8 @@ proc model::front_run {starts} {
 
 # 2. One oscillator point. The bias nets are held at the values the bias block takes in the
 # front end's joint operating point, because the ring's operating point does not converge with
-# the bias block in the deck. The bias block alone, even with its loads as sinks, sits 10 mV
-# higher on vbn, and the ring then runs 4.5 % faster. A 5 fC pulse into one ring node starts
-# the ring, and the period is taken over five periods after 2.2 ns.
+# the bias block in the deck. A 5 fC pulse into one ring node starts the ring, and the period
+# is taken over five periods after 2.2 ns.
 proc model::oscillator_point {name bias band fine {vcc vcc}} {
     set body "[model::supplies $vcc 0][model::bias_sources $bias {vbn vbm}]"
     append body "[model::code_sources $band $fine][model::clocking $vcc]"

@@ -29,6 +29,21 @@ def test_phase_error_of_a_known_offset(offset_ui):
     assert np.allclose(loop.phase_errors_ui(transmitter, times), offset_ui, atol=1e-9)
 
 
+def test_phase_error_leaves_out_the_random_jitter():
+    values = copy.deepcopy(params())
+    values["rj_ui_rms"] = 0.05
+    transmitter = loop.Transmitter(values, bits=2000, sj_uipp=0.2, sj_mhz=50.0)
+    bits = np.arange(100, 140)
+    quiet = transmitter.mean_start_ps(bits) + transmitter.centre_ps
+    assert np.allclose(loop.phase_errors_ui(transmitter, quiet + 0.1 * transmitter.ui_ps), 0.1,
+                       atol=1e-9)
+    # each bit's own start still moves by its random jitter, and the SJ is in both
+    moved = transmitter.bit_start_ps(bits) - transmitter.mean_start_ps(bits)
+    assert 0.02 < np.std(moved) / transmitter.ui_ps < 0.08
+    still = transmitter.start_ps + bits * transmitter.bit_ps + transmitter.centre_ps
+    assert np.abs(loop.phase_errors_ui(transmitter, still)).max() > 0.08
+
+
 def test_phase_error_follows_the_frequency_offset():
     transmitter = quiet_transmitter(ppm=100.0)
     # sampling on the nominal 100 ps grid falls back against bits sent 100 ppm fast

@@ -76,14 +76,18 @@ def test_missing_transfer_file_fails(tmp_path):
 
 # oscillator
 
-def test_phase_noise_by_the_formula():
-    kt = blocks.BOLTZMANN * 300.0
-    power = 2 * 2.5 * 1.5e-3
-    expected = 10 * math.log10(8 / (3 * 0.75) * 2 * kt / power
-                               * (2.5 / (2 * kt / blocks.CHARGE) + 2.5 / 0.3) * 5e3 ** 2)
+def test_phase_noise_by_hand():
+    # 300 K, 1.5 mA a stage, 0.3 V swing, 2.5 V: 3.556 x 2 x 5.523e-19 x (24.18 + 8.33) x 2.5e7
     value = blocks.phase_noise_dbc_hz(5e9, 1.5e-3, 0.3, 2.5, 300.0 - 273.15)
-    assert value == pytest.approx(expected, abs=1e-9)
-    assert -90 < value < -75
+    assert value == pytest.approx(-84.96, abs=0.01)
+
+
+def test_phase_noise_takes_half_the_stage_current_per_transistor():
+    # a swing equal to Vchar = 4 kT/q makes the load term equal to the transistor term
+    kt_q = blocks.BOLTZMANN * 300.0 / blocks.CHARGE
+    base = blocks.phase_noise_dbc_hz(5e9, 1.5e-3, 1e6, 2.5, 300.0 - 273.15)
+    equal = blocks.phase_noise_dbc_hz(5e9, 1.5e-3, 4 * kt_q, 2.5, 300.0 - 273.15)
+    assert equal - base == pytest.approx(10 * math.log10(2), abs=1e-3)
 
 
 def test_phase_noise_scales_with_power_and_frequency():

@@ -202,8 +202,12 @@ def test_bathtub_of_a_mirrored_pulse_is_mirrored():
 def test_ber_estimate_interpolates_and_checks_its_range():
     table = [(-0.5, -1.0), (0.0, -13.0), (0.5, -3.0)]
     assert eye.ber_estimate(table, 0.25) == pytest.approx(1e-8)
+    assert eye.ber_estimate(table, -0.25) == pytest.approx(1e-7)
+    # a slipped loop samples the neighbouring bit on either side
+    assert eye.ber_estimate(table, 0.6) == 0.5
+    assert eye.ber_estimate(table, -0.6) == 0.5
     with pytest.raises(ModelError):
-        eye.ber_estimate(table, 0.6)
+        eye.ber_estimate(table, float("nan"))
     with pytest.raises(ModelError):
         eye.ber_estimate([(0.0, -1.0), (0.0, -2.0)], 0.0)
 

@@ -200,7 +200,12 @@ proc bench::try_ngspice {deck} {
         return [list "" "ctp = 2.3\\nctn = 2.3\\ncki_p = 1.6\\n"]
     }
     set start [expr {[string match "*.nodeset v(vbn)=1.02\\n*" $text] ? "unloaded" : "loaded"}]
-    set setting [expr {[string match "*gmin=1e-11 rshunt=1e10*" $text] ? "gmin" : "default"}]
+    set setting default
+    if {[string match "*\\noption gminfactor=3\\n*" $text]} {
+        set setting factor
+    } elseif {[string match "*gmin=1e-11 rshunt=1e10*" $text]} {
+        set setting gmin
+    }
     set kind [expr {[string match "*\\nnoise v(ctp, ctn)*" $text] ? "noise" : "ac"}]
     lappend ::runs "$kind $start $setting"
     if {[lsearch -exact $::converging "$kind $start $setting"] < 0} {
@@ -235,8 +240,9 @@ def test_front_end_runs_noise_only_after_a_converged_transfer(tmp_path):
     result = front_run(tmp_path, ["ac unloaded gmin", "noise unloaded gmin", "ac loaded default"])
     assert result.returncode == 0, result.stderr
     runs, figures = result.stdout.strip().splitlines()
-    # the unloaded start goes first with both settings, and a failed .ac deck runs no .noise
-    assert runs.split(",") == ["ac unloaded default", "ac unloaded gmin", "noise unloaded gmin"]
+    # the unloaded start goes first with every setting, and a failed .ac deck runs no .noise
+    assert runs.split(",") == ["ac unloaded default", "ac unloaded factor", "ac unloaded gmin",
+                               "noise unloaded gmin"]
     noise, joint = figures.split(" ", 1)
     assert float(noise) == pytest.approx(1.14)
     assert dict(zip(*[iter(joint.split())] * 2)) == {"vbn": "1.004", "vbm": "0.488", "vcm": "1.403"}
@@ -246,12 +252,20 @@ def test_front_end_moves_on_when_the_noise_deck_fails(tmp_path):
     result = front_run(tmp_path, ["ac unloaded default", "ac loaded default", "noise loaded default"])
     assert result.returncode == 0, result.stderr
     runs = result.stdout.splitlines()[0].split(",")
-    assert runs == ["ac unloaded default", "noise unloaded default", "ac unloaded gmin",
-                    "ac loaded default", "noise loaded default"]
+    assert runs == ["ac unloaded default", "noise unloaded default", "ac unloaded factor",
+                    "ac unloaded gmin", "ac loaded default", "noise loaded default"]
+
+
+def test_front_end_takes_the_finer_gmin_steps_with_both_decks(tmp_path):
+    result = front_run(tmp_path, ["ac unloaded factor", "noise unloaded factor"])
+    assert result.returncode == 0, result.stderr
+    runs = result.stdout.splitlines()[0].split(",")
+    assert runs == ["ac unloaded default", "ac unloaded factor", "noise unloaded factor"]
+    assert "option gminfactor=3" in (tmp_path / "model_front_noise.sp").read_text()
 
 
 def test_front_end_fails_when_no_start_converges(tmp_path):
     result = front_run(tmp_path, [])
     assert result.returncode != 0
     assert "no start gave an operating point" in result.stderr
-    assert result.stderr.count("Error: no operating point") == 4
+    assert result.stderr.count("Error: no operating point") == 6

@@ -20,7 +20,7 @@ The shifted nodes never carry more than about 1 V. Because vshift is made from V
 
 ## Results
 
-benches/cml2cmos.sp through signoff, schematic with wire-load estimates. The locked corners ran with `signoff sim signoff/teal.toml cml2cmos --corner C` and the crossed corners (crossed-corners.md) with `signoff sim benches/crossed.toml cml2cmos --corner C`. The real L2 cml_demux drives the converter, and it is loaded by the real cmos_demux4. The L1 output and the clock into the demux are bench stand-ins (600 ohm loads switched by 0.5 mA, 30 ps edges, with npn followers for the clock level). The pattern is 1010 at 1.25 Gb/s at the converter input.
+benches/cml2cmos.sp through signoff, schematic with wire-load estimates. The locked corners ran with `signoff sim signoff/teal.toml cml2cmos --corner C` and the crossed corners (crossed-corners.md) with `signoff sim benches/crossed.toml cml2cmos --corner C`. The real L2 cml_demux drives the converter, and it is loaded by the real cmos_demux4. The L1 output and the clock into the demux are bench stand-ins (600 ohm loads switched by 0.5 mA, 30 ps edges, with npn followers for the clock level). The pattern is 1010 at 1.25 Gb/s at the converter input. The two demux latches that hold at t = 0 start from a set state, without which the bench found no operating point at slow_hot (cml2cmos-bench-held-latches.md).
 
 | Corner | mid_v (V) | tail_room_v (V) | duty_pct (%) | delay_ps (ps) | VCC current (uA) | VDD current (uA) |
 |---|---|---|---|---|---|---|

@@ -28,6 +28,11 @@ error in rx_prbs_check. The plain lock cases must also recover the data's freque
 must end FAILED with its reason and never LOCKED. The out-of-range case must have run the
 band search three times (one try and two retries).
 
+A case can write registers before wake. The bench waits four refclk cycles after the port
+reset before it writes, because the refclk domain leaves reset two cycles after rst_n and a
+write before that is lost. Without the wait, gain sweeps on the model changed nothing but the
+timing of the runs.
+
 ## Results
 
 Run of `make logic` on the working tree, Icarus 13.0, cocotb 2.1.0, from the model with the

@@ -73,7 +73,7 @@ averaging the BER over a Gaussian spread of sampling offsets.
 | Sampler noise | not added | .noise sees the samplers only as a load, so the figure is the front end's noise at the sampler input |
 | Sampler sensitivity | not added | 2.3 to 4.2 mVppd in the sampler note, small against the 10 mV offsets |
 | Supply ripple | 1 mV at 10 MHz | for the loop part, with the measured pushing |
-| Ring phase noise | L = 8/(3 eta) N (kT/P) (V/Vchar + V/Vswing) (f0/df)^2 | the differential ring of Hajimiri, Limotyrakis and Lee (Jitter and phase noise in ring oscillators, IEEE JSSC, 1999), N = 2, eta = 0.75, Vchar = 2kT/q for collector shot noise, P = N VCC I_stage |
+| Ring phase noise | L = 8/(3 eta) N (kT/P) (V/Vchar + V/Vswing) (f0/df)^2 | the differential ring of Hajimiri, Limotyrakis and Lee (Jitter and phase noise in ring oscillators, IEEE JSSC, 1999), N = 2, eta = 0.75, Vchar = 4kT/q for the collector shot noise of a pair in the middle of its transition (each transistor at I_stage / 2), P = N VCC I_stage |
 
 ## Commands
 
@@ -120,7 +120,9 @@ converged, which costs about 1.5 minutes. The pushing is 9 to 18 times the 50 pp
 design review asks of the oscillator (T1), because its cross-coupled tail reference is still fed
 from VCC. The loop figures (lock_us, phase_error_ui, jtol_uipp and the BER at the loop's worst
 offset) wait for model/loop.py, so every run above ended with the bench failing at that step
-after printing the figures here.
+after printing the figures here. The phase_noise_dbc_hz_1mhz row still comes from Vchar = 2kT/q.
+The corrected Vchar of 4kT/q lowers it by 2.2 dB at typ (-84.35 dBc/Hz in a later bench run)
+and by about 2.3 dB at the cold corners (doc/notes/phase-budget.md).
 
 ## Bench time
 
@@ -136,9 +138,9 @@ three times, and a failed start failed three times. The .ac deck now runs alone 
 operating point (`option keepopinfo`), which gives vbn, vbm and vcm without an `op` of its own,
 and the .noise deck runs only after a converged .ac deck. Both decks start from the same nodes
 with the same solver setting, so ngspice takes the same path to the same operating point. The
-unloaded start is tried with both settings before the loaded one, because it has converged at
-typ (with the shunts), slow_hot and fast_cold. At typ the bench now fails one start instead of
-two.
+unloaded start is tried with every setting before the loaded one. The settings are the default
+solver, gmin stepped by a factor of 3 and the shunts. The second one is there because at
+slow_hot only the finer gmin steps converged (model-front-slow-hot.md).
 
 The .ac run stops at 40 GHz, four times the baud rate and the least that the pulse needs. With
 the points above 40 GHz taken out of the typ transfer, no pulse, cursor or eye figure moved by
