@@ -117,8 +117,7 @@ logic and model cases wait for those parts.
      - The fine reach from mid code must exceed the worst band step plus the count error at
        every corner; the search must pick the nearer of the two neighbouring bands, and the
        lock test must sweep the residue. The search takes the nearer of the two bands.
-       Measured reach is 3.4 to 4.7 % against 3.0 %, except at slow_hot (2.64 / 2.61 %),
-       which is still open.
+       With the ring of T1 the vco bench measured 3.45 % (slow_hot) to 6.71 % against 3.0 %.
      - ``vco`` rows vco_fine_up and vco_fine_down at every corner; ``logic`` bench case
        sweeping the residue over a band step (0, 25, 50 and 75 %).
    * - S2
@@ -168,14 +167,15 @@ on the lane. Where a case is only partly closed, its open part stands in ``signo
      - The ring's frequency follows VCC through the cross-coupled tail reference, about
        -680 ppm/mV at typ, so 1 mV of ripple at 10 MHz is worth 0.6 UI of phase.
      - blocker
-     - Not fixed. A reference fed from one vbn unit through a PMOS mirror met every vco row
-       at every corner (pushing -17 to -45 ppm/mV), but in the slice the clocking parent's
-       operating points failed at the slow corners, the reference unit saw 2.3 V Vce at
-       2.625 V and the lane at typ sampled 0.28 UI early, so the core went back
-       (``doc/notes/vco-vcc-pushing.md``).
-     - Project row vcc_pushing (-50 to 50 ppm/mV, vco bench, no figure yet); the model bench
-       measures the pushing at every corner and carries it with 1 mV of ripple at 10 MHz.
-       Pending rows ``teal:spec:vcc_pushing`` and ``review3_vcc_pushing``.
+     - The cross tails are vbn units like the main tails, on a filtered ring bias line, so the
+       ratio of regeneration to main current no longer follows VCC; the DAC's current is copied
+       into the cross tails' emitters through a PMOS mirror (``doc/notes/vco-vcc-pushing.md``,
+       three attempts). The vco bench measured -1.9 to +0.3 ppm/mV over the four corners and the
+       model bench -4.8 to -28 ppm/mV with the bias block moving too.
+     - Project row vcc_pushing (-50 to 50 ppm/mV, vco bench, VCC moved 10 mV either way at mid
+       code on the band nearest 5 GHz); the model bench measures the pushing at every corner
+       and carries it with 1 mV of ripple at 10 MHz into phase_error, ber_estimate and
+       jitter_tolerance.
    * - T2
      - The idle run corrected the fine code at a fixed 156 ppm a code and could end on a
        code it never measured; one failed map point ended the search.
@@ -201,12 +201,18 @@ on the lane. Where a case is only partly closed, its open part stands in ``signo
    * - T4
      - Whole-slice runs stall after a NaN in the VBIC temperature limiting.
      - blocker
-     - Self-heating off in bias, cml2cmos, cml_demux and the clk_buf followers, a 50 ps reset
-       edge and a 4 ps maximum step (``doc/notes/lane-converter-timestep.md``). A stalled
-       calibration or lane run is made again with 10 % higher shunts at the same step, and only
-       then are both repeated with 3 ps, because the ring's period follows the step by hundreds
-       of ppm. The cause inside the model was not found.
-     - ``lane`` at every corner; the ``cml2cmos`` rows with the change.
+     - Self-heating off in every npn13G2, a 50 ps reset edge and a 4 ps maximum step
+       (``doc/notes/lane-converter-timestep.md``). Self-heating was first taken off only in
+       bias, cml2cmos, cml_demux and the clk_buf followers, but ngspice gives a device with
+       ``selft=0`` the temperature rise of the self-heated device evaluated before it, which
+       ran the bias block about 10 K hot in joint decks and lost the front end's operating
+       point at slow_hot, so no deck mixes the two settings. A stalled calibration or lane run
+       is made again with 10 % higher shunts at the same step, and only then are both repeated
+       with 3 ps, because the ring's period follows the step by hundreds of ppm; a run that
+       stalls after every measured point is kept. The cause of the NaN inside the model was not
+       found.
+     - ``tests/test_cells.py`` (every npn13G2 of the cells and benches has ``selft=0``);
+       ``lane`` at every corner; the ``cml2cmos`` and ``model`` benches at slow_hot.
    * - T5
      - The stress bench ends 12 ns after power-up, so the biased slice at 2.625 V is never
        checked.
@@ -235,9 +241,11 @@ on the lane. Where a case is only partly closed, its open part stands in ``signo
      - The vco bench runs the map ends and the bands around the window, the deser bench
        bisects each window, the lane searches the alignment over one word. The stress bench
        no longer simulates each deck twice (a .meas card with a .control run did that), and
-       the model bench runs its front end's analyses in decks of their own. Not met: the lane's
-       calibration run grew to the length of the lane run for T3, and a lane corner takes about
-       an hour of CPU.
+       the model bench runs its front end's analyses in decks of their own. The lane's settle run
+       leaves out the CMOS deserialiser but for its input gates (a third of the CPU time), and a
+       lane or calibration run that stalls after every point it is measured on is kept instead
+       of being run again. Not met: the calibration run is as long as the lane run for T3 and
+       must hold the whole slice, and a lane corner still takes about 50 CPU minutes.
      - The README's CPU table from the whole CI run.
    * - T8
      - rx_slice.sch is label pins with no wires, written by a script.

@@ -389,8 +389,94 @@ proc slice_deck {name band fine pwl stop_ns vectors held {output ""} {includes "
     append text ".control\nrun\nwrite $name.raw $vectors\n.endc\n.end\n"
     set deck [file join $bench::dir $name.sp]
     bench::write_file $deck $text
+    file delete [file join $bench::dir $name.raw]
     slice_run $deck $stop_ns
     return [file join $bench::dir $name.raw]
+}
+
+# Timing view of the slice, for the settle run
+#
+# The CMOS deserialiser holds three quarters of the slice's devices but loads the analog part
+# only through the gates of its input stages, and its supply is VDD alone. So the settle run,
+# which only gives the bias nets' averages, uses a copy of the deserialiser parent in which each
+# CMOS cell is cut down to the devices whose gates sit on its input from cml2cmos, at a third of
+# the CPU time. The calibration run must hold the whole slice: the ring's period follows the
+# time steps, and the CMOS edges set many of them, so at typ the ring in the cut-down slice ran
+# 100 to 440 ppm faster than in the whole one once lane_clk was running.
+set timing_inputs {cmos_demux4 d cmos_clkdiv ck}
+
+# Devices of one cell whose gate is the given port, as a subcircuit of that port and the supplies
+proc input_stage {cells cell port} {
+    set lines {}
+    set inside 0
+    foreach line [meter::lines $cells] {
+        if {[regexp -nocase "^\\s*\\.subckt\\s+$cell\\s+(.*)$" $line -> ports]} {
+            set inside 1
+            set ports [lsearch -all -inline -not [split [string tolower $ports]] {}]
+            foreach supply {vdd vss} {
+                if {$supply ni $ports} {
+                    bench::fail "timing view: $cell has no $supply port"
+                }
+            }
+        } elseif {$inside && [regexp -nocase {^\s*\.ends} $line]} {
+            break
+        } elseif {$inside && [regexp -nocase {^\s*x\S+\s+\S+\s+(\S+)\s} $line -> gate]
+                  && [string tolower $gate] eq $port} {
+            lappend lines $line
+        }
+    }
+    if {![llength $lines]} {
+        bench::fail "timing view: no device of $cell has its gate on $port"
+    }
+    return ".subckt ${cell}_input $port vdd vss\n[join $lines \n]\n.ends ${cell}_input"
+}
+
+# Include lines of the timing view, with the cut-down deserialiser written to the run folder
+proc timing_includes {} {
+    set root $bench::root
+    set cells [bench::read_file [bench::env SIGNOFF_NETLIST]]
+    set ports [meter::ports [list $cells]]
+    set stages {}
+    set output {}
+    foreach line [meter::lines [bench::read_file [file join $root top deser.spice]]] {
+        set tokens [lsearch -all -inline -not [split $line] {}]
+        set callee [string tolower [lindex $tokens end]]
+        if {[regexp -nocase {^\s*x} $line] && [dict exists $::timing_inputs $callee]} {
+            set port [dict get $::timing_inputs $callee]
+            set names [dict get $ports $callee]
+            set nets [lrange $tokens 1 end-1]
+            if {[llength $names] != [llength $nets]} {
+                bench::fail "timing view: [lindex $tokens 0] has [llength $nets] nets, $callee has [llength $names] ports"
+            }
+            set net [lindex $nets [lsearch -exact $names $port]]
+            set vdd [lindex $nets [lsearch -exact $names vdd]]
+            set vss [lindex $nets [lsearch -exact $names vss]]
+            lappend output "[lindex $tokens 0] $net $vdd $vss ${callee}_input"
+            if {$callee ni $stages} {
+                lappend stages $callee
+            }
+            continue
+        }
+        lappend output $line
+    }
+    if {[llength $stages] != [dict size $::timing_inputs]} {
+        bench::fail "timing view: the deserialiser parent holds only $stages"
+    }
+    foreach cell $stages {
+        lappend output [input_stage $cells $cell [dict get $::timing_inputs $cell]]
+    }
+    set copy [file join $bench::dir timing_deser.spice]
+    bench::write_file $copy "[join $output \n]\n"
+
+    set lines [list ".include [bench::env SIGNOFF_HEADER]" ".include [bench::env SIGNOFF_NETLIST]"]
+    foreach parent {top/ctle.spice top/clocking.spice} {
+        lappend lines ".include [file join $root $parent]"
+    }
+    lappend lines ".include $copy" ".include [file join $root build netlist rx_slice.spice]"
+    foreach part {channel pad tx} {
+        lappend lines ".include [file join $root benches lib $part.spice]"
+    }
+    return [join $lines \n]
 }
 
 # PRBS7 on the transmitter at twice a given oscillator frequency, from tx_start_ns to stop_ns
@@ -414,8 +500,11 @@ proc calibration_run {band fine held ghz stop_ns step shunt} {
 
 # A stalled run is first made again at the same step with the shunts 10 % higher, which moves
 # the stall (it moves with any change of the deck) but not the ring, whose period follows the
-# step. Returns the script's result, or the STALL error of its last try.
-proc with_stall_retry {script} {
+# step. A run that stalls after every point that is measured in it has been solved is kept:
+# ngspice still writes the points up to the stall, and check, a command given the raw file,
+# says whether its figures can be taken. Returns the script's result, or the STALL error of its
+# last try.
+proc with_stall_retry {script {check ""}} {
     foreach shunt {1e10 1.1e10} {
         if {![catch {uplevel 1 [string map [list SHUNT $shunt] $script]} result options]} {
             return $result
@@ -424,6 +513,14 @@ proc with_stall_retry {script} {
             return -options $options $result
         }
         puts stderr "lane: $result"
+        if {$check ne "" && [regexp {^(\S+)\.sp stalled at (\S+) s} $result -> name time]} {
+            set raw [file join $bench::dir $name.raw]
+            if {[file exists $raw] && [{*}$check $raw]} {
+                puts stderr "lane: $name.raw holds every measured point and is kept"
+                set ::stalled_ns($name) [expr {$time * 1e9}]
+                return $raw
+            }
+        }
     }
     return -options $options $result
 }
@@ -438,12 +535,14 @@ proc settle_run {held band fine ghz} {
     set start_ns [expr {$stop_ns - $settle_average_ns}]
     set pwl [traffic $ghz $stop_ns]
     set output [list 20p [expr {$start_ns - 0.1}]n]
-    if {[catch {slice_deck settle $band $fine $pwl $stop_ns "" $held $output} raw options]} {
+    if {[catch {slice_deck settle $band $fine $pwl $stop_ns "" $held $output $::timing} raw \
+             options]} {
         if {[dict get $options -errorcode] ne "STALL"} {
             error $raw [dict get $options -errorinfo]
         }
         puts stderr "lane: $raw, run again with $stall_step_ps ps"
-        set raw [slice_deck settle $band $fine $pwl $stop_ns "" $held $output "" $stall_step_ps]
+        set raw [slice_deck settle $band $fine $pwl $stop_ns "" $held $output $::timing \
+                     $stall_step_ps]
     }
     set ::env(PYTHONPATH) $bench::root
     if {[catch {exec python3 -m teal.cli averages --raw $raw --start ${start_ns}e-9 \
@@ -497,6 +596,7 @@ proc held_nets {slow operating} {
 # must deliver, and it is solved again with them as sinks. That state and a first map start the
 # settle run, whose slow nodes every later run holds. The map is then taken again in that state,
 # and the loads at the chosen codes give the clocking nets that the switches hold.
+set timing [timing_includes]
 set unloaded [bias_op bias_unloaded]
 set loads [load_currents [loads_op loads_unloaded $unloaded 15 128]]
 set bias [bias_op bias_loaded $loads]
@@ -563,14 +663,36 @@ foreach net [slice::lane_nets] {
 dict for {group currents} $meters {
     append vectors " [join $currents]"
 }
+set vdd [bench::env SIGNOFF_VDD]
+
+# Tracks and comparison of a run, and whether a stalled run still holds them
+proc track_arguments {raw} {
+    global instants_from_ns delay_ns tx_start_ns bits shift_ui boundaries locks
+    return [list track --raw $raw --vector xslice.cki_p --minus xslice.cki_n \
+                --start ${instants_from_ns}e-9 --delay ${delay_ns}e-9 --tx-start ${tx_start_ns}e-9 \
+                --bits $bits --shift-ui $shift_ui --boundaries $boundaries --locks $locks]
+}
+
+proc compare_arguments {raw} {
+    global vdd lane_clock_edge sent compare_start data_lock_ns ui_ns latency_ns word_bits \
+        compared_bits
+    return [list compare --raw $raw --data "data{k}" --edges "edge{k}" --clock lane_clk \
+                --vdd $vdd --clock-edge $lane_clock_edge --sent $sent \
+                --skip-before $compare_start --lock-start ${data_lock_ns}e-9 --ui ${ui_ns}e-9 \
+                --latency ${latency_ns}e-9 --search $word_bits --min-bits $compared_bits]
+}
+
+proc holds {arguments raw} {
+    set ::env(PYTHONPATH) $bench::root
+    return [expr {![catch {exec python3 -m teal.cli {*}[$arguments $raw] 2>@ stderr}]}]
+}
+
 foreach step [list $step_ps $stall_step_ps] {
     if {![catch {
         set calibration [with_stall_retry {calibration_run $band $fine $held $map_ghz \
-                                               $calibration_stop_ns $step SHUNT}]
-        set plan [bench::measure track --raw $calibration --vector xslice.cki_p \
-                      --minus xslice.cki_n --start ${instants_from_ns}e-9 --delay ${delay_ns}e-9 \
-                      --tx-start ${tx_start_ns}e-9 --bits $bits --shift-ui $shift_ui \
-                      --boundaries $boundaries --locks $locks]
+                                               $calibration_stop_ns $step SHUNT} \
+                             {holds track_arguments}]
+        set plan [bench::measure {*}[track_arguments $calibration]]
         set ui_ns [expr {[bench::figure $plan ui_s] * 1e9}]
         set period_ns [expr {2 * $ui_ns}]
         set osc_ghz [expr {1.0 / $period_ns}]
@@ -578,11 +700,12 @@ foreach step [list $step_ps $stall_step_ps] {
         set data_lock_ns [expr {[bench::figure $plan lock_start_s] * 1e9}]
         set lock_ns [expr {$data_lock_ns - $shift_ui * $ui_ns}]
         set stop_ns [expr {[bench::figure $plan last_boundary_s] * 1e9}]
+        set compare_start [expr {$lock_ns + $latency_ns + $word_bits * $ui_ns}]e-9
         set pwl [slice::prbs_boundaries $bits $boundaries 0x7f $sent]
 
         # 5. The whole transistor lane
         set raw [with_stall_retry {slice_deck lane $band $fine $pwl $stop_ns $vectors $held "" \
-                                       $group_metered $step SHUNT}]
+                                       $group_metered $step SHUNT} {holds compare_arguments}]
     } message options]} {
         break
     }
@@ -592,15 +715,17 @@ foreach step [list $step_ps $stall_step_ps] {
     puts stderr "lane: $message, calibration and lane again with $stall_step_ps ps"
 }
 
-# 6. Figures over the compared window
-set compare_start [expr {$lock_ns + $latency_ns + $word_bits * $ui_ns}]e-9
-set vdd [bench::env SIGNOFF_VDD]
-set compare [bench::measure compare --raw $raw --data "data{k}" --edges "edge{k}" --clock lane_clk \
-                 --vdd $vdd --clock-edge $lane_clock_edge --sent $sent \
-                 --skip-before $compare_start --lock-start ${data_lock_ns}e-9 --ui ${ui_ns}e-9 \
-                 --latency ${latency_ns}e-9 --search $word_bits --min-bits $compared_bits]
+# 6. Figures over the compared window, which ends at the stall of a kept run
+set compare [bench::measure {*}[compare_arguments $raw]]
+set end_ns $stop_ns
+foreach name {calibration lane} {
+    if {[info exists stalled_ns($name)]} {
+        set end_ns [expr {min($end_ns, $stalled_ns($name))}]
+        bench::say ${name}_stalled_ns [format %.3f $stalled_ns($name)]
+    }
+}
 set window_start [expr {$lock_ns + $latency_ns - 32 * $ui_ns}]e-9
-set window_stop [expr {$stop_ns - $ui_ns}]e-9
+set window_stop [expr {$end_ns - $ui_ns}]e-9
 set eye [bench::measure eye --raw $raw --vector xslice.ctp --minus xslice.ctn \
              --clock xslice.cki_p --clock-minus xslice.cki_n --clock-edge both \
              --start $window_start --stop $window_stop --sent $sent --lock-start ${data_lock_ns}e-9 \

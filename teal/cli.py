@@ -27,7 +27,7 @@ import sys
 
 import numpy as np
 
-from teal import lane, raw, stress, wave
+from teal import lane, prbs, raw, stress, wave
 
 
 class UsageError(ValueError):
@@ -218,18 +218,10 @@ def write_times(path, times):
 
 
 def read_times(path):
-    times = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            text = line.strip()
-            if text:
-                try:
-                    times.append(float(text))
-                except ValueError:
-                    raise UsageError(f"{path}:{number}: not a time: {text!r}") from None
-    if not times:
-        raise UsageError(f"{path}: no times")
-    return np.array(times)
+    try:
+        return np.array(prbs.read_times(path))
+    except prbs.PrbsError as error:
+        raise UsageError(str(error)) from None
 
 
 def run_offset(args):

@@ -146,7 +146,14 @@ of the lane run. CPU minutes of one bench run, from runs of this commit and the 
 | logic | 1.4 | once, and once under the logic fault |
 | cml2cmos | 0.4 a corner | 4 corners, and 4 more under the cml2cmos fault |
 
-A machine with 2 cores would not finish inside the hard limit (signoff/pending, ci_time). A lane run that stalls twice and is repeated with the smaller step can take two hours, so the bench cuts a lane run at 90 minutes and the corner then has no figure.
+A machine with 2 cores would not finish inside the hard limit (signoff/pending, ci_time). The
+lane's settle run now leaves out the CMOS deserialiser but for the gates on its inputs, which
+takes a third of the CPU time, and a calibration or lane run that stalls after every point it
+is measured on is kept. The calibration run itself must hold the whole slice: the ring's period
+follows the time steps, which the CMOS edges set, and at typ the cut-down slice ran 100 to 440
+ppm faster than the whole one. A lane run that stalls twice and is repeated with the smaller
+step can take two hours, so the bench cuts a lane run at 90 minutes and the corner then has no
+figure.
 
 ## Running it
 
