@@ -4,6 +4,12 @@ TEAL oscillator band and fine-code map
 .param b4=0 b3=0 b2=0 b1=0 b0=0
 .param f7=0 f6=0 f5=0 f4=0 f3=0 f2=0 f1=0 f0=0
 
+* solver
+* At slow_cold the operating point of band 0 at fine 255 found no solution with the default
+* solver, and the transient start that ngspice then tries never ended. 10 Gohm shunts on every
+* node solve every point at the four corners; KLU failed at typ instead.
+.option rshunt=1e10
+
 * supplies
 * The clocking parent has its own VCC source so i(vccosc) is its current alone.
 * dvcc moves every VCC node of the bench for the pushing points. The bias replicas

@@ -43,3 +43,15 @@ Each row the new deck writes is identical, to every printed digit, to the same p
 - start_ns is the worst over the points run. The start grows with the band code and mostly with the fine code, but not strictly (at slow_hot band 4 at fine 255 starts later than band 5), so a slow start on a band that is not run would go unseen.
 - The bands outside the window and its two neighbours are taken on trust from the design. A band switch that fails far from 5 GHz shows only if it puts the points that were run out of order.
 - The band step, the fine range, the I/Q phase and the VCC current of each band are in vco_map.txt only for the points run. doc/notes/vco-design.md quotes them over the full map.
+
+## Operating point at slow_cold
+
+In the whole local run of efaaa93, with the new ring and every npn13G2 without self-heating,
+the bench at slow_cold found no operating point for band 0 at fine 255 (the third point), and
+the transient start that ngspice falls back to never ended, so the run was stopped at its
+time limit with no figure. Copies of that deck solved every point with KLU (with gmin at
+1e-11, or with 10 Gohm shunts), with the sparse solver and gmin at 1e-10, or with the shunts
+alone, but not with the sparse solver and gmin at 1e-11. KLU then lost points at typ and
+slow_hot, with either gmin or the shunts. The bench now runs with the sparse solver and
+10 Gohm shunts (`.option rshunt=1e10`), which met every vco row at the four corners
+(`signoff sim signoff/teal.toml vco --corner C`; the figures are in the README).
