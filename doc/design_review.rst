@@ -224,7 +224,8 @@ on the lane. Where a case is only partly closed, its open part stands in ``signo
      - ``stress`` rows hbt_soa, lv_overstress and hbt_emitter, worst of both runs. The
        operating run found two faults: up to 7.2 mA per emitter in the followers of the
        1.25 GHz clock buffer, now 2.9 mA with two-emitter followers, and 1.58 V inside the
-       stacked delay devices of cmos_demux4, still open.
+       stacked delay devices of cmos_demux4, mended by a demux without stacks (largest sg13_lv
+       voltage 1.315 V, fast_cold at -40 °C).
    * - T6
      - Nothing tells the logic that bias is ready.
      - minor

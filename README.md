@@ -18,45 +18,48 @@ oscillator run from VCC = 2.5 V, the CMOS side from VDD = 1.2 V.
 ## Results
 
 Every figure below comes from the whole local run of `bash .ci/run` on a clean clone of commit
-a6d5057 (`signoff run signoff/teal.toml`), as it stood when this table was written: its lanes
-at slow_cold and fast_cold were still running ("not finished"). The transistor figures are on the schematic with
-estimated wire loads; the model rows come from the model bench, whose block parameters are
-simulated at the same corner in the same run. "No figure" marks a run that failed, explained in
-signoff/pending.
+efaaa93 (`signoff run signoff/teal.toml`), except the vco rows. In that run the vco bench at
+slow_cold never finished its operating point at band 0, fine 255, so the bench now solves with
+10 Gohm shunts on every node, and its rows come from `signoff sim signoff/teal.toml vco
+--corner C` on the commit that made that change (doc/notes/vco-bench-points.md). The transistor figures are on the schematic with
+estimated wire loads, and every npn13G2 is simulated without self-heating
+(doc/notes/lane-converter-timestep.md). The model rows come from the model bench, whose block
+parameters are simulated at the same corner in the same run. "No figure" marks a run that
+failed, explained in signoff/pending.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Source | Met |
 |---|---|---|---|---|---|---|---|
-| channel_loss (dB), run of fdab4ff | 14 to 14.5 | 14.20 | | | | channel deck | yes |
-| sampler_offset, 30 samples, mean ± 3σ (mV), run of fdab4ff | ±10 | -6.31 / +6.30 | | | | schematic, mismatch | yes |
-| vco_low (GHz) | ≤ 4.75 | 3.611 | 3.626 | 3.744 | 3.340 | schematic | yes |
-| vco_high (GHz) | ≥ 5.25 | 6.985 | 6.726 | 7.510 | 6.736 | schematic | yes |
+| channel_loss (dB) | 14 to 14.5 | 14.20 | | | | channel deck | yes |
+| sampler_offset, 30 samples, mean ± 3σ (mV) | ±10 | -6.53 / +6.50 | | | | schematic, mismatch | yes |
+| vco_low (GHz) | ≤ 4.75 | 3.615 | 3.155 | 2.932 | 4.150 | schematic | yes |
+| vco_high (GHz) | ≥ 5.25 | 7.153 | 6.042 | 6.237 | 8.477 | schematic | yes |
 | vco_gap (MHz) | 0 | 0 | 0 | 0 | 0 | schematic | yes |
 | vco_iq_phase (deg, Q lags I) | 80 to 100 | 86.1 | 84.8 | 86.0 | 87.1 | schematic | yes |
-| vco_start (ns) | ≤ 2 | 0.63 | 1.43 | 0.71 | 0.35 | schematic | yes |
-| vco_fine_up / down (%) | ≥ 3.0 | 3.52 / 3.42 | 2.64 / 2.61 | 4.48 / 4.33 | 4.76 / 4.65 | schematic | no (slow_hot) |
-| vcc_pushing (ppm/mV) | ±50 | no figure | no figure | no figure | no figure | vco bench | no |
-| cml2cmos mid-level (V) | 0.8 to 0.9 | 0.867 | no figure | 0.854 | 0.881 | schematic | no (slow_hot, no figure) |
-| cml2cmos tail room (V) | ≥ 0.2 | 0.381 | no figure | 0.332 | 0.416 | schematic | no (slow_hot, no figure) |
-| cml2cmos duty (%) | 45 to 55 | 49.8 | no figure | 51.0 | 49.7 | schematic | no (slow_hot, no figure) |
-| cml2cmos delay (ps) | ≤ 650 | 387 | no figure | 547 | 303 | schematic | no (slow_hot, no figure) |
-| deser L1 margin (ps) | ≥ 40 | 68.8 | 64.7 | 63.0 | 66.8 | schematic | yes |
-| deser L2 margin (ps) | ≥ 100 | 112.3 | 118.1 | 109.7 | 107.5 | schematic | yes |
+| vco_start (ns) | ≤ 2 | 0.70 | 1.17 | 0.57 | 0.40 | schematic | yes |
+| vco_fine_up / down (%) | ≥ 3.0 | 4.76 / 4.69 | 3.48 / 3.45 | 5.88 / 5.67 | 6.70 / 6.42 | schematic | yes |
+| vcc_pushing (ppm/mV) | ±50 | +1.39 | +1.91 | +0.48 | +2.15 | schematic | yes |
+| cml2cmos mid-level (V) | 0.8 to 0.9 | 0.870 | 0.854 | 0.858 | 0.884 | schematic | yes |
+| cml2cmos tail room (V) | ≥ 0.2 | 0.383 | 0.356 | 0.335 | 0.419 | schematic | yes |
+| cml2cmos duty (%) | 45 to 55 | 49.8 | 49.9 | 50.9 | 49.7 | schematic | yes |
+| cml2cmos delay (ps) | ≤ 650 | 387 | 511 | 549 | 304 | schematic | yes |
+| deser L1 margin (ps) | ≥ 40 | 68.9 | 64.7 | 62.9 | 66.8 | schematic | yes |
+| deser L2 margin (ps) | ≥ 100 | 112.2 | 117.9 | 109.6 | 107.4 | schematic | yes |
 | deser L2 chain errors | 0 | 0 | 0 | 0 | 0 | schematic | yes |
-| hbt_soa at 2.625 V, -40 / 105 °C (devices) | 0 | 0 / 0 | 0 / no figure | 0 / no figure | 0 / 0 | schematic | no (no figure at 105 °C, slow corners) |
-| lv_overstress at 2.625 V, -40 / 105 °C (V) | ≤ 1.32 | 1.57 / 1.44 | 1.56 / no figure | 1.56 / no figure | 1.58 / 1.46 | schematic | no |
-| hbt_emitter at 2.625 V, -40 / 105 °C (mA) | ≤ 3.5 | 2.69 / 2.28 | 2.59 / no figure | 2.59 / no figure | 2.84 / 2.32 | schematic | no (no figure at 105 °C, slow corners) |
-| lane: PRBS7 errors / compared bits | 0 / ≥ 254 | 0 / 288 | no figure | not finished | not finished | schematic | no |
-| lane: rate (GBd) | 9.98 to 10.02 | 10.0060 | no figure | not finished | not finished | schematic | no (slow_hot, no figure) |
-| lane: edge errors / checked | 0 | 0 / 126 | no figure | not finished | not finished | schematic | no (slow_hot, no figure) |
-| lane: eye height at the sampler input (mV) | ≥ 60 at the slow corners | 270.2 | no figure | not finished | not finished | schematic | no (slow_hot, no figure) |
-| lane: energy (pJ/bit, held at typ) | ≤ 20 | 17.64 |  |  |  | schematic | yes |
-| model_agreement, lane eye against the model (%) | ≤ 20 | 8.6 | no figure | not finished | not finished | schematic and model | no (slow_hot, no figure) |
-| lane: period shift, compared bits against calibration (ppm) | ±100 | 112 | no figure | not finished | not finished | schematic | no |
-| lane: sampling drift over the compared bits (UI) | ≤ 0.05 | 0.071 | no figure | not finished | not finished | schematic | no |
-| lock_time (µs) | ≤ 10 (stretch 5) | 7.40 | no figure | 7.40 | 6.96 | model | no (slow_hot, no figure) |
-| phase_error (UI) | ≤ 0.2 | 0.334 | no figure | 0.356 | 0.360 | model | no |
-| ber_estimate | ≤ 1e-12 | 1.9e-06 | no figure | 2.9e-02 | 1.7e-05 | model | no |
-| jitter_tolerance (UIpp) | ≥ 0.15 | 0.00 | no figure | 0.15 | 0.00 | model | no |
+| hbt_soa at 2.625 V, -40 / 105 °C (devices) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic | yes |
+| lv_overstress at 2.625 V, -40 / 105 °C (V) | ≤ 1.32 | 1.26 / 1.24 | 1.23 / 1.20 | 1.23 / 1.20 | 1.32 / 1.31 | schematic | yes |
+| hbt_emitter at 2.625 V, -40 / 105 °C (mA) | ≤ 3.5 | 2.71 / 2.25 | 2.60 / 2.18 | 2.60 / 2.18 | 2.73 / 2.28 | schematic | yes |
+| lane: PRBS7 errors / compared bits | 0 / ≥ 254 | 0 / 288 | no figure | 0 / 320 | 0 / 256 | schematic | no (slow_hot, no figure) |
+| lane: rate (GBd) | 9.98 to 10.02 | 10.0047 | no figure | 10.0017 | 10.0049 | schematic | no (slow_hot, no figure) |
+| lane: edge errors / checked | 0 | 0 / 127 | no figure | 0 / 142 | 0 / 112 | schematic | no (slow_hot, no figure) |
+| lane: eye height at the sampler input (mV) | ≥ 60 at the slow corners | 291.3 | no figure | 317.0 | 298.9 | schematic | no (slow_hot, no figure) |
+| lane: energy (pJ/bit, held at typ) | ≤ 20 | 17.38 | | 15.19 | 19.02 | schematic | yes |
+| model_agreement, lane eye against the model (%) | ≤ 20 | 4.3 | no figure | 6.0 | 1.3 | schematic and model | no (slow_hot, no figure) |
+| lane: period shift, compared bits against calibration (ppm) | ±100 | -34 | no figure | -60 | -253 | schematic | no |
+| lane: sampling drift over the compared bits (UI) | ≤ 0.05 | 0.026 | no figure | 0.039 | 0.083 | schematic | no |
+| lock_time (µs) | ≤ 10 (stretch 5) | 6.96 | 7.40 | 6.96 | 6.97 | model | yes (stretch no) |
+| phase_error (UI) | ≤ 0.2 | 0.189 | 0.232 | 0.199 | 0.185 | model | no (slow_hot) |
+| ber_estimate | ≤ 1e-12 | 1.8e-300 | 3.3e-85 | 3.6e-220 | 1e-300 | model | yes |
+| jitter_tolerance (UIpp) | ≥ 0.15 | 0.35 | 0.30 | 0.30 | 0.40 | model | yes |
 | logic_failures / logic_cases | 0 / ≥ 8 | 0 / 17 | | | | logic bench, Icarus | yes |
 | setup_slack, hold_slack, route_violations | | | | | | flow | not built |
 
@@ -65,45 +68,40 @@ samplers and the deserialiser to the 32 data lanes. Before it runs, the logic se
 and locks to the reference in Icarus around the model, with the oscillator map measured in the
 slice's settled state, and the lane uses the codes it finds (lane figures band, fine and
 logic_lock_us). A simulated slice starts from held nets, and its slow nodes are still settling
-through the run, which moves the ring by up to 1,000 ppm over 40 ns. The real bias block has
-settled long before lock, so a calibration run as long as the lane run, with the same start,
-codes and time step, gives the ring's sampling instants, and the transmitter places each lane
-bit on them after averaging out the wander within a PRBS7 pattern (doc/notes/lane-oscillator-settling.md).
-That wander stays in the lane run as sampling jitter. In the run above the lane at typ compared 288 bits with no error
-and no edge error, at 10.0060 GBd, with the eye at 270.2 mV and the model within 8.6 %, but its
-sampling instant still drifted 0.071 UI and its period sat 112 ppm off the calibration run's over
-the same window. The lane at slow_hot gave no figure, because the model runs it makes for the
-logic's codes found no front-end operating point there (doc/notes/model-front-slow-hot.md).
-An earlier run of the lane at slow_hot on 8a04b32, with the tracking transmitter and the cells
-before this commit's converter and clock buffer changes, had no error in 320 bits, the eye at
-273.6 mV, the model within 7.6 %, 16 ppm of period shift and 0.028 UI of drift.
+through the run. The real bias block has settled long before lock, so a calibration run as
+long as the lane run, with the same start, codes and time step, gives the ring's sampling
+instants, and the transmitter places each lane bit on them after averaging out the wander
+within a PRBS7 pattern (doc/notes/lane-oscillator-settling.md). That wander stays in the lane
+run as sampling jitter. In the run above the lanes at typ, slow_cold and fast_cold compared
+288, 320 and 256 bits with no error and no edge error. At typ and slow_cold the sampling
+instant drifted 0.026 and 0.039 UI and the period sat -34 and -60 ppm off the calibration run.
+The fast_cold lane run stalled at 41.3 ns, after its compared bits had come out, and was kept;
+it drifted 0.083 UI. The lane run at slow_hot stalled at 27.68 ns with both shunt settings,
+and the repeat at 3 ps was cut by the bench's time limit.
 
 The model gives the pulse response and eyes at the sampler input from an .ac and .noise run of
 the front end with the bias block at the corner, and closes the logic's loops in Icarus around
 an oscillator of the measured map, pushing and phase noise. It assumes sampler offsets of
 ±10 mV (the specification's budget taken as 3 sigma), 0.01 UI rms of random jitter and 1 mV of
-VCC ripple at 10 MHz (doc/notes/model-design.md). Lock from wake takes 7.0 to 7.4 µs at every corner. The phase
-error misses 0.2 UI at every corner, because the ring follows VCC at about -650 ppm/mV and the
-assumed ripple alone moves the sampling phase by about 0.1 UI (doc/notes/phase-budget.md). A
-reference fed from IREF brought the pushing to -17 to -45 ppm/mV and met ber_estimate and
-jitter_tolerance at typ, but failed in the slice and was taken out
-(doc/notes/vco-vcc-pushing.md).
+VCC ripple at 10 MHz (doc/notes/model-design.md). Lock from wake takes 7.0 to 7.4 µs at every
+corner. With the ring's pushing now -2.5 to -22 ppm/mV in the model bench (the bias block
+moving with VCC too), the BER estimate and jitter tolerance are met at every corner. The phase
+error is 0.185 to 0.199 UI at three corners and 0.232 UI at slow_hot, where the ring's own
+phase noise sets it (doc/notes/phase-budget.md).
 
-The logic bench (`python3 tests/logic/run.py`, 85 CPU seconds) runs 17 cases around the model
-with one typical parameter file: lock from wake at ±100 ppm, 72 identical digits, sinusoidal
-jitter, a target outside the band range, dead inputs (0, 1010, random bits), a dead oscillator,
-bias never ready, the search residue over a band step and reset released before lane_clk runs.
-Every case passes. The register map and training sequence are in rtl/README.md.
+The logic bench (`python3 tests/logic/run.py`, about a CPU minute) runs 17 cases around the
+model with one typical parameter file: lock from wake at ±100 ppm, 72 identical digits,
+sinusoidal jitter, a target outside the band range, dead inputs (0, 1010, random bits), a dead
+oscillator, bias never ready, the search residue over a band step and reset released before
+lane_clk runs. Every case passes. The register map and training sequence are in rtl/README.md.
 
 The stress bench makes two runs at 2.625 V for each corner and temperature: the whole slice
 started as the lane starts with 50 bits of PRBS7, and a 2.6 µs power-up of the bias block with
 one of each tail and converter, VCC rising in 1 µs before VDD (doc/notes/stress-bench.md).
-No HBT leaves the safe operating area in the runs that completed. The followers of the
-deserialiser's 1.25 GHz clock buffer now have two emitters and carry at most 2.84 mA each,
-against 7.2 mA before (doc/notes/stress-clock-buffer-emitter.md). The inner nodes of the stacked
-delay devices in cmos_demux4 still reach 1.58 V (doc/notes/stress-demux4-stack.md). The power-up
-run at slow_hot and slow_cold at 105 °C found no solver setting that completed it with the new
-clock buffer and demux cells, so those two points have no figure.
+Every point completed. No HBT leaves the safe operating area, no emitter carries more than
+2.73 mA, and no sg13_lv device sees more than 1.315 V (fast_cold, -40 °C, an output pass gate
+of cmos_demux4), 5 mV inside the limit, since the demux lost its stacked delay devices
+(doc/notes/stress-demux4-stack.md).
 
 ### Energy by block group
 
@@ -112,47 +110,48 @@ from the lane at typ in the run above, over the compared window.
 
 | Group | Blocks | pJ/bit at typ | Plan at typ |
 |---|---|---|---|
-| CTLE | two ctle_stage | 1.75 | 1.75 |
-| Samplers and latches | four samplers, two edge latches | 3.86 | 3.25 |
-| Oscillator | vco_core, vco_dac, two clk_buf | 2.21 | 2.25 |
+| CTLE | two ctle_stage | 1.72 | 1.75 |
+| Samplers and latches | four samplers, two edge latches | 3.85 | 3.25 |
+| Oscillator | vco_core, vco_dac, two clk_buf | 2.03 | 2.25 |
 | Dividers | two cml_div2 | 1.02 | 0.75 |
-| CML demux tree | twelve cml_demux, three clk_buf | 7.01 | 5.5 |
+| CML demux tree | twelve cml_demux, three clk_buf | 6.98 | 5.5 |
 | Converters, VCC side | seventeen cml2cmos | 1.14 | 1.28 |
 | Bias | bias | 0.27 | 0.38 |
-| CMOS side | all of VDD | 0.34 | 1.08 |
+| CMOS side | all of VDD | 0.33 | 1.08 |
 | Rest | pads, meters' closure | 0.03 | |
-| Total | | 17.64 | 16.2 |
+| Total | | 17.38 | 16.2 |
 
 The CML demux tree with its clock buffers is still where the slice exceeds the plan, 7.0 pJ/bit
 against 5.5, down from 9.1 at typ in an earlier run, since the first two latches of each
-cml_demux now run at 0.25 mA (doc/notes/deser-demux-energy.md). The lane at typ drew 17.64
+cml_demux now run at 0.25 mA (doc/notes/deser-demux-energy.md). The lane at typ drew 17.38
 pJ/bit against the 20 pJ/bit row (signoff/pending, energy_plan).
 
 ### CPU time
 
-The whole CI run of 3ddbe09 took 113 minutes on the CI machine, against a target of 30 minutes
-and a hard limit of 120. Since then the stress bench no longer simulates each deck twice and
-the model bench solves its front end once, but the lane's calibration run grew to the length
-of the lane run. CPU minutes of one bench run, from runs of this commit and the one before it:
+The whole CI run of d4acd2d took 102 minutes on the CI machine, against a target of 30 minutes
+and a hard limit of 120. The whole local run of efaaa93 took about 100 minutes on 8 cores, 90
+of them in the spec check, where the lanes ran from the start: typ ended after 54 minutes,
+fast_cold after 66, slow_cold after 82 with one stall, and slow_hot was cut. CPU minutes of one
+bench run, from that run and the runs of this commit named above:
 
 | Bench | CPU minutes | Runs |
 |---|---|---|
-| lane | about 60 a corner (settle run, the model's block runs, calibration and lane runs) | 4 corners |
-| model | 4 to 7 a corner | 4 corners, and 4 more under the CTLE fault |
-| stress | 5 to 6 a point | 8 (4 corners, -40 and 105 °C) |
-| vco | 3 to 5 a corner | 4 corners |
+| lane | 50 to 75 a corner (operating points, settle run, the model's block runs, calibration and lane runs) | 4 corners |
+| model | 5 to 7 a corner | 4 corners, and 4 more under the CTLE fault |
+| stress | 5 to 7 a point | 8 (4 corners, -40 and 105 °C) |
+| vco | 5 to 7 a corner | 4 corners |
 | sampler | 4 in all | 30 samples at typ |
 | deser | 1.5 to 3 a corner | 4 corners |
-| logic | 1.4 | once, and once under the logic fault |
+| logic | 1 | once, and once under the logic fault |
 | cml2cmos | 0.4 a corner | 4 corners, and 4 more under the cml2cmos fault |
 
 A machine with 2 cores would not finish inside the hard limit (signoff/pending, ci_time). The
-lane's settle run now leaves out the CMOS deserialiser but for the gates on its inputs, which
+lane's settle run leaves out the CMOS deserialiser but for the gates on its inputs, which
 takes a third of the CPU time, and a calibration or lane run that stalls after every point it
 is measured on is kept. The calibration run itself must hold the whole slice: the ring's period
 follows the time steps, which the CMOS edges set, and at typ the cut-down slice ran 100 to 440
 ppm faster than the whole one. A lane run that stalls twice and is repeated with the smaller
-step can take two hours, so the bench cuts a lane run at 90 minutes and the corner then has no
+step can take two hours, so the bench cuts a lane run at 80 minutes and the corner then has no
 figure.
 
 ## Running it

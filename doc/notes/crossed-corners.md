@@ -92,6 +92,22 @@ The CMOS deserialiser bench (benches/cmos_deser.sp) and the bias bench (benches/
 
 The bias block settled to the expected levels at every crossing (vbn 0.916 to 1.097 V, vbm 0.424 to 0.550 V, VCC - vcm 0.386 to 0.426 V, replica mid-level 0.844 to 0.884 V), and ready rose once in each run. With the 1 ns supply ramp, ready rose while the replica mid-level was still 57 mV (ss_bcs_cold) and 81 mV (sf_cold) low, the cold case already open as review3_bias_ready; at the hot and fast crossings that error stayed within 15 mV. The bench's printout of the 10 µs ramps was not kept for the crossings.
 
+## After the new ring and without self-heating
+
+With the ring whose frequency does not follow VCC and every npn13G2 without self-heating
+(commits 5578c90 and 1529903), three runs were made again (`signoff sim benches/crossed.toml
+BENCH --corner NAME`):
+
+| Bench | Corner | Result |
+|---|---|---|
+| vco | ff_wcs_hot | low 3.155 GHz, high 6.118 GHz, no gap, fine reach 3.54 / 3.52 %, pushing +1.89 ppm/mV, I/Q 84.7 deg, start 1.18 ns: every row met |
+| vco | slow_hot_vcc_high | no figure: the first point's operating point failed and ngspice's transient start stalled at the cross tail xclk.xcore.xq13 |
+| front | ff_wcs_hot | the operating point converged (eye_pd 255.7 mV, pushing -2.8 ppm/mV, osc_band 7) |
+
+So the front end's lost operating point at ff_wcs_hot is mended. The vco bench lost the point
+at slow_hot_vcc_high with the default solver. It has since taken 10 Gohm shunts on every node
+for slow_cold (doc/notes/vco-bench-points.md), and the crossing has not been run again.
+
 ## Not run
 
 The lane and the stress bench were not run at any crossing. The vco bench did not run at ff_bcs_hot, fast_cold_vcc_low or sf_cold, and the deserialiser not at sf_cold.
