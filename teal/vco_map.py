@@ -33,16 +33,21 @@ class MapError(ValueError):
     """The table or waveform is missing, garbled or incomplete."""
 
 
-def read_table(path):
+def numbered_rows(path, columns, what):
+    """(line number, fields) of each row under a header that must read as columns."""
     if not os.path.isfile(path):
-        raise MapError(f"no band table at {path}")
+        raise MapError(f"no {what} at {path}")
     with open(path) as handle:
         lines = [line.split() for line in handle if line.strip()]
-    if not lines or tuple(lines[0]) != COLUMNS:
-        raise MapError(f"{path}: header must be {' '.join(COLUMNS)}")
+    if not lines or tuple(lines[0]) != columns:
+        raise MapError(f"{path}: header must be {' '.join(columns)}")
+    return enumerate(lines[1:], start=2)
+
+
+def read_table(path):
     rows = []
     seen = set()
-    for number, fields in enumerate(lines[1:], start=2):
+    for number, fields in numbered_rows(path, COLUMNS, "band table"):
         if len(fields) != len(COLUMNS):
             raise MapError(f"{path}:{number}: expected {len(COLUMNS)} fields, got {len(fields)}")
         if FAILED in fields:
@@ -142,14 +147,8 @@ def fine_reach(rows):
 
 def read_pushing(path):
     """Rows of the pushing table: one band and fine code at two or more supplies."""
-    if not os.path.isfile(path):
-        raise MapError(f"no pushing table at {path}")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if not lines or tuple(lines[0]) != PUSH_COLUMNS:
-        raise MapError(f"{path}: header must be {' '.join(PUSH_COLUMNS)}")
     rows = []
-    for number, fields in enumerate(lines[1:], start=2):
+    for number, fields in numbered_rows(path, PUSH_COLUMNS, "pushing table"):
         if FAILED in fields:
             raise MapError(f"{path}:{number}: measure failed at band {fields[0]} fine {fields[1]}, "
                            f"VCC moved {fields[2] if len(fields) > 2 else '?'} mV")

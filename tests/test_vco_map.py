@@ -168,13 +168,18 @@ def test_missing_waveform_raises(tmp_path):
         vco_map.figures(path, tmp_path / "absent.txt")
 
 
+def write_waveform(folder):
+    """A 5 GHz I/Q pair, Q lagging by 90 degrees, as the bench writes it."""
+    time, clock_i = sine(5e9)
+    _, clock_q = sine(5e9, phase_deg=90)
+    np.savetxt(folder / "vco_wave.txt", np.column_stack((time, clock_i, clock_q)),
+               header="time ckd ckq", comments="")
+
+
 def test_main_prints_figures(tmp_path, capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     path = write_table(tmp_path / "map.txt", ENDS + mid_rows(MID))
-    time, clock_i = sine(5e9)
-    _, clock_q = sine(5e9, phase_deg=90)
-    np.savetxt(tmp_path / "vco_wave.txt", np.column_stack((time, clock_i, clock_q)),
-               header="time ckd ckq", comments="")
+    write_waveform(tmp_path)
     write_pushing(tmp_path / "vco_push.txt", FALLING)
     assert vco_map.main(["vco_map", str(path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -344,10 +349,7 @@ def test_pushing_point_must_match_the_map(tmp_path):
 def test_main_prints_pushing_and_needs_its_table(tmp_path, capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     path = write_table(tmp_path / "map.txt", ENDS + mid_rows(MID))
-    time, clock_i = sine(5e9)
-    _, clock_q = sine(5e9, phase_deg=90)
-    np.savetxt(tmp_path / "vco_wave.txt", np.column_stack((time, clock_i, clock_q)),
-               header="time ckd ckq", comments="")
+    write_waveform(tmp_path)
     with pytest.raises(vco_map.MapError, match="no pushing table"):
         vco_map.main(["vco_map", str(path)])
     write_pushing(tmp_path / "vco_push.txt", FALLING)
