@@ -688,6 +688,7 @@ proc holds {arguments raw} {
 }
 
 foreach step [list $step_ps $stall_step_ps] {
+    array unset stalled_ns
     if {![catch {
         set calibration [with_stall_retry {calibration_run $band $fine $held $map_ghz \
                                                $calibration_stop_ns $step SHUNT} \
