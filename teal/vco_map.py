@@ -44,6 +44,17 @@ def numbered_rows(path, columns, what):
     return enumerate(lines[1:], start=2)
 
 
+def numbers(path, number, fields, columns):
+    """One row's fields as finite numbers under their column names."""
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise MapError(f"{path}:{number}: not a number in {fields}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise MapError(f"{path}:{number}: non-finite value")
+    return dict(zip(columns, values))
+
+
 def read_table(path):
     rows = []
     seen = set()
@@ -52,13 +63,7 @@ def read_table(path):
             raise MapError(f"{path}:{number}: expected {len(COLUMNS)} fields, got {len(fields)}")
         if FAILED in fields:
             raise MapError(f"{path}:{number}: measure failed at band {fields[0]} fine {fields[1]}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MapError(f"{path}:{number}: not a number in {fields}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MapError(f"{path}:{number}: non-finite value")
-        row = dict(zip(COLUMNS, values))
+        row = numbers(path, number, fields, COLUMNS)
         row["band"] = int(row["band"])
         row["fine"] = int(row["fine"])
         if row["f_ghz"] <= 0:
@@ -154,13 +159,7 @@ def read_pushing(path):
                            f"VCC moved {fields[2] if len(fields) > 2 else '?'} mV")
         if len(fields) != len(PUSH_COLUMNS):
             raise MapError(f"{path}:{number}: expected {len(PUSH_COLUMNS)} fields, got {len(fields)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MapError(f"{path}:{number}: not a number in {fields}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MapError(f"{path}:{number}: non-finite value")
-        row = dict(zip(PUSH_COLUMNS, values))
+        row = numbers(path, number, fields, PUSH_COLUMNS)
         if row["f_ghz"] <= 0:
             raise MapError(f"{path}:{number}: frequency must be positive")
         rows.append(row)
