@@ -51,14 +51,47 @@ xpadp chp vcc 0 rx_pad
 xpadn chn vcc 0 rx_pad"
 }
 
-# Seeded PRBS7 with each bit between two times of a boundary file, and the bits in sent
-proc slice::prbs_boundaries {bits boundaries seed sent} {
-    set ::env(PYTHONPATH) $bench::root
-    if {[catch {exec python3 -m teal.prbs --bits $bits --boundaries $boundaries --seed $seed \
-                    --sent $sent 2>@ stderr} pwl]} {
-        bench::fail "PRBS7 PWL: $pwl"
+# Bench transmitter timed from the I clock at the sampler clock pins. Every crossing of the I
+# clock launches one bit of a PRBS7 register (x^7 + x^6 + 1, seed 0x7f, oldest bit sent first),
+# after a fixed retiming delay, so the transmitter follows the ring in the same run however the
+# simulated ring's frequency moves. The source idles at 0 V differential until the first crossing
+# after start_ns. The XSPICE parts add 4 ps to the delay, and the DAC's 50 ps ramp (30 ps from
+# 20 to 80 %) puts the middle of each edge 25 ps later, so a bit's edge is centred
+# delay_ps + 29 ps after its crossing. The crossing is found at the first time point past it,
+# which adds up to one time step of launch jitter; the lane measures it.
+namespace eval slice {
+    variable launch_extra_ps 29.0
+}
+
+proc slice::clocked_transmitter {clock_p clock_n delay_ps start_ns} {
+    if {!($delay_ps >= 1.0)} {
+        bench::fail "transmitter: retiming delay $delay_ps ps is below 1 ps"
     }
-    return $pwl
+    set lines [list \
+        "vtxgo txgo 0 pwl(0 0 ${start_ns}n 0 [expr {$start_ns + 0.01}]n 1)" \
+        "atxclock \[%vd($clock_p $clock_n)\] \[txi\] txsense" \
+        "atxgo \[txgo\] \[txgod\] txsense" \
+        ".model txsense adc_bridge(in_low=0.5m in_high=0.5m rise_delay=1p fall_delay=1p)" \
+        "atxhalf txi txid txhalf" \
+        ".model txhalf d_buffer(rise_delay=50p fall_delay=50p)" \
+        "atxdouble \[txi txid\] txck txxor" \
+        "atxfeed \[txr6 txr5\] txfb txxor" \
+        ".model txxor d_xor(rise_delay=1p fall_delay=1p)"]
+    set previous txfb
+    for {set stage 0} {$stage < 7} {incr stage} {
+        lappend lines "atxr$stage $previous txck txnul txnul txr$stage txr${stage}b txone"
+        set previous txr$stage
+    }
+    lappend lines "atxen txgod txck txnul txnul txen txenb txzero" \
+        ".model txone d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=1)" \
+        ".model txzero d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)" \
+        "atxretime txr6 txbit txretime" "atxreen txen txon txretime" \
+        ".model txretime d_buffer(rise_delay=${delay_ps}p fall_delay=${delay_ps}p)" \
+        "atxdac \[txbit txon\] \[txbita txona\] txdac" \
+        ".model txdac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=50p t_fall=50p)" \
+        "btxp dp 0 v = 0.5 + (v(txbita) - 0.5) * v(txona)" \
+        "btxn dn 0 v = 0.5 - (v(txbita) - 0.5) * v(txona)"
+    return [join $lines \n]
 }
 
 # Seeded PRBS7 as PWL sources on dp and dn, and the bits as 0 and 1 in sent if it is given

@@ -6,7 +6,7 @@ Subcommands:
   eye      eye height at the sampler input at the data sampling instants
   energy   energy per bit drawn from the supplies over a window
   offset   sampling offset of the I clock edges against the lock points
-  averages every node voltage (and branch current) averaged over a window, one `node = value` line each
+  transmitted  bits, boundaries and lock points of the clock-timed transmitter
   soa      HBTs named by the ngspice SOA check in a run log
   lvmax    largest voltage across any sg13_lv device in a transient
   emitter  largest npn13G2 emitter current per emitter in a transient
@@ -78,21 +78,6 @@ def run_period(args):
         ("periods", result.periods),
         ("last_edge_s", result.last),
     ]
-
-
-def run_averages(args):
-    plot = transient(args.raw)
-    figures = []
-    kinds = ("voltage", "current") if args.currents else ("voltage",)
-    for name, kind in zip(plot.names[1:], plot.kinds[1:]):
-        if kind not in kinds:
-            continue
-        node = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
-        value = wave.average(plot.axis, np.real(plot.vector(name)), args.start, args.stop)
-        figures.append((node, value))
-    if not figures:
-        raise UsageError(f"{args.raw} holds no node voltage")
-    return figures
 
 
 def lane_vectors(plot, pattern, count):
@@ -194,21 +179,25 @@ def run_energy(args):
     ]
 
 
-def run_track(args):
+def run_transmitted(args):
     plot = transient(args.raw)
-    clock = signal(plot, args.vector, args.minus)
-    instants = window(wave.crossings(plot.axis, clock, 0.0, "both"), args.start, args.stop)
-    plan = lane.transmitter_plan(instants, args.delay, args.tx_start, args.bits, args.shift_ui,
-                                 args.span)
-    write_times(args.boundaries, plan.boundaries)
-    write_times(args.locks, plan.locks)
+    clock = signal(plot, args.clock, args.clock_minus)
+    edges = window(wave.crossings(plot.axis, clock, 0.0, "both"), args.start, None)
+    launch = lane.transmitted(plot.axis, signal(plot, args.vector, args.minus), edges, args.delay)
+    if len(launch.bits) < args.min_bits:
+        raise UsageError(f"the transmitter sent {len(launch.bits)} bits, {args.min_bits} needed")
+    with open(args.sent, "w") as handle:
+        handle.write("".join(str(int(bit)) for bit in launch.bits) + "\n")
+    write_times(args.boundaries, launch.boundaries)
+    write_times(args.locks, launch.boundaries + args.lock_delay)
     return [
-        ("ui_s", plan.ui),
-        ("period_s", 2 * plan.ui),
-        ("lock_start_s", plan.locks[0]),
-        ("first_boundary_s", plan.boundaries[0]),
-        ("last_boundary_s", plan.boundaries[-1]),
-        ("wander_ps", plan.jitter * 1e12),
+        ("sent_bits", len(launch.bits)),
+        ("ui_s", launch.ui),
+        ("first_boundary_s", launch.boundaries[0]),
+        ("lock_start_s", launch.boundaries[0] + args.lock_delay),
+        ("launch_offset_ps", launch.offset * 1e12),
+        ("launch_jitter_ps", launch.jitter * 1e12),
+        ("launch_spread_ps", launch.spread * 1e12),
     ]
 
 
@@ -381,28 +370,22 @@ def parser():
     offset.add_argument("--min-edges", type=int, default=2)
     offset.set_defaults(run=run_offset)
 
-    track = commands.add_parser("track", help="transmitter bit boundaries on the calibration "
-                                "run's smoothed sampling instants")
-    waveform(track, help_text="I clock at the sampler clock pins, plus side")
-    track.add_argument("--start", type=float, required=True, help="first instant used (s)")
-    track.add_argument("--stop", type=float, help="last instant used (s)")
-    track.add_argument("--delay", type=float, required=True,
-                       help="transmitter bit centre to pulse peak at the samplers (s)")
-    track.add_argument("--tx-start", type=float, required=True, help="earliest first boundary (s)")
-    track.add_argument("--bits", type=int, required=True)
-    track.add_argument("--shift-ui", type=float, default=0.0, help="transmitter moved late by this")
-    track.add_argument("--span", type=int, default=127, help="instants averaged (127)")
-    track.add_argument("--boundaries", required=True, help="output: bits + 1 boundary times")
-    track.add_argument("--locks", required=True, help="output: lock point of each bit")
-    track.set_defaults(run=run_track)
+    sent = commands.add_parser("transmitted", help="bits and boundaries of a transmitter "
+                               "launched from the I clock")
+    waveform(sent, help_text="transmitter source, plus side")
+    sent.add_argument("--clock", required=True, help="I clock at the sampler clock pins, plus side")
+    sent.add_argument("--clock-minus", help="I clock, minus side")
+    sent.add_argument("--start", type=float, help="ignore clock edges before this time (s)")
+    sent.add_argument("--delay", type=float, required=True,
+                      help="clock edge to the middle of the launched edge (s)")
+    sent.add_argument("--lock-delay", type=float, required=True,
+                      help="bit boundary to the bit's lock point at the samplers (s)")
+    sent.add_argument("--min-bits", type=int, default=1)
+    sent.add_argument("--sent", required=True, help="output: the bits as 0 and 1")
+    sent.add_argument("--boundaries", required=True, help="output: the start of each bit (s)")
+    sent.add_argument("--locks", required=True, help="output: the lock point of each bit (s)")
+    sent.set_defaults(run=run_transmitted)
 
-    averages = commands.add_parser("averages", help="node voltages averaged over a window")
-    averages.add_argument("--raw", required=True)
-    averages.add_argument("--start", type=float, required=True)
-    averages.add_argument("--stop", type=float, required=True)
-    averages.add_argument("--currents", action="store_true",
-                          help="branch currents too, as i(SOURCE)")
-    averages.set_defaults(run=run_averages)
 
     soa = commands.add_parser("soa", help="HBTs past the SOA in an ngspice log")
     soa.add_argument("--log", required=True, help="ngspice output of the run")

@@ -247,61 +247,63 @@ def read_bits(path):
 
 
 @dataclass
-class Plan:
+class Launch:
+    bits: np.ndarray
     boundaries: np.ndarray
-    locks: np.ndarray
     ui: float
+    offset: float
     jitter: float
+    spread: float
 
 
-def smoothed_instants(instants, span=127):
-    """Sampling instants with the data-dependent wander averaged out.
+def transmitted(time, differential, clock_edges, delay, threshold=0.5):
+    """Bits of a transmitter launched from clock edges, and their boundaries.
 
-    The instants are both crossings of the I clock, one a unit interval. A
-    straight line through them plus its residual averaged over span
-    instants (shrinking at the ends) follows the slow drift of the ring but
-    not the wander within a PRBS7 pattern. The mean difference between even
-    and odd instants, the clock's duty error, is kept. Returns the smoothed
-    instants and the rms of what was averaged out.
+    The transmitter sends bit k from clock edge k plus delay (to the middle
+    of its edge) until the next edge plus delay, and idles at zero before
+    it starts. Each bit is read at its middle. The first bit is the first
+    one beyond threshold; every later one must be beyond it too. The mean
+    and rms of the measured crossings against edge plus delay, over every
+    bit change, give the launch offset and jitter, and the boundaries are
+    moved by that mean.
     """
-    instants = np.asarray(instants, dtype=float)
-    if instants.ndim != 1 or len(instants) < 2 * span:
-        raise LaneError(f"need at least {2 * span} sampling instants, not {len(instants)}")
-    if span < 3 or span % 2 == 0:
-        raise LaneError(f"span must be odd and at least 3, not {span}")
-    if np.any(np.diff(instants) <= 0):
-        raise LaneError("sampling instants must rise")
-    index = np.arange(len(instants))
-    slope, intercept = np.polyfit(index, instants, 1)
-    residual = instants - (intercept + slope * index)
-    parity = np.where(index % 2 == 0, 0.5, -0.5)
-    duty = residual[index % 2 == 0].mean() - residual[index % 2 == 1].mean()
-    kernel = np.ones(span)
-    count = np.convolve(np.ones(len(residual)), kernel, "same")
-    average = np.convolve(residual - parity * duty, kernel, "same") / count
-    smooth = intercept + slope * index + average + parity * duty
-    return smooth, float(np.sqrt(np.mean((instants - smooth) ** 2)))
+    time = np.asarray(time, dtype=float)
+    differential = np.asarray(differential, dtype=float)
+    edges = np.asarray(clock_edges, dtype=float)
+    if len(edges) < 3 or np.any(np.diff(edges) <= 0):
+        raise LaneError("need at least three clock edges in rising order")
+    starts = edges + delay
+    middles = (starts[:-1] + starts[1:]) / 2
+    inside = middles <= time[-1]
+    starts = starts[:-1][inside]
+    middles = middles[inside]
+    levels = wave.sample(time, differential, middles)
 
+    sending = np.flatnonzero(np.abs(levels) > threshold)
+    if len(sending) == 0:
+        raise LaneError("the transmitter never leaves its idle level")
+    first = sending[0]
+    if len(sending) != len(levels) - first:
+        gap = middles[first + np.flatnonzero(np.abs(levels[first:]) <= threshold)[0]]
+        raise LaneError(f"the transmitter is back at its idle level at {gap:g} s")
+    bits = (levels[first:] > 0).astype(np.uint8)
+    starts = starts[first:]
+    ui = float(np.mean(np.diff(starts)))
 
-def transmitter_plan(instants, delay, tx_start, bits, shift_ui=0.0, span=127):
-    """Bit boundaries of a transmitter whose bit k peaks at the samplers on a sampling instant.
-
-    instants are the calibration run's sampling instants, delay is the time
-    from a bit's centre at the transmitter to its pulse peak at the samplers.
-    Bit 0 is the first whose start falls at or after tx_start; each later bit
-    takes the next instant, and its boundaries lie midway between
-    neighbouring instants, moved back by delay and forward by shift_ui. The
-    lock points are the instants where the bit centres arrive.
-    """
-    if bits < 1:
-        raise LaneError(f"bits must be positive, not {bits}")
-    smooth, jitter = smoothed_instants(instants, span)
-    ui = float(np.mean(np.diff(smooth)))
-    middles = (smooth[:-1] + smooth[1:]) / 2 - delay + shift_ui * ui
-    first = int(np.searchsorted(middles, tx_start))
-    if first + bits >= len(middles):
-        raise LaneError(f"the calibration run ends {bits - (len(middles) - first) + 1} unit "
-                        f"intervals before the last bit's sampling instant")
-    boundaries = middles[first:first + bits + 1]
-    locks = smooth[first + 1:first + bits + 1] + shift_ui * ui
-    return Plan(boundaries, locks, ui, jitter)
+    # measured crossings at every bit change, against the planned ones
+    changes = np.flatnonzero(np.diff(bits)) + 1
+    if len(changes) == 0:
+        raise LaneError("the transmitter sent no bit change")
+    residuals = []
+    for index in changes:
+        planned = starts[index]
+        near = (time >= planned - ui / 2) & (time <= planned + ui / 2)
+        found = wave.crossings(time[near], differential[near], 0.0, "both")
+        if len(found) != 1:
+            raise LaneError(f"{len(found)} crossings near the bit change at {planned:g} s")
+        residuals.append(found[0] - planned)
+    residuals = np.array(residuals)
+    offset = float(np.mean(residuals))
+    return Launch(bits, starts + offset, ui, offset,
+                  float(np.sqrt(np.mean((residuals - offset) ** 2))),
+                  float(residuals.max() - residuals.min()))

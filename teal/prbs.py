@@ -105,16 +105,9 @@ def _source_lines(name, node, reference, points):
 
 
 def pwl_sources(bits, period, start, edge=30e-12, names=("vdp", "vdn"),
-                nodes=("dp", "dn"), reference="0", low=0.0, high=1.0, boundaries=None):
-    """ngspice lines for the complementary dp and dn data sources.
-
-    With boundaries, bit k runs from boundaries[k] to boundaries[k + 1] and
-    period and start are not used.
-    """
-    if boundaries is None:
-        true_points = pwl_points(bits, period, start, edge, low, high)
-    else:
-        true_points = pwl_points_at(bits, boundaries, edge, low, high)
+                nodes=("dp", "dn"), reference="0", low=0.0, high=1.0):
+    """ngspice lines for the complementary dp and dn data sources."""
+    true_points = pwl_points(bits, period, start, edge, low, high)
     complement = [(time, low + high - volts) for time, volts in true_points]
     lines = _source_lines(names[0], nodes[0], reference, true_points)
     lines += _source_lines(names[1], nodes[1], reference, complement)
@@ -141,26 +134,17 @@ def read_times(path):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="PRBS7 PWL sources for dp and dn")
     parser.add_argument("--bits", type=int, required=True, help="number of bits")
-    parser.add_argument("--ui-ns", type=float, help="bit period in ns")
-    parser.add_argument("--boundaries", help="file of bits + 1 boundary times in s, one a line, "
-                        "in place of --ui-ns and --start-ns")
+    parser.add_argument("--ui-ns", type=float, required=True, help="bit period in ns")
     parser.add_argument("--start-ns", type=float, default=0.0, help="first bit boundary in ns")
     parser.add_argument("--seed", type=lambda text: int(text, 0), default=0x7F,
                         help="register start state, 1 to 127 (0x.. allowed)")
     parser.add_argument("--edge-ps", type=float, default=30.0, help="20 to 80 %% edge in ps")
     parser.add_argument("--sent", help="also write the bits to this file as 0 and 1")
     options = parser.parse_args(arguments)
-    if (options.ui_ns is None) == (options.boundaries is None):
-        parser.error("give exactly one of --ui-ns and --boundaries")
     try:
         bits = prbs7(options.bits, seed=options.seed)
-        if options.boundaries:
-            boundaries = read_times(options.boundaries)
-            text = pwl_sources(bits, None, None, edge=options.edge_ps * 1e-12,
-                               boundaries=boundaries)
-        else:
-            text = pwl_sources(bits, options.ui_ns * 1e-9, options.start_ns * 1e-9,
-                               edge=options.edge_ps * 1e-12)
+        text = pwl_sources(bits, options.ui_ns * 1e-9, options.start_ns * 1e-9,
+                           edge=options.edge_ps * 1e-12)
     except (PrbsError, OSError) as error:
         parser.error(str(error))
     if options.sent:

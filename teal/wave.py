@@ -130,14 +130,3 @@ def sample(time, signal, instants):
     return np.interp(instants, time, signal)
 
 
-def average(time, signal, start, stop):
-    """Time average of signal from start to stop, trapezoidal, ends interpolated."""
-    time, signal = _checked(time, signal)
-    if not stop > start:
-        raise WaveError("the averaging window must have stop after start")
-    if start < time[0] or stop > time[-1]:
-        raise WaveError(f"window {start:g} to {stop:g} s lies outside {time[0]:g} to {time[-1]:g} s")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate([[start], time[inside], [stop]])
-    value = np.interp(grid, time, signal)
-    return float(np.sum(0.5 * (value[1:] + value[:-1]) * np.diff(grid)) / (stop - start))

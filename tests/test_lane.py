@@ -460,83 +460,128 @@ def test_eye_offset_and_energy_commands(tmp_path):
         assert done.returncode == 2 and done.stdout == ""
 
 
-# transmitter on the calibration run's sampling instants
+# transmitter launched from the I clock
 
-def chirped_instants(count=700, ui=100e-12, start=1e-9, drift=2e-5, wander=3e-12, duty=1e-12):
-    index = np.arange(count)
-    clean = start + index * ui * (1 + drift * index / count)
-    duty_part = np.where(index % 2 == 0, duty / 2, -duty / 2)
-    return clean + duty_part, clean + duty_part + wander * np.sin(2 * np.pi * index / 127)
+UI = 100e-12
+RAMP = 50e-12
 
 
-def test_smoothing_keeps_the_drift_and_duty_but_not_the_pattern_wander():
-    truth, measured = chirped_instants()
-    smooth, wander = lane.smoothed_instants(measured)
-    assert np.abs(smooth - truth)[64:-64].max() < 0.05e-12
-    assert wander == pytest.approx(3e-12 / np.sqrt(2), rel=0.05)
-    # a drift twice as large is followed too, not flattened
-    truth, measured = chirped_instants(drift=4e-5)
-    assert np.abs(lane.smoothed_instants(measured)[0] - truth)[64:-64].max() < 0.05e-12
+def launched_wave(bits, starts, idle_until=None):
+    """Differential transmitter output, +-1, with RAMP edges centred on the starts."""
+    times = [0.0]
+    levels = [0.0]
+    level = 0.0
+    for bit, start in zip(bits, starts):
+        target = 1.0 if bit else -1.0
+        if target != level:
+            times += [start - RAMP / 2, start + RAMP / 2]
+            levels += [level, target]
+            level = target
+    times.append(starts[-1] + 2 * UI)
+    levels.append(level)
+    time = np.arange(0.0, starts[-1] + 2 * UI, 1e-12)
+    return time, np.interp(time, times, levels)
 
 
-def test_plan_places_bit_centres_on_the_instants():
-    truth, measured = chirped_instants()
-    delay = 80e-12
-    plan = lane.transmitter_plan(measured, delay, 3e-9, 400)
-    assert len(plan.boundaries) == 401 and len(plan.locks) == 400
-    assert plan.boundaries[0] >= 3e-9 and plan.boundaries[0] - 3e-9 < 101e-12
-    centres = (plan.boundaries[:-1] + plan.boundaries[1:]) / 2 + delay
-    assert np.abs(centres - plan.locks)[64:-64].max() < 1.5e-12
-    assert plan.ui == pytest.approx(100e-12 * (1 + 2e-5 * 0.5), rel=2e-5)
-    # a later transmitter moves the boundaries and the lock points together
-    later = lane.transmitter_plan(measured, delay, 3e-9, 400, shift_ui=0.5)
-    centres = (later.boundaries[:-1] + later.boundaries[1:]) / 2 + delay
-    assert np.abs(centres - later.locks)[64:-64].max() < 1.5e-12
-    before = truth[np.searchsorted(truth, later.locks) - 1]
-    assert np.abs(later.locks - before - 0.5 * plan.ui)[64:-64].max() < 1e-12
+def test_transmitted_bits_and_boundaries():
+    edges = 1e-9 + UI * np.arange(300)
+    bits = prbs7(250)
+    starts = edges[20:270] + 30e-12
+    time, wave_values = launched_wave(bits, starts)
+    launch = lane.transmitted(time, wave_values, edges, 30e-12)
+    assert np.array_equal(launch.bits[:250], bits)
+    assert np.abs(launch.boundaries[:250] - starts).max() < 0.1e-12
+    assert launch.ui == pytest.approx(UI, rel=1e-9)
+    assert abs(launch.offset) < 0.05e-12 and launch.jitter < 0.05e-12
 
 
-def test_plan_needs_a_long_enough_calibration():
-    _, measured = chirped_instants(count=300)
+def test_transmitted_offset_sign_and_jitter():
+    edges = 1e-9 + UI * np.arange(300)
+    bits = prbs7(250)
+    # launched 3 ps late, with every other start 2 ps further out
+    wobble = np.where(np.arange(250) % 2 == 0, 2e-12, -2e-12)
+    starts = edges[20:270] + 30e-12 + 3e-12 + wobble
+    time, wave_values = launched_wave(bits, starts)
+    launch = lane.transmitted(time, wave_values, edges, 30e-12)
+    changes = np.flatnonzero(np.diff(bits)) + 1
+    assert launch.offset == pytest.approx(3e-12 + wobble[changes].mean(), abs=0.05e-12)
+    assert launch.jitter == pytest.approx(np.std(wobble[changes]), rel=0.05)
+    assert launch.spread == pytest.approx(4e-12, abs=0.05e-12)
+    # a delay given twice too long reads the next bit's middle, 30 ps early
+    doubled = lane.transmitted(time, wave_values, edges, 60e-12)
+    assert doubled.offset == pytest.approx(launch.offset - 30e-12, abs=0.1e-12)
+
+
+def test_transmitted_rejects_bad_input():
+    edges = 1e-9 + UI * np.arange(300)
+    bits = prbs7(250)
+    starts = edges[20:270] + 30e-12
+    time, wave_values = launched_wave(bits, starts)
     with pytest.raises(lane.LaneError):
-        lane.transmitter_plan(measured, 80e-12, 3e-9, 290)
+        lane.transmitted(time, np.zeros_like(time), edges, 30e-12)
+    # back at the idle level half way
+    gapped = wave_values.copy()
+    gapped[(time > 15e-9) & (time < 15.5e-9)] = 0.0
     with pytest.raises(lane.LaneError):
-        lane.smoothed_instants(measured[::-1])
+        lane.transmitted(time, gapped, edges, 30e-12)
+    # no bit change
+    time, flat = launched_wave(np.ones(250, dtype=np.uint8), starts)
     with pytest.raises(lane.LaneError):
-        lane.smoothed_instants(measured[:200])
+        lane.transmitted(time, flat, edges, 30e-12)
+    with pytest.raises(lane.LaneError):
+        lane.transmitted(time, wave_values, edges[::-1], 30e-12)
+    with pytest.raises(lane.LaneError):
+        lane.transmitted(time, wave_values, edges[:2], 30e-12)
 
 
-def test_track_and_offset_commands(tmp_path):
+def test_transmitted_and_offset_commands(tmp_path):
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not installed")
+    from teal import prbs
     period = 200e-12
-    lines = ["track check", f"vclk clk 0 sin(0 0.3 {1 / period:.9g} 0)",
-             "rload clk 0 1k", f".tran 1p 70n 0 2p", ".end", ""]
+    bits = prbs.prbs7(300)
+    # each bit starts 150 ps after a clock crossing, the first after the one at 6 ns
+    points = prbs.pwl_points(bits, period / 2, 6e-9 + 150e-12, low=-1.0, high=1.0)
+    pwl = " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
+    lines = ["transmitted check", f"vclk clk 0 sin(0 0.3 {1 / period:.9g} 0)",
+             "rload clk 0 1k", f"vtx tx 0 pwl(0 0 {pwl})", "rtx tx 0 1k",
+             ".tran 1p 35n 0 1p", ".end", ""]
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     (tmp_path / "clk.cir").write_text("\n".join(lines))
     subprocess.run(["ngspice", "-b", "-r", "clk.raw", "clk.cir"], cwd=tmp_path,
                    check=True, capture_output=True, timeout=60)
     raw_file = str(tmp_path / "clk.raw")
-    boundaries, locks = tmp_path / "boundaries.txt", tmp_path / "locks.txt"
+    sent, boundaries, locks = (tmp_path / name for name in ("sent.txt", "boundaries.txt", "locks.txt"))
 
     def run(*arguments):
         return subprocess.run([sys.executable, "-m", "teal.cli", *arguments],
                               capture_output=True, text=True)
 
-    done = run("track", "--raw", raw_file, "--vector", "clk", "--start", "5e-9",
-               "--delay", "150e-12", "--tx-start", "6e-9", "--bits", "400",
-               "--boundaries", str(boundaries), "--locks", str(locks))
+    common = ["--raw", raw_file, "--vector", "tx", "--clock", "clk", "--start", "5e-9",
+              "--sent", str(sent), "--boundaries", str(boundaries), "--locks", str(locks)]
+    done = run("transmitted", *common, "--delay", "150e-12", "--lock-delay", "250e-12",
+               "--min-bits", "250")
     assert done.returncode == 0, done.stderr
     figures = {name: float(value) for name, value in
                (line.split(" = ") for line in done.stdout.splitlines())}
     assert figures["ui_s"] == pytest.approx(100e-12, rel=1e-4)
-    assert figures["wander_ps"] < 0.2
+    assert abs(figures["launch_offset_ps"]) < 0.2 and figures["launch_jitter_ps"] < 0.2
+    received = sent.read_text().strip()
+    assert received == "".join(map(str, bits))[:len(received)] and len(received) >= 250
     edges = np.array([float(line) for line in boundaries.read_text().split()])
     lock = np.array([float(line) for line in locks.read_text().split()])
-    assert len(edges) == 401 and len(lock) == 400
-    # the sine crosses zero every 100 ps from 0; bit centres arrive there after the delay
+    assert edges[0] == pytest.approx(6.15e-9, abs=0.2e-12)
+    assert np.allclose(lock - edges, 250e-12)
+    # the lock points sit 400 ps after a crossing, on the crossings
     assert np.allclose(lock / 100e-12, np.round(lock / 100e-12), atol=0.01)
-    assert np.allclose((edges[:-1] + edges[1:]) / 2 + 150e-12, lock, atol=0.5e-12)
+
+    # a transmitter that never starts, or a missing raw file, fails
+    assert run("transmitted", *common[:3], "clk", *common[4:], "--delay", "150e-12",
+               "--lock-delay", "250e-12").returncode == 2
+    assert run("transmitted", "--raw", str(tmp_path / "none.raw"), *common[2:], "--delay",
+               "150e-12", "--lock-delay", "250e-12").returncode == 2
+    assert run("transmitted", *common, "--delay", "150e-12", "--lock-delay", "250e-12",
+               "--min-bits", "400").returncode == 2
 
     done = run("offset", "--raw", raw_file, "--vector", "clk", "--locks", str(locks),
                "--ui", "100e-12", "--start", "8e-9", "--stop", "40e-9")
@@ -552,9 +597,6 @@ def test_track_and_offset_commands(tmp_path):
     assert offset == pytest.approx(0.25, abs=0.01)
 
     # too short a run, a garbled lock file, or both lock forms fail
-    assert run("track", "--raw", raw_file, "--vector", "clk", "--start", "5e-9",
-               "--delay", "150e-12", "--tx-start", "6e-9", "--bits", "700",
-               "--boundaries", str(boundaries), "--locks", str(locks)).returncode == 2
     early.write_text("1e-9\nsoon\n")
     assert run("offset", "--raw", raw_file, "--vector", "clk", "--locks", str(early),
                "--ui", "100e-12").returncode == 2

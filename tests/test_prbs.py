@@ -167,8 +167,7 @@ def test_command_line_writes_the_sent_bits(tmp_path, capsys):
 def test_bits_of_their_own_lengths_cross_at_their_boundaries():
     bits = [1, 0, 1, 1, 0]
     boundaries = [1e-9, 1.1e-9, 1.25e-9, 1.33e-9, 1.5e-9, 1.6e-9]
-    sources = parse_sources(prbs.pwl_sources(bits, None, None, boundaries=boundaries))
-    time, volts = sources["vdp"]
+    time, volts = (np.array(column) for column in zip(*prbs.pwl_points_at(bits, boundaries)))
     assert crossing(time, volts, 0.5, 1.05e-9) == pytest.approx(1.1e-9, abs=0.1e-12)
     assert crossing(time, volts, 0.5, 1.15e-9) == pytest.approx(1.25e-9, abs=0.1e-12)
     assert crossing(time, volts, 0.5, 1.3e-9) == pytest.approx(1.5e-9, abs=0.1e-12)
@@ -176,11 +175,10 @@ def test_bits_of_their_own_lengths_cross_at_their_boundaries():
     assert np.array_equal(np.interp(centres, time, volts), np.array(bits, dtype=float))
 
 
-def test_equal_boundaries_give_the_fixed_period_source():
+def test_equal_boundaries_give_the_fixed_period_points():
     bits = prbs.prbs7(30, seed=0x33)
     boundaries = [0.4e-9 + index * 100e-12 for index in range(31)]
-    assert prbs.pwl_sources(bits, None, None, boundaries=boundaries) == \
-        prbs.pwl_sources(bits, 100e-12, 0.4e-9)
+    assert prbs.pwl_points_at(bits, boundaries) == prbs.pwl_points(bits, 100e-12, 0.4e-9)
 
 
 @pytest.mark.parametrize("boundaries", [
@@ -190,17 +188,4 @@ def test_equal_boundaries_give_the_fixed_period_source():
 ])
 def test_bad_boundaries_raise(boundaries):
     with pytest.raises(prbs.PrbsError):
-        prbs.pwl_sources([1, 0, 1], None, None, boundaries=boundaries)
-
-
-def test_command_line_reads_boundaries(tmp_path):
-    path = tmp_path / "boundaries.txt"
-    boundaries = [1e-9 + index * 101e-12 for index in range(11)]
-    path.write_text("".join(f"{time!r}\n" for time in boundaries))
-    result = run_module("--bits", "10", "--boundaries", str(path))
-    assert result.returncode == 0, result.stderr
-    assert result.stdout == prbs.pwl_sources(prbs.prbs7(10), None, None, boundaries=boundaries)
-
-    path.write_text("1e-9\nlate\n")
-    assert run_module("--bits", "1", "--boundaries", str(path)).returncode != 0
-    assert run_module("--bits", "10", "--ui-ns", "0.1", "--boundaries", str(path)).returncode != 0
+        prbs.pwl_points_at([1, 0, 1], boundaries)
