@@ -4,4 +4,8 @@ xcore ip in qp qn band4 band3 band2 band1 band0 itune vbn vcc vdd vss vco_core
 xdac fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 itune vbm vcc vdd vss vco_dac
 xbufi ip in ckip ckin vbn vcc vss clk_buf
 xbufq qp qn ckqp ckqn vbn vcc vss clk_buf
+
+* The slice hangs two edge latches and the first divider on I alone, so Q gets
+* their load as MIMs
+xloadq ckqp ckqn vss clk_load
 .ends clocking
