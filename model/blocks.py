@@ -170,14 +170,19 @@ def check_order(points):
 
 
 def assemble(corner, frequency, transfer, noise_mv, setup_ps, hold_ps, points, ring, pushing,
-             source=params.SOURCES[0]):
-    """Parameter set of one corner; ring and pushing are dictionaries of measured figures."""
+             clock, source=params.SOURCES[0]):
+    """Parameter set of one corner; ring, pushing and clock are dictionaries of measured figures.
+
+    The bathtub is taken about the lock point of ideal quadrature clocks, so the offsets the
+    loop measures, which hold the clocks' own skew, are read from it once.
+    """
     pulse = pulse_from_transfer(frequency, transfer)
     width, delay = aperture_ps(setup_ps, hold_ps)
     sampled = pulse.smoothed(width)
     offsets = params.sampler_offsets_mv()
-    lock = eye.lock_ps(sampled, params.UI_PS, offsets[2:])
-    table = eye.bathtub(sampled, params.UI_PS, noise_mv, params.RJ_UI_RMS, offsets[:2], lock)
+    centre = eye.lock_ps(sampled, params.UI_PS, offsets[2:])
+    lock = eye.lock_ps(sampled, params.UI_PS, offsets[2:], clock["iq_phase_deg"])
+    table = eye.bathtub(sampled, params.UI_PS, noise_mv, params.RJ_UI_RMS, offsets[:2], centre)
     return {
         "corner": corner,
         "source": source,
@@ -199,6 +204,8 @@ def assemble(corner, frequency, transfer, noise_mv, setup_ps, hold_ps, points, r
                 pushing["step_mv"]),
             "ripple_mv": params.RIPPLE_MV,
             "ripple_mhz": params.RIPPLE_MHZ,
+            "iq_phase_deg": clock["iq_phase_deg"],
+            "i_duty_error": clock["i_duty_error"],
         },
         "bathtub": [[offset, log_ber] for offset, log_ber in table],
     }
@@ -224,6 +231,10 @@ def main(arguments=None):
     parser.add_argument("--pushing-low-ghz", type=float, required=True)
     parser.add_argument("--pushing-high-ghz", type=float, required=True)
     parser.add_argument("--pushing-step-mv", type=float, required=True)
+    parser.add_argument("--iq-phase-deg", type=float, required=True,
+                        help="lag of Q behind I at the sampler clock pins")
+    parser.add_argument("--i-duty-error", type=float, required=True,
+                        help="high time of I as a fraction of its period, less one half")
     parser.add_argument("--out", required=True)
     options = parser.parse_args(arguments)
 
@@ -235,8 +246,10 @@ def main(arguments=None):
                 "temp_c": options.temp}
         pushing = {"low_ghz": options.pushing_low_ghz, "high_ghz": options.pushing_high_ghz,
                    "nominal_ghz": options.ring_ghz, "step_mv": options.pushing_step_mv}
+        clock = {"iq_phase_deg": options.iq_phase_deg, "i_duty_error": options.i_duty_error}
+        params.check_clock(clock)
         values = assemble(options.corner, frequency, transfer, options.noise_mv,
-                          options.setup_ps, options.hold_ps, points, ring, pushing)
+                          options.setup_ps, options.hold_ps, points, ring, pushing, clock)
         params.save(options.out, values)
     except ModelError as error:
         print(f"model.blocks: {error}", file=sys.stderr)
@@ -250,6 +263,8 @@ def main(arguments=None):
         ("aperture_delay_ps", values["sampler"]["delay_ps"]),
         ("osc_pushing_ppm_mv", oscillator["pushing_ppm_per_mv"]),
         ("phase_noise_dbc_hz_1mhz", oscillator["phase_noise_dbc_hz_1mhz"]),
+        ("iq_phase_deg", oscillator["iq_phase_deg"]),
+        ("i_duty_error", oscillator["i_duty_error"]),
         ("map_points", len(points)),
     ]
     eye.print_figures(figures)

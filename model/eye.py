@@ -227,13 +227,18 @@ def crossing_times(pulse, ui_ps, thresholds_mv=(0.0,)):
     return np.array(times)
 
 
-def lock_ps(pulse, ui_ps, edge_offsets_mv=(0.0, 0.0)):
+def lock_ps(pulse, ui_ps, edge_offsets_mv=(0.0, 0.0), iq_phase_deg=90.0):
     """Data sampling time at which early and late votes of the edge samplers balance.
 
     A bang-bang loop settles where half the crossings come before the edge sample, so
-    the edge samplers sit on the median crossing and the data samplers half a UI earlier.
+    the edge samplers sit on the median crossing. The data samplers sit one I-to-Q phase
+    earlier: a half-rate clock period is 2 UI, so a phase of p degrees is p / 180 UI and
+    quadrature clocks give half a UI.
     """
-    return float(np.median(crossing_times(pulse, ui_ps, edge_offsets_mv))) - ui_ps / 2
+    if not 0.0 < iq_phase_deg < 180.0:
+        raise ModelError(f"an I-to-Q phase of {iq_phase_deg} degrees does not put Q behind I")
+    median = float(np.median(crossing_times(pulse, ui_ps, edge_offsets_mv)))
+    return median - iq_phase_deg / 180.0 * ui_ps
 
 
 # statistical eye

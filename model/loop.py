@@ -20,9 +20,11 @@ identical digits repeat the bit before them. The sampler input is the superposit
 one-UI pulse response, +pulse for a one and -pulse for a zero, plus Gaussian noise of
 noise_mv_rms and each sampler's own offset.
 
-Samplers. One oscillator period T starting at s gives data samples at s (I) and s + T/2 (Ib)
-and edge samples at s + T/4 (Q) and s + 3T/4 (Qb). Sixteen periods make one lane_clk cycle of
-32 data and 32 edge bits, bit 0 oldest.
+Samplers. One oscillator period T starting at s gives data samples at s (I) and
+s + (1/2 + e) T (Ib), e being the measured duty error of I, and edge samples at s + p T / 360 (Q)
+and s + (p / 360 + 1/2) T (Qb), p being the measured lag of Q behind I at the sampler clock pins.
+Quadrature clocks with no duty error put them at s, s + T/2, s + T/4 and s + 3T/4. Sixteen
+periods make one lane_clk cycle of 32 data and 32 edge bits, bit 0 oldest.
 
 Phase error. The centre of a received bit is where the data sampler sits when the edge
 samplers sit on the mean crossings: half a UI before the crossing of an isolated
@@ -109,6 +111,13 @@ def check_params(params, where="parameters"):
             raise ParamsError(f"{where}: no oscillator.{key}")
     for key in ("phase_noise_dbc_hz_1mhz", "pushing_ppm_per_mv", "ripple_mv", "ripple_mhz"):
         _number(oscillator[key], f"oscillator.{key}")
+    for key in ("iq_phase_deg", "i_duty_error"):
+        if key not in oscillator:
+            raise ParamsError(f"{where}: no oscillator.{key}")
+    if not 0.0 < _number(oscillator["iq_phase_deg"], "oscillator.iq_phase_deg") < 180.0:
+        raise ParamsError(f"{where}: oscillator.iq_phase_deg must put Q 0 to 180 degrees behind I")
+    if not abs(_number(oscillator["i_duty_error"], "oscillator.i_duty_error")) < 0.25:
+        raise ParamsError(f"{where}: oscillator.i_duty_error must stay within a quarter period")
     points = oscillator["points"]
     if not isinstance(points, list) or len(points) < 4:
         raise ParamsError(f"{where}: oscillator.points needs at least two codes in two bands")
@@ -303,6 +312,8 @@ class Lane:
         self.random = np.random.default_rng(seed)
         self.silent = silent
         self.ui_ps = params["ui_ps"]
+        self.edge_fraction = params["oscillator"]["iq_phase_deg"] / 360.0
+        self.falling_fraction = 0.5 + params["oscillator"]["i_duty_error"]
 
     def cycle(self, band, fine):
         """One lane_clk cycle at the given codes. Returns the start of the cycle, its length,
@@ -313,9 +324,9 @@ class Lane:
         data_times = np.empty(32)
         edge_times = np.empty(32)
         data_times[0::2] = starts
-        data_times[1::2] = starts + lengths / 2
-        edge_times[0::2] = starts + lengths / 4
-        edge_times[1::2] = starts + 3 * lengths / 4
+        data_times[1::2] = starts + self.falling_fraction * lengths
+        edge_times[0::2] = starts + self.edge_fraction * lengths
+        edge_times[1::2] = starts + (self.edge_fraction + 0.5) * lengths
         if self.silent:
             data_mv = np.zeros(32)
             edge_mv = np.zeros(32)
@@ -334,6 +345,7 @@ class Lane:
             "edge": int((edge_bits * weights).sum()),
             "data_bits": data_bits,
             "data_times": data_times,
+            "edge_times": edge_times,
         }
 
 

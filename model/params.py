@@ -91,6 +91,7 @@ def check(values):
         _number(_section(oscillator, name), f"oscillator.{name}")
     for name in ("ripple_mv", "ripple_mhz"):
         _number(_section(oscillator, name), f"oscillator.{name}", positive=True)
+    check_clock(oscillator)
 
     table = _section(values, "bathtub")
     if not isinstance(table, list) or len(table) < 3:
@@ -107,6 +108,17 @@ def check(values):
             raise ModelError(f"bathtub log10 BER {log_ber} is above 0")
         previous = offset
     return values
+
+
+def check_clock(oscillator):
+    """Q must lag I by 0 to 180 degrees, and I must be high for a quarter to three quarters of
+    its period, or the samplers are not where the loop expects them."""
+    phase = _number(_section(oscillator, "iq_phase_deg"), "oscillator.iq_phase_deg")
+    if not 0.0 < phase < 180.0:
+        raise ModelError(f"oscillator.iq_phase_deg {phase} does not put Q behind I")
+    duty = _number(_section(oscillator, "i_duty_error"), "oscillator.i_duty_error")
+    if abs(duty) >= 0.25:
+        raise ModelError(f"oscillator.i_duty_error {duty} is a quarter period or more")
 
 
 def load(path):

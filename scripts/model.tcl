@@ -260,7 +260,8 @@ proc model::front_run {starts} {
 # 2. One oscillator point. The bias nets are held at the values the bias block takes in the
 # front end's joint operating point, because the ring's operating point does not converge with
 # the bias block in the deck. A 5 fC pulse into one ring node starts the ring, and the period
-# is taken over five periods after 2.2 ns.
+# is taken over five periods after 2.2 ns. The I and Q clocks at the sampler pins go to
+# model_NAME_clock.txt for the I-to-Q phase and duty.
 proc model::oscillator_point {name bias band fine {vcc vcc}} {
     set body "[model::supplies $vcc 0][model::bias_sources $bias {vbn vbm}]"
     append body "[model::code_sources $band $fine][model::clocking $vcc]"
@@ -269,9 +270,10 @@ proc model::oscillator_point {name bias band fine {vcc vcc}} {
     foreach device {xq9 xq12} {
         lappend devices "@q.xclk.xcore.$device.qnpn13g2\[ic\]"
     }
-    append body ".save v(cki_p) v(cki_n) v(xclk.ip) [join $devices]\n"
+    append body ".save v(cki_p) v(cki_n) v(ckq_p) v(ckq_n) v(xclk.ip) [join $devices]\n"
     append body ".tran 2p 4.4n 0 5p\n.control\noption sparse\nrun\n"
-    append body "let ckd = v(cki_p) - v(cki_n)\n"
+    append body "let ckd = v(cki_p) - v(cki_n)\nlet ckq = v(ckq_p) - v(ckq_n)\n"
+    append body "set wr_singlescale\nset wr_vecnames\nwrdata model_${name}_clock.txt ckd ckq\n"
     append body "meas tran ta when ckd=0 rise=1 td=2.2n\nmeas tran tb when ckd=0 rise=6 td=2.2n\n"
     append body "meas tran high max v(xclk.ip) from=2.2n to=4.4n\n"
     append body "meas tran low min v(xclk.ip) from=2.2n to=4.4n\n"
@@ -465,6 +467,15 @@ proc model::aperture {bias} {
     return [list $setup $hold]
 }
 
+# I-to-Q phase and I duty error of an oscillator point, from the same crossings as its period
+proc model::quadrature {name} {
+    set table [file join $bench::dir model_${name}_clock.txt]
+    if {![file exists $table]} {
+        bench::fail "oscillator point $name wrote no clock table"
+    }
+    return [bench::figures [model::python teal.quadrature $table --settle-ns 2.2]]
+}
+
 proc model::python {module args} {
     variable root
     set ::env(PYTHONPATH) $root
@@ -492,6 +503,7 @@ proc model::run {{loop 1}} {
 
     lassign [model::oscillator_map $held] band code
     set ring [dict get $model::points [list $band $code]]
+    set clock [model::quadrature map_${band}_$code]
 
     # VCC pushing on the same point. The held bias values move as the bias block alone moves
     # between the two supplies.
@@ -519,7 +531,9 @@ proc model::run {{loop 1}} {
                     --ring-current-ma [bench::figure $ring stage_ma] \
                     --ring-swing-v [bench::figure $ring swing_v] --vcc $vcc --temp $temp \
                     --pushing-low-ghz $pushed(low) --pushing-high-ghz $pushed(high) \
-                    --pushing-step-mv $vcc_step_mv --out $params]
+                    --pushing-step-mv $vcc_step_mv \
+                    --iq-phase-deg [bench::figure $clock iq_phase_deg] \
+                    --i-duty-error [bench::figure $clock i_duty_error] --out $params]
     set blocks [bench::figures $output]
     set eyes [bench::figures [model::python model.eye summary --params $params]]
     foreach name {eye_pd_mv eye_prbs_mv pulse_main_mv cursor_m1_mv cursor_p1_mv cursor_p2_mv
@@ -527,7 +541,7 @@ proc model::run {{loop 1}} {
         bench::say $name [bench::figure $eyes $name]
     }
     foreach name {noise_mv_rms rj_ui_rms sampler_offset_mv aperture_ps aperture_delay_ps
-                  osc_pushing_ppm_mv phase_noise_dbc_hz_1mhz} {
+                  osc_pushing_ppm_mv phase_noise_dbc_hz_1mhz iq_phase_deg i_duty_error} {
         bench::say $name [bench::figure $blocks $name]
     }
     bench::say osc_band $band

@@ -183,6 +183,48 @@ def test_worst_ber_takes_the_worse_side_in_either_order():
 
 # parameter file
 
+# sampling instants
+
+def clean_cycle(phase, duty_error):
+    values = copy.deepcopy(params())
+    values["oscillator"]["phase_noise_dbc_hz_1mhz"] = -300.0
+    values["oscillator"]["iq_phase_deg"] = phase
+    values["oscillator"]["i_duty_error"] = duty_error
+    oscillator = loop.Oscillator(values)
+    lane = loop.Lane(values, quiet_transmitter(), oscillator, silent=True)
+    cycle = lane.cycle(14, 153)
+    return cycle, cycle["length_ps"] / loop.PERIODS_PER_LANE
+
+
+def test_quadrature_clocks_sample_at_quarter_periods():
+    cycle, period = clean_cycle(90.0, 0.0)
+    data, edge = cycle["data_times"], cycle["edge_times"]
+    assert np.allclose(np.diff(data), period / 2)
+    assert np.allclose(edge - data, period / 4)
+
+
+@pytest.mark.parametrize("phase", [86.0, 94.0])
+def test_edge_samples_follow_the_measured_phase(phase):
+    cycle, period = clean_cycle(phase, 0.0)
+    data, edge = cycle["data_times"], cycle["edge_times"]
+    # Q and Qb keep half a period apart, both moved by the phase
+    assert np.allclose(edge[0::2] - data[0::2], phase / 360 * period)
+    assert np.allclose(edge[1::2] - edge[0::2], period / 2)
+    # 86 degrees puts Q 0.022 UI early, 94 degrees as much late, a period being 2 UI
+    moved_ui = (edge[0] - data[0] - period / 4) / (period / 2)
+    assert moved_ui == pytest.approx((phase - 90) / 180, abs=1e-9)
+
+
+@pytest.mark.parametrize("duty_error", [0.02, -0.01])
+def test_ib_data_samples_carry_the_duty_error(duty_error):
+    cycle, period = clean_cycle(90.0, duty_error)
+    data = cycle["data_times"]
+    assert np.allclose(data[1::2] - data[0::2], (0.5 + duty_error) * period)
+    # a 2 % duty error of a 2 UI period moves the Ib samples by 0.04 UI, I stays on its edge
+    assert (data[1] - data[0] - period / 2) / (period / 2) == pytest.approx(2 * duty_error)
+    assert np.allclose(np.diff(data[0::2]), period)
+
+
 def test_missing_parameter_file_fails(tmp_path):
     with pytest.raises(loop.ParamsError):
         loop.load_params(str(tmp_path / "none.json"))
@@ -203,6 +245,11 @@ def test_garbled_parameter_file_fails(tmp_path):
     lambda values: values["oscillator"]["points"].append([0, 0, 6.0]),
     lambda values: values.__setitem__("sampler_offsets_mv", [0.0, 0.0]),
     lambda values: values.__setitem__("noise_mv_rms", float("nan")),
+    lambda values: values["oscillator"].pop("iq_phase_deg"),
+    lambda values: values["oscillator"].pop("i_duty_error"),
+    lambda values: values["oscillator"].__setitem__("iq_phase_deg", -88.0),
+    lambda values: values["oscillator"].__setitem__("iq_phase_deg", "90"),
+    lambda values: values["oscillator"].__setitem__("i_duty_error", 0.5),
 ])
 def test_incomplete_parameter_file_fails(tmp_path, damage):
     values = json.loads(open(PARAMS).read())

@@ -159,7 +159,9 @@ def test_assembled_parameters_round_trip(tmp_path):
     ring = {"ghz": 5.0, "stage_current_a": 1.5e-3, "swing_v": 0.3, "supply_v": 2.5,
             "temp_c": 25.0}
     pushing = {"low_ghz": 5.001, "high_ghz": 4.999, "nominal_ghz": 5.0, "step_mv": 10.0}
-    values = blocks.assemble("typ", frequency, transfer, 1.0, 14.0, -12.0, points, ring, pushing)
+    clock = {"iq_phase_deg": 90.0, "i_duty_error": 0.0}
+    values = blocks.assemble("typ", frequency, transfer, 1.0, 14.0, -12.0, points, ring, pushing,
+                             clock)
     path = tmp_path / "params.json"
     params.save(path, values)
     loaded = params.load(path)
@@ -170,3 +172,31 @@ def test_assembled_parameters_round_trip(tmp_path):
     assert loaded["lock_ps"] == pytest.approx(pulse.peak_ps(), abs=1.0)
     assert eye.ber_estimate(loaded["bathtub"], 0.0) < 1e-100
     assert eye.ber_estimate(loaded["bathtub"], 0.5) > 0.1
+
+
+def test_skewed_clocks_move_the_lock_but_not_the_bathtub():
+    frequency, transfer = delay_line(0.2, 300.0)
+    points = [[0, 128, 6.7], [14, 128, 4.9], [31, 128, 3.7]]
+    ring = {"ghz": 5.0, "stage_current_a": 1.5e-3, "swing_v": 0.3, "supply_v": 2.5,
+            "temp_c": 25.0}
+    pushing = {"low_ghz": 5.001, "high_ghz": 4.999, "nominal_ghz": 5.0, "step_mv": 10.0}
+    found = {}
+    for phase in (90.0, 85.0):
+        clock = {"iq_phase_deg": phase, "i_duty_error": 0.01}
+        found[phase] = blocks.assemble("typ", frequency, transfer, 1.0, 14.0, -12.0, points,
+                                       ring, pushing, clock)
+    # 5 degrees of a 200 ps clock is 2.78 ps, the data samplers sitting that much later
+    assert found[85.0]["lock_ps"] - found[90.0]["lock_ps"] == pytest.approx(2.778, abs=0.01)
+    assert found[85.0]["bathtub"] == found[90.0]["bathtub"]
+    assert found[85.0]["oscillator"]["iq_phase_deg"] == 85.0
+    assert found[85.0]["oscillator"]["i_duty_error"] == 0.01
+
+
+def test_command_needs_the_clock_figures(tmp_path):
+    # argparse stops on a missing required option before any file is read
+    with pytest.raises(SystemExit):
+        blocks.main(["--corner", "typ", "--ac", "x.raw", "--noise-mv", "1", "--setup-ps", "1",
+                     "--hold-ps", "1", "--map", "map.txt", "--ring-ghz", "5",
+                     "--ring-current-ma", "1.5", "--ring-swing-v", "0.3", "--vcc", "2.5",
+                     "--temp", "25", "--pushing-low-ghz", "5", "--pushing-high-ghz", "5",
+                     "--pushing-step-mv", "10", "--i-duty-error", "0", "--out", str(tmp_path / "p.json")])

@@ -127,6 +127,21 @@ def test_lock_moves_with_the_pulse():
     assert eye.lock_ps(late, UI) == pytest.approx(PEAK + 30, abs=0.5)
 
 
+@pytest.mark.parametrize("phase", [86.0, 94.0])
+def test_lock_moves_by_the_i_to_q_skew(phase):
+    # Q lagging by p degrees puts the data samplers p / 180 UI before the crossings, so
+    # 86 degrees samples 0.022 UI late and 94 degrees 0.022 UI early
+    pulse = cursor_pulse({0: 100.0})
+    moved = eye.lock_ps(pulse, UI, iq_phase_deg=phase) - eye.lock_ps(pulse, UI)
+    assert moved == pytest.approx((90.0 - phase) / 180.0 * UI, abs=1e-9)
+
+
+@pytest.mark.parametrize("phase", [0.0, -90.0, 180.0, float("nan")])
+def test_lock_fails_without_q_behind_i(phase):
+    with pytest.raises(ModelError):
+        eye.lock_ps(cursor_pulse({0: 100.0}), UI, iq_phase_deg=phase)
+
+
 def test_lock_follows_a_post_cursor():
     # a positive first post-cursor delays the crossings after a run of equal bits
     lagging = cursor_pulse({0: 100.0, 1: 30.0})
@@ -222,7 +237,8 @@ def write_params(tmp_path, pulse, table):
         "lock_ps": PEAK,
         "oscillator": {"points": [[0, 128, 6.7], [15, 128, 4.9], [31, 128, 3.7]],
                        "phase_noise_dbc_hz_1mhz": -85.0, "pushing_ppm_per_mv": -600.0,
-                       "ripple_mv": 1.0, "ripple_mhz": 10.0},
+                       "ripple_mv": 1.0, "ripple_mhz": 10.0, "iq_phase_deg": 90.0,
+                       "i_duty_error": 0.0},
         "bathtub": [list(row) for row in table],
     }
     path = tmp_path / "params.json"

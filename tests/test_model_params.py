@@ -17,7 +17,8 @@ GOOD = {
     "lock_ps": 400.0,
     "oscillator": {"points": [[0, 128, 6.7], [14, 128, 4.9], [31, 128, 3.7]],
                    "phase_noise_dbc_hz_1mhz": -84.0, "pushing_ppm_per_mv": -650.0,
-                   "ripple_mv": 1.0, "ripple_mhz": 10.0},
+                   "ripple_mv": 1.0, "ripple_mhz": 10.0, "iq_phase_deg": 89.4,
+                   "i_duty_error": 0.002},
     "bathtub": [[-0.5, -0.6], [0.0, -30.0], [0.5, -0.6]],
 }
 
@@ -42,6 +43,12 @@ def broken(change):
     lambda v: v.pop("pulse"),
     lambda v: v.pop("bathtub"),
     lambda v: v["oscillator"].pop("pushing_ppm_per_mv"),
+    lambda v: v["oscillator"].pop("iq_phase_deg"),
+    lambda v: v["oscillator"].pop("i_duty_error"),
+    lambda v: v["oscillator"].update(iq_phase_deg=-90.0),
+    lambda v: v["oscillator"].update(iq_phase_deg="90"),
+    lambda v: v["oscillator"].update(i_duty_error=0.3),
+    lambda v: v["oscillator"].update(i_duty_error=float("nan")),
     lambda v: v.update(source="model"),
     lambda v: v.update(ui_ps=0),
     lambda v: v.update(noise_mv_rms="1.2"),

@@ -1,6 +1,7 @@
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -269,3 +270,27 @@ def test_front_end_fails_when_no_start_converges(tmp_path):
     assert result.returncode != 0
     assert "no start gave an operating point" in result.stderr
     assert result.stderr.count("Error: no operating point") == 6
+
+
+def test_quadrature_reads_the_clock_table_of_a_point(tmp_path):
+    period = 200e-12
+    lines = ["time ckd ckq"]
+    for step in range(4400):
+        time = step * 1e-12
+        lines.append(f"{time:.6e} {np.sin(2 * np.pi * time / period):.6f} "
+                     f"{np.sin(2 * np.pi * time / period - np.radians(88.0)):.6f}")
+    (tmp_path / "model_map_14_128_clock.txt").write_text("\n".join(lines) + "\n")
+    result = tcl(tmp_path, """
+set figures [model::quadrature map_14_128]
+puts "[dict get $figures iq_phase_deg] [dict get $figures i_duty_error]"
+""")
+    assert result.returncode == 0, result.stderr
+    phase, duty_error = map(float, result.stdout.split())
+    assert phase == pytest.approx(88.0, abs=0.05)
+    assert duty_error == pytest.approx(0.0, abs=1e-3)
+
+
+def test_quadrature_fails_without_the_clock_table(tmp_path):
+    result = tcl(tmp_path, "model::quadrature map_14_128\n")
+    assert result.returncode != 0
+    assert "no clock table" in result.stderr

@@ -21,6 +21,10 @@ POINTS = [
     [31, 0, 3.609], [31, 128, 3.742], [31, 255, 3.879],
 ]
 
+# I-to-Q phase and I duty error at the sampler clock pins, clocking parent at typ with its loads
+IQ_PHASE_DEG = 90.0
+I_DUTY_ERROR = 0.0
+
 
 def hermite(times, knots, values):
     """Catmull-Rom curve through the cursor values."""
@@ -93,6 +97,8 @@ def main():
             "pushing_ppm_per_mv": -680.0,
             "ripple_mv": 0.0,
             "ripple_mhz": 10.0,
+            "iq_phase_deg": IQ_PHASE_DEG,
+            "i_duty_error": I_DUTY_ERROR,
         },
         "bathtub": bathtub(t0_ps, mv, noise_mv),
     }
