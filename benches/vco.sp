@@ -66,7 +66,8 @@ xle0 ndp ndn ckin ckip le0p le0n vbm vcc 0 cml_latch
 xle1 ndp ndn ckip ckin le1p le1n vbm vcc 0 cml_latch
 xdiv ckip ckin dvip dvin dvqp dvqn vbm vcc 0 cml_div2
 
-* loads on clock Q: edge samplers E0 and E1
+* loads on clock Q: edge samplers E0 and E1, with the clocking parent's own
+* matched load (clk_load) standing in for the latches and divider on I
 xse0 ndp ndn ckqp ckqn se0p se0n vbm vcc 0 sampler
 xse1 ndp ndn ckqn ckqp se1p se1n vbm vcc 0 sampler
 
