@@ -267,3 +267,40 @@ on the lane. Where a case is only partly closed, its open part stands in ``signo
      - minor
      - The pulse is one UI of 30 ps edges.
      - ``lane`` figure pulse_peak_mv, 196 mV at typ against 200 mV in the review's run.
+
+Fourth review
+-------------
+
+The fourth review read the trained slice, ran the clocking parent at typ and drove the logic
+around the project's model through mode changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The I clock drives eight clock pairs (D0, D1, both edge latches, the first divider) and
+       the Q clock four (E0, E1), so Q lagged I by 84.8 to 87.1 degrees at the sampler clock
+       pins and the data samplers sat 0.016 to 0.029 UI off the bit centre, which the model,
+       sampling at exact quarter periods, did not see.
+     - major
+     - A matched load on the Q buffer, two 36 fF MIMs in clk_load inside the clocking parent,
+       with no added current. Clocking the first divider from Q would balance six pairs on
+       each phase, but its 2.5 GHz edges then fall a quarter of the 5 GHz period from every
+       stream transition, and the deserialiser bench gave L1 margins of 13 to 20 ps against
+       40 (``doc/notes/clock-iq-balance.md``). The model bench measures the I-to-Q phase and
+       the I duty error on its oscillator run and places the edge samples at that phase and
+       the Ib data samples with that duty error.
+     - Project row vco_iq_phase, now 88 to 92 degrees at the sampler clock pins: the ``vco``
+       bench gave 90.03, 90.03, 90.78 and 90.05 degrees at typ, slow_hot, slow_cold and
+       fast_cold. The ``deser`` bench, whose clocking did not change, kept l1_margin_ps at 62.9
+       to 68.9 and l2_margin_ps at 107.4 to 117.9 with no chain error at every corner. The
+       ``model`` bench prints iq_phase_deg and i_duty_error and carries both into
+       phase_error_ui (89.96 degrees and 0.1925 UI at typ, 89.99 degrees and 0.229 UI at
+       slow_hot); ``tests/test_quadrature.py`` and ``tests/test_loop.py`` hold the
+       measurement and the sample placement.

@@ -21,8 +21,9 @@ POINTS = [
     [31, 0, 3.609], [31, 128, 3.742], [31, 255, 3.879],
 ]
 
-# I-to-Q phase and I duty error at the sampler clock pins, clocking parent at typ with its loads
-IQ_PHASE_DEG = 90.0
+# I-to-Q phase and I duty error at the sampler clock pins, model bench at typ (clocking parent
+# with its loads and the Q clock's matched load); the duty error came out as 2.9e-5
+IQ_PHASE_DEG = 89.96
 I_DUTY_ERROR = 0.0
 
 
@@ -79,7 +80,8 @@ def main():
                  "design bench at typ, the noise is "
                  "its .noise figure at the sampler input, the map points are the vco bench at "
                  "typ, the VCC pushing is the clocking parent at typ (5.034 GHz at 2.49 V, "
-                 "4.966 GHz at 2.51 V). Phase noise and random jitter are assumed. The supply "
+                 "4.966 GHz at 2.51 V). The I-to-Q phase was added later from the model bench at typ. "
+                 "Phase noise and random jitter are assumed. The supply "
                  "ripple is left at zero so that the cases judge the logic; with the measured "
                  "pushing, 1 mV at 10 MHz alone moves the sampling phase by about 0.11 UI, which "
                  "the model bench carries. The bathtub is a peak-distortion estimate made here, "

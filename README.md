@@ -21,7 +21,9 @@ Every figure below comes from the whole local run of `bash .ci/run` on a clean c
 efaaa93 (`signoff run signoff/teal.toml`), except the vco rows. In that run the vco bench at
 slow_cold never finished its operating point at band 0, fine 255, so the bench now solves with
 10 Gohm shunts on every node, and its rows come from `signoff sim signoff/teal.toml vco
---corner C` on the commit that made that change (doc/notes/vco-bench-points.md). The transistor figures are on the schematic with
+--corner C` on the commit that made that change (doc/notes/vco-bench-points.md), and
+vco_iq_phase from vco bench runs on the commit that gave the Q clock its matched load
+(doc/notes/clock-iq-balance.md). The transistor figures are on the schematic with
 estimated wire loads, and every npn13G2 is simulated without self-heating
 (doc/notes/lane-converter-timestep.md). The model rows come from the model bench, whose block
 parameters are simulated at the same corner in the same run. "No figure" marks a run that
@@ -34,7 +36,7 @@ failed, explained in signoff/pending.
 | vco_low (GHz) | ≤ 4.75 | 3.615 | 3.155 | 2.932 | 4.150 | schematic | yes |
 | vco_high (GHz) | ≥ 5.25 | 7.153 | 6.042 | 6.237 | 8.477 | schematic | yes |
 | vco_gap (MHz) | 0 | 0 | 0 | 0 | 0 | schematic | yes |
-| vco_iq_phase (deg, Q lags I) | 80 to 100 | 86.1 | 84.8 | 86.0 | 87.1 | schematic | yes |
+| vco_iq_phase (deg, Q lags I, at the sampler clock pins) | 88 to 92 | 90.03 | 90.03 | 90.78 | 90.05 | schematic | yes |
 | vco_start (ns) | ≤ 2 | 0.70 | 1.17 | 0.57 | 0.40 | schematic | yes |
 | vco_fine_up / down (%) | ≥ 3.0 | 4.76 / 4.69 | 3.48 / 3.45 | 5.88 / 5.67 | 6.70 / 6.42 | schematic | yes |
 | vcc_pushing (ppm/mV) | ±50 | +1.39 | +1.91 | +0.48 | +2.15 | schematic | yes |

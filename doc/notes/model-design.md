@@ -15,7 +15,7 @@ that signoff gives a command bench.
 | Bias block | bias alone, then with the DC currents that the clocking parent, its clock loads, the CTLE and the deserialiser's clock buffers draw | starts for the front end's operating point |
 | Front end | transmitter, channel, pads, rx_term, both CTLE stages, the bias block and the four samplers, clocks parked by two clk_buf with I and Q high | .ac transfer from the transmitter to the sampler input (2000 points, 20 MHz to 40 GHz) with vbn, vbm and vcm of its operating point, then .noise at the sampler input in a deck of its own (1 MHz to 30 GHz, sparse solver) |
 | Oscillator map | clocking parent with its clock loads (four samplers, two cml_latch, cml_div2), 4.4 ns transient a point | frequency at bands 0, 6, 12, 18, 24 and 31 at fine 128, the band nearest 5 GHz and its neighbours at fine 128, and fine 0 and 255 on the nearest |
-| Ring | the map point nearest 5 GHz | stage current (main and cross-coupled tails), swing at a ring node |
+| Ring | the map point nearest 5 GHz | stage current (main and cross-coupled tails), swing at a ring node, and from its I and Q clocks at the sampler pins the lag of Q behind I and the duty error of I |
 | VCC pushing | the same point at VCC - 10 mV and + 10 mV, the bias block solved at each supply | ppm/mV |
 | Sampler aperture | one sampler clocked by a clk_buf from 30 ps edges, its output into a cml_latch, 100 mVppd data steps of 20 ps behind 86 ohm | setup and hold by bisection (8 steps each, 0.3 ps) |
 
@@ -55,8 +55,12 @@ burst, as in the lane.
 | ber | BER read off the bathtub at the loop's worst offset, the worse of both signs |
 
 The lock point is where the edge samplers' early and late votes balance over PRBS7, the median
-data crossing, with the data samplers half a UI before it. The edge samplers' offsets move the
-crossings they see.
+data crossing, with the data samplers one I-to-Q phase before it (p / 180 UI for a lag of p
+degrees, half a UI for quadrature clocks). The edge samplers' offsets move the crossings they
+see. The bathtub is taken about the lock point of quadrature clocks, because the loop's
+measured phase error already holds the clocks' skew. In the loop, E0 samples p / 360 of a period
+after D0, E1 half a period after E0, and D1 at (1/2 + e) of a period for a duty error e of I
+(doc/notes/clock-iq-balance.md).
 
 The statistical eye takes every cursor but the main one as an independent +1 or -1 symbol and
 builds the distribution of their sum on a 0.05 mV grid. Gaussian noise of the .noise figure

@@ -79,7 +79,7 @@ The band ratio at typ is 1.81 at code 0. Over band 14 at typ the fine steps are 
 
 At slow_cold and fast_cold the fine range and band step cover only the bands that were run (2 to 20 and 5 to 15 respectively).
 
-iq_phase_deg is taken at mid code on the band nearest 5 GHz. Over all points it runs from 81.7 to 88.3 degrees, always Q lagging. The corners move the map far less than RC alone would (0.82 to 1.25 of typ), because the reference of the cross-coupled tails is fed from VCC through an rppd and follows VCC, the rppd corner and Vbe. slow_cold runs faster than typ and fast_cold slower.
+iq_phase_deg is taken at mid code on the band nearest 5 GHz. Over all points it runs from 81.7 to 88.3 degrees, always Q lagging. These figures predate the Q clock's matched load, which brings it to 90.0 to 90.8 degrees (doc/notes/clock-iq-balance.md). The corners move the map far less than RC alone would (0.82 to 1.25 of typ), because the reference of the cross-coupled tails is fed from VCC through an rppd and follows VCC, the rppd corner and Vbe. slow_cold runs faster than typ and fast_cold slower.
 
 Plan items that the map does not meet:
 
