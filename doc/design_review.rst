@@ -301,6 +301,6 @@ around the project's model through mode changes.
        fast_cold. The ``deser`` bench, whose clocking did not change, kept l1_margin_ps at 62.9
        to 68.9 and l2_margin_ps at 107.4 to 117.9 with no chain error at every corner. The
        ``model`` bench prints iq_phase_deg and i_duty_error and carries both into
-       phase_error_ui (89.96 degrees and 0.1925 UI at typ, 89.99 degrees and 0.229 UI at
-       slow_hot); ``tests/test_quadrature.py`` and ``tests/test_loop.py`` hold the
+       phase_error_ui (89.9 to 90.6 degrees, and 0.190 to 0.193 UI but 0.229 UI at slow_hot,
+       over the four corners); ``tests/test_quadrature.py`` and ``tests/test_loop.py`` hold the
        measurement and the sample placement.

@@ -110,6 +110,8 @@ with exact quarter periods and the unmatched Q load.
 | typ | before | | | 0.1888 | 0.35 | 1.8e-300 | 6.959 |
 | typ | after | 89.96 | 2.9e-5 | 0.1925 | 0.35 | 9.4e-300 | 6.959 |
 | slow_hot | after | 89.99 | 2.4e-6 | 0.229 | 0.30 | 1.9e-94 | 7.394 |
+| slow_cold | after | 90.57 | 1.2e-5 | 0.1901 | 0.30 | 6.2e-277 | 6.959 |
+| fast_cold | after | 89.91 | 4.4e-6 | 0.1922 | 0.35 | 1e-300 | 6.953 |
 
 The rise of 0.004 UI at typ does not come from the clocks. The loop alone (`python3 -m
 model.loop figures`) on the typ parameter file of the run after, with the phase set to exactly
