@@ -175,11 +175,12 @@ proc renamed {values instance path} {
 }
 
 # Whole-slice runs have stalled with the time step collapsing, at a time that moves with any
-# change of the deck, and every 5 ps run at typ stalled once, so the lane takes a 4 ps maximum
-# step. A stalled run is made again once with other shunts, which moves such a stall. Runs have
-# also collapsed exactly at their stop time (the pulse deck at 7, 7.05 and 7.5 ns, not at 8 ns),
-# after every point up to it was solved and written; such a run is kept.
-set step_ps 4
+# change of the deck. A stalled run is made again once with other shunts, which moves such a
+# stall. Runs have also collapsed exactly at their stop time (the pulse deck at 7, 7.05 and
+# 7.5 ns, not at 8 ns), after every point up to it was solved and written; such a run is kept.
+# The lane takes a 5 ps maximum step: at typ it took 18 % fewer points than 4 ps and gave the
+# same errors and eye within 1 mV. The launch jitter grows with the step (1.17 to 1.40 ps rms).
+set step_ps 5
 
 proc stalled {log stop_ns} {
     foreach {match time} [regexp -all -inline {Timestep too small; time = ([-+0-9.eE]+)} $log] {
@@ -276,10 +277,10 @@ set late_ns [expr {$shift_ui * $ui_ns - $arrival_ns}]
 set count [expr {int(ceil((0.001 - $late_ns) / $ui_ns))}]
 set retiming_ps [expr {($late_ns + $count * $ui_ns) * 1000.0}]
 
-# 5. The whole transistor lane. It runs until the compared bits, the deserialiser's latency, the
-# alignment search and the word boundary have passed.
+# 5. The whole transistor lane. It runs until the compared bits, the deserialiser's latency and
+# two words for the alignment search and the word boundary have passed.
 set latency_bits [expr {int(ceil($latency_ns / $ui_ns))}]
-set bits [expr {$count + $latency_bits + $compared_bits + 3 * $word_bits}]
+set bits [expr {$count + $latency_bits + $compared_bits + 2 * $word_bits}]
 set stop_ns [expr {$tx_start_ns + $bits * $ui_ns}]
 set vectors "v(xslice.cki_p) v(xslice.cki_n) v(xslice.ctp) v(xslice.ctn) v(dp) v(dn) v(lane_clk)\
              v(vcc) v(vdd) i(vvcc) i(vvdd)"
