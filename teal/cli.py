@@ -10,6 +10,7 @@ Subcommands:
   soa      HBTs named by the ngspice SOA check in a run log
   lvmax    largest voltage across any sg13_lv device in a transient
   emitter  largest npn13G2 emitter current per emitter in a transient
+  drift    clock phase through a run of identical digits against the traffic before it
 
 Every figure is printed as one `name = value` line on stdout. Any failure
 prints a message on stderr and exits with status 2, and no figure is
@@ -27,7 +28,7 @@ import sys
 
 import numpy as np
 
-from teal import lane, prbs, raw, stress, wave
+from teal import drift, lane, prbs, raw, stress, wave
 
 
 class UsageError(ValueError):
@@ -296,6 +297,23 @@ def run_emitter(args):
     ]
 
 
+def run_drift(args):
+    plot = transient(args.raw)
+    result = drift.from_waves(plot.axis, signal(plot, args.vector, args.minus),
+                              signal(plot, args.data, args.data_minus), args.ui, args.run_bits,
+                              args.fit_bits, args.data_hysteresis)
+    return [
+        ("drift_ui", result.drift_ui),
+        ("wander_ui", result.wander_ui),
+        ("ring_ghz", 1e-9 / result.period),
+        ("period_s", result.period),
+        ("run_start_s", result.run_start),
+        ("run_ui", result.run_ui),
+        ("fit_edges", result.fit_edges),
+        ("run_edges", result.run_edges),
+    ]
+
+
 # arguments
 
 def parser():
@@ -420,6 +438,20 @@ def parser():
     emitter.add_argument("--limit-ma", type=float, default=3.5, help="limit per emitter in mA (3.5)")
     emitter.set_defaults(run=run_emitter)
 
+    drift_command = commands.add_parser("drift", help="clock phase through a run of identical "
+                                        "digits")
+    waveform(drift_command, help_text="I clock at the sampler clock pins, plus side")
+    drift_command.add_argument("--data", required=True, help="sampler input, plus side")
+    drift_command.add_argument("--data-minus", help="sampler input, minus side")
+    drift_command.add_argument("--ui", type=float, required=True, help="transmitter UI (s)")
+    drift_command.add_argument("--run-bits", type=int, required=True,
+                               help="length of the run of identical digits")
+    drift_command.add_argument("--fit-bits", type=int, required=True,
+                               help="UI of traffic before the run that the line is fitted over")
+    drift_command.add_argument("--data-hysteresis", type=float, default=0.02,
+                               help="data crossing band in V (0.02)")
+    drift_command.set_defaults(run=run_drift)
+
     return top
 
 
@@ -428,7 +460,7 @@ def main(argv=None):
     try:
         lines = [format_figure(name, value) for name, value in args.run(args)]
     except (raw.RawError, wave.WaveError, lane.LaneError, stress.StressError,
-            UsageError, OSError) as error:
+            drift.DriftError, UsageError, OSError) as error:
         print(f"teal {args.command}: error: {error}", file=sys.stderr)
         return 2
     print("\n".join(lines))

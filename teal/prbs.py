@@ -36,6 +36,30 @@ def prbs7(count, seed=0x7F):
     return bits
 
 
+def with_run(count, after, length, seed=0x7F):
+    """count bits of PRBS7 with one run of `length` identical digits inserted.
+
+    The run goes in at the first boundary at or after bit `after` where the
+    bits on both sides are equal, and takes the other value, so it is exactly
+    `length` long. The PRBS7 carries on after it where it left off. Returns
+    the bits and the index of the run's first bit.
+    """
+    if isinstance(length, bool) or not isinstance(length, int) or length < 1:
+        raise PrbsError(f"run length must be a positive integer, not {length!r}")
+    if isinstance(after, bool) or not isinstance(after, int) or after < 1:
+        raise PrbsError(f"the run must follow at least one bit, not {after!r}")
+    if isinstance(count, bool) or not isinstance(count, int) or count < after + length + 1:
+        raise PrbsError(f"{count!r} bits do not hold {after} bits, the run and a bit after it")
+    pattern = prbs7(count - length + PERIOD, seed)
+    at = after
+    while pattern[at - 1] != pattern[at]:
+        at += 1
+    if at + length >= count:
+        raise PrbsError(f"{count} bits end before the run at bit {at} does")
+    bits = pattern[:at] + [1 - pattern[at]] * length + pattern[at:count - length]
+    return bits, at
+
+
 def _checked_bits(bits):
     bits = list(bits)
     if not bits:
@@ -149,11 +173,18 @@ def main(arguments=None):
                         help="register start state, 1 to 127 (0x.. allowed)")
     parser.add_argument("--edge-ps", type=float, default=30.0, help="20 to 80 %% edge in ps")
     parser.add_argument("--sent", help="also write the bits to this file as 0 and 1")
+    parser.add_argument("--run", type=int, default=0,
+                        help="insert one run of this many identical digits")
+    parser.add_argument("--run-after", type=int, default=PERIOD,
+                        help="earliest bit of the run (%(default)s, one whole pattern)")
     options = parser.parse_args(arguments)
     if (options.ui_ns is None) == (options.boundaries is None):
         parser.error("give exactly one of --ui-ns and --boundaries")
     try:
-        bits = prbs7(options.bits, seed=options.seed)
+        if options.run:
+            bits, _ = with_run(options.bits, options.run_after, options.run, options.seed)
+        else:
+            bits = prbs7(options.bits, seed=options.seed)
         if options.boundaries:
             boundaries = read_times(options.boundaries)
             text = pwl_sources(bits, None, None, edge=options.edge_ps * 1e-12,

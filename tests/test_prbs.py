@@ -204,3 +204,44 @@ def test_command_line_reads_boundaries(tmp_path):
     path.write_text("1e-9\nlate\n")
     assert run_module("--bits", "1", "--boundaries", str(path)).returncode != 0
     assert run_module("--bits", "10", "--ui-ns", "0.1", "--boundaries", str(path)).returncode != 0
+
+
+def runs_of(bits):
+    lengths = []
+    for index, bit in enumerate(bits):
+        if index and bit == bits[index - 1]:
+            lengths[-1] += 1
+        else:
+            lengths.append(1)
+    return lengths
+
+
+def test_inserted_run_is_exactly_its_length():
+    bits, at = prbs.with_run(360, 254, 72)
+    assert len(bits) == 360
+    assert at >= 254
+    assert bits[at:at + 72] == [bits[at]] * 72
+    assert bits[at - 1] != bits[at] and bits[at + 72] != bits[at]
+    assert max(runs_of(bits)) == 72
+    assert sorted(runs_of(bits))[-2] == 7
+
+
+def test_prbs_carries_on_after_the_run():
+    bits, at = prbs.with_run(360, 254, 72)
+    pattern = prbs.prbs7(360)
+    assert bits[:at] == pattern[:at]
+    assert bits[at + 72:] == pattern[at:360 - 72]
+
+
+@pytest.mark.parametrize("count, after, length", [(100, 127, 72), (300, 0, 72), (300, 127, 0),
+                                                  (300, 127, True)])
+def test_run_that_does_not_fit_raises(count, after, length):
+    with pytest.raises(prbs.PrbsError):
+        prbs.with_run(count, after, length)
+
+
+def test_command_line_inserts_the_run(tmp_path):
+    sent = tmp_path / "sent.txt"
+    run_module("--bits", "360", "--ui-ns", "0.1", "--run", "72", "--run-after", "254",
+               "--sent", str(sent))
+    assert "0" * 72 in sent.read_text() and "0" * 73 not in sent.read_text()
