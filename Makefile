@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLIST := build/netlist/rx_slice.spice
 CELLS := $(wildcard cells/*.spice) $(wildcard top/*.spice)
 
-.PHONY: all netlist test lane-typ lane-shift signoff plots clean logic synth reset-test jtol-sweep crossed
+.PHONY: all netlist test lane-typ lane-shift cid signoff plots clean logic synth reset-test jtol-sweep crossed
 
 all: netlist
 
@@ -31,6 +31,14 @@ lane-typ: netlist
 # move by 0.5 UI and errors must appear
 lane-shift: netlist
 	LANE_SHIFT_UI=0.5 signoff sim signoff/teal.toml lane --corner typ
+
+# ring drift through 72 identical digits at typ and both slow corners
+cid: netlist
+	@failed=""; \
+	for corner in typ slow_hot slow_cold; do \
+	  signoff sim signoff/teal.toml cid --corner $$corner || failed="$$failed $$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "cid: corners that failed:$$failed"; exit 1; fi
 
 signoff: netlist
 	signoff run signoff/teal.toml

@@ -63,8 +63,10 @@ def phase_drift(clock_edges, data_edges, ui, run_bits, fit_bits):
         raise DriftError(f"data crossings begin {(start - data_edges[0]) / ui:.1f} UI before "
                          f"the run, fewer than {fit_bits}")
 
+    # the ring's start-up crossings before the fit window are not judged
+    clock_edges = clock_edges[clock_edges >= fit_start - 4 * ui]
     if len(clock_edges) < 4:
-        raise DriftError(f"{len(clock_edges)} clock crossings, too few")
+        raise DriftError(f"{len(clock_edges)} clock crossings from the fit window on, too few")
     periods = np.diff(clock_edges)
     typical = np.median(periods)
     if np.any(periods < 0.5 * typical) or np.any(periods > 1.5 * typical):

@@ -126,6 +126,14 @@ def test_missing_clock_crossing_fails():
         drift.phase_drift(edges, data_edges(bits), UI, RUN, FIT)
 
 
+def test_start_up_before_the_fit_window_is_ignored():
+    bits, at = traffic()
+    edges = clock_edges(steady_offset(278, at))
+    edges = np.concatenate([[0.01e-9, 0.05e-9], edges[3:]])
+    result = drift.phase_drift(edges, data_edges(bits), UI, RUN, FIT)
+    assert result.drift_ui == pytest.approx(0.0200, abs=2e-4)
+
+
 def test_clock_that_stops_before_the_run_ends_fails():
     bits, at = traffic()
     with pytest.raises(drift.DriftError, match="do not cover"):
