@@ -15,9 +15,9 @@ set step_ps 1
 set search_step_ps 4
 set search_stop_ns 4.4
 set kick_ns 1.5
-set couple_ns 3.0
+set release_ns 3.0
 set tx_start_ns 3.5
-set hold_ns 6.0
+set bias_release_ns 6.0
 
 set dir [bench::setup]
 set includes [bench::includes]
@@ -180,30 +180,35 @@ proc choose_band {bias} {
 # Supplies ramp from zero. Start-up switches hold the bias block and the DAC at the states solved
 # above, scaled with VCC, and the coupling capacitors at vcm. The ring is kicked while vbm is
 # still held: its start moves the drains of every tail on vbm, and their Cgd put vbm 2.4 mV high
-# at typ, which then took over 40 ns to settle through the DAC's gate capacitance. So the
-# coupling capacitors are let go first, the traffic starts, and only then are the bias and DAC
-# nets let go with the ring and its loads already running. The traffic is one PRBS7 pattern to
-# settle, one pattern for the fit, then the run of identical digits and PRBS7 again.
-proc start_switches {held vcm} {
-    global hold_ns couple_ns
+# at typ, which then took over 40 ns to settle through the DAC's gate capacitance. For the same
+# reason the DAC is let go before vbm, since its source nodes run away from their balanced
+# operating point once the ring runs, and the DAC's Cgs then moved vbm 0.2 mV. So the coupling
+# capacitors and the DAC are let go first, the traffic starts, and the bias nets follow with the
+# ring and its loads running. The traffic is 100 bits of PRBS7 to settle, one pattern for the
+# fit, then the run of identical digits and PRBS7 again.
+proc start_switches {bias dac vcm} {
+    global release_ns bias_release_ns
     set vcc [bench::env SIGNOFF_VCC]
     set lines [list ".model swstart sw vt=0.5 vh=0.1 ron=10 roff=1e12" \
-                   ".model swcouple sw vt=0.5 vh=0.1 ron=0.05 roff=1e12" \
-                   "vstart start 0 pwl(0 1 ${hold_ns}n 1 [expr {$hold_ns + 0.1}]n 0)" \
-                   "vcouple couple_on 0 pwl(0 1 ${couple_ns}n 1 [expr {$couple_ns + 0.1}]n 0)"]
+                   ".model swcouple sw vt=0.5 vh=0.1 ron=0.05 roff=1e12"]
+    foreach {control time} [list early $release_ns late $bias_release_ns] {
+        lappend lines "v$control $control 0 pwl(0 1 ${time}n 1 [expr {$time + 0.1}]n 0)"
+    }
     set count 0
-    dict for {name value} $held {
-        incr count
-        lappend lines "bstart$count held$count 0 v = $value * v(vcc) / $vcc" \
-            "sstart$count $name held$count start 0 swstart"
+    foreach {held control} [list $bias late $dac early] {
+        dict for {name value} $held {
+            incr count
+            lappend lines "bstart$count held$count 0 v = $value * v(vcc) / $vcc" \
+                "sstart$count $name held$count $control 0 swstart"
+        }
     }
     lappend lines "bcouple couple 0 v = $vcm * v(vcc) / $vcc" \
-        "scouplep txp couple couple_on 0 swcouple" "scouplen txn couple couple_on 0 swcouple" \
-        "scapp xtx.capp 0 couple_on 0 swcouple" "scapn xtx.capn 0 couple_on 0 swcouple"
+        "scouplep txp couple early 0 swcouple" "scouplen txn couple early 0 swcouple" \
+        "scapp xtx.capp 0 early 0 swcouple" "scapn xtx.capn 0 early 0 swcouple"
     return [join $lines \n]
 }
 
-proc run_deck {held band fine pwl stop_ns} {
+proc run_deck {bias dac band fine pwl stop_ns} {
     global step_ps
     set text "cid: ring drift through identical digits\n$::includes\n"
     append text "vvcc vcc 0 pwl(0 0 1n \{vcc\})\nvvdd vdd 0 pwl(0 0 1n \{vdd\})\n"
@@ -213,7 +218,7 @@ proc run_deck {held band fine pwl stop_ns} {
     append text "[clocking]\n[clock_loads]$pwl\n[front_end]\n"
     append text "cready bias_ready 0 5f\nikick xclk.ip 0 pulse(0 100u ${::kick_ns}n 10p 10p 50p 1)\n"
     append text ".option method=trap klu rshunt=1e10\n"
-    append text "[start_switches $held [dict get $held vcm]]\n"
+    append text "[start_switches $bias $dac [dict get $bias vcm]]\n"
     append text ".tran 1p ${stop_ns}n 0 ${step_ps}p uic\n.control\nrun\n"
     append text "write run.raw v(cki_p) v(cki_n) v(ctp) v(ctn) v(vbn) v(vbm) v(vcm) v(vshift)\n"
     append text ".endc\n.end\n"
@@ -229,11 +234,10 @@ set bias [bias_op]
 lassign [choose_band $bias] band search_ghz
 set fine 128
 lassign [clock_op $bias $band $fine] clock_nets vbn_load
-set held [bias_op $vbn_load]
-dict for {node value} $clock_nets {
-    if {[string match xclk.xdac.* $node]} {
-        dict set held $node $value
-    }
+set bias [bias_op $vbn_load]
+set dac [dict filter $clock_nets key xclk.xdac.*]
+if {[dict size $dac] < 8} {
+    bench::fail "clocking operating point: only [dict size $dac] DAC nets"
 }
 
 set bits [expr {$settle_bits + $fit_bits + $run_bits + $after_bits}]
@@ -245,7 +249,7 @@ if {[catch {exec python3 -m teal.prbs --bits $bits --ui-ns $ui_ns --start-ns $tx
 }
 # the channel and CTLE delay the last bits by about 0.5 ns
 set stop_ns [expr {$tx_start_ns + $bits * $ui_ns + 0.8}]
-lassign [run_deck $held $band $fine $pwl $stop_ns] raw run_cpu
+lassign [run_deck $bias $dac $band $fine $pwl $stop_ns] raw run_cpu
 
 set result [bench::measure drift --raw $raw --vector cki_p --minus cki_n --data ctp --data-minus ctn \
                 --ui ${ui_ns}e-9 --run-bits $run_bits --fit-bits $fit_bits]
