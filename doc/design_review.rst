@@ -267,3 +267,32 @@ on the lane. Where a case is only partly closed, its open part stands in ``signo
      - minor
      - The pulse is one UI of 30 ps edges.
      - ``lane`` figure pulse_peak_mv, 196 mV at typ against 200 mV in the review's run.
+
+Fourth review
+-------------
+
+The fourth review read the trained slice and ran two short runs of the clocking parent at typ.
+Only the cases with a covering run in this tree are listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U5
+     - The fine DAC takes its gate bias from the shared vbm line unfiltered (1 mV on vbm moved
+       the ring +319 to +1,054 ppm at typ), and no bench measures the ring's drift through 72
+       identical digits, whose share of the phase budget is 278 ppm (0.02 UI over 72 UI).
+     - major
+     - The ``cid`` bench sends 72 identical digits inside PRBS7 through the transmitter,
+       channel, termination and CTLE into the samplers, with the clocking parent and its clock
+       loads on the real bias block at a 1 ps step, and measures the ring's phase against a line
+       fitted over the pattern before the run (``doc/notes/ring-identical-digits.md``). The
+       samplers', latches' and dividers' tails draw the same current whatever the data, and vbm
+       stayed within its PRBS7 wander through the run.
+     - Project row cid_drift (±0.02 UI) at typ, slow_hot and slow_cold; ``make cid``.
+       Schematic: -0.0025 UI at typ and +0.0017 UI at slow_hot, about 10 CPU minutes a corner.
