@@ -32,7 +32,7 @@ lane-typ: netlist
 lane-shift: netlist
 	LANE_SHIFT_UI=0.5 signoff sim signoff/teal.toml lane --corner typ
 
-# ring drift through 72 identical digits at typ and both slow corners
+# ring drift through 72 identical digits at typ and both slow corners; CI runs typ alone
 cid: netlist
 	@failed=""; \
 	for corner in typ slow_hot slow_cold; do \

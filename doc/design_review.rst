@@ -294,5 +294,6 @@ Only the cases with a covering run in this tree are listed.
        fitted over the pattern before the run (``doc/notes/ring-identical-digits.md``). The
        samplers', latches' and dividers' tails draw the same current whatever the data, and vbm
        stayed within its PRBS7 wander through the run.
-     - Project row cid_drift (±0.02 UI) at typ, slow_hot and slow_cold; ``make cid``.
-       Schematic: -0.0025 UI at typ and +0.0017 UI at slow_hot, about 10 CPU minutes a corner.
+     - Project row cid_drift (±0.02 UI) at typ; ``make cid`` for typ and both slow corners.
+       Schematic: -0.0025 UI at typ, +0.0017 UI at slow_hot and -0.0028 UI at slow_cold, 10 to
+       12 CPU minutes a corner.

@@ -138,7 +138,7 @@ bench run, from that run and the runs of this commit named above:
 |---|---|---|
 | lane | 50 to 75 a corner (operating points, settle run, the model's block runs, calibration and lane runs) | 4 corners |
 | model | 5 to 7 a corner | 4 corners, and 4 more under the CTLE fault |
-| cid | about 10 a corner (operating points, band search, one 1 ps run of about 35 ns) | typ, slow_hot, slow_cold |
+| cid | 10 to 12 a corner (operating points, band search, one 1 ps run of 35 ns) | typ, and slow_hot and slow_cold by `make cid` |
 | stress | 5 to 7 a point | 8 (4 corners, -40 and 105 °C) |
 | vco | 5 to 7 a corner | 4 corners |
 | sampler | 4 in all | 30 samples at typ |

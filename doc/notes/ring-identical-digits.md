@@ -2,8 +2,8 @@
 
 The ring shares its bias lines with the data path. The fine DAC's cells and the tails of the
 samplers, latches and dividers all hang on vbm, and the ring's tails, the clock buffers and the
-CTLE on vbn. Traffic can move those lines, and the ring follows them (at typ 1 mV on vbm moved
-it by +319 to +1,054 ppm). The phase budget gives the 72 identical digits 0.02 UI over 72 UI,
+CTLE on vbn. Traffic can move those lines, and the ring follows them (1 mV on vbm moved it by
++319 to +1,054 ppm in a run of the clocking parent at typ, design review U5). The phase budget gives the 72 identical digits 0.02 UI over 72 UI,
 which is 278 ppm of frequency for the length of the run. PRBS7 never runs longer than 7 bits,
 so the lane cannot see this, and the `cid` bench measures it on its own.
 
@@ -58,15 +58,15 @@ Two earlier orders failed:
 - With the ring kicked after every switch had opened, vbm rose 2.4 mV in 0.25 ns when the ring
   started, because the tails' drains on vbm moved and their Cgd pushed it up. The DAC's cells
   put about 12 pF of gate on vbm, so it then settled over more than 40 ns. The ring's period
-  was still rising by about 100 ppm over the fit window, and windows of pure PRBS7 before the run
+  was still rising by about 200 ppm over the fit window, and windows of pure PRBS7 before the run
   measured -0.02 to -0.07 UI of "drift" (typ, first version of the bench).
 - With the DAC held until 6 ns together with the bias nets, its source nodes jumped from their
   balanced operating point to their running values when it was let go, and the DAC's Cgs moved
   vbm 0.2 mV. Windows of pure PRBS7 then measured about -0.003 UI.
 
-In the order above vbm stays within about 0.05 mV from 8 ns on at typ and slow_hot. A window of
-pure PRBS7 just before the run, put through the same fit, measures 0.0015 UI at typ and
-0.0023 UI at slow_hot.
+In the order above vbm stays within about 0.05 mV from 8 ns on at typ and slow_hot, and drifts
+0.1 mV over 30 ns at slow_cold. A window of pure PRBS7 just before the run, put through the same
+fit, measures 0.0015 UI at typ, 0.0023 UI at slow_hot and 0.0005 UI at slow_cold.
 
 ## Measurement
 
@@ -87,23 +87,28 @@ distance from the line is given in UI of half the fitted period, positive when t
 | run_cpu_s, bench_cpu_s | CPU seconds of the transient, and of the whole bench with its operating points and search |
 
 As an example, a ring that ran 278 ppm fast for the whole run would end 72 × 100 ps × 278 ppm =
-2 ps early, 0.02 UI. The project row cid_drift holds drift_ui to ±0.02 UI.
+2 ps early, 0.02 UI. The project row cid_drift holds drift_ui to ±0.02 UI at typ. A corner
+costs 10 to 12 CPU minutes and CI is already past its time, so the slow corners are run with
+`make cid` and recorded here.
 
 ## Results
 
 Schematic, `signoff sim signoff/teal.toml cid --corner CORNER` (`make cid` runs typ and both
-slow corners).
+slow corners, and fast_cold was run on its own). At fast_cold the operating points and the band
+search took 5 of the 16.3 CPU minutes.
 
 | Corner | Band, fine | Ring (GHz) | drift_ui | wander_ui | CPU minutes |
 |---|---|---|---|---|---|
 | typ | 15, 128 | 4.9731 | -0.0025 | -0.0011 | 10.1 |
 | slow_hot | 7, 128 | 5.0095 | +0.0017 | +0.0012 | 9.9 |
+| slow_cold | 7, 128 | 4.9665 | -0.0028 | -0.0007 | 12.3 |
+| fast_cold | 24, 128 | 4.9924 | -0.0014 | -0.0007 | 16.3 |
 
 Through the run vbm stayed inside the 0.04 mV that it wandered over with PRBS7 in the fit
-window (typ), and the drift is of the same size as the wander that PRBS7 itself gives and as the
-deviation that a window of pure PRBS7 shows. The samplers', latches' and dividers' tails draw the same current
-whatever the data, so long runs leave vbm where it was. The 278 ppm share is met with about ten
-times margin in this deck.
+window (typ), and the drift is of the same size as the wander that PRBS7 itself gives and as
+the deviation that a window of pure PRBS7 shows. The samplers', latches' and dividers' tails
+draw the same current whatever the data, so a long run leaves vbm where it was. The 0.02 UI
+share holds with about seven times margin in this deck.
 
 ## What the bench leaves out
 
@@ -113,6 +118,6 @@ times margin in this deck.
   drains is not measured.
 - The phase loop is open. The ring runs at a fixed code and the bench measures its free drift.
 - There is no noise and no mismatch, and only one seed and one polarity of the run (zeros).
-- The DAC in this tree takes its gate bias straight from vbm, as the clocking parent is drawn
-  here.
-- fast_cold is not in the row.
+- The DAC here takes its gate bias straight from vbm. A DAC with a filtered reference of its
+  own needs the bench run again.
+- fast_cold is in neither the row nor `make cid`.
