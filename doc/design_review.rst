@@ -288,11 +288,12 @@ Only the cases with a covering run in this tree are listed.
        the ring +319 to +1,054 ppm at typ), and no bench measures the ring's drift through 72
        identical digits, whose share of the phase budget is 278 ppm (0.02 UI over 72 UI).
      - major
-     - The ``cid`` bench sends 72 identical digits inside PRBS7 through the transmitter,
+     - No circuit change here, and the DAC still takes vbm. The drift is measured first: the
+       ``cid`` bench sends 72 identical digits inside PRBS7 through the transmitter,
        channel, termination and CTLE into the samplers, with the clocking parent and its clock
        loads on the real bias block at a 1 ps step, and measures the ring's phase against a line
        fitted over the pattern before the run (``doc/notes/ring-identical-digits.md``). The
-       samplers', latches' and dividers' tails draw the same current whatever the data, and vbm
+       samplers', latches' and dividers' tails draw the same current whatever the data, so vbm
        stayed within its PRBS7 wander through the run.
      - Project row cid_drift (±0.02 UI) at typ; ``make cid`` for typ and both slow corners.
        Schematic: -0.0025 UI at typ, +0.0017 UI at slow_hot and -0.0028 UI at slow_cold, 10 to
