@@ -110,6 +110,12 @@ the deviation that a window of pure PRBS7 shows. The samplers', latches' and div
 draw the same current whatever the data, so a long run leaves vbm where it was. The 0.02 UI
 share holds with about seven times margin in this deck.
 
+To see what the bench resolves, a copy of the typ deck (a hand run in build/, not a bench) drew
+1 µA more from vbm from the start of the run at the sampler input. vbm fell 0.28 mV by the end of
+the run, the ring ran faster, and drift_ui went from -0.0025 to +0.0063 UI. That is about 0.06 UI
+for each mV of vbm held over the whole run, so the 0.02 UI share stands for about 0.3 mV, and the
+drift measured above for a few tens of µV.
+
 ## What the bench leaves out
 
 - The CML demux tree (twelve cml_demux on vbm) and the seventeen cml2cmos (vbn and vshift) are
