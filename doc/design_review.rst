@@ -304,3 +304,18 @@ around the project's model through mode changes.
        phase_error_ui (89.9 to 90.6 degrees, and 0.190 to 0.193 UI but 0.229 UI at slow_hot,
        over the four corners); ``tests/test_quadrature.py`` and ``tests/test_loop.py`` hold the
        measurement and the sample placement.
+   * - U5
+     - The fine DAC takes its gate bias from the shared vbm line unfiltered (1 mV on vbm moved
+       the ring +319 to +1,054 ppm at typ), and no bench measures the ring's drift through 72
+       identical digits, whose share of the phase budget is 278 ppm (0.02 UI over 72 UI).
+     - major
+     - No circuit change here, and the DAC still takes vbm. The drift is measured first: the
+       ``cid`` bench sends 72 identical digits inside PRBS7 through the transmitter,
+       channel, termination and CTLE into the samplers, with the clocking parent and its clock
+       loads on the real bias block at a 1 ps step, and measures the ring's phase against a line
+       fitted over the pattern before the run (``doc/notes/ring-identical-digits.md``). The
+       samplers', latches' and dividers' tails draw the same current whatever the data, so vbm
+       stayed within its PRBS7 wander through the run.
+     - Project row cid_drift (±0.02 UI) at typ; ``make cid`` for typ and both slow corners.
+       Schematic: -0.0025 UI at typ, +0.0017 UI at slow_hot and -0.0028 UI at slow_cold, 10 to
+       12 CPU minutes a corner.
