@@ -304,6 +304,22 @@ around the project's model through mode changes.
        phase_error_ui (89.9 to 90.6 degrees, and 0.190 to 0.193 UI but 0.229 UI at slow_hot,
        over the four corners); ``tests/test_quadrature.py`` and ``tests/test_loop.py`` hold the
        measurement and the sample placement.
+   * - U4
+     - The simulated ring's frequency follows the maximum time step (-452 ppm at 4 ps against
+       0.5 ps at typ) and moves -734 ppm with an ngspice reset, more than the lane's ±100 ppm
+       and 0.05 UI rows, and the calibration run's smoothed instants made the transmitter
+       follow whatever the ring did.
+     - major
+     - One whole-slice run a corner. The bench transmitter launches each PRBS7 bit from an I
+       clock crossing at the sampler clock pins, after a fixed retiming delay that puts the
+       model's lock point on a crossing a whole number of unit intervals later, so the
+       simulator's frequency error cancels (``doc/notes/lane-clocked-transmitter.md``). The
+       settle, map and calibration runs are gone. The lane's rows judge bits, edges, eye, energy
+       and the model's agreement; the ring's wander through 72 identical digits moved to the
+       ``cid`` bench (U5), whose row replaces lane_period_shift and lane_sampling_drift.
+     - ``lane`` bench at the four corners, which prints the retiming delay, the launch jitter and
+       the sampling offset against the lock points; ``make lane-shift`` for the half-UI shift
+       of R5; ``tests/test_lane.py`` holds the read-back of the sent bits.
    * - U5
      - The fine DAC takes its gate bias from the shared vbm line unfiltered (1 mV on vbm moved
        the ring +319 to +1,054 ppm at typ), and no bench measures the ring's drift through 72
@@ -319,3 +335,29 @@ around the project's model through mode changes.
      - Project row cid_drift (±0.02 UI) at typ; ``make cid`` for typ and both slow corners.
        Schematic: -0.0025 UI at typ, +0.0017 UI at slow_hot and -0.0028 UI at slow_cold, 10 to
        12 CPU minutes a corner.
+
+Fifth review
+------------
+
+The fifth review read the plan as changed for U1 to U6 and worked cases from the as-built
+files. No simulation was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V5
+     - With today's benches CI needs 215 to 261 CPU minutes before the layout and the flow,
+       and a lane corner that stalls and retries takes 45 to 55 minutes of one core.
+     - major
+     - The lane is one whole-slice run a corner at a 5 ps step (U4). The stall at 27.6 ns did
+       not appear in the one-run lane at any corner; a stall is retried once with other
+       shunts and a second one fails the bench with the run's name. The 72-digit run is at typ
+       alone in CI, its slow corners and the temperature span are make targets.
+     - The README's CPU table of every bench, corner and fault, from the whole CI run it names.
+
