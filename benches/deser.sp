@@ -44,12 +44,12 @@ xlref lpr lnr ck5p ck5n lrp lrn vbm vcc 0 cml_latch
 
 * divide to 2.5 GHz, I and Q back at clock level
 xdiv1 ck5p ck5n d1ip d1in d1qp d1qn vbm vcc 0 cml_div2
-xbi d1ip d1in ck2ip ck2in vbn vcc 0 clk_buf
-xbq d1qp d1qn ck2qp ck2qn vbn vcc 0 clk_buf
+xbi d1ip d1in ck2ip ck2in vbn vcc 0 clk_buf_slow
+xbq d1qp d1qn ck2qp ck2qn vbn vcc 0 clk_buf_slow
 
 * divide to 1.25 GHz from the I phase
 xdiv2 ck2ip ck2in d2ip d2in d2qp d2qn vbm vcc 0 cml_div2
-xb4 d2ip d2in ck4p ck4n vbn vcc 0 clk_buf
+xb4 d2ip d2in ck4p ck4n vbn vcc 0 clk_buf_slow
 cl4p d2ip 0 10f
 cl4n d2in 0 10f
 

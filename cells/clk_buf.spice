@@ -15,7 +15,7 @@ xr4 s vss vss rppd w=4e-6 l=2.84e-6     ; 200 ohm
 * 1.4 V Vce when the output sits at 2.625 V minus a hot Vbe.
 * Self-heating is off in the two followers. With it on, the stress bench's
 * power-up at typ and 105 C stalled after the VBIC NaN under every solver setting.
-xq4 vcc bp op vss npn13G2 Nx=2 selft=0  ; follower, two emitters because one peaked at 4.4 mA driving the 40 L2 latches
+xq4 vcc bp op vss npn13G2 Nx=2 selft=0  ; follower, two emitters because one peaked at 4.4 mA when this cell drove the 40 L2 latches
 xq5 vcc bn on vss npn13G2 Nx=2 selft=0  ; follower, as xq4
 xr5 op fp vss rppd w=1e-6 l=2.06e-6     ; 600 ohm Vce relief
 xr6 on fn vss rppd w=1e-6 l=2.06e-6     ; 600 ohm Vce relief

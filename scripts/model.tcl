@@ -104,7 +104,7 @@ proc model::clocking {vcc} {
 proc model::deser_loads {} {
     set text ""
     foreach buffer {b2i b2q b4} {
-        append text "x$buffer sdp sdn ${buffer}p ${buffer}n vbn vcc 0 clk_buf\n"
+        append text "x$buffer sdp sdn ${buffer}p ${buffer}n vbn vcc 0 clk_buf_slow\n"
     }
     return $text
 }

@@ -104,7 +104,7 @@ xclk cki_p cki_n ckq_p ckq_n band4 band3 band2 band1 band0 fine7 fine6 fine5 fin
 xsampler ctp ctn cki_p cki_n sp sn vbm vcc 0 sampler
 xlatch sp sn cki_n cki_p lp ln vbm vcc 0 cml_latch
 xdiv cki_p cki_n c2ip c2in c2qp c2qn vbm vcc 0 cml_div2
-xbuffer c2ip c2in k2p k2n vbn vcc 0 clk_buf
+xbuffer c2ip c2in k2p k2n vbn vcc 0 clk_buf_slow
 xdemux lp ln k2p k2n ap an bp bn vbm vcc 0 cml_demux
 xconvert ap an data vshift vbn vcc vdd 0 cml2cmos
 xconvertck c2ip c2in ck vshift vbn vcc vdd 0 cml2cmos

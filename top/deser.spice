@@ -27,8 +27,8 @@
 
 * 5 GHz to 2.5 GHz, I and Q back at clock level
 xdiv1 ckp ckn c2ip c2in c2qp c2qn vbm vcc vss cml_div2
-xbuf2i c2ip c2in k2ip k2in vbn vcc vss clk_buf
-xbuf2q c2qp c2qn k2qp k2qn vbn vcc vss clk_buf
+xbuf2i c2ip c2in k2ip k2in vbn vcc vss clk_buf_slow
+xbuf2q c2qp c2qn k2qp k2qn vbn vcc vss clk_buf_slow
 
 * L1
 * The 2.5 GHz I phase changes after falling 5 GHz edges, so it meets D0 and E1
@@ -42,7 +42,7 @@ xl1e0 e0p e0n k2qp k2qn e0ap e0an e0bp e0bn vbm vcc vss cml_demux
 * Clocked from the I phase and buffered from ip, the 1.25 GHz edges fall
 * between the D0 type and D1 type L1 output transitions.
 xdiv2 k2ip k2in c4ip c4in c4qp c4qn vbm vcc vss cml_div2
-xbuf4 c4ip c4in k4p k4n vbn vcc vss clk_buf
+xbuf4 c4ip c4in k4p k4n vbn vcc vss clk_buf_slow
 
 * L2, output nets named by stream offset
 xl2d0a d0ap d0an k4p k4n ds0p ds0n ds4p ds4n vbm vcc vss cml_demux
