@@ -17,7 +17,7 @@ xq4 vcc bp op vss npn13G2 Nx=2 selft=0  ; follower, two emitters for the chargin
 xq5 vcc bn on vss npn13G2 Nx=2 selft=0  ; follower, as xq4
 xr5 op fp vss rppd w=1e-6 l=3.24e-6     ; 900 ohm Vce relief
 xr6 on fn vss rppd w=1e-6 l=3.24e-6     ; 900 ohm Vce relief
-xq6 fp vbias sp vss npn13G2 Nx=2 selft=0 ; two vbn units, 0.5 mA keeps the 1.25 GHz edges near 100 ps (0.25 mA gave 210 ps)
+xq6 fp vbias sp vss npn13G2 Nx=2 selft=0 ; two vbn units, 0.5 mA gives 105 to 135 ps edges into the 40 L2 clock pairs, 0.25 mA gave 210 ps
 xr7 sp vss vss rppd w=2e-6 l=2.84e-6    ; 400 ohm
 xq7 fn vbias sn vss npn13G2 Nx=2 selft=0 ; two vbn units
 xr8 sn vss vss rppd w=2e-6 l=2.84e-6    ; 400 ohm
