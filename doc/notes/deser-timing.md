@@ -2,8 +2,9 @@
 
 The CML part of the deserialiser takes the four 5 Gb/s streams from the
 samplers and edge latches down to sixteen 1.25 Gb/s streams. It is built from
-two leaf cells, cml_div2 and cml_demux, together with clk_buf from the
-oscillator, and it hands over to the cml2cmos converters and the CMOS 1:4
+two leaf cells, cml_div2 and cml_demux, together with clk_buf_slow, which
+buffers the 2.5 and 1.25 GHz clocks back to clock level
+(doc/notes/deser-clock-buffers.md), and it hands over to the cml2cmos converters and the CMOS 1:4
 stages. The parent is top/deser.spice, which only instantiates leaves.
 
 ## Cells
@@ -35,7 +36,7 @@ point, clock pins held apart at clock level by two followers).
 In cml_div2 the I latch is transparent while ckn is high, so ip changes after
 every falling edge of ckp, and the Q latch changes after every rising edge.
 Q therefore lags I by 90 degrees of the divided clock. Both outputs are at
-data level and go back to clock level through a clk_buf.
+data level and go back to clock level through a clk_buf_slow.
 
 In cml_demux the b path is a master-slave flip-flop that samples on the rising
 edge of ckp. The a path adds a latch in front that holds the bit present at the
@@ -96,7 +97,7 @@ state moves all streams together by a whole number of cycles.
 ## Timing bench
 
 benches/deser.sp runs the real clock chain (a 5 GHz sine at data level through
-200 ohm, clk_buf, cml_div2, clk_buf) into two L1 demuxes, one of each type,
+200 ohm, clk_buf, cml_div2, clk_buf_slow) into two L1 demuxes, one of each type,
 with an L2 behind each of their four outputs and one more L2 fed by its own
 source. The sources are PRBS7 segments at data level with 40 ps ramps, 240 ohm
 like a sampler output for L1 and 600 ohm like a demux output for L2. The delay
@@ -175,33 +176,35 @@ Schematic with wire-load estimates, bias from the bench replicas, runs of
 
 | Figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| sampler_tcq_ps | 9.1 | 11.4 | 9.8 | 7.3 |
-| l1_d0_window_ps | 200 | 200 | 200 | 200 |
-| l1_d0_early_ps / late | 100 / 100 | 96 / 104 | 99 / 101 | 103 / 97 |
-| l1_e1_early_ps / late | 99 / 101 | 95 / 105 | 98 / 102 | 102 / 98 |
-| l1_d1_window_ps | 200 | 192 | 192 | 200 |
-| l1_d1_early_ps / late | 100 / 100 | 96 / 96 | 99 / 93 | 103 / 97 |
-| l1_e0_early_ps / late | 99 / 101 | 95 / 97 | 98 / 94 | 102 / 98 |
-| l1_margin_ps | 68.9 | 64.7 | 63.0 | 66.8 |
-| l2_window_ps | 396 | 396 | 393 | 396 |
-| l2_d0_early_ps / late | 184 / 209 | 179 / 211 | 185 / 203 | 189 / 205 |
-| l2_d1_early_ps / late | 283 / 112 | 277 / 118 | 283 / 110 | 288 / 108 |
-| l2_margin_ps | 112.3 | 118.1 | 109.7 | 107.5 |
+| sampler_tcq_ps | 9.1 | 11.3 | 9.8 | 7.3 |
+| l1_d0_window_ps | 192 | 200 | 200 | 191 |
+| l1_d0_early_ps / late | 84 / 107 | 88 / 112 | 92 / 108 | 89 / 103 |
+| l1_e1_early_ps / late | 83 / 108 | 87 / 113 | 91 / 109 | 88 / 104 |
+| l1_d1_window_ps | 200 | 200 | 192 | 200 |
+| l1_d1_early_ps / late | 93 / 107 | 88 / 112 | 92 / 100 | 97 / 103 |
+| l1_e0_early_ps / late | 92 / 108 | 87 / 113 | 91 / 101 | 96 / 104 |
+| l1_margin_ps | 53.5 | 57.1 | 60.6 | 57.8 |
+| l2_window_ps | 397 | 396 | 396 | 397 |
+| l2_d0_early_ps / late | 175 / 221 | 166 / 227 | 173 / 221 | 182 / 215 |
+| l2_d1_early_ps / late | 273 / 122 | 263 / 128 | 271 / 123 | 280 / 116 |
+| l2_margin_ps | 121.5 | 128.0 | 123.3 | 115.7 |
 | l2_chain_errors (bits) | 0 (40) | 0 (40) | 0 (40) | 0 (40) |
 | points | 5 | 5 | 5 | 5 |
 
-The L1 demuxes sample 93 to 105 ps after the real transition, close to
-mid-bit. The divider and clk_buf together take longer than the sampler's
+The L1 demuxes sample 100 to 113 ps after the real transition, a little past
+mid-bit. The divider and clk_buf_slow together take longer than the sampler's
 clock-to-output delay, and the slower input latches of cml_demux take most of
 that back, because a slow latch decides on what its input held a little before
-the clock edge. The L2 demuxes sample 108 to 118 ps after the D1 type L1
+the clock edge. The L2 demuxes sample 116 to 128 ps after the D1 type L1
 outputs change and 100 ps later than that after the D0 type ones, which is the
 spacing of the two L1 clock phases. The smallest L2 margin is therefore always
 on the late side of the D1 type streams, and it is smallest at fast_cold.
 
-With the first cml_demux the margins were 54 to 62 ps at L1 and 113 to 127 ps
-at L2 (doc/notes/deser-demux-energy.md), and they agreed with those of the old
-fixed sweep (20 points of 10 ps at L1 and 20 ps at L2) to within its step.
+With clk_buf in place of clk_buf_slow the margins were 63 to 69 ps at L1 and
+107 to 118 ps at L2 (doc/notes/deser-clock-buffers.md). With the first
+cml_demux they were 54 to 62 ps at L1 and 113 to 127 ps at L2
+(doc/notes/deser-demux-energy.md), and they agreed with those of the old fixed
+sweep (20 points of 10 ps at L1 and 20 ps at L2) to within its step.
 
 The divider alone, driven by a clk_buf from a sine through 200 ohm, divides
 from 2 to 7 GHz at all four corners with Q lagging I by 90 degrees.
