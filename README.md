@@ -18,16 +18,17 @@ oscillator run from VCC = 2.5 V, the CMOS side from VDD = 1.2 V.
 ## Results
 
 Every figure below comes from the whole local run of `bash .ci/run` on a clean clone of commit
-efaaa93 (`signoff run signoff/teal.toml`), except the vco rows. In that run the vco bench at
-slow_cold never finished its operating point at band 0, fine 255, so the bench now solves with
-10 Gohm shunts on every node, and its rows come from `signoff sim signoff/teal.toml vco
---corner C` on the commit that made that change (doc/notes/vco-bench-points.md), and
+efaaa93 (`signoff run signoff/teal.toml`), except the vco and deser rows. In that run the vco
+bench at slow_cold never finished its operating point at band 0, fine 255, so the bench now
+solves with 10 Gohm shunts on every node, and its rows come from `signoff sim signoff/teal.toml
+vco --corner C` on the commit that made that change (doc/notes/vco-bench-points.md),
 vco_iq_phase from vco bench runs on the commit that gave the Q clock its matched load
-(doc/notes/clock-iq-balance.md). The transistor figures are on the schematic with
-estimated wire loads, and every npn13G2 is simulated without self-heating
-(doc/notes/lane-converter-timestep.md). The model rows come from the model bench, whose block
-parameters are simulated at the same corner in the same run. "No figure" marks a run that
-failed, explained in signoff/pending.
+(doc/notes/clock-iq-balance.md), and the deser rows from deser bench runs on the commit that
+gave the deserialiser's clocks their own buffer cell (doc/notes/deser-clock-buffers.md). The
+transistor figures are on the schematic with estimated wire loads, and every npn13G2 is
+simulated without self-heating (doc/notes/lane-converter-timestep.md). The model rows come from
+the model bench, whose block parameters are simulated at the same corner in the same run. "No
+figure" marks a run that failed, explained in signoff/pending.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Source | Met |
 |---|---|---|---|---|---|---|---|
@@ -44,8 +45,8 @@ failed, explained in signoff/pending.
 | cml2cmos tail room (V) | ≥ 0.2 | 0.383 | 0.356 | 0.335 | 0.419 | schematic | yes |
 | cml2cmos duty (%) | 45 to 55 | 49.8 | 49.9 | 50.9 | 49.7 | schematic | yes |
 | cml2cmos delay (ps) | ≤ 650 | 387 | 511 | 549 | 304 | schematic | yes |
-| deser L1 margin (ps) | ≥ 40 | 68.9 | 64.7 | 62.9 | 66.8 | schematic | yes |
-| deser L2 margin (ps) | ≥ 100 | 112.2 | 117.9 | 109.6 | 107.4 | schematic | yes |
+| deser L1 margin (ps) | ≥ 40 | 53.5 | 57.1 | 60.6 | 57.8 | schematic | yes |
+| deser L2 margin (ps) | ≥ 100 | 121.5 | 128.0 | 123.3 | 115.7 | schematic | yes |
 | deser L2 chain errors | 0 | 0 | 0 | 0 | 0 | schematic | yes |
 | hbt_soa at 2.625 V, -40 / 105 °C (devices) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic | yes |
 | lv_overstress at 2.625 V, -40 / 105 °C (V) | ≤ 1.32 | 1.26 / 1.24 | 1.23 / 1.20 | 1.23 / 1.20 | 1.32 / 1.31 | schematic | yes |
@@ -127,6 +128,9 @@ The CML demux tree with its clock buffers is still where the slice exceeds the p
 against 5.5, down from 9.1 at typ in an earlier run, since the first two latches of each
 cml_demux now run at 0.25 mA (doc/notes/deser-demux-energy.md). The lane at typ drew 17.38
 pJ/bit against the 20 pJ/bit row (signoff/pending, energy_plan).
+The three deserialiser clock buffers have since moved to clk_buf_slow, which draws 4.43 mA
+against 7.36 mA at typ, 0.73 pJ/bit less (operating point of the buffers, not a lane run,
+doc/notes/deser-clock-buffers.md).
 
 ### CPU time
 
