@@ -47,6 +47,14 @@ same 15 mV. The clock pairs of xdiv2 sit on the 2.5 GHz I clock and see the same
 cml2cmos clock converter (xcvck) takes the unbuffered xdiv2 output, so it does not depend on
 this cell.
 
+## Safe operating area
+
+The stress bench at fast_cold and 2.625 V (`signoff sim signoff/teal.toml stress --corner
+fast_cold`, run on a copy of this commit's files) found no HBT outside the safe operating area
+and no sg13_lv device above 1.315 V. The largest emitter current was 2.59 mA at -40 C and 2.25
+mA at 105 C, in the edge latches (xr0.xq4 and xr1.xq6), against 2.73 and 2.28 mA in the
+followers of xbuf4 before. The stress bench was not run at the other corners.
+
 ## Timing
 
 Deser bench, `signoff sim signoff/teal.toml deser --corner C`, schematic with wire-load
@@ -76,4 +84,4 @@ to 78 ps, so we kept 0.5 mA.
 The L2 outputs now change 15 to 22 ps or more later against the CMOS clock, which still comes
 from the unbuffered xdiv2 output. The cml2cmos bench uses its own 1 mA follower stand-in with 30
 ps edges for the L2 clock and does not see this cell. The lane, the model bench and the vco
-bench have not been run with the new cell. The stress bench was run at fast_cold only.
+bench have not been run with the new cell.
