@@ -28,7 +28,9 @@ emitter rule (doc/notes/stress-clock-buffer-emitter.md).
 
 Operating point of the three buffers alone on the bias block's vbn, inputs held apart at data
 level (hand-run decks, schematic). The old cells gave 7.38 mA in a DC operating point of the
-whole deserialiser parent at typ, against 7.36 mA alone.
+whole deserialiser parent at typ, against 7.36 mA alone. The same parent deck with the new
+cell failed gmin and source stepping and was stopped in its transient operating point after
+four minutes.
 
 | Corner | clk_buf, three (mA) | clk_buf_slow, three (mA) |
 |---|---|---|
@@ -43,7 +45,9 @@ still carries the measured figures.
 The clock level comes out 15 mV higher at typ (1.677 and 1.383 V against 1.662 and 1.367 V) and
 14 mV higher at slow_cold, since the followers run at less current. This is the direction that
 gives the latch tails more room, and the clock pair's base-collector forward bias grows by the
-same 15 mV. The clock pairs of xdiv2 sit on the 2.5 GHz I clock and see the same shift. The
+same 15 mV. The clock pairs of xdiv2 sit on the 2.5 GHz I clock and see the same shift. With
+xdiv2 on xbuf2i in the same deck at slow_cold (2.375 V, -40 C), its tail node rose from 0.530 to
+0.543 V and the conducting clock pair's base-collector bias went from +0.16 to +0.17 V. The
 cml2cmos clock converter (xcvck) takes the unbuffered xdiv2 output, so it does not depend on
 this cell.
 
