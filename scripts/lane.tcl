@@ -102,7 +102,7 @@ proc loads_op {name bias band fine} {
     }
     append text "xterm inp inn vcm 0 rx_term\nxctle inp inn ctp ctn vbn vcc 0 ctle\n"
     foreach buffer {xbuf2i xbuf2q xbuf4} {
-        append text "$buffer vdp vdn ${buffer}p ${buffer}n vbn vcc 0 clk_buf\n"
+        append text "$buffer vdp vdn ${buffer}p ${buffer}n vbn vcc 0 clk_buf_slow\n"
     }
     foreach converter $::converters {
         append text "$converter vdp vdn ${converter}o vshift vbn vcc vdd 0 cml2cmos\n"
