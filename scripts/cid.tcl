@@ -63,10 +63,10 @@ proc clock_loads {} {
     append text "xr0 e0p e0n cki_n cki_p r0p r0n vbm vcc 0 cml_latch\n"
     append text "xr1 e1p e1n cki_p cki_n r1p r1n vbm vcc 0 cml_latch\n"
     append text "xdiv1 cki_p cki_n c2ip c2in c2qp c2qn vbm vcc 0 cml_div2\n"
-    append text "xbuf2i c2ip c2in k2ip k2in vbn vcc 0 clk_buf\n"
-    append text "xbuf2q c2qp c2qn k2qp k2qn vbn vcc 0 clk_buf\n"
+    append text "xbuf2i c2ip c2in k2ip k2in vbn vcc 0 clk_buf_slow\n"
+    append text "xbuf2q c2qp c2qn k2qp k2qn vbn vcc 0 clk_buf_slow\n"
     append text "xdiv2 k2ip k2in c4ip c4in c4qp c4qn vbm vcc 0 cml_div2\n"
-    append text "xbuf4 c4ip c4in k4p k4n vbn vcc 0 clk_buf\n"
+    append text "xbuf4 c4ip c4in k4p k4n vbn vcc 0 clk_buf_slow\n"
     return $text
 }
 
