@@ -5,7 +5,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLIST := build/netlist/rx_slice.spice
 CELLS := $(wildcard cells/*.spice) $(wildcard top/*.spice)
 
-.PHONY: all netlist test lane-typ lane-shift signoff plots clean logic synth reset-test jtol-sweep crossed
+.PHONY: all netlist test lane-typ lane-shift signoff plots clean logic synth reset-test jtol-sweep crossed \
+	vco-temp
 
 all: netlist
 
@@ -68,7 +69,7 @@ jtol-sweep:
 CROSSED := ss_bcs_cold ff_wcs_hot ff_bcs_hot slow_hot_vcc_high fast_cold_vcc_low sf_cold
 
 crossed: netlist
-	@failed=""; \
+	@set -o pipefail; failed=""; \
 	for corner in $(CROSSED); do \
 	  for bench in cml2cmos deser vco front cmos_deser bias; do \
 	    signoff sim benches/crossed.toml $$bench --corner $$corner || failed="$$failed $$bench@$$corner"; \
@@ -76,6 +77,19 @@ crossed: netlist
 	  signoff sim benches/crossed.toml sampler --corner $$corner --samples 0 || failed="$$failed sampler@$$corner"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossed: runs that failed:$$failed"; exit 1; fi
+
+# oscillator at fixed codes at -40, 25 and 105 C on each process corner, not part of CI
+VCO_TEMP_CORNERS := typ slow fast
+JOBS ?= 2
+
+vco-temp:
+	@mkdir -p build/vco-temp
+	@set -o pipefail; failed=""; \
+	for corner in $(VCO_TEMP_CORNERS); do \
+	  signoff sim -j $(JOBS) benches/oscillator.toml vco_temp --corner $$corner --at temp=-40,25,105 \
+	    | tee build/vco-temp/$$corner.txt || failed="$$failed $$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "vco-temp: corners that failed:$$failed"; exit 1; fi
 
 clean:
 	rm -rf build
