@@ -6,7 +6,7 @@ NETLIST := build/netlist/rx_slice.spice
 CELLS := $(wildcard cells/*.spice) $(wildcard top/*.spice)
 
 .PHONY: all netlist test lane-typ lane-shift signoff plots clean logic synth reset-test jtol-sweep crossed \
-	vco-temp
+	vco-temp ring-noise
 
 all: netlist
 
@@ -90,6 +90,11 @@ vco-temp:
 	    | tee build/vco-temp/$$corner.txt || failed="$$failed $$corner"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "vco-temp: corners that failed:$$failed"; exit 1; fi
+
+# the ring's phase noise from a seeded transient-noise run at typ, against the model's estimate
+ring-noise:
+	@mkdir -p build/ring-noise
+	set -o pipefail; signoff sim -j 1 benches/oscillator.toml ring_noise --corner typ | tee build/ring-noise/typ.txt
 
 clean:
 	rm -rf build
