@@ -47,7 +47,7 @@ xr8 smq vss vss rppd w=12.6e-6 l=2.84e-6  ; 64 ohm
 * higher fine code leaves less regeneration current and the ring runs faster.
 xr11 exi txi vss rppd w=4e-6 l=1.41e-6    ; 109 ohm Vce relief
 xq12 txi vring sxi vss npn13G2 Nx=10 selft=0 ; cross tail, stage I, 3.0 mA at typ, near the unit density
-xr12 sxi vss vss rppd w=12e-6 l=2.73e-6   ; 65 ohm, 10 % above a main tail
+xr12 sxi vss vss rppd w=12e-6 l=2.73e-6   ; 65 ohm, 3.0 mA, about 10 % above a main tail
 xr13 exq txq vss rppd w=4e-6 l=1.41e-6    ; 109 ohm Vce relief
 xq13 txq vring sxq vss npn13G2 Nx=10 selft=0 ; cross tail, stage Q
 xr14 sxq vss vss rppd w=12e-6 l=2.73e-6   ; 65 ohm
