@@ -92,12 +92,12 @@ end
 * floor run without noise, then the noise run
 * Both start from the same kick. The first 20 ns, where the ring and its bias line
 * settle, are left out of the fit.
-tran 5p 120n 0 5p
+tran 5p 50n 0 5p
 let ckd = v(ckip) - v(ckin)
 wrdata ring_floor_wave.txt ckd
 alterparam sigma = $sigmatext
 reset
-tran 5p 220n 0 5p
+tran 5p 150n 0 5p
 let ckd = v(ckip) - v(ckin)
 wrdata ring_noise_wave.txt ckd
 echo "itrn_sigma_a = $sigmatext"
