@@ -1,7 +1,7 @@
 TEAL ring phase noise from a seeded transient-noise run of the clocking parent
 .include top/clocking.spice
 
-.param centre=14 fine=128 sigma=0
+.param centre=14 fine=128 sigma=0 shot_only=0
 .param band={centre}
 .param b4={floor(band/16)} b3={floor(band/8)-2*floor(band/16)} b2={floor(band/4)-2*floor(band/8)}
 .param b1={floor(band/2)-2*floor(band/4)} b0={band-2*floor(band/2)}
@@ -42,12 +42,15 @@ xclk ckip ckin ckqp ckqn nb4 nb3 nb2 nb1 nb0 nf7 nf6 nf5 nf4 nf3 nf2 nf1 nf0 vbn
 ikick ckip 0 pulse(0 10u 10p 10p 10p 20p 1)
 
 * ring noise
+* With shot_only = 1 only the loads' thermal noise and the collector shot noise are
+* injected, the two sources of the model's estimate.
 * itest is the .noise input at stage I's outputs. The noise of stage I's own devices, referred
 * to a differential current there, is injected as a seeded Gaussian current held for 5 ps a
 * value (one-sided density 2 sigma^2 5 ps), and stage Q gets an independent source of the
 * same density. Referring every source of the ring to one stage would also count the other
 * stage's noise through its gain, about 10 dB too much.
 itest xclk.ip xclk.in dc 0 ac 1
+vshot nshot 0 dc {shot_only}
 itrni xclk.ip xclk.in dc 0 trrandom(2 5p 0 {sigma} 0)
 itrnq xclk.qp xclk.qn dc 0 trrandom(2 5p 0 {sigma} 0)
 
@@ -68,6 +71,9 @@ set wr_vecnames
 
 * white level of stage I's own devices between 100 MHz and 1 GHz, below the ring and above
 * any flicker corner
+op
+let shotonly = v(nshot)
+set shottext = "$&shotonly"
 noise v(xclk.ip, xclk.in) itest dec 10 1e8 1e9 1
 setplot noise1
 let gain = onoise_spectrum / inoise_spectrum
@@ -76,7 +82,15 @@ let pairs = onoise_q.xclk.xcore.xq1.qnpn13g2^2 + onoise_q.xclk.xcore.xq2.qnpn13g
 let cross = onoise_q.xclk.xcore.xq3.qnpn13g2^2 + onoise_q.xclk.xcore.xq4.qnpn13g2^2
 let tails = onoise_q.xclk.xcore.xq9.qnpn13g2^2 + onoise_q.xclk.xcore.xq12.qnpn13g2^2
 let tailr = onoise_n.xclk.xcore.xr6.nr1^2 + onoise_n.xclk.xcore.xr12.nr1^2
+let shot = onoise_q.xclk.xcore.xq1.qnpn13g2_ic^2 + onoise_q.xclk.xcore.xq2.qnpn13g2_ic^2
+let shot = shot + onoise_q.xclk.xcore.xq3.qnpn13g2_ic^2 + onoise_q.xclk.xcore.xq4.qnpn13g2_ic^2
 let density = sqrt(mean((loads + pairs + cross + tails + tailr) / gain^2))
+let shot_density = sqrt(mean((loads + shot) / gain^2))
+let shot_pa = shot_density * 1e12
+echo "shot_noise_pa_rthz = $&shot_pa"
+if $shottext gt 0.5
+  let density = shot_density
+end
 let whole = mean(inoise_spectrum)
 let sigmav = density / sqrt(2 * 5e-12)
 set sigmatext = "$&sigmav"

@@ -93,14 +93,19 @@ def main(arguments=None):
     if len(arguments) not in (2, 3):
         print("usage: python3 -m teal.jitter WAVEFORM SKIP_NS [FLOOR_WAVEFORM]", file=sys.stderr)
         return 2
+    # signoff starts the post step in the project root, the deck writes in its run folder
+    folder = os.environ.get("SIGNOFF_DIR")
+    paths = [arguments[0]] + arguments[2:]
+    if folder:
+        paths = [path if os.path.isabs(path) else os.path.join(folder, path) for path in paths]
     try:
-        time, signal = read_waveform(arguments[0])
+        time, signal = read_waveform(paths[0])
         crossings = rising_crossings(time, signal, float(arguments[1]) * 1e-9)
         period, constant_c, _ = white_fm(crossings)
         span = crossings.size // 10
         spread = elapsed_spread(crossings, span)
         if len(arguments) == 3:
-            time, signal = read_waveform(arguments[2])
+            time, signal = read_waveform(paths[1])
             floor = elapsed_spread(rising_crossings(time, signal, float(arguments[1]) * 1e-9), span)
     except (JitterError, ValueError) as error:
         print(f"teal.jitter: {error}", file=sys.stderr)

@@ -82,3 +82,11 @@ def test_missing_and_garbled_waveforms_fail(tmp_path):
     with pytest.raises(jitter.JitterError):
         jitter.read_waveform(headless)
     assert jitter.main([str(garbled), "0"]) == 1
+
+
+def test_post_step_reads_the_run_folder(tmp_path, monkeypatch, capsys):
+    write_sine(tmp_path / "wave.txt", 5e9, 2e-9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    # a noiseless sine has no random walk, so the fit must fail, not read zero
+    assert jitter.main(["wave.txt", "0"]) == 1
+    assert "crossings" in capsys.readouterr().err
