@@ -5,7 +5,14 @@ source [file join [file dirname [info script]] slice.tcl]
 source [file join [file dirname [info script]] operating.tcl]
 
 # Run settings, all by count
-set band 14
+# The slice runs on the band nearest 5 GHz at mid code on the vco bench. On one band for
+# every corner the ring ran at about 6.1 GHz at fast_cold, faster than the slice ever runs.
+set bands {typ 14 slow_hot 3 slow_cold 2 fast_cold 27}
+set corner [bench::env SIGNOFF_CORNER]
+if {![dict exists $bands $corner]} {
+    bench::fail "no band for corner $corner"
+}
+set band [dict get $bands $corner]
 set fine 128
 set tx_start_ns 3.5
 set data_bits 50
