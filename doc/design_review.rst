@@ -124,11 +124,15 @@ logic and model cases wait for those parts.
      - After a lock at -40 °C the port warms to 105 °C at a fixed band, and the frequency
        drifts past the fine range.
      - major
-     - Measured drift at a fixed band and code is 3.8 % from -40 to 105 °C (tt, 2.5 V), more
-       than the 1.6 % of reach left after the search residue. The oscillator needs
-       temperature compensation or a wider DAC, or the logic must search the band again
-       when the fine code reaches an end. Still open.
-     - Pending row ``review2_temperature_drift``.
+     - The ring's main tail sources run at 1.8 times the vbn unit's current density, so
+       their current falls against the cross tails as the die warms and cancels the ring's
+       own rise (``doc/notes/vco-temperature-slope.md``). At a fixed band and mid code the
+       drift from -40 to 105 °C went from 2.66, 1.11 and 3.88 % (tt, ss, ff) to
+       1.10, 0.91 and 1.66 %, inside the fine reach left after the search at every process corner.
+       Lock is held at a fixed band, with no band step in service.
+     - ``make vco-temp`` (not in CI) on the schematic with the vco bench's loads; pending
+       row ``review2_temperature_drift`` for the model run with a temperature ramp while
+       locked and for a run on the DAC with its own reference.
    * - S3
      - A dead input with opposite sampler offsets reads 1010…, passes a transition count and
        ends in LOCKED.
@@ -267,3 +271,42 @@ on the lane. Where a case is only partly closed, its open part stands in ``signo
      - minor
      - The pulse is one UI of 30 ps edges.
      - ``lane`` figure pulse_peak_mv, 196 mV at typ against 200 mV in the review's run.
+
+Review of the trained slice
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U2
+     - The ring's phase noise (about -84 dBc/Hz at 1 MHz at 7.4 mW) puts the phase error over
+       0.2 UI, and closing it by ring current changes every size of vco_core, which must be
+       settled before the core is drawn.
+     - blocker
+     - The ring runs at 3.7 times its power with the same swing and frequency plan: 2.7 mA main
+       and 3.0 mA cross tails a stage, 54 ohm loads, four-emitter pairs (0.74 mA an emitter at
+       most, ff and 2.625 V), 211 fF fixed and 11 fF unit caps, band switches 3.7 times wider
+       and 5:1 fine-tune copies. The model's estimate went from -84.35 to -89.77 dBc/Hz at typ,
+       and the phase error, 0.185 to 0.232 UI over the four corners before, is 0.152 to 0.168
+       UI. The clocking parent's VCC current rose from 8.19 to 16.44 mA at typ (band 14, fine
+       128), about 2.1 pJ/bit, with no other block changed; the lane has not been run on it.
+       Still open: a seeded transient-noise run of the clocking parent reads -78.0 dBc/Hz
+       (-82.5 with only the sources the estimate counts), and with those figures the loop
+       gives 0.317 and 0.246 UI at typ, so the row holds only on the estimate.
+     - ``vco`` bench and ``model`` bench at the four corners (phase_noise_dbc_hz_1mhz and
+       the phase_error row); ``make ring-noise`` (not in CI) checks the model's noise
+       estimate against a seeded transient-noise run of the clocking parent; pending row
+       ``ring_noise_check``.
+   * - U6
+     - cw1 to cw4 in vco_core carry the route to the clock buffers, which no extracted view
+       of the core will hold.
+     - minor
+     - vco_core keeps 12 fF a ring node for its own wiring and 3 fF on itune. The clocking
+       parent carries 6 fF on each ring-to-buffer net and 5 fF on the DAC's itune route.
+     - ``vco`` bench at the four corners, on the parent with both estimates.

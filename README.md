@@ -18,10 +18,11 @@ oscillator run from VCC = 2.5 V, the CMOS side from VDD = 1.2 V.
 ## Results
 
 Every figure below comes from the whole local run of `bash .ci/run` on a clean clone of commit
-efaaa93 (`signoff run signoff/teal.toml`), except the vco rows. In that run the vco bench at
+efaaa93 (`signoff run signoff/teal.toml`), except the vco and model rows. In that run the vco bench at
 slow_cold never finished its operating point at band 0, fine 255, so the bench now solves with
 10 Gohm shunts on every node, and its rows come from `signoff sim signoff/teal.toml vco
---corner C` on the commit that made that change (doc/notes/vco-bench-points.md). The transistor figures are on the schematic with
+--corner C` on the ring at 3.7 times its power (doc/notes/vco-design.md), and so do the model
+rows (`signoff sim signoff/teal.toml model --corner C`). The transistor figures are on the schematic with
 estimated wire loads, and every npn13G2 is simulated without self-heating
 (doc/notes/lane-converter-timestep.md). The model rows come from the model bench, whose block
 parameters are simulated at the same corner in the same run. "No figure" marks a run that
@@ -31,13 +32,13 @@ failed, explained in signoff/pending.
 |---|---|---|---|---|---|---|---|
 | channel_loss (dB) | 14 to 14.5 | 14.20 | | | | channel deck | yes |
 | sampler_offset, 30 samples, mean ± 3σ (mV) | ±10 | -6.53 / +6.50 | | | | schematic, mismatch | yes |
-| vco_low (GHz) | ≤ 4.75 | 3.615 | 3.155 | 2.932 | 4.150 | schematic | yes |
-| vco_high (GHz) | ≥ 5.25 | 7.153 | 6.042 | 6.237 | 8.477 | schematic | yes |
+| vco_low (GHz) | ≤ 4.75 | 3.952 | 3.377 | 3.227 | 4.637 | schematic | yes |
+| vco_high (GHz) | ≥ 5.25 | 6.569 | 5.476 | 5.654 | 7.926 | schematic | yes |
 | vco_gap (MHz) | 0 | 0 | 0 | 0 | 0 | schematic | yes |
-| vco_iq_phase (deg, Q lags I) | 80 to 100 | 86.1 | 84.8 | 86.0 | 87.1 | schematic | yes |
-| vco_start (ns) | ≤ 2 | 0.70 | 1.17 | 0.57 | 0.40 | schematic | yes |
-| vco_fine_up / down (%) | ≥ 3.0 | 4.76 / 4.69 | 3.48 / 3.45 | 5.88 / 5.67 | 6.70 / 6.42 | schematic | yes |
-| vcc_pushing (ppm/mV) | ±50 | +1.39 | +1.91 | +0.48 | +2.15 | schematic | yes |
+| vco_iq_phase (deg, Q lags I) | 80 to 100 | 86.0 | 84.8 | 86.1 | 87.0 | schematic | yes |
+| vco_start (ns) | ≤ 2 | 0.63 | 1.16 | 0.58 | 0.41 | schematic | yes |
+| vco_fine_up / down (%) | ≥ 3.0 | 5.03 / 4.88 | 3.74 / 3.69 | 6.21 / 5.95 | 6.84 / 6.58 | schematic | yes |
+| vcc_pushing (ppm/mV) | ±50 | +2.74 | +2.58 | +2.14 | +3.66 | schematic | yes |
 | cml2cmos mid-level (V) | 0.8 to 0.9 | 0.870 | 0.854 | 0.858 | 0.884 | schematic | yes |
 | cml2cmos tail room (V) | ≥ 0.2 | 0.383 | 0.356 | 0.335 | 0.419 | schematic | yes |
 | cml2cmos duty (%) | 45 to 55 | 49.8 | 49.9 | 50.9 | 49.7 | schematic | yes |
@@ -47,7 +48,7 @@ failed, explained in signoff/pending.
 | deser L2 chain errors | 0 | 0 | 0 | 0 | 0 | schematic | yes |
 | hbt_soa at 2.625 V, -40 / 105 °C (devices) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic | yes |
 | lv_overstress at 2.625 V, -40 / 105 °C (V) | ≤ 1.32 | 1.26 / 1.24 | 1.23 / 1.20 | 1.23 / 1.20 | 1.32 / 1.31 | schematic | yes |
-| hbt_emitter at 2.625 V, -40 / 105 °C (mA) | ≤ 3.5 | 2.71 / 2.25 | 2.60 / 2.18 | 2.60 / 2.18 | 2.73 / 2.28 | schematic | yes |
+| hbt_emitter at 2.625 V, -40 / 105 °C (mA) | ≤ 3.5 | 2.71 / 2.25 | 2.60 / 2.18 | 2.60 / 2.18 | 2.72 / 2.28 | schematic | yes |
 | lane: PRBS7 errors / compared bits | 0 / ≥ 254 | 0 / 288 | no figure | 0 / 320 | 0 / 256 | schematic | no (slow_hot, no figure) |
 | lane: rate (GBd) | 9.98 to 10.02 | 10.0047 | no figure | 10.0017 | 10.0049 | schematic | no (slow_hot, no figure) |
 | lane: edge errors / checked | 0 | 0 / 127 | no figure | 0 / 142 | 0 / 112 | schematic | no (slow_hot, no figure) |
@@ -56,10 +57,10 @@ failed, explained in signoff/pending.
 | model_agreement, lane eye against the model (%) | ≤ 20 | 4.3 | no figure | 6.0 | 1.3 | schematic and model | no (slow_hot, no figure) |
 | lane: period shift, compared bits against calibration (ppm) | ±100 | -34 | no figure | -60 | -253 | schematic | no |
 | lane: sampling drift over the compared bits (UI) | ≤ 0.05 | 0.026 | no figure | 0.039 | 0.083 | schematic | no |
-| lock_time (µs) | ≤ 10 (stretch 5) | 6.96 | 7.40 | 6.96 | 6.97 | model | yes (stretch no) |
-| phase_error (UI) | ≤ 0.2 | 0.189 | 0.232 | 0.199 | 0.185 | model | no (slow_hot) |
-| ber_estimate | ≤ 1e-12 | 1.8e-300 | 3.3e-85 | 3.6e-220 | 1e-300 | model | yes |
-| jitter_tolerance (UIpp) | ≥ 0.15 | 0.35 | 0.30 | 0.30 | 0.40 | model | yes |
+| lock_time (µs) | ≤ 10 (stretch 5) | 6.95 | 6.97 | 6.96 | 6.97 | model | yes (stretch no) |
+| phase_error (UI) | ≤ 0.2 | 0.152 | 0.168 | 0.156 | 0.157 | model | yes |
+| ber_estimate | ≤ 1e-12 | 1e-300 | 1e-300 | 1e-300 | 1e-300 | model | yes |
+| jitter_tolerance (UIpp) | ≥ 0.15 | 0.40 | 0.35 | 0.35 | 0.50 | model | yes |
 | logic_failures / logic_cases | 0 / ≥ 8 | 0 / 17 | | | | logic bench, Icarus | yes |
 | setup_slack, hold_slack, route_violations | | | | | | flow | not built |
 
@@ -83,11 +84,14 @@ The model gives the pulse response and eyes at the sampler input from an .ac and
 the front end with the bias block at the corner, and closes the logic's loops in Icarus around
 an oscillator of the measured map, pushing and phase noise. It assumes sampler offsets of
 ±10 mV (the specification's budget taken as 3 sigma), 0.01 UI rms of random jitter and 1 mV of
-VCC ripple at 10 MHz (doc/notes/model-design.md). Lock from wake takes 7.0 to 7.4 µs at every
-corner. With the ring's pushing now -2.5 to -22 ppm/mV in the model bench (the bias block
-moving with VCC too), the BER estimate and jitter tolerance are met at every corner. The phase
-error is 0.185 to 0.199 UI at three corners and 0.232 UI at slow_hot, where the ring's own
-phase noise sets it (doc/notes/phase-budget.md).
+VCC ripple at 10 MHz (doc/notes/model-design.md). Lock from wake takes 6.95 to 6.97 µs at every
+corner. With the ring at 3.7 times its power its estimated phase noise is -89.1 to -90.3 dBc/Hz
+at 1 MHz, and the phase error is 0.152 to 0.168 UI against 0.2 (doc/notes/phase-budget.md).
+A seeded transient-noise run of the clocking parent at typ reads 7 to 12 dB more ring noise than
+that estimate, and with it the loop gives 0.25 to 0.32 UI, so the row holds only on the
+estimate (signoff/pending, ring_noise_check).
+The ring's pushing is -0.3 to -18.6 ppm/mV in the model bench (the bias block moving with VCC
+too), and the BER estimate and jitter tolerance are met at every corner.
 
 The logic bench (`python3 tests/logic/run.py`, about a CPU minute) runs 17 cases around the
 model with one typical parameter file: lock from wake at ±100 ppm, 72 identical digits,
@@ -101,7 +105,9 @@ one of each tail and converter, VCC rising in 1 µs before VDD (doc/notes/stress
 Every point completed. No HBT leaves the safe operating area, no emitter carries more than
 2.73 mA, and no sg13_lv device sees more than 1.315 V (fast_cold, -40 °C, an output pass gate
 of cmos_demux4), 5 mV inside the limit, since the demux lost its stacked delay devices
-(doc/notes/stress-demux4-stack.md).
+(doc/notes/stress-demux4-stack.md). The fast_cold stress rows come from `signoff sim signoff/teal.toml stress --corner
+fast_cold` on the ring at 3.7 times its power, with the slice on the band nearest 5 GHz at each
+corner (band 27 at fast_cold); the other corners were not run again.
 
 ### Energy by block group
 
@@ -126,6 +132,11 @@ against 5.5, down from 9.1 at typ in an earlier run, since the first two latches
 cml_demux now run at 0.25 mA (doc/notes/deser-demux-energy.md). The lane at typ drew 17.38
 pJ/bit against the 20 pJ/bit row (signoff/pending, energy_plan).
 
+The table is from the lane before the ring went to 3.7 times its power. The clocking parent
+now draws 16.44 mA from VCC at typ against 8.19 mA (vco bench loads, band 14, fine 128), which
+adds about 2.06 pJ/bit and puts the lane near 19.4 pJ/bit. The lane has not been run on the new
+ring.
+
 ### CPU time
 
 The whole CI run of d4acd2d took 102 minutes on the CI machine, against a target of 30 minutes
@@ -139,7 +150,7 @@ bench run, from that run and the runs of this commit named above:
 | lane | 50 to 75 a corner (operating points, settle run, the model's block runs, calibration and lane runs) | 4 corners |
 | model | 5 to 7 a corner | 4 corners, and 4 more under the CTLE fault |
 | stress | 5 to 7 a point | 8 (4 corners, -40 and 105 °C) |
-| vco | 5 to 7 a corner | 4 corners |
+| vco | 5 to 9.5 a corner | 4 corners |
 | sampler | 4 in all | 30 samples at typ |
 | deser | 1.5 to 3 a corner | 4 corners |
 | logic | 1 | once, and once under the logic fault |
@@ -163,6 +174,12 @@ The whole lane at the typical corner, printing its figures (about an hour on one
 The tests and the sign-off, as CI runs them:
 
     bash .ci/run
+
+The oscillator at fixed codes over temperature on the tt, ss and ff corners, and the ring's
+phase noise from a seeded transient-noise run, neither of them part of CI:
+
+    make vco-temp
+    make ring-noise
 
 `make test` runs the synthesis check, the reset test in Icarus and the unit tests, `make logic`
 the logic bench, and `make plots` redraws the channel loss plot and the schematic picture.

@@ -145,3 +145,33 @@ the BER estimate then read the bathtub, which already folds in the same 0.01 UI 
 worst offset, so the random jitter was counted twice. The phase error is now taken against the
 bit's centre without its own random jitter. At typ with pushing -50 ppm/mV and the corrected
 noise figure the peak went from 0.220 to 0.205 UI (ki 3/1024).
+
+## Ring at 3.7 times its power
+
+The ring now runs 2.70 mA main and 2.98 mA cross tail a stage at typ, 3.7 times its former
+power at the same swing (doc/notes/vco-design.md). `signoff sim signoff/teal.toml model
+--corner C` on that ring:
+
+| Corner | Ring noise (dBc/Hz) | osc_pushing (ppm/mV) | lock_us | phase_error_ui | jtol_uipp | ber |
+|---|---|---|---|---|---|---|
+| typ | -89.77 | -1.50 | 6.953 | 0.152 | 0.40 | 1e-300 |
+| slow_hot | -89.09 | -0.30 | 6.966 | 0.168 | 0.35 | 1e-300 |
+| slow_cold | -90.26 | -18.55 | 6.959 | 0.156 | 0.35 | 1e-300 |
+| fast_cold | -90.27 | -12.43 | 6.966 | 0.157 | 0.50 | 1e-300 |
+
+The estimate moved by 5.4 dB at typ (-84.35 before), close to the 5.7 dB that 3.7 times the
+power gives, since the swing at a ring node is 0.18 V as before. The phase error, 0.185 to
+0.232 UI over the four corners before, is 0.152 to 0.168 UI, inside the 0.2 UI row at every
+corner, and no bit was wrong in the tracking runs through the 72 identical digits. The model
+bench took 5.3 (slow_hot), 5.8 (typ), 8.6 (slow_cold) and about 6 (fast_cold) CPU minutes.
+
+The estimate was checked once against a seeded transient-noise run of the clocking parent at
+typ (`make ring-noise`, not in CI, doc/notes/vco-design.md). With every noise source of a stage
+injected the run reads -78.0 dBc/Hz at 1 MHz, and with only the loads' thermal and the
+collector shot noise, the two sources the estimate counts, -82.5 dBc/Hz, against the
+estimate's -89.8. The loop around the logic on the typ parameter file with the ring noise set
+to -78.0 dBc/Hz gave 0.317 UI of phase error and no jitter tolerance (0 UIpp), and with -82.5
+dBc/Hz 0.246 UI and 0.35 UIpp (`python3 -m model.loop figures`, no bit wrong through the
+identical digits in either). The phase error row is met only on the estimate, so the ring's noise figure in the
+model must come from a transient-noise run, or the ring must get quieter, before the row can
+be trusted (signoff/pending, ring_noise_check).
