@@ -7,17 +7,17 @@
 xr1 vcc ip vss rppd w=8e-6 l=1.39e-6      ; 54 ohm, 0.3 V at the 5.5 mA stage current
 xr2 vcc in vss rppd w=8e-6 l=1.39e-6      ; matched to xr1
 xq1 in qn ei vss npn13G2 Nx=4 selft=0     ; main pair, 2.7 mA on four emitters, 0.7 mA each as the cross pair
-xq2 ip qp ei vss npn13G2 Nx=4 selft=0     ; main pair
+xq2 ip qp ei vss npn13G2 Nx=4 selft=0     ; as xq1
 xq3 in ip exi vss npn13G2 Nx=4 selft=0    ; cross pair, up to 3.5 mA when switched, so four emitters
-xq4 ip in exi vss npn13G2 Nx=4 selft=0    ; cross pair
+xq4 ip in exi vss npn13G2 Nx=4 selft=0    ; as xq3
 
 * stage Q, driven by I
 xr3 vcc qp vss rppd w=8e-6 l=1.39e-6      ; as xr1
 xr4 vcc qn vss rppd w=8e-6 l=1.39e-6      ; as xr1
-xq5 qn ip eq1 vss npn13G2 Nx=4 selft=0    ; main pair
-xq6 qp in eq1 vss npn13G2 Nx=4 selft=0    ; main pair
-xq7 qn qp exq vss npn13G2 Nx=4 selft=0    ; cross pair
-xq8 qp qn exq vss npn13G2 Nx=4 selft=0    ; cross pair
+xq5 qn ip eq1 vss npn13G2 Nx=4 selft=0    ; as xq1
+xq6 qp in eq1 vss npn13G2 Nx=4 selft=0    ; as xq1
+xq7 qn qp exq vss npn13G2 Nx=4 selft=0    ; as xq3
+xq8 qp qn exq vss npn13G2 Nx=4 selft=0    ; as xq3
 
 * ring bias line
 * Every tail of the ring sits on vring, a copy of vbn behind 270 ohm and 1.85 pF, so
@@ -49,7 +49,7 @@ xr11 exi txi vss rppd w=4e-6 l=1.41e-6    ; 109 ohm Vce relief
 xq12 txi vring sxi vss npn13G2 Nx=10 selft=0 ; cross tail, stage I, 3.0 mA at typ, near the unit density
 xr12 sxi vss vss rppd w=12e-6 l=2.73e-6   ; 65 ohm, 3.0 mA, about 10 % above a main tail
 xr13 exq txq vss rppd w=4e-6 l=1.41e-6    ; 109 ohm Vce relief
-xq13 txq vring sxq vss npn13G2 Nx=10 selft=0 ; cross tail, stage Q
+xq13 txq vring sxq vss npn13G2 Nx=10 selft=0 ; as xq12
 xr14 sxq vss vss rppd w=12e-6 l=2.73e-6   ; 65 ohm
 
 * fine-tune mirror
@@ -59,7 +59,7 @@ xr14 sxq vss vss rppd w=12e-6 l=2.73e-6   ; 65 ohm
 * 0.5 um the ring still moves by less than 2 ppm/mV with VCC.
 xm1 itune itune vcc vcc sg13_hv_pmos w=15u l=0.5u ng=3 m=1    ; diode, DAC and hold current
 xm2 sxi itune vcc vcc sg13_hv_pmos w=75u l=0.5u ng=15 m=1     ; copy into stage I, 5:1 so the DAC's full scale is 9 % of the cross tail
-xm3 sxq itune vcc vcc sg13_hv_pmos w=75u l=0.5u ng=15 m=1     ; copy into stage Q
+xm3 sxq itune vcc vcc sg13_hv_pmos w=75u l=0.5u ng=15 m=1     ; copy into stage Q, as xm2
 
 * hold current
 * One unit with ten times the emitter resistor keeps 26 uA in the diode at fine
