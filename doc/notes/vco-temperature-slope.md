@@ -26,10 +26,10 @@ neighbours at mid code and 25 C.
 With every tail a copy of the vbn unit the currents hold over temperature, but the ring still
 speeds up as it warms. The cross pair's transconductance goes as I/Vt, so a warm cross pair
 regenerates less against the same load and each stage switches sooner. In hand runs of the new
-ring with every tail at the unit's current density (typ, band 14) the frequency rose 7.1 % from
--40 to 105 C at fine code 0 and 1.3 % at code 255. The DAC's full scale falls as the die warms,
-which takes less current off the cross pairs at the top codes and cancels part of the rise
-there, so the drift depends on the code. The curve is concave, with most of the rise below
+ring with every tail near the unit's current density (typ, band 14) the frequency rose 7.1 %
+from -40 to 105 C at fine code 0 and 1.3 % at code 255. The DAC's full scale falls as the die
+warms, which takes less current off the cross pairs at the top codes and cancels part of the
+rise there, so the drift depends on the code. The curve is concave, with most of the rise below
 25 C.
 
 ## Fix
