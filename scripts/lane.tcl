@@ -356,7 +356,7 @@ set offset [bench::measure offset --raw $raw --vector xslice.cki_p --minus xslic
 
 # the model's eye for the same bits at the same sampling offset
 set model_eye [bench::figures [model::python model.eye sequence --params $params --sent $sent \
-    --offset-ui [bench::figure $offset offset_ui] --first [bench::figure $eye eye_offset] \
+    --offset-ui=[bench::figure $offset offset_ui] --first [bench::figure $eye eye_offset] \
     --count [bench::figure $eye eye_bits]]]
 set model_eye_mv [bench::figure $model_eye eye_mv]
 set eye_mv [bench::figure $eye eye_height_mv]

@@ -525,15 +525,17 @@ proc model::run {{loop 1}} {
     lassign [model::aperture $held] setup hold
 
     set params [file join $dir params.json]
-    set output [model::python model.blocks --corner $corner --ac $ac --noise-mv $noise_mv \
-                    --setup-ps $setup --hold-ps $hold --map [file join $dir model_map.txt] \
-                    --ring-ghz [bench::figure $ring ghz] \
-                    --ring-current-ma [bench::figure $ring stage_ma] \
-                    --ring-swing-v [bench::figure $ring swing_v] --vcc $vcc --temp $temp \
-                    --pushing-low-ghz $pushed(low) --pushing-high-ghz $pushed(high) \
-                    --pushing-step-mv $vcc_step_mv \
-                    --iq-phase-deg [bench::figure $clock iq_phase_deg] \
-                    --i-duty-error [bench::figure $clock i_duty_error] --out $params]
+    # Values are joined to their options with =, because argparse reads a negative number
+    # with an exponent (-4.4e-06) as an option of its own.
+    set output [model::python model.blocks --corner $corner --ac $ac --noise-mv=$noise_mv \
+                    --setup-ps=$setup --hold-ps=$hold --map [file join $dir model_map.txt] \
+                    --ring-ghz=[bench::figure $ring ghz] \
+                    --ring-current-ma=[bench::figure $ring stage_ma] \
+                    --ring-swing-v=[bench::figure $ring swing_v] --vcc=$vcc --temp=$temp \
+                    --pushing-low-ghz=$pushed(low) --pushing-high-ghz=$pushed(high) \
+                    --pushing-step-mv=$vcc_step_mv \
+                    --iq-phase-deg=[bench::figure $clock iq_phase_deg] \
+                    --i-duty-error=[bench::figure $clock i_duty_error] --out $params]
     set blocks [bench::figures $output]
     set eyes [bench::figures [model::python model.eye summary --params $params]]
     foreach name {eye_pd_mv eye_prbs_mv pulse_main_mv cursor_m1_mv cursor_p1_mv cursor_p2_mv

@@ -294,3 +294,16 @@ def test_quadrature_fails_without_the_clock_table(tmp_path):
     result = tcl(tmp_path, "model::quadrature map_14_128\n")
     assert result.returncode != 0
     assert "no clock table" in result.stderr
+
+
+def test_block_values_reach_the_parameter_file_when_negative_with_an_exponent():
+    # argparse reads "-4.4e-06" after a space as an option of its own, so the script joins
+    # every value to its option with =
+    text = (ROOT / "scripts" / "model.tcl").read_text()
+    call = text[text.index("model::python model.blocks"):]
+    call = call[:call.index("--out")]
+    for option in ("--i-duty-error", "--iq-phase-deg", "--temp", "--setup-ps", "--hold-ps"):
+        assert f"{option}=" in call, option
+    done = subprocess.run(["python3", "-m", "model.blocks", "--i-duty-error", "-4.4e-06"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert "expected one argument" in done.stderr
