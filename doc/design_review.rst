@@ -319,7 +319,9 @@ around the project's model through mode changes.
        and 5:1 fine-tune copies. The model's estimate went from -84.35 to -89.77 dBc/Hz at typ,
        and the phase error, 0.185 to 0.232 UI over the four corners before, is 0.152 to 0.168
        UI. The clocking parent's VCC current rose from 8.19 to 16.44 mA at typ (band 14, fine
-       128), about 2.1 pJ/bit, with no other block changed; the lane has not been run on it.
+       128), about 2.1 pJ/bit. The deserialiser's three clock buffers went from 2.5 to 1.5 mA each
+       (clk_buf_slow, 0.7 pJ/bit), and the lane at typ drew 18.68 pJ/bit in the whole local run
+       of b088a79.
        Still open: a seeded transient-noise run of the clocking parent reads -78.0 dBc/Hz
        (-82.5 with only the sources the estimate counts), and with those figures the loop
        gives 0.317 and 0.246 UI at typ, so the row holds only on the estimate.

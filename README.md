@@ -18,17 +18,14 @@ oscillator run from VCC = 2.5 V, the CMOS side from VDD = 1.2 V.
 ## Results
 
 Every figure below comes from the whole local run of `bash .ci/run` on a clean clone of commit
-efaaa93 (`signoff run signoff/teal.toml`), except the vco and deser rows. In that run the vco
-bench at slow_cold never finished its operating point at band 0, fine 255, so the bench now
-solves with 10 Gohm shunts on every node, and its rows come from `signoff sim signoff/teal.toml
-vco --corner C` on the commit that made that change (doc/notes/vco-bench-points.md),
-vco_iq_phase from vco bench runs on the commit that gave the Q clock its matched load
-(doc/notes/clock-iq-balance.md), and the deser rows from deser bench runs on the commit that
-gave the deserialiser's clocks their own buffer cell (doc/notes/deser-clock-buffers.md). The
-transistor figures are on the schematic with estimated wire loads, and every npn13G2 is
-simulated without self-heating (doc/notes/lane-converter-timestep.md). The model rows come from
-the model bench, whose block parameters are simulated at the same corner in the same run. "No
-figure" marks a run that failed, explained in signoff/pending.
+b088a79 (`signoff run signoff/teal.toml`), except at fast_cold for the lane and the model. In
+that run both benches failed at fast_cold before simulating anything, because the model's
+parameter step read the I clock's duty error of -4.4e-06 as an option; with that mended
+(1a78db1) the fast_cold lane and model figures come from `signoff sim signoff/teal.toml lane
+--corner fast_cold` and `... model --corner fast_cold` on that commit. The transistor figures
+are on the schematic with estimated wire loads, and every npn13G2 is simulated without
+self-heating (doc/notes/lane-converter-timestep.md). The model rows come from the model bench,
+whose block parameters are simulated at the same corner in the same run.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Source | Met |
 |---|---|---|---|---|---|---|---|
@@ -37,10 +34,10 @@ figure" marks a run that failed, explained in signoff/pending.
 | vco_low (GHz) | ≤ 4.75 | 3.952 | 3.377 | 3.227 | 4.637 | schematic | yes |
 | vco_high (GHz) | ≥ 5.25 | 6.569 | 5.476 | 5.654 | 7.926 | schematic | yes |
 | vco_gap (MHz) | 0 | 0 | 0 | 0 | 0 | schematic | yes |
-| vco_iq_phase (deg, Q lags I, at the sampler clock pins) | 88 to 92 | 90.03 | 90.03 | 90.78 | 90.05 | schematic | yes |
+| vco_iq_phase (deg, Q lags I, at the sampler clock pins) | 88 to 92 | 90.04 | 90.07 | 90.84 | 90.03 | schematic | yes |
 | vco_start (ns) | ≤ 2 | 0.63 | 1.16 | 0.58 | 0.41 | schematic | yes |
-| vco_fine_up / down (%) | ≥ 3.0 | 5.03 / 4.88 | 3.74 / 3.69 | 6.21 / 5.95 | 6.84 / 6.58 | schematic | yes |
-| vcc_pushing (ppm/mV) | ±50 | +2.74 | +2.58 | +2.14 | +3.66 | schematic | yes |
+| vco_fine_up / down (%) | ≥ 3.0 | 5.03 / 4.88 | 3.74 / 3.68 | 6.21 / 5.95 | 6.84 / 6.59 | schematic | yes |
+| vcc_pushing (ppm/mV) | ±50 | +2.74 | +2.58 | +2.04 | +3.66 | schematic | yes |
 | cml2cmos mid-level (V) | 0.8 to 0.9 | 0.870 | 0.854 | 0.858 | 0.884 | schematic | yes |
 | cml2cmos tail room (V) | ≥ 0.2 | 0.383 | 0.356 | 0.335 | 0.419 | schematic | yes |
 | cml2cmos duty (%) | 45 to 55 | 49.8 | 49.9 | 50.9 | 49.7 | schematic | yes |
@@ -49,51 +46,53 @@ figure" marks a run that failed, explained in signoff/pending.
 | deser L2 margin (ps) | ≥ 100 | 121.5 | 128.0 | 123.3 | 115.7 | schematic | yes |
 | deser L2 chain errors | 0 | 0 | 0 | 0 | 0 | schematic | yes |
 | hbt_soa at 2.625 V, -40 / 105 °C (devices) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic | yes |
-| lv_overstress at 2.625 V, -40 / 105 °C (V) | ≤ 1.32 | 1.26 / 1.24 | 1.23 / 1.20 | 1.23 / 1.20 | 1.32 / 1.31 | schematic | yes |
-| hbt_emitter at 2.625 V, -40 / 105 °C (mA) | ≤ 3.5 | 2.71 / 2.25 | 2.60 / 2.18 | 2.60 / 2.18 | 2.72 / 2.28 | schematic | yes |
-| lane: PRBS7 errors / compared bits | 0 / ≥ 254 | 0 / 288 | no figure | 0 / 320 | 0 / 256 | schematic | no (slow_hot, no figure) |
-| lane: rate (GBd) | 9.98 to 10.02 | 10.0047 | no figure | 10.0017 | 10.0049 | schematic | no (slow_hot, no figure) |
-| lane: edge errors / checked | 0 | 0 / 127 | no figure | 0 / 142 | 0 / 112 | schematic | no (slow_hot, no figure) |
-| lane: eye height at the sampler input (mV) | ≥ 60 at the slow corners | 291.3 | no figure | 317.0 | 298.9 | schematic | no (slow_hot, no figure) |
-| lane: energy (pJ/bit, held at typ) | ≤ 20 | 17.38 | | 15.19 | 19.02 | schematic | yes |
-| model_agreement, lane eye against the model (%) | ≤ 20 | 4.3 | no figure | 6.0 | 1.3 | schematic and model | no (slow_hot, no figure) |
-| lane: period shift, compared bits against calibration (ppm) | ±100 | -34 | no figure | -60 | -253 | schematic | no |
-| lane: sampling drift over the compared bits (UI) | ≤ 0.05 | 0.026 | no figure | 0.039 | 0.083 | schematic | no |
-| lock_time (µs) | ≤ 10 (stretch 5) | 6.95 | 6.97 | 6.96 | 6.97 | model | yes (stretch no) |
-| phase_error (UI) | ≤ 0.2 | 0.152 | 0.168 | 0.156 | 0.157 | model | yes |
+| lv_overstress at 2.625 V, -40 / 105 °C (V) | ≤ 1.32 | 1.253 / 1.246 | 1.243 / 1.193 | 1.232 / 1.193 | 1.315 / 1.309 | schematic | yes |
+| hbt_emitter at 2.625 V, -40 / 105 °C (mA) | ≤ 3.5 | 2.43 / 2.13 | 2.34 / 2.09 | 2.34 / 2.08 | 2.52 / 2.17 | schematic | yes |
+| cid_drift, 72 identical digits (UI) | ±0.02 | -0.0022 | | | | schematic | yes |
+| lane: PRBS7 errors / compared bits | 0 / ≥ 254 | 0 / 288 | 0 / 288 | 0 / 288 | 0 / 288 | schematic | yes |
+| lane: rate (GBd) | 9.98 to 10.02 | 10.0074 | 10.0035 | 10.0044 | 10.0121 | schematic | yes |
+| lane: edge errors / checked | 0 | 0 / 127 | 0 / 126 | 0 / 127 | 0 / 126 | schematic | yes |
+| lane: eye height at the sampler input (mV) | ≥ 60 at the slow corners | 298.3 | 260.7 | 323.2 | 305.4 | schematic | yes |
+| lane: energy (pJ/bit, held at typ) | ≤ 20 | 18.68 | 16.96 | 16.43 | 20.43 | schematic | yes |
+| model_agreement, lane eye against the model (%) | ≤ 20 | 5.0 | 2.9 | 6.8 | 2.6 | schematic and model | yes |
+| lock_time (µs) | ≤ 10 (stretch 5) | 6.95 | 6.97 | 6.96 | 6.96 | model | yes (stretch no) |
+| phase_error (UI) | ≤ 0.2 | 0.152 | 0.168 | 0.148 | 0.153 | model | yes, on the model's noise estimate |
 | ber_estimate | ≤ 1e-12 | 1e-300 | 1e-300 | 1e-300 | 1e-300 | model | yes |
 | jitter_tolerance (UIpp) | ≥ 0.15 | 0.40 | 0.35 | 0.35 | 0.50 | model | yes |
 | logic_failures / logic_cases | 0 / ≥ 8 | 0 / 17 | | | | logic bench, Icarus | yes |
 | setup_slack, hold_slack, route_violations | | | | | | flow | not built |
 
 The lane runs PRBS7 from the bench transmitter through the channel, the CTLE, the four
-samplers and the deserialiser to the 32 data lanes. Before it runs, the logic searches the band
-and locks to the reference in Icarus around the model, with the oscillator map measured in the
-slice's settled state, and the lane uses the codes it finds (lane figures band, fine and
-logic_lock_us). A simulated slice starts from held nets, and its slow nodes are still settling
-through the run. The real bias block has settled long before lock, so a calibration run as
-long as the lane run, with the same start, codes and time step, gives the ring's sampling
-instants, and the transmitter places each lane bit on them after averaging out the wander
-within a PRBS7 pattern (doc/notes/lane-oscillator-settling.md). That wander stays in the lane
-run as sampling jitter. In the run above the lanes at typ, slow_cold and fast_cold compared
-288, 320 and 256 bits with no error and no edge error. At typ and slow_cold the sampling
-instant drifted 0.026 and 0.039 UI and the period sat -34 and -60 ppm off the calibration run.
-The fast_cold lane run stalled at 41.3 ns, after its compared bits had come out, and was kept;
-it drifted 0.083 UI. The lane run at slow_hot stalled at 27.68 ns with both shunt settings,
-and the repeat at 3 ps was cut by the bench's time limit.
+samplers and the deserialiser to the 32 data lanes, in one whole-slice transient a corner.
+Before it runs, the logic searches the band and locks to the reference in Icarus around the
+model, whose block runs the lane makes at the same corner, and the lane uses the codes it finds
+(lane figures band, fine and logic_lock_us). The transmitter takes its timing from the slice's
+own I clock at the sampler clock pins: each crossing launches the next bit after a fixed
+retiming delay that puts the model's lock point on the crossing five unit intervals later (lane
+figures retiming_ps and retiming_count, doc/notes/lane-clocked-transmitter.md). The simulated
+ring's frequency moves with the time step by hundreds of ppm, and this way the transmitter
+follows it as a locked receiver's data would. The transmitter follows any ring wander slower
+than those five unit intervals. The ring's wander through 72 identical digits is measured on
+transistors by the cid bench (doc/notes/ring-identical-digits.md), and the model carries the
+ring's phase noise and pushing. The lane reads the sent bits back from the transmitter's
+source and measures its launch jitter, 1.03 to 1.46 ps rms from the 5 ps time step, which stays
+in the lane. In the runs above every lane compared 288 bits with no error and no edge error,
+and sampled 0.027 to 0.031 UI ahead of the model's lock point. At fast_cold the logic took
+band 31, the last, and the ring ran 1,200 ppm above 5 GHz at its codes, the largest rate error
+of the four corners (the row allows 2,000 ppm). A lane of a few hundred bits
+proves no low error rate; the BER figures come from the model.
 
 The model gives the pulse response and eyes at the sampler input from an .ac and .noise run of
 the front end with the bias block at the corner, and closes the logic's loops in Icarus around
-an oscillator of the measured map, pushing and phase noise. It assumes sampler offsets of
-±10 mV (the specification's budget taken as 3 sigma), 0.01 UI rms of random jitter and 1 mV of
-VCC ripple at 10 MHz (doc/notes/model-design.md). Lock from wake takes 6.95 to 6.97 µs at every
-corner. With the ring at 3.7 times its power its estimated phase noise is -89.1 to -90.3 dBc/Hz
-at 1 MHz, and the phase error is 0.152 to 0.168 UI against 0.2 (doc/notes/phase-budget.md).
-A seeded transient-noise run of the clocking parent at typ reads 7 to 12 dB more ring noise than
-that estimate, and with it the loop gives 0.25 to 0.32 UI, so the row holds only on the
-estimate (signoff/pending, ring_noise_check).
-The ring's pushing is -0.3 to -18.6 ppm/mV in the model bench (the bias block moving with VCC
-too), and the BER estimate and jitter tolerance are met at every corner.
+an oscillator of the measured map, I-to-Q phase, duty error, pushing and phase noise. It assumes
+sampler offsets of ±10 mV (the specification's budget taken as 3 sigma), 0.01 UI rms of random
+jitter and 1 mV of VCC ripple at 10 MHz (doc/notes/model-design.md). Lock from wake takes 6.95
+to 6.97 µs at every corner. With the ring at 3.7 times its power its estimated phase noise is
+-89.1 to -90.3 dBc/Hz at 1 MHz, and the phase error is 0.148 to 0.168 UI against 0.2
+(doc/notes/phase-budget.md). A seeded transient-noise run of the clocking parent at typ reads 7
+to 12 dB more ring noise than that estimate, and with it the loop gives 0.25 to 0.32 UI, so the
+row holds only on the estimate (signoff/pending, ring_noise_check). The BER estimate and jitter
+tolerance are met at every corner.
 
 The logic bench (`python3 tests/logic/run.py`, about a CPU minute) runs 17 cases around the
 model with one typical parameter file: lock from wake at ±100 ppm, 72 identical digits,
@@ -102,78 +101,67 @@ oscillator, bias never ready, the search residue over a band step and reset rele
 lane_clk runs. Every case passes. The register map and training sequence are in rtl/README.md.
 
 The stress bench makes two runs at 2.625 V for each corner and temperature: the whole slice
-started as the lane starts with 50 bits of PRBS7, and a 2.6 µs power-up of the bias block with
-one of each tail and converter, VCC rising in 1 µs before VDD (doc/notes/stress-bench.md).
-Every point completed. No HBT leaves the safe operating area, no emitter carries more than
-2.73 mA, and no sg13_lv device sees more than 1.315 V (fast_cold, -40 °C, an output pass gate
-of cmos_demux4), 5 mV inside the limit, since the demux lost its stacked delay devices
-(doc/notes/stress-demux4-stack.md). The fast_cold stress rows come from `signoff sim signoff/teal.toml stress --corner
-fast_cold` on the ring at 3.7 times its power, with the slice on the band nearest 5 GHz at each
-corner (band 27 at fast_cold); the other corners were not run again.
+started as the lane starts with 50 bits of PRBS7 on the band nearest 5 GHz, and a 2.6 µs
+power-up of the bias block with one of each tail and converter, VCC rising in 1 µs before VDD
+(doc/notes/stress-bench.md). Every point completed. No HBT leaves the safe operating area, no
+emitter carries more than 2.52 mA, and no sg13_lv device sees more than 1.315 V (fast_cold,
+-40 °C), 5 mV inside the limit (doc/notes/stress-demux4-stack.md).
 
 ### Energy by block group
 
 The lane meters the VCC of each block group; the CMOS side is the whole VDD current. Figures
-from the lane at typ in the run above, over the compared window.
+from the lane at typ in the run above, over the compared window, against the plan for the final
+clocking core.
 
 | Group | Blocks | pJ/bit at typ | Plan at typ |
 |---|---|---|---|
 | CTLE | two ctle_stage | 1.72 | 1.75 |
-| Samplers and latches | four samplers, two edge latches | 3.85 | 3.25 |
-| Oscillator | vco_core, vco_dac, two clk_buf | 2.03 | 2.25 |
-| Dividers | two cml_div2 | 1.02 | 0.75 |
-| CML demux tree | twelve cml_demux, three clk_buf | 6.98 | 5.5 |
-| Converters, VCC side | seventeen cml2cmos | 1.14 | 1.28 |
-| Bias | bias | 0.27 | 0.38 |
-| CMOS side | all of VDD | 0.33 | 1.08 |
+| Samplers and latches | four samplers, two edge latches | 3.84 | 3.85 |
+| Oscillator | vco_core, vco_dac, two clk_buf | 4.07 | 4.0 |
+| Dividers | two cml_div2 | 1.02 | 1.0 |
+| CML demux tree | twelve cml_demux, three clk_buf_slow | 6.25 | 5.5 |
+| Converters, VCC side | seventeen cml2cmos | 1.14 | 1.14 |
+| Bias | bias | 0.27 | 0.3 |
+| CMOS side | all of VDD | 0.33 | 0.4 |
 | Rest | pads, meters' closure | 0.03 | |
-| Total | | 17.38 | 16.2 |
+| Total | | 18.68 | 17.9 |
 
-The CML demux tree with its clock buffers is still where the slice exceeds the plan, 7.0 pJ/bit
-against 5.5, down from 9.1 at typ in an earlier run, since the first two latches of each
-cml_demux now run at 0.25 mA (doc/notes/deser-demux-energy.md). The lane at typ drew 17.38
-pJ/bit against the 20 pJ/bit row (signoff/pending, energy_plan).
-The three deserialiser clock buffers have since moved to clk_buf_slow, which draws 4.43 mA
-against 7.36 mA at typ, 0.73 pJ/bit less (operating point of the buffers, not a lane run,
-doc/notes/deser-clock-buffers.md).
-
-The table is from the lane before the ring went to 3.7 times its power. The clocking parent
-now draws 16.44 mA from VCC at typ against 8.19 mA (vco bench loads, band 14, fine 128), which
-adds about 2.06 pJ/bit and puts the lane near 19.4 pJ/bit. The lane has not been run on the new
-ring.
+The ring at 3.7 times its power added 2.04 pJ/bit to the oscillator group. The deserialiser's
+three clock buffers now draw 1.5 mA each instead of 2.5 (clk_buf_slow,
+doc/notes/deser-clock-buffers.md), which took 0.71 pJ/bit off the demux tree. The slice draws
+18.68 pJ/bit at typ against the 20 pJ/bit row, and the demux tree is still 0.75 pJ/bit over its
+share (signoff/pending, energy_plan).
 
 ### CPU time
 
-The whole CI run of d4acd2d took 102 minutes on the CI machine, against a target of 30 minutes
-and a hard limit of 120. The whole local run of efaaa93 took about 100 minutes on 8 cores, 90
-of them in the spec check, where the lanes ran from the start: typ ended after 54 minutes,
-fast_cold after 66, slow_cold after 82 with one stall, and slow_hot was cut. CPU minutes of one
-bench run, from that run and the runs of this commit named above:
+The whole local run of b088a79 took 62 minutes on 8 cores, 45 of them in the spec check and 16
+in the faults, against 40 minutes binding and 30 aimed at. Its processes used 297 CPU minutes.
+The lane and the model at fast_cold (and the CTLE fault's rerun there) failed at once in that
+run, which leaves out about 50 CPU minutes, and a few other runs shared the machine for part of
+it. Minutes of each bench run in that run, wall clock with eight runs sharing the eight cores,
+which is close to CPU minutes:
 
-| Bench | CPU minutes | Runs |
+| Bench | Minutes | Runs |
 |---|---|---|
-| lane | 50 to 75 a corner (operating points, settle run, the model's block runs, calibration and lane runs) | 4 corners |
-| model | 5 to 7 a corner | 4 corners, and 4 more under the CTLE fault |
-| cid | 10 to 12 a corner (operating points, band search, one 1 ps run of 35 ns) | typ, and slow_hot and slow_cold by `make cid` |
-| stress | 5 to 7 a point | 8 (4 corners, -40 and 105 °C) |
-| vco | 5 to 9.5 a corner | 4 corners |
-| sampler | 4 in all | 30 samples at typ |
-| deser | 1.5 to 3 a corner | 4 corners |
-| logic | 1 | once, and once under the logic fault |
-| cml2cmos | 0.4 a corner | 4 corners, and 4 more under the cml2cmos fault |
+| lane | 33 to 45 a corner (operating points, the model's block runs, the pulse deck and one whole-slice run of 43 ns); slow_cold is the slowest | 4 corners |
+| model | 7 to 9 a corner | 4 corners, and 4 more under the CTLE fault |
+| stress | 5.4 to 9.6 a point | 8 (4 corners, -40 and 105 °C) |
+| vco | 5.3 to 10.4 a corner | 4 corners |
+| cid | 12.7 | typ, and slow_hot and slow_cold by `make cid` |
+| deser | 6 to 8 a corner | 4 corners |
+| sampler | about 9 in all | 30 samples at typ |
+| cml2cmos | 1.6 to 1.8 a corner | 4 corners, and 4 more under the cml2cmos fault |
+| logic | 2.4 | once, and once under the logic fault |
 
-A machine with 2 cores would not finish inside the hard limit (signoff/pending, ci_time). The
-lane's settle run leaves out the CMOS deserialiser but for the gates on its inputs, which
-takes a third of the CPU time, and a calibration or lane run that stalls after every point it
-is measured on is kept. The calibration run itself must hold the whole slice: the ring's period
-follows the time steps, which the CMOS edges set, and at typ the cut-down slice ran 100 to 440
-ppm faster than the whole one. A lane run that stalls twice and is repeated with the smaller
-step can take two hours, so the bench cuts a lane run at 80 minutes and the corner then has no
-figure.
+With the fast_cold runs the benches need about 350 CPU minutes, so eight cores cannot finish the
+spec check and the faults under about 45 minutes however they are scheduled; the slow_cold lane
+alone takes 45 minutes of one core, and the CTLE fault reruns the whole model bench at every
+corner after the spec check. A machine with 2 cores would not finish inside the hard limit
+(signoff/pending, ci_time).
 
 ## Running it
 
-The whole lane at the typical corner, printing its figures (about an hour on one core):
+The whole lane at the typical corner, printing its figures (about 35 minutes on one core):
 
     make lane-typ
 

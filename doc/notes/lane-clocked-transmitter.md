@@ -29,10 +29,11 @@ The transmitter is a bench part built from XSPICE blocks (scripts/slice.tcl,
 
 The XSPICE parts add 4 ps and the ramp's middle another 25 ps, so an edge is centred 29 ps plus
 the retiming delay after its crossing. The adc_bridge sees the crossing at the first time point
-past it, and the lane's steps are 4 ps near the clock edges, so each launch is late by 0 to 4 ps.
-The lane reads back what was sent (teal `transmitted`): it samples the transmitter's source in
+past it, and the lane's steps stay at their maximum near the clock edges, so each launch is
+late by up to one step. The lane reads back what was sent (teal `transmitted`): it samples the transmitter's source in
 the middle of every bit, and compares each measured bit change with its planned time. At typ
-this gave a mean of +2.0 ps and 1.17 ps rms, which stays in the lane as transmitter jitter.
+this gave a mean of +2.0 ps and 1.17 ps rms with a 4 ps step, and +2.5 ps and 1.41 ps rms with
+the lane's 5 ps step, which stays in the lane as transmitter jitter.
 
 ## Retiming delay
 
@@ -72,26 +73,34 @@ with, and the second cannot fail for that reason, so both give way to the cid be
 
 Every recorded lane run at slow_hot, and one at slow_cold, stalled at 27.6 to 27.7 ns after the
 held settle state was released. The one-run lane starts from the bias block's loaded operating
-point and the clocking parent's operating point at the codes, and at slow_hot it ran its whole
-46.5 ns with no stall (first run of this method). The cause of the old stall was not found; it
-moved with the deck, as every earlier stall did. A lane run that stalls is made once more with
+point and the clocking parent's operating point at the codes, and no run of it stalled at any
+corner (the runs listed below and the half-UI shifted run). The cause of the old stall was not found; it moved with the
+deck, as every earlier stall did, and with the settle run gone that deck no longer exists. A lane run that stalls is made once more with
 10 % higher shunts, and a second stall fails the bench with the run's name.
 
 ## Results
 
-One `signoff sim signoff/teal.toml lane --corner C` run of each corner on the schematic with wire
-loads, before the clocking changes of the same series:
+The first runs of the method, one `signoff sim signoff/teal.toml lane --corner C` a corner on
+commit affcc05 with a 4 ps step, before the clocking changes, and the lanes of the whole local
+run of .ci/run on b088a79 with a 5 ps step, on the final clocking core (fast_cold there from
+`signoff sim` on 1a78db1, see the README). Schematic with wire loads.
 
-| Figure | typ | slow_hot |
-|---|---|---|
-| PRBS7 errors / compared bits | 0 / 320 | 0 / 320 |
-| edge errors / checked | 0 / 142 | 0 / 142 |
-| rate (GBd) | 10.0070 | 10.0075 |
-| eye height at the sampler input (mV) | 297.0 | 265.1 |
-| model eye (mV), error | 281.8, 5.1 % | 0.64 % |
-| energy (pJ/bit) | 17.34 | 15.77 |
-| sampling offset against the lock points (UI) | -0.023 | -0.024 |
-| spread of the sampling offset (UI) | 0.0065 | 0.0055 |
-| launch offset, jitter (ps) | +2.0, 1.17 rms | +2.0, 1.17 rms |
-| retiming delay (ps), count | 29.1, 5 | 20.9, 5 |
-| CPU minutes of the bench | 37 | 39 |
+| Figure | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| PRBS7 errors / compared bits, affcc05 | 0 / 320 | 0 / 320 | 0 / 320 | 0 / 320 |
+| eye height (mV), affcc05 | 297.0 | 265.1 | 322.1 | 307.2 |
+| CPU minutes of the bench, affcc05, 4 ps | 37 | 39 | 46 | 43 |
+| PRBS7 errors / compared bits, b088a79 | 0 / 288 | 0 / 288 | 0 / 288 | 0 / 288 |
+| edge errors / checked, b088a79 | 0 / 127 | 0 / 126 | 0 / 127 | 0 / 126 |
+| rate (GBd), b088a79 | 10.0074 | 10.0035 | 10.0044 | 10.0121 |
+| eye height (mV), b088a79 | 298.3 | 260.7 | 323.2 | 305.4 |
+| model eye error (%), b088a79 | 5.0 | 2.9 | 6.8 | 2.6 |
+| sampling offset against the lock points (UI), b088a79 | -0.030 | -0.028 | -0.027 | -0.031 |
+| spread of the sampling offset (UI), b088a79 | 0.0070 | 0.0064 | 0.0086 | 0.0111 |
+| launch offset, jitter rms (ps), b088a79 | +2.5, 1.41 | +2.5, 1.42 | +2.4, 1.46 | +2.4, 1.03 |
+| retiming delay (ps), count, b088a79 | 29.1, 5 | 21.0, 5 | 25.5, 5 | 37.4, 5 |
+
+No lane run stalled, at 4 ps or at 5 ps. A hand run of the typ lane deck of affcc05 with a 5 ps
+step took 18 % fewer time points than with 4 ps and gave the same errors and an eye within
+1 mV; the launch jitter grew from 1.17 to 1.40 ps rms. The slow_cold lane is the slowest at either step: it takes as many time points as the
+others but more iterations a point.

@@ -146,8 +146,11 @@ previous ring's figures (README, the runs of the VCC pushing fix) are in bracket
 | slow_cold | 2 | 29 | 7.5 | 16.45 to 16.63 | 85.5 to 87.3 |
 | fast_cold | 27 | 21 | 5.8 | 16.60 to 16.78 | 84.9 to 87.5 |
 
-Every vco row is met at the four corners. The I-to-Q phase is the previous ring's to 0.1
-degree, because the lag comes from the clock buffers' unequal loads, not from the ring. As with the
+Every vco row is met at the four corners. These runs were made before the Q clock got its
+matched load (clk_load, doc/notes/clock-iq-balance.md), and the I-to-Q phase is the previous
+ring's to 0.1 degree, because the lag comes from the clock buffers' unequal loads, not from the
+ring. With both changes the whole local run of .ci/run on b088a79 gave 90.04, 90.07, 90.84 and
+90.03 degrees, and every other column within 0.1 of the figures above. As with the
 previous ring, the ss corner runs fast and the ff corner slow, so 5 GHz sits at band 2 to 3 at
 the slow corners and at band 27 at fast_cold. The margins left at
 the ends are small: vco_high at slow_hot is 4.3 % above 5.25 GHz and vco_low at fast_cold 2.4 %
