@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from teal import wave
+from teal import wave, window
 
 
 class QuadratureError(ValueError):
@@ -64,16 +64,13 @@ def read_table(path):
     """Time, I and Q columns of an ngspice wrdata file written with wr_singlescale and
     wr_vecnames."""
     try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise QuadratureError(f"cannot read {path}: {error}") from None
-    if len(header) != 3 or header[0] != "time":
-        raise QuadratureError(f"{path}: header must name time, I and Q, not {header}")
-    if rows.shape[0] < 2 or rows.shape[1] != 3:
-        raise QuadratureError(f"{path}: {rows.shape} values for time, I and Q")
-    return rows[:, 0], rows[:, 1], rows[:, 2]
+        columns = window.read_table(path)
+    except window.WindowError as error:
+        raise QuadratureError(str(error)) from None
+    if len(columns) != 3:
+        raise QuadratureError(f"{path}: header must name time, I and Q, not {list(columns)}")
+    time, clock_i, clock_q = columns.values()
+    return time, clock_i, clock_q
 
 
 def main(argv=None):
