@@ -108,9 +108,47 @@ So the front end's lost operating point at ff_wcs_hot is mended. The vco bench l
 at slow_hot_vcc_high with the default solver. It has since taken 10 Gohm shunts on every node
 for slow_cold (doc/notes/vco-bench-points.md), and the crossing has not been run again.
 
+## The final clocking core
+
+With the ring at 3.7 times its power, the matched Q clock load and the deserialiser's slower
+clock buffers (commit 1d41ad4), the vco and cml2cmos benches ran again at all six crossings
+(`signoff sim benches/crossed.toml BENCH --corner NAME`, one run each, schematic):
+
+| Figure | Limit | ss_bcs_cold | ff_wcs_hot | ff_bcs_hot | slow_hot_vcc_high | fast_cold_vcc_low | sf_cold |
+|---|---|---|---|---|---|---|---|
+| vco low_ghz (GHz) | ≤ 4.75 | 4.639 | 3.378 | **4.864** | no figure | 4.637 | 3.228 |
+| vco high_ghz (GHz) | ≥ 5.25 | 7.842 | 5.517 | 7.631 | no figure | 7.914 | 5.668 |
+| vco gap_mhz (MHz) | 0 | 0 | 0 | **113.8** | no figure | 0 | 0 |
+| vco iq_phase_deg (deg) | 88 to 92 | 90.09 | 90.03 | 89.66 | no figure | 90.06 | 90.81 |
+| vco start_ns (ns) | ≤ 2 | 0.41 | 1.16 | 0.92 | no figure | 0.41 | 0.58 |
+| vco fine_up / fine_down (%) | ≥ 3.0 | 6.57 / 6.24 | 3.83 / 3.78 | 3.85 / 3.79 | no figure | 6.79 / 6.50 | 6.26 / 6.01 |
+| vco band_step_max_pct (%) | | 1.19 | 1.59 | 1.12 | no figure | 1.24 | 1.78 |
+| vco vcc_pushing (ppm/mV) | ±50 | +2.90 | +2.61 | +2.84 | no figure | +4.34 | +2.14 |
+| cml2cmos mid_v (V) | 0.8 to 0.9 | 0.882 | 0.828 | 0.863 | 0.882 | 0.864 | 0.850 |
+| cml2cmos tail_room_v (V) | ≥ 0.2 | 0.317 | 0.440 | 0.432 | 0.337 | 0.439 | 0.375 |
+| cml2cmos duty_pct (%) | 45 to 55 | 50.9 | 48.6 | 48.1 | 50.0 | 49.2 | 49.5 |
+| cml2cmos delay_ps (ps) | ≤ 650 | 482 | 425 | 402 | 463 | 386 | 498 |
+
+The fine reach, which missed 3.0 % at ff_wcs_hot and slow_hot_vcc_high before, is 3.83 % at
+ff_wcs_hot. Two things failed:
+
+- **ff_bcs_hot: the bands no longer reach 4.75 GHz.** The lowest frequency, band 31 at fine
+  code 0, is 4.864 GHz, and 113.8 MHz at the bottom of the window is reached by no code. Fast
+  passives and HBTs put the whole map high, and the new ring's map is narrower than the old
+  one's (3.95 to 6.57 GHz at typ against 3.62 to 7.15), so its slow end sits higher. At
+  fast_cold the same map ends at 4.637 GHz, 2.4 % inside the window. More band
+  capacitance at the slow end is the likely mend; it changes the core that the layout draws, so
+  it is listed in signoff/pending (crossed_corners) and not mended here.
+- **slow_hot_vcc_high: no figure.** The first point's operating point failed at the bench's own
+  vbn replica (xqbn), and ngspice's transient start stalled, as it did with the previous ring
+  before the bench took its 10 Gohm shunts. This is the bench's replica, not the ring, but the
+  crossing has no vco figure.
+
 ## Not run
 
-The lane and the stress bench were not run at any crossing. The vco bench did not run at ff_bcs_hot, fast_cold_vcc_low or sf_cold, and the deserialiser not at sf_cold.
+The lane and the stress bench were not run at any crossing. The deserialiser did not run at
+sf_cold, and the deser, front, cmos_deser, bias and sampler benches were not run again on the
+final clocking core.
 
 ## CPU time
 
