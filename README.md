@@ -71,8 +71,8 @@ own I clock at the sampler clock pins: each crossing launches the next bit after
 retiming delay that puts the model's lock point on the crossing five unit intervals later (lane
 figures retiming_ps and retiming_count, doc/notes/lane-clocked-transmitter.md). The simulated
 ring's frequency moves with the time step by hundreds of ppm, and this way the transmitter
-follows it as a locked receiver's data would. The transmitter follows any ring wander slower
-than those five unit intervals. The ring's wander through 72 identical digits is measured on
+follows it, much as a phase loop would hold the ring on the data. The transmitter follows any
+ring wander slower than those five unit intervals. The ring's wander through 72 identical digits is measured on
 transistors by the cid bench (doc/notes/ring-identical-digits.md), and the model carries the
 ring's phase noise and pushing. The lane reads the sent bits back from the transmitter's
 source and measures its launch jitter, 1.03 to 1.46 ps rms from the 5 ps time step, which stays
