@@ -10,6 +10,15 @@ proc bench::fail {message} {
     exit 1
 }
 
+# Fails unless every name has a value in the dictionary
+proc bench::require {values names what} {
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            bench::fail "$what: no value for $name"
+        }
+    }
+}
+
 proc bench::env {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         bench::fail "environment variable $name is not set"

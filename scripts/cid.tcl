@@ -22,23 +22,11 @@ set bias_release_ns 6.0
 set dir [bench::setup]
 set includes [bench::includes]
 
-proc dc_supplies {} {
-    return "vvcc vcc 0 dc \{vcc\}\nvvdd vdd 0 dc \{vdd\}\niiref vcc iref dc 100u"
-}
-
 # CPU seconds of every child process that has ended, from /proc
 proc child_cpu {} {
     set fields [split [string trim [bench::read_file /proc/self/stat]]]
     set ticks [expr {[lindex $fields 15] + [lindex $fields 16]}]
     return [expr {$ticks / double([exec getconf CLK_TCK])}]
-}
-
-proc require {values names what} {
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            bench::fail "$what: no value for $name"
-        }
-    }
 }
 
 # Data path and its bias loads
@@ -85,12 +73,12 @@ proc clocking {} {
 # 2 mV when the start-up switches opened.
 proc bias_op {{vbn_load 0}} {
     set deck [file join $bench::dir bias.sp]
-    set text "cid: bias with the front end\n$::includes\n[dc_supplies]\n"
+    set text "cid: bias with the front end\n$::includes\n[slice::dc_supplies]\n"
     append text "xbias iref vbn vbm vcm vshift bias_ready vcc vdd 0 bias\n"
     append text "vdp dp 0 dc 0.5\nvdn dn 0 dc 0.5\n[front_end]\niload vbn 0 dc $vbn_load\n"
     append text "OPTIONS\n.control\nop\nprint all\n.endc\n.end\n"
     set values [slice::op_values $deck $text]
-    require $values {vbn vbm vcm vshift} "bias operating point"
+    bench::require $values {vbn vbm vcm vshift} "bias operating point"
     set held [dict create]
     dict for {node value} $values {
         if {[string match xbias.* $node] || $node in {vbn vbm vcm vshift}} {
@@ -103,7 +91,7 @@ proc bias_op {{vbn_load 0}} {
 # Clocking parent and its clock loads with the bias nets as sources and the data at its idle
 # level, for the code search and the start-up state of the ring
 proc clock_deck {bias band fine} {
-    set text "[dc_supplies]\n[slice::code_sources $band $fine vdd]\n[clocking]\n[clock_loads]"
+    set text "[slice::dc_supplies]\n[slice::code_sources $band $fine vdd]\n[clocking]\n[clock_loads]"
     foreach port {vbn vbm} {
         append text "v$port $port 0 dc [dict get $bias $port]\n"
     }
@@ -117,7 +105,7 @@ proc clock_op {bias band fine} {
     append text "[clock_deck $bias $band $fine]\nOPTIONS\n.control\nop\nprint all\n"
     append text "let vbn_load = -i(vvbn)\nprint vbn_load\n.endc\n.end\n"
     set values [slice::op_values $deck $text]
-    require $values {xclk.ip xclk.in vbn_load} "clocking operating point"
+    bench::require $values {xclk.ip xclk.in vbn_load} "clocking operating point"
     return [list [dict filter $values key xclk.*] [dict get $values vbn_load]]
 }
 

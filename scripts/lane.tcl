@@ -34,18 +34,6 @@ set dir [bench::setup]
 # rx_slice with a meter on the VCC of each block group, for the lane run
 lassign [meter::includes $dir] group_metered meters
 
-proc dc_supplies {} {
-    return "vvcc vcc 0 dc \{vcc\}\nvvdd vdd 0 dc \{vdd\}\niiref vcc iref dc 100u"
-}
-
-proc require {values names what} {
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            bench::fail "$what: no value for $name"
-        }
-    }
-}
-
 # Bias block at its loaded operating point
 #
 # The tails draw base current from vbn and the CTLE input pair from vcm, so the bias block is
@@ -55,14 +43,14 @@ set bias_ports {vbn vbm vcm vshift}
 
 proc bias_op {name {loads {}}} {
     set deck [file join $bench::dir $name.sp]
-    set text "lane: bias operating point\n[bench::includes]\n[dc_supplies]\n"
+    set text "lane: bias operating point\n[bench::includes]\n[slice::dc_supplies]\n"
     append text "xbias iref vbn vbm vcm vshift bias_ready vcc vdd 0 bias\n"
     dict for {port current} $loads {
         append text "iload$port $port 0 dc $current\n"
     }
     append text "OPTIONS\n.control\nop\nprint all\n.endc\n.end\n"
     set values [slice::op_values $deck $text]
-    require $values $::bias_ports "bias operating point"
+    bench::require $values $::bias_ports "bias operating point"
     return $values
 }
 
@@ -95,7 +83,7 @@ foreach converter $converters {
 # converters. Inputs that the slice drives sit at static CML levels.
 proc loads_op {name bias band fine} {
     set deck [file join $bench::dir $name.sp]
-    set text "lane: loads of the bias block\n[bench::includes]\n[dc_supplies]\n"
+    set text "lane: loads of the bias block\n[bench::includes]\n[slice::dc_supplies]\n"
     append text "[slice::code_sources $band $fine vdd]\n[clock_circuit $bias]\n"
     foreach port {vcm vshift} {
         append text "v$port $port 0 dc [dict get $bias $port]\n"
@@ -113,7 +101,7 @@ proc loads_op {name bias band fine} {
     }
     append text ".endc\n.end\n"
     set values [slice::op_values $deck $text]
-    require $values {xclk.ip load_vbn load_vbm load_vcm load_vshift} "load operating point"
+    bench::require $values {xclk.ip load_vbn load_vbm load_vcm load_vshift} "load operating point"
     return $values
 }
 

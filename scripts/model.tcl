@@ -130,14 +130,6 @@ proc model::node_values {log} {
     return $values
 }
 
-proc model::require {values names what} {
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            bench::fail "$what: no value for $name"
-        }
-    }
-}
-
 proc model::operating_point {name title body} {
     set deck [model::deck $name $title "$body.control\noption sparse\nop\nprint all\n.endc\n"]
     return [model::node_values [bench::ngspice $deck]]
@@ -150,7 +142,7 @@ proc model::bias_point {name vcc {loads {}}} {
         append body "iload$port $port 0 dc $current\n"
     }
     set values [model::operating_point $name "bias operating point" $body]
-    model::require $values $model::bias_ports "bias operating point"
+    bench::require $values $model::bias_ports "bias operating point"
     return $values
 }
 
@@ -177,7 +169,7 @@ proc model::bias_loads {bias} {
 proc model::front_nodeset {bias} {
     set body "[model::supplies vcc 0][model::bias_sources $bias {vbn vbm vcm}][model::front_end vcc]"
     set front [model::operating_point front_op "front end on the bias values" $body]
-    model::require $front {ctp ctn cki_p} "front end operating point"
+    bench::require $front {ctp ctn cki_p} "front end operating point"
     set text ""
     foreach values [list $bias $front] {
         dict for {node value} $values {
@@ -253,7 +245,7 @@ proc model::front_run {starts} {
             dict set joint $port $value
         }
     }
-    model::require $joint {vbn vbm vcm} "front end operating point"
+    bench::require $joint {vbn vbm vcm} "front end operating point"
     return [list [file join $bench::dir model_front_ac.raw] $noise $joint]
 }
 

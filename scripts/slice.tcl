@@ -5,6 +5,11 @@ namespace eval slice {
     variable op_settings {".option rshunt=1e10" ".option gmin=1e-11" ".option gmin=1e-10 rshunt=1e10"}
 }
 
+# Supplies at their DC values, for operating points
+proc slice::dc_supplies {} {
+    return "vvcc vcc 0 dc \{vcc\}\nvvdd vdd 0 dc \{vdd\}\niiref vcc iref dc 100u"
+}
+
 # Static codes from the logic, at the level of a supply node (a net name or {vdd})
 proc slice::code_sources {band fine supply} {
     set lines {}
