@@ -12,6 +12,7 @@ module rx_logic (
     input  logic [31:0] data_lanes,
     input  logic [31:0] edge_lanes,
     output logic        lane_rst,
+    output logic        dac_bypass,
     output logic [4:0]  band,
     output logic [7:0]  fine,
     output logic        word_clk,
@@ -95,7 +96,7 @@ module rx_logic (
         .check_request, .check_done, .transitions, .equal_match, .equal_mismatch, .inner_words,
         .settle_cycles, .bias_timeout, .data_cycles, .ref_gear_words,
         .min_transitions, .min_equal, .retries,
-        .lane_rst, .lane_enable, .loop_enable, .data_mode, .locked, .failed, .reason, .state
+        .lane_rst, .dac_bypass, .lane_enable, .loop_enable, .data_mode, .locked, .failed, .reason, .state
     );
 
     rx_band_search band_search (

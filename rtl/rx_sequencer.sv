@@ -2,6 +2,10 @@
 //
 // A rising wake runs bias wait, settle, lane_clk check, band search, reference lock, data lock
 // and lock check, each with a time-out or retry count that ends in FAILED with its reason.
+// dac_bypass shorts the fine DAC's reference filter from reset until the end of settle, so the
+// reference has settled before the band search counts. The reference takes up to 2 us to charge
+// from power-up, so the first settle after reset lasts until bias_ready has been high for
+// REFERENCE_CYCLES, however short settle_cycles is.
 // The lock check needs enough transitions, enough equal neighbours whose edge sample matches
 // them and almost none that differ, which a dead input (held, 1010, random decisions) never
 // meets, so it ends with no signal.
@@ -10,7 +14,8 @@ module rx_sequencer #(
     parameter int ALIVE_COUNT   = 16,
     parameter int RELEASE_WAIT  = 8,
     parameter int PAUSE         = 4,
-    parameter int INNER_MIN     = 56
+    parameter int INNER_MIN     = 56,
+    parameter int REFERENCE_CYCLES = 320
 ) (
     input  logic        refclk,
     input  logic        ref_rst_n,
@@ -35,6 +40,7 @@ module rx_sequencer #(
     input  logic [15:0] min_equal,
     input  logic [15:0] retries,
     output logic        lane_rst,
+    output logic        dac_bypass,
     output logic        lane_enable,
     output logic        loop_enable,
     output logic        data_mode,
@@ -62,6 +68,8 @@ module rx_sequencer #(
     logic [3:0]  tries, data_tries;
     logic [15:0] reference_cycles;
     logic        signal_missing, edges_random, data_clean;
+    logic [8:0]  reference_age;
+    logic        reference_settled;
 
     assign state = current;
     assign reference_cycles = {5'd0, ref_gear_words, 3'd0};
@@ -70,6 +78,16 @@ module rx_sequencer #(
     assign signal_missing = ({3'd0, transitions} < min_transitions) || ({3'd0, equal_match} < min_equal);
     assign edges_random   = ({equal_mismatch, 2'b00} > {2'b00, equal_match});
     assign data_clean     = ({equal_mismatch, 4'b0000} <= {4'b0000, equal_match});
+
+    // time the DAC reference has had since power-up, counted while bias_ready is high
+    assign reference_settled = (reference_age >= 9'(REFERENCE_CYCLES));
+
+    always_ff @(posedge refclk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            reference_age <= '0;
+        else if (bias_sync[1] && !reference_settled)
+            reference_age <= reference_age + 9'd1;
+    end
 
     // synchronisers
     always_ff @(posedge refclk or negedge ref_rst_n) begin
@@ -96,6 +114,7 @@ module rx_sequencer #(
             band_start    <= 1'b0;
             check_request <= 1'b0;
             lane_rst      <= 1'b1;
+            dac_bypass    <= 1'b1;
             lane_enable   <= 1'b0;
             loop_enable   <= 1'b0;
             data_mode     <= 1'b0;
@@ -110,6 +129,7 @@ module rx_sequencer #(
             band_start    <= 1'b0;
             check_request <= 1'b0;
             lane_rst      <= 1'b1;
+            dac_bypass    <= 1'b1;
             lane_enable   <= 1'b0;
             loop_enable   <= 1'b0;
             data_mode     <= 1'b0;
@@ -132,10 +152,11 @@ module rx_sequencer #(
                 end
 
                 SETTLE: begin
-                    if (timer >= settle_cycles) begin
+                    if (timer >= settle_cycles && reference_settled) begin
                         current     <= ALIVE;
                         timer       <= '0;
                         lane_rst    <= 1'b0;
+                        dac_bypass  <= 1'b0;
                         alive_start <= lane_count;
                     end
                 end

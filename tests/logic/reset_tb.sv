@@ -7,7 +7,7 @@ module reset_tb;
     logic        reg_write = 1'b0;
     logic [3:0]  reg_addr = '0;
     logic [15:0] reg_wdata = '0;
-    logic        lane_rst, word_clk, word_valid, locked, failed;
+    logic        lane_rst, dac_bypass, word_clk, word_valid, locked, failed;
     logic [4:0]  band;
     logic [7:0]  fine;
     logic [63:0] word;
@@ -31,13 +31,21 @@ module reset_tb;
 
     task automatic check_outputs(input string clock);
         checks++;
-        if ((^{lane_rst, band, fine, word_clk, word, word_valid, locked, failed, reason, reg_rdata}) === 1'bx) begin
+        if ((^{lane_rst, dac_bypass, band, fine, word_clk, word, word_valid, locked, failed, reason, reg_rdata}) === 1'bx) begin
             unknown++;
             if (unknown <= 10)
-                $display("unknown output at %0t ps (%s): lane_rst=%b band=%b fine=%b word_clk=%b word_valid=%b locked=%b failed=%b reason=%b word=%h rdata=%h",
-                         $time, clock, lane_rst, band, fine, word_clk, word_valid, locked, failed, reason, word, reg_rdata);
+                $display("unknown output at %0t ps (%s): lane_rst=%b dac_bypass=%b band=%b fine=%b word_clk=%b word_valid=%b locked=%b failed=%b reason=%b word=%h rdata=%h",
+                         $time, clock, lane_rst, dac_bypass, band, fine, word_clk, word_valid, locked, failed, reason, word, reg_rdata);
         end
     endtask
+
+    // the DAC filter's bypass is closed until the settle state ends, when lane_rst first falls
+    int bypass_errors = 0;
+    logic settle_ended = 1'b0;
+    always @(negedge refclk) if (released) begin
+        if (lane_rst === 1'b0) settle_ended = 1'b1;
+        if (dac_bypass !== !settle_ended) bypass_errors++;
+    end
 
     always @(negedge refclk) if (released) check_outputs("refclk");
     always @(negedge lane_clk) if (released) check_outputs("lane_clk");
@@ -57,7 +65,8 @@ module reset_tb;
         $display("reset_checks = %0d", checks);
         $display("reset_unknown = %0d", unknown);
         $display("lane_clk_started = %0d", dut.lanes.word_clk !== 1'bx && lane_rst === 1'b0);
-        if (unknown != 0 || checks < 1000 || lane_rst !== 1'b0)
+        $display("bypass_errors = %0d", bypass_errors);
+        if (unknown != 0 || checks < 1000 || lane_rst !== 1'b0 || bypass_errors != 0)
             $display("RESET TEST FAIL");
         else
             $display("RESET TEST PASS");

@@ -18,12 +18,32 @@ asynchronous reset until the sequencer has counted lane_clk edges after wake.
 | rx_regs | refclk | control and status registers |
 | rx_logic | top | instantiates the above, reset synchronisers |
 
+## Ports to the slice
+
+| Port | Direction | Domain | Meaning |
+|---|---|---|---|
+| bias_ready | in | async | the bias block's outputs have settled |
+| lane_clk | in | | 312.5 MHz from cmos_clkdiv |
+| data_lanes, edge_lanes | in | lane_clk | the 32 data and 32 edge lanes |
+| lane_rst | out | refclk | holds cmos_clkdiv and the lane domains |
+| dac_bypass | out | refclk | high shorts the fine DAC's reference filter, from reset to the end of settle |
+| band | out | refclk | oscillator band code |
+| fine | out | lane_clk | oscillator fine code from the sigma-delta |
+
 ## Training
 
 After a rising wake (port or register bit) the sequencer waits for bias_ready, waits the settle
 time, releases lane_rst and counts lane_clk edges for 32 refclk cycles. It needs 16 of them,
 otherwise it holds lane_rst again and retries, and then fails with "oscillator dead". It then
 releases the lane and word domains and starts the band search.
+
+dac_bypass is high from reset until the settle time ends and falls with lane_rst, so the fine
+DAC's reference filter (1 µs or more) is shorted while the reference charges and is open before
+the band search counts. The reference needs 1 to 1.9 µs to charge from power-up
+(doc/notes/vco-dac-reference.md), so the first settle after reset also waits until bias_ready
+has been high for 320 refclk cycles (2.05 µs, parameter REFERENCE_CYCLES). A wake long after
+power-up sees only settle_cycles, and a wake at power-up locks about 1.5 µs later than it did
+with settle_cycles alone. A new rising wake closes the bypass again for the next settle.
 
 The band search counts lane_clk edges over 64 refclk cycles (409.6 ns) at mid fine code. At
 5 GHz that is 128 counts, so one count is 0.8 %. Five binary steps find the slowest band that
@@ -92,7 +112,7 @@ before wake or after FAILED.
 | 7 | ki_data | 15:0 | 4 | tracking integral gain, 1/1024 code a word |
 | 8 | gears | 7:0 ref_gear_words, 15:8 acquire_words | 32, 96 | gear lengths in words |
 | 9 | acquire_shift | 1:0 | 2 | data acquisition gains are shifted up by this |
-| 10 | settle_cycles | 15:0 | 80 | refclk cycles from bias_ready to releasing lane_rst |
+| 10 | settle_cycles | 15:0 | 80 | refclk cycles from bias_ready to releasing lane_rst (the first settle after reset lasts at least 320) |
 | 11 | bias_timeout | 15:0 | 320 | refclk cycles to wait for bias_ready |
 | 12 | min_transitions | 15:0 | 512 | per 64-word lock-check window |
 | 13 | min_equal | 15:0 | 256 | matching equal neighbours per window |
