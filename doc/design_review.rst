@@ -383,6 +383,20 @@ files. No simulation was run.
      - Severity
      - Fix
      - Covered by
+   * - V4
+     - The ring at 3.7 times its power adds 2.0 pJ/bit, and a dummy latch load that balances I
+       and Q would cost another 1.25 pJ/bit, which with the one measured cut of the demux tree
+       (it broke the L2 margin at fast_cold) leaves about 19.1 pJ/bit against the 20 pJ/bit row.
+     - major
+     - I and Q are balanced by clk_load, two 36 fF MIMs on the Q buffer, with no current (U1).
+       The energy for the ring came from the deserialiser's three clock buffers, which run at
+       1.5 mA instead of 2.5 mA as clk_buf_slow (``doc/notes/deser-clock-buffers.md``), 0.71
+       pJ/bit, and the demux latches were left as they were. The energy table in the README
+       was restated from the lane at typ.
+     - Row energy at typ on the ``lane`` bench, with the energy of each block group printed
+       beside it (18.68 pJ/bit in the whole local run of b088a79); rows deser_l1_margin and
+       deser_l2_margin on the ``deser`` bench at the four corners; pending row ``energy_plan``
+       for the demux tree's share.
    * - V5
      - With today's benches CI needs 215 to 261 CPU minutes before the layout and the flow,
        and a lane corner that stalls and retries takes 45 to 55 minutes of one core.

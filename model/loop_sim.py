@@ -16,12 +16,15 @@ STATE_NAMES = ["idle", "bias", "settle", "alive", "release", "band", "reference"
                "reference_check", "data", "data_check", "locked", "failed", "pause", "restart"]
 
 # The figures run: 72 identical digits at both offsets and three SJ frequencies, then the SJ
-# amplitude raised in steps at +100 ppm for the jitter tolerance.
+# amplitude raised in steps at +100 ppm for the jitter tolerance. Tracking is judged from 10 us,
+# about 1 us after the latest lock: the first settle after reset waits for the DAC reference,
+# so the logic locks at 8.5 to 8.9 us.
 FIGURE_SJ_MHZ = (6.0, 7.8, 10.0)
 FIGURE_PPM = (100.0, -100.0)
 FIGURE_SJ_UIPP = 0.15
-FIGURE_CID_US = (9.0, 9.6)
-FIGURE_TRACK_US = 10.5
+FIGURE_FROM_US = 10.0
+FIGURE_CID_US = (10.5, 11.1)
+FIGURE_TRACK_US = 12.0
 JTOL_STEPS_UIPP = tuple(round(0.15 + 0.05 * step, 2) for step in range(12))
 JTOL_HOLD_US = 0.4
 SWEEP_STEPS_UIPP = tuple(round(0.15 + 0.025 * step, 3) for step in range(35))
@@ -86,7 +89,7 @@ def run_command(command, params_path, build_dir, sweep=False):
                 scenario = {
                     "name": f"track_{ppm:+.0f}ppm_{sj_mhz}MHz", "params": params_path, "ppm": ppm,
                     "sj_uipp": FIGURE_SJ_UIPP, "sj_mhz": sj_mhz, "cid_us": list(FIGURE_CID_US),
-                    "track_from_us": 8.5, "end_us": FIGURE_TRACK_US,
+                    "track_from_us": FIGURE_FROM_US, "end_us": FIGURE_TRACK_US,
                 }
                 if ppm > 0:
                     scenario["jtol_steps"] = list(SWEEP_STEPS_UIPP if sweep else JTOL_STEPS_UIPP)

@@ -192,13 +192,16 @@ proc model::front_nodeset {bias} {
 # one gets a try.
 #
 # Direct iteration does not solve this deck, so the point always comes from ngspice's gmin or
-# source stepping or its transient fallback. At slow_hot true gmin stepping failed with its
-# default factor of 10 and converged with 3. Which factor gets through changes with small
-# changes to the cells.
+# source stepping or its transient fallback. At slow_cold both steppings failed after about a
+# CPU minute and the transient fallback then solved it in seconds, so the first setting goes
+# straight to the transient (optran). At slow_hot true gmin stepping failed with its default
+# factor of 10 and converged with 3. Which factor gets through changes with small changes to
+# the cells.
 proc model::front_attempts {starts} {
     set attempts {}
     foreach bias $starts {
-        foreach setting {"" "option gminfactor=3" "option gmin=1e-11 rshunt=1e10"} {
+        foreach setting {"optran 0 0 0 100n 10u 0" "" "option gminfactor=3"
+                         "option gmin=1e-11 rshunt=1e10"} {
             lappend attempts $bias $setting
         }
     }
