@@ -202,7 +202,9 @@ proc bench::try_ngspice {deck} {
     }
     set start [expr {[string match "*.nodeset v(vbn)=1.02\\n*" $text] ? "unloaded" : "loaded"}]
     set setting default
-    if {[string match "*\\noption gminfactor=3\\n*" $text]} {
+    if {[string match "*\\noptran 0 0 0 100n 10u 0\\n*" $text]} {
+        set setting transient
+    } elseif {[string match "*\\noption gminfactor=3\\n*" $text]} {
         set setting factor
     } elseif {[string match "*gmin=1e-11 rshunt=1e10*" $text]} {
         set setting gmin
@@ -242,8 +244,8 @@ def test_front_end_runs_noise_only_after_a_converged_transfer(tmp_path):
     assert result.returncode == 0, result.stderr
     runs, figures = result.stdout.strip().splitlines()
     # the unloaded start goes first with every setting, and a failed .ac deck runs no .noise
-    assert runs.split(",") == ["ac unloaded default", "ac unloaded factor", "ac unloaded gmin",
-                               "noise unloaded gmin"]
+    assert runs.split(",") == ["ac unloaded transient", "ac unloaded default", "ac unloaded factor",
+                               "ac unloaded gmin", "noise unloaded gmin"]
     noise, joint = figures.split(" ", 1)
     assert float(noise) == pytest.approx(1.14)
     assert dict(zip(*[iter(joint.split())] * 2)) == {"vbn": "1.004", "vbm": "0.488", "vcm": "1.403"}
@@ -253,15 +255,17 @@ def test_front_end_moves_on_when_the_noise_deck_fails(tmp_path):
     result = front_run(tmp_path, ["ac unloaded default", "ac loaded default", "noise loaded default"])
     assert result.returncode == 0, result.stderr
     runs = result.stdout.splitlines()[0].split(",")
-    assert runs == ["ac unloaded default", "noise unloaded default", "ac unloaded factor",
-                    "ac unloaded gmin", "ac loaded default", "noise loaded default"]
+    assert runs == ["ac unloaded transient", "ac unloaded default", "noise unloaded default",
+                    "ac unloaded factor", "ac unloaded gmin", "ac loaded transient",
+                    "ac loaded default", "noise loaded default"]
 
 
 def test_front_end_takes_the_finer_gmin_steps_with_both_decks(tmp_path):
     result = front_run(tmp_path, ["ac unloaded factor", "noise unloaded factor"])
     assert result.returncode == 0, result.stderr
     runs = result.stdout.splitlines()[0].split(",")
-    assert runs == ["ac unloaded default", "ac unloaded factor", "noise unloaded factor"]
+    assert runs == ["ac unloaded transient", "ac unloaded default", "ac unloaded factor",
+                    "noise unloaded factor"]
     assert "option gminfactor=3" in (tmp_path / "model_front_noise.sp").read_text()
 
 
@@ -269,7 +273,7 @@ def test_front_end_fails_when_no_start_converges(tmp_path):
     result = front_run(tmp_path, [])
     assert result.returncode != 0
     assert "no start gave an operating point" in result.stderr
-    assert result.stderr.count("Error: no operating point") == 6
+    assert result.stderr.count("Error: no operating point") == 8
 
 
 def test_quadrature_reads_the_clock_table_of_a_point(tmp_path):
