@@ -311,3 +311,11 @@ def test_block_values_reach_the_parameter_file_when_negative_with_an_exponent():
     done = subprocess.run(["python3", "-m", "model.blocks", "--i-duty-error", "-4.4e-06"],
                           cwd=ROOT, capture_output=True, text=True)
     assert "expected one argument" in done.stderr
+
+
+def test_front_end_keeps_the_transient_start_for_the_noise_deck(tmp_path):
+    result = front_run(tmp_path, ["ac unloaded transient", "noise unloaded transient"])
+    assert result.returncode == 0, result.stderr
+    runs = result.stdout.splitlines()[0].split(",")
+    assert runs == ["ac unloaded transient", "noise unloaded transient"]
+    assert "optran 0 0 0 100n 10u 0" in (tmp_path / "model_front_noise.sp").read_text()
