@@ -98,6 +98,52 @@ proc bench::try_ngspice {deck} {
     set status [catch {exec ngspice -b [file tail $deck] > [file tail $log] \
                            2> [file tail $errors] << ""} result]
     cd $here
+    return [bench::run_result $deck $status]
+}
+
+# Several decks at once, at most jobs of them running together, each with its own single-threaded
+# ngspice. Returns the problem and log of each deck in the order given, as try_ngspice does.
+proc bench::try_ngspice_all {decks jobs} {
+    variable dir
+    set here [pwd]
+    cd $dir
+    set waiting {}
+    foreach deck $decks {
+        set name [file rootname [file tail $deck]]
+        file delete $name.status $name.status.part
+        lappend waiting $name
+    }
+    set running {}
+    while {[llength $waiting] || [llength $running]} {
+        while {[llength $running] < $jobs && [llength $waiting]} {
+            set name [lindex $waiting 0]
+            set waiting [lrange $waiting 1 end]
+            exec sh -c "ngspice -b $name.sp > $name.log 2> $name.err < /dev/null;\
+                        echo \$? > $name.status.part && mv $name.status.part $name.status" &
+            lappend running $name
+        }
+        after 100
+        set still {}
+        foreach name $running {
+            if {![file exists $name.status]} {
+                lappend still $name
+            }
+        }
+        set running $still
+    }
+    cd $here
+    set results {}
+    foreach deck $decks {
+        set code [string trim [bench::read_file [file rootname $deck].status]]
+        lappend results [bench::run_result $deck [expr {$code ne "0"}]]
+    }
+    return $results
+}
+
+# Problem and log of a finished run; status is non-zero when ngspice exited with an error
+proc bench::run_result {deck status} {
+    set log [file rootname $deck].log
+    set errors [file rootname $deck].err
     set text "[bench::read_file $log]\n[bench::read_file $errors]"
     if {$status} {
         return [list "ngspice failed on [file tail $deck]: see $log" $text]

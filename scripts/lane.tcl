@@ -265,10 +265,13 @@ set late_ns [expr {$shift_ui * $ui_ns - $arrival_ns}]
 set count [expr {int(ceil((0.001 - $late_ns) / $ui_ns))}]
 set retiming_ps [expr {($late_ns + $count * $ui_ns) * 1000.0}]
 
-# 5. The whole transistor lane. It runs until the compared bits, the deserialiser's latency and
-# two words for the alignment search and the word boundary have passed.
+# 5. The whole transistor lane. It runs until the deserialiser's latency, the skipped first word
+# and the compared bits have passed, with a few bits of slack, so whole words from the first
+# compared one to the stop span at least compared_bits wherever lane_clk's edges fall. A second
+# whole word of margin there bought one more compared word for 3.2 ns of run.
 set latency_bits [expr {int(ceil($latency_ns / $ui_ns))}]
-set bits [expr {$count + $latency_bits + $compared_bits + 2 * $word_bits}]
+set slack_bits 6
+set bits [expr {$count + $latency_bits + $word_bits + $compared_bits + $slack_bits}]
 set stop_ns [expr {$tx_start_ns + $bits * $ui_ns}]
 set vectors "v(xslice.cki_p) v(xslice.cki_n) v(xslice.ctp) v(xslice.ctn) v(dp) v(dn) v(lane_clk)\
              v(vcc) v(vdd) i(vvcc) i(vvdd)"

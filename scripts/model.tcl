@@ -12,6 +12,9 @@ namespace eval model {
     variable aperture_swing_mv 100
     variable aperture_steps 8
     variable bias_ports {vbn vbm vcm vshift}
+    # Oscillator points are independent runs of a few CPU seconds each, so up to three run at once
+    # to shorten the block runs that the lane waits for before its whole-slice run
+    variable point_jobs 3
     # Operating points of the clocking parent fail at some codes and corners after a NaN in the
     # VBIC temperature limiting, and which solver setting converges changes from code to code.
     variable op_settings {".option rshunt=1e10" "" ".option gmin=1e-11" ".option gmin=1e-10 rshunt=1e10"}
@@ -257,7 +260,7 @@ proc model::front_run {starts} {
 # the bias block in the deck. A 5 fC pulse into one ring node starts the ring, and the period
 # is taken over five periods after 2.2 ns. The I and Q clocks at the sampler pins go to
 # model_NAME_clock.txt for the I-to-Q phase and duty.
-proc model::oscillator_point {name bias band fine {vcc vcc}} {
+proc model::point_body {name bias band fine vcc} {
     set body "[model::supplies $vcc 0][model::bias_sources $bias {vbn vbm}]"
     append body "[model::code_sources $band $fine][model::clocking $vcc]"
     append body "ikick xclk.ip 0 pulse(0 100u 0.3n 10p 10p 50p 1)\n"
@@ -277,31 +280,90 @@ proc model::oscillator_point {name bias band fine {vcc vcc}} {
     append body "let ghz = 5e-9 / (tb - ta)\nlet swing = high - low\nlet stage_ma = (itail + icross) * 1e3\n"
     append body "echo \"ghz = \$&ghz\"\necho \"swing_v = \$&swing\"\necho \"stage_ma = \$&stage_ma\"\n"
     append body ".endc\n"
-    foreach setting $model::op_settings {
-        set deck [model::deck $name "oscillator at band $band fine $fine" "$setting\n$body"]
-        lassign [bench::try_ngspice $deck] problem log
-        foreach line [split $log \n] {
-            if {$problem eq "" && [string match "*meas*failed*" $line]} {
-                set problem "[string trim $line] in [file tail $deck]"
+    return $body
+}
+
+proc model::point_deck {name bias band fine vcc setting} {
+    return [model::deck $name "oscillator at band $band fine $fine" \
+                "$setting\n[model::point_body $name $bias $band $fine $vcc]"]
+}
+
+# Problem of a finished point (empty when good) and its figures
+proc model::point_figures {deck problem log} {
+    foreach line [split $log \n] {
+        if {$problem eq "" && [string match "*meas*failed*" $line]} {
+            set problem "[string trim $line] in [file tail $deck]"
+        }
+    }
+    set figures {}
+    if {$problem eq ""} {
+        set figures [bench::figures $log]
+        foreach name {ghz swing_v stage_ma} {
+            if {![dict exists $figures $name]} {
+                set problem "no $name in [file tail $deck]"
             }
         }
-        if {$problem eq ""} {
-            set figures [bench::figures $log]
-            foreach name {ghz swing_v stage_ma} {
-                if {![dict exists $figures $name]} {
-                    set problem "no $name in [file tail $deck]"
-                }
-            }
-        }
-        if {$problem eq "" && !([dict get $figures ghz] > 1.0 && [dict get $figures ghz] < 20.0)} {
-            set problem "[dict get $figures ghz] GHz in [file tail $deck]"
-        }
+    }
+    if {$problem eq "" && !([dict get $figures ghz] > 1.0 && [dict get $figures ghz] < 20.0)} {
+        set problem "[dict get $figures ghz] GHz in [file tail $deck]"
+    }
+    return [list $problem $figures]
+}
+
+# One point, with each solver setting in turn from the given one on
+proc model::oscillator_point {name bias band fine {vcc vcc} {first 0}} {
+    foreach setting [lrange $model::op_settings $first end] {
+        set deck [model::point_deck $name $bias $band $fine $vcc $setting]
+        lassign [model::point_figures $deck {*}[bench::try_ngspice $deck]] problem figures
         if {$problem eq ""} {
             return $figures
         }
         puts stderr "model: band $band fine $fine: $problem"
     }
     return {}
+}
+
+# Several points at once with the first solver setting; a point that fails goes on alone with
+# the other settings. Each request is a name, bias values, band, fine code and supply. Returns
+# the figures of each point in the order given, empty for a point that failed throughout.
+proc model::oscillator_points {requests} {
+    variable point_jobs
+    set decks {}
+    foreach request $requests {
+        lassign $request name bias band fine vcc
+        lappend decks [model::point_deck $name $bias $band $fine $vcc [lindex $model::op_settings 0]]
+    }
+    set results {}
+    foreach request $requests deck $decks run [bench::try_ngspice_all $decks $point_jobs] {
+        lassign $request name bias band fine vcc
+        lassign [model::point_figures $deck {*}$run] problem figures
+        if {$problem ne ""} {
+            puts stderr "model: band $band fine $fine: $problem"
+            set figures [model::oscillator_point $name $bias $band $fine $vcc 1]
+        }
+        lappend results $figures
+    }
+    return $results
+}
+
+# Every code of the list that the map does not hold yet, measured together
+proc model::measure {bias codes} {
+    variable map
+    variable points
+    set requests {}
+    foreach code $codes {
+        lassign $code band fine
+        if {![dict exists $map $code]} {
+            lappend requests [list map_${band}_$fine $bias $band $fine vcc]
+        }
+    }
+    foreach request $requests figures [model::oscillator_points $requests] {
+        if {[dict size $figures]} {
+            set code [lrange $request 2 3]
+            dict set map $code [dict get $figures ghz]
+            dict set points $code $figures
+        }
+    }
 }
 
 # A point that fails with every solver setting is taken at the neighbouring fine code; the map
@@ -331,6 +393,7 @@ proc model::oscillator_map {bias} {
     variable target_ghz
     variable map [dict create]
     variable points [dict create]
+    model::measure $bias [lmap band $coarse_bands {list $band 128}]
     set periods {}
     foreach band $coarse_bands {
         lappend periods $band [expr {1.0 / [lindex [model::frequency $bias $band 128] 1]}]
@@ -348,17 +411,22 @@ proc model::oscillator_map {bias} {
             set guess [expr {int(round($band))}]
         }
     }
-    set best ""
+    set neighbours {}
     foreach band [list [expr {$guess - 1}] $guess [expr {$guess + 1}]] {
-        if {$band < 0 || $band > 31} {
-            continue
+        if {$band >= 0 && $band <= 31} {
+            lappend neighbours $band
         }
+    }
+    model::measure $bias [lmap band $neighbours {list $band 128}]
+    set best ""
+    foreach band $neighbours {
         lassign [model::frequency $bias $band 128] code ghz
         if {$best eq "" || abs($ghz - $target_ghz) < $best} {
             set best [expr {abs($ghz - $target_ghz)}]
             set nearest [list $band $code]
         }
     }
+    model::measure $bias [list [list [lindex $nearest 0] 0] [list [lindex $nearest 0] 255]]
     foreach fine {0 255} {
         model::frequency $bias [lindex $nearest 0] $fine
     }
@@ -503,6 +571,7 @@ proc model::run {{loop 1}} {
     # VCC pushing on the same point. The held bias values move as the bias block alone moves
     # between the two supplies.
     set step [expr {$vcc_step_mv / 1000.0}]
+    set requests {}
     foreach {name sign} {low - high +} {
         set supply "vcc${sign}$step"
         set alone [model::bias_point bias_$name $supply $loads]
@@ -510,11 +579,14 @@ proc model::run {{loop 1}} {
         foreach port {vbn vbm} {
             dict set moved $port [expr {[dict get $held $port] + [dict get $alone $port] - [dict get $bias $port]}]
         }
-        set figures [model::oscillator_point push_$name $moved $band $code $supply]
+        lappend requests [list push_$name $moved $band $code $supply]
+    }
+    foreach request $requests figures [model::oscillator_points $requests] {
+        lassign $request name - - - supply
         if {![dict size $figures]} {
             bench::fail "VCC pushing: no frequency at $supply V"
         }
-        set pushed($name) [dict get $figures ghz]
+        set pushed([string range $name 5 end]) [dict get $figures ghz]
     }
 
     lassign [model::aperture $held] setup hold

@@ -27,7 +27,13 @@ proc model::sampler_run {name bias data_pwl} {
 """
 
 RING = """
-proc model::oscillator_point {name bias band fine {vcc vcc}} {
+proc model::oscillator_points {requests} {
+    lmap request $requests {
+        lassign $request name bias band fine vcc
+        model::oscillator_point $name $bias $band $fine $vcc
+    }
+}
+proc model::oscillator_point {name bias band fine {vcc vcc} {first 0}} {
     set ghz [expr {1.0 / (0.148 + $::band_ps * 1e-3 * $band) * (1 + 2.6e-4 * ($fine - 128))}]
     if {[lsearch -exact $::failing [list $band $fine]] >= 0} {
         return {}
@@ -171,6 +177,79 @@ set env(SIGNOFF_NETLIST) cells.spice
 set answers [dict create {pairs}]
 puts [model::oscillator_point map_14_128 {{vbn 1.0 vbm 0.5}} 14 128]
 """)
+
+
+# Stand-in for ngspice on several decks at once: the answer depends on the deck's band and
+# solver setting, and every batch is recorded
+BATCH = SOLVER + """
+set batches {}
+proc bench::try_ngspice_all {decks jobs} {
+    lappend ::batches [llength $decks]
+    lmap deck $decks { bench::try_ngspice $deck }
+}
+proc bench::try_ngspice {deck} {
+    set text [bench::read_file $deck]
+    set setting [lindex [split $text \\n] [expr {[llength [split [model::includes] \\n]] + 1}]]
+    regexp {band ([0-9]+) fine} $text -> band
+    if {[dict exists $::answers "$band $setting"]} {
+        return [list "" [dict get $::answers "$band $setting"]]
+    }
+    return [list "ngspice failed on [file tail $deck]" ""]
+}
+"""
+
+
+def test_points_run_together_and_a_failed_one_goes_on_alone(tmp_path):
+    good = "ghz = 5.01\nswing_v = 0.2\nstage_ma = 1.5\n"
+    result = tcl(tmp_path, BATCH + f"""
+set env(SIGNOFF_HEADER) header.spice
+set env(SIGNOFF_NETLIST) cells.spice
+set answers [dict create {{13 .option rshunt=1e10}} {{{good}}} {{15 .option gmin=1e-11}} {{{good}}}]
+set figures [model::oscillator_points [list [list map_13_128 {{vbn 1.0 vbm 0.5}} 13 128 vcc] \\
+    [list map_14_128 {{vbn 1.0 vbm 0.5}} 14 128 vcc] [list map_15_128 {{vbn 1.0 vbm 0.5}} 15 128 vcc]]]
+puts $batches
+foreach point $figures {{ puts "<[expr {{[dict size $point] ? [dict get $point ghz] : {{}}}}]>" }}
+""")
+    assert result.returncode == 0, result.stderr
+    batches, first, second, third = result.stdout.split("\n")[:4]
+    assert batches == "3"
+    assert (first, second, third) == ("<5.01>", "<>", "<5.01>")
+    # band 14 failed with all four settings, band 15 with the first two before the third held
+    assert result.stderr.count("band 14 fine 128") == 4
+    assert result.stderr.count("band 15 fine 128") == 2
+
+
+def test_ngspice_runs_together_and_report_each_problem_in_order(tmp_path):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text("#!/bin/sh\n"
+                    "case \"$2\" in\n"
+                    "  bad.sp) echo 'Error: no such vector' >&2 ;;\n"
+                    "  dead.sp) exit 1 ;;\n"
+                    "  *) echo \"done $2\" ;;\n"
+                    "esac\n")
+    fake.chmod(0o755)
+    for name in ("good", "bad", "dead", "late"):
+        (tmp_path / f"{name}.sp").write_text("title\n")
+    script = tmp_path / "run.tcl"
+    script.write_text(f"""
+source {ROOT / 'scripts' / 'benchlib.tcl'}
+set bench::dir {tmp_path}
+set env(PATH) "{tools}:$env(PATH)"
+set decks [lmap name {{good bad dead late}} {{file join {tmp_path} $name.sp}}]
+foreach run [bench::try_ngspice_all $decks 2] {{
+    lassign $run problem log
+    puts "[string range $problem 0 20]|[string trim $log]"
+}}
+""")
+    result = subprocess.run(["tclsh", str(script)], capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0] == "|done good.sp"
+    assert lines[1].startswith("ngspice reported 'Err")
+    assert lines[2].startswith("ngspice failed on dea")
+    assert lines[3] == "|done late.sp"
 
 
 def test_oscillator_point_tries_the_next_solver_setting(tmp_path):
