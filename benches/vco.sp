@@ -8,7 +8,9 @@ TEAL oscillator band and fine-code map
 * At slow_cold the operating point of band 0 at fine 255 found no solution with the default
 * solver, and the transient start that ngspice then tries never ended. 10 Gohm shunts on every
 * node solve every point at the four corners; KLU failed at typ instead.
-.option rshunt=1e10
+* With the shunts alone the operating point at ss, wcs, 105 C and VCC at 2.625 V still ends
+* in NaN on every node once all the clock loads hang on the parent. gmin at 1e-10 S solves it.
+.option rshunt=1e10 gmin=1e-10
 
 * supplies
 * The clocking parent has its own VCC source so i(vccosc) is its current alone.

@@ -70,10 +70,10 @@ xq11 holdc vring holde vss npn13G2 Nx=1 selft=0 ; hold unit
 xr10 holde vss vss rppd w=1e-6 l=38e-6    ; 10 kohm
 
 * fixed caps
-xcfip ip vss cap_cmim w=11.8e-6 l=11.8e-6    ; 211 fF, puts band 0 near 6.6 GHz
-xcfin in vss cap_cmim w=11.8e-6 l=11.8e-6    ; 211 fF, puts band 0 near 6.6 GHz
-xcfqp qp vss cap_cmim w=11.8e-6 l=11.8e-6    ; 211 fF, puts band 0 near 6.6 GHz
-xcfqn qn vss cap_cmim w=11.8e-6 l=11.8e-6    ; 211 fF, puts band 0 near 6.6 GHz
+xcfip ip vss cap_cmim w=12e-6 l=12e-6    ; 218 fF, band 0 at fine 255 stays 2 % above 5.25 GHz at slow_hot
+xcfin in vss cap_cmim w=12e-6 l=12e-6    ; 218 fF, band 0 at fine 255 stays 2 % above 5.25 GHz at slow_hot
+xcfqp qp vss cap_cmim w=12e-6 l=12e-6    ; 218 fF, band 0 at fine 255 stays 2 % above 5.25 GHz at slow_hot
+xcfqn qn vss cap_cmim w=12e-6 l=12e-6    ; 218 fF, band 0 at fine 255 stays 2 % above 5.25 GHz at slow_hot
 
 * band caps
 * Each bit is 2^k separate unit MIM caps per node, so the bank stays binary
@@ -82,167 +82,169 @@ xcfqn qn vss cap_cmim w=11.8e-6 l=11.8e-6    ; 211 fF, puts band 0 near 6.6 GHz
 * switch sits between the two cap plates of a stage and its drains are held at
 * vss by 10 kohm bleeds: an off switch would otherwise float wherever a supply
 * step couples it, up to 2 V at power-up.
+* The 11.9 fF unit puts band 31 about 2 % below 4.75 GHz at ff_bcs_hot. A larger
+* unit would take the top band step at slow_cold past 2 %.
 
 * band bit 4
-xcip4_0 ip dip4 cap_cmim w=2.66e-6 l=2.66e-6   ; 11 fF unit
-xcip4_1 ip dip4 cap_cmim w=2.66e-6 l=2.66e-6
-xcip4_2 ip dip4 cap_cmim w=2.66e-6 l=2.66e-6
-xcip4_3 ip dip4 cap_cmim w=2.66e-6 l=2.66e-6
-xcip4_4 ip dip4 cap_cmim w=2.66e-6 l=2.66e-6
-xcip4_5 ip dip4 cap_cmim w=2.66e-6 l=2.66e-6
-xcip4_6 ip dip4 cap_cmim w=2.66e-6 l=2.66e-6
-xcip4_7 ip dip4 cap_cmim w=2.66e-6 l=2.66e-6
-xcip4_8 ip dip4 cap_cmim w=2.66e-6 l=2.66e-6
-xcip4_9 ip dip4 cap_cmim w=2.66e-6 l=2.66e-6
-xcip4_10 ip dip4 cap_cmim w=2.66e-6 l=2.66e-6
-xcip4_11 ip dip4 cap_cmim w=2.66e-6 l=2.66e-6
-xcip4_12 ip dip4 cap_cmim w=2.66e-6 l=2.66e-6
-xcip4_13 ip dip4 cap_cmim w=2.66e-6 l=2.66e-6
-xcip4_14 ip dip4 cap_cmim w=2.66e-6 l=2.66e-6
-xcip4_15 ip dip4 cap_cmim w=2.66e-6 l=2.66e-6
-xcin4_0 in din4 cap_cmim w=2.66e-6 l=2.66e-6   ; 11 fF unit
-xcin4_1 in din4 cap_cmim w=2.66e-6 l=2.66e-6
-xcin4_2 in din4 cap_cmim w=2.66e-6 l=2.66e-6
-xcin4_3 in din4 cap_cmim w=2.66e-6 l=2.66e-6
-xcin4_4 in din4 cap_cmim w=2.66e-6 l=2.66e-6
-xcin4_5 in din4 cap_cmim w=2.66e-6 l=2.66e-6
-xcin4_6 in din4 cap_cmim w=2.66e-6 l=2.66e-6
-xcin4_7 in din4 cap_cmim w=2.66e-6 l=2.66e-6
-xcin4_8 in din4 cap_cmim w=2.66e-6 l=2.66e-6
-xcin4_9 in din4 cap_cmim w=2.66e-6 l=2.66e-6
-xcin4_10 in din4 cap_cmim w=2.66e-6 l=2.66e-6
-xcin4_11 in din4 cap_cmim w=2.66e-6 l=2.66e-6
-xcin4_12 in din4 cap_cmim w=2.66e-6 l=2.66e-6
-xcin4_13 in din4 cap_cmim w=2.66e-6 l=2.66e-6
-xcin4_14 in din4 cap_cmim w=2.66e-6 l=2.66e-6
-xcin4_15 in din4 cap_cmim w=2.66e-6 l=2.66e-6
+xcip4_0 ip dip4 cap_cmim w=2.76e-6 l=2.76e-6   ; 11.9 fF unit
+xcip4_1 ip dip4 cap_cmim w=2.76e-6 l=2.76e-6
+xcip4_2 ip dip4 cap_cmim w=2.76e-6 l=2.76e-6
+xcip4_3 ip dip4 cap_cmim w=2.76e-6 l=2.76e-6
+xcip4_4 ip dip4 cap_cmim w=2.76e-6 l=2.76e-6
+xcip4_5 ip dip4 cap_cmim w=2.76e-6 l=2.76e-6
+xcip4_6 ip dip4 cap_cmim w=2.76e-6 l=2.76e-6
+xcip4_7 ip dip4 cap_cmim w=2.76e-6 l=2.76e-6
+xcip4_8 ip dip4 cap_cmim w=2.76e-6 l=2.76e-6
+xcip4_9 ip dip4 cap_cmim w=2.76e-6 l=2.76e-6
+xcip4_10 ip dip4 cap_cmim w=2.76e-6 l=2.76e-6
+xcip4_11 ip dip4 cap_cmim w=2.76e-6 l=2.76e-6
+xcip4_12 ip dip4 cap_cmim w=2.76e-6 l=2.76e-6
+xcip4_13 ip dip4 cap_cmim w=2.76e-6 l=2.76e-6
+xcip4_14 ip dip4 cap_cmim w=2.76e-6 l=2.76e-6
+xcip4_15 ip dip4 cap_cmim w=2.76e-6 l=2.76e-6
+xcin4_0 in din4 cap_cmim w=2.76e-6 l=2.76e-6   ; 11.9 fF unit
+xcin4_1 in din4 cap_cmim w=2.76e-6 l=2.76e-6
+xcin4_2 in din4 cap_cmim w=2.76e-6 l=2.76e-6
+xcin4_3 in din4 cap_cmim w=2.76e-6 l=2.76e-6
+xcin4_4 in din4 cap_cmim w=2.76e-6 l=2.76e-6
+xcin4_5 in din4 cap_cmim w=2.76e-6 l=2.76e-6
+xcin4_6 in din4 cap_cmim w=2.76e-6 l=2.76e-6
+xcin4_7 in din4 cap_cmim w=2.76e-6 l=2.76e-6
+xcin4_8 in din4 cap_cmim w=2.76e-6 l=2.76e-6
+xcin4_9 in din4 cap_cmim w=2.76e-6 l=2.76e-6
+xcin4_10 in din4 cap_cmim w=2.76e-6 l=2.76e-6
+xcin4_11 in din4 cap_cmim w=2.76e-6 l=2.76e-6
+xcin4_12 in din4 cap_cmim w=2.76e-6 l=2.76e-6
+xcin4_13 in din4 cap_cmim w=2.76e-6 l=2.76e-6
+xcin4_14 in din4 cap_cmim w=2.76e-6 l=2.76e-6
+xcin4_15 in din4 cap_cmim w=2.76e-6 l=2.76e-6
 xmi4 dip4 band4 din4 vss sg13_lv_nmos w=7.4u l=0.13u ng=2 m=16   ; Ron well below the 2^k unit reactance
 xrbip4 dip4 vss vss rppd w=0.5e-6 l=20e-6   ; 10 kohm bleed
 xrbin4 din4 vss vss rppd w=0.5e-6 l=20e-6   ; 10 kohm bleed
-xcqp4_0 qp dqp4 cap_cmim w=2.66e-6 l=2.66e-6   ; 11 fF unit
-xcqp4_1 qp dqp4 cap_cmim w=2.66e-6 l=2.66e-6
-xcqp4_2 qp dqp4 cap_cmim w=2.66e-6 l=2.66e-6
-xcqp4_3 qp dqp4 cap_cmim w=2.66e-6 l=2.66e-6
-xcqp4_4 qp dqp4 cap_cmim w=2.66e-6 l=2.66e-6
-xcqp4_5 qp dqp4 cap_cmim w=2.66e-6 l=2.66e-6
-xcqp4_6 qp dqp4 cap_cmim w=2.66e-6 l=2.66e-6
-xcqp4_7 qp dqp4 cap_cmim w=2.66e-6 l=2.66e-6
-xcqp4_8 qp dqp4 cap_cmim w=2.66e-6 l=2.66e-6
-xcqp4_9 qp dqp4 cap_cmim w=2.66e-6 l=2.66e-6
-xcqp4_10 qp dqp4 cap_cmim w=2.66e-6 l=2.66e-6
-xcqp4_11 qp dqp4 cap_cmim w=2.66e-6 l=2.66e-6
-xcqp4_12 qp dqp4 cap_cmim w=2.66e-6 l=2.66e-6
-xcqp4_13 qp dqp4 cap_cmim w=2.66e-6 l=2.66e-6
-xcqp4_14 qp dqp4 cap_cmim w=2.66e-6 l=2.66e-6
-xcqp4_15 qp dqp4 cap_cmim w=2.66e-6 l=2.66e-6
-xcqn4_0 qn dqn4 cap_cmim w=2.66e-6 l=2.66e-6   ; 11 fF unit
-xcqn4_1 qn dqn4 cap_cmim w=2.66e-6 l=2.66e-6
-xcqn4_2 qn dqn4 cap_cmim w=2.66e-6 l=2.66e-6
-xcqn4_3 qn dqn4 cap_cmim w=2.66e-6 l=2.66e-6
-xcqn4_4 qn dqn4 cap_cmim w=2.66e-6 l=2.66e-6
-xcqn4_5 qn dqn4 cap_cmim w=2.66e-6 l=2.66e-6
-xcqn4_6 qn dqn4 cap_cmim w=2.66e-6 l=2.66e-6
-xcqn4_7 qn dqn4 cap_cmim w=2.66e-6 l=2.66e-6
-xcqn4_8 qn dqn4 cap_cmim w=2.66e-6 l=2.66e-6
-xcqn4_9 qn dqn4 cap_cmim w=2.66e-6 l=2.66e-6
-xcqn4_10 qn dqn4 cap_cmim w=2.66e-6 l=2.66e-6
-xcqn4_11 qn dqn4 cap_cmim w=2.66e-6 l=2.66e-6
-xcqn4_12 qn dqn4 cap_cmim w=2.66e-6 l=2.66e-6
-xcqn4_13 qn dqn4 cap_cmim w=2.66e-6 l=2.66e-6
-xcqn4_14 qn dqn4 cap_cmim w=2.66e-6 l=2.66e-6
-xcqn4_15 qn dqn4 cap_cmim w=2.66e-6 l=2.66e-6
+xcqp4_0 qp dqp4 cap_cmim w=2.76e-6 l=2.76e-6   ; 11.9 fF unit
+xcqp4_1 qp dqp4 cap_cmim w=2.76e-6 l=2.76e-6
+xcqp4_2 qp dqp4 cap_cmim w=2.76e-6 l=2.76e-6
+xcqp4_3 qp dqp4 cap_cmim w=2.76e-6 l=2.76e-6
+xcqp4_4 qp dqp4 cap_cmim w=2.76e-6 l=2.76e-6
+xcqp4_5 qp dqp4 cap_cmim w=2.76e-6 l=2.76e-6
+xcqp4_6 qp dqp4 cap_cmim w=2.76e-6 l=2.76e-6
+xcqp4_7 qp dqp4 cap_cmim w=2.76e-6 l=2.76e-6
+xcqp4_8 qp dqp4 cap_cmim w=2.76e-6 l=2.76e-6
+xcqp4_9 qp dqp4 cap_cmim w=2.76e-6 l=2.76e-6
+xcqp4_10 qp dqp4 cap_cmim w=2.76e-6 l=2.76e-6
+xcqp4_11 qp dqp4 cap_cmim w=2.76e-6 l=2.76e-6
+xcqp4_12 qp dqp4 cap_cmim w=2.76e-6 l=2.76e-6
+xcqp4_13 qp dqp4 cap_cmim w=2.76e-6 l=2.76e-6
+xcqp4_14 qp dqp4 cap_cmim w=2.76e-6 l=2.76e-6
+xcqp4_15 qp dqp4 cap_cmim w=2.76e-6 l=2.76e-6
+xcqn4_0 qn dqn4 cap_cmim w=2.76e-6 l=2.76e-6   ; 11.9 fF unit
+xcqn4_1 qn dqn4 cap_cmim w=2.76e-6 l=2.76e-6
+xcqn4_2 qn dqn4 cap_cmim w=2.76e-6 l=2.76e-6
+xcqn4_3 qn dqn4 cap_cmim w=2.76e-6 l=2.76e-6
+xcqn4_4 qn dqn4 cap_cmim w=2.76e-6 l=2.76e-6
+xcqn4_5 qn dqn4 cap_cmim w=2.76e-6 l=2.76e-6
+xcqn4_6 qn dqn4 cap_cmim w=2.76e-6 l=2.76e-6
+xcqn4_7 qn dqn4 cap_cmim w=2.76e-6 l=2.76e-6
+xcqn4_8 qn dqn4 cap_cmim w=2.76e-6 l=2.76e-6
+xcqn4_9 qn dqn4 cap_cmim w=2.76e-6 l=2.76e-6
+xcqn4_10 qn dqn4 cap_cmim w=2.76e-6 l=2.76e-6
+xcqn4_11 qn dqn4 cap_cmim w=2.76e-6 l=2.76e-6
+xcqn4_12 qn dqn4 cap_cmim w=2.76e-6 l=2.76e-6
+xcqn4_13 qn dqn4 cap_cmim w=2.76e-6 l=2.76e-6
+xcqn4_14 qn dqn4 cap_cmim w=2.76e-6 l=2.76e-6
+xcqn4_15 qn dqn4 cap_cmim w=2.76e-6 l=2.76e-6
 xmq4 dqp4 band4 dqn4 vss sg13_lv_nmos w=7.4u l=0.13u ng=2 m=16   ; Ron well below the 2^k unit reactance
 xrbqp4 dqp4 vss vss rppd w=0.5e-6 l=20e-6   ; 10 kohm bleed
 xrbqn4 dqn4 vss vss rppd w=0.5e-6 l=20e-6   ; 10 kohm bleed
 
 * band bit 3
-xcip3_0 ip dip3 cap_cmim w=2.66e-6 l=2.66e-6   ; 11 fF unit
-xcip3_1 ip dip3 cap_cmim w=2.66e-6 l=2.66e-6
-xcip3_2 ip dip3 cap_cmim w=2.66e-6 l=2.66e-6
-xcip3_3 ip dip3 cap_cmim w=2.66e-6 l=2.66e-6
-xcip3_4 ip dip3 cap_cmim w=2.66e-6 l=2.66e-6
-xcip3_5 ip dip3 cap_cmim w=2.66e-6 l=2.66e-6
-xcip3_6 ip dip3 cap_cmim w=2.66e-6 l=2.66e-6
-xcip3_7 ip dip3 cap_cmim w=2.66e-6 l=2.66e-6
-xcin3_0 in din3 cap_cmim w=2.66e-6 l=2.66e-6   ; 11 fF unit
-xcin3_1 in din3 cap_cmim w=2.66e-6 l=2.66e-6
-xcin3_2 in din3 cap_cmim w=2.66e-6 l=2.66e-6
-xcin3_3 in din3 cap_cmim w=2.66e-6 l=2.66e-6
-xcin3_4 in din3 cap_cmim w=2.66e-6 l=2.66e-6
-xcin3_5 in din3 cap_cmim w=2.66e-6 l=2.66e-6
-xcin3_6 in din3 cap_cmim w=2.66e-6 l=2.66e-6
-xcin3_7 in din3 cap_cmim w=2.66e-6 l=2.66e-6
+xcip3_0 ip dip3 cap_cmim w=2.76e-6 l=2.76e-6   ; 11.9 fF unit
+xcip3_1 ip dip3 cap_cmim w=2.76e-6 l=2.76e-6
+xcip3_2 ip dip3 cap_cmim w=2.76e-6 l=2.76e-6
+xcip3_3 ip dip3 cap_cmim w=2.76e-6 l=2.76e-6
+xcip3_4 ip dip3 cap_cmim w=2.76e-6 l=2.76e-6
+xcip3_5 ip dip3 cap_cmim w=2.76e-6 l=2.76e-6
+xcip3_6 ip dip3 cap_cmim w=2.76e-6 l=2.76e-6
+xcip3_7 ip dip3 cap_cmim w=2.76e-6 l=2.76e-6
+xcin3_0 in din3 cap_cmim w=2.76e-6 l=2.76e-6   ; 11.9 fF unit
+xcin3_1 in din3 cap_cmim w=2.76e-6 l=2.76e-6
+xcin3_2 in din3 cap_cmim w=2.76e-6 l=2.76e-6
+xcin3_3 in din3 cap_cmim w=2.76e-6 l=2.76e-6
+xcin3_4 in din3 cap_cmim w=2.76e-6 l=2.76e-6
+xcin3_5 in din3 cap_cmim w=2.76e-6 l=2.76e-6
+xcin3_6 in din3 cap_cmim w=2.76e-6 l=2.76e-6
+xcin3_7 in din3 cap_cmim w=2.76e-6 l=2.76e-6
 xmi3 dip3 band3 din3 vss sg13_lv_nmos w=7.4u l=0.13u ng=2 m=8   ; Ron well below the 2^k unit reactance
 xrbip3 dip3 vss vss rppd w=0.5e-6 l=20e-6   ; 10 kohm bleed
 xrbin3 din3 vss vss rppd w=0.5e-6 l=20e-6   ; 10 kohm bleed
-xcqp3_0 qp dqp3 cap_cmim w=2.66e-6 l=2.66e-6   ; 11 fF unit
-xcqp3_1 qp dqp3 cap_cmim w=2.66e-6 l=2.66e-6
-xcqp3_2 qp dqp3 cap_cmim w=2.66e-6 l=2.66e-6
-xcqp3_3 qp dqp3 cap_cmim w=2.66e-6 l=2.66e-6
-xcqp3_4 qp dqp3 cap_cmim w=2.66e-6 l=2.66e-6
-xcqp3_5 qp dqp3 cap_cmim w=2.66e-6 l=2.66e-6
-xcqp3_6 qp dqp3 cap_cmim w=2.66e-6 l=2.66e-6
-xcqp3_7 qp dqp3 cap_cmim w=2.66e-6 l=2.66e-6
-xcqn3_0 qn dqn3 cap_cmim w=2.66e-6 l=2.66e-6   ; 11 fF unit
-xcqn3_1 qn dqn3 cap_cmim w=2.66e-6 l=2.66e-6
-xcqn3_2 qn dqn3 cap_cmim w=2.66e-6 l=2.66e-6
-xcqn3_3 qn dqn3 cap_cmim w=2.66e-6 l=2.66e-6
-xcqn3_4 qn dqn3 cap_cmim w=2.66e-6 l=2.66e-6
-xcqn3_5 qn dqn3 cap_cmim w=2.66e-6 l=2.66e-6
-xcqn3_6 qn dqn3 cap_cmim w=2.66e-6 l=2.66e-6
-xcqn3_7 qn dqn3 cap_cmim w=2.66e-6 l=2.66e-6
+xcqp3_0 qp dqp3 cap_cmim w=2.76e-6 l=2.76e-6   ; 11.9 fF unit
+xcqp3_1 qp dqp3 cap_cmim w=2.76e-6 l=2.76e-6
+xcqp3_2 qp dqp3 cap_cmim w=2.76e-6 l=2.76e-6
+xcqp3_3 qp dqp3 cap_cmim w=2.76e-6 l=2.76e-6
+xcqp3_4 qp dqp3 cap_cmim w=2.76e-6 l=2.76e-6
+xcqp3_5 qp dqp3 cap_cmim w=2.76e-6 l=2.76e-6
+xcqp3_6 qp dqp3 cap_cmim w=2.76e-6 l=2.76e-6
+xcqp3_7 qp dqp3 cap_cmim w=2.76e-6 l=2.76e-6
+xcqn3_0 qn dqn3 cap_cmim w=2.76e-6 l=2.76e-6   ; 11.9 fF unit
+xcqn3_1 qn dqn3 cap_cmim w=2.76e-6 l=2.76e-6
+xcqn3_2 qn dqn3 cap_cmim w=2.76e-6 l=2.76e-6
+xcqn3_3 qn dqn3 cap_cmim w=2.76e-6 l=2.76e-6
+xcqn3_4 qn dqn3 cap_cmim w=2.76e-6 l=2.76e-6
+xcqn3_5 qn dqn3 cap_cmim w=2.76e-6 l=2.76e-6
+xcqn3_6 qn dqn3 cap_cmim w=2.76e-6 l=2.76e-6
+xcqn3_7 qn dqn3 cap_cmim w=2.76e-6 l=2.76e-6
 xmq3 dqp3 band3 dqn3 vss sg13_lv_nmos w=7.4u l=0.13u ng=2 m=8   ; Ron well below the 2^k unit reactance
 xrbqp3 dqp3 vss vss rppd w=0.5e-6 l=20e-6   ; 10 kohm bleed
 xrbqn3 dqn3 vss vss rppd w=0.5e-6 l=20e-6   ; 10 kohm bleed
 
 * band bit 2
-xcip2_0 ip dip2 cap_cmim w=2.66e-6 l=2.66e-6   ; 11 fF unit
-xcip2_1 ip dip2 cap_cmim w=2.66e-6 l=2.66e-6
-xcip2_2 ip dip2 cap_cmim w=2.66e-6 l=2.66e-6
-xcip2_3 ip dip2 cap_cmim w=2.66e-6 l=2.66e-6
-xcin2_0 in din2 cap_cmim w=2.66e-6 l=2.66e-6   ; 11 fF unit
-xcin2_1 in din2 cap_cmim w=2.66e-6 l=2.66e-6
-xcin2_2 in din2 cap_cmim w=2.66e-6 l=2.66e-6
-xcin2_3 in din2 cap_cmim w=2.66e-6 l=2.66e-6
+xcip2_0 ip dip2 cap_cmim w=2.76e-6 l=2.76e-6   ; 11.9 fF unit
+xcip2_1 ip dip2 cap_cmim w=2.76e-6 l=2.76e-6
+xcip2_2 ip dip2 cap_cmim w=2.76e-6 l=2.76e-6
+xcip2_3 ip dip2 cap_cmim w=2.76e-6 l=2.76e-6
+xcin2_0 in din2 cap_cmim w=2.76e-6 l=2.76e-6   ; 11.9 fF unit
+xcin2_1 in din2 cap_cmim w=2.76e-6 l=2.76e-6
+xcin2_2 in din2 cap_cmim w=2.76e-6 l=2.76e-6
+xcin2_3 in din2 cap_cmim w=2.76e-6 l=2.76e-6
 xmi2 dip2 band2 din2 vss sg13_lv_nmos w=7.4u l=0.13u ng=2 m=4   ; Ron well below the 2^k unit reactance
 xrbip2 dip2 vss vss rppd w=0.5e-6 l=20e-6   ; 10 kohm bleed
 xrbin2 din2 vss vss rppd w=0.5e-6 l=20e-6   ; 10 kohm bleed
-xcqp2_0 qp dqp2 cap_cmim w=2.66e-6 l=2.66e-6   ; 11 fF unit
-xcqp2_1 qp dqp2 cap_cmim w=2.66e-6 l=2.66e-6
-xcqp2_2 qp dqp2 cap_cmim w=2.66e-6 l=2.66e-6
-xcqp2_3 qp dqp2 cap_cmim w=2.66e-6 l=2.66e-6
-xcqn2_0 qn dqn2 cap_cmim w=2.66e-6 l=2.66e-6   ; 11 fF unit
-xcqn2_1 qn dqn2 cap_cmim w=2.66e-6 l=2.66e-6
-xcqn2_2 qn dqn2 cap_cmim w=2.66e-6 l=2.66e-6
-xcqn2_3 qn dqn2 cap_cmim w=2.66e-6 l=2.66e-6
+xcqp2_0 qp dqp2 cap_cmim w=2.76e-6 l=2.76e-6   ; 11.9 fF unit
+xcqp2_1 qp dqp2 cap_cmim w=2.76e-6 l=2.76e-6
+xcqp2_2 qp dqp2 cap_cmim w=2.76e-6 l=2.76e-6
+xcqp2_3 qp dqp2 cap_cmim w=2.76e-6 l=2.76e-6
+xcqn2_0 qn dqn2 cap_cmim w=2.76e-6 l=2.76e-6   ; 11.9 fF unit
+xcqn2_1 qn dqn2 cap_cmim w=2.76e-6 l=2.76e-6
+xcqn2_2 qn dqn2 cap_cmim w=2.76e-6 l=2.76e-6
+xcqn2_3 qn dqn2 cap_cmim w=2.76e-6 l=2.76e-6
 xmq2 dqp2 band2 dqn2 vss sg13_lv_nmos w=7.4u l=0.13u ng=2 m=4   ; Ron well below the 2^k unit reactance
 xrbqp2 dqp2 vss vss rppd w=0.5e-6 l=20e-6   ; 10 kohm bleed
 xrbqn2 dqn2 vss vss rppd w=0.5e-6 l=20e-6   ; 10 kohm bleed
 
 * band bit 1
-xcip1_0 ip dip1 cap_cmim w=2.66e-6 l=2.66e-6   ; 11 fF unit
-xcip1_1 ip dip1 cap_cmim w=2.66e-6 l=2.66e-6
-xcin1_0 in din1 cap_cmim w=2.66e-6 l=2.66e-6   ; 11 fF unit
-xcin1_1 in din1 cap_cmim w=2.66e-6 l=2.66e-6
+xcip1_0 ip dip1 cap_cmim w=2.76e-6 l=2.76e-6   ; 11.9 fF unit
+xcip1_1 ip dip1 cap_cmim w=2.76e-6 l=2.76e-6
+xcin1_0 in din1 cap_cmim w=2.76e-6 l=2.76e-6   ; 11.9 fF unit
+xcin1_1 in din1 cap_cmim w=2.76e-6 l=2.76e-6
 xmi1 dip1 band1 din1 vss sg13_lv_nmos w=7.4u l=0.13u ng=2 m=2   ; Ron well below the 2^k unit reactance
 xrbip1 dip1 vss vss rppd w=0.5e-6 l=20e-6   ; 10 kohm bleed
 xrbin1 din1 vss vss rppd w=0.5e-6 l=20e-6   ; 10 kohm bleed
-xcqp1_0 qp dqp1 cap_cmim w=2.66e-6 l=2.66e-6   ; 11 fF unit
-xcqp1_1 qp dqp1 cap_cmim w=2.66e-6 l=2.66e-6
-xcqn1_0 qn dqn1 cap_cmim w=2.66e-6 l=2.66e-6   ; 11 fF unit
-xcqn1_1 qn dqn1 cap_cmim w=2.66e-6 l=2.66e-6
+xcqp1_0 qp dqp1 cap_cmim w=2.76e-6 l=2.76e-6   ; 11.9 fF unit
+xcqp1_1 qp dqp1 cap_cmim w=2.76e-6 l=2.76e-6
+xcqn1_0 qn dqn1 cap_cmim w=2.76e-6 l=2.76e-6   ; 11.9 fF unit
+xcqn1_1 qn dqn1 cap_cmim w=2.76e-6 l=2.76e-6
 xmq1 dqp1 band1 dqn1 vss sg13_lv_nmos w=7.4u l=0.13u ng=2 m=2   ; Ron well below the 2^k unit reactance
 xrbqp1 dqp1 vss vss rppd w=0.5e-6 l=20e-6   ; 10 kohm bleed
 xrbqn1 dqn1 vss vss rppd w=0.5e-6 l=20e-6   ; 10 kohm bleed
 
 * band bit 0
-xcip0 ip dip0 cap_cmim w=2.66e-6 l=2.66e-6   ; 11 fF unit
-xcin0 in din0 cap_cmim w=2.66e-6 l=2.66e-6   ; 11 fF unit
+xcip0 ip dip0 cap_cmim w=2.76e-6 l=2.76e-6   ; 11.9 fF unit
+xcin0 in din0 cap_cmim w=2.76e-6 l=2.76e-6   ; 11.9 fF unit
 xmi0 dip0 band0 din0 vss sg13_lv_nmos w=7.4u l=0.13u ng=2 m=1   ; Ron well below the 2^k unit reactance
 xrbip0 dip0 vss vss rppd w=0.5e-6 l=20e-6   ; 10 kohm bleed
 xrbin0 din0 vss vss rppd w=0.5e-6 l=20e-6   ; 10 kohm bleed
-xcqp0 qp dqp0 cap_cmim w=2.66e-6 l=2.66e-6   ; 11 fF unit
-xcqn0 qn dqn0 cap_cmim w=2.66e-6 l=2.66e-6   ; 11 fF unit
+xcqp0 qp dqp0 cap_cmim w=2.76e-6 l=2.76e-6   ; 11.9 fF unit
+xcqn0 qn dqn0 cap_cmim w=2.76e-6 l=2.76e-6   ; 11.9 fF unit
 xmq0 dqp0 band0 dqn0 vss sg13_lv_nmos w=7.4u l=0.13u ng=2 m=1   ; Ron well below the 2^k unit reactance
 xrbqp0 dqp0 vss vss rppd w=0.5e-6 l=20e-6   ; 10 kohm bleed
 xrbqn0 dqn0 vss vss rppd w=0.5e-6 l=20e-6   ; 10 kohm bleed
