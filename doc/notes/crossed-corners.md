@@ -144,11 +144,61 @@ ff_wcs_hot. Two things failed:
   before the bench took its 10 Gohm shunts. This is the bench's replica, not the ring, but the
   crossing has no vco figure.
 
+## The band range mended
+
+Both failures of the final core are mended on commit 4804060. The band unit grew from 11 to
+11.9 fF (2.76 um square) and the fixed cap on each ring node from 211 to 218 fF (12 um
+square). The vco bench now solves its operating points with gmin at 1e-10 S beside its
+10 Gohm shunts, and it gives figures at slow_hot_vcc_high. The cause of that lost operating
+point and the runs behind the mend are in doc/notes/vco-bench-points.md.
+
+A larger unit lowers the slow end of the map and the fixed cap lowers the whole map, while
+the step between the top bands at slow_cold grows with the unit alone. We sized the two from
+hand runs of the vco deck at single points (schematic, a fresh operating point and 3.5 ns each,
+as in the bench):
+
+| Unit / fixed cap (fF) | Band 31 fine 0, ff_bcs_hot (GHz) | Band 0 fine 255, slow_hot (GHz) | Steps at mid code between bands 0, 1 and 2, slow_cold (%) |
+|---|---|---|---|
+| 11 / 211 | 4.864 | 5.476 | 1.83 / 1.71 |
+| 12.2 / 211 | 4.620 | 5.430 | 2.06 / 1.94 |
+| 12.2 / 218 | 4.573 | 5.346 | 2.03 / 1.90 |
+| 11.8 / 222 | 4.633 | 5.319 | 1.93 / 1.81 |
+| 11.9 / 218 | 4.640 | 5.358 | 1.96 / 1.84 |
+
+The last row leaves about 2 % at each end of the window and keeps the largest step below 2 %.
+The 12.2 fF unit on 211 fF reached further at ff_bcs_hot but took the top step at slow_cold
+past 2 %. We then ran
+`signoff sim signoff/teal.toml vco --corner C` at the four locked corners and
+`signoff sim benches/crossed.toml vco --corner C` at the six crossings on 4804060, one run each,
+schematic:
+
+| Corner | low_ghz | high_ghz | gap_mhz | iq_phase_deg | start_ns | fine_up / fine_down (%) | band_step_max_pct | vcc_pushing (ppm/mV) | wave_ghz | Centre band | Points | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 3.765 | 6.422 | 0 | 90.02 | 0.66 | 5.03 / 4.88 | 1.50 | +2.67 | 5.065 | 12 | 38 | 7.4 |
+| slow_hot | 3.221 | 5.358 | 0 | 90.05 | 1.21 | 3.73 / 3.69 | 1.73 | +2.71 | 4.991 | 2 | 23 | 3.9 |
+| slow_cold | 3.069 | 5.527 | 0 | 90.81 | 0.60 | 6.20 / 5.96 | 1.96 | +1.08 | 5.104 | 1 | 25 | 5.9 |
+| fast_cold | 4.414 | 7.742 | 0 | 90.02 | 0.42 | 6.88 / 6.55 | 1.31 | +2.52 | 5.149 | 24 | 34 | 7.8 |
+| ss_bcs_cold | 4.415 | 7.658 | 0 | 90.16 | 0.42 | 6.55 / 6.22 | 1.31 | +3.31 | 5.131 | 24 | 34 | 8.7 |
+| ff_wcs_hot | 3.222 | 5.400 | 0 | 90.05 | 1.21 | 3.82 / 3.76 | 1.74 | +1.89 | 5.023 | 2 | 23 | 4.5 |
+| ff_bcs_hot | 4.640 | 7.464 | 0 | 89.66 | 0.96 | 3.87 / 3.78 | 1.20 | +2.28 | 5.045 | 27 | 29 | 5.0 |
+| slow_hot_vcc_high | 3.222 | 5.363 | 0 | 90.04 | 1.21 | 3.78 / 3.73 | 1.74 | +1.50 | 4.993 | 2 | 23 | 4.2 |
+| fast_cold_vcc_low | 4.413 | 7.729 | 0 | 90.06 | 0.42 | 6.79 / 6.47 | 1.34 | +2.72 | 5.145 | 24 | 34 | 7.7 |
+| sf_cold | 3.070 | 5.540 | 0 | 90.81 | 0.60 | 6.25 / 5.98 | 1.96 | +1.56 | 5.114 | 1 | 25 | 6.9 |
+
+Every vco row is met at all ten corners. Band 31 at fine 0 sits highest at ff_bcs_hot, at
+4.640 GHz or 2.3 % below 4.75 GHz, and at 4.413 GHz (7.1 % below) at fast_cold_vcc_low. Band 0
+at fine 255 sits lowest at slow_hot, at 5.358 GHz or 2.1 % above 5.25 GHz. The largest step, 1.96 % at slow_cold and
+sf_cold, lies below the 2 % of the frequency plan, and the fine reach exceeds it plus 0.8 % of
+count error at every corner, by the least at slow_hot (3.69 % against 2.53 %). These margins
+are from the schematic. The layout's parasitics lower every frequency and eat the slow_hot
+margin first.
+
 ## Not run
 
 The lane and the stress bench were not run at any crossing. The deserialiser did not run at
 sf_cold, and the deser, front, cmos_deser, bias and sampler benches were not run again on the
-final clocking core.
+final clocking core. On the 11.9 fF band bank only the vco bench has run. The lane, model,
+stress and cid benches and `make vco-temp` have not been run on it.
 
 ## CPU time
 
@@ -160,4 +210,6 @@ final clocking core.
 | cml2cmos | 6 | 6.0 |
 | sampler, no mismatch | 7 | 1.3 |
 | hand runs of the cml2cmos deck and the loads operating point | 8 and 6 | 7.9 |
-| Total | | 52 |
+| vco on 4804060, four locked corners and six crossings | 10 | 62.0 (3.9 to 8.7 a run) |
+| hand runs of the vco deck, operating points and single points | 17 and 15 | about 15 |
+| Total | | about 129 |

@@ -55,3 +55,23 @@ alone, but not with the sparse solver and gmin at 1e-11. KLU then lost points at
 slow_hot, with either gmin or the shunts. The bench now runs with the sparse solver and
 10 Gohm shunts (`.option rshunt=1e10`), which met every vco row at the four corners
 (`signoff sim signoff/teal.toml vco --corner C`; the figures are in the README).
+
+## Operating point at slow_hot_vcc_high
+
+At the crossing slow_hot_vcc_high (ss, wcs, 105 C, VCC at 2.625 V) the first point's operating
+point failed with the shunts alone. Dynamic gmin stepping, true gmin stepping and source
+stepping all failed, every node ended in NaN, and the transient start that followed stopped
+with a time step too small at the vbn replica (xqbn). The replica is not the cause. Operating
+points of the same deck at band 31 fine 0 converged without the shunts, with the shunts and
+without the clock loads, and with the shunts and either half of the loads (the four samplers,
+or the latches and the divider). Each of them put vbn at 0.980 V, as does the replica alone.
+Only the whole bench with the shunts failed, so this is a convergence failure of the full
+matrix and not a fault of the circuit.
+
+With gmin at 1e-10 S beside the shunts (`.option rshunt=1e10 gmin=1e-10`) the operating point
+converged at once. Hand operating points of band 0 fine 255, band 31 at fine 0 and 255 and
+band 14 fine 128 then converged at typ, slow_hot, slow_cold, fast_cold, ff_bcs_hot and
+slow_hot_vcc_high, some of them only after source stepping. The bench now runs with both
+settings. On the first band bank, band 31 fine 0 at ff_bcs_hot read 4.86377 GHz in a hand run
+with both against 4.86376 GHz in the bench with the shunts alone. The full runs of every corner
+with both settings are in doc/notes/crossed-corners.md.

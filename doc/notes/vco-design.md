@@ -31,16 +31,20 @@ buffer restores the full 0.6 Vppd. Every size scales with the current:
 | collector relief | 109 ohm | 0.3 V off each source's Vce at 2.625 V and 105 C |
 | vring filter | 270 ohm, 1.85 pF | the same 4 mV of base-current drop and 320 MHz corner as before |
 | fine-tune copies | 5:1 | the DAC's full scale is 9 % of a cross tail, as before |
-| fixed caps | 211 fF a node | band 0 near 6.6 GHz at typ |
-| band caps | 11 fF units, 2^k a node for bit k | step at most 1.8 % around 5 GHz at every corner |
+| fixed caps | 218 fF a node | band 0 near 6.4 GHz at typ, and 2 % above 5.25 GHz at fine 255 at slow_hot |
+| band caps | 11.9 fF units, 2^k a node for bit k | band 31 2 % below 4.75 GHz at ff_bcs_hot, step at most 2 % around 5 GHz at every corner |
 | band switches | 7.4 um units (two fingers), 2^k for bit k | Ron well below the unit's reactance |
 
-The pairs keep their current density, so their capacitance grows with the current and the
-fixed and band caps take the rest. The band bank has a smaller unit against the fixed cap than
-a straight scaling would give: the ring spans 3.95 to 6.57 GHz at typ, a ratio of 1.66, and
-the largest step between the mid-code bands around 5 GHz is 1.3 to 1.8 % over the four
-corners, where the previous ring reached 2.5 % (ss at 25 C). The price is a small margin at the
-ends of the map, in the results below.
+The pairs keep their current density, so their capacitance grows with the current and the fixed
+and band caps take the rest. The ring spans 3.76 to 6.42 GHz at typ, a ratio of 1.71 against
+the 1.75 of the frequency plan, and the largest step between the mid-code bands around 5 GHz is
+1.2 to 2.0 % over the four locked corners and the crossings. The bank first had 11 fF units on
+211 fF, which kept the steps at 1.3 to 1.8 % but left band 31 at 4.864 GHz at ff_bcs_hot, so no
+code reached the bottom 114 MHz of the window there. The unit and the fixed cap were then sized
+together. A larger unit moves the slow end down, and the fixed cap moves the whole map down, at
+the cost of the fast end at slow_hot. The step at the top bands of slow_cold grows with the
+unit alone and is already 1.96 % at 11.9 fF, so the unit cannot grow further. The margins left are
+about 2 % at each end, in the results below.
 
 The main sources run at 1.8 times the unit's emitter current density. Their Vbe sits above the
 unit's by about Vt ln 1.8 plus the ohmic drop, and the step grows with temperature, so the main
@@ -61,13 +65,15 @@ its figures. We chose this over steering inside the stage, because a steering pa
 splitter below the ring pairs leaves no headroom at slow_cold, where each HBT in the stack
 costs about 0.7 V.
 
-The band bank puts 2^k unit caps of 11 fF (2.66 um square) on each ring node for bit k,
-behind an sg13_lv switch of 2^k units of 7.4 um between the two nodes of a stage. A fixed
-211 fF sits on each node. The units are separate instances. The note on the cap multiplier
-says why. Each switch drain has a 10 kohm rppd bleed to vss. An off switch's drain would
-otherwise float behind its MIM cap and could be pushed to about 2 V by a VCC step at
-power-up, across a device that may see only 1.32 V. With the bleeds the drains stay at vss,
-and the switch sees VDD between gate and drain at most.
+The band bank puts 2^k unit caps of 11.9 fF (2.76 um square) on each ring node for bit k,
+behind an sg13_lv switch of 2^k units of 7.4 um between the two nodes of a stage. A fixed 218
+fF (12 um square) sits on each node. The unit grew by 8 % from the first bank's 11 fF, which
+moves a switch's Ron against the unit's reactance by as much, so the switches kept their size.
+The units are separate instances. The note on the cap multiplier says why. Each switch drain
+has a 10 kohm rppd bleed to vss. An off switch's drain would otherwise float behind its MIM cap
+and could be pushed to about 2 V by a VCC step at power-up, across a device that may see only
+1.32 V. With the bleeds the drains stay at vss, and the switch sees VDD between gate and drain
+at most.
 
 ### Wire loads
 
@@ -119,43 +125,44 @@ reached 1.327 V. It now runs each corner on the band nearest 5 GHz at mid code.
 
 ## Bench
 
-benches/vco.sp runs the clocking parent with its real loads (four samplers, two cml_latch and one cml_div2, data inputs held at data level) and bench replicas of vbn and vbm. Each point is a fresh operating point and a 3.5 ns transient. A 20 ps, 10 uA pull on ckip starts the ring. It couples into the core only through the buffer, a few microvolts (6 uV at 50 ps in a run without the loads), about the level that noise would give. start_ns is the time at which the I clock first reaches 0.2 V differential, and the frequency comes from three periods after 2 ns. The deck runs the two ends of the map (band 31 fine 0, band 0 fine 255) and band 31 fine 255, finds by bisection at fine 0 the bands that reach 4.75 to 5.25 GHz and runs both fine ends of those and of one band beyond each side, then mid code on the band whose code 0 lies nearest 4.83 GHz and its two neighbours, 21 to 39 points (doc/notes/vco-bench-points.md). It writes vco_map.txt (band, fine, f_ghz, start_ns, iq_deg, icc_ma) and the I and Q clocks of the centre mid-code point to vco_wave.txt. Last it runs the centre band at mid code twice more, with every VCC node of the bench 10 mV down and then up, for 5.5 ns each, and writes the frequency over ten periods from 2.5 ns to vco_push.txt.
+benches/vco.sp runs the clocking parent with its real loads (four samplers, two cml_latch and one cml_div2, data inputs held at data level) and bench replicas of vbn and vbm. Each point is a fresh operating point, solved with 10 Gohm shunts on every node and gmin at 1e-10 S (doc/notes/vco-bench-points.md), and a 3.5 ns transient. A 20 ps, 10 uA pull on ckip starts the ring. It couples into the core only through the buffer, a few microvolts (6 uV at 50 ps in a run without the loads), about the level that noise would give. start_ns is the time at which the I clock first reaches 0.2 V differential, and the frequency comes from three periods after 2 ns. The deck runs the two ends of the map (band 31 fine 0, band 0 fine 255) and band 31 fine 255, finds by bisection at fine 0 the bands that reach 4.75 to 5.25 GHz and runs both fine ends of those and of one band beyond each side, then mid code on the band whose code 0 lies nearest 4.83 GHz and its two neighbours, 21 to 39 points (doc/notes/vco-bench-points.md). It writes vco_map.txt (band, fine, f_ghz, start_ns, iq_deg, icc_ma) and the I and Q clocks of the centre mid-code point to vco_wave.txt. Last it runs the centre band at mid code twice more, with every VCC node of the bench 10 mV down and then up, for 5.5 ns each, and writes the frequency over ten periods from 2.5 ns to vco_push.txt.
 
 `python3 -m teal.vco_map vco_map.txt` prints the figures. low_ghz and high_ghz are read at the two ends of the map, which is monotonic in both codes by design and is checked for order on the points run. gap_mhz is the widest part of 4.75 to 5.25 GHz that no band reaches anywhere between its fine code ends. iq_phase_deg is the mean lag of the Q clock's rising crossings behind the I clock's in the waveform, wrapped to (-180, 180], so a Q that leads reads near -90. vcc_pushing_ppm_mv is the slope between the two pushing points in ppm of their mean, and the post step fails unless both points share one band and fine code, that point is in the map and their mean lies within 1 % of its map frequency. fine_up_pct and fine_down_pct are the smallest reach from mid code to the fine code ends over the three mid-code bands, and band_step_max_pct is the largest step between them at mid code.
 
-A corner takes 5 to 9.5 CPU minutes, about 40 % of it in the operating points. Since the ring's power change more bands reach the window at typ (the fine reach is about seven band steps), so typ runs 39 points against 31 before.
+A corner takes 4 to 9 CPU minutes, about 40 % of it in the operating points. Since the ring's power change more bands reach the window at typ (the fine reach is about seven band steps), so typ runs 38 points against 31 before.
 
 ## Results
 
 Every figure here is from the schematic with the wire-load estimates, the real sampler,
 cml_latch and cml_div2 loads and bench replicas of vbn and vbm, from
-`signoff sim signoff/teal.toml vco --corner C` on the ring at 3.7 times its power. The
-previous ring's figures (README, the runs of the VCC pushing fix) are in brackets.
+`signoff sim signoff/teal.toml vco --corner C` on commit 4804060 (11.9 fF band units, 218 fF
+fixed caps, the bench with gmin at 1e-10 S). The figures of the first bank (11 fF units on
+211 fF) are in brackets, from the whole local run of .ci/run on b088a79 and, for the band step,
+from the earlier runs of this ring.
 
 | Corner | low_ghz | high_ghz | gap_mhz | iq_phase_deg | start_ns | fine_up / fine_down (%) | band_step_max_pct | vcc_pushing (ppm/mV) |
 |---|---|---|---|---|---|---|---|---|
-| typ | 3.952 (3.615) | 6.569 (7.153) | 0 | 86.0 (86.1) | 0.63 (0.70) | 5.03 / 4.88 (4.76 / 4.69) | 1.42 | +2.74 (+1.39) |
-| slow_hot | 3.377 (3.155) | 5.476 (6.042) | 0 | 84.8 (84.8) | 1.16 (1.17) | 3.74 / 3.69 (3.48 / 3.45) | 1.62 | +2.58 (+1.91) |
-| slow_cold | 3.227 (2.932) | 5.654 (6.237) | 0 | 86.1 (86.0) | 0.58 (0.57) | 6.21 / 5.95 (5.88 / 5.67) | 1.78 | +2.14 (+0.48) |
-| fast_cold | 4.637 (4.150) | 7.926 (8.477) | 0 | 87.0 (87.1) | 0.41 (0.40) | 6.84 / 6.58 (6.70 / 6.42) | 1.27 | +3.66 (+2.15) |
+| typ | 3.765 (3.952) | 6.422 (6.569) | 0 | 90.02 (90.04) | 0.66 (0.63) | 5.03 / 4.88 (5.03 / 4.88) | 1.50 (1.42) | +2.67 (+2.74) |
+| slow_hot | 3.221 (3.377) | 5.358 (5.476) | 0 | 90.05 (90.07) | 1.21 (1.16) | 3.73 / 3.69 (3.74 / 3.68) | 1.73 (1.62) | +2.71 (+2.58) |
+| slow_cold | 3.069 (3.227) | 5.527 (5.654) | 0 | 90.81 (90.84) | 0.60 (0.58) | 6.20 / 5.96 (6.21 / 5.95) | 1.96 (1.78) | +1.08 (+2.04) |
+| fast_cold | 4.414 (4.637) | 7.742 (7.926) | 0 | 90.02 (90.03) | 0.42 (0.41) | 6.88 / 6.55 (6.84 / 6.59) | 1.31 (1.27) | +2.52 (+3.66) |
 
 | Corner | Centre band | Points | CPU (min) | VCC current of the parent (mA) | I-to-Q over the points (deg) |
 |---|---|---|---|---|---|
-| typ | 14 | 39 | 9.4 | 16.36 to 16.54 | 84.9 to 87.1 |
-| slow_hot | 3 | 27 | 5.0 | 15.95 to 16.12 | 84.1 to 86.5 |
-| slow_cold | 2 | 29 | 7.5 | 16.45 to 16.63 | 85.5 to 87.3 |
-| fast_cold | 27 | 21 | 5.8 | 16.60 to 16.78 | 84.9 to 87.5 |
+| typ | 12 | 38 | 7.4 | 16.36 to 16.53 | 89.6 to 90.3 |
+| slow_hot | 2 | 23 | 3.9 | 15.95 to 16.12 | 89.8 to 90.2 |
+| slow_cold | 1 | 25 | 5.9 | 16.45 to 16.63 | 90.1 to 90.9 |
+| fast_cold | 24 | 34 | 7.8 | 16.60 to 16.78 | 89.7 to 90.3 |
 
-Every vco row is met at the four corners. These runs were made before the Q clock got its
-matched load (clk_load, doc/notes/clock-iq-balance.md), and the I-to-Q phase is the previous
-ring's to 0.1 degree, because the lag comes from the clock buffers' unequal loads, not from the
-ring. With both changes the whole local run of .ci/run on b088a79 gave 90.04, 90.07, 90.84 and
-90.03 degrees, and every other column within 0.1 of the figures above. As with the
-previous ring, the ss corner runs fast and the ff corner slow, so 5 GHz sits at band 2 to 3 at
-the slow corners and at band 27 at fast_cold. The margins left at
-the ends are small: vco_high at slow_hot is 4.3 % above 5.25 GHz and vco_low at fast_cold 2.4 %
-below 4.75 GHz. The layout's parasitics beyond the wire-load estimates lower every frequency,
-which eats the slow_hot margin first.
+Every vco row is met at the four corners. The larger bank lowers the slow end by 4.6 to 4.9 %
+and the fast end by 2.2 to 2.3 %. The fine reach stays within 0.05 % of its figures, the I-to-Q
+phase within 0.03 degrees and the start within 0.05 ns. As with the previous ring, the ss
+corner runs fast and the ff corner slow, so 5 GHz sits at band 1 to 2 at the slow corners and at
+band 24 at fast_cold. The margins left at the ends are small: vco_high at slow_hot is 2.1 % above 5.25 GHz, and the lowest frequency at the fast
+end is 2.3 % below 4.75 GHz at the crossing ff_bcs_hot (doc/notes/crossed-corners.md). The
+layout's parasitics beyond the wire-load estimates lower every frequency, which eats the
+slow_hot margin first. The largest step, 1.96 % between bands 0 and 1 at slow_cold, is close
+to the 2 % of the frequency plan.
 
 The fine LSB is about 390 ppm at typ (9.9 % over 255 codes) and up to 530 ppm at fast_cold,
 against 300 ppm at most in the plan. The fine-tune copies keep the DAC's share of the cross
@@ -169,10 +176,10 @@ error. From the runs above:
 
 | Corner | fine_up_pct | fine_down_pct | band_step_max_pct | Needed | Met |
 |---|---|---|---|---|---|
-| typ | 5.03 | 4.88 | 1.42 | 2.22 | yes |
-| slow_hot | 3.74 | 3.69 | 1.62 | 2.42 | yes |
-| slow_cold | 6.21 | 5.95 | 1.78 | 2.58 | yes |
-| fast_cold | 6.84 | 6.58 | 1.27 | 2.07 | yes |
+| typ | 5.03 | 4.88 | 1.50 | 2.30 | yes |
+| slow_hot | 3.73 | 3.69 | 1.73 | 2.53 | yes |
+| slow_cold | 6.20 | 5.96 | 1.96 | 2.76 | yes |
+| fast_cold | 6.88 | 6.55 | 1.31 | 2.11 | yes |
 
 ## Temperature drift at a fixed band
 
@@ -188,6 +195,10 @@ sizing runs and the tables before and after.
 | tt, 2.5 V | 2.66 % | 1.10 % | 1.53 % |
 | ss, 2.375 V, wcs | 1.11 % | 0.91 % | 1.21 % |
 | ff, 2.625 V, bcs | 3.88 % | 1.66 % | 1.85 % |
+
+These runs were made on the first band bank. The 11.9 fF bank's steps are up to 0.18 % larger
+at the slow corners, which comes off the figure left after the search, and `make vco-temp` has
+not been run on it.
 
 ## Ring noise
 
