@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] operating.tcl]
 # Run settings, all by count
 # The slice runs on the band nearest 5 GHz at mid code on the vco bench. On one band for
 # every corner the ring ran at about 6.1 GHz at fast_cold, faster than the slice ever runs.
-set bands {typ 13 slow_hot 2 slow_cold 2 fast_cold 26}
+set bands {typ 13 slow_hot 2 slow_cold 2 fast_cold 26 ff_bcs_hot 28}
 set corner [bench::env SIGNOFF_CORNER]
 if {![dict exists $bands $corner]} {
     bench::fail "no band for corner $corner"
