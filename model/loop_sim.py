@@ -1,5 +1,6 @@
 """rx_logic in Icarus, driven through cocotb by the closed-loop environment of model.loop."""
 
+import concurrent.futures
 import json
 import os
 
@@ -25,6 +26,9 @@ FIGURE_SJ_UIPP = 0.15
 FIGURE_FROM_US = 10.0
 FIGURE_CID_US = (10.5, 11.1)
 FIGURE_TRACK_US = 12.0
+# The figure scenarios run three at once, each group with one scenario of each sign, since the
+# jitter tolerance steps make the +100 ppm ones about twice as long.
+FIGURE_WORKERS = 3
 JTOL_STEPS_UIPP = tuple(round(0.15 + 0.05 * step, 2) for step in range(12))
 JTOL_HOLD_US = 0.4
 SWEEP_STEPS_UIPP = tuple(round(0.15 + 0.025 * step, 3) for step in range(35))
@@ -95,10 +99,26 @@ def run_command(command, params_path, build_dir, sweep=False):
                     scenario["jtol_steps"] = list(SWEEP_STEPS_UIPP if sweep else JTOL_STEPS_UIPP)
                     scenario["jtol_hold_us"] = SWEEP_HOLD_US if sweep else JTOL_HOLD_US
                 scenarios.append(scenario)
-    results = run_cocotb("model.loop_cocotb", scenarios, build_dir, ROOT)
+    results = run_groups(scenarios, build_dir)
     missing = [scenario["name"] for scenario in scenarios if scenario["name"] not in results]
     if missing:
         raise SimulationError(f"no result for {', '.join(missing)}")
+    return results
+
+
+def run_groups(scenarios, build_dir, workers=FIGURE_WORKERS):
+    """The scenarios in up to workers simulations at once, each with its own build directory."""
+    if len(scenarios) == 1 or workers <= 1:
+        return run_cocotb("model.loop_cocotb", scenarios, build_dir, ROOT)
+    groups = [scenarios[index::workers] for index in range(workers)]
+    groups = [group for group in groups if group]
+    results = {}
+    with concurrent.futures.ProcessPoolExecutor(max_workers=len(groups)) as pool:
+        futures = [pool.submit(run_cocotb, "model.loop_cocotb", group,
+                               os.path.join(build_dir, f"group{index}"), ROOT)
+                   for index, group in enumerate(groups)]
+        for future in futures:
+            results.update(future.result())
     return results
 
 

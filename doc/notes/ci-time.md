@@ -1,0 +1,50 @@
+# CI time
+
+CI runs every bench at every corner on eight cores, and signoff starts the four lane corners first
+because they are the longest. The whole run therefore takes the slowest lane corner, then the
+faults' reruns, which signoff starts only after the spec check. In the whole local run of b088a79
+that was 45 minutes for the slow_cold lane and 16 for the faults. This note records what was tried
+to shorten both, and what each measured.
+
+## Where a lane corner spends its time
+
+A lane corner is its block runs (bias, the model's oscillator map and pushing, the sampler's
+aperture, the logic's codes, the loads and the pulse deck) and one whole-slice transient. In the
+run of b088a79 the block runs took 6.3 to 8.9 minutes and the transient 25.6 (slow_hot), 28.5 (typ)
+and 36.3 minutes (slow_cold), each with about 9,700 to 9,950 time points.
+
+The first 8 ns of the lane deck of that run, with `rusage all`, split as follows:
+
+| Corner | Accepted points | Rejected | Newton iterations | Iterations a point | Load time (s) | Analysis (s) |
+|---|---|---|---|---|---|---|
+| typ | 2,033 | 33 | 9,501 | 4.67 | 274 | 327 |
+| slow_cold | 2,024 | 70 | 11,108 | 5.49 | 325 | 382 |
+
+Device evaluation takes 84 % of the time, and slow_cold needs 17 % more Newton iterations for the
+same points. Matrix factoring and solving with KLU take under 10 %.
+
+## What did not help
+
+- A longer maximum step. The whole lane at typ on 2a5e3a4 with 5, 8 and 10 ps took 34.7, 38.4 and
+  39.6 minutes (same machine load), with 9,775, 8,695 and 8,810 points. The time step is mostly set
+  by the truncation error, so the larger cap removed few points and the remaining ones needed more
+  iterations. The figures barely moved (0 errors in 288 bits at each, eye 295.5, 296.2 and 295.0
+  mV, launch jitter 1.42, 1.46 and 1.58 ps rms), and the rate read 10.0030, 9.9979 and 9.9973 GBd,
+  since the model's map was taken at 5 ps. The lane keeps 5 ps.
+- Tolerances. On 2 ns of the stress bench's whole-slice deck at typ, abstol 1e-9, vntol 1e-5, both,
+  chgtol 1e-15, trtol 14 and Gear integration each left the iterations within 3 % (1,768 to 1,849
+  against 1,824), at 415 points.
+- Saving fewer currents. The stress deck with and without savecurrents took 149 and 154 CPU
+  seconds for 4.5 ns.
+
+## What was changed
+
+- The model bench's front end reaches its operating point by ngspice's transient fallback first.
+  At slow_cold gmin and source stepping both failed after about a minute on each of its two decks
+  before that fallback solved it in 4 seconds. At typ the same deck gave vbn within 1 µV.
+- Oscillator points of the model's map and both pushing points run three at a time, each ngspice on
+  one thread. The model bench at typ spent 2.2 minutes in its block runs instead of about 4.5.
+- The lane stops 26 bits (2.6 ns) earlier. Its stop time held the latency, the skipped first word,
+  the compared bits and two more whole words, so the whole words after the first compared one
+  spanned 8.99 words at typ and read 288 bits. One word and 6 bits of slack still span at least
+  eight words wherever lane_clk's edges fall, so at least 256 bits are compared.
