@@ -193,9 +193,27 @@ count error at every corner, by the least at slow_hot (3.69 % against 2.53 %). T
 are from the schematic. The layout's parasitics lower every frequency and eat the slow_hot
 margin first.
 
+## Stress and lane at their worst crossing
+
+The stress bench's rows are held at 2.625 V and at -40 and 105 °C, so a crossing moves only the
+process, the passives and VDD. The largest emitter current comes with fast HBTs and low-resistance
+passives, so the bench ran at ff_bcs_hot (band 28, the one nearest 5 GHz at mid code there). The
+largest sg13_lv voltage came at fast_cold with VDD at 1.26 V, which no crossing exceeds, since
+every crossing with fast MOS has VDD at 1.14 V or is fast_cold itself.
+`signoff sim benches/crossed.toml stress --corner ff_bcs_hot --at vcc=2.625 --at temp=-40,105`
+on 5da5969, schematic:
+
+| Temperature | soa_devices | lv_max_v (V) | hbt_ie_max_ma (mA) |
+|---|---|---|---|
+| -40 °C | 0 | 1.192 | 2.51 |
+| 105 °C | 0 | 1.184 | 2.15 |
+
+Both are inside the rows (0 devices, 1.32 V, 3.5 mA), and the emitter current is within 0.01 mA of
+the locked corners' largest (2.52 mA at fast_cold).
+
 ## Not run
 
-The lane and the stress bench were not run at any crossing. The deserialiser did not run at
+The lane was not run at any crossing but ff_bcs_hot, and the stress bench only there. The deserialiser did not run at
 sf_cold, and the deser, front, cmos_deser, bias and sampler benches were not run again on the
 final clocking core. On the 11.9 fF band bank only the vco bench has run. The lane, model,
 stress and cid benches and `make vco-temp` have not been run on it.
