@@ -17,7 +17,7 @@ if {$mode eq "model"} {
 # Run settings, all by count
 set compared_bits 256
 set word_bits 32
-set tx_start_ns 4.5
+set tx_start_ns [expr {$slice::release_ns + 1.5}]
 set lane_clock_edge rising
 set shift_ui 0.0
 if {[info exists ::env(LANE_SHIFT_UI)]} {

@@ -1,7 +1,7 @@
 # Deck pieces around rx_slice, shared by the lane and stress benches
 
 namespace eval slice {
-    variable release_ns 3.0
+    variable release_ns 2.0
     variable op_settings {".option rshunt=1e10" ".option gmin=1e-11" ".option gmin=1e-10 rshunt=1e10"}
 }
 
@@ -149,9 +149,9 @@ proc slice::op_values {deck text} {
 
 # ngspice finds no operating point of the whole slice, and the bias block takes microseconds
 # to start from zero, far longer than a lane run. So the supplies ramp up from zero, and during
-# the first 3 ns bench switches hold the bias block, the clocking parent and the HBT thermal
+# the first 2 ns bench switches hold the bias block, the clocking parent and the HBT thermal
 # nodes at their settled values at this corner, scaled with VCC, and hold the transmitter's
-# coupling capacitors at the receiver's common mode. The switches open at 3 ns and the slice
+# coupling capacitors at the receiver's common mode. The switches open at 2 ns and the slice
 # runs on its own from there. Reset is held by the logic until the oscillator runs and falls
 # with a 50 ps edge; a step there stalled the time step in the demux behind it.
 proc slice::supplies {} {

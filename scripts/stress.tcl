@@ -14,7 +14,7 @@ if {![dict exists $bands $corner]} {
 }
 set band [dict get $bands $corner]
 set fine 128
-set tx_start_ns 3.5
+set tx_start_ns [expr {$slice::release_ns + 0.5}]
 set data_bits 50
 set ui_ns 0.1
 set operating_stop_ns [expr {$tx_start_ns + $data_bits * $ui_ns + 0.5}]
@@ -75,7 +75,7 @@ proc run_with {name text settings} {
 }
 
 # 1. Operating run: the whole slice with its bias block and the oscillator's DAC held at their
-# operating points for the first 3 ns, as the lane starts, then PRBS7. The ring starts from the
+# operating points for the first 2 ns, as the lane starts, then PRBS7. The ring starts from the
 # kick. Figures count from the release, since the 1 ns supply ramp under held nets is the
 # bench's own and the power-up run covers a real one.
 set held [operating::held_dac [operating::held_bias] $band $fine]

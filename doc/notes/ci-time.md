@@ -48,3 +48,23 @@ same points. Matrix factoring and solving with KLU take under 10 %.
   the compared bits and two more whole words, so the whole words after the first compared one
   spanned 8.99 words at typ and read 288 bits. One word and 6 bits of slack still span at least
   eight words wherever lane_clk's edges fall, so at least 256 bits are compared.
+- The loop's six figure scenarios run in three simulations at once. The peak phase error depends
+  on where a scenario sits in its simulation, because each starts at the simulation time that the
+  ones before it left: at typ it read 0.1568 UI split three ways against 0.1482 UI in one run.
+- The start-up switches open at 2 ns instead of 3 ns, a nanosecond after the supplies reach their
+  values, and the lane's transmitter starts 1.5 ns and the stress bench's 0.5 ns after that. The
+  densest stretch of a lane run is that hold: at typ the steps averaged 3.2 ps from 1 to 3 ns
+  against 4.6 ps once the traffic runs.
+
+Lane runs of these changes, each with the others on the machine (load 7 to 10 on eight cores),
+schematic, `signoff sim signoff/teal.toml lane --corner C`:
+
+| Run | Corner | Block runs (min) | Whole-slice run (min) | Wall (min) | CPU (min) | Errors / bits | Eye (mV) |
+|---|---|---|---|---|---|---|---|
+| 9599330 with the switches at 3 ns | slow_cold | 3.6 | 34.3 | 38.0 | 35.0 | 0 / 256 | 326.9 |
+| 9599330 with the switches at 3 ns | typ | 3.8 | 27.6 | 31.6 | 28.5 | 0 / 256 | 295.7 |
+| the switches at 2 ns | slow_cold | 5.5 | 30.6 | 36.3 | 33.2 | 0 / 256 | 321.9 |
+| the switches at 2 ns | fast_cold | 7.6 | 31.2 | 38.9 | 36.4 | 0 / 256 | 305.4 |
+
+The runs with the switches at 2 ns made their block runs while the machine carried twelve runs.
+The block runs took 6.3 to 8.9 minutes a corner before.
