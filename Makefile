@@ -6,7 +6,7 @@ NETLIST := build/netlist/rx_slice.spice
 CELLS := $(wildcard cells/*.spice) $(wildcard top/*.spice)
 
 .PHONY: all netlist test lane-typ lane-shift cid signoff plots clean logic synth reset-test jtol-sweep crossed \
-	vco-temp ring-noise
+	vco-temp ring-noise logic-temperature
 
 all: netlist
 
@@ -50,10 +50,15 @@ plots:
 
 # logic: self-checking bench around the closed-loop model, synthesis and reset test
 RTL := $(addprefix rtl/,rx_word.sv rx_bbpd.sv rx_ref_pd.sv rx_loop_filter.sv rx_band_search.sv \
-	rx_sequencer.sv rx_prbs_check.sv rx_regs.sv rx_logic.sv)
+	rx_sequencer.sv rx_prbs_check.sv rx_regs.sv rx_watchdog.sv rx_logic.sv)
 
 logic:
 	$(PYTHON) tests/logic/run.py
+
+# lock held from -40 to 105 C and back on the model's tt, ss and ff drift, not part of CI
+logic-temperature:
+	@mkdir -p build/logic-temperature
+	set -o pipefail; $(PYTHON) tests/logic/temperature.py --workers $(JOBS) | tee build/logic-temperature/result.txt
 
 # Yosys with read_slang built in; abc can hang on a long TMPDIR
 synth:

@@ -7,6 +7,12 @@ scales that code's frequency by the fine-code shape of the nearest band measured
 period is linear in the band code at the same fine code, and beyond the outermost measured
 bands it follows the line through the two nearest ones.
 
+Temperature and DAC reference. The ring's drift at a fixed band and code follows a parabola
+through its measured frequencies at -40, 25 and 105 C, as a ratio to the 25 C one, and scales the
+whole map. While the fine DAC's reference charges, the ring runs below its final frequency by
+residual_ppm exp(-(t - t_on - t_residual) / tau), t_on being the rise of bias_ready, so that it
+sits residual_ppm off when the first settle ends and the bypass opens.
+
 Supply and noise. VCC ripple pushes the frequency by pushing_ppm_per_mv * ripple_mv *
 sin(2 pi f_ripple t). The ring's phase noise is taken as white frequency noise, so every
 period gets an independent Gaussian error and the phase does a random walk. With L(df) the
@@ -139,6 +145,18 @@ def check_params(params, where="parameters"):
     if len(bands) < 2 or all(sum(1 for point in points if point[0] == band) < 2 for band in bands):
         raise ParamsError(f"{where}: the map needs two bands, one of them at two fine codes")
 
+    if "temperature" in oscillator:
+        temperature_points(oscillator["temperature"], where)
+    if "dac_reference" in oscillator:
+        reference = oscillator["dac_reference"]
+        if not isinstance(reference, dict) or not {"tau_us", "residual_ppm", "residual_at_us"} <= set(reference):
+            raise ParamsError(f"{where}: oscillator.dac_reference needs tau_us, residual_ppm and residual_at_us")
+        if _number(reference["tau_us"], "oscillator.dac_reference.tau_us") <= 0:
+            raise ParamsError(f"{where}: oscillator.dac_reference.tau_us must be positive")
+        _number(reference["residual_ppm"], "oscillator.dac_reference.residual_ppm")
+        if _number(reference["residual_at_us"], "oscillator.dac_reference.residual_at_us") < 0:
+            raise ParamsError(f"{where}: oscillator.dac_reference.residual_at_us must not be negative")
+
     if "bathtub" in params:
         bathtub = params["bathtub"]
         if not isinstance(bathtub, list) or len(bathtub) < 3:
@@ -152,6 +170,41 @@ def check_params(params, where="parameters"):
 
 
 # Oscillator
+
+def temperature_points(table, where="parameters"):
+    """The [celsius, GHz] points of the selected corner, three temperatures including 25 C."""
+    if not isinstance(table, dict) or "corner" not in table or "corners" not in table:
+        raise ParamsError(f"{where}: oscillator.temperature needs corner and corners")
+    corners = table["corners"]
+    if not isinstance(corners, dict) or table["corner"] not in corners:
+        raise ParamsError(f"{where}: oscillator.temperature has no corner {table['corner']!r}")
+    points = corners[table["corner"]]
+    if not isinstance(points, list) or len(points) != 3:
+        raise ParamsError(f"{where}: oscillator.temperature needs three [celsius, GHz] points")
+    for point in points:
+        if not isinstance(point, list) or len(point) != 2:
+            raise ParamsError(f"{where}: temperature point {point!r} is not [celsius, GHz]")
+        _number(point[0], "temperature celsius")
+        if _number(point[1], "temperature GHz") <= 0:
+            raise ParamsError(f"{where}: temperature point {point!r} has no positive frequency")
+    temperatures = sorted(point[0] for point in points)
+    if 25 not in temperatures or len(set(temperatures)) != 3:
+        raise ParamsError(f"{where}: oscillator.temperature needs three temperatures, one of them 25 C")
+    return sorted((float(t), float(ghz)) for t, ghz in points)
+
+
+def temperature_parabola(points):
+    """Coefficients of the frequency ratio to 25 C against celsius, highest power first."""
+    temperatures = np.array([point[0] for point in points])
+    ratios = np.array([point[1] for point in points]) / dict(points)[25.0]
+    return tuple(float(value) for value in np.polyfit(temperatures, ratios, 2))
+
+
+def temperature_factor(points, celsius):
+    """Frequency at celsius over the 25 C one, on the parabola through the three points."""
+    square, linear, constant = temperature_parabola(points)
+    return (square * celsius + linear) * celsius + constant
+
 
 class Oscillator:
     def __init__(self, params, seed=1, scale=1.0, running=True):
@@ -169,6 +222,25 @@ class Oscillator:
         self.random = np.random.default_rng(seed)
         self.running = running
         self.time_ps = 0.0
+        self.temperature_c = 25.0
+        self.temperature = None
+        if "temperature" in oscillator:
+            self.temperature = temperature_parabola(temperature_points(oscillator["temperature"]))
+        self.reference = oscillator.get("dac_reference")
+        self.reference_on_ps = None
+        self.step_factor = 1.0
+
+    def drift_factor(self, time_ps):
+        """Frequency over the map's at this time, from temperature and the DAC reference."""
+        factor = self.step_factor
+        if self.temperature is not None:
+            square, linear, constant = self.temperature
+            factor *= (square * self.temperature_c + linear) * self.temperature_c + constant
+        if self.reference is not None and self.reference_on_ps is not None:
+            since_us = max(time_ps - self.reference_on_ps, 0.0) * 1e-6
+            age = (since_us - self.reference["residual_at_us"]) / self.reference["tau_us"]
+            factor *= 1.0 + self.reference["residual_ppm"] * 1e-6 * math.exp(-age)
+        return factor
 
     def _band_ghz(self, band, fine):
         points = self.bands[band]
@@ -179,7 +251,7 @@ class Oscillator:
             code, ghz = points[0]
             return ghz * self._band_ghz(shaped, fine) / self._band_ghz(shaped, code)
         codes = [code for code, _ in points]
-        index = int(np.clip(np.searchsorted(codes, fine) - 1, 0, len(points) - 2))
+        index = min(max(int(np.searchsorted(codes, fine)) - 1, 0), len(points) - 2)
         (code_low, ghz_low), (code_high, ghz_high) = points[index], points[index + 1]
         return ghz_low + (ghz_high - ghz_low) * (fine - code_low) / (code_high - code_low)
 
@@ -187,7 +259,7 @@ class Oscillator:
         """Map frequency at a band and fine code, no ripple or noise."""
         if band in self.bands:
             return self._band_ghz(band, fine)
-        index = int(np.clip(np.searchsorted(self.measured, band) - 1, 0, len(self.measured) - 2))
+        index = min(max(int(np.searchsorted(self.measured, band)) - 1, 0), len(self.measured) - 2)
         low, high = self.measured[index], self.measured[index + 1]
         period_low = 1.0 / self._band_ghz(low, fine)
         period_high = 1.0 / self._band_ghz(high, fine)
@@ -196,7 +268,7 @@ class Oscillator:
 
     def periods(self, count, band, fine):
         """The next count periods (ps) at these codes, with ripple and phase noise."""
-        nominal_ps = 1e3 / self.frequency_ghz(band, fine)
+        nominal_ps = 1e3 / (self.frequency_ghz(band, fine) * self.drift_factor(self.time_ps))
         starts = self.time_ps + nominal_ps * np.arange(count)
         push = 1.0 + self.pushing * self.ripple_mv * np.sin(2 * np.pi * self.ripple_per_ps * starts)
         lengths = nominal_ps / push + self.random.normal(0.0, 1.0, count) * self.period_jitter_ps(nominal_ps)
@@ -222,6 +294,8 @@ class Transmitter:
         self.rj_ui = params["rj_ui_rms"]
         self.start_ps = start_ps
         self.random = np.random.default_rng(seed)
+        # frequency segments: first bit, its nominal start, bit period
+        self.segments = [(0, start_ps, self.bit_ps)]
 
         if pattern is None:
             source = np.array(prbs7(PERIOD), dtype=np.int8)
@@ -247,23 +321,52 @@ class Transmitter:
     def set_sj(self, sj_uipp):
         self.sj_uipp = sj_uipp
 
+    def step_ppm(self, time_ps, ppm):
+        """From the first bit that starts after time_ps on, send at ppm."""
+        index = int(np.floor(self.bit_index(time_ps))) + 1
+        first, start, period = self.segments[-1]
+        if index <= first:
+            raise ValueError("a frequency step must come after the last one")
+        self.segments.append((index, start + (index - first) * period, self.ui_ps / (1.0 + ppm * 1e-6)))
+
+    def nominal_start_ps(self, index):
+        index = np.asarray(index)
+        if len(self.segments) == 1:
+            return self.start_ps + index * self.bit_ps
+        firsts = np.array([segment[0] for segment in self.segments])
+        which = np.maximum(np.searchsorted(firsts, index, side="right") - 1, 0)
+        starts = np.array([segment[1] for segment in self.segments])[which]
+        periods = np.array([segment[2] for segment in self.segments])[which]
+        return starts + (index - firsts[which]) * periods
+
+    def bit_index(self, times_ps):
+        """Bit count at these times from the first bit's nominal start, fractional."""
+        times_ps = np.asarray(times_ps, dtype=float)
+        if len(self.segments) == 1:
+            return (times_ps - self.start_ps) / self.bit_ps
+        starts = np.array([segment[1] for segment in self.segments])
+        which = np.maximum(np.searchsorted(starts, times_ps, side="right") - 1, 0)
+        firsts = np.array([segment[0] for segment in self.segments])[which]
+        periods = np.array([segment[2] for segment in self.segments])[which]
+        return firsts + (times_ps - starts[which]) / periods
+
     def mean_start_ps(self, index):
         """Start of a bit with the sinusoidal jitter but without its own random jitter."""
-        nominal = self.start_ps + np.asarray(index) * self.bit_ps
+        nominal = self.nominal_start_ps(index)
         return nominal + 0.5 * self.sj_uipp * self.ui_ps * np.sin(2 * np.pi * self.sj_per_ps * nominal)
 
     def bit_start_ps(self, index):
         index = np.asarray(index)
-        return self.mean_start_ps(index) + self.rj_ps[np.clip(index, 0, len(self.rj_ps) - 1)]
+        return self.mean_start_ps(index) + self.rj_ps[np.minimum(np.maximum(index, 0), len(self.rj_ps) - 1)]
 
     def signal_mv(self, times_ps):
         """Differential sampler input at these times, noise-free."""
         times_ps = np.asarray(times_ps, dtype=float)
-        newest = np.floor((times_ps - self.start_ps - self.pulse_t0) / self.bit_ps).astype(int) + 1
-        reach = int(math.ceil(self.pulse_span / self.bit_ps)) + 2
+        newest = np.floor(self.bit_index(times_ps - self.pulse_t0)).astype(int) + 1
+        reach = int(math.ceil(self.pulse_span / min(segment[2] for segment in self.segments))) + 2
         index = newest - np.arange(reach)[:, np.newaxis]
         valid = (index >= 0) & (index < len(self.bits))
-        safe = np.clip(index, 0, len(self.bits) - 1)
+        safe = np.minimum(np.maximum(index, 0), len(self.bits) - 1)
         offset = times_ps - self.bit_start_ps(safe) - self.pulse_t0
         contribution = np.interp(offset, self.pulse_axis, self.pulse_mv, left=0.0, right=0.0)
         return np.where(valid, self.levels[safe] * contribution, 0.0).sum(axis=0)
@@ -271,7 +374,7 @@ class Transmitter:
     def nearest_bit(self, times_ps):
         """Index of the bit whose centre is nearest each time."""
         times_ps = np.asarray(times_ps, dtype=float)
-        return np.rint((times_ps - self.start_ps - self.centre_ps) / self.bit_ps).astype(int)
+        return np.rint(self.bit_index(times_ps - self.centre_ps)).astype(int)
 
 
 def bit_centre_ps(params):
@@ -368,7 +471,7 @@ def phase_errors_ui(transmitter, sample_times_ps):
 def expected_bits(transmitter, sample_times_ps):
     """The sent bit that each data sample belongs to."""
     index = transmitter.nearest_bit(sample_times_ps)
-    return transmitter.bits[np.clip(index, 0, len(transmitter.bits) - 1)]
+    return transmitter.bits[np.minimum(np.maximum(index, 0), len(transmitter.bits) - 1)]
 
 
 def frequency_ppm(edge_times_ps, nominal_ghz):

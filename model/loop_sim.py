@@ -9,9 +9,11 @@ from model import loop
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = ["rx_word", "rx_bbpd", "rx_ref_pd", "rx_loop_filter", "rx_band_search", "rx_sequencer",
-       "rx_prbs_check", "rx_regs", "rx_logic"]
+       "rx_prbs_check", "rx_regs", "rx_watchdog", "rx_logic"]
 LANE_GHZ = 5.0 / loop.PERIODS_PER_LANE
 DATA_STATE = 8
+KNOWN = frozenset("01")
+TRACK_AFTER_LOCK_PS = 0.3e6
 STATE_NAMES = ["idle", "bias", "settle", "alive", "release", "band", "reference",
                "reference_check", "data", "data_check", "locked", "failed", "pause", "restart"]
 
@@ -117,6 +119,13 @@ def read_scenarios():
 
 # cocotb side
 
+def profile_value(points, time_us):
+    """Piecewise-linear value of [[time_us, value], ...], held beyond its ends."""
+    times = [point[0] for point in points]
+    values = [point[1] for point in points]
+    return float(np.interp(time_us, times, values))
+
+
 async def run_scenario(dut, scenario):
     """Reset, wake and run rx_logic around the environment. Returns what was seen."""
     import cocotb
@@ -127,6 +136,11 @@ async def run_scenario(dut, scenario):
     params = loop.load_params(scenario["params"])
     if "params_override" in scenario:
         params.update(scenario["params_override"])
+    if "temperature_corner" in scenario:
+        params["oscillator"]["temperature"] = dict(params["oscillator"]["temperature"],
+                                                   corner=scenario["temperature_corner"])
+    if "dac_reference" in scenario:
+        params["oscillator"]["dac_reference"] = scenario["dac_reference"]
     seed = scenario.get("seed", 11)
     random = np.random.default_rng(seed)
     oscillator = loop.Oscillator(params, seed=seed + 1, scale=scenario.get("map_scale", 1.0),
@@ -146,22 +160,36 @@ async def run_scenario(dut, scenario):
     def now_ps():
         return cocotb.utils.get_sim_time("fs") / 1000.0
 
+    def now_us():
+        return (now_ps() - base_ps) / 1e6
+
     async def until(time_ps):
         step = int(round(time_ps * 1000 - cocotb.utils.get_sim_time("fs")))
         if step > 0:
             await Timer(step, unit="fs")
 
-    outputs = [dut.lane_rst, dut.band, dut.fine, dut.word_clk, dut.word, dut.word_valid,
+    outputs = [dut.lane_rst, dut.dac_bypass, dut.band, dut.fine, dut.word_clk, dut.word, dut.word_valid,
                dut.locked, dut.failed, dut.reason, dut.reg_rdata]
 
+    # The simulator's bit string is read directly, since building a LogicArray for the 64-bit
+    # word and every output on each lane_clk cycle took most of the bench's CPU.
+    def binary(handle):
+        return handle._handle.get_signal_val_binstr()
+
     def unknown_outputs():
-        return [handle._name for handle in outputs if not handle.value.is_resolvable]
+        return [handle._name for handle in outputs if not KNOWN.issuperset(binary(handle))]
+
+    def level(handle):
+        value = binary(handle)
+        return int(value, 2) if KNOWN.issuperset(value) else -1
 
     result = {"name": scenario["name"], "unknown_outputs": 0, "unknown_names": [], "band_searches": 0,
               "lock_us": None, "failed_us": None, "reason": None, "band": None, "fine": None,
               "bit_errors": 0, "bits_checked": 0, "word_errors": 0, "words_checked": 0,
               "phase_error_peak_ui": None, "offset_min_ui": None, "offset_max_ui": None,
-              "recovered_ppm": None, "jtol_steps": [], "error": None, "states": []}
+              "recovered_ppm": None, "jtol_steps": [], "error": None, "states": [],
+              "locks_us": [], "losses_us": [], "search_starts_us": [], "wakes": [], "reads": [],
+              "lost_cause": None, "events": []}
 
     # reset, with every input known
     dut.rst_n.value = 1
@@ -173,8 +201,11 @@ async def run_scenario(dut, scenario):
     dut.reg_write.value = 0
     dut.reg_addr.value = 0
     dut.reg_wdata.value = 0
+    dut.refclk.value = 0
     clock = Clock(dut.refclk, loop.REFCLK_PS, unit="ps")
-    clock.start()
+    refclk_running = not scenario.get("refclk_absent", False)
+    if refclk_running:
+        clock.start()
     await Timer(1, unit="ns")
     dut.rst_n.value = 0
     await Timer(20, unit="ns")
@@ -192,7 +223,7 @@ async def run_scenario(dut, scenario):
     async def read_register(address):
         dut.reg_addr.value = address
         await Timer(1, unit="ps")
-        return int(dut.reg_rdata.value)
+        return level(dut.reg_rdata)
 
     # the refclk domain leaves reset two cycles after rst_n, and a write before that is lost
     if scenario.get("registers"):
@@ -207,6 +238,50 @@ async def run_scenario(dut, scenario):
     jtol_steps = list(scenario.get("jtol_steps", []))
     jtol_hold_ps = scenario.get("jtol_hold_us", 0.4) * 1e6
     end_ps = track_end_ps + 2 * jtol_hold_ps * (len(jtol_steps) + 1)
+    temperature = scenario.get("temperature_profile")
+
+    # mode changes: each waits for its state (or for lock), then acts after its delay
+    pending = [dict(event) for event in scenario.get("events", [])]
+    armed_ps = None
+    wake_busy = False
+    tasks = []
+
+    async def wake_pulse(low_ps, record):
+        nonlocal wake_busy
+        wake_busy = True
+        dut.wake.value = 0
+        record["fall_us"] = round(now_us(), 4)
+        record["state_at_fall"] = STATE_NAMES[state_seen] if state_seen is not None and 0 <= state_seen < 14 else "x"
+        check_ps = min(low_ps, 0.3e6)
+        if low_ps >= 0.2e6:
+            await Timer(int(check_ps), unit="ps")
+            record["idle"] = {"state": level(dut.sequencer.current), "band_busy": level(dut.band_search.busy),
+                              "loop_enable": level(dut.sequencer.loop_enable), "fine": level(dut.fine),
+                              "lane_rst": level(dut.lane_rst), "locked": level(dut.locked),
+                              "dac_bypass": level(dut.dac_bypass)}
+            await Timer(int(low_ps - check_ps), unit="ps")
+        else:
+            await Timer(int(low_ps), unit="ps")
+        dut.wake.value = 1
+        record["rise_us"] = round(now_us(), 4)
+        wake_busy = False
+
+    async def refclk_stop(hold_ps, record, restart):
+        nonlocal refclk_running
+        clock.stop()
+        refclk_running = False
+        record["stop_us"] = round(now_us(), 4)
+        await Timer(int(hold_ps), unit="ps")
+        record["status"] = await read_register(1)
+        record["monitor"] = await read_register(19)
+        record["locked"] = level(dut.locked)
+        record["failed"] = level(dut.failed)
+        record["reason"] = level(dut.reason)
+        record["fine"] = level(dut.fine)
+        if restart:
+            clock.start()
+            refclk_running = True
+            record["restart_us"] = round(now_us(), 4)
 
     driven = []
     previous = None
@@ -222,53 +297,132 @@ async def run_scenario(dut, scenario):
     step_settle_ps = None
     step_offsets = []
     step_errors = 0
+    stop_ps = None
+    was_locked = False
+    window_seen = False
 
     def codes():
-        value = dut.fine.value
-        fine = int(value) if value.is_resolvable else 128
-        value = dut.band.value
-        band = int(value) if value.is_resolvable else 16
-        return band, fine
+        fine = level(dut.fine)
+        band = level(dut.band)
+        return (16 if band < 0 else band), (128 if fine < 0 else fine)
 
-    while now_ps() < end_ps:
+    while now_ps() < end_ps and (stop_ps is None or now_ps() < stop_ps):
         if unknown := unknown_outputs():
             result["unknown_outputs"] += 1
             result["unknown_names"] = sorted(set(result["unknown_names"]) | set(unknown))
 
-        if dut.wake.value == 0 and now_ps() >= wake_ps:
+        if not result["wakes"] and not wake_busy and now_ps() >= wake_ps:
             dut.wake.value = 1
-        if scenario.get("bias", True) and dut.bias_ready.value == 0 and now_ps() >= bias_ps:
+            result["wakes"].append({"rise_us": round(now_us(), 4)})
+        if scenario.get("bias", True) and oscillator.reference_on_ps is None and now_ps() >= bias_ps:
             dut.bias_ready.value = 1
+            oscillator.reference_on_ps = now_ps()
+        if temperature:
+            oscillator.temperature_c = profile_value(temperature, now_us())
 
-        state = int(dut.sequencer.current.value) if dut.sequencer.current.value.is_resolvable else -1
+        state = level(dut.sequencer.current)
         if state != state_seen:
-            result["states"].append([round((now_ps() - base_ps) / 1e6, 3), STATE_NAMES[state] if 0 <= state < 14 else "x"])
+            result["states"].append([round(now_us(), 3), STATE_NAMES[state] if 0 <= state < 14 else "x"])
             if state == DATA_STATE and state_seen == 7 and not codes_taken:
                 result["band"] = codes()[0]
                 result["fine"] = int(round(float(np.mean(fine_history[-64:])))) if fine_history else None
                 codes_taken = True
             state_seen = state
-        if result["lock_us"] is None and dut.locked.value == 1:
+
+        locked_now = level(dut.locked) == 1
+        if locked_now and not was_locked:
+            result["locks_us"].append(round(now_us(), 3))
+        if was_locked and not locked_now:
+            result["losses_us"].append(round(now_us(), 3))
+            result.setdefault("lost_causes", []).append(await read_register(19))
+            result["lost_cause"] = result["lost_causes"][-1]
+        was_locked = locked_now
+        if result["lock_us"] is None and locked_now:
             lock_ps = now_ps()
             result["lock_us"] = (lock_ps - wake_ps) / 1e6
             result["lock_at_us"] = (lock_ps - base_ps) / 1e6
             if scenario.get("stop_at_lock"):
                 break
-            await write_register(0, 0b10)
+            await write_register(0, 0b10 | (scenario.get("control", 0) & 0b100))
             prbs_cleared_ps = now_ps()
-        if result["failed_us"] is None and dut.failed.value == 1:
+        if result["failed_us"] is None and level(dut.failed) == 1:
             result["failed_us"] = (now_ps() - wake_ps) / 1e6
-            result["reason"] = int(dut.reason.value)
+            result["reason"] = level(dut.reason)
             if scenario.get("stop_at_failure", True):
                 break
+            stop_ps = now_ps() + scenario.get("after_failure_us", 0.5) * 1e6
 
-        busy = dut.band_search.busy.value == 1
+        # each window of the lock check and the monitor as the sequencer judges it
+        window_done = level(dut.detector.check_done) == 1
+        if window_done and not window_seen and len(result.setdefault("windows", [])) < 2000:
+            detector = dut.detector
+            result["windows"].append([round(now_us(), 3), state,
+                                      level(detector.transitions), level(detector.equal_match),
+                                      level(detector.equal_mismatch), level(detector.inner_words),
+                                      detector.vote_sum.value.to_signed() if detector.vote_sum.value.is_resolvable else None,
+                                      detector.ref_sum.value.to_signed() if detector.ref_sum.value.is_resolvable else None,
+                                      level(detector.rail_words), level(detector.prbs_window),
+                                      dut.sequencer.window_difference.value.to_signed()
+                                      if dut.sequencer.window_difference.value.is_resolvable else None])
+        window_seen = window_done
+
+        busy = level(dut.band_search.busy) == 1
         if busy and not band_busy:
             result["band_searches"] += 1
+            result["search_starts_us"].append(round(now_us(), 3))
+            if scenario.get("map_step_after_search") and result["band_searches"] == 1:
+                result["events"].append({"map_step_armed_us": round(now_us(), 3)})
+        if band_busy and not busy and scenario.get("map_step_after_search") and oscillator.step_factor == 1.0 \
+                and result["band_searches"] == 1:
+            oscillator.step_factor = scenario["map_step_after_search"]
+            result["events"].append({"map_step_us": round(now_us(), 3)})
         band_busy = busy
 
+        # next mode change
+        if pending and not wake_busy:
+            event = pending[0]
+            if armed_ps is None:
+                if event.get("state") == "lock":
+                    reached = locked_now
+                else:
+                    reached = 0 <= state < 14 and STATE_NAMES[state] == event.get("state")
+                if reached:
+                    armed_ps = now_ps() + event.get("after_us", 0.0) * 1e6
+            if armed_ps is not None and now_ps() >= armed_ps:
+                pending.pop(0)
+                armed_ps = None
+                record = {"kind": event["kind"], "at_state": event.get("state")}
+                result["events"].append(record)
+                if event["kind"] == "wake_low":
+                    result["wakes"].append(record)
+                    tasks.append(cocotb.start_soon(wake_pulse(event["low_us"] * 1e6, record)))
+                    await Timer(1, unit="ps")
+                elif event["kind"] == "refclk_stop":
+                    tasks.append(cocotb.start_soon(refclk_stop(event["hold_us"] * 1e6, record,
+                                                               event.get("restart", False))))
+                    await Timer(1, unit="ps")
+                elif event["kind"] == "ppm_step":
+                    transmitter.step_ppm(now_ps(), event["ppm"])
+                    record["at_us"] = round(now_us(), 4)
+                elif event["kind"] == "map_step":
+                    oscillator.step_factor = event["factor"]
+                    record["at_us"] = round(now_us(), 4)
+                elif event["kind"] == "silent":
+                    lane.silent = True
+                    if "offsets_mv" in event:
+                        lane.offset_data = np.resize(np.array(event["offsets_mv"][:2], dtype=float), 32)
+                        lane.offset_edge = np.resize(np.array(event["offsets_mv"][2:], dtype=float), 32)
+                    record["at_us"] = round(now_us(), 4)
+                elif event["kind"] == "read":
+                    record["at_us"] = round(now_us(), 4)
+                    record["status"] = await read_register(1)
+                    record["monitor"] = await read_register(19)
+                    record["frequency_error"] = await read_register(20)
+                elif event["kind"] == "stop":
+                    break
+
         band, fine = codes()
-        lane_held = dut.lane_rst.value != 0 or not oscillator.running
+        lane_held = level(dut.lane_rst) != 0 or not oscillator.running
         if lane_held:
             previous = None
             # the ring keeps running while the divider is held
@@ -292,7 +446,8 @@ async def run_scenario(dut, scenario):
         if len(driven) > 8:
             driven.pop(0)
 
-        if lock_ps is None or now_ps() < max(lock_ps, track_from_ps):
+        # the register write at lock holds lane_clk for a refclk cycle, so tracking starts later
+        if lock_ps is None or now_ps() < max(lock_ps + TRACK_AFTER_LOCK_PS, track_from_ps) or not locked_now:
             continue
 
         # tracking: phase error, bits, words, recovered frequency
@@ -304,8 +459,8 @@ async def run_scenario(dut, scenario):
             starts.append(cycle["start_ps"])
             result["bit_errors"] += wrong
             result["bits_checked"] += 32
-            if dut.word_valid.value == 1 and dut.word.value.is_resolvable and len(driven) >= 4:
-                word = int(dut.word.value)
+            word = level(dut.word)
+            if level(dut.word_valid) == 1 and word >= 0 and len(driven) >= 4:
                 pairs = {driven[index] | (driven[index + 1] << 32) for index in range(len(driven) - 1)}
                 result["words_checked"] += 1
                 if word not in pairs:
@@ -334,10 +489,16 @@ async def run_scenario(dut, scenario):
         result["phase_error_peak_ui"] = max(abs(result["offset_min_ui"]), abs(result["offset_max_ui"]))
     if len(starts) > 16:
         result["recovered_ppm"] = loop.frequency_ppm(starts, LANE_GHZ)
-    if prbs_cleared_ps is not None and dut.failed.value == 0:
+    if prbs_cleared_ps is not None and dut.failed.value == 0 and refclk_running:
         await Timer(100, unit="ns")
         result["prbs_errors"] = await read_register(2)
         result["prbs_flags"] = await read_register(3)
+    for task in tasks:
+        await task
     result["end_state"] = STATE_NAMES[state_seen] if state_seen is not None and 0 <= state_seen < 14 else "x"
-    clock.stop()
+    result["end_status"] = await read_register(1)
+    result["end_reason"] = level(dut.reason)
+    result["end_us"] = round(now_us(), 3)
+    if refclk_running:
+        clock.stop()
     return result

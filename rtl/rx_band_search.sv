@@ -4,6 +4,7 @@
 // at or above the target, since the frequency falls as the band code rises. Of the band kept
 // and the next slower one the search then takes the one whose count is nearer the target, and
 // reports out of range when the slowest band still counts high or the fastest counts low.
+// stop ends a search at once, so that a new wake never inherits the band of an old search.
 // The lane_clk counter is cleared only by the port reset because it must run while the lane
 // domains are held.
 module rx_band_search #(
@@ -16,6 +17,7 @@ module rx_band_search #(
     input  logic       lane_clk,
     input  logic       port_rst_n,
     input  logic       start,
+    input  logic       stop,
     output logic [7:0] lane_count,
     output logic [4:0] band,
     output logic       busy,
@@ -95,6 +97,12 @@ module rx_band_search #(
             kept_known   <= 1'b0;
             kept_count   <= '0;
             next_count   <= '0;
+        end else if (stop) begin
+            step      <= IDLE;
+            busy      <= 1'b0;
+            done      <= 1'b0;
+            timer     <= '0;
+            measuring <= 1'b0;
         end else begin
             done <= 1'b0;
             if (step == IDLE) begin

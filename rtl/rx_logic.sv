@@ -2,7 +2,9 @@
 //
 // The sequencer, band search and registers run on refclk from the port reset. The lane_clk and
 // word_clk domains stay in asynchronous reset until the sequencer has seen lane_clk run after
-// wake, and leave it through reset synchronisers in their own clocks.
+// wake and the watchdog has seen refclk, and leave it through reset synchronisers in their own
+// clocks. The divider and the refclk watchdog are released by the port reset and wake alone,
+// so a missing refclk is still counted on lane_clk and shows in the status.
 module rx_logic (
     input  logic        refclk,
     input  logic        rst_n,
@@ -20,9 +22,9 @@ module rx_logic (
     output logic        word_valid,
     output logic        locked,
     output logic        failed,
-    output logic [2:0]  reason,
+    output logic [3:0]  reason,
     input  logic        reg_write,
-    input  logic [3:0]  reg_addr,
+    input  logic [4:0]  reg_addr,
     input  logic [15:0] reg_wdata,
     output logic [15:0] reg_rdata
 );
@@ -38,8 +40,20 @@ module rx_logic (
     logic signed [1:0] vote;
     logic signed [4:0] ref_error;
     logic        ref_inner, check_done;
-    logic [12:0] transitions, equal_match, equal_mismatch;
-    logic [7:0]  inner_words;
+    logic [12:0] transitions, equal_match, equal_mismatch, prbs_window;
+    logic [7:0]  inner_words, rail_words;
+    logic signed [7:0] vote_sum, ref_sum;
+    logic [6:0]  word_errors;
+    logic        rail;
+    logic        band_stop, refclk_ok, refclk_lost, watch_rst_n;
+    logic        sequencer_locked, sequencer_failed;
+    logic [3:0]  sequencer_reason;
+    logic        quiet, prbs_monitor;
+    logic [4:0]  lost_cause;
+    logic [3:0]  relocks;
+    logic [15:0] frequency_error, monitor_windows, frequency_window;
+    logic [7:0]  imbalance_limit;
+    logic [3:0]  frequency_limit;
     logic [13:0] loop_word;
     logic        wake_register, prbs_clear_toggle, copy_request, copy_done;
     logic [15:0] copy_errors;
@@ -55,8 +69,12 @@ module rx_logic (
         else        ref_reset_sync <= {ref_reset_sync[0], 1'b1};
     assign ref_rst_n = ref_reset_sync[1];
 
+    // divider and watchdog from the port reset and wake
+    assign watch_rst_n = rst_n & (wake | wake_register);
+    assign lane_rst    = ~watch_rst_n;
+
     logic lane_hold_n;
-    assign lane_hold_n = rst_n & lane_enable;
+    assign lane_hold_n = rst_n & lane_enable & refclk_ok;
 
     always_ff @(posedge lane_clk or negedge lane_hold_n)
         if (!lane_hold_n) lane_reset_sync <= '0;
@@ -81,26 +99,41 @@ module rx_logic (
         end
     end
 
+    // status as read, valid with refclk stopped
+    assign locked = sequencer_locked & refclk_ok;
+    assign failed = sequencer_failed | refclk_lost;
+    assign reason = refclk_lost ? 4'd7 : sequencer_reason;
+
+    rx_watchdog watchdog (
+        .refclk, .ref_rst_n, .lane_clk, .watch_rst_n, .refclk_ok, .refclk_lost
+    );
+
     rx_regs registers (
         .refclk, .ref_rst_n, .reg_write, .reg_addr, .reg_wdata, .reg_rdata,
-        .wake_register, .prbs_clear_toggle, .kp_ref, .ki_ref, .kp_data, .ki_data,
+        .wake_register, .prbs_clear_toggle, .prbs_monitor, .kp_ref, .ki_ref, .kp_data, .ki_data,
         .ref_gear_words, .acquire_words, .acquire_shift, .settle_cycles, .bias_timeout,
         .min_transitions, .min_equal, .retries, .data_cycles,
+        .monitor_windows, .imbalance_limit, .frequency_limit, .frequency_window,
         .locked, .failed, .reason, .state, .band,
+        .quiet, .lost_cause, .refclk_lost, .relocks, .frequency_error,
         .copy_request, .copy_done, .copy_errors, .copy_all_zero, .copy_all_one
     );
 
     rx_sequencer sequencer (
-        .refclk, .ref_rst_n, .wake, .wake_register, .bias_ready, .lane_count,
-        .band_start, .band_done, .band_out_of_range,
+        .refclk, .ref_rst_n, .wake, .wake_register, .bias_ready, .lane_count, .refclk_lost,
+        .band_start, .band_stop, .band_done, .band_out_of_range,
         .check_request, .check_done, .transitions, .equal_match, .equal_mismatch, .inner_words,
+        .vote_sum, .ref_sum, .rail_words, .prbs_window,
         .settle_cycles, .bias_timeout, .data_cycles, .ref_gear_words,
         .min_transitions, .min_equal, .retries,
-        .lane_rst, .dac_bypass, .lane_enable, .loop_enable, .data_mode, .locked, .failed, .reason, .state
+        .monitor_windows, .imbalance_limit, .frequency_limit, .frequency_window, .prbs_monitor,
+        .dac_bypass, .lane_enable, .loop_enable, .data_mode,
+        .locked(sequencer_locked), .failed(sequencer_failed), .reason(sequencer_reason), .state,
+        .quiet, .lost_cause, .relocks, .frequency_error
     );
 
     rx_band_search band_search (
-        .refclk, .ref_rst_n, .lane_clk, .port_rst_n(rst_n), .start(band_start), .lane_count,
+        .refclk, .ref_rst_n, .lane_clk, .port_rst_n(rst_n), .start(band_start), .stop(band_stop), .lane_count,
         .band, .busy(band_busy), .done(band_done), .out_of_range(band_out_of_range),
         .last_count(band_count)
     );
@@ -110,10 +143,15 @@ module rx_logic (
         .data_word(word), .edge_word, .word_valid
     );
 
+    // fine code at a rail
+    assign rail = (loop_word[13:6] == 8'd0) || (loop_word[13:6] == 8'd255);
+
     rx_bbpd detector (
         .word_clk, .word_rst_n, .data_word(word), .edge_word, .word_valid, .vote,
-        .ref_inner, .check_req(check_request_sync[1]), .check_done,
-        .transitions, .equal_match, .equal_mismatch, .inner_words
+        .ref_inner, .ref_error, .rail, .prbs_errors(word_errors),
+        .check_req(check_request_sync[1]), .check_done,
+        .transitions, .equal_match, .equal_mismatch, .inner_words,
+        .vote_sum, .ref_sum, .rail_words, .prbs_window
     );
 
     rx_ref_pd reference (
@@ -130,7 +168,7 @@ module rx_logic (
 
     rx_prbs_check prbs (
         .word_clk, .word_rst_n, .data_word(word), .word_valid,
-        .clear_toggle(prbs_clear_toggle), .copy_request, .copy_done, .copy_errors,
+        .clear_toggle(prbs_clear_toggle), .word_errors, .copy_request, .copy_done, .copy_errors,
         .copy_all_zero, .copy_all_one
     );
 

@@ -3,13 +3,15 @@
 // Every bit is predicted from the received bits seven and six places before it
 // (x^7 + x^6 + 1), so the checker needs no seed. All zeros satisfy that rule, so all-zero and
 // all-one words are flagged as well. refclk gets a copy of the counter and flags by a toggle
-// handshake.
+// handshake. A run of ones breaks the rule on every bit after its seventh, so 72 identical
+// digits count about 65 errors, and only the lock monitor's test mode reads word_errors.
 module rx_prbs_check (
     input  logic        word_clk,
     input  logic        word_rst_n,
     input  logic [63:0] data_word,
     input  logic        word_valid,
     input  logic        clear_toggle,
+    output logic [6:0]  word_errors,
     input  logic        copy_request,
     output logic        copy_done,
     output logic [15:0] copy_errors,
@@ -43,6 +45,7 @@ module rx_prbs_check (
     end
 
     assign wrong_count = ones(wrong);
+    assign word_errors = (word_valid && primed) ? wrong_count : 7'd0;
 
     // counter and flags
     always_ff @(posedge word_clk or negedge word_rst_n) begin

@@ -21,6 +21,20 @@ POINTS = [
     [31, 0, 3.609], [31, 128, 3.742], [31, 255, 3.879],
 ]
 
+# Ring at a fixed band and mid code at -40, 25 and 105 C, make vco-temp on the ring with the
+# temperature slope in its main sources (tt band 14, ss band 4, ff band 29)
+TEMPERATURE_GHZ = {
+    "tt": [[-40, 5.046], [25, 5.102], [105, 5.080]],
+    "ss": [[-40, 4.974], [25, 5.005], [105, 4.960]],
+    "ff": [[-40, 5.079], [25, 5.162], [105, 5.165]],
+}
+
+# First run of the fine DAC's filtered reference: it charges with a time constant of 1.5 to
+# 2.6 us while bypassed, and after the bypass opens its residual moves the ring 80 to 200 ppm up
+# towards its final frequency with that time constant. We take the slow end and the largest
+# residual, quoted at the first settle's end, 320 refclk cycles after bias_ready.
+DAC_REFERENCE = {"tau_us": 2.6, "residual_ppm": -200.0, "residual_at_us": 2.048}
+
 # I-to-Q phase and I duty error at the sampler clock pins, model bench at typ (clocking parent
 # with its loads and the Q clock's matched load); the duty error came out as 2.9e-5
 IQ_PHASE_DEG = 89.96
@@ -85,7 +99,10 @@ def main():
                  "ripple is left at zero so that the cases judge the logic; with the measured "
                  "pushing, 1 mV at 10 MHz alone moves the sampling phase by about 0.11 UI, which "
                  "the model bench carries. The bathtub is a peak-distortion estimate made here, "
-                 "not the model's."),
+                 "not the model's. The ring's drift over temperature is make vco-temp at tt, ss "
+                 "and ff (band and mid code fixed), and the DAC reference's settling comes from "
+                 "the first run of its filtered reference (time constant 1.5 to 2.6 us, residual "
+                 "80 to 200 ppm after the bypass opens), at the slow and large ends."),
         "corner": "typ",
         "source": "schematic with wire loads",
         "ui_ps": UI_PS,
@@ -101,6 +118,8 @@ def main():
             "ripple_mhz": 10.0,
             "iq_phase_deg": IQ_PHASE_DEG,
             "i_duty_error": I_DUTY_ERROR,
+            "temperature": {"corner": "tt", "corners": TEMPERATURE_GHZ},
+            "dac_reference": DAC_REFERENCE,
         },
         "bathtub": bathtub(t0_ps, mv, noise_mv),
     }
