@@ -578,6 +578,8 @@ def print_figures(results, params):
     failures = [f"{run['name']}: {run['error']}" for run in runs if run.get("error")]
     failures += [f"{run['name']}: no lock (ended in {run.get('end_state')})"
                  for run in runs if not run.get("error") and run.get("lock_us") is None]
+    failures += [f"{run['name']}: left LOCKED at {run['tracking_losses_us'][0]} us while tracked" for run in runs
+                 if not run.get("error") and run.get("tracking_losses_us")]
     failures += [f"{run['name']}: no phase error measured" for run in runs
                  if not run.get("error") and run.get("lock_us") is not None and run.get("phase_error_peak_ui") is None]
     if failures or not runs:

@@ -336,6 +336,12 @@ async def run_scenario(dut, scenario):
             result["losses_us"].append(round(now_us(), 3))
             result.setdefault("lost_causes", []).append(await read_register(19))
             result["lost_cause"] = result["lost_causes"][-1]
+            if step_end_ps is not None:
+                # a lock lost under jitter ends the tolerance steps with this one failed
+                result["jtol_steps"].append([transmitter.sj_uipp, -0.5, 0.5, step_errors])
+                break
+            if lock_ps is not None and max(lock_ps, track_from_ps) <= now_ps() < track_end_ps:
+                result.setdefault("tracking_losses_us", []).append(round(now_us(), 3))
         was_locked = locked_now
         if result["lock_us"] is None and locked_now:
             lock_ps = now_ps()
@@ -343,7 +349,9 @@ async def run_scenario(dut, scenario):
             result["lock_at_us"] = (lock_ps - base_ps) / 1e6
             if scenario.get("stop_at_lock"):
                 break
-            await write_register(0, 0b10 | (scenario.get("control", 0) & 0b100))
+            # written beside the loop, since holding lane_clk for the write cost the first
+            # frequency window of the lock monitor about three counts
+            tasks.append(cocotb.start_soon(write_register(0, 0b10 | (scenario.get("control", 0) & 0b100))))
             prbs_cleared_ps = now_ps()
         if result["failed_us"] is None and level(dut.failed) == 1:
             result["failed_us"] = (now_ps() - wake_ps) / 1e6

@@ -353,12 +353,14 @@ module rx_sequencer #(
                     end
                 end
 
-                // phase held to refclk: inner zone, both signs and the fine code off its rails
+                // phase held to refclk: inner zone, both signs, the fine code off its rails and
+                // the window's lane_clk count at twice its refclk cycles
                 REFERENCE_CHECK: begin
                     if (check_request && done_sync[1]) begin
                         check_request <= 1'b0;
                         timer         <= '0;
-                        if ({1'b0, inner_words} >= 9'(INNER_MIN) && !pinned && !reference_imbalanced) begin
+                        if ({1'b0, inner_words} >= 9'(INNER_MIN) && !pinned && !reference_imbalanced
+                            && !count_wrong) begin
                             current   <= DATA;
                             data_mode <= 1'b1;
                         end else if (tries == retries[11:8]) begin

@@ -1,4 +1,5 @@
 import copy
+import math
 import json
 
 import numpy as np
@@ -278,3 +279,95 @@ def test_map_file_replaces_the_points(tmp_path):
             loop.read_map(str(path))
     with pytest.raises(loop.ParamsError):
         loop.read_map(str(tmp_path / "missing.txt"))
+
+
+# temperature and DAC reference
+
+TT_POINTS = [[-40, 5.046], [25, 5.102], [105, 5.080]]
+
+
+def test_temperature_factor_passes_through_the_measured_points():
+    points = loop.temperature_points({"corner": "tt", "corners": {"tt": TT_POINTS}})
+    assert loop.temperature_factor(points, 25.0) == pytest.approx(1.0, abs=1e-12)
+    assert loop.temperature_factor(points, -40.0) == pytest.approx(5.046 / 5.102, abs=1e-9)
+    assert loop.temperature_factor(points, 105.0) == pytest.approx(5.080 / 5.102, abs=1e-9)
+    # concave: between -40 and 25 C the curve lies above the straight line
+    line = 1.0 + (5.046 / 5.102 - 1.0) * 0.5
+    assert loop.temperature_factor(points, -7.5) > line
+
+
+@pytest.mark.parametrize("table", [
+    {"corner": "tt", "corners": {"tt": TT_POINTS[:2]}},
+    {"corner": "tt", "corners": {"tt": [[-40, 5.0], [0, 5.1], [105, 5.0]]}},
+    {"corner": "ss", "corners": {"tt": TT_POINTS}},
+    {"corner": "tt", "corners": {"tt": [[-40, "5.0"], [25, 5.1], [105, 5.0]]}},
+    {"corner": "tt", "corners": {"tt": [[-40, 0.0], [25, 5.1], [105, 5.0]]}},
+    {"corners": {"tt": TT_POINTS}},
+])
+def test_a_garbled_temperature_table_is_refused(table):
+    with pytest.raises(loop.ParamsError):
+        loop.temperature_points(table)
+
+
+def test_the_ring_follows_temperature():
+    values = copy.deepcopy(params())
+    values["oscillator"]["temperature"] = {"corner": "tt", "corners": {"tt": TT_POINTS}}
+    values["oscillator"].pop("dac_reference", None)
+    oscillator = loop.Oscillator(values)
+    oscillator.temperature_c = -40.0
+    assert oscillator.drift_factor(0.0) == pytest.approx(5.046 / 5.102, abs=1e-9)
+
+
+def test_the_dac_reference_residual_decays_with_its_time_constant():
+    values = copy.deepcopy(params())
+    values["oscillator"].pop("temperature", None)
+    values["oscillator"]["dac_reference"] = {"tau_us": 2.0, "residual_ppm": -200.0, "residual_at_us": 1.0}
+    oscillator = loop.Oscillator(values)
+    assert oscillator.drift_factor(5e6) == 1.0
+    oscillator.reference_on_ps = 1e6
+    assert (oscillator.drift_factor(2e6) - 1.0) * 1e6 == pytest.approx(-200.0, abs=1e-6)
+    assert (oscillator.drift_factor(4e6) - 1.0) * 1e6 == pytest.approx(-200.0 * math.exp(-1.0), abs=1e-6)
+    # before bias_ready the reference has not started, and the ring sits at its start value
+    assert oscillator.drift_factor(0.0) == oscillator.drift_factor(1e6)
+
+
+@pytest.mark.parametrize("reference", [
+    {"tau_us": 2.0, "residual_ppm": -200.0},
+    {"tau_us": 0.0, "residual_ppm": -200.0, "residual_at_us": 2.0},
+    {"tau_us": 2.0, "residual_ppm": "big", "residual_at_us": 2.0},
+])
+def test_a_garbled_dac_reference_is_refused(reference):
+    values = copy.deepcopy(params())
+    values["oscillator"]["dac_reference"] = reference
+    with pytest.raises(loop.ParamsError):
+        loop.check_params(values)
+
+
+# transmitter frequency step
+
+def test_a_frequency_step_changes_the_bit_period_from_the_next_bit():
+    transmitter = quiet_transmitter(ppm=100.0)
+    transmitter.step_ppm(transmitter.start_ps + 50_000.0, 300.0)
+    first = transmitter.segments[1][0]
+    before = np.diff(transmitter.mean_start_ps(np.arange(first - 10, first)))
+    after = np.diff(transmitter.mean_start_ps(np.arange(first, first + 10)))
+    assert np.allclose(before, 100.0 / 1.0001)
+    assert np.allclose(after, 100.0 / 1.0003)
+    # the bit index is the inverse of the start times, also across the step
+    starts = transmitter.mean_start_ps(np.arange(first - 5, first + 5))
+    assert np.allclose(transmitter.bit_index(starts), np.arange(first - 5, first + 5))
+
+
+def test_after_a_step_the_phase_moves_at_the_new_offset():
+    transmitter = quiet_transmitter(ppm=0.0)
+    transmitter.step_ppm(transmitter.start_ps + 10_000.0, 300.0)
+    times = transmitter.start_ps + transmitter.centre_ps + 100.0 * np.array([200, 1200])
+    errors = loop.phase_errors_ui(transmitter, times)
+    assert errors[1] - errors[0] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_a_step_before_the_last_one_is_refused():
+    transmitter = quiet_transmitter()
+    transmitter.step_ppm(transmitter.start_ps + 50_000.0, 300.0)
+    with pytest.raises(ValueError):
+        transmitter.step_ppm(transmitter.start_ps + 10_000.0, 100.0)
