@@ -393,3 +393,75 @@ files. No simulation was run.
        alone in CI, its slow corners and the temperature span are make targets.
      - The README's CPU table of every bench, corner and fault, from the whole CI run it names.
 
+
+Logic through mode changes
+--------------------------
+
+These rows carry the logic's side of U3, V1, V6 and S2 after the lock monitor, the wake and
+refclk handling and the model's temperature and reference terms (``rtl/README.md``,
+``doc/notes/logic-bench.md``). The bench figures are from ``make logic`` on commit 7a19510,
+31 cases, all passing, on the model with the logic bench's typical parameters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U3
+     - LOCKED was never checked again, a falling wake and a missing refclk were ignored, a
+       wake during the band search let the next training take the old search's band, and the
+       reference and lock checks passed a loop several hundred ppm off that slipped with 804
+       wrong bits in 20,000.
+     - blocker
+     - A lock monitor in LOCKED that starts a new training from the band search, or ends in
+       FAILED with "lost lock" (reason 8) after the relocks. Either edge of wake returns every
+       state to IDLE with the loops off and stops the band search, which also stops whenever
+       the sequencer leaves it. The reference check needs the fine code off its rails, both
+       signs of the reference detector and the window's lane_clk count within 2 of twice its
+       refclk cycles; the lock check adds the same count, the rails, the net vote and at most
+       one equal neighbour in 256 with a differing edge sample.
+     - Logic bench cases wake_each_state, wake_glitch_band, input_lost_noise,
+       input_lost_quiet, step_plus_300ppm, band_far_reference, band_far_data, and
+       ``make reset-test`` through the same mode changes. The 3 % slip of band_far_data had
+       passed the first monitor's lock check (``doc/notes/logic-fast-slip.md``).
+   * - V1
+     - A monitor that counts PRBS7 checker flags leaves LOCKED on any traffic that is not PRBS7
+       and on 72 identical digits.
+     - blocker
+     - The monitor judges back-to-back check windows on the fine code pinned at a rail (4
+       windows), the net Alexander vote (48 of 64 words, 4 windows) and slipping edges or
+       lane_clk count (2 windows), plus a 5,120-cycle refclk window of lane_clk counts that
+       loses lock at 3 counts (300 ppm always, 195 ppm never). A window with too few
+       transitions only sets the quiet bit. PRBS errors count only with the test-mode bit,
+       off at reset.
+     - random_cid72_monitor (random bits and three 72-digit runs held LOCKED, 0 errors),
+       prbs_test_mode_clean, input_lost_quiet (held, quiet), step_plus_300ppm (frequency
+       window ends the second lock, FAILED with reason 8). A vote-change sign that lost lock
+       under 6 MHz jitter was dropped (``doc/notes/logic-vote-runs.md``), and the window read
+       2 counts low until fixed (``doc/notes/logic-frequency-window.md``).
+   * - V6
+     - With refclk absent at wake the refclk reset synchroniser never releases, the divider
+       stays held and a watchdog on lane_clk never counts.
+     - major
+     - lane_rst and the watchdog follow the port reset and wake alone. The watchdog counts
+       64 lane_clk cycles without a refclk beat, forces FAILED with reason 7 on the ports and
+       in the status, holds the lane domains so the loops stop at mid code, and register reads
+       are combinational, so the status reads without refclk.
+     - refclk_absent_at_wake (reason 7 read 1.5 µs after wake, flag after 0.23 µs),
+       refclk_stop_reference, refclk_stop_locked (relock 7.2 µs after a new wake), and the
+       reset test with refclk stopped and absent.
+   * - S2
+     - (logic side) The ring drifts at a fixed band over temperature, and lock must hold with
+       no band step in service.
+     - major
+     - The integrator tracks the drift. The model's ring carries the drift of ``make vco-temp``
+       as a parabola through -40, 25 and 105 °C for tt, ss and ff.
+     - temperature_ramp in CI (ff curve, -40 to -34 °C at 0.2 °C/µs, 72 ppm/µs, 0 errors in
+       300,032 bits); ``make logic-temperature`` (not in CI), -40 to 105 °C and back at
+       0.25 °C/µs on the tt, ss and ff curves, 0 wrong bits in 11.6 million each, peak phase
+       error 0.108 to 0.119 UI, on the typical map only
+       (``doc/notes/logic-temperature-span.md``).

@@ -13,7 +13,6 @@ RTL = ["rx_word", "rx_bbpd", "rx_ref_pd", "rx_loop_filter", "rx_band_search", "r
 LANE_GHZ = 5.0 / loop.PERIODS_PER_LANE
 DATA_STATE = 8
 KNOWN = frozenset("01")
-TRACK_AFTER_LOCK_PS = 0.3e6
 STATE_NAMES = ["idle", "bias", "settle", "alive", "release", "band", "reference",
                "reference_check", "data", "data_check", "locked", "failed", "pause", "restart"]
 
@@ -454,8 +453,7 @@ async def run_scenario(dut, scenario):
         if len(driven) > 8:
             driven.pop(0)
 
-        # the register write at lock holds lane_clk for a refclk cycle, so tracking starts later
-        if lock_ps is None or now_ps() < max(lock_ps + TRACK_AFTER_LOCK_PS, track_from_ps) or not locked_now:
+        if lock_ps is None or now_ps() < max(lock_ps, track_from_ps) or not locked_now:
             continue
 
         # tracking: phase error, bits, words, recovered frequency

@@ -59,7 +59,7 @@ whose block parameters are simulated at the same corner in the same run.
 | phase_error (UI) | ≤ 0.2 | 0.152 | 0.168 | 0.148 | 0.153 | model | yes, on the model's noise estimate |
 | ber_estimate | ≤ 1e-12 | 1e-300 | 1e-300 | 1e-300 | 1e-300 | model | yes |
 | jitter_tolerance (UIpp) | ≥ 0.15 | 0.40 | 0.35 | 0.35 | 0.50 | model | yes |
-| logic_failures / logic_cases | 0 / ≥ 8 | 0 / 17 | | | | logic bench, Icarus | yes |
+| logic_failures / logic_cases | 0 / ≥ 8 | 0 / 31 | | | | logic bench, Icarus | yes |
 | setup_slack, hold_slack, route_violations | | | | | | flow | not built |
 
 The lane runs PRBS7 from the bench transmitter through the channel, the CTLE, the four
@@ -94,11 +94,17 @@ to 12 dB more ring noise than that estimate, and with it the loop gives 0.25 to 
 row holds only on the estimate (signoff/pending, ring_noise_check). The BER estimate and jitter
 tolerance are met at every corner.
 
-The logic bench (`python3 tests/logic/run.py`, about a CPU minute) runs 17 cases around the
-model with one typical parameter file: lock from wake at ±100 ppm, 72 identical digits,
-sinusoidal jitter, a target outside the band range, dead inputs (0, 1010, random bits), a dead
-oscillator, bias never ready, the search residue over a band step and reset released before
-lane_clk runs. Every case passes. The register map and training sequence are in rtl/README.md.
+The logic bench (`python3 tests/logic/run.py`, about five CPU minutes in two processes) runs
+31 cases around the model with one typical parameter file: lock from wake at ±100 ppm, 72
+identical digits, sinusoidal jitter, a target outside the band range, dead inputs (0, 1010,
+random bits), a dead oscillator, bias never ready, the search residue over a band step and reset
+released before lane_clk runs, and the mode changes: random data with 72 identical digits under
+the lock monitor, wake at power-up with the DAC reference settling, the input lost after lock,
+the transmitter stepped to +300 ppm, refclk stopped or absent, wake dropped in every state and
+glitched during the band search, a band left far from the target, and a temperature ramp while
+locked. Every case passes on commit 7a19510 (doc/notes/logic-bench.md). The register map,
+training sequence and lock monitor are in rtl/README.md. `make logic-temperature`, outside CI,
+holds the lock from -40 to 105 °C and back on the model (doc/notes/logic-temperature-span.md).
 
 The stress bench makes two runs at 2.625 V for each corner and temperature: the whole slice
 started as the lane starts with 50 bits of PRBS7 on the band nearest 5 GHz, and a 2.6 µs
@@ -151,7 +157,7 @@ which is close to CPU minutes:
 | deser | 6 to 8 a corner | 4 corners |
 | sampler | about 9 in all | 30 samples at typ |
 | cml2cmos | 1.6 to 1.8 a corner | 4 corners, and 4 more under the cml2cmos fault |
-| logic | 2.4 | once, and once under the logic fault |
+| logic | 4.8 (2.8 of wall clock in two processes, commit 7a19510) | once, and once under the logic fault |
 
 With the fast_cold runs the benches need about 350 CPU minutes, so eight cores cannot finish the
 spec check and the faults under about 45 minutes however they are scheduled; the slow_cold lane
@@ -176,7 +182,7 @@ phase noise from a seeded transient-noise run, neither of them part of CI:
     make ring-noise
 
 `make test` runs the synthesis check, the reset test in Icarus and the unit tests, `make logic`
-the logic bench, and `make plots` redraws the channel loss plot and the schematic picture.
+the logic bench, `make logic-temperature` the temperature span on the model, and `make plots` redraws the channel loss plot and the schematic picture.
 
 ## Tools
 

@@ -129,13 +129,13 @@ FAILED with "lost lock" instead. A frequency window that ends with no fault clea
 
 ## Wake and refclk
 
-Either edge of wake (port or register bit) returns the sequencer to IDLE with the loops off,
-the lane domains in reset, the band search stopped, dac_bypass high and the status cleared, and
-a rising one starts a new training from the bias wait. lane_rst follows the port reset and
-wake directly.
+A falling wake (port or register bit) returns the sequencer to IDLE with the loops off, the
+lane domains in reset, the band search stopped, dac_bypass high and the status cleared. A rising
+one does the same and starts a new training from the bias wait at once. lane_rst follows the
+port reset and wake directly.
 
 rx_watchdog toggles a refclk flop every cycle and counts lane_clk cycles since it last saw that
-beat change. After 64 (145 to 285 ns over the bands) it flags refclk lost and holds the flag
+beat change. After 64 (about 150 to 290 ns over the bands) it flags refclk lost and holds the flag
 until its reset, which is the port reset or a low wake. Its reset comes from those two alone,
 because with refclk absent the refclk reset synchroniser never releases. The flag forces
 locked low and failed high with reason 7 on the ports and in the status register, holds the lane
