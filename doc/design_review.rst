@@ -399,7 +399,7 @@ Logic through mode changes
 
 These rows carry the logic's side of U3, V1, V6 and S2 after the lock monitor, the wake and
 refclk handling and the model's temperature and reference terms (``rtl/README.md``,
-``doc/notes/logic-bench.md``). The bench figures are from ``make logic`` on commit 7a19510,
+``doc/notes/logic-bench.md``). The bench figures are from ``make logic`` on commit 24c175b,
 31 cases, all passing, on the model with the logic bench's typical parameters.
 
 .. list-table::

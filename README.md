@@ -102,7 +102,7 @@ released before lane_clk runs, and the mode changes: random data with 72 identic
 the lock monitor, wake at power-up with the DAC reference settling, the input lost after lock,
 the transmitter stepped to +300 ppm, refclk stopped or absent, wake dropped in every state and
 glitched during the band search, a band left far from the target, and a temperature ramp while
-locked. Every case passes on commit 7a19510 (doc/notes/logic-bench.md). The register map,
+locked. Every case passes on commit 24c175b (doc/notes/logic-bench.md). The register map,
 training sequence and lock monitor are in rtl/README.md. `make logic-temperature`, outside CI,
 holds the lock from -40 to 105 °C and back on the model (doc/notes/logic-temperature-span.md).
 
@@ -157,7 +157,7 @@ which is close to CPU minutes:
 | deser | 6 to 8 a corner | 4 corners |
 | sampler | about 9 in all | 30 samples at typ |
 | cml2cmos | 1.6 to 1.8 a corner | 4 corners, and 4 more under the cml2cmos fault |
-| logic | 4.8 (2.8 of wall clock in two processes, commit 7a19510) | once, and once under the logic fault |
+| logic | 5.6 (3.1 of wall clock in two processes, commit 24c175b) | once, and once under the logic fault |
 
 With the fast_cold runs the benches need about 350 CPU minutes, so eight cores cannot finish the
 spec check and the faults under about 45 minutes however they are scheduled; the slow_cold lane

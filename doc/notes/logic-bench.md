@@ -66,9 +66,11 @@ gives the ring without them.
 
 ## Results
 
-Run of `make logic` (`python3 tests/logic/run.py`, two workers) on commit 7a19510, Icarus 13.0,
+Run of `make logic` (`python3 tests/logic/run.py`, two workers) on commit 24c175b, Icarus 13.0,
 cocotb 2.1.0, from the model with the logic bench's parameters: 31 cases, `failures = 0`, in
-290 CPU seconds (165 s of wall clock).
+336 CPU seconds (187 s of wall clock). The same cases on commit 7a19510, which started the
+tracking 0.3 µs after lock, gave the same locks, reasons and phase errors over fewer bits, in
+290 CPU seconds.
 
 | Case | Input | Result |
 |---|---|---|
@@ -88,7 +90,7 @@ cocotb 2.1.0, from the model with the logic bench's parameters: 31 cases, `failu
 | band_residue_00pct to 75pct | 5 GHz at 0, 25, 50 and 75 % of the step from band 14 to 13 | LOCKED 8.49 to 8.92 µs, bands 14, 14, 13, 13 |
 | random_cid72_monitor | random bits (not PRBS7) with three runs of 72 identical digits after lock, +100 ppm | LOCKED 8.93 µs and held to 13 µs, 0 errors in 35,008 bits, 0.072 UI |
 | prbs_test_mode_clean | PRBS7 with the monitor's PRBS test mode on | LOCKED 8.93 µs and held, 0 errors, 0 PRBS errors |
-| dac_reference_power_up | wake and bias_ready at the port reset, reference time constant 1.5 µs, 200 ppm at the bypass opening | LOCKED 8.73 µs, 0 errors in 29,504 bits, 0.050 UI, +100 ppm |
+| dac_reference_power_up | wake and bias_ready at the port reset, reference time constant 1.5 µs, 200 ppm at the bypass opening | LOCKED 8.73 µs, 0 errors in 29,984 bits, 0.050 UI, +100 ppm |
 | input_lost_noise | input silent 1 µs after lock, random decisions from noise | left LOCKED 0.89 µs after, slipping windows; FAILED 24.85 µs, no signal, after a new training |
 | input_lost_quiet | input silent 1 µs after lock, every sampler -5 mV | held LOCKED, status 0xB681 (quiet, locked) |
 | step_plus_300ppm | transmitter from +100 to +300 ppm 0.5 µs after lock | left LOCKED 1.87 µs after the step (slipping), locked again at 25.45 µs, left at the end of its frequency window (58.2 µs); FAILED, lost lock |
