@@ -20,7 +20,7 @@ STATE_NAMES = ["idle", "bias", "settle", "alive", "release", "band", "reference"
 # The figures run: 72 identical digits at both offsets and three SJ frequencies, then the SJ
 # amplitude raised in steps at +100 ppm for the jitter tolerance. Tracking is judged from 10 us,
 # about 1 us after the latest lock: the first settle after reset waits for the DAC reference,
-# so the logic locks at 8.5 to 8.9 us.
+# so the logic locks at 8.5 to 9.1 us.
 FIGURE_SJ_MHZ = (6.0, 7.8, 10.0)
 FIGURE_PPM = (100.0, -100.0)
 FIGURE_SJ_UIPP = 0.15
