@@ -22,11 +22,12 @@ POINTS = [
 ]
 
 # Ring at a fixed band and mid code at -40, 25 and 105 C, make vco-temp on the ring with the
-# temperature slope in its main sources (tt band 14, ss band 4, ff band 29)
+# temperature slope in its main sources and the 11.9 fF band bank (tt band 13, ss band 3, ff
+# band 28)
 TEMPERATURE_GHZ = {
-    "tt": [[-40, 5.046], [25, 5.102], [105, 5.080]],
-    "ss": [[-40, 4.974], [25, 5.005], [105, 4.960]],
-    "ff": [[-40, 5.079], [25, 5.162], [105, 5.165]],
+    "tt": [[-40, 4.9305], [25, 4.9876], [105, 4.9698]],
+    "ss": [[-40, 4.9182], [25, 4.9493], [105, 4.9059]],
+    "ff": [[-40, 4.9034], [25, 4.9860], [105, 4.9927]],
 }
 
 # First run of the fine DAC's filtered reference: it charges with a time constant of 1.5 to

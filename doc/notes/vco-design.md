@@ -190,15 +190,14 @@ bench's loads at fixed codes around 5 GHz at -40, 25 and 105 C on the tt, ss and
 The note on the drift over temperature (doc/notes/vco-temperature-slope.md) has the cause, the
 sizing runs and the tables before and after.
 
-| Process corner | Drift at mid code, before | After | Left after the search, after |
-|---|---|---|---|
-| tt, 2.5 V | 2.66 % | 1.10 % | 1.53 % |
-| ss, 2.375 V, wcs | 1.11 % | 0.91 % | 1.21 % |
-| ff, 2.625 V, bcs | 3.88 % | 1.66 % | 1.85 % |
+| Process corner | Drift at mid code, before | With the slope | Left after the search | On the 11.9 fF bank | Left |
+|---|---|---|---|---|---|
+| tt, 2.5 V | 2.66 % | 1.10 % | 1.53 % | 1.14 % | 1.44 % |
+| ss, 2.375 V, wcs | 1.11 % | 0.91 % | 1.21 % | 0.88 % | 1.09 % |
+| ff, 2.625 V, bcs | 3.88 % | 1.66 % | 1.85 % | 1.79 % | 1.81 % |
 
-These runs were made on the first band bank. The 11.9 fF bank's steps are up to 0.18 % larger
-at the slow corners, which comes off the figure left after the search, and `make vco-temp` has
-not been run on it.
+The last two columns are `make vco-temp` on 9599330. At ff the drift is inside what is left by
+0.02 %.
 
 ## Ring noise
 

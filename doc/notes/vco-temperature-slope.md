@@ -78,6 +78,20 @@ frequency at tt against the 2.23 % that the search may leave, and band 4 at ss 2
 The drift table above takes the spread over all three temperatures against the reach and step
 at their worst, which is stricter than any one pair of search and operating temperatures.
 
+## On the 11.9 fF band bank
+
+The band bank grew for the crossed corners (doc/notes/crossed-corners.md), which made the band
+steps larger at the slow corners. `make vco-temp` on 9599330, schematic:
+
+| Corner | Band | f at -40 / 25 / 105 C (GHz) | Drift | Reach at 105 C, down / up | Worst band step | Left | Met |
+|---|---|---|---|---|---|---|---|
+| tt, 2.5 V | 13 | 4.931 / 4.988 / 4.970 | 1.14 % | 3.77 / 3.83 % | 1.53 % | 1.44 % | yes |
+| ss, 2.375 V, wcs | 3 | 4.918 / 4.949 / 4.906 | 0.88 % | 3.72 / 3.76 % | 1.83 % | 1.09 % | yes |
+| ff, 2.625 V, bcs | 28 | 4.903 / 4.986 / 4.993 | 1.79 % | 3.83 / 3.91 % | 1.22 % | 1.81 % | yes, by 0.02 % |
+
+The drift is still inside what the search leaves at every corner, but at ff only just. The
+ff curve is the one that rises most from -40 to 25 C, and its cold end is the bound case.
+
 ## What this does not cover
 
 The DAC's full scale follows its gate reference over temperature, so a change of that
