@@ -383,6 +383,18 @@ files. No simulation was run.
      - Severity
      - Fix
      - Covered by
+   * - V2
+     - A band step in service cannot be re-centred by anything the band search measures, so
+       the ring's drift over temperature at a fixed band must stay inside the fine reach left
+       after the search; at tt and 2.5 V it drifted 3.8 % from -40 to 105 °C.
+     - blocker
+     - No band step in service. The ring's main sources run at 1.8 times the unit's current
+       density, so their current falls a little as the die warms and offsets the ring's own
+       speed-up (``doc/notes/vco-temperature-slope.md``). The drift at mid code on a fixed band
+       is 1.14, 0.88 and 1.79 % (tt, ss, ff) on the 11.9 fF band bank against 1.44, 1.09 and
+       1.81 % left after the search. The logic's integrator tracks it (S2 below).
+     - ``make vco-temp`` (not in CI) on tt, ss and ff at -40, 25 and 105 °C; the logic bench's
+       temperature_ramp case and ``make logic-temperature`` on the model with those curves.
    * - V4
      - The ring at 3.7 times its power adds 2.0 pJ/bit, and a dummy latch load that balances I
        and Q would cost another 1.25 pJ/bit, which with the one measured cut of the demux tree
