@@ -6,8 +6,12 @@ vdd vdd 0 dc {vdd} pwl(0 0 {vdd_delay} 0 {vdd_delay+ramp} {vdd})
 vccb vcc vccbias 0
 vddb vdd vddbias 0
 iref vcc iref dc 100u pwl(0 0 {ramp} 100u)
-xbias iref vbn vbm vcm vshift ready vccbias vddbias 0 bias
+xbias iref vbn vbm vcm vshift idac ready vccbias vddbias 0 bias
 cready ready 0 5f
+
+* idac load: the fine DAC's reference diode behind a meter
+vdacm idac idacd 0
+xmdiode idacd idacd 0 0 sg13_lv_nmos w=0.3u l=20u ng=1 m=255
 
 * vbn load: one measured unit and 150 more on a 1.2 V collector supply
 vcol col 0 1.2
@@ -45,13 +49,11 @@ xrl14 el14 0 0 rppd w=2e-6 l=0.38e-6
 xql15 col vbn el15 0 npn13G2 Nx=10 selft=0
 xrl15 el15 0 0 rppd w=2e-6 l=0.38e-6
 
-* vbm load: one measured unit at 0.3 V drain, 800 tail units and the DAC's 255 cells
+* vbm load: one measured unit at 0.3 V drain and 800 tail units
 vdm dm 0 0.3
 xmu dm vbm 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1
 vtails tails 0 0.3
 xmtails tails vbm 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=800
-vcells cells 0 0.35
-xmcells cells vbm 0 0 sg13_lv_nmos w=0.3u l=20u ng=1 m=255
 
 * vcm load: the rx_term centre-tap capacitor and the CTLE input base currents
 xcterm vcm 0 cap_cmim w=51e-6 l=51e-6
@@ -71,10 +73,13 @@ let drop = v(vcc) - v(vcm)
 let icc = 1e6*i(vccb)
 let idd = 1e6*i(vddb)
 let iload = -1e3*i(vcol)
+let idac_current = 1e6*i(vdacm)
 echo "unit_hbt_ua = $&unit_hbt"
 echo "unit_mos_ua = $&unit_mos"
 echo "vbn_v = $&v(vbn)"
 echo "vbm_v = $&v(vbm)"
+echo "idac_ua = $&idac_current"
+echo "dac_reference_v = $&v(idac)"
 echo "vcm_v = $&v(vcm)"
 echo "vcm_drop_v = $&drop"
 echo "vshift_v = $&v(vshift)"
@@ -102,7 +107,7 @@ let later = 1e9 * (ready_last - ready_at)
 echo "ready_{$ramp}_ns = $&ready_ns"
 echo "ready_{$ramp}_later_rise_ns = $&later"
 echo "ready_{$ramp}_vcc_v = $&vcc_at_ready"
-foreach net vbn vbm vshift drop mid
+foreach net vbn vbm vshift idac drop mid
   meas tran at_ready find $net at=$&ready_at
   let trace = $net
   let at_end = trace[length(trace)-1]
@@ -129,7 +134,7 @@ let later = 1e9 * (ready_last - ready_at)
 echo "ready_{$ramp}_ns = $&ready_ns"
 echo "ready_{$ramp}_later_rise_ns = $&later"
 echo "ready_{$ramp}_vcc_v = $&vcc_at_ready"
-foreach net vbn vbm vshift drop mid
+foreach net vbn vbm vshift idac drop mid
   meas tran at_ready find $net at=$&ready_at
   let trace = $net
   let at_end = trace[length(trace)-1]

@@ -3,7 +3,8 @@ TEAL cml2cmos bench, L2 cml_demux into cml2cmos into cmos_demux4, 1010 at 1.25 G
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 iref vcc iref 100u
-xbias iref vbn vbm vcm vshift bias_ready vcc vdd 0 bias
+xbias iref vbn vbm vcm vshift idac bias_ready vcc vdd 0 bias
+xmdiode idac idac 0 0 sg13_lv_nmos w=0.3u l=20u ng=1 m=255   ; the fine DAC's reference diode
 
 * L1 output stand-in: 600 ohm loads switched by 0.5 mA, 1100 at 2.5 Gb/s, 30 ps edges
 rdp vcc dp 600

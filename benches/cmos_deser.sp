@@ -11,7 +11,8 @@ vss vss 0 0
 
 * bias block from a bench reference current
 iref vcc iref 100u
-xbias iref vbn vbm vcm vshift bias_ready vcc vdd vss bias
+xbias iref vbn vbm vcm vshift idac bias_ready vcc vdd vss bias
+xmdiode idac idac vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=255   ; the fine DAC's reference diode
 
 * 1.25 GHz clock and 1.25 Gb/s PRBS7 data at data level, 30 ps edges
 * Stand-in for the L2 cml_demux and cml_div2 output stages: 0.5 mA switched into 600 ohm loads.

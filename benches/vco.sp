@@ -12,24 +12,28 @@ TEAL oscillator band and fine-code map
 
 * supplies
 * The clocking parent has its own VCC source so i(vccosc) is its current alone.
-* dvcc moves every VCC node of the bench for the pushing points. The bias replicas
-* below hold vbn and vbm, so the bias block's own share of the pushing is left to
-* the model bench.
-.param dvcc=0
+* dvcc moves every VCC node of the bench for the pushing points, while the
+* replicas below hold vbn and the DAC's reference current. The bias block's own
+* share of the VCC pushing is left to the model bench.
+.param dvcc=0 dvbn=0 didac=0
 vccosc vcco 0 dc {vcc+dvcc}
 vccload vcc 0 dc {vcc+dvcc}
 vddsup vdd 0 dc {vdd}
 
 * bias replicas
-* Bench replicas stand in for the bias block: an ideal current into one unit
-* device, buffered by a VCVS.
+* Bench replicas stand in for the bias block: ideal currents into one unit device
+* for vbn and vbm, buffered, and the 70 uA of the bias block's idac output straight
+* into the DAC's diode, from the load supply so that i(vccosc) stays the clocking
+* parent's own. The filter bypass is open, as after the settle state.
 ibn vcc nbn dc 250u
 xqbn nbn nbn nbe 0 npn13G2 Nx=1 selft=0
 xrbn nbe 0 0 rppd w=1e-6 l=2.84e-6
-ebn vbn 0 nbn 0 1
+bbn vbn 0 v = v(nbn) + {dvbn}
 ibm vdd nbm dc 50u
 xmbm nbm nbm 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1
 ebm vbm 0 nbm 0 1
+idac vcc idac dc {70u * (1 + didac)}
+vbypass dac_bypass 0 dc 0
 
 * code bits at CMOS levels
 vb4 nb4 0 dc {b4*vdd}
@@ -47,7 +51,7 @@ vf1 nf1 0 dc {f1*vdd}
 vf0 nf0 0 dc {f0*vdd}
 
 * oscillator and clock buffers
-xclk ckip ckin ckqp ckqn nb4 nb3 nb2 nb1 nb0 nf7 nf6 nf5 nf4 nf3 nf2 nf1 nf0 vbn vbm vcco vdd 0 clocking
+xclk ckip ckin ckqp ckqn nb4 nb3 nb2 nb1 nb0 nf7 nf6 nf5 nf4 nf3 nf2 nf1 nf0 vbn idac dac_bypass vcco vdd 0 clocking
 
 * start kick
 * A 20 ps, 10 uA pull on one clock pin reaches the ring only through the buffer,
@@ -75,7 +79,7 @@ xse1 ndp ndn ckqn ckqp se1p se1n vbm vcc 0 sampler
 set wr_singlescale
 set wr_vecnames
 echo "band fine f_ghz start_ns iq_deg icc_ma" > vco_map.txt
-echo "band fine dvcc_mv f_ghz" > vco_push.txt
+echo "band fine input level_mv f_ghz" > vco_push.txt
 
 * band search window (GHz)
 set window_low = 4.75
@@ -96,7 +100,7 @@ let fine255 = vector(32) * 0
 * Stage 0 runs the two ends and the slowest start. Stage 1 bisects on band at
 * fine 0 for the first band at or below the window top, stage 2 walks on from
 * it through both fine ends of each band until one ends below the window,
-* stage 3 runs mid code and stage 4 moves VCC on the centre band. The last
+* stage 3 runs mid code and stage 4 moves each input on the centre band. The last
 * band bisected above the window and the band that ends the walk are the
 * neighbours outside it, so a gap at either edge is seen. Loop state is in
 * shell variables because every tran opens a new plot and hides the vectors of
@@ -214,12 +218,13 @@ while $stage lt 5
     end
   end
 
-  * VCC pushing on the centre band at mid code, VCC 10 mV down and up
+  * pushing on the centre band at mid code
+  * One point has every input at its level, and each of the next three moves one
+  * input up: VCC by 10 mV, vbn by 1 mV and the DAC's reference current by 1 %.
   if $stage = 4
-    if $step lt 2
+    if $step lt 4
       let bandv = $centre
       let finev = 128
-      let dvmv = 20 * $step - 10
       set run = 1
       set push = 1
     else
@@ -246,11 +251,17 @@ while $stage lt 5
       alterparam f$bit = $&bitval
     end
 
-    * supply step
+    * input step
     if $push = 1
-      set dvcc = "$&dvmv"
-      let dvvolt = dvmv * 1e-3
-      alterparam dvcc = $&dvvolt
+      if $step = 1
+        alterparam dvcc = 10e-3
+      end
+      if $step = 2
+        alterparam dvbn = 1e-3
+      end
+      if $step = 3
+        alterparam didac = 0.01
+      end
     end
 
     * A tran that fails leaves the last plot current and a failed meas leaves
@@ -265,26 +276,46 @@ while $stage lt 5
     end
 
     * pushing point
-    * Ten periods from 2.5 ns resolve a few ppm of difference. Both points run on
+    * Ten periods from 2.5 ns resolve a few ppm of difference. Every point runs on
     * the same 5 ps step, each from its own operating point, so the step's error and
-    * the slow heating of the ring after the kick are nearly the same in both and
-    * drop out of the difference.
+    * the slow heating of the ring after the kick are nearly the same in all and
+    * drop out of the differences. A row carries the level of its own input, and
+    * the first point gives a row for each input.
     if $push = 1
       let ckd = v(ckip) - v(ckin)
       let ta = -1
       let tb = -1
+      let vccv = -1
+      let vbnv = -1
+      let refv = -1
       meas tran ta when ckd=0 rise=1 td=2.5n
       meas tran tb when ckd=0 rise=11 td=2.5n
-      if ta lt 0 or tb lt 0
-        echo "$band $fine $dvcc failed" >> vco_push.txt
+      meas tran vccv avg v(vcco) from=2.5n to=5.5n
+      meas tran vbnv avg v(vbn) from=2.5n to=5.5n
+      meas tran refv avg v(xclk.xdac.vgate) from=2.5n to=5.5n
+      if ta lt 0 or tb lt 0 or vccv lt 0 or vbnv lt 0 or refv lt 0
+        echo "$band $fine step$step failed" >> vco_push.txt
         break
       end
       let fghz = 10e-9 / (tb - ta)
-      echo "$band $fine $dvcc $&fghz" >> vco_push.txt
+      let vccmv = vccv * 1e3
+      let vbnmv = vbnv * 1e3
+      let refmv = refv * 1e3
+      if $step = 0 or $step = 1
+        echo "$band $fine vcc $&vccmv $&fghz" >> vco_push.txt
+      end
+      if $step = 0 or $step = 2
+        echo "$band $fine vbn $&vbnmv $&fghz" >> vco_push.txt
+      end
+      if $step = 0 or $step = 3
+        echo "$band $fine dacref $&refmv $&fghz" >> vco_push.txt
+      end
       let next = $step + 1
       set step = "$&next"
       set push = 0
       alterparam dvcc = 0
+      alterparam dvbn = 0
+      alterparam didac = 0
       continue
     end
 

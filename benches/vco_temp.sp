@@ -23,6 +23,8 @@ ebn vbn 0 nbn 0 1
 ibm vdd nbm dc 50u
 xmbm nbm nbm 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1
 ebm vbm 0 nbm 0 1
+idac vcc idac dc 70u
+vbypass dac_bypass 0 dc 0
 
 * codes
 vband nband 0 dc {band}
@@ -40,7 +42,7 @@ vf2 nf2 0 dc {f2*vdd}
 vf1 nf1 0 dc {f1*vdd}
 vf0 nf0 0 dc {f0*vdd}
 
-xclk ckip ckin ckqp ckqn nb4 nb3 nb2 nb1 nb0 nf7 nf6 nf5 nf4 nf3 nf2 nf1 nf0 vbn vbm vcco vdd 0 clocking
+xclk ckip ckin ckqp ckqn nb4 nb3 nb2 nb1 nb0 nf7 nf6 nf5 nf4 nf3 nf2 nf1 nf0 vbn idac dac_bypass vcco vdd 0 clocking
 ikick ckip 0 pulse(0 10u 10p 10p 10p 20p 1)
 
 * clock loads of the vco bench

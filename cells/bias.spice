@@ -1,5 +1,5 @@
 * TEAL bias: IREF mirror, unit-source replicas, VCM, the cml2cmos shift loop and ready
-.subckt bias iref vbn vbm vcm vshift ready vcc vdd vss
+.subckt bias iref vbn vbm vcm vshift idac ready vcc vdd vss
 
 * reference mirror
 xm0 iref iref vss vss sg13_hv_nmos w=4u l=2u ng=1 m=1            ; IREF diode, hv because iref can rise towards VCC before it conducts
@@ -7,6 +7,7 @@ xm1 pg iref vss vss sg13_hv_nmos w=4u l=2u ng=1 m=1              ; copy of IREF 
 xmp0 pg pg vcc vcc sg13_hv_pmos w=40u l=2u ng=4 m=1              ; 100 uA diode, long channel for ratio accuracy
 xmp1 vc pg vcc vcc sg13_hv_pmos w=100u l=2u ng=10 m=1           ; 250 uA into the unit replica
 xmp2 vbm pg vcc vcc sg13_hv_pmos w=40u l=2u ng=4 m=1             ; 100 uA into the NMOS replica
+xmp3 idac pg vcc vcc sg13_hv_pmos w=28u l=2u ng=2 m=1             ; 70 uA into the fine DAC's own reference diode
 
 * vbn unit replica and beta helper
 xqu uc vbn ue vss npn13G2 Nx=1 selft=0                                    ; unit source replica

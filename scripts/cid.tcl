@@ -58,9 +58,10 @@ proc clock_loads {} {
     return $text
 }
 
+# The DAC filter's bypass is open, as after the settle state
 proc clocking {} {
     return "xclk cki_p cki_n ckq_p ckq_n band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4\
-            fine3 fine2 fine1 fine0 vbn vbm vcc vdd 0 clocking"
+            fine3 fine2 fine1 fine0 vbn idac dac_bypass vcc vdd 0 clocking\nvbypass dac_bypass 0 dc 0"
 }
 
 # 1. Bias block at its operating point with the front end as its load
@@ -70,18 +71,20 @@ proc clocking {} {
 # block with the samplers on static clocks. The bias block with the termination and CTLE solves.
 # The clocking parent and its clock loads draw base current from vbn and nothing from vbm, so
 # they are added as a sink on vbn, taken from their own operating point. Without it vbn fell
-# 2 mV when the start-up switches opened.
+# 2 mV when the start-up switches opened. The idac output feeds a copy of the DAC's reference
+# diode.
 proc bias_op {{vbn_load 0}} {
     set deck [file join $bench::dir bias.sp]
     set text "cid: bias with the front end\n$::includes\n[slice::dc_supplies]\n"
-    append text "xbias iref vbn vbm vcm vshift bias_ready vcc vdd 0 bias\n"
+    append text "xbias iref vbn vbm vcm vshift idac bias_ready vcc vdd 0 bias\n"
+    append text "xmdiode idac idac 0 0 sg13_lv_nmos w=0.3u l=20u ng=1 m=255\n"
     append text "vdp dp 0 dc 0.5\nvdn dn 0 dc 0.5\n[front_end]\niload vbn 0 dc $vbn_load\n"
     append text "OPTIONS\n.control\nop\nprint all\n.endc\n.end\n"
     set values [slice::op_values $deck $text]
-    bench::require $values {vbn vbm vcm vshift} "bias operating point"
+    bench::require $values {vbn vbm vcm vshift idac} "bias operating point"
     set held [dict create]
     dict for {node value} $values {
-        if {[string match xbias.* $node] || $node in {vbn vbm vcm vshift}} {
+        if {[string match xbias.* $node] || $node in {vbn vbm vcm vshift idac}} {
             dict set held $node $value
         }
     }
@@ -92,7 +95,7 @@ proc bias_op {{vbn_load 0}} {
 # level, for the code search and the start-up state of the ring
 proc clock_deck {bias band fine} {
     set text "[slice::dc_supplies]\n[slice::code_sources $band $fine vdd]\n[clocking]\n[clock_loads]"
-    foreach port {vbn vbm} {
+    foreach port {vbn vbm idac} {
         append text "v$port $port 0 dc [dict get $bias $port]\n"
     }
     append text "vctp ctp 0 dc \{vcc-0.15\}\nvctn ctn 0 dc \{vcc-0.15\}\n"
@@ -202,13 +205,14 @@ proc run_deck {bias dac band fine pwl stop_ns} {
     append text "vvcc vcc 0 pwl(0 0 1n \{vcc\})\nvvdd vdd 0 pwl(0 0 1n \{vdd\})\n"
     append text "iiref vcc iref pwl(0 0 1n 100u)\n"
     append text "[slice::code_sources $band $fine vdd]\n"
-    append text "xbias iref vbn vbm vcm vshift bias_ready vcc vdd 0 bias\n"
+    append text "xbias iref vbn vbm vcm vshift idac bias_ready vcc vdd 0 bias\n"
     append text "[clocking]\n[clock_loads]$pwl\n[front_end]\n"
     append text "cready bias_ready 0 5f\nikick xclk.ip 0 pulse(0 100u ${::kick_ns}n 10p 10p 50p 1)\n"
     append text ".option method=trap klu rshunt=1e10\n"
     append text "[start_switches $bias $dac [dict get $bias vcm]]\n"
     append text ".tran 1p ${stop_ns}n 0 ${step_ps}p uic\n.control\nrun\n"
-    append text "write run.raw v(cki_p) v(cki_n) v(ctp) v(ctn) v(vbn) v(vbm) v(vcm) v(vshift)\n"
+    append text "write run.raw v(cki_p) v(cki_n) v(ctp) v(ctn) v(vbn) v(vbm) v(vcm) v(vshift)\
+                 v(idac) v(xclk.xdac.vgate)\n"
     append text ".endc\n.end\n"
     set deck [file join $bench::dir run.sp]
     bench::write_file $deck $text
@@ -239,13 +243,20 @@ if {[catch {exec python3 -m teal.prbs --bits $bits --ui-ns $ui_ns --start-ns $tx
 set stop_ns [expr {$tx_start_ns + $bits * $ui_ns + 0.8}]
 lassign [run_deck $bias $dac $band $fine $pwl $stop_ns] raw run_cpu
 
+# The moves of vbn and of the DAC's gate line within the run set the limits of their pushing
+# rows on the vco bench
 set result [bench::measure drift --raw $raw --vector cki_p --minus cki_n --data ctp --data-minus ctn \
-                --ui ${ui_ns}e-9 --run-bits $run_bits --fit-bits $fit_bits]
+                --ui ${ui_ns}e-9 --run-bits $run_bits --fit-bits $fit_bits \
+                --line vbn=vbn --line dac_ref=xclk.xdac.vgate]
 
 bench::say drift_ui [bench::figure $result drift_ui]
 bench::say wander_ui [bench::figure $result wander_ui]
 bench::say ring_ghz [format %.5f [bench::figure $result ring_ghz]]
 bench::say run_ui [format %.2f [bench::figure $result run_ui]]
+foreach line {vbn dac_ref} {
+    bench::say ${line}_before_v [format %.6f [bench::figure $result ${line}_before_v]]
+    bench::say ${line}_move_mv [format %.5f [bench::figure $result ${line}_move_mv]]
+}
 bench::say band $band
 bench::say fine $fine
 bench::say search_ghz [format %.4f $search_ghz]

@@ -38,30 +38,35 @@ lassign [meter::includes $dir] group_metered meters
 #
 # The tails draw base current from vbn and the CTLE input pair from vcm, so the bias block is
 # solved with its loads as current sinks. This moves vcm by 36 mV at typ but vbn by only
-# 0.07 mV. The running slice moves it further, which the lane run itself shows.
+# 0.07 mV. The running slice moves it further, which the lane run itself shows. The idac output
+# feeds a copy of the fine DAC's reference diode instead, since a sink on a current output
+# would set its level nowhere.
 set bias_ports {vbn vbm vcm vshift}
 
 proc bias_op {name {loads {}}} {
     set deck [file join $bench::dir $name.sp]
     set text "lane: bias operating point\n[bench::includes]\n[slice::dc_supplies]\n"
-    append text "xbias iref vbn vbm vcm vshift bias_ready vcc vdd 0 bias\n"
+    append text "xbias iref vbn vbm vcm vshift idac bias_ready vcc vdd 0 bias\n"
+    append text "xmdiode idac idac 0 0 sg13_lv_nmos w=0.3u l=20u ng=1 m=255\n"
     dict for {port current} $loads {
         append text "iload$port $port 0 dc $current\n"
     }
     append text "OPTIONS\n.control\nop\nprint all\n.endc\n.end\n"
     set values [slice::op_values $deck $text]
-    bench::require $values $::bias_ports "bias operating point"
+    bench::require $values [concat $::bias_ports idac] "bias operating point"
     return $values
 }
 
-# The clocking parent and its clock loads, with the bias nets as sources
+# The clocking parent and its clock loads, with the bias nets as sources and the DAC filter's
+# bypass open, as after the settle state
 proc clock_circuit {bias} {
     set text ""
-    foreach port {vbn vbm} {
+    foreach port {vbn vbm idac} {
         append text "v$port $port 0 dc [dict get $bias $port]\n"
     }
     append text "xclk cki_p cki_n ckq_p ckq_n band4 band3 band2 band1 band0 fine7 fine6 fine5\
-                 fine4 fine3 fine2 fine1 fine0 vbn vbm vcc vdd 0 clocking\n"
+                 fine4 fine3 fine2 fine1 fine0 vbn idac dac_bypass vcc vdd 0 clocking\n"
+    append text "vbypass dac_bypass 0 dc 0\n"
     append text "vdp vdp 0 dc \{vcc-0.1\}\nvdn vdn 0 dc \{vcc-0.2\}\n"
     foreach {name ckp ckn} {d0 cki_p cki_n d1 cki_n cki_p e0 ckq_p ckq_n e1 ckq_n ckq_p} {
         append text "x$name vdp vdn $ckp $ckn ${name}p ${name}n vbm vcc 0 sampler\n"
@@ -123,7 +128,8 @@ proc pulse_delay {held} {
     append text "vdn dn 0 pwl(0 0.5 4.975n 0.5 5.025n 0 5.075n 0 5.125n 0.5)\n"
     append text "xtx dp dn txp txn tx_nrz\nxch txp txn chp chn channel\n"
     append text "xpadp chp vcc 0 rx_pad\nxpadn chn vcc 0 rx_pad\n"
-    append text "xbias iref vbn vbm vcm vshift bias_ready vcc vdd 0 bias\n"
+    append text "xbias iref vbn vbm vcm vshift idac bias_ready vcc vdd 0 bias\n"
+    append text "xmdiode idac idac 0 0 sg13_lv_nmos w=0.3u l=20u ng=1 m=255\n"
     append text "xterm chp chn vcm 0 rx_term\n"
     append text "xctle chp chn ctp ctn vbn vcc 0 ctle\n"
     append text "vckh ckh 0 dc \{vcc-0.9\}\nvckl ckl 0 dc \{vcc-1.2\}\n"
@@ -239,14 +245,14 @@ set lock_offset_ui [bench::figure $eyes lock_offset_ui]
 # their operating points with every load
 set operating [loads_op loads_codes $bias $band $fine]
 set held [renamed $bias xbias xslice.xbias]
-foreach port $bias_ports {
+foreach port [concat $bias_ports idac] {
     dict set held xslice.$port [dict get $bias $port]
 }
 dict for {node value} [renamed $operating xclk xslice.xclk] {
     dict set held $node $value
 }
 set front [renamed $bias xbias xbias]
-foreach port $bias_ports {
+foreach port [concat $bias_ports idac] {
     dict set front $port [dict get $bias $port]
 }
 dict for {node value} [renamed $operating xctle xctle] {

@@ -49,6 +49,18 @@ proc model::bias_sources {bias ports} {
     return $text
 }
 
+# The DAC's reference current as the bias block gives it, from VCC like its PMOS copy
+proc model::dac_reference {bias} {
+    return "iidac vcc idac dc [dict get $bias idac_current]\n"
+}
+
+# Load of the bias block's idac output: a copy of the DAC's reference diode behind a meter whose
+# current reads as the node idac_current
+proc model::dac_diode {} {
+    return "vmidac idac idac_diode dc 0\nhidac idac_current 0 vmidac 1
+xmdiode idac_diode idac_diode 0 0 sg13_lv_nmos w=0.3u l=20u ng=1 m=255\n"
+}
+
 proc model::code_sources {band fine} {
     set text ""
     for {set bit 4} {$bit >= 0} {incr bit -1} {
@@ -61,10 +73,14 @@ proc model::code_sources {band fine} {
 }
 
 # Front end from the channel to the four samplers. Both clock buffers sit with their inputs
-# high, so D1 and E1 track and D0 and E0 hold, the average load of a running clock.
-proc model::front_end {vcc {bias ""}} {
-    if {$bias ne ""} {
-        set bias "xbias iref vbn vbm vcm vshift bias_ready vcc vdd 0 bias\n"
+# high, so D1 and E1 track and D0 and E0 hold, the average load of a running clock. With the
+# bias block's values given, the block is in the deck and its idac output is held at its level
+# by a source, which keeps the DAC's 255-cell diode out of the joint operating point.
+proc model::front_end {vcc {values ""}} {
+    set bias ""
+    if {$values ne ""} {
+        set bias "xbias iref vbn vbm vcm vshift idac bias_ready vcc vdd 0 bias\n"
+        append bias "vvidac idac 0 dc [dict get $values idac]\n"
     }
     return "vdp dp 0 dc 0 ac 0.5
 vdn dn 0 dc 0 ac -0.5
@@ -88,8 +104,8 @@ xe1 ctp ctn ckq_n ckq_p e1p e1n vbm vcc 0 sampler
 # Clocking parent with its clock loads, data inputs at static CML levels
 proc model::clocking {vcc} {
     set text "xclk cki_p cki_n ckq_p ckq_n band4 band3 band2 band1 band0 fine7 fine6 fine5\
-              fine4 fine3 fine2 fine1 fine0 vbn vbm vcc vdd 0 clocking\n"
-    append text "vsp sdp 0 dc \{$vcc-0.1\}\nvsn sdn 0 dc \{$vcc-0.2\}\n"
+              fine4 fine3 fine2 fine1 fine0 vbn idac dac_bypass vcc vdd 0 clocking\n"
+    append text "vbypass dac_bypass 0 dc 0\nvsp sdp 0 dc \{$vcc-0.1\}\nvsn sdn 0 dc \{$vcc-0.2\}\n"
     foreach {name ckp ckn} {d0 cki_p cki_n d1 cki_n cki_p e0 ckq_p ckq_n e1 ckq_n ckq_p} {
         append text "x$name sdp sdn $ckp $ckn ${name}p ${name}n vbm vcc 0 sampler\n"
     }
@@ -137,19 +153,21 @@ proc model::operating_point {name title body} {
 
 # The bias block alone, with its loads as current sinks where they are known
 proc model::bias_point {name vcc {loads {}}} {
-    set body "[model::supplies $vcc]xbias iref vbn vbm vcm vshift bias_ready vcc vdd 0 bias\n"
+    set body "[model::supplies $vcc]xbias iref vbn vbm vcm vshift idac bias_ready vcc vdd 0 bias\n"
+    append body [model::dac_diode]
     dict for {port current} $loads {
         append body "iload$port $port 0 dc $current\n"
     }
     set values [model::operating_point $name "bias operating point" $body]
-    bench::require $values $model::bias_ports "bias operating point"
+    bench::require $values [concat $model::bias_ports idac_current] "bias operating point"
     return $values
 }
 
 # Currents that the slice's blocks draw from the bias nets, at the mid code of band 15
 proc model::bias_loads {bias} {
     set body "[model::supplies vcc 0][model::bias_sources $bias {vbn vbm vcm}]"
-    append body "[model::code_sources 15 128][model::clocking vcc][model::deser_loads]"
+    append body "[model::dac_reference $bias][model::code_sources 15 128][model::clocking vcc]"
+    append body [model::deser_loads]
     append body "xterm inp inn vcm 0 rx_term\nxctle inp inn ctp ctn vbn vcc 0 ctle\n"
     append body ".control\noption sparse\nop\n"
     foreach port {vbn vbm vcm} {
@@ -173,7 +191,7 @@ proc model::front_nodeset {bias} {
     set text ""
     foreach values [list $bias $front] {
         dict for {node value} $values {
-            if {$node ne "iref"} {
+            if {$node ni {iref idac idac_current idac_diode}} {
                 append text ".nodeset v($node)=$value\n"
             }
         }
@@ -216,7 +234,7 @@ proc model::front_run {starts} {
     set stop [expr {$ac_points * $ac_step_hz}]
     set problem ""
     foreach {bias setting} [model::front_attempts $starts] {
-        set start "[model::supplies][model::front_end vcc bias][model::front_nodeset $bias]"
+        set start "[model::supplies][model::front_end vcc $bias][model::front_nodeset $bias]"
         append start ".control\noption sparse\n$setting\n"
         set body "${start}option keepopinfo\nac lin $ac_points $ac_step_hz $stop\n"
         append body "write model_front_ac.raw v(ctp) v(ctn) v(dp) v(dn)\n"
@@ -255,7 +273,7 @@ proc model::front_run {starts} {
 # is taken over five periods after 2.2 ns. The I and Q clocks at the sampler pins go to
 # model_NAME_clock.txt for the I-to-Q phase and duty.
 proc model::oscillator_point {name bias band fine {vcc vcc}} {
-    set body "[model::supplies $vcc 0][model::bias_sources $bias {vbn vbm}]"
+    set body "[model::supplies $vcc 0][model::bias_sources $bias {vbn vbm}][model::dac_reference $bias]"
     append body "[model::code_sources $band $fine][model::clocking $vcc]"
     append body "ikick xclk.ip 0 pulse(0 100u 0.3n 10p 10p 50p 1)\n"
     set devices {}
@@ -492,19 +510,21 @@ proc model::run {{loop 1}} {
     set bias [model::bias_point bias_loaded vcc $loads]
 
     lassign [model::front_run [list $unloaded $bias]] ac noise_mv held
+    dict set held idac_current [dict get $bias idac_current]
 
     lassign [model::oscillator_map $held] band code
     set ring [dict get $model::points [list $band $code]]
     set clock [model::quadrature map_${band}_$code]
 
-    # VCC pushing on the same point. The held bias values move as the bias block alone moves
-    # between the two supplies.
+    # VCC pushing on the same point. The held bias values and the DAC's reference current move
+    # as the bias block alone moves between the two supplies, so the figure holds the bias
+    # block's own share, which the vco bench leaves out.
     set step [expr {$vcc_step_mv / 1000.0}]
     foreach {name sign} {low - high +} {
         set supply "vcc${sign}$step"
         set alone [model::bias_point bias_$name $supply $loads]
         set moved [dict create]
-        foreach port {vbn vbm} {
+        foreach port {vbn vbm idac_current} {
             dict set moved $port [expr {[dict get $held $port] + [dict get $alone $port] - [dict get $bias $port]}]
         }
         set figures [model::oscillator_point push_$name $moved $band $code $supply]

@@ -44,7 +44,7 @@ proc slice::lane_nets {} {
 
 proc slice::instance {} {
     return "xslice chp chn iref band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3\
-            fine2 fine1 fine0 rst lane_clk bias_ready [slice::lane_nets] vcc vdd 0 rx_slice"
+            fine2 fine1 fine0 rst dac_bypass lane_clk bias_ready [slice::lane_nets] vcc vdd 0 rx_slice"
 }
 
 # Bench transmitter, channel and pads in front of the slice
@@ -153,13 +153,16 @@ proc slice::op_values {deck text} {
 # nodes at their settled values at this corner, scaled with VCC, and hold the transmitter's
 # coupling capacitors at the receiver's common mode. The switches open at 3 ns and the slice
 # runs on its own from there. Reset is held by the logic until the oscillator runs and falls
-# with a 50 ps edge; a step there stalled the time step in the demux behind it.
+# with a 50 ps edge; a step there stalled the time step in the demux behind it. These runs stand
+# for the slice after the sequencer's settle state, so the DAC filter's bypass stays open and
+# the switches hold its gate line instead.
 proc slice::supplies {} {
     variable release_ns
     return "vvcc vcc 0 pwl(0 0 1n \{vcc\})
 vvdd vdd 0 pwl(0 0 1n \{vdd\})
 iiref vcc iref pwl(0 0 1n 100u)
-vrst rst 0 pwl(0 0 1n \{vdd\} [expr {$release_ns + 1.5}]n \{vdd\} [expr {$release_ns + 1.55}]n 0)"
+vrst rst 0 pwl(0 0 1n \{vdd\} [expr {$release_ns + 1.5}]n \{vdd\} [expr {$release_ns + 1.55}]n 0)
+vbypass dac_bypass 0 dc 0"
 }
 
 # Start-up switches. held maps nets of the deck to their values; each is held at its value

@@ -22,7 +22,10 @@ set judged_from_ns [expr {$slice::release_ns + 0.1}]
 set vcc_ramp_us 1.0
 set vdd_start_us 1.4
 set vdd_ramp_us 1.0
-set powerup_stop_us 2.6
+set reference_us 2.048
+set dac_open_us [expr {$vdd_start_us + $reference_us}]
+set dac_watch_us 4.0
+set powerup_stop_us [expr {$dac_open_us + $dac_watch_us + 0.01}]
 set powerup_end_us [expr {$powerup_stop_us - 0.001}]
 
 set dir [bench::setup]
@@ -94,8 +97,11 @@ set operating [overstress operating ${judged_from_ns}e-9]
 set figures [bench::figures $log]
 
 # 2. Power-up of the bias block with one of each tail and converter, loaded as in the slice.
-# VCC and IREF rise in 1 us, and VDD in 1 us once the bias block has settled. Reset and the
-# codes follow VDD. Output stays at the solver's own points, since interpolated output of this
+# VCC and IREF rise in 1 us, and VDD in 1 us once the bias block has settled. Reset, the codes
+# and the DAC filter's bypass follow VDD. The bypass opens with a 100 ps edge at the earliest
+# end of the first settle state, 320 refclk cycles of bias_ready, counted here from the start of
+# VDD's ramp. The run goes on for about two filter time constants to show the DAC reference's
+# residual step. Output stays at the solver's own points, since interpolated output of this
 # deck has come out wrong.
 set vdd_on_us [expr {$vdd_start_us + $vdd_ramp_us}]
 set text "stress: power-up of the bias block and one of each tail\n[bench::includes]\n"
@@ -103,11 +109,13 @@ append text "vvcc vcc 0 pwl(0 0 ${vcc_ramp_us}u \{vcc\})\n"
 append text "vvdd vdd 0 pwl(0 0 ${vdd_start_us}u 0 ${vdd_on_us}u \{vdd\})\n"
 append text "iiref vcc iref pwl(0 0 ${vcc_ramp_us}u 100u)\n"
 append text "[slice::code_sources $band $fine vdd]\nbrst rst 0 v = v(vdd)\n"
-append text "xbias iref vbn vbm vcm vshift ready vcc vdd 0 bias\ncready ready 0 5f
+append text "vsettle settle 0 pwl(0 1 [format %.4fu $dac_open_us] 1 [format %.4fu [expr {$dac_open_us + 0.0001}]] 0)\n"
+append text "bbypass dac_bypass 0 v = v(vdd) * v(settle)\n"
+append text "xbias iref vbn vbm vcm vshift idac ready vcc vdd 0 bias\ncready ready 0 5f
 xterm inp inn vcm 0 rx_term
 xctle inp inn ctp ctn vbn vcc 0 ctle_stage
 xclk cki_p cki_n ckq_p ckq_n band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2\
- fine1 fine0 vbn vbm vcc vdd 0 clocking
+ fine1 fine0 vbn idac dac_bypass vcc vdd 0 clocking
 xsampler ctp ctn cki_p cki_n sp sn vbm vcc 0 sampler
 xlatch sp sn cki_n cki_p lp ln vbm vcc 0 cml_latch
 xdiv cki_p cki_n c2ip c2in c2qp c2qn vbm vcc 0 cml_div2
@@ -118,13 +126,22 @@ xconvertck c2ip c2in ck vshift vbn vcc vdd 0 cml2cmos
 xclkdiv ck ck2 ck4 lane_clk rst vdd 0 cmos_clkdiv
 xdemux4 data ck2 ck4 q3 q2 q1 q0 vdd 0 cmos_demux4
 .option warn=1 maxwarns=100000 savecurrents SOLVER
-.tran 0.5n ${powerup_stop_us}u 0 MAXSTEP uic
+.tran 0.5n [format %.3fu $powerup_stop_us] 0 MAXSTEP uic
 "
-set end ${powerup_end_us}u
+set end [format %.3fu $powerup_end_us]
+set before [format %.3fu [expr {$dac_open_us - 0.001}]]
+set after [format %.3fu [expr {$dac_open_us + 0.02}]]
+set middle [format %.4fu [expr {($dac_open_us + 0.02 + $powerup_end_us) / 2}]]
+set half_us [expr {($powerup_end_us - $dac_open_us - 0.02) / 2}]
 append text [control powerup [list "powerup_vcc_end find v(vcc) at=$end" \
                                    "powerup_vdd_end find v(vdd) at=$end" \
                                    "powerup_vbn_end find v(vbn) at=$end" \
-                                   "powerup_ready_end find v(ready) at=$end"]]
+                                   "powerup_ready_end find v(ready) at=$end" \
+                                   "dac_ref_before find v(xclk.xdac.vgate) at=$before" \
+                                   "dac_ref_after find v(xclk.xdac.vgate) at=$after" \
+                                   "dac_ref_middle find v(xclk.xdac.vgate) at=$middle" \
+                                   "dac_ref_end find v(xclk.xdac.vgate) at=$end" \
+                                   "dac_diode_end find v(idac) at=$end"]]
 set log [run_with powerup $text {
     {SOLVER "klu method=gear" MAXSTEP 10n} {SOLVER "klu method=trap" MAXSTEP 10n}
     {SOLVER "klu method=trap" MAXSTEP 5n} {SOLVER "klu method=gear" MAXSTEP 5n}
@@ -147,6 +164,17 @@ if {[bench::figure $powerup_figures powerup_vbn_end] < 0.8} {
     bench::fail "power-up run ended with vbn at [bench::figure $powerup_figures powerup_vbn_end] V"
 }
 
+# DAC reference at the bypass opening: the step 20 ns after it (switch charge), and the move
+# over the rest of the run, which holds the gate leakage's drop across the filter resistor.
+# Three samples at equal spacing after the step give the filter's time constant and the level
+# the line is heading for.
+foreach name {dac_ref_before dac_ref_after dac_ref_middle dac_ref_end dac_diode_end} {
+    set dac($name) [bench::figure $powerup_figures $name]
+}
+if {$dac(dac_ref_before) < 0.2 || $dac(dac_ref_before) > 0.8} {
+    bench::fail "power-up run: DAC reference at $dac(dac_ref_before) V before the bypass opened"
+}
+
 foreach figure {soa_devices lv_max_v hbt_ie_max_ma} {
     bench::say operating_$figure [dict get $operating $figure]
     bench::say powerup_$figure [dict get $powerup $figure]
@@ -154,6 +182,20 @@ foreach figure {soa_devices lv_max_v hbt_ie_max_ma} {
 bench::say operating_vbn_v [bench::figure $figures vbn_end]
 bench::say operating_bias_ready_v [bench::figure $figures ready_end]
 bench::say powerup_ready_v [bench::figure $powerup_figures powerup_ready_end]
+bench::say dac_ref_v $dac(dac_ref_before)
+bench::say dac_ref_step_mv [expr {1e3 * ($dac(dac_ref_after) - $dac(dac_ref_before))}]
+bench::say dac_ref_residual_mv [expr {1e3 * ($dac(dac_ref_end) - $dac(dac_ref_before))}]
+bench::say dac_ref_drop_end_mv [expr {1e3 * ($dac(dac_diode_end) - $dac(dac_ref_end))}]
+set early [expr {$dac(dac_ref_middle) - $dac(dac_ref_after)}]
+set late [expr {$dac(dac_ref_end) - $dac(dac_ref_middle)}]
+if {$early != 0 && $late / $early > 0 && $late / $early < 1} {
+    set ratio [expr {$late / $early}]
+    bench::say dac_ref_tau_us [expr {-$half_us / log($ratio)}]
+    set final [expr {$dac(dac_ref_end) + $late * $ratio / (1 - $ratio)}]
+    bench::say dac_ref_residual_final_mv [expr {1e3 * ($final - $dac(dac_ref_before))}]
+} else {
+    puts stderr "stress: DAC reference moved $early V then $late V after opening, no time constant"
+}
 
 # Both runs feed the rows, each with the worse of the two
 foreach figure {soa_devices lv_max_v hbt_ie_max_ma} {

@@ -291,7 +291,7 @@ def run_drift(args):
     result = drift.from_waves(plot.axis, signal(plot, args.vector, args.minus),
                               signal(plot, args.data, args.data_minus), args.ui, args.run_bits,
                               args.fit_bits, args.data_hysteresis)
-    return [
+    figures = [
         ("drift_ui", result.drift_ui),
         ("wander_ui", result.wander_ui),
         ("ring_ghz", 1e-9 / result.period),
@@ -301,6 +301,14 @@ def run_drift(args):
         ("fit_edges", result.fit_edges),
         ("run_edges", result.run_edges),
     ]
+    for line in args.line:
+        name, _, vector = line.partition("=")
+        if not name or not vector:
+            raise UsageError(f"--line takes NAME=VECTOR, not {line}")
+        level, move = drift.line_move(plot.axis, signal(plot, vector), result.run_start,
+                                      result.run_stop, result.period)
+        figures += [(f"{name}_before_v", level), (f"{name}_move_mv", move * 1e3)]
+    return figures
 
 
 # arguments
@@ -433,6 +441,9 @@ def parser():
                                help="UI of traffic before the run that the line is fitted over")
     drift_command.add_argument("--data-hysteresis", type=float, default=0.02,
                                help="data crossing band in V (0.02)")
+    drift_command.add_argument("--line", action="append", default=[],
+                               help="NAME=VECTOR: largest move of a bias line within the run, "
+                                    "in period means, against its level before it")
     drift_command.set_defaults(run=run_drift)
 
     return top

@@ -92,3 +92,34 @@ def from_waves(time, clock, data, ui, run_bits, fit_bits, data_hysteresis=0.02):
     clock_edges = wave.crossings(time, clock, 0.0, "rising")
     data_edges = wave.crossings(time, data, 0.0, "both", data_hysteresis)
     return phase_drift(clock_edges, data_edges, ui, run_bits, fit_bits)
+
+
+def line_move(time, values, start, stop, period, before_periods=4):
+    """Largest move of a bias line within a run against its level just before it.
+
+    The line is averaged over each whole period of the clock, so ripple at the clock
+    and bit rates, which the ring's own filters take out, does not count as a move.
+    The level before the run is the mean over before_periods periods ending at its
+    start. Returns that level and the signed move of the period mean furthest from it.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not period > 0 or not stop > start:
+        raise DriftError("a line move needs a positive period and a run of positive length")
+    first = start - before_periods * period
+    if time[0] > first or time[-1] < stop:
+        raise DriftError(f"the line is saved from {time[0]:g} to {time[-1]:g} s, "
+                         f"not over {first:g} to {stop:g} s")
+
+    def mean(low, high):
+        inside = (time > low) & (time < high)
+        points = np.concatenate(([low], time[inside], [high]))
+        levels = np.interp(points, time, values)
+        return float(np.sum((levels[1:] + levels[:-1]) * np.diff(points)) / 2 / (high - low))
+
+    level = mean(first, start)
+    count = int(np.floor((stop - start) / period))
+    if count < 1:
+        raise DriftError("the run is shorter than one clock period")
+    means = np.array([mean(start + k * period, start + (k + 1) * period) for k in range(count)])
+    return level, _worst(means - level)

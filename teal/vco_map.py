@@ -6,8 +6,9 @@ mid code on the band centred nearest 5 GHz. It runs only the two ends of the
 map, the bands around the 4.75 to 5.25 GHz window and the mid-code bands, so
 we check that the points it ran are in the order the design promises before
 taking the range from the ends and the coverage from the window bands. A
-second table holds the same mid-code point with VCC moved either way, which
-gives the pushing.
+second table holds the same mid-code point with every input at its level and
+with each input of the clocking parent (VCC, vbn and the DAC's reference) moved
+on its own, which gives the pushing of each with the other inputs held.
 """
 
 import math
@@ -18,7 +19,8 @@ import numpy as np
 
 WINDOW_GHZ = (4.75, 5.25)
 COLUMNS = ("band", "fine", "f_ghz", "start_ns", "iq_deg", "icc_ma")
-PUSH_COLUMNS = ("band", "fine", "dvcc_mv", "f_ghz")
+PUSH_COLUMNS = ("band", "fine", "input", "level_mv", "f_ghz")
+PUSH_INPUTS = ("vcc", "vbn", "dacref")
 # The pushing points run ten periods on a finer step than the map point at the
 # same codes, so their mean may differ from it by a little heating drift only.
 PUSH_MAP_TOLERANCE = 0.01
@@ -151,34 +153,48 @@ def fine_reach(rows):
 
 
 def read_pushing(path):
-    """Rows of the pushing table: one band and fine code at two or more supplies."""
+    """Rows of the pushing table: one band and fine code with each input at two or
+    more levels."""
     rows = []
     for number, fields in numbered_rows(path, PUSH_COLUMNS, "pushing table"):
         if FAILED in fields:
             raise MapError(f"{path}:{number}: measure failed at band {fields[0]} fine {fields[1]}, "
-                           f"VCC moved {fields[2] if len(fields) > 2 else '?'} mV")
+                           f"pushing point {fields[2] if len(fields) > 2 else '?'}")
         if len(fields) != len(PUSH_COLUMNS):
             raise MapError(f"{path}:{number}: expected {len(PUSH_COLUMNS)} fields, got {len(fields)}")
-        row = numbers(path, number, fields, PUSH_COLUMNS)
+        if fields[2] not in PUSH_INPUTS:
+            raise MapError(f"{path}:{number}: unknown input {fields[2]}")
+        columns = [name for name in PUSH_COLUMNS if name != "input"]
+        row = numbers(path, number, fields[:2] + fields[3:], columns)
+        row["input"] = fields[2]
         if row["f_ghz"] <= 0:
             raise MapError(f"{path}:{number}: frequency must be positive")
         rows.append(row)
     return rows
 
 
-def pushing_ppm_mv(rows):
-    """Frequency change per mV of VCC between the lowest and highest supply, in
-    ppm of their mean, with the codes of the point."""
+def slope(rows, column):
+    """Change of a column per mV of the input level, between the lowest and the
+    highest level of the rows."""
+    steps = sorted(rows, key=lambda row: row["level_mv"])
+    low, high = steps[0], steps[-1]
+    if len({row["level_mv"] for row in rows}) != len(rows) or high["level_mv"] <= low["level_mv"]:
+        raise MapError(f"pushing of {rows[0]['input']} needs distinct levels")
+    return (high[column] - low[column]) / (high["level_mv"] - low["level_mv"])
+
+
+def pushing_ppm_mv(rows, source="vcc"):
+    """Frequency change per mV of one input between its lowest and highest level,
+    in ppm of their mean, with the codes of the point and the mean."""
+    rows = [row for row in rows if row["input"] == source]
+    if len(rows) < 2:
+        raise MapError(f"pushing of {source} needs two levels, the table has {len(rows)}")
     codes = {(int(row["band"]), int(row["fine"])) for row in rows}
     if len(codes) != 1:
         raise MapError(f"pushing rows must share one band and fine code, not {sorted(codes)}")
-    steps = sorted(rows, key=lambda row: row["dvcc_mv"])
-    low, high = steps[0], steps[-1]
-    if len({row["dvcc_mv"] for row in rows}) != len(rows) or high["dvcc_mv"] <= low["dvcc_mv"]:
-        raise MapError("pushing needs distinct VCC steps")
-    mean = (low["f_ghz"] + high["f_ghz"]) / 2
-    slope = (high["f_ghz"] - low["f_ghz"]) / (high["dvcc_mv"] - low["dvcc_mv"])
-    return slope / mean * 1e6, codes.pop(), mean
+    levels = sorted(rows, key=lambda row: row["level_mv"])
+    mean = (levels[0]["f_ghz"] + levels[-1]["f_ghz"]) / 2
+    return slope(rows, "f_ghz") / mean * 1e6, codes.pop(), mean
 
 
 def check_pushing_point(rows, point, mean_ghz):
@@ -261,9 +277,16 @@ def figures(table_path, wave_path=None, push_path=None):
         result["iq_phase_deg"] = iq_phase_deg(time, clock_i, clock_q)
         result["wave_ghz"] = frequency(time, clock_i) * 1e-9
     if push_path is not None:
-        pushing, point, mean_ghz = pushing_ppm_mv(read_pushing(push_path))
-        check_pushing_point(rows, point, mean_ghz)
-        result["vcc_pushing_ppm_mv"] = pushing
+        push_rows = read_pushing(push_path)
+        points = set()
+        for source, name in (("vcc", "vcc_pushing_ppm_mv"), ("vbn", "vbn_pushing_ppm_mv"),
+                             ("dacref", "dac_ref_pushing_ppm_mv")):
+            pushing, point, mean_ghz = pushing_ppm_mv(push_rows, source)
+            check_pushing_point(rows, point, mean_ghz)
+            points.add(point)
+            result[name] = pushing
+        if len(points) != 1:
+            raise MapError(f"pushing inputs ran at different codes {sorted(points)}")
     return result
 
 

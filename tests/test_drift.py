@@ -214,3 +214,58 @@ def test_command_line_fails_on_a_garbled_raw_file(tmp_path, capsys):
                        "--ui", "1e-10", "--run-bits", "72", "--fit-bits", "127"])
     assert status == 2
     assert capsys.readouterr().out == ""
+
+
+# bias line moves through the run
+
+def test_line_move_ignores_ripple_at_the_clock_rate():
+    time = np.arange(0, 20e-9, 0.7e-12)
+    period = 200e-12
+    line = 1.0 + 5e-3 * np.sin(2 * math.pi * time / period) + 2e-3 * np.sin(4 * math.pi * time / period)
+    level, move = drift.line_move(time, line, 5e-9, 12.2e-9, period)
+    assert level == pytest.approx(1.0, abs=2e-6)
+    assert abs(move) < 5e-6
+
+
+def test_line_move_takes_the_furthest_period_with_its_sign():
+    time = np.arange(0, 20e-9, 1e-12)
+    period = 200e-12
+    # a dip of 0.3 mV that builds over the run and recovers, under clock ripple
+    dip = -0.3e-3 * np.clip(np.sin(math.pi * (time - 5e-9) / 7.2e-9), 0, None) * (time > 5e-9) * (time < 12.2e-9)
+    line = 0.48 + dip + 1e-3 * np.sin(2 * math.pi * time / period)
+    level, move = drift.line_move(time, line, 5e-9, 12.2e-9, period)
+    assert level == pytest.approx(0.48, abs=2e-6)
+    assert move == pytest.approx(-0.3e-3, rel=0.02)
+
+
+def test_line_move_needs_the_line_before_the_run():
+    time = np.arange(4.5e-9, 20e-9, 1e-12)
+    with pytest.raises(drift.DriftError, match="saved from"):
+        drift.line_move(time, np.ones_like(time), 5e-9, 12.2e-9, 200e-12)
+
+
+def test_command_line_prints_line_moves(tmp_path, capsys):
+    time, clock, data = waveforms()
+    bits, at = traffic()
+    start, stop = run_window(at)
+    sag = -0.2e-3 * np.clip((time - start) / (stop - start), 0, 1) * (time < stop)
+    path = tmp_path / "run.raw"
+    write_raw(path, [time, clock, data, 1.02 + sag],
+              ["time", "v(cki_p)", "v(ctp)", "v(vbn)"])
+    status = cli.main(["drift", "--raw", str(path), "--vector", "cki_p", "--data", "ctp",
+                       "--ui", "1e-10", "--run-bits", "72", "--fit-bits", "127",
+                       "--line", "vbn=vbn"])
+    assert status == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["vbn_before_v"]) == pytest.approx(1.02, abs=1e-6)
+    # the last whole period of the ramp ends up to a period short of the run's end
+    assert float(printed["vbn_move_mv"]) == pytest.approx(-0.2, rel=0.05)
+
+
+def test_command_line_rejects_a_line_without_a_name(tmp_path, capsys):
+    time, clock, data = waveforms()
+    path = tmp_path / "run.raw"
+    write_raw(path, [time, clock, data], ["time", "v(cki_p)", "v(ctp)"])
+    status = cli.main(["drift", "--raw", str(path), "--vector", "cki_p", "--data", "ctp",
+                       "--ui", "1e-10", "--run-bits", "72", "--fit-bits", "127", "--line", "ctp"])
+    assert status == 2

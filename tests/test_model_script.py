@@ -169,7 +169,7 @@ def oscillator_point(tmp_path, answers):
 set env(SIGNOFF_HEADER) header.spice
 set env(SIGNOFF_NETLIST) cells.spice
 set answers [dict create {pairs}]
-puts [model::oscillator_point map_14_128 {{vbn 1.0 vbm 0.5}} 14 128]
+puts [model::oscillator_point map_14_128 {{vbn 1.0 vbm 0.5 idac_current 5.5e-05}} 14 128]
 """)
 
 
@@ -229,8 +229,8 @@ def front_run(tmp_path, converging):
 set env(SIGNOFF_HEADER) header.spice
 set env(SIGNOFF_NETLIST) cells.spice
 set converging [list {items}]
-set unloaded [dict create vbn 1.02 vbm 0.49 vcm 2.1 vshift 0.62]
-set loaded [dict create vbn 1.03 vbm 0.49 vcm 2.09 vshift 0.62]
+set unloaded [dict create vbn 1.02 vbm 0.49 vcm 2.1 vshift 0.62 idac 0.475]
+set loaded [dict create vbn 1.03 vbm 0.49 vcm 2.09 vshift 0.62 idac 0.475]
 set result [model::front_run [list $unloaded $loaded]]
 puts [join $runs ,]
 puts "[lindex $result 1] [lindex $result 2]"

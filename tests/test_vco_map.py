@@ -180,7 +180,7 @@ def test_main_prints_figures(tmp_path, capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     path = write_table(tmp_path / "map.txt", ENDS + mid_rows(MID))
     write_waveform(tmp_path)
-    write_pushing(tmp_path / "vco_push.txt", FALLING)
+    write_pushing(tmp_path / "vco_push.txt", ALL_INPUTS)
     assert vco_map.main(["vco_map", str(path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert math.isclose(float(printed["iq_phase_deg"]), 90, abs_tol=0.5)
@@ -271,37 +271,56 @@ def test_map_ends_are_not_table_extremes(tmp_path):
         vco_map.check_order(rows)
 
 
-PUSH_HEADER = "band fine dvcc_mv f_ghz\n"
+PUSH_HEADER = "band fine input level_mv f_ghz\n"
 
 
 def write_pushing(path, rows):
     with open(path, "w") as handle:
         handle.write(PUSH_HEADER)
-        for band, fine, step_mv, f_ghz in rows:
-            handle.write(f"{band} {fine} {step_mv} {f_ghz}\n")
+        for band, fine, source, level_mv, f_ghz in rows:
+            handle.write(f"{band} {fine} {source} {level_mv} {f_ghz}\n")
     return path
 
 
-# 1 MHz less at 20 mV more: -10.001 ppm/mV of the 4.9995 GHz mean
-FALLING = [(14, 128, -10, 5.000), (14, 128, 10, 4.999)]
+# VCC: 1 MHz less at 20 mV more, -10.001 ppm/mV of the 4.9995 GHz mean.
+# vbn: 2 MHz less at 2 mV more, -200.04 ppm/mV.
+# DAC reference: 5 MHz more at 3.5 mV more, +285.7 ppm/mV.
+# These move each input both ways. The bench itself runs one point with every input
+# at its level and one move of each input, as in BENCH_TABLE.
+FALLING = [(14, 128, "vcc", 2490, 5.000), (14, 128, "vcc", 2510, 4.999)]
+VBN = [(14, 128, "vbn", 1019.2, 5.0005), (14, 128, "vbn", 1021.2, 4.9985)]
+REFERENCE = [(14, 128, "dacref", 473.3, 4.9975), (14, 128, "dacref", 476.8, 5.0025)]
+ALL_INPUTS = FALLING + VBN + REFERENCE
+BENCH_TABLE = [(14, 128, "vcc", 2500, 5.0), (14, 128, "vbn", 1020, 5.0),
+               (14, 128, "dacref", 475, 5.0), (14, 128, "vcc", 2510, 4.9995),
+               (14, 128, "vbn", 1021, 4.9965), (14, 128, "dacref", 476.5, 5.0021)]
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_pushing_known_slope_in_either_order(tmp_path, order):
-    rows = vco_map.read_pushing(write_pushing(tmp_path / "push.txt", FALLING[::order]))
-    pushing, point, mean = vco_map.pushing_ppm_mv(rows)
+    rows = vco_map.read_pushing(write_pushing(tmp_path / "push.txt", ALL_INPUTS[::order]))
+    pushing, point, mean = vco_map.pushing_ppm_mv(rows, "vcc")
     assert pushing == pytest.approx(-0.001 / 20 / 4.9995 * 1e6, rel=1e-9)
     assert point == (14, 128)
     assert mean == pytest.approx(4.9995)
+    assert vco_map.pushing_ppm_mv(rows, "vbn")[0] == pytest.approx(-0.002 / 2 / 4.9995 * 1e6, rel=1e-9)
+    assert vco_map.pushing_ppm_mv(rows, "dacref")[0] == pytest.approx(0.005 / 3.5 / 5.0 * 1e6, rel=1e-9)
 
 
 def test_pushing_sign_and_step_size(tmp_path):
-    rising = [(14, 128, -10, 4.999), (14, 128, 10, 5.000)]
-    half_step = [(14, 128, -5, 5.000), (14, 128, 5, 4.999)]
+    rising = [(14, 128, "vcc", 2490, 4.999), (14, 128, "vcc", 2510, 5.000)]
+    half_step = [(14, 128, "vcc", 2495, 5.000), (14, 128, "vcc", 2505, 4.999)]
     up = vco_map.pushing_ppm_mv(vco_map.read_pushing(write_pushing(tmp_path / "a.txt", rising)))[0]
     steep = vco_map.pushing_ppm_mv(vco_map.read_pushing(write_pushing(tmp_path / "b.txt", half_step)))[0]
     assert up == pytest.approx(10.001, rel=1e-3)
     assert steep == pytest.approx(-20.002, rel=1e-3)
+
+
+def test_pushing_keeps_inputs_apart(tmp_path):
+    rows = vco_map.read_pushing(write_pushing(tmp_path / "push.txt", FALLING + REFERENCE))
+    assert vco_map.pushing_ppm_mv(rows, "vcc")[0] < 0 < vco_map.pushing_ppm_mv(rows, "dacref")[0]
+    with pytest.raises(vco_map.MapError, match="vbn needs two levels"):
+        vco_map.pushing_ppm_mv(rows, "vbn")
 
 
 def test_missing_pushing_table_raises(tmp_path):
@@ -311,12 +330,13 @@ def test_missing_pushing_table_raises(tmp_path):
 
 @pytest.mark.parametrize("text, message", [
     ("", "header"),
-    ("band fine f_ghz\n14 128 5.0\n", "header"),
-    (PUSH_HEADER + "14 128 -10 failed\n", "measure failed at band 14 fine 128"),
-    (PUSH_HEADER + "14 128 -10\n", "expected 4 fields"),
-    (PUSH_HEADER + "14 128 -10 five\n", "not a number"),
-    (PUSH_HEADER + "14 128 -10 inf\n", "non-finite"),
-    (PUSH_HEADER + "14 128 -10 -5.0\n", "positive"),
+    ("band fine dvcc_mv f_ghz\n14 128 -10 5.0\n", "header"),
+    (PUSH_HEADER + "14 128 step2 failed\n", "measure failed at band 14 fine 128, pushing point step2"),
+    (PUSH_HEADER + "14 128 vcc 2490\n", "expected 5 fields"),
+    (PUSH_HEADER + "14 128 vbm 600 5.0\n", "unknown input vbm"),
+    (PUSH_HEADER + "14 128 vcc 2490 five\n", "not a number"),
+    (PUSH_HEADER + "14 128 vcc 2490 inf\n", "non-finite"),
+    (PUSH_HEADER + "14 128 vcc 2490 -5.0\n", "positive"),
 ])
 def test_garbled_pushing_table_raises(tmp_path, text, message):
     path = tmp_path / "push.txt"
@@ -327,14 +347,15 @@ def test_garbled_pushing_table_raises(tmp_path, text, message):
 
 @pytest.mark.parametrize("rows", [
     [],
-    [(14, 128, -10, 5.0)],
-    [(14, 128, 10, 5.0), (14, 128, 10, 4.999)],
-    [(14, 128, -10, 5.0), (15, 128, 10, 4.9)],
+    [(14, 128, "vcc", 2490, 5.0)],
+    [(14, 128, "vcc", 2510, 5.0), (14, 128, "vcc", 2510, 4.999)],
+    [(14, 128, "vcc", 2490, 5.0), (15, 128, "vcc", 2510, 4.9)],
+    [(14, 128, "vbn", 1019, 5.0), (14, 128, "dacref", 476, 4.9)],
 ])
-def test_pushing_needs_two_supplies_at_one_point(tmp_path, rows):
+def test_pushing_needs_two_levels_at_one_point(tmp_path, rows):
     parsed = vco_map.read_pushing(write_pushing(tmp_path / "push.txt", rows))
     with pytest.raises(vco_map.MapError):
-        vco_map.pushing_ppm_mv(parsed)
+        vco_map.pushing_ppm_mv(parsed, "vcc")
 
 
 def test_pushing_point_must_match_the_map(tmp_path):
@@ -353,6 +374,28 @@ def test_main_prints_pushing_and_needs_its_table(tmp_path, capsys, monkeypatch):
     with pytest.raises(vco_map.MapError, match="no pushing table"):
         vco_map.main(["vco_map", str(path)])
     write_pushing(tmp_path / "vco_push.txt", FALLING)
+    with pytest.raises(vco_map.MapError, match="vbn needs two levels"):
+        vco_map.main(["vco_map", str(path)])
+    write_pushing(tmp_path / "vco_push.txt", ALL_INPUTS)
     assert vco_map.main(["vco_map", str(path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["vcc_pushing_ppm_mv"]) == pytest.approx(-10.001, rel=1e-3)
+    assert float(printed["vbn_pushing_ppm_mv"]) == pytest.approx(-200.04, rel=1e-3)
+    assert float(printed["dac_ref_pushing_ppm_mv"]) == pytest.approx(285.71, rel=1e-3)
+
+
+def test_pushing_inputs_must_share_their_codes(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    path = write_table(tmp_path / "map.txt", ENDS + mid_rows(MID))
+    write_waveform(tmp_path)
+    moved = [(13, 128, source, level, f_ghz) for _, _, source, level, f_ghz in VBN]
+    write_pushing(tmp_path / "vco_push.txt", FALLING + moved + REFERENCE)
+    with pytest.raises(vco_map.MapError):
+        vco_map.main(["vco_map", str(path)])
+
+
+def test_pushing_from_the_bench_table(tmp_path):
+    rows = vco_map.read_pushing(write_pushing(tmp_path / "push.txt", BENCH_TABLE))
+    assert vco_map.pushing_ppm_mv(rows, "vcc")[0] == pytest.approx(-0.0005 / 10 / 4.99975 * 1e6)
+    assert vco_map.pushing_ppm_mv(rows, "vbn")[0] == pytest.approx(-0.0035 / 1 / 4.99825 * 1e6)
+    assert vco_map.pushing_ppm_mv(rows, "dacref")[0] == pytest.approx(0.0021 / 1.5 / 5.00105 * 1e6)

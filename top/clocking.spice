@@ -1,7 +1,7 @@
 * Oscillator, fine-tune DAC and the I and Q clock buffers
-.subckt clocking ckip ckin ckqp ckqn band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vbn vbm vcc vdd vss
+.subckt clocking ckip ckin ckqp ckqn band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vbn idac dac_bypass vcc vdd vss
 xcore ip in qp qn band4 band3 band2 band1 band0 itune vbn vcc vdd vss vco_core
-xdac fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 itune vbm vcc vdd vss vco_dac
+xdac fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 itune idac dac_bypass vcc vdd vss vco_dac
 xbufi ip in ckip ckin vbn vcc vss clk_buf
 xbufq qp qn ckqp ckqn vbn vcc vss clk_buf
 

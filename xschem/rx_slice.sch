@@ -105,7 +105,6 @@ N -1400 360 -620 360 {bus=true lab=fine[7..0]}
 N -1260 -140 -1260 600 {lab=vcm}
 N -1020 -220 -1020 560 {lab=vbn}
 N -540 440 -540 560 {lab=vbn}
-N -500 440 -500 580 {lab=vbm}
 N 240 260 240 560 {lab=vbn}
 N 280 260 280 580 {lab=vbm}
 N 320 260 320 620 {lab=vshift}
@@ -129,14 +128,15 @@ C {ipin.sym} -1400 -280 0 0 {name=p2 lab=chn sim_pinnumber=2}
 C {ipin.sym} -1400 320 0 0 {name=p4 lab=band[4..0] sim_pinnumber=4}
 C {ipin.sym} -1400 360 0 0 {name=p5 lab=fine[7..0] sim_pinnumber=5}
 C {ipin.sym} -1400 400 0 0 {name=p6 lab=rst sim_pinnumber=6}
+C {ipin.sym} -1400 440 0 0 {name=p14 lab=dac_bypass sim_pinnumber=7}
 C {ipin.sym} -1400 760 0 0 {name=p3 lab=iref sim_pinnumber=3}
-C {iopin.sym} -1400 880 0 1 {name=p11 lab=vcc sim_pinnumber=11}
-C {iopin.sym} -1400 920 0 1 {name=p12 lab=vdd sim_pinnumber=12}
-C {iopin.sym} -1400 960 0 1 {name=p13 lab=vss sim_pinnumber=13}
-C {opin.sym} 600 -400 0 0 {name=p9 lab=data[0..31] sim_pinnumber=9}
-C {opin.sym} 600 -200 0 0 {name=p10 lab=edge[0..31] sim_pinnumber=10}
-C {opin.sym} 600 0 0 0 {name=p7 lab=lane_clk sim_pinnumber=7}
-C {opin.sym} 600 760 0 0 {name=p8 lab=bias_ready sim_pinnumber=8}
+C {iopin.sym} -1400 880 0 1 {name=p11 lab=vcc sim_pinnumber=12}
+C {iopin.sym} -1400 920 0 1 {name=p12 lab=vdd sim_pinnumber=13}
+C {iopin.sym} -1400 960 0 1 {name=p13 lab=vss sim_pinnumber=14}
+C {opin.sym} 600 -400 0 0 {name=p9 lab=data[0..31] sim_pinnumber=10}
+C {opin.sym} 600 -200 0 0 {name=p10 lab=edge[0..31] sim_pinnumber=11}
+C {opin.sym} 600 0 0 0 {name=p7 lab=lane_clk sim_pinnumber=8}
+C {opin.sym} 600 760 0 0 {name=p8 lab=bias_ready sim_pinnumber=9}
 C {rx_term.sym} -1240 -200 0 0 {name=xterm}
 C {lab_pin.sym} -1220 -140 0 1 {name=l1 lab=vss}
 C {ctle.sym} -1000 -300 0 0 {name=xctle}
@@ -169,10 +169,13 @@ C {clocking.sym} -500 340 0 0 {name=xclk}
 C {lab_pin.sym} -380 320 0 1 {name=l20 lab=vcc}
 C {lab_pin.sym} -380 360 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} -460 440 0 1 {name=l22 lab=vss}
+C {lab_pin.sym} -500 440 3 0 {name=l48 lab=idac}
+C {lab_pin.sym} -580 440 3 0 {name=l49 lab=dac_bypass}
 C {bias.sym} -200 760 0 0 {name=xbias}
 C {lab_pin.sym} -240 840 3 0 {name=l23 lab=vcc}
 C {lab_pin.sym} -200 840 3 0 {name=l24 lab=vdd}
 C {lab_pin.sym} -160 840 3 0 {name=l25 lab=vss}
+C {lab_pin.sym} -80 720 0 1 {name=l50 lab=idac}
 C {lab_wire.sym} -860 -320 0 0 {name=l26 lab=ctp}
 C {lab_wire.sym} -860 -280 0 0 {name=l27 lab=ctn}
 C {lab_wire.sym} 100 120 0 0 {name=l28 lab=cki_p}
