@@ -486,6 +486,44 @@ proc model::quadrature {name} {
     return [bench::figures [model::python teal.quadrature $table --settle-ns 2.2]]
 }
 
+# The DAC's gate line after its filter bypass opens, for the oscillator's settling: the DAC
+# alone on the bias block's reference current at the oscillator's codes, the bypass closed from
+# the start and opened at 10 ns. Three samples at equal spacing after the switch's step give the
+# filter's time constant and the level the line heads for, whose distance from the level before
+# opening is the residual the ring sees.
+proc model::dac_settling {bias band fine} {
+    set open_ns 10
+    set stop_us 6.03
+    set after_us [expr {$open_ns / 1000.0 + 0.02}]
+    set middle_us [expr {($after_us + $stop_us) / 2}]
+    set body "[model::supplies vcc 0][model::dac_reference $bias][model::code_sources $band $fine]"
+    append body "vitune itune 0 dc \{vcc-1.6\}\n"
+    append body "vbypass bypass 0 pwl(0 \{vdd\} ${open_ns}n \{vdd\} [expr {$open_ns + 0.1}]n 0)\n"
+    append body "xdac fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 itune idac bypass vcc vdd 0 vco_dac\n"
+    append body ".tran 10n ${stop_us}u 0 20n\n.control\noption sparse\nrun\n"
+    set samples [list before [expr {$open_ns / 1000.0 - 0.001}] after $after_us \
+                     middle $middle_us end $stop_us]
+    foreach {sample time} $samples {
+        append body "meas tran $sample find v(xdac.vgate) at=${time}u\n"
+        append body "echo \"$sample = \$&$sample\"\n"
+    }
+    append body ".endc\n"
+    set figures [bench::figures [bench::ngspice [model::deck dac_settling "DAC reference settling" $body]]]
+    foreach {sample time} $samples {
+        set level($sample) [bench::figure $figures $sample]
+    }
+    set early [expr {$level(middle) - $level(after)}]
+    set late [expr {$level(end) - $level(middle)}]
+    if {$early == 0 || $late / $early <= 0 || $late / $early >= 1} {
+        bench::fail "DAC reference moved $early V then $late V after opening, no time constant"
+    }
+    set ratio [expr {$late / $early}]
+    set final [expr {$level(end) + $late * $ratio / (1 - $ratio)}]
+    return [dict create dac_ref_tau_us [expr {-($middle_us - $after_us) / log($ratio)}] \
+                dac_ref_step_mv [expr {1e3 * ($level(after) - $level(before))}] \
+                dac_ref_residual_mv [expr {1e3 * ($final - $level(before))}]]
+}
+
 proc model::python {module args} {
     variable root
     set ::env(PYTHONPATH) $root
@@ -562,6 +600,9 @@ proc model::run {{loop 1}} {
     bench::say osc_ghz [bench::figure $ring ghz]
 
     if {$loop} {
+        dict for {name value} [model::dac_settling $held $band $code] {
+            bench::say $name [format %.4f $value]
+        }
         model::loop_figures $params
     }
     return $params

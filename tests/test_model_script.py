@@ -1,3 +1,4 @@
+import math
 import subprocess
 from pathlib import Path
 
@@ -307,3 +308,51 @@ def test_block_values_reach_the_parameter_file_when_negative_with_an_exponent():
     done = subprocess.run(["python3", "-m", "model.blocks", "--i-duty-error", "-4.4e-06"],
                           cwd=ROOT, capture_output=True, text=True)
     assert "expected one argument" in done.stderr
+
+
+# Stand-in for ngspice on the DAC settling deck: the gate line steps by the switch's charge
+# when the bypass opens and then falls towards the leakage drop with a known time constant
+SETTLING = """
+proc bench::try_ngspice {deck} {
+    set text [bench::read_file $deck]
+    set log ""
+    foreach {match sample time} [regexp -all -inline {meas tran (\\w+) find v\\(xdac.vgate\\) at=([0-9.eE+-]+)u} $text] {
+        set level 0.5126
+        if {$sample ne "before"} {
+            set opened [expr {$time - 0.01}]
+            set level [expr {0.5126 - 10e-6 - $::drop * (1 - exp(-$opened / $::tau_us))}]
+        }
+        append log "$sample = $level\\n"
+    }
+    return [list "" $log]
+}
+"""
+
+
+@pytest.mark.parametrize("tau_us, drop", [(1.77, 0.4e-3), (2.6, 0.1e-3)])
+def test_dac_settling_finds_the_time_constant_and_the_residual(tmp_path, tau_us, drop):
+    result = tcl(tmp_path, SETTLING + f"""
+set env(SIGNOFF_HEADER) header.spice
+set env(SIGNOFF_NETLIST) cells.spice
+set tau_us {tau_us}
+set drop {drop}
+puts [model::dac_settling {{idac_current 7.0e-05}} 14 128]
+""")
+    assert result.returncode == 0, result.stderr
+    figures = dict(zip(*[iter(result.stdout.split())] * 2))
+    assert float(figures["dac_ref_tau_us"]) == pytest.approx(tau_us, rel=1e-6)
+    assert float(figures["dac_ref_residual_mv"]) == pytest.approx(-0.01 - drop * 1e3, rel=1e-6)
+    step = -0.01 - drop * 1e3 * (1 - math.exp(-0.02 / tau_us))
+    assert float(figures["dac_ref_step_mv"]) == pytest.approx(step, rel=1e-6)
+
+
+def test_dac_settling_fails_on_a_line_that_does_not_settle(tmp_path):
+    result = tcl(tmp_path, SETTLING + """
+set env(SIGNOFF_HEADER) header.spice
+set env(SIGNOFF_NETLIST) cells.spice
+set tau_us -3.0
+set drop 0.1e-3
+puts [model::dac_settling {idac_current 7.0e-05} 14 128]
+""")
+    assert result.returncode != 0
+    assert "no time constant" in result.stderr

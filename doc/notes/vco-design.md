@@ -7,9 +7,9 @@ The frequency is set by two things. A 5-bit binary bank of MIM caps on the four 
 | Block | Ports | Current at typ | vbias |
 |---|---|---|---|
 | vco_core | ip in qp qn band4..band0 itune vbias vcc vdd vss | 11.4 mA (two stages of 2.70 mA main and 2.98 mA cross tail, 26 uA hold) | vbn |
-| vco_dac | fine7..fine0 itune ibias vcc vdd vss | 55 uA full scale through itune, 50 uA cascode bias, both from VCC | ibias on vbm |
+| vco_dac | fine7..fine0 itune idac bypass vcc vdd vss | 70 uA full scale through itune, 50 uA cascode bias, both from VCC, and 70 uA into its reference diode | idac from the bias block |
 | clk_buf | ip in op on vbias vcc vss | 2.5 mA (1 mA buffer, two 0.75 mA followers) | vbn |
-| clocking | ckip ckin ckqp ckqn band4..band0 fine7..fine0 vbn vbm vcc vdd vss | 16.4 mA from VCC | |
+| clocking | ckip ckin ckqp ckqn band4..band0 fine7..fine0 vbn idac dac_bypass vcc vdd vss | 16.4 mA from VCC | |
 
 The vdd port of vco_core is not used inside. The band bits arrive at VDD level from the logic and drive the switch gates directly.
 
@@ -81,9 +81,9 @@ estimates stay. The earlier 10 fF a node covered both parts of a core a quarter 
 
 ## Fine-tune DAC
 
-The DAC is 255 identical long-channel cells (sg13_lv, w = 0.3 um, l = 20 um) at the vbm gate, 2^k of them for bit k. One cell carries about 0.22 uA at typ, so the full scale is 55 uA. The cells run near weak inversion, so they need their drains well clear of 0.1 V. Each cell therefore has its own switch unit, and the sum node sits near 0.38 V. With one small switch per bit, bit 7 dropped about 0.25 % of its current and code 128 ran 80 ppm slower than code 127. The summing node goes to itune through one npn13G2 common-base cascode, whose base sits one Vbe plus 0.35 V above vss (a diode and 7 kohm fed with 50 uA from VCC). The sum node then stays between 0.32 and 0.38 V over the corners and no sg13_lv device of the DAC sees the 2.5 V domain (design review R9). The DAC draws nothing from VDD except leakage, so its 1 mA VDD budget is unused. Its current comes from VCC through the core.
+The DAC is 255 identical long-channel cells (sg13_lv, w = 0.3 um, l = 20 um) on a filtered gate reference of their own, 2^k of them for bit k (doc/notes/vco-dac-reference.md). One cell carries about 0.27 uA at every corner, so the full scale is 70 uA. The cells run near weak inversion, so they need their drains well clear of 0.1 V. Each cell therefore has its own switch unit, and the sum node sits near 0.38 V. With one small switch per bit, bit 7 dropped about 0.25 % of its current and code 128 ran 80 ppm slower than code 127. The summing node goes to itune through one npn13G2 common-base cascode, whose base sits one Vbe plus 0.35 V above vss (a diode and 7 kohm fed with 50 uA from VCC). The sum node then stays between 0.32 and 0.38 V over the corners and no sg13_lv device of the DAC sees the 2.5 V domain (design review R9). The DAC draws nothing from VDD except leakage, so its 1 mA VDD budget is unused. Its current comes from VCC through the core.
 
-The full scale follows the long cells over the corners, which the vbm replica does not hold. From operating points of the DAC alone with itune at 1.05 V:
+On vbm the full scale followed the long cells over the corners, which the vbm replica does not hold. From operating points of the DAC alone on vbm with itune at 1.05 V, before the DAC had its own reference:
 
 | Corner | Full scale |
 |---|---|
@@ -119,9 +119,9 @@ reached 1.327 V. It now runs each corner on the band nearest 5 GHz at mid code.
 
 ## Bench
 
-benches/vco.sp runs the clocking parent with its real loads (four samplers, two cml_latch and one cml_div2, data inputs held at data level) and bench replicas of vbn and vbm. Each point is a fresh operating point and a 3.5 ns transient. A 20 ps, 10 uA pull on ckip starts the ring. It couples into the core only through the buffer, a few microvolts (6 uV at 50 ps in a run without the loads), about the level that noise would give. start_ns is the time at which the I clock first reaches 0.2 V differential, and the frequency comes from three periods after 2 ns. The deck runs the two ends of the map (band 31 fine 0, band 0 fine 255) and band 31 fine 255, finds by bisection at fine 0 the bands that reach 4.75 to 5.25 GHz and runs both fine ends of those and of one band beyond each side, then mid code on the band whose code 0 lies nearest 4.83 GHz and its two neighbours, 21 to 39 points (doc/notes/vco-bench-points.md). It writes vco_map.txt (band, fine, f_ghz, start_ns, iq_deg, icc_ma) and the I and Q clocks of the centre mid-code point to vco_wave.txt. Last it runs the centre band at mid code twice more, with every VCC node of the bench 10 mV down and then up, for 5.5 ns each, and writes the frequency over ten periods from 2.5 ns to vco_push.txt.
+benches/vco.sp runs the clocking parent with its real loads (four samplers, two cml_latch and one cml_div2, data inputs held at data level) and bench replicas of vbn and vbm, and 70 uA into the DAC's reference diode with its filter bypass open. Each point is a fresh operating point and a 3.5 ns transient. A 20 ps, 10 uA pull on ckip starts the ring. It couples into the core only through the buffer, a few microvolts (6 uV at 50 ps in a run without the loads), about the level that noise would give. start_ns is the time at which the I clock first reaches 0.2 V differential, and the frequency comes from three periods after 2 ns. The deck runs the two ends of the map (band 31 fine 0, band 0 fine 255) and band 31 fine 255, finds by bisection at fine 0 the bands that reach 4.75 to 5.25 GHz and runs both fine ends of those and of one band beyond each side, then mid code on the band whose code 0 lies nearest 4.83 GHz and its two neighbours, 21 to 39 points (doc/notes/vco-bench-points.md). It writes vco_map.txt (band, fine, f_ghz, start_ns, iq_deg, icc_ma) and the I and Q clocks of the centre mid-code point to vco_wave.txt. Last it runs the centre band at mid code four more times for 5.5 ns each, once with every input at its level and then with every VCC node of the bench 10 mV up, vbn 1 mV up and the DAC's reference current 1 % up, and writes the frequency over ten periods from 2.5 ns and the level of the moved input to vco_push.txt.
 
-`python3 -m teal.vco_map vco_map.txt` prints the figures. low_ghz and high_ghz are read at the two ends of the map, which is monotonic in both codes by design and is checked for order on the points run. gap_mhz is the widest part of 4.75 to 5.25 GHz that no band reaches anywhere between its fine code ends. iq_phase_deg is the mean lag of the Q clock's rising crossings behind the I clock's in the waveform, wrapped to (-180, 180], so a Q that leads reads near -90. vcc_pushing_ppm_mv is the slope between the two pushing points in ppm of their mean, and the post step fails unless both points share one band and fine code, that point is in the map and their mean lies within 1 % of its map frequency. fine_up_pct and fine_down_pct are the smallest reach from mid code to the fine code ends over the three mid-code bands, and band_step_max_pct is the largest step between them at mid code.
+`python3 -m teal.vco_map vco_map.txt` prints the figures. low_ghz and high_ghz are read at the two ends of the map, which is monotonic in both codes by design and is checked for order on the points run. gap_mhz is the widest part of 4.75 to 5.25 GHz that no band reaches anywhere between its fine code ends. iq_phase_deg is the mean lag of the Q clock's rising crossings behind the I clock's in the waveform, wrapped to (-180, 180], so a Q that leads reads near -90. vcc_pushing_ppm_mv, vbn_pushing_ppm_mv and dac_ref_pushing_ppm_mv are the slopes between each input's two levels in ppm of their mean, the DAC's taken on its filtered gate line, and the post step fails unless all points share one band and fine code, that point is in the map and their mean lies within 1 % of its map frequency. fine_up_pct and fine_down_pct are the smallest reach from mid code to the fine code ends over the three mid-code bands, and band_step_max_pct is the largest step between them at mid code.
 
 A corner takes 5 to 9.5 CPU minutes, about 40 % of it in the operating points. Since the ring's power change more bands reach the window at typ (the fine reach is about seven band steps), so typ runs 39 points against 31 before.
 
@@ -160,7 +160,7 @@ which eats the slow_hot margin first.
 The fine LSB is about 390 ppm at typ (9.9 % over 255 codes) and up to 530 ppm at fast_cold,
 against 300 ppm at most in the plan. The fine-tune copies keep the DAC's share of the cross
 current as before, so the LSB is the previous ring's within a few percent; the DAC's full scale
-follows its long cells at vbm over the corners.
+followed its long cells at vbm over the corners in those runs.
 
 ## Band search end against fine reach
 
