@@ -255,7 +255,7 @@ bench::say ring_ghz [format %.5f [bench::figure $result ring_ghz]]
 bench::say run_ui [format %.2f [bench::figure $result run_ui]]
 foreach line {vbn dac_ref} {
     bench::say ${line}_before_v [format %.6f [bench::figure $result ${line}_before_v]]
-    bench::say ${line}_move_mv [format %.5f [bench::figure $result ${line}_move_mv]]
+    bench::say ${line}_move_mv [format %.4g [bench::figure $result ${line}_move_mv]]
 }
 bench::say band $band
 bench::say fine $fine

@@ -503,14 +503,18 @@ proc model::dac_settling {bias band fine} {
     append body ".tran 10n ${stop_us}u 0 20n\n.control\noption sparse\nrun\n"
     set samples [list before [expr {$open_ns / 1000.0 - 0.001}] after $after_us \
                      middle $middle_us end $stop_us]
+    # The levels are echoed in microvolts from the one before opening, since ngspice prints
+    # six digits and the moves are a few hundred microvolts on half a volt.
     foreach {sample time} $samples {
         append body "meas tran $sample find v(xdac.vgate) at=${time}u\n"
-        append body "echo \"$sample = \$&$sample\"\n"
     }
-    append body ".endc\n"
+    foreach {sample time} $samples {
+        append body "let moved = ($sample - before) * 1e6\necho \"${sample}_uv = \$&moved\"\n"
+    }
+    append body "echo \"before_v = \$&before\"\n.endc\n"
     set figures [bench::figures [bench::ngspice [model::deck dac_settling "DAC reference settling" $body]]]
     foreach {sample time} $samples {
-        set level($sample) [bench::figure $figures $sample]
+        set level($sample) [expr {[bench::figure $figures ${sample}_uv] * 1e-6}]
     }
     set early [expr {$level(middle) - $level(after)}]
     set late [expr {$level(end) - $level(middle)}]

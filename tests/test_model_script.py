@@ -315,14 +315,14 @@ def test_block_values_reach_the_parameter_file_when_negative_with_an_exponent():
 SETTLING = """
 proc bench::try_ngspice {deck} {
     set text [bench::read_file $deck]
-    set log ""
+    set log "before_v = 0.5126\\n"
     foreach {match sample time} [regexp -all -inline {meas tran (\\w+) find v\\(xdac.vgate\\) at=([0-9.eE+-]+)u} $text] {
-        set level 0.5126
+        set moved 0.0
         if {$sample ne "before"} {
             set opened [expr {$time - 0.01}]
-            set level [expr {0.5126 - 10e-6 - $::drop * (1 - exp(-$opened / $::tau_us))}]
+            set moved [expr {-10.0 - $::drop * 1e6 * (1 - exp(-$opened / $::tau_us))}]
         }
-        append log "$sample = $level\\n"
+        append log "${sample}_uv = $moved\\n"
     }
     return [list "" $log]
 }
