@@ -350,16 +350,22 @@ around the project's model through mode changes.
        the ring +319 to +1,054 ppm at typ), and no bench measures the ring's drift through 72
        identical digits, whose share of the phase budget is 278 ppm (0.02 UI over 72 UI).
      - major
-     - No circuit change here, and the DAC still takes vbm. The drift is measured first: the
-       ``cid`` bench sends 72 identical digits inside PRBS7 through the transmitter,
-       channel, termination and CTLE into the samplers, with the clocking parent and its clock
-       loads on the real bias block at a 1 ps step, and measures the ring's phase against a line
-       fitted over the pattern before the run (``doc/notes/ring-identical-digits.md``). The
-       samplers', latches' and dividers' tails draw the same current whatever the data, so vbm
-       stayed within its PRBS7 wander through the run.
-     - Project row cid_drift (±0.02 UI) at typ; ``make cid`` for typ and both slow corners.
-       Schematic: -0.0025 UI at typ, +0.0017 UI at slow_hot and -0.0028 UI at slow_cold, 10 to
-       12 CPU minutes a corner.
+     - The bias block sources 70 µA from its IREF mirror (output idac) into a 255-cell diode in
+       vco_dac, whose gate reaches the cells through 36 kΩ of rhigh and 29.4 pF of MIM with the
+       cells' own gate, 1.46 to 2.63 µs over the corners. vbm no longer reaches the ring
+       (``doc/notes/vco-dac-reference.md``). The ``cid`` bench sends 72 identical digits inside
+       PRBS7 through the transmitter, channel, termination and CTLE into the samplers, with the
+       clocking parent and its clock loads on the real bias block at a 1 ps step, measures the
+       ring's phase against a line fitted over the pattern before the run
+       (``doc/notes/ring-identical-digits.md``), and measures how far vbn and the DAC's gate
+       line move within the run: +0.0102 mV and -0.0000866 mV at typ. Each pushing limit is
+       278 ppm over that move.
+     - Project rows cid_drift (±0.02 UI) at typ, -0.0048 UI with the new reference
+       (-0.0025 UI at typ, +0.0017 UI at slow_hot and -0.0028 UI at slow_cold with the DAC on
+       vbm, ``make cid``); vbn_pushing (±27,000 ppm/mV), dac_ref_pushing (±3,200,000 ppm/mV)
+       and vcc_pushing on the ``vco`` bench, -254 to -914 ppm/mV on vbn and +245 to
+       +467 ppm/mV on the DAC's gate line over the four corners; vcc_pushing_bias on the
+       ``model`` bench, with the bias block's own share.
    * - U6
      - cw1 to cw4 in vco_core carry the route to the clock buffers, which no extracted view
        of the core will hold.
@@ -383,6 +389,24 @@ files. No simulation was run.
      - Severity
      - Fix
      - Covered by
+   * - V3
+     - A reference filtered over 1 µs is still rising through the band search and the
+       reference lock.
+     - major
+     - The filter resistor is shorted by an NMOS switch (with a half-size dummy) on
+       dac_bypass, which the sequencer drives high from reset until the settle state ends. The
+       first settle after reset lasts until bias_ready has been high for 320 refclk cycles, so
+       a wake at power-up locks about 1.5 µs later. Opening the bypass costs the gate leakage's
+       drop across the resistor, which builds up with the filter's time constant: 0.12 to
+       0.48 mV over the corners, and 0.26 and 0.55 mV at typ and 2.625 V at -40 and 105 °C,
+       plus 4 to 18 µV of switch charge (``doc/notes/vco-dac-reference.md``). Still open: the
+       model's oscillator does not carry that settling yet, and the logic bench has no case of
+       a wake at power-up.
+     - ``stress`` power-up run with vco_dac on the bias block and the bypass opening at the end
+       of the first settle (dac_ref_step_mv, dac_ref_residual_mv, dac_ref_tau_us); the
+       ``model`` bench's run of the DAC alone at its corner (dac_ref_tau_us,
+       dac_ref_residual_mv); ``make reset-test`` checks dac_bypass against lane_rst; pending
+       row review4_dac_reference.
    * - V5
      - With today's benches CI needs 215 to 261 CPU minutes before the layout and the flow,
        and a lane corner that stalls and retries takes 45 to 55 minutes of one core.

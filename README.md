@@ -22,7 +22,11 @@ b088a79 (`signoff run signoff/teal.toml`), except at fast_cold for the lane and 
 that run both benches failed at fast_cold before simulating anything, because the model's
 parameter step read the I clock's duty error of -4.4e-06 as an option; with that mended
 (1a78db1) the fast_cold lane and model figures come from `signoff sim signoff/teal.toml lane
---corner fast_cold` and `... model --corner fast_cold` on that commit. The transistor figures
+--corner fast_cold` and `... model --corner fast_cold` on that commit. The fine DAC has since taken its own filtered gate reference
+(doc/notes/vco-dac-reference.md), and the rows it touches were run again on e0de75c or the
+commits before it on the same cells, each bench once: vco at the four corners, stress, cid and
+lane at typ, and the model at typ and slow_cold. Those cells of the table carry the new figures;
+the other corners of the stress, lane and model rows are still from b088a79. The transistor figures
 are on the schematic with estimated wire loads, and every npn13G2 is simulated without
 self-heating (doc/notes/lane-converter-timestep.md). The model rows come from the model bench,
 whose block parameters are simulated at the same corner in the same run.
@@ -32,12 +36,15 @@ whose block parameters are simulated at the same corner in the same run.
 | channel_loss (dB) | 14 to 14.5 | 14.20 | | | | channel deck | yes |
 | sampler_offset, 30 samples, mean ± 3σ (mV) | ±10 | -6.53 / +6.50 | | | | schematic, mismatch | yes |
 | vco_low (GHz) | ≤ 4.75 | 3.952 | 3.377 | 3.227 | 4.637 | schematic | yes |
-| vco_high (GHz) | ≥ 5.25 | 6.569 | 5.476 | 5.654 | 7.926 | schematic | yes |
+| vco_high (GHz) | ≥ 5.25 | 6.719 | 5.639 | 5.711 | 7.980 | schematic | yes |
 | vco_gap (MHz) | 0 | 0 | 0 | 0 | 0 | schematic | yes |
-| vco_iq_phase (deg, Q lags I, at the sampler clock pins) | 88 to 92 | 90.04 | 90.07 | 90.84 | 90.03 | schematic | yes |
-| vco_start (ns) | ≤ 2 | 0.63 | 1.16 | 0.58 | 0.41 | schematic | yes |
-| vco_fine_up / down (%) | ≥ 3.0 | 5.03 / 4.88 | 3.74 / 3.68 | 6.21 / 5.95 | 6.84 / 6.59 | schematic | yes |
-| vcc_pushing (ppm/mV) | ±50 | +2.74 | +2.58 | +2.04 | +3.66 | schematic | yes |
+| vco_iq_phase (deg, Q lags I, at the sampler clock pins) | 88 to 92 | 90.06 | 90.07 | 90.83 | 90.01 | schematic | yes |
+| vco_start (ns) | ≤ 2 | 0.64 | 1.25 | 0.57 | 0.41 | schematic | yes |
+| vco_fine_up / down (%) | ≥ 3.0 | 6.27 / 6.00 | 5.24 / 5.18 | 6.73 / 6.44 | 7.27 / 6.90 | schematic | yes |
+| vcc_pushing, held bias (ppm/mV) | ±50 | +3.49 | +5.68 | +2.32 | +7.48 | schematic | yes |
+| vcc_pushing_bias, with the bias block (ppm/mV) | ±50 | -0.70 | | -28.1 | | model bench | yes |
+| vbn_pushing (ppm/mV) | ±27,000 | -645 | -254 | -587 | -914 | schematic | yes |
+| dac_ref_pushing, DAC gate line (ppm/mV) | ±3,200,000 | +333 | +245 | +461 | +467 | schematic | yes |
 | cml2cmos mid-level (V) | 0.8 to 0.9 | 0.870 | 0.854 | 0.858 | 0.884 | schematic | yes |
 | cml2cmos tail room (V) | ≥ 0.2 | 0.383 | 0.356 | 0.335 | 0.419 | schematic | yes |
 | cml2cmos duty (%) | 45 to 55 | 49.8 | 49.9 | 50.9 | 49.7 | schematic | yes |
@@ -46,19 +53,19 @@ whose block parameters are simulated at the same corner in the same run.
 | deser L2 margin (ps) | ≥ 100 | 121.5 | 128.0 | 123.3 | 115.7 | schematic | yes |
 | deser L2 chain errors | 0 | 0 | 0 | 0 | 0 | schematic | yes |
 | hbt_soa at 2.625 V, -40 / 105 °C (devices) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic | yes |
-| lv_overstress at 2.625 V, -40 / 105 °C (V) | ≤ 1.32 | 1.253 / 1.246 | 1.243 / 1.193 | 1.232 / 1.193 | 1.315 / 1.309 | schematic | yes |
-| hbt_emitter at 2.625 V, -40 / 105 °C (mA) | ≤ 3.5 | 2.43 / 2.13 | 2.34 / 2.09 | 2.34 / 2.08 | 2.52 / 2.17 | schematic | yes |
-| cid_drift, 72 identical digits (UI) | ±0.02 | -0.0022 | | | | schematic | yes |
+| lv_overstress at 2.625 V, -40 / 105 °C (V) | ≤ 1.32 | 1.255 / 1.247 | 1.243 / 1.193 | 1.232 / 1.193 | 1.315 / 1.309 | schematic | yes |
+| hbt_emitter at 2.625 V, -40 / 105 °C (mA) | ≤ 3.5 | 2.42 / 2.13 | 2.34 / 2.09 | 2.34 / 2.08 | 2.52 / 2.17 | schematic | yes |
+| cid_drift, 72 identical digits (UI) | ±0.02 | -0.0048 | | | | schematic | yes |
 | lane: PRBS7 errors / compared bits | 0 / ≥ 254 | 0 / 288 | 0 / 288 | 0 / 288 | 0 / 288 | schematic | yes |
 | lane: rate (GBd) | 9.98 to 10.02 | 10.0074 | 10.0035 | 10.0044 | 10.0121 | schematic | yes |
 | lane: edge errors / checked | 0 | 0 / 127 | 0 / 126 | 0 / 127 | 0 / 126 | schematic | yes |
 | lane: eye height at the sampler input (mV) | ≥ 60 at the slow corners | 298.3 | 260.7 | 323.2 | 305.4 | schematic | yes |
 | lane: energy (pJ/bit, held at typ) | ≤ 20 | 18.68 | 16.96 | 16.43 | 20.43 | schematic | yes |
 | model_agreement, lane eye against the model (%) | ≤ 20 | 5.0 | 2.9 | 6.8 | 2.6 | schematic and model | yes |
-| lock_time (µs) | ≤ 10 (stretch 5) | 6.95 | 6.97 | 6.96 | 6.96 | model | yes (stretch no) |
-| phase_error (UI) | ≤ 0.2 | 0.152 | 0.168 | 0.148 | 0.153 | model | yes, on the model's noise estimate |
+| lock_time (µs) | ≤ 10 (stretch 5) | 8.495 | 6.97 | 8.495 | 6.96 | model | yes (stretch no) |
+| phase_error (UI) | ≤ 0.2 | 0.153 | 0.168 | 0.169 | 0.153 | model | yes, on the model's noise estimate |
 | ber_estimate | ≤ 1e-12 | 1e-300 | 1e-300 | 1e-300 | 1e-300 | model | yes |
-| jitter_tolerance (UIpp) | ≥ 0.15 | 0.40 | 0.35 | 0.35 | 0.50 | model | yes |
+| jitter_tolerance (UIpp) | ≥ 0.15 | 0.40 | 0.35 | 0.40 | 0.50 | model | yes |
 | logic_failures / logic_cases | 0 / ≥ 8 | 0 / 17 | | | | logic bench, Icarus | yes |
 | setup_slack, hold_slack, route_violations | | | | | | flow | not built |
 
@@ -86,8 +93,10 @@ The model gives the pulse response and eyes at the sampler input from an .ac and
 the front end with the bias block at the corner, and closes the logic's loops in Icarus around
 an oscillator of the measured map, I-to-Q phase, duty error, pushing and phase noise. It assumes
 sampler offsets of ±10 mV (the specification's budget taken as 3 sigma), 0.01 UI rms of random
-jitter and 1 mV of VCC ripple at 10 MHz (doc/notes/model-design.md). Lock from wake takes 6.95
-to 6.97 µs at every corner. With the ring at 3.7 times its power its estimated phase noise is
+jitter and 1 mV of VCC ripple at 10 MHz (doc/notes/model-design.md). Lock from wake took 6.95
+to 6.97 µs at every corner in the run of b088a79. The first settle after reset now lasts 320
+refclk cycles of bias_ready, so that the fine DAC's filtered reference has charged before its
+bypass opens, and lock takes 8.495 µs at typ and slow_cold. With the ring at 3.7 times its power its estimated phase noise is
 -89.1 to -90.3 dBc/Hz at 1 MHz, and the phase error is 0.148 to 0.168 UI against 0.2
 (doc/notes/phase-budget.md). A seeded transient-noise run of the clocking parent at typ reads 7
 to 12 dB more ring noise than that estimate, and with it the loop gives 0.25 to 0.32 UI, so the
@@ -101,9 +110,10 @@ oscillator, bias never ready, the search residue over a band step and reset rele
 lane_clk runs. Every case passes. The register map and training sequence are in rtl/README.md.
 
 The stress bench makes two runs at 2.625 V for each corner and temperature: the whole slice
-started as the lane starts with 50 bits of PRBS7 on the band nearest 5 GHz, and a 2.6 µs
-power-up of the bias block with one of each tail and converter, VCC rising in 1 µs before VDD
-(doc/notes/stress-bench.md). Every point completed. No HBT leaves the safe operating area, no
+started as the lane starts with 50 bits of PRBS7 on the band nearest 5 GHz, and a 7.5 µs
+power-up of the bias block with one of each tail and converter, VCC rising in 1 µs before VDD,
+in which the fine DAC's filter bypass opens at the end of the first settle and the run shows the
+residual step of its reference (doc/notes/stress-bench.md, doc/notes/vco-dac-reference.md). Every point completed. No HBT leaves the safe operating area, no
 emitter carries more than 2.52 mA, and no sg13_lv device sees more than 1.315 V (fast_cold,
 -40 °C), 5 mV inside the limit (doc/notes/stress-demux4-stack.md).
 
@@ -152,6 +162,10 @@ which is close to CPU minutes:
 | sampler | about 9 in all | 30 samples at typ |
 | cml2cmos | 1.6 to 1.8 a corner | 4 corners, and 4 more under the cml2cmos fault |
 | logic | 2.4 | once, and once under the logic fault |
+
+In the runs of the DAC's reference, on a shared machine, the vco bench with its four pushing
+points took 5.3 to 9.1 CPU minutes a corner, the stress bench 11.0 at typ for both
+temperatures, the cid bench 8.6 and the model bench 5.2 and 7.6 at typ and slow_cold.
 
 With the fast_cold runs the benches need about 350 CPU minutes, so eight cores cannot finish the
 spec check and the faults under about 45 minutes however they are scheduled; the slow_cold lane

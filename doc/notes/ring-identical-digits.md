@@ -15,7 +15,7 @@ block is the schematic with its wire-load estimates.
 
 | Part | In the deck |
 |---|---|
-| bias | cells/bias.spice, supplying vbn, vbm, vcm and vshift, from IREF |
+| bias | cells/bias.spice, supplying vbn, vbm, vcm, vshift and the DAC's reference current idac, from IREF |
 | clocking parent | top/clocking.spice (vco_core, vco_dac, two clk_buf) |
 | clock loads | four samplers, two edge-retiming cml_latch, first cml_div2, as in rx_slice |
 | deserialiser clock | xbuf2i, xbuf2q, the second cml_div2 and xbuf4, as in top/deser.spice |
@@ -124,6 +124,36 @@ drift measured above for a few tens of µV.
   drains is not measured.
 - The phase loop is open. The ring runs at a fixed code and the bench measures its free drift.
 - There is no noise and no mismatch, and only one seed and one polarity of the run (zeros).
-- The DAC here takes its gate bias straight from vbm. A DAC with a filtered reference of its
-  own needs the bench run again.
+- The runs in the table above had the DAC on vbm. The DAC now has a filtered reference of its
+  own, and the bench has been run again at typ alone (below).
 - fast_cold is in neither the row nor `make cid`.
+
+## With the DAC's own reference
+
+The fine DAC now takes its gate from a filtered reference of its own, fed from the bias block's
+idac output (doc/notes/vco-dac-reference.md). The bench holds idac and the DAC's gate line with
+the other start-up nets, and the filter's bypass is open, as after the settle state. It also
+prints the largest move of vbn and of the DAC's gate line within the run (vbn_move_mv,
+dac_ref_move_mv). Each line is averaged over every period of the 5 GHz clock, so ripple at the
+clock and bit rates does not count, and the move is taken against its mean over the four
+periods before the run. These moves set the limits of the vco bench's pushing rows.
+
+`signoff sim signoff/teal.toml cid --corner typ` on commit 78ae228, schematic:
+
+| Figure | typ |
+|---|---|
+| Band, fine | 17, 128 |
+| Ring (GHz) | 4.9855 |
+| drift_ui | -0.0048 |
+| wander_ui | -0.0022 |
+| vbn before the run (V) | 1.02030 |
+| vbn move within the run (mV) | +0.0102 |
+| DAC gate line before the run (V) | 0.51217 |
+| DAC gate line move within the run (mV) | -0.0000866 |
+| CPU minutes | 8.6 |
+
+The drift is still four times inside the 0.02 UI share. It is larger than the -0.0025 UI that
+the DAC on vbm gave on band 15, but the bias lines do not account for it: at the vco bench's
+pushing at typ (-645 ppm/mV on vbn, +333 ppm/mV on the DAC's line) the two moves above are worth
+about 7 ppm, against about 67 ppm for a drift of 0.0048 UI over the whole run. We have not traced
+the rest. The slow corners and fast_cold have not been run with the new reference.

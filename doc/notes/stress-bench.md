@@ -12,7 +12,7 @@ The rest of the clocking parent is not held, unlike in the lane. Its operating p
 
 ## Power-up run
 
-The bias block drives one of each kind of tail and converter, loaded as in the slice: rx_term and a ctle_stage, the clocking parent (vco_core, vco_dac and two clk_buf), a sampler on the I clock, a cml_latch, a cml_div2, a clk_buf and a cml_demux behind it, a data and a clock cml2cmos, a cmos_clkdiv and a cmos_demux4. VCC and IREF rise in 1 us. VDD stays at 0 until 1.4 us and then rises in 1 us, and the codes and reset follow it. The run stops at 2.6 us, and the bench fails unless both supplies reached their values and vbn is above 0.8 V by then.
+The bias block drives one of each kind of tail and converter, loaded as in the slice: rx_term and a ctle_stage, the clocking parent (vco_core, vco_dac and two clk_buf), a sampler on the I clock, a cml_latch, a cml_div2, a clk_buf and a cml_demux behind it, a data and a clock cml2cmos, a cmos_clkdiv and a cmos_demux4. VCC and IREF rise in 1 us. VDD stays at 0 until 1.4 us and then rises in 1 us, and the codes, reset and the fine DAC's filter bypass follow it. The bypass opens at 3.448 us, the earliest end of the first settle after reset, and the run goes on for 4 us after it to show the residual step of the DAC's reference (doc/notes/vco-dac-reference.md). The bench fails unless both supplies reached their values, vbn is above 0.8 V and the DAC's gate line sat between 0.2 and 0.8 V before the opening.
 
 The datasheet ramp is 1 us or slower, VCC first. A regulator's soft start takes tens of microseconds or more, so 1 us is an easy bound to meet. The bias block needs up to about 0.5 us after a VCC step (benches/bias.sp at slow_cold), so at 1 us it stays close behind VCC, and anything slower only comes closer to the settled states that the run also holds (VCC up with VDD at 0, then both up). The 1 ns ramp of the old bench left vshift behind the cml2cmos followers (stress-powerup-ramp.md).
 
