@@ -22,14 +22,15 @@ b088a79 (`signoff run signoff/teal.toml`), except at fast_cold for the lane and 
 that run both benches failed at fast_cold before simulating anything, because the model's
 parameter step read the I clock's duty error of -4.4e-06 as an option; with that mended
 (1a78db1) the fast_cold lane and model figures come from `signoff sim signoff/teal.toml lane
---corner fast_cold` and `... model --corner fast_cold` on that commit. The fine DAC has since taken its own filtered gate reference
-(doc/notes/vco-dac-reference.md), and the rows it touches were run again on e0de75c or the
-commits before it on the same cells, each bench once: vco at the four corners, stress, cid and
-lane at typ, and the model at typ and slow_cold. Those cells of the table carry the new figures;
-the other corners of the stress, lane and model rows are still from b088a79. The transistor figures
-are on the schematic with estimated wire loads, and every npn13G2 is simulated without
-self-heating (doc/notes/lane-converter-timestep.md). The model rows come from the model bench,
-whose block parameters are simulated at the same corner in the same run.
+--corner fast_cold` and `... model --corner fast_cold` on that commit. The fine DAC has since
+taken its own filtered gate reference (doc/notes/vco-dac-reference.md), and the rows it touches
+were run again on e0de75c or the commits before it on the same cells, each bench once: vco at
+the four corners, stress, cid and lane at typ, and the model at typ and slow_cold. Those cells
+of the table carry the new figures; the other corners of the stress, lane and model rows are
+still from b088a79. The transistor figures are on the schematic with estimated wire loads, and
+every npn13G2 is simulated without self-heating (doc/notes/lane-converter-timestep.md). The
+model rows come from the model bench, whose block parameters are simulated at the same corner in
+the same run.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Source | Met |
 |---|---|---|---|---|---|---|---|
@@ -93,15 +94,15 @@ The model gives the pulse response and eyes at the sampler input from an .ac and
 the front end with the bias block at the corner, and closes the logic's loops in Icarus around
 an oscillator of the measured map, I-to-Q phase, duty error, pushing and phase noise. It assumes
 sampler offsets of ±10 mV (the specification's budget taken as 3 sigma), 0.01 UI rms of random
-jitter and 1 mV of VCC ripple at 10 MHz (doc/notes/model-design.md). Lock from wake took 6.95
-to 6.97 µs at every corner in the run of b088a79. The first settle after reset now lasts 320
-refclk cycles of bias_ready, so that the fine DAC's filtered reference has charged before its
-bypass opens, and lock takes 8.495 µs at typ and slow_cold. With the ring at 3.7 times its power its estimated phase noise is
--89.1 to -90.3 dBc/Hz at 1 MHz, and the phase error is 0.148 to 0.168 UI against 0.2
-(doc/notes/phase-budget.md). A seeded transient-noise run of the clocking parent at typ reads 7
-to 12 dB more ring noise than that estimate, and with it the loop gives 0.25 to 0.32 UI, so the
-row holds only on the estimate (signoff/pending, ring_noise_check). The BER estimate and jitter
-tolerance are met at every corner.
+jitter and 1 mV of VCC ripple at 10 MHz (doc/notes/model-design.md). Lock from wake took 6.95 to
+6.97 µs at every corner in the run of b088a79. The first settle after reset now lasts 320 refclk
+cycles of bias_ready, so that the fine DAC's filtered reference has charged before its bypass
+opens, and lock takes 8.495 µs at typ and slow_cold. With the ring at 3.7 times its power its
+estimated phase noise is -89.1 to -90.3 dBc/Hz at 1 MHz, and the phase error is 0.152 to 0.169
+UI against 0.2 (doc/notes/phase-budget.md). A seeded transient-noise run of the clocking parent
+at typ reads 7 to 12 dB more ring noise than that estimate, and with it the loop gives 0.25 to
+0.32 UI, so the row holds only on the estimate (signoff/pending, ring_noise_check). The BER
+estimate and jitter tolerance are met at every corner.
 
 The logic bench (`python3 tests/logic/run.py`, about a CPU minute) runs 17 cases around the
 model with one typical parameter file: lock from wake at ±100 ppm, 72 identical digits,
