@@ -23,7 +23,7 @@ ends, so the reference is settled when the band search starts counting (design r
 | xmd | 255 cells, w = 0.3 µm, l = 20 µm | one diode cell for each source cell, so every cell copies 0.27 µA at every corner |
 | xrf | rhigh, w = 1 µm, l = 25 µm, 36 kΩ | small, because the cells' gate leakage drops across it |
 | xcf1 to xcf4 | cap_cmim 70 × 70 µm, 29.4 pF | with the cells' own gate, 1.46 to 2.63 µs over the corners |
-| xmb | sg13_lv NMOS, w = 8 µm, l = 0.13 µm | bypass, below 1 kΩ so the line charges within about 2 µs |
+| xmb | sg13_lv NMOS, w = 8 µm, l = 0.13 µm | bypass, below 1 kΩ so the line settles through it within the first settle |
 | xmbd | sg13_lv NMOS, w = 4 µm, gate on bypass_n | dummy that takes back the bypass's channel charge |
 
 The gate line sits at 0.45 to 0.59 V over the corners (vco bench, below), so an NMOS switch
@@ -38,7 +38,8 @@ when the bypass is closed. That drop is the step the ring sees after the bypass 
 builds up with the filter's time constant. We kept the resistor at 36 kΩ and put the time
 constant into MIM for that reason. The bypass's own channel charge adds a step of 4 to 18 µV
 with the half-size dummy. The 70 µA setting gives each cell 0.27 µA, what the cells carried on
-vbm at the cold corners, where the loop's step in ppm a code sets the phase error.
+vbm at the cold corners, so the fine step there stays as it was: the model bench's oscillator
+maps at slow_cold with and without the new reference agree within 0.15 % (Model and lane, below).
 
 ## Pushing limits
 
@@ -55,7 +56,8 @@ clocking parent with its clock loads and the deserialiser's clock buffers on the
 block, the termination, CTLE and samplers, PRBS7 with one run of 72 identical digits, 1 ps
 step. It averages each line over every period of the 5 GHz clock, so ripple at the clock and
 bit rates does not count (the ring's own vring filter takes it out), and takes the period mean
-furthest from the line's mean over the four periods before the run.
+furthest from the line's mean over the four periods before the run. Before the averaging,
+vbn swings 0.13 mV from peak to peak within the run.
 `signoff sim signoff/teal.toml cid --corner typ` on commit 78ae228:
 
 | Line | Level before the run (V) | Largest move within the run (mV) | Limit, 278 ppm over the move (ppm/mV) |
@@ -63,7 +65,6 @@ furthest from the line's mean over the four periods before the run.
 | vbn | 1.02030 | +0.0102 | ±27,000 |
 | DAC gate line | 0.51217 | -0.0000866 | ±3,200,000 |
 
-Before the averaging, vbn swings 0.13 mV from peak to peak within the run.
 The limits stand in the project rows vbn_pushing and dac_ref_pushing. They come from typ alone,
 because CI runs the cid bench at typ alone. The DAC's line hardly moves, because the filter
 passes almost nothing of the 72 UI and the diode's own node moved only -0.0028 mV. VCC keeps its
@@ -84,10 +85,11 @@ three). The gate line's level is the vco bench's, with the filter open.
 | slow_cold | 3.227 / 5.711 | 0 | 90.83 | 0.57 | 6.73 / 6.44 | 1.77 | 0.555 | +2.32 | -587 | +461 | 9.1 |
 | fast_cold | 4.637 / 7.980 | 0 | 90.01 | 0.41 | 7.27 / 6.90 | 1.23 | 0.450 | +7.48 | -914 | +467 | 8.6 |
 
-Every vco row is met at every corner, vbn_pushing about 30 times inside its limit at fast_cold and more at the others. With
-the DAC on vbm the whole local run of b088a79 gave fine reaches of 5.03 / 4.88, 3.74 / 3.68,
-6.21 / 5.95 and 6.84 / 6.59 % and VCC pushing of +2.74, +2.58, +2.04 and +3.66 ppm/mV. The reach
-grew most at slow_hot, where the cells carried 0.19 µA on vbm and now carry 0.27 µA.
+Every vco row is met at every corner, vbn_pushing about 30 times inside its limit at fast_cold
+and more at the others. With the DAC on vbm the whole local run of b088a79 gave fine reaches of
+5.03 / 4.88, 3.74 / 3.68, 6.21 / 5.95 and 6.84 / 6.59 % and VCC pushing of +2.74, +2.58, +2.04
+and +3.66 ppm/mV. The reach grew most at slow_hot, where the cells carried 0.19 µA on vbm and
+now carry 0.27 µA.
 
 The time constant and the step after opening come from runs of the DAC alone on 70 µA at fine
 code 128, its bypass closed from the start and opened at 10 ns, with the gate line sampled at
@@ -135,8 +137,9 @@ commit f5f9cad:
 The step at opening is the switch's charge. What follows is the leakage drop building up across
 the resistor, so the whole residual is about the final drop, 0.26 mV at -40 °C and 0.55 mV at
 105 °C, of which the 4 µs show 87 to 93 %. At the vco bench's pushing at typ (+333 ppm/mV) that
-is about 87 and 183 ppm, far below a band step, and most of it has settled by the end of the
-reference lock, 3.5 µs after opening. The 105 °C figure is above the 0.2 mV that the review
+is about 87 and 183 ppm, far below a band step. It settles with the filter's time constant
+while the band search and the reference lock run, which the model does not carry yet (Known
+limits). The 105 °C figure is above the 0.2 mV that the review
 expected, because the gate leakage grows with temperature. Every other figure of the run was as
 before: no HBT past its safe operating area, sg13_lv at most 1.255 V (1.222 V in the power-up
 run), npn13G2 emitters at most 2.42 mA. The bench took 11.0 CPU minutes for both temperatures,
@@ -144,9 +147,9 @@ of which the longer power-up run took about 22 s of analysis at each.
 
 ## Model and lane
 
-`signoff sim signoff/teal.toml model --corner C`, model with block runs on the schematic, typ on
-commit e0de75c. The figures in brackets are the whole local
-run of b088a79, before the longer first settle and the DAC's reference.
+`signoff sim signoff/teal.toml model --corner C`, model with block runs on the schematic, typ and
+slow_cold on commit e0de75c. The figures in brackets are the whole local run of b088a79, before
+the longer first settle and the DAC's reference.
 
 | Corner | vcc_pushing_bias (ppm/mV) | lock_time (µs) | phase_error (UI) | jitter_tolerance (UIpp) | ber_estimate | Band | CPU minutes |
 |---|---|---|---|---|---|---|---|
@@ -163,7 +166,11 @@ pushing with the bias block -18.3 ppm/mV. The oscillator maps of the two runs ag
 with the bias block (-28.1 against -18.3 ppm/mV) is worth far less than it at the model's 1 mV
 of ripple, and both runs are inside the 0.2 UI row.
 
-@LANE_TEXT@
+`signoff sim signoff/teal.toml lane --corner typ` on commit 78ae228 gave no figure. Its
+operating points and the logic on the model went through (band 16, fine 107), but the bench's
+75-minute limit cut the whole-slice transient after about 56 CPU minutes in it, with five other
+lane transients running on the eight cores. @LANE_CHECK@ The lane rows of the README are still
+from b088a79.
 
 ## Known limits
 
@@ -172,9 +179,9 @@ of ripple, and both runs are inside the 0.2 UI row.
 - A wake at power-up locks about 1.5 µs later than with settle_cycles alone (8.5 µs in the model
   bench against 7.0 µs before), which leaves 1.5 µs of the 10 µs lock row. The logic bench has no
   case of a wake at power-up.
-- The vco bench cannot hold the bias block beside the clocking parent: with it in the deck every
-  operating point failed source stepping and fell back to a transient. The bias block's own share
-  of the VCC pushing is therefore taken by the model bench (vcc_pushing_bias).
+- The vco bench holds vbn and the DAC's reference current with bench replicas, so its VCC
+  pushing leaves out the bias block's own share. The model bench's figure (vcc_pushing_bias)
+  holds it, at typ and slow_cold so far.
 - The line moves that set the pushing limits come from typ alone, with the CML demux tree and
   the converters left out of the cid deck.
 - The leakage drop moves with the code: -0.56, -0.40 and -0.24 mV at codes 0, 128 and 255 at
