@@ -25,12 +25,13 @@ parameter step read the I clock's duty error of -4.4e-06 as an option; with that
 --corner fast_cold` and `... model --corner fast_cold` on that commit. The fine DAC has since
 taken its own filtered gate reference (doc/notes/vco-dac-reference.md), and the rows it touches
 were run again on e0de75c or the commits before it on the same cells, each bench once: vco at
-the four corners, stress, cid and lane at typ, and the model at typ and slow_cold. Those cells
-of the table carry the new figures; the other corners of the stress, lane and model rows are
-still from b088a79. The transistor figures are on the schematic with estimated wire loads, and
-every npn13G2 is simulated without self-heating (doc/notes/lane-converter-timestep.md). The
-model rows come from the model bench, whose block parameters are simulated at the same corner in
-the same run.
+the four corners, stress and cid at typ, and the model at typ and slow_cold. Those cells of the
+table carry the new figures. The lane at typ was cut by the bench's time limit in that round and
+gave no figure (signoff/pending, lane_dac_reference), so the lane rows and the other corners of
+the stress and model rows are still from b088a79. The transistor figures are on the schematic
+with estimated wire loads, and every npn13G2 is simulated without self-heating
+(doc/notes/lane-converter-timestep.md). The model rows come from the model bench, whose block
+parameters are simulated at the same corner in the same run.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Source | Met |
 |---|---|---|---|---|---|---|---|

@@ -169,7 +169,17 @@ of ripple, and both runs are inside the 0.2 UI row.
 `signoff sim signoff/teal.toml lane --corner typ` on commit 78ae228 gave no figure. Its
 operating points and the logic on the model went through (band 16, fine 107), but the bench's
 75-minute limit cut the whole-slice transient after about 56 CPU minutes in it, with five other
-lane transients running on the eight cores. @LANE_CHECK@ The lane rows of the README are still
+lane transients running on the eight cores. To see where the time went, the lane deck of that run was run by hand with its stop
+time cut short, against the lane deck that the same bench writes on commit 91413d3 (the DAC on
+vbm, band 16 fine 124 against band 16 fine 107). The deck of 91413d3 ran 12 ns in 6.6 CPU
+minutes and 5 ns in 3.0. The new deck ran 1.5 ns in 1.4 CPU minutes with twice the Newton
+iterations a time point (2,612 against 1,221 for 352 and 334 points), and then crawled: it had
+not reached 3 ns after 8 CPU minutes, while the start-up switches still held the slice. With the
+hold on the DAC's bypass_n left out, the same deck stopped at 1.66 ns with the time step too
+small in the first CTLE stage's npn13G2 (xctle.xstage1.xq3), the time-step fragility that the
+lane bench already retries on a stall. So the crawl is most likely that fragility landing
+somewhere else in the changed deck, but we have not found its place, and the bench retries a
+stall, not a crawl. The lane rows of the README are still
 from b088a79.
 
 ## Known limits
@@ -193,7 +203,8 @@ from b088a79.
 
 On this design: `signoff sim signoff/teal.toml vco --corner C` at the four corners, `... cid
 --corner typ`, `... stress --corner typ` (both temperatures), `... model --corner typ` and
-`... model --corner slow_cold`, and `... lane --corner typ`, each once. The hand runs of the DAC's
-settling at slow_hot and fast_cold are above. Not run: the cid bench at the slow corners and
-fast_cold, the stress bench at the corners other than typ, the model and lane at the other
-corners, `make vco-temp` and the crossed corners.
+`... model --corner slow_cold`, and `... lane --corner typ`, each once; the lane was cut by its
+time limit and gave no figure. By hand: the DAC's settling at slow_hot and fast_cold and at
+codes 0 and 255, the model at slow_cold on 91413d3, and the cut-short lane decks above. Not run:
+the cid bench at the slow corners and fast_cold, the stress bench at the corners other than typ,
+the model and lane at the other corners, `make vco-temp` and the crossed corners.
