@@ -400,8 +400,7 @@ files. No simulation was run.
        drop across the resistor, which builds up with the filter's time constant: 0.12 to
        0.48 mV over the corners, and 0.26 and 0.55 mV at typ and 2.625 V at -40 and 105 °C,
        plus 4 to 18 µV of switch charge (``doc/notes/vco-dac-reference.md``). Still open: the
-       model's oscillator does not carry that settling yet, and the logic bench has no case of
-       a wake at power-up.
+       settling that the model bench measures does not reach the model's oscillator yet.
      - ``stress`` power-up run with vco_dac on the bias block and the bypass opening at the end
        of the first settle (dac_ref_step_mv, dac_ref_residual_mv, dac_ref_tau_us); the
        ``model`` bench's run of the DAC alone at its corner (dac_ref_tau_us,

@@ -184,11 +184,12 @@ from b088a79.
 
 ## Known limits
 
-- The model's oscillator does not carry the reference's settling after the bypass opens yet.
-  The time constant and the residual above are what it should take.
+- The model bench measures the reference's settling after the bypass opens but does not pass it
+  to the model's oscillator yet. The time constant and the residual above are what it should
+  take. Before the opening the line sits on the diode through the closed bypass, so the ring's
+  offset is flat until the opening and decays with the filter's time constant after it.
 - A wake at power-up locks about 1.5 µs later than with settle_cycles alone (8.5 µs in the model
-  bench against 7.0 µs before), which leaves 1.5 µs of the 10 µs lock row. The logic bench has no
-  case of a wake at power-up.
+  bench against 7.0 µs before), which leaves 1.5 µs of the 10 µs lock row.
 - The vco bench holds vbn and the DAC's reference current with bench replicas, so its VCC
   pushing leaves out the bias block's own share. The model bench's figure (vcc_pushing_bias)
   holds it, at typ and slow_cold so far.
