@@ -1,3 +1,4 @@
+import math
 import subprocess
 from pathlib import Path
 
@@ -175,7 +176,7 @@ def oscillator_point(tmp_path, answers):
 set env(SIGNOFF_HEADER) header.spice
 set env(SIGNOFF_NETLIST) cells.spice
 set answers [dict create {pairs}]
-puts [model::oscillator_point map_14_128 {{vbn 1.0 vbm 0.5}} 14 128]
+puts [model::oscillator_point map_14_128 {{vbn 1.0 vbm 0.5 idac_current 5.5e-05}} 14 128]
 """)
 
 
@@ -310,8 +311,8 @@ def front_run(tmp_path, converging):
 set env(SIGNOFF_HEADER) header.spice
 set env(SIGNOFF_NETLIST) cells.spice
 set converging [list {items}]
-set unloaded [dict create vbn 1.02 vbm 0.49 vcm 2.1 vshift 0.62]
-set loaded [dict create vbn 1.03 vbm 0.49 vcm 2.09 vshift 0.62]
+set unloaded [dict create vbn 1.02 vbm 0.49 vcm 2.1 vshift 0.62 idac 0.475]
+set loaded [dict create vbn 1.03 vbm 0.49 vcm 2.09 vshift 0.62 idac 0.475]
 set result [model::front_run [list $unloaded $loaded]]
 puts [join $runs ,]
 puts "[lindex $result 1] [lindex $result 2]"
@@ -398,3 +399,51 @@ def test_front_end_keeps_the_transient_start_for_the_noise_deck(tmp_path):
     runs = result.stdout.splitlines()[0].split(",")
     assert runs == ["ac unloaded transient", "noise unloaded transient"]
     assert "optran 0 0 0 100n 10u 0" in (tmp_path / "model_front_noise.sp").read_text()
+
+
+# Stand-in for ngspice on the DAC settling deck: the gate line steps by the switch's charge
+# when the bypass opens and then falls towards the leakage drop with a known time constant
+SETTLING = """
+proc bench::try_ngspice {deck} {
+    set text [bench::read_file $deck]
+    set log "before_v = 0.5126\\n"
+    foreach {match sample time} [regexp -all -inline {meas tran (\\w+) find v\\(xdac.vgate\\) at=([0-9.eE+-]+)u} $text] {
+        set moved 0.0
+        if {$sample ne "before"} {
+            set opened [expr {$time - 0.01}]
+            set moved [expr {-10.0 - $::drop * 1e6 * (1 - exp(-$opened / $::tau_us))}]
+        }
+        append log "${sample}_uv = $moved\\n"
+    }
+    return [list "" $log]
+}
+"""
+
+
+@pytest.mark.parametrize("tau_us, drop", [(1.77, 0.4e-3), (2.6, 0.1e-3)])
+def test_dac_settling_finds_the_time_constant_and_the_residual(tmp_path, tau_us, drop):
+    result = tcl(tmp_path, SETTLING + f"""
+set env(SIGNOFF_HEADER) header.spice
+set env(SIGNOFF_NETLIST) cells.spice
+set tau_us {tau_us}
+set drop {drop}
+puts [model::dac_settling {{idac_current 7.0e-05}} 14 128]
+""")
+    assert result.returncode == 0, result.stderr
+    figures = dict(zip(*[iter(result.stdout.split())] * 2))
+    assert float(figures["dac_ref_tau_us"]) == pytest.approx(tau_us, rel=1e-6)
+    assert float(figures["dac_ref_residual_mv"]) == pytest.approx(-0.01 - drop * 1e3, rel=1e-6)
+    step = -0.01 - drop * 1e3 * (1 - math.exp(-0.02 / tau_us))
+    assert float(figures["dac_ref_step_mv"]) == pytest.approx(step, rel=1e-6)
+
+
+def test_dac_settling_fails_on_a_line_that_does_not_settle(tmp_path):
+    result = tcl(tmp_path, SETTLING + """
+set env(SIGNOFF_HEADER) header.spice
+set env(SIGNOFF_NETLIST) cells.spice
+set tau_us -3.0
+set drop 0.1e-3
+puts [model::dac_settling {idac_current 7.0e-05} 14 128]
+""")
+    assert result.returncode != 0
+    assert "no time constant" in result.stderr
