@@ -206,8 +206,8 @@ def test_points_run_together_and_a_failed_one_goes_on_alone(tmp_path):
 set env(SIGNOFF_HEADER) header.spice
 set env(SIGNOFF_NETLIST) cells.spice
 set answers [dict create {{13 .option rshunt=1e10}} {{{good}}} {{15 .option gmin=1e-11}} {{{good}}}]
-set figures [model::oscillator_points [list [list map_13_128 {{vbn 1.0 vbm 0.5}} 13 128 vcc] \\
-    [list map_14_128 {{vbn 1.0 vbm 0.5}} 14 128 vcc] [list map_15_128 {{vbn 1.0 vbm 0.5}} 15 128 vcc]]]
+set figures [model::oscillator_points [list [list map_13_128 {{vbn 1.0 vbm 0.5 idac_current 5.5e-05}} 13 128 vcc] \\
+    [list map_14_128 {{vbn 1.0 vbm 0.5 idac_current 5.5e-05}} 14 128 vcc] [list map_15_128 {{vbn 1.0 vbm 0.5 idac_current 5.5e-05}} 15 128 vcc]]]
 puts $batches
 foreach point $figures {{ puts "<[expr {{[dict size $point] ? [dict get $point ghz] : {{}}}}]>" }}
 """)
