@@ -35,6 +35,18 @@ first frequency window. The bench had held lane_clk for a refclk cycle while it 
 counter at lock, and the window read about three counts low (doc/notes/logic-bench.md). tt and
 ss then locked again and held to the end with no wrong bit.
 
+## On the 11.9 fF band bank
+
+The band bank grew for the crossed corners, and `make vco-temp` was run again on it (drift 1.14,
+0.88 and 1.79 %, doc/notes/vco-temperature-slope.md). With those curves in the parameter file,
+`make logic-temperature JOBS=3` on b740aae, 44 CPU minutes (15 minutes of wall clock):
+
+| Curve | Drift, -40 to 105 °C | Lock | Bits checked | Wrong bits | Peak phase error | Lost lock |
+|---|---|---|---|---|---|---|
+| tt | 1.14 % | 8.92 µs, band 13 | 11,601,152 | 0 | 0.104 UI | never |
+| ss | 0.88 % | 8.92 µs, band 13 | 11,601,152 | 0 | 0.112 UI | never |
+| ff | 1.79 % | 8.49 µs, band 13 | 11,601,152 | 0 | 0.123 UI | never |
+
 ## What this does not cover
 
 The runs use the typical map and bathtub with each corner's drift curve, not the slow and fast
