@@ -395,6 +395,18 @@ files. No simulation was run.
        1.81 % left after the search. The logic's integrator tracks it (S2 below).
      - ``make vco-temp`` (not in CI) on tt, ss and ff at -40, 25 and 105 °C; the logic bench's
        temperature_ramp case and ``make logic-temperature`` on the model with those curves.
+   * - V3
+     - A reference filtered over 1 µs is still rising through the band search and the
+       reference lock.
+     - major
+     - The sequencer drives dac_bypass high from reset until the settle state ends, and the
+       first settle after reset lasts until bias_ready has been high for 320 refclk cycles
+       (2.05 µs), so a wake at power-up locks about 1.5 µs later. The model's ring carries the
+       reference's settling after the bypass opens. The filtered reference itself is not in
+       the slice: built on a side branch, it met the vco rows but made the whole-slice run start
+       more than twice as slowly, and the fine DAC still takes vbm (U5).
+     - Logic bench case dac_reference_power_up; ``make reset-test`` checks dac_bypass against
+       lane_rst; pending row ``review4_dac_reference``.
    * - V4
      - The ring at 3.7 times its power adds 2.0 pJ/bit, and a dummy latch load that balances I
        and Q would cost another 1.25 pJ/bit, which with the one measured cut of the demux tree
