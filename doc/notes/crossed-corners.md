@@ -211,12 +211,36 @@ on 5da5969, schematic:
 Both are inside the rows (0 devices, 1.32 V, 3.5 mA), and the emitter current is within 0.01 mA of
 the locked corners' largest (2.52 mA at fast_cold).
 
+The front end's eye is smallest at ff_bcs_hot, so the lane ran there once,
+`signoff sim benches/crossed.toml lane --corner ff_bcs_hot` on 5da5969 (the start-up switches
+still opening at 3 ns), schematic:
+
+| Figure | ff_bcs_hot | Row |
+|---|---|---|
+| errors / bits | 0 / 256 | 0 / at least 254 |
+| edge errors / checked | 0 / 111 | 0 |
+| rate (GBd) | 10.003 | 9.98 to 10.02 |
+| eye height at the sampler input (mV) | 252.2 | at least 60 at the slow corners |
+| model agreement (%) | 2.03 | at most 20 |
+| energy (pJ/bit) | 17.99 | at most 20, held at typ |
+| band, pulse peak (mV) | 28, 161.1 | |
+
+The logic took band 28 and the lane carried PRBS7 with no error and an eye within 9 mV of the
+slow_hot one. The run took 29 CPU minutes.
+
 ## Not run
 
-The lane was not run at any crossing but ff_bcs_hot, and the stress bench only there. The deserialiser did not run at
-sf_cold, and the deser, front, cmos_deser, bias and sampler benches were not run again on the
-final clocking core. On the 11.9 fF band bank only the vco bench has run. The lane, model,
-stress and cid benches and `make vco-temp` have not been run on it.
+The lane and the stress bench ran at ff_bcs_hot alone. The deserialiser did not run at sf_cold,
+and the deser, front, cmos_deser, bias and sampler benches were not run again at the crossings
+on the final clocking core. The fine DAC's own filtered reference is not in the slice, so none
+of these runs hold it.
+
+## What failed
+
+On the final clocking core two things failed at the crossings and both are mended: the bands
+missed 4.75 GHz at ff_bcs_hot (the 11.9 fF band bank), and the vco bench lost its operating
+point at slow_hot_vcc_high (gmin at 1e-10 S beside the shunts). Nothing else failed at any
+crossing it ran at.
 
 ## CPU time
 
