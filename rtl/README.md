@@ -46,7 +46,7 @@ own lane domains stay in reset until the count has passed.
 
 dac_bypass is high from reset until the settle time ends, so the fine DAC's reference filter
 (1 µs or more) is shorted while the reference charges and is open before the band search
-counts. The reference needs 1 to 1.9 µs to charge from power-up (doc/notes/vco-dac-reference.md),
+counts. The filtered reference that this serves needs 1 to 1.9 µs to charge from power-up,
 so the first settle after reset also waits until bias_ready has been high for 320 refclk cycles
 (2.05 µs, parameter REFERENCE_CYCLES). A wake long after power-up sees only settle_cycles. Either
 edge of wake closes the bypass again.
