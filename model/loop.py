@@ -496,6 +496,10 @@ def log10_ber(bathtub, offset_ui):
     return float(np.interp(offset_ui, offsets, values))
 
 
+# Sampling offset of a loop that does not hold the data
+LOST_PHASE_UI = 0.5
+
+
 def worst_log10_ber(bathtub, early_ui, late_ui):
     """The larger log10 BER of the two extreme sampling offsets."""
     return max(log10_ber(bathtub, early_ui), log10_ber(bathtub, late_ui))
@@ -573,19 +577,41 @@ def main(argv=None):
     return print_figures(results, params)
 
 
-def print_figures(results, params):
+def print_figures(results, params, end_us=None):
     runs = [run for name, run in results.items() if name.startswith("track")]
-    failures = [f"{run['name']}: {run['error']}" for run in runs if run.get("error")]
-    failures += [f"{run['name']}: no lock (ended in {run.get('end_state')})"
-                 for run in runs if not run.get("error") and run.get("lock_us") is None]
-    failures += [f"{run['name']}: left LOCKED at {run['tracking_losses_us'][0]} us while tracked" for run in runs
-                 if not run.get("error") and run.get("tracking_losses_us")]
-    failures += [f"{run['name']}: no phase error measured" for run in runs
-                 if not run.get("error") and run.get("lock_us") is not None and run.get("phase_error_peak_ui") is None]
-    if failures or not runs:
-        for failure in failures or ["no tracking run"]:
+    errors = [f"{run['name']}: {run['error']}" for run in runs if run.get("error")]
+    if errors or not runs:
+        for failure in errors or ["no tracking run"]:
             print(f"model.loop: {failure}", file=sys.stderr)
         return 1
+
+    # A run that never locks, leaves LOCKED while tracked or measures no phase error does not
+    # hold the data. Its sampling phase may lie anywhere in the bit, so it counts as half a UI
+    # off with no jitter tolerance, and a run with no lock counts as locking at its end. The
+    # rows then fail on the figures instead of the bench failing with none.
+    lost = []
+    for run in runs:
+        if run.get("lock_us") is None:
+            lost.append(f"{run['name']}: no lock (ended in {run.get('end_state')})")
+        elif run.get("tracking_losses_us"):
+            lost.append(f"{run['name']}: left LOCKED at {run['tracking_losses_us'][0]} us while tracked")
+        elif run.get("phase_error_peak_ui") is None:
+            lost.append(f"{run['name']}: no phase error measured")
+    if lost:
+        if end_us is None:
+            from model import loop_sim
+            end_us = loop_sim.FIGURE_TRACK_US
+        for failure in lost:
+            print(f"model.loop: {failure}", file=sys.stderr)
+        lock_us = max(end_us if run.get("lock_us") is None else run["lock_us"] for run in runs)
+        bit_errors = sum(run.get("bit_errors") or 0 for run in runs)
+        print(f"lock_us = {lock_us:.3f}")
+        print(f"cid_bit_errors = {bit_errors}")
+        print(f"phase_error_ui = {LOST_PHASE_UI:.4f}")
+        print(f"phase_error_offset_ui = {LOST_PHASE_UI:.4f}")
+        print("jtol_uipp = 0.000")
+        return 0
+
     lock_us = max(run["lock_us"] for run in runs)
     phase_error = max(run["phase_error_peak_ui"] for run in runs)
     early = min(run["offset_min_ui"] for run in runs)

@@ -371,3 +371,55 @@ def test_a_step_before_the_last_one_is_refused():
     transmitter.step_ppm(transmitter.start_ps + 50_000.0, 300.0)
     with pytest.raises(ValueError):
         transmitter.step_ppm(transmitter.start_ps + 10_000.0, 100.0)
+
+
+# figures of runs that do not hold the data
+
+def tracked(name, **changes):
+    run = {"name": name, "lock_us": 8.5, "phase_error_peak_ui": 0.12, "offset_min_ui": -0.12,
+           "offset_max_ui": 0.08, "bit_errors": 0, "jtol_steps": [[0.15, -0.1, 0.1, 0]]}
+    run.update(changes)
+    return run
+
+
+def figures_of(capsys, results):
+    bathtub = [[-0.5, -0.3], [-0.3, -20.0], [0.0, -40.0], [0.3, -20.0], [0.5, -0.3]]
+    status = loop.print_figures(results, {"bathtub": bathtub}, end_us=12.0)
+    output = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in output.out.splitlines())
+    return status, {name: float(value) for name, value in figures.items()}, output.err
+
+
+def test_tracking_runs_give_their_worst_figures(capsys):
+    status, figures, _ = figures_of(capsys, {
+        "track_a": tracked("track_a"),
+        "track_b": tracked("track_b", lock_us=8.9, phase_error_peak_ui=0.15, offset_min_ui=-0.15)})
+    assert status == 0
+    assert figures["lock_us"] == pytest.approx(8.9)
+    assert figures["phase_error_ui"] == pytest.approx(0.15)
+    assert figures["phase_error_offset_ui"] == pytest.approx(-0.15)
+    assert figures["jtol_uipp"] == pytest.approx(0.15)
+
+
+@pytest.mark.parametrize("changes, said", [
+    ({"lock_us": None, "end_state": "data_check"}, "no lock (ended in data_check)"),
+    ({"tracking_losses_us": [9.7]}, "left LOCKED at 9.7 us while tracked"),
+    ({"phase_error_peak_ui": None}, "no phase error measured"),
+])
+def test_a_run_that_does_not_hold_the_data_fails_the_rows(capsys, changes, said):
+    status, figures, errors = figures_of(capsys, {
+        "track_a": tracked("track_a"), "track_b": tracked("track_b", **changes)})
+    assert status == 0
+    assert said in errors
+    assert figures["phase_error_ui"] == pytest.approx(0.5)
+    assert figures["phase_error_offset_ui"] == pytest.approx(0.5)
+    assert figures["jtol_uipp"] == 0.0
+    assert figures["lock_us"] == pytest.approx(12.0 if changes.get("lock_us", 1) is None else 8.5)
+
+
+def test_a_run_that_did_not_simulate_fails_the_bench(capsys):
+    status, figures, errors = figures_of(capsys, {
+        "track_a": tracked("track_a"), "track_b": tracked("track_b", error="no results")})
+    assert status == 1
+    assert figures == {}
+    assert "track_b: no results" in errors
