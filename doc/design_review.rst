@@ -428,8 +428,13 @@ files. No simulation was run.
      - The lane is one whole-slice run a corner at a 5 ps step (U4). The stall at 27.6 ns did
        not appear in the one-run lane at any corner; a stall is retried once with other
        shunts and a second one fails the bench with the run's name. The 72-digit run is at typ
-       alone in CI, its slow corners and the temperature span are make targets.
-     - The README's CPU table of every bench, corner and fault, from the whole CI run it names.
+       alone in CI, its slow corners and the temperature span are make targets. The model's
+       oscillator points and loop simulations run three at a time, its front end takes the
+       transient operating point first, and the start-up switches open at 2 ns, so a lane
+       corner's block runs take about 3 minutes instead of 6 to 9 (``doc/notes/ci-time.md``).
+     - The README's CPU table of every bench, corner and fault, from the whole CI run of
+       4d084a7: 37.5 minutes on 8 cores and 236 CPU minutes; pending row ``ci_time`` for the
+       30 minutes and 200 CPU minutes aimed at.
 
 
 Logic through mode changes

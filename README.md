@@ -18,26 +18,25 @@ oscillator run from VCC = 2.5 V, the CMOS side from VDD = 1.2 V.
 ## Results
 
 Every figure below comes from the whole local run of `bash .ci/run` on a clean clone of commit
-b088a79 (`signoff run signoff/teal.toml`), except at fast_cold for the lane and the model. In
-that run both benches failed at fast_cold before simulating anything, because the model's
-parameter step read the I clock's duty error of -4.4e-06 as an option; with that mended
-(1a78db1) the fast_cold lane and model figures come from `signoff sim signoff/teal.toml lane
---corner fast_cold` and `... model --corner fast_cold` on that commit. The transistor figures
-are on the schematic with estimated wire loads, and every npn13G2 is simulated without
-self-heating (doc/notes/lane-converter-timestep.md). The model rows come from the model bench,
-whose block parameters are simulated at the same corner in the same run.
+4d084a7 (`signoff run signoff/teal.toml`). In that run every row but the flow's was met, and the
+CTLE fault's reruns of the model bench at typ and slow_hot ended without figures (the loop lost
+or never reached lock on the faulty front end and the bench stopped); the loop's figures now
+fail the rows in that case instead (model/loop.py). The transistor figures are on the schematic
+with estimated wire loads, and every npn13G2 is simulated without self-heating
+(doc/notes/lane-converter-timestep.md). The model rows come from the model bench, whose block
+parameters are simulated at the same corner in the same run.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Source | Met |
 |---|---|---|---|---|---|---|---|
 | channel_loss (dB) | 14 to 14.5 | 14.20 | | | | channel deck | yes |
 | sampler_offset, 30 samples, mean ± 3σ (mV) | ±10 | -6.53 / +6.50 | | | | schematic, mismatch | yes |
-| vco_low (GHz) | ≤ 4.75 | 3.952 | 3.377 | 3.227 | 4.637 | schematic | yes |
-| vco_high (GHz) | ≥ 5.25 | 6.569 | 5.476 | 5.654 | 7.926 | schematic | yes |
+| vco_low (GHz) | ≤ 4.75 | 3.765 | 3.221 | 3.069 | 4.414 | schematic | yes |
+| vco_high (GHz) | ≥ 5.25 | 6.422 | 5.358 | 5.527 | 7.742 | schematic | yes |
 | vco_gap (MHz) | 0 | 0 | 0 | 0 | 0 | schematic | yes |
-| vco_iq_phase (deg, Q lags I, at the sampler clock pins) | 88 to 92 | 90.04 | 90.07 | 90.84 | 90.03 | schematic | yes |
-| vco_start (ns) | ≤ 2 | 0.63 | 1.16 | 0.58 | 0.41 | schematic | yes |
-| vco_fine_up / down (%) | ≥ 3.0 | 5.03 / 4.88 | 3.74 / 3.68 | 6.21 / 5.95 | 6.84 / 6.59 | schematic | yes |
-| vcc_pushing (ppm/mV) | ±50 | +2.74 | +2.58 | +2.04 | +3.66 | schematic | yes |
+| vco_iq_phase (deg, Q lags I, at the sampler clock pins) | 88 to 92 | 90.01 | 90.04 | 90.81 | 90.02 | schematic | yes |
+| vco_start (ns) | ≤ 2 | 0.66 | 1.21 | 0.60 | 0.42 | schematic | yes |
+| vco_fine_up / down (%) | ≥ 3.0 | 5.03 / 4.88 | 3.73 / 3.69 | 6.20 / 5.96 | 6.88 / 6.55 | schematic | yes |
+| vcc_pushing (ppm/mV) | ±50 | +2.67 | +2.70 | +1.08 | +2.52 | schematic | yes |
 | cml2cmos mid-level (V) | 0.8 to 0.9 | 0.870 | 0.854 | 0.858 | 0.884 | schematic | yes |
 | cml2cmos tail room (V) | ≥ 0.2 | 0.383 | 0.356 | 0.335 | 0.419 | schematic | yes |
 | cml2cmos duty (%) | 45 to 55 | 49.8 | 49.9 | 50.9 | 49.7 | schematic | yes |
@@ -46,19 +45,19 @@ whose block parameters are simulated at the same corner in the same run.
 | deser L2 margin (ps) | ≥ 100 | 121.5 | 128.0 | 123.3 | 115.7 | schematic | yes |
 | deser L2 chain errors | 0 | 0 | 0 | 0 | 0 | schematic | yes |
 | hbt_soa at 2.625 V, -40 / 105 °C (devices) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic | yes |
-| lv_overstress at 2.625 V, -40 / 105 °C (V) | ≤ 1.32 | 1.253 / 1.246 | 1.243 / 1.193 | 1.232 / 1.193 | 1.315 / 1.309 | schematic | yes |
-| hbt_emitter at 2.625 V, -40 / 105 °C (mA) | ≤ 3.5 | 2.43 / 2.13 | 2.34 / 2.09 | 2.34 / 2.08 | 2.52 / 2.17 | schematic | yes |
-| cid_drift, 72 identical digits (UI) | ±0.02 | -0.0022 | | | | schematic | yes |
-| lane: PRBS7 errors / compared bits | 0 / ≥ 254 | 0 / 288 | 0 / 288 | 0 / 288 | 0 / 288 | schematic | yes |
-| lane: rate (GBd) | 9.98 to 10.02 | 10.0074 | 10.0035 | 10.0044 | 10.0121 | schematic | yes |
-| lane: edge errors / checked | 0 | 0 / 127 | 0 / 126 | 0 / 127 | 0 / 126 | schematic | yes |
-| lane: eye height at the sampler input (mV) | ≥ 60 at the slow corners | 298.3 | 260.7 | 323.2 | 305.4 | schematic | yes |
-| lane: energy (pJ/bit, held at typ) | ≤ 20 | 18.68 | 16.96 | 16.43 | 20.43 | schematic | yes |
-| model_agreement, lane eye against the model (%) | ≤ 20 | 5.0 | 2.9 | 6.8 | 2.6 | schematic and model | yes |
-| lock_time (µs) | ≤ 10 (stretch 5) | 6.95 | 6.97 | 6.96 | 6.96 | model | yes (stretch no) |
-| phase_error (UI) | ≤ 0.2 | 0.152 | 0.168 | 0.148 | 0.153 | model | yes, on the model's noise estimate |
+| lv_overstress at 2.625 V, -40 / 105 °C (V) | ≤ 1.32 | 1.257 / 1.246 | 1.250 / 1.193 | 1.250 / 1.193 | 1.320 / 1.308 | schematic | yes, by 0.4 mV at fast_cold |
+| hbt_emitter at 2.625 V, -40 / 105 °C (mA) | ≤ 3.5 | 2.42 / 2.14 | 2.38 / 2.11 | 2.38 / 2.11 | 2.53 / 2.17 | schematic | yes |
+| cid_drift, 72 identical digits (UI) | ±0.02 | -0.0061 | | | | schematic | yes |
+| lane: PRBS7 errors / compared bits | 0 / ≥ 254 | 0 / 256 | 0 / 256 | 0 / 256 | 0 / 256 | schematic | yes |
+| lane: rate (GBd) | 9.98 to 10.02 | 10.0064 | 10.0037 | 10.0067 | 10.0137 | schematic | yes |
+| lane: edge errors / checked | 0 | 0 / 109 | 0 / 112 | 0 / 113 | 0 / 107 | schematic | yes |
+| lane: eye height at the sampler input (mV) | ≥ 60 at the slow corners | 299.4 | 264.1 | 323.8 | 305.4 | schematic | yes |
+| lane: energy (pJ/bit, held at typ) | ≤ 20 | 18.67 | 16.93 | 16.43 | 20.43 | schematic | yes |
+| model_agreement, lane eye against the model (%) | ≤ 20 | 6.3 | 1.5 | 6.8 | 2.6 | schematic and model | yes |
+| lock_time (µs) | ≤ 10 (stretch 5) | 8.92 | 8.49 | 8.48 | 8.92 | model | yes (stretch no) |
+| phase_error (UI) | ≤ 0.2 | 0.153 | 0.166 | 0.165 | 0.160 | model | yes, on the model's noise estimate |
 | ber_estimate | ≤ 1e-12 | 1e-300 | 1e-300 | 1e-300 | 1e-300 | model | yes |
-| jitter_tolerance (UIpp) | ≥ 0.15 | 0.40 | 0.35 | 0.35 | 0.50 | model | yes |
+| jitter_tolerance (UIpp) | ≥ 0.15 | 0.45 | 0.35 | 0.40 | 0.45 | model | yes |
 | logic_failures / logic_cases | 0 / ≥ 8 | 0 / 31 | | | | logic bench, Icarus | yes |
 | setup_slack, hold_slack, route_violations | | | | | | flow | not built |
 
@@ -75,20 +74,23 @@ follows it, much as a phase loop would hold the ring on the data. The transmitte
 ring wander slower than those five unit intervals. The ring's wander through 72 identical digits is measured on
 transistors by the cid bench (doc/notes/ring-identical-digits.md), and the model carries the
 ring's phase noise and pushing. The lane reads the sent bits back from the transmitter's
-source and measures its launch jitter, 1.03 to 1.46 ps rms from the 5 ps time step, which stays
-in the lane. In the runs above every lane compared 288 bits with no error and no edge error,
+source and measures its launch jitter, 1.20 to 1.47 ps rms from the 5 ps time step, which stays
+in the lane. In the runs above every lane compared 256 bits with no error and no edge error,
 and sampled 0.027 to 0.031 UI ahead of the model's lock point. At fast_cold the logic took
-band 31, the last, and the ring ran 1,200 ppm above 5 GHz at its codes, the largest rate error
-of the four corners (the row allows 2,000 ppm). A lane of a few hundred bits
-proves no low error rate; the BER figures come from the model.
+band 27 and the ring ran 1,370 ppm above 5 GHz at its codes, the largest rate error of the four
+corners (the row allows 2,000 ppm). A lane of a few hundred bits proves no low error rate; the
+BER figures come from the model. The lane also ran once at the crossed corner ff_bcs_hot, where
+the front end's eye is smallest, with no error in 256 bits and a 252 mV eye
+(doc/notes/crossed-corners.md).
 
 The model gives the pulse response and eyes at the sampler input from an .ac and .noise run of
 the front end with the bias block at the corner, and closes the logic's loops in Icarus around
 an oscillator of the measured map, I-to-Q phase, duty error, pushing and phase noise. It assumes
 sampler offsets of ±10 mV (the specification's budget taken as 3 sigma), 0.01 UI rms of random
-jitter and 1 mV of VCC ripple at 10 MHz (doc/notes/model-design.md). Lock from wake takes 6.95
-to 6.97 µs at every corner. With the ring at 3.7 times its power its estimated phase noise is
--89.1 to -90.3 dBc/Hz at 1 MHz, and the phase error is 0.148 to 0.168 UI against 0.2
+jitter and 1 mV of VCC ripple at 10 MHz (doc/notes/model-design.md). Lock from wake takes 8.48
+to 8.92 µs, since the first settle after reset waits for the fine DAC's reference. With the ring
+at 3.7 times its power its estimated phase noise is -89.0 to -90.3 dBc/Hz at 1 MHz, and the
+phase error, judged from 10 µs, is 0.153 to 0.166 UI against 0.2
 (doc/notes/phase-budget.md). A seeded transient-noise run of the clocking parent at typ reads 7
 to 12 dB more ring noise than that estimate, and with it the loop gives 0.25 to 0.32 UI, so the
 row holds only on the estimate (signoff/pending, ring_noise_check). The BER estimate and jitter
@@ -123,47 +125,45 @@ clocking core.
 |---|---|---|---|
 | CTLE | two ctle_stage | 1.72 | 1.75 |
 | Samplers and latches | four samplers, two edge latches | 3.84 | 3.85 |
-| Oscillator | vco_core, vco_dac, two clk_buf | 4.07 | 4.0 |
+| Oscillator | vco_core, vco_dac, two clk_buf | 4.06 | 4.0 |
 | Dividers | two cml_div2 | 1.02 | 1.0 |
 | CML demux tree | twelve cml_demux, three clk_buf_slow | 6.25 | 5.5 |
 | Converters, VCC side | seventeen cml2cmos | 1.14 | 1.14 |
 | Bias | bias | 0.27 | 0.3 |
-| CMOS side | all of VDD | 0.33 | 0.4 |
+| CMOS side | all of VDD | 0.34 | 0.4 |
 | Rest | pads, meters' closure | 0.03 | |
-| Total | | 18.68 | 17.9 |
+| Total | | 18.67 | 17.9 |
 
 The ring at 3.7 times its power added 2.04 pJ/bit to the oscillator group. The deserialiser's
 three clock buffers now draw 1.5 mA each instead of 2.5 (clk_buf_slow,
 doc/notes/deser-clock-buffers.md), which took 0.71 pJ/bit off the demux tree. The slice draws
-18.68 pJ/bit at typ against the 20 pJ/bit row, and the demux tree is still 0.75 pJ/bit over its
+18.67 pJ/bit at typ against the 20 pJ/bit row, and the demux tree is still 0.75 pJ/bit over its
 share (signoff/pending, energy_plan).
 
 ### CPU time
 
-The whole local run of b088a79 took 62 minutes on 8 cores, 45 of them in the spec check and 16
-in the faults, against 40 minutes binding and 30 aimed at. Its processes used 297 CPU minutes.
-The lane and the model at fast_cold (and the CTLE fault's rerun there) failed at once in that
-run, which leaves out about 50 CPU minutes, and a few other runs shared the machine for part of
-it. Minutes of each bench run in that run, wall clock with eight runs sharing the eight cores,
-which is close to CPU minutes:
+The whole local run of 4d084a7 took 37.5 minutes on 8 cores: 29.3 in the spec check, 7.4 in the
+faults and under a minute for the installs, the build and the tests. Its processes used 236
+CPU minutes. signoff starts the four lane corners first and runs each fault's corners two at a
+time after the spec check, so the slowest lane corner and two rounds of the model bench set the
+time. Wall-clock minutes of each run in that run, with eight runs sharing the eight cores:
 
 | Bench | Minutes | Runs |
 |---|---|---|
-| lane | 33 to 45 a corner (operating points, the model's block runs, the pulse deck and one whole-slice run of 43 ns); slow_cold is the slowest | 4 corners |
-| model | 7 to 9 a corner | 4 corners, and 4 more under the CTLE fault |
-| stress | 5.4 to 9.6 a point | 8 (4 corners, -40 and 105 °C) |
-| vco | 5.3 to 10.4 a corner | 4 corners |
-| cid | 12.7 | typ, and slow_hot and slow_cold by `make cid` |
-| deser | 6 to 8 a corner | 4 corners |
-| sampler | about 9 in all | 30 samples at typ |
-| cml2cmos | 1.6 to 1.8 a corner | 4 corners, and 4 more under the cml2cmos fault |
-| logic | 5.6 (3.1 of wall clock in two processes, commit 24c175b) | once, and once under the logic fault |
+| lane | 22.5 to 29.4 a corner (block runs about 3, one whole-slice run of 40.7 ns); fast_cold is the slowest | 4 corners |
+| cid | 6.7 | typ; slow_hot and slow_cold by `make cid` |
+| stress | 3.5 to 6.5 a point | 8 (4 corners, -40 and 105 °C) |
+| vco | 3.4 to 6.1 a corner | 4 corners |
+| model | 2.5 to 5.3 a corner, three oscillator points and three loop simulations at once | 4 corners, and 4 more under the CTLE fault (2.0 to 3.8) |
+| deser | 3.0 to 3.7 a corner | 4 corners |
+| logic | 3.5, in two processes | once, and once under the logic fault (2.3) |
+| cml2cmos | 1.1 to 1.7 a corner | 4 corners, and 4 more under the cml2cmos fault |
+| sampler | 0.1 to 0.3 a sample | 30 samples at typ |
 
-With the fast_cold runs the benches need about 350 CPU minutes, so eight cores cannot finish the
-spec check and the faults under about 45 minutes however they are scheduled; the slow_cold lane
-alone takes 45 minutes of one core, and the CTLE fault reruns the whole model bench at every
-corner after the spec check. A machine with 2 cores would not finish inside the hard limit
-(signoff/pending, ci_time).
+The lane corners fit beside the other benches because their block runs went from 6 to 9
+minutes to about 3 and their whole-slice run from 43.5 to 40.7 ns with the start-up switches
+opening at 2 ns (doc/notes/ci-time.md). A machine with 2 cores would need about two hours,
+which is over the hard limit (signoff/pending, ci_time).
 
 ## Running it
 

@@ -68,3 +68,18 @@ schematic, `signoff sim signoff/teal.toml lane --corner C`:
 
 The runs with the switches at 2 ns made their block runs while the machine carried twelve runs.
 The block runs took 6.3 to 8.9 minutes a corner before.
+
+## Where it stands
+
+The whole local run of `.ci/run` on a clean clone of 4d084a7 took 37.5 minutes on eight cores,
+29.3 of them in the spec check and 7.4 in the faults, and its processes used 236 CPU minutes.
+The lane corners took 22.5 to 29.4 minutes and finished within a minute of the last other
+bench. signoff runs each fault's corners two at a time, so the CTLE fault's four model reruns
+take two rounds of 2 to 4 minutes. In that run two of them ended without figures, because the
+loop never locked or lost lock on the faulty front end and the model bench stopped; a run that
+does not hold the data now gives the rows failing figures instead, which the fault needs.
+
+The aims are not met: 30 minutes on eight cores and 200 CPU minutes, which would keep a
+two-core machine near CI's two hours. The lane's whole-slice run is the floor for one corner.
+Its points are set by the truncation error at about 4.4 ps and by the 5 ps cap, with 4.7 Newton
+iterations a point at typ and 5.5 at slow_cold, and device evaluation takes most of each.
