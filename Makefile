@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLIST := build/netlist/rx_slice.spice
 CELLS := $(wildcard cells/*.spice) $(wildcard top/*.spice)
 
-.PHONY: all netlist test lane-typ lane-shift cid signoff plots clean logic synth reset-test jtol-sweep crossed \
+.PHONY: all netlist test lane-typ lane-shift cid signoff plots clean logic synth reset-test jtol-sweep crossed crossed-slice \
 	vco-temp ring-noise logic-temperature
 
 all: netlist
@@ -90,6 +90,17 @@ crossed: netlist
 	  signoff sim benches/crossed.toml sampler --corner $$corner --samples 0 || failed="$$failed sampler@$$corner"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossed: runs that failed:$$failed"; exit 1; fi
+
+# the whole slice at its worst crossing: stress at 2.625 V and both temperature ends, and the lane,
+# at ff_bcs_hot (about 45 CPU minutes), not part of CI
+crossed-slice: netlist
+	@mkdir -p build/crossed-slice
+	@set -o pipefail; failed=""; \
+	signoff sim benches/crossed.toml stress --corner ff_bcs_hot --at vcc=2.625 --at temp=-40,105 \
+	  | tee build/crossed-slice/stress.txt || failed="$$failed stress"; \
+	signoff sim benches/crossed.toml lane --corner ff_bcs_hot \
+	  | tee build/crossed-slice/lane.txt || failed="$$failed lane"; \
+	if [ -n "$$failed" ]; then echo "crossed-slice: runs that failed:$$failed"; exit 1; fi
 
 # oscillator at fixed codes at -40, 25 and 105 C on each process corner, not part of CI
 VCO_TEMP_CORNERS := typ slow fast

@@ -181,6 +181,12 @@ phase noise from a seeded transient-noise run, neither of them part of CI:
     make vco-temp
     make ring-noise
 
+The short block benches at the six crossed corners, and the whole slice (stress and lane) at
+ff_bcs_hot, neither of them part of CI either:
+
+    make crossed
+    make crossed-slice
+
 `make test` runs the synthesis check, the reset test in Icarus and the unit tests, `make logic`
 the logic bench, `make logic-temperature` the temperature span on the model, and `make plots` redraws the channel loss plot and the schematic picture.
 

@@ -225,8 +225,8 @@ still opening at 3 ns), schematic:
 | energy (pJ/bit) | 17.99 | at most 20, held at typ |
 | band, pulse peak (mV) | 28, 161.1 | |
 
-The logic took band 28 and the lane carried PRBS7 with no error and an eye within 9 mV of the
-slow_hot one. The run took 29 CPU minutes.
+The logic took band 28 and the lane carried PRBS7 with no error and an eye within 12 mV of the
+slow_hot one. The run took 29 CPU minutes. `make crossed-slice` repeats the stress and lane runs.
 
 ## Not run
 
