@@ -71,8 +71,9 @@ The runs with the switches at 2 ns made their block runs while the machine carri
 With the switches at 2 ns the stress bench's largest sg13_lv voltage at fast_cold and -40 °C went
 from 1.315 to 1.320 V, 0.4 mV inside the lv_overstress row (whole local run of 4d084a7). It is
 the first synchroniser of cmos_clkdiv (a PMOS from VDD to sync1_mb) at 3.535 ns, as reset falls
-1.5 ns after the switches open, the same edge that set the figure before. The other corners moved
-by 4 mV or less.
+1.5 ns after the switches open. In the whole local run of b088a79 the largest was in a
+transmission gate of cmos_demux4 during traffic (8.4 ns), so the reset edge now comes with the
+CMOS side less settled than it was a nanosecond later. The other corners moved by 4 mV or less.
 The block runs took 6.3 to 8.9 minutes a corner before.
 
 ## Where it stands
