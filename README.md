@@ -160,6 +160,11 @@ time. Wall-clock minutes of each run in that run, with eight runs sharing the ei
 | cml2cmos | 1.1 to 1.7 a corner | 4 corners, and 4 more under the cml2cmos fault |
 | sampler | 0.1 to 0.3 a sample | 30 samples at typ |
 
+A second whole local run, on a clean clone of 25bf0e0 with the model bench giving the CTLE
+fault's figures, gave the same figures for every row, caught all three faults and took 39.1
+minutes (31.4 in the spec check, with the lane corners at 23.9 to 31.3 minutes, and 7.1 in the
+faults) and 250 CPU minutes. It ended with SIGNOFF OPEN, every open item on the pending list.
+
 The lane corners fit beside the other benches because their block runs went from 6 to 9
 minutes to about 3 and their whole-slice run from 43.5 to 40.7 ns with the start-up switches
 opening at 2 ns (doc/notes/ci-time.md). A machine with 2 cores would need about two hours,

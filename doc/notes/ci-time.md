@@ -86,6 +86,11 @@ take two rounds of 2 to 4 minutes. In that run two of them ended without figures
 loop never locked or lost lock on the faulty front end and the model bench stopped; a run that
 does not hold the data now gives the rows failing figures instead, which the fault needs.
 
+A second whole run on a clean clone of 25bf0e0, with that mend, gave the same figure for every row,
+caught all three faults and took 39.1 minutes (31.4 in the spec check, 7.1 in the faults) and 250
+CPU minutes. The same work took 1.6 minutes longer than the first run, so the 40 minutes hold with
+little room.
+
 The aims are not met: 30 minutes on eight cores and 200 CPU minutes, which would keep a
 two-core machine near CI's two hours. The lane's whole-slice run is the floor for one corner.
 Its points are set by the truncation error at about 4.4 ps and by the 5 ps cap, with 4.7 Newton
