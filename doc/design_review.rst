@@ -404,7 +404,8 @@ files. No simulation was run.
        (2.05 µs), so a wake at power-up locks about 1.5 µs later. The model's ring carries the
        reference's settling after the bypass opens. The filtered reference itself is not in
        the slice: built on a side branch, it met the vco rows but made the whole-slice run start
-       more than twice as slowly, and the fine DAC still takes vbm (U5).
+       more than twice as slowly, through the bias block's PMOS copy of IREF that feeds it
+       (``doc/notes/dac-reference-lane-slowdown.md``), and the fine DAC still takes vbm (U5).
      - Logic bench case dac_reference_power_up; ``make reset-test`` checks dac_bypass against
        lane_rst; pending row ``review4_dac_reference``.
    * - V4
