@@ -200,10 +200,14 @@ def temperature_parabola(points):
     return tuple(float(value) for value in np.polyfit(temperatures, ratios, 2))
 
 
+def parabola_value(coefficients, celsius):
+    square, linear, constant = coefficients
+    return (square * celsius + linear) * celsius + constant
+
+
 def temperature_factor(points, celsius):
     """Frequency at celsius over the 25 C one, on the parabola through the three points."""
-    square, linear, constant = temperature_parabola(points)
-    return (square * celsius + linear) * celsius + constant
+    return parabola_value(temperature_parabola(points), celsius)
 
 
 class Oscillator:
@@ -234,8 +238,7 @@ class Oscillator:
         """Frequency over the map's at this time, from temperature and the DAC reference."""
         factor = self.step_factor
         if self.temperature is not None:
-            square, linear, constant = self.temperature
-            factor *= (square * self.temperature_c + linear) * self.temperature_c + constant
+            factor *= parabola_value(self.temperature, self.temperature_c)
         if self.reference is not None and self.reference_on_ps is not None:
             since_us = max(time_ps - self.reference_on_ps, 0.0) * 1e-6
             age = (since_us - self.reference["residual_at_us"]) / self.reference["tau_us"]
@@ -577,6 +580,16 @@ def main(argv=None):
     return print_figures(results, params)
 
 
+def held_amplitude(bathtub, steps):
+    """Largest SJ amplitude of the steps, in order, whose offsets keep the BER below the target."""
+    held = 0.0
+    for amplitude, low, high, _ in steps:
+        if worst_log10_ber(bathtub, low, high) >= TARGET_LOG10_BER:
+            break
+        held = amplitude
+    return held
+
+
 def print_figures(results, params, end_us=None):
     runs = [run for name, run in results.items() if name.startswith("track")]
     errors = [f"{run['name']}: {run['error']}" for run in runs if run.get("error")]
@@ -597,38 +610,23 @@ def print_figures(results, params, end_us=None):
             lost.append(f"{run['name']}: left LOCKED at {run['tracking_losses_us'][0]} us while tracked")
         elif run.get("phase_error_peak_ui") is None:
             lost.append(f"{run['name']}: no phase error measured")
+    for failure in lost:
+        print(f"model.loop: {failure}", file=sys.stderr)
     if lost:
         if end_us is None:
             from model import loop_sim
             end_us = loop_sim.FIGURE_TRACK_US
-        for failure in lost:
-            print(f"model.loop: {failure}", file=sys.stderr)
         lock_us = max(end_us if run.get("lock_us") is None else run["lock_us"] for run in runs)
-        bit_errors = sum(run.get("bit_errors") or 0 for run in runs)
-        print(f"lock_us = {lock_us:.3f}")
-        print(f"cid_bit_errors = {bit_errors}")
-        print(f"phase_error_ui = {LOST_PHASE_UI:.4f}")
-        print(f"phase_error_offset_ui = {LOST_PHASE_UI:.4f}")
-        print("jtol_uipp = 0.000")
-        return 0
-
-    lock_us = max(run["lock_us"] for run in runs)
-    phase_error = max(run["phase_error_peak_ui"] for run in runs)
-    early = min(run["offset_min_ui"] for run in runs)
-    late = max(run["offset_max_ui"] for run in runs)
-    worst_offset = late if abs(late) >= abs(early) else early
-
-    tolerance = []
-    for run in runs:
-        if not run.get("jtol_steps"):
-            continue
-        held = 0.0
-        for amplitude, low, high, _ in run["jtol_steps"]:
-            if worst_log10_ber(params["bathtub"], low, high) < TARGET_LOG10_BER:
-                held = amplitude
-            else:
-                break
-        tolerance.append(held)
+        phase_error = worst_offset = LOST_PHASE_UI
+        tolerance = [0.0]
+    else:
+        lock_us = max(run["lock_us"] for run in runs)
+        phase_error = max(run["phase_error_peak_ui"] for run in runs)
+        early = min(run["offset_min_ui"] for run in runs)
+        late = max(run["offset_max_ui"] for run in runs)
+        worst_offset = late if abs(late) >= abs(early) else early
+        tolerance = [held_amplitude(params["bathtub"], run["jtol_steps"])
+                     for run in runs if run.get("jtol_steps")]
     if not tolerance:
         print("model.loop: no jitter tolerance run", file=sys.stderr)
         return 1

@@ -100,19 +100,18 @@ def run_command(command, params_path, build_dir, sweep=False):
                     scenario["jtol_steps"] = list(SWEEP_STEPS_UIPP if sweep else JTOL_STEPS_UIPP)
                     scenario["jtol_hold_us"] = SWEEP_HOLD_US if sweep else JTOL_HOLD_US
                 scenarios.append(scenario)
-    results = run_groups(scenarios, build_dir)
+    results = run_groups([scenarios[index::FIGURE_WORKERS] for index in range(FIGURE_WORKERS)], build_dir)
     missing = [scenario["name"] for scenario in scenarios if scenario["name"] not in results]
     if missing:
         raise SimulationError(f"no result for {', '.join(missing)}")
     return results
 
 
-def run_groups(scenarios, build_dir, workers=FIGURE_WORKERS):
-    """The scenarios in up to workers simulations at once, each with its own build directory."""
-    if len(scenarios) == 1 or workers <= 1:
-        return run_cocotb("model.loop_cocotb", scenarios, build_dir, ROOT)
-    groups = [scenarios[index::workers] for index in range(workers)]
+def run_groups(groups, build_dir):
+    """Each non-empty group of scenarios in its own simulation and build directory, all at once."""
     groups = [group for group in groups if group]
+    if len(groups) == 1:
+        return run_cocotb("model.loop_cocotb", groups[0], build_dir, ROOT)
     results = {}
     with concurrent.futures.ProcessPoolExecutor(max_workers=len(groups)) as pool:
         futures = [pool.submit(run_cocotb, "model.loop_cocotb", group,

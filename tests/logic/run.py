@@ -1,7 +1,6 @@
 """Self-checking logic bench: rx_logic in Icarus around the closed-loop model."""
 
 import argparse
-import concurrent.futures
 import os
 import sys
 
@@ -372,17 +371,7 @@ def run_parallel(scenarios, build, workers):
         lightest = loads.index(min(loads))
         groups[lightest].append(scenario)
         loads[lightest] += scenario["end_us"]
-    groups = [group for group in groups if group]
-    if len(groups) == 1:
-        return loop_sim.run_cocotb("model.loop_cocotb", groups[0], build, ROOT)
-    results = {}
-    with concurrent.futures.ProcessPoolExecutor(max_workers=len(groups)) as pool:
-        futures = [pool.submit(loop_sim.run_cocotb, "model.loop_cocotb", group,
-                               os.path.join(build, f"worker{index}"), ROOT)
-                   for index, group in enumerate(groups)]
-        for future in futures:
-            results.update(future.result())
-    return results
+    return loop_sim.run_groups(groups, build)
 
 
 def summary(result):
