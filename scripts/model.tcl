@@ -349,38 +349,43 @@ proc model::oscillator_points {requests} {
 # Every code of the list that the map does not hold yet, measured together
 proc model::measure {bias codes} {
     variable map
-    variable points
+    variable failed
     set requests {}
     foreach code $codes {
         lassign $code band fine
-        if {![dict exists $map $code]} {
+        if {![dict exists $map $code] && ![dict exists $failed $code]} {
             lappend requests [list map_${band}_$fine $bias $band $fine vcc]
         }
     }
     foreach request $requests figures [model::oscillator_points $requests] {
-        if {[dict size $figures]} {
-            set code [lrange $request 2 3]
-            dict set map $code [dict get $figures ghz]
-            dict set points $code $figures
-        }
+        model::keep [lrange $request 2 3] $figures
     }
 }
 
-# A point that fails with every solver setting is taken at the neighbouring fine code; the map
-# fails only when both do. Returns the code used and its frequency.
-proc model::frequency {bias band fine} {
+# A point into the map, or into the failed ones, which are never run again
+proc model::keep {code figures} {
     variable map
     variable points
+    variable failed
+    if {![dict size $figures]} {
+        dict set failed $code 1
+        return
+    }
+    dict set map $code [dict get $figures ghz]
+    dict set points $code $figures
+}
+
+proc model::frequency {bias band fine} {
+    variable map
+    variable failed
     foreach code [list $fine [expr {$fine < 255 ? $fine + 1 : $fine - 1}]] {
-        if {![dict exists $map [list $band $code]]} {
-            set figures [model::oscillator_point map_${band}_$code $bias $band $code]
-            if {![dict size $figures]} {
-                continue
-            }
-            dict set map [list $band $code] [dict get $figures ghz]
-            dict set points [list $band $code] $figures
+        set key [list $band $code]
+        if {![dict exists $map $key] && ![dict exists $failed $key]} {
+            model::keep $key [model::oscillator_point map_${band}_$code $bias $band $code]
         }
-        return [list $code [dict get $map [list $band $code]]]
+        if {[dict exists $map $key]} {
+            return [list $code [dict get $map $key]]
+        }
     }
     bench::fail "oscillator map: no frequency at band $band near fine code $fine"
 }
@@ -393,6 +398,7 @@ proc model::oscillator_map {bias} {
     variable target_ghz
     variable map [dict create]
     variable points [dict create]
+    variable failed [dict create]
     model::measure $bias [lmap band $coarse_bands {list $band 128}]
     set periods {}
     foreach band $coarse_bands {

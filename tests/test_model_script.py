@@ -106,6 +106,23 @@ puts [model::oscillator_map {}]
     assert (12, 128) not in codes
 
 
+def test_map_runs_a_failed_point_once(tmp_path):
+    result = tcl(tmp_path, RING + """
+set band_ps 3.8
+set failing {{12 128}}
+rename model::oscillator_point model::counted_point
+set runs {}
+proc model::oscillator_point {name bias band fine {vcc vcc} {first 0}} {
+    lappend ::runs [list $band $fine]
+    model::counted_point $name $bias $band $fine $vcc $first
+}
+model::oscillator_map {}
+puts [llength [lsearch -all -exact $runs {12 128}]]
+""")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split()[-1] == "1"
+
+
 def test_map_fails_when_both_codes_fail(tmp_path):
     result = tcl(tmp_path, RING + """
 set band_ps 3.8
