@@ -350,22 +350,16 @@ around the project's model through mode changes.
        the ring +319 to +1,054 ppm at typ), and no bench measures the ring's drift through 72
        identical digits, whose share of the phase budget is 278 ppm (0.02 UI over 72 UI).
      - major
-     - The bias block sources 70 µA from its IREF mirror (output idac) into a 255-cell diode in
-       vco_dac, whose gate reaches the cells through 36 kΩ of rhigh and 29.4 pF of MIM with the
-       cells' own gate, 1.46 to 2.63 µs over the corners. vbm no longer reaches the ring
-       (``doc/notes/vco-dac-reference.md``). The ``cid`` bench sends 72 identical digits inside
-       PRBS7 through the transmitter, channel, termination and CTLE into the samplers, with the
-       clocking parent and its clock loads on the real bias block at a 1 ps step, measures the
-       ring's phase against a line fitted over the pattern before the run
-       (``doc/notes/ring-identical-digits.md``), and measures how far vbn and the DAC's gate
-       line move within the run: +0.0102 mV and -0.0000866 mV at typ. Each pushing limit is
-       278 ppm over that move.
-     - Project rows cid_drift (±0.02 UI) at typ, -0.0048 UI with the new reference
-       (-0.0025 UI at typ, +0.0017 UI at slow_hot and -0.0028 UI at slow_cold with the DAC on
-       vbm, ``make cid``); vbn_pushing (±27,000 ppm/mV), dac_ref_pushing (±3,200,000 ppm/mV)
-       and vcc_pushing on the ``vco`` bench, -254 to -914 ppm/mV on vbn and +245 to
-       +467 ppm/mV on the DAC's gate line over the four corners; vcc_pushing_bias on the
-       ``model`` bench, with the bias block's own share.
+     - No circuit change here, and the DAC still takes vbm. The drift is measured first: the
+       ``cid`` bench sends 72 identical digits inside PRBS7 through the transmitter,
+       channel, termination and CTLE into the samplers, with the clocking parent and its clock
+       loads on the real bias block at a 1 ps step, and measures the ring's phase against a line
+       fitted over the pattern before the run (``doc/notes/ring-identical-digits.md``). The
+       samplers', latches' and dividers' tails draw the same current whatever the data, so vbm
+       stayed within its PRBS7 wander through the run.
+     - Project row cid_drift (±0.02 UI) at typ; ``make cid`` for typ and both slow corners.
+       Schematic: -0.0025 UI at typ, +0.0017 UI at slow_hot and -0.0028 UI at slow_cold, 10 to
+       12 CPU minutes a corner.
    * - U6
      - cw1 to cw4 in vco_core carry the route to the clock buffers, which no extracted view
        of the core will hold.
@@ -405,19 +399,15 @@ files. No simulation was run.
      - A reference filtered over 1 µs is still rising through the band search and the
        reference lock.
      - major
-     - The filter resistor is shorted by an NMOS switch (with a half-size dummy) on
-       dac_bypass, which the sequencer drives high from reset until the settle state ends. The
-       first settle after reset lasts until bias_ready has been high for 320 refclk cycles, so
-       a wake at power-up locks about 1.5 µs later. Opening the bypass costs the gate leakage's
-       drop across the resistor, which builds up with the filter's time constant: 0.12 to
-       0.48 mV over the corners, and 0.26 and 0.55 mV at typ and 2.625 V at -40 and 105 °C,
-       plus 4 to 18 µV of switch charge (``doc/notes/vco-dac-reference.md``). Still open: the
-       settling that the model bench measures does not reach the model's oscillator yet.
-     - ``stress`` power-up run with vco_dac on the bias block and the bypass opening at the end
-       of the first settle (dac_ref_step_mv, dac_ref_residual_mv, dac_ref_tau_us); the
-       ``model`` bench's run of the DAC alone at its corner (dac_ref_tau_us,
-       dac_ref_residual_mv); ``make reset-test`` checks dac_bypass against lane_rst; pending
-       row review4_dac_reference.
+     - The sequencer drives dac_bypass high from reset until the settle state ends, and the
+       first settle after reset lasts until bias_ready has been high for 320 refclk cycles
+       (2.05 µs), so a wake at power-up locks about 1.5 µs later. The model's ring carries the
+       reference's settling after the bypass opens. The filtered reference itself is not in
+       the slice: built on a side branch, it met the vco rows but made the whole-slice run start
+       more than twice as slowly, through the bias block's PMOS copy of IREF that feeds it
+       (``doc/notes/dac-reference-lane-slowdown.md``), and the fine DAC still takes vbm (U5).
+     - Logic bench case dac_reference_power_up; ``make reset-test`` checks dac_bypass against
+       lane_rst; pending row ``review4_dac_reference``.
    * - V4
      - The ring at 3.7 times its power adds 2.0 pJ/bit, and a dummy latch load that balances I
        and Q would cost another 1.25 pJ/bit, which with the one measured cut of the demux tree
@@ -439,8 +429,13 @@ files. No simulation was run.
      - The lane is one whole-slice run a corner at a 5 ps step (U4). The stall at 27.6 ns did
        not appear in the one-run lane at any corner; a stall is retried once with other
        shunts and a second one fails the bench with the run's name. The 72-digit run is at typ
-       alone in CI, its slow corners and the temperature span are make targets.
-     - The README's CPU table of every bench, corner and fault, from the whole CI run it names.
+       alone in CI, its slow corners and the temperature span are make targets. The model's
+       oscillator points and loop simulations run three at a time, its front end takes the
+       transient operating point first, and the start-up switches open at 2 ns, so a lane
+       corner's block runs take about 3 minutes instead of 6 to 9 (``doc/notes/ci-time.md``).
+     - The README's CPU table of every bench, corner and fault, from the whole CI run of
+       4d084a7: 37.5 minutes on 8 cores and 236 CPU minutes; pending row ``ci_time`` for the
+       30 minutes and 200 CPU minutes aimed at.
 
 
 Logic through mode changes

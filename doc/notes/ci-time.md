@@ -67,4 +67,31 @@ schematic, `signoff sim signoff/teal.toml lane --corner C`:
 | the switches at 2 ns | fast_cold | 7.6 | 31.2 | 38.9 | 36.4 | 0 / 256 | 305.4 |
 
 The runs with the switches at 2 ns made their block runs while the machine carried twelve runs.
+
+With the switches at 2 ns the stress bench's largest sg13_lv voltage at fast_cold and -40 °C went
+from 1.315 to 1.320 V, 0.4 mV inside the lv_overstress row (whole local run of 4d084a7). It is
+the first synchroniser of cmos_clkdiv (a PMOS from VDD to sync1_mb) at 3.535 ns, as reset falls
+1.5 ns after the switches open. In the whole local run of b088a79 the largest was in a
+transmission gate of cmos_demux4 during traffic (8.4 ns), so the reset edge now comes with the
+CMOS side less settled than it was a nanosecond later. The other corners moved by 4 mV or less.
 The block runs took 6.3 to 8.9 minutes a corner before.
+
+## Where it stands
+
+The whole local run of `.ci/run` on a clean clone of 4d084a7 took 37.5 minutes on eight cores,
+29.3 of them in the spec check and 7.4 in the faults, and its processes used 236 CPU minutes.
+The lane corners took 22.5 to 29.4 minutes and finished within a minute of the last other
+bench. signoff runs each fault's corners two at a time, so the CTLE fault's four model reruns
+take two rounds of 2 to 4 minutes. In that run two of them ended without figures, because the
+loop never locked or lost lock on the faulty front end and the model bench stopped; a run that
+does not hold the data now gives the rows failing figures instead, which the fault needs.
+
+A second whole run on a clean clone of 25bf0e0, with that mend, gave the same figure for every row,
+caught all three faults and took 39.1 minutes (31.4 in the spec check, 7.1 in the faults) and 250
+CPU minutes. The same work took 1.6 minutes longer than the first run, so the 40 minutes hold with
+little room.
+
+The aims are not met: 30 minutes on eight cores and 200 CPU minutes, which would keep a
+two-core machine near CI's two hours. The lane's whole-slice run is the floor for one corner.
+Its points are set by the truncation error at about 4.4 ps and by the 5 ps cap, with 4.7 Newton
+iterations a point at typ and 5.5 at slow_cold, and device evaluation takes most of each.
