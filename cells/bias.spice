@@ -7,7 +7,6 @@ xm1 pg iref vss vss sg13_hv_nmos w=4u l=2u ng=1 m=1              ; copy of IREF 
 xmp0 pg pg vcc vcc sg13_hv_pmos w=40u l=2u ng=4 m=1              ; 100 uA diode, long channel for ratio accuracy
 xmp1 vc pg vcc vcc sg13_hv_pmos w=100u l=2u ng=10 m=1           ; 250 uA into the unit replica
 xmp2 vbm pg vcc vcc sg13_hv_pmos w=40u l=2u ng=4 m=1             ; 100 uA into the NMOS replica
-xmp3 idac pg vcc vcc sg13_hv_pmos w=28u l=2u ng=2 m=1             ; 70 uA into the fine DAC's own reference diode
 
 * vbn unit replica and beta helper
 xqu uc vbn ue vss npn13G2 Nx=1 selft=0                                    ; unit source replica
@@ -18,6 +17,15 @@ xrf vcc fc vss rppd w=1e-6 l=5.6e-6                              ; 1.5 kohm keep
 xm2 vbn iref vss vss sg13_hv_nmos w=4u l=2u ng=1 m=1             ; 100 uA follower pull-down
 xcc vc vss cap_cmim w=36e-6 l=36e-6                              ; dominant pole of the vbn loop
 xcn vbn vss cap_cmim w=58e-6 l=58e-6                             ; vbn decoupling
+
+* fine DAC reference
+* A second unit replica on vbn sets the DAC's current, and the PMOS mirror copies 28/100 of it.
+* A copy taken straight off pg, the IREF mirror's gate, slowed every whole-slice transient more
+* than twofold, so this branch keeps the reference off the IREF mirror.
+xqr idac_sink vbn idac_emitter vss npn13G2 Nx=1 selft=0                   ; unit replica, 250 uA
+xrr idac_emitter vss vss rppd w=1e-6 l=2.84e-6                   ; 800 ohm, same geometry as the unit
+xmrd idac_sink idac_sink vcc vcc sg13_hv_pmos w=100u l=2u ng=10 m=1   ; 250 uA diode, as xmp1
+xmrm idac idac_sink vcc vcc sg13_hv_pmos w=28u l=2u ng=2 m=1          ; 70 uA into the fine DAC's own reference diode
 
 * vbm replica
 xrsh vbm vx vss rppd w=1e-6 l=7.49e-6                            ; 0.2 V below the gate puts the replica drain near 0.3 V

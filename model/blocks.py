@@ -120,6 +120,29 @@ def pushing_ppm_per_mv(low_ghz, high_ghz, nominal_ghz, step_mv):
     return (high_ghz - low_ghz) / nominal_ghz / (2 * step_mv) * 1e6
 
 
+# The fine DAC's filter bypass opens when the first settle ends, 320 refclk cycles after
+# bias_ready rises.
+FIRST_SETTLE_US = 320 * 6.4e-3
+
+
+def dac_reference(tau_us, current_move, band, fine, points):
+    """Settling of the ring after the DAC's filter bypass opens.
+
+    The DAC's current is linear in the code, so a relative move of the current acts as
+    current_move * fine codes, at the map's slope between the band's fine-code ends.
+    """
+    if not (math.isfinite(tau_us) and tau_us > 0):
+        raise ModelError(f"the DAC reference needs a positive time constant, not {tau_us}")
+    if not math.isfinite(current_move):
+        raise ModelError("the DAC reference's current move is not a number")
+    ends = {fine_code: ghz for band_code, fine_code, ghz in points if band_code == band}
+    if 0 not in ends or 255 not in ends or fine not in ends:
+        raise ModelError(f"the map has no fine codes 0, {fine} and 255 in band {band}")
+    ppm_per_code = (ends[255] - ends[0]) / 255 / ends[fine] * 1e6
+    return {"tau_us": tau_us, "residual_ppm": -current_move * fine * ppm_per_code,
+            "residual_at_us": FIRST_SETTLE_US}
+
+
 def aperture_ps(setup_ps, hold_ps):
     """Width and centre (before the clock crossing) of the window in which the data must hold."""
     width = setup_ps + hold_ps
@@ -170,7 +193,7 @@ def check_order(points):
 
 
 def assemble(corner, frequency, transfer, noise_mv, setup_ps, hold_ps, points, ring, pushing,
-             clock, source=params.SOURCES[0]):
+             clock, reference=None, source=params.SOURCES[0]):
     """Parameter set of one corner; ring, pushing and clock are dictionaries of measured figures.
 
     The bathtub is taken about the lock point of ideal quadrature clocks, so the offsets the
@@ -183,6 +206,23 @@ def assemble(corner, frequency, transfer, noise_mv, setup_ps, hold_ps, points, r
     centre = eye.lock_ps(sampled, params.UI_PS, offsets[2:])
     lock = eye.lock_ps(sampled, params.UI_PS, offsets[2:], clock["iq_phase_deg"])
     table = eye.bathtub(sampled, params.UI_PS, noise_mv, params.RJ_UI_RMS, offsets[:2], centre)
+    oscillator = {
+        "points": points,
+        "phase_noise_dbc_hz_1mhz": phase_noise_dbc_hz(
+            ring["ghz"] * 1e9, ring["stage_current_a"], ring["swing_v"],
+            ring["supply_v"], ring["temp_c"]),
+        "pushing_ppm_per_mv": pushing_ppm_per_mv(
+            pushing["low_ghz"], pushing["high_ghz"], pushing["nominal_ghz"],
+            pushing["step_mv"]),
+        "ripple_mv": params.RIPPLE_MV,
+        "ripple_mhz": params.RIPPLE_MHZ,
+        "iq_phase_deg": clock["iq_phase_deg"],
+        "i_duty_error": clock["i_duty_error"],
+    }
+    if reference is not None:
+        oscillator["dac_reference"] = dac_reference(
+            reference["tau_us"], reference["current_move"], reference["band"],
+            reference["fine"], points)
     return {
         "corner": corner,
         "source": source,
@@ -194,19 +234,7 @@ def assemble(corner, frequency, transfer, noise_mv, setup_ps, hold_ps, points, r
         "sampler_offsets_mv": offsets,
         "sampler": {"aperture_ps": width, "delay_ps": delay},
         "lock_ps": lock,
-        "oscillator": {
-            "points": points,
-            "phase_noise_dbc_hz_1mhz": phase_noise_dbc_hz(
-                ring["ghz"] * 1e9, ring["stage_current_a"], ring["swing_v"],
-                ring["supply_v"], ring["temp_c"]),
-            "pushing_ppm_per_mv": pushing_ppm_per_mv(
-                pushing["low_ghz"], pushing["high_ghz"], pushing["nominal_ghz"],
-                pushing["step_mv"]),
-            "ripple_mv": params.RIPPLE_MV,
-            "ripple_mhz": params.RIPPLE_MHZ,
-            "iq_phase_deg": clock["iq_phase_deg"],
-            "i_duty_error": clock["i_duty_error"],
-        },
+        "oscillator": oscillator,
         "bathtub": [[offset, log_ber] for offset, log_ber in table],
     }
 
@@ -235,6 +263,12 @@ def main(arguments=None):
                         help="lag of Q behind I at the sampler clock pins")
     parser.add_argument("--i-duty-error", type=float, required=True,
                         help="high time of I as a fraction of its period, less one half")
+    parser.add_argument("--dac-ref-tau-us", type=float,
+                        help="time constant of the DAC's filtered reference after its bypass opens")
+    parser.add_argument("--dac-ref-move", type=float,
+                        help="relative move of the DAC's current from the bypass opening to its end")
+    parser.add_argument("--band", type=int, help="band of the oscillator's point")
+    parser.add_argument("--fine", type=int, help="fine code of the oscillator's point")
     parser.add_argument("--out", required=True)
     options = parser.parse_args(arguments)
 
@@ -248,8 +282,17 @@ def main(arguments=None):
                    "nominal_ghz": options.ring_ghz, "step_mv": options.pushing_step_mv}
         clock = {"iq_phase_deg": options.iq_phase_deg, "i_duty_error": options.i_duty_error}
         params.check_clock(clock)
+        reference = None
+        given = [options.dac_ref_tau_us, options.dac_ref_move, options.band, options.fine]
+        if any(value is not None for value in given):
+            if any(value is None for value in given):
+                raise ModelError("the DAC reference needs --dac-ref-tau-us, --dac-ref-move, "
+                                 "--band and --fine together")
+            reference = {"tau_us": options.dac_ref_tau_us, "current_move": options.dac_ref_move,
+                         "band": options.band, "fine": options.fine}
         values = assemble(options.corner, frequency, transfer, options.noise_mv,
-                          options.setup_ps, options.hold_ps, points, ring, pushing, clock)
+                          options.setup_ps, options.hold_ps, points, ring, pushing, clock,
+                          reference)
         params.save(options.out, values)
     except ModelError as error:
         print(f"model.blocks: {error}", file=sys.stderr)
@@ -267,6 +310,8 @@ def main(arguments=None):
         ("i_duty_error", oscillator["i_duty_error"]),
         ("map_points", len(points)),
     ]
+    if "dac_reference" in oscillator:
+        figures.append(("dac_ref_residual_ppm", oscillator["dac_reference"]["residual_ppm"]))
     eye.print_figures(figures)
     return 0
 

@@ -584,14 +584,18 @@ proc model::dac_settling {bias band fine} {
     # six digits and the moves are a few hundred microvolts on half a volt.
     foreach {sample time} $samples {
         append body "meas tran $sample find v(xdac.vgate) at=${time}u\n"
+        append body "meas tran ${sample}_current find i(vitune) at=${time}u\n"
     }
     foreach {sample time} $samples {
         append body "let moved = ($sample - before) * 1e6\necho \"${sample}_uv = \$&moved\"\n"
+        append body "let moved = ${sample}_current / before_current - 1\n"
+        append body "echo \"${sample}_current_move = \$&moved\"\n"
     }
     append body "echo \"before_v = \$&before\"\n.endc\n"
     set figures [bench::figures [bench::ngspice [model::deck dac_settling "DAC reference settling" $body]]]
     foreach {sample time} $samples {
         set level($sample) [expr {[bench::figure $figures ${sample}_uv] * 1e-6}]
+        set current($sample) [bench::figure $figures ${sample}_current_move]
     }
     set early [expr {$level(middle) - $level(after)}]
     set late [expr {$level(end) - $level(middle)}]
@@ -600,9 +604,12 @@ proc model::dac_settling {bias band fine} {
     }
     set ratio [expr {$late / $early}]
     set final [expr {$level(end) + $late * $ratio / (1 - $ratio)}]
+    set current_late [expr {$current(end) - $current(middle)}]
+    set current_final [expr {$current(end) + $current_late * $ratio / (1 - $ratio)}]
     return [dict create dac_ref_tau_us [expr {-($middle_us - $after_us) / log($ratio)}] \
                 dac_ref_step_mv [expr {1e3 * ($level(after) - $level(before))}] \
-                dac_ref_residual_mv [expr {1e3 * ($final - $level(before))}]]
+                dac_ref_residual_mv [expr {1e3 * ($final - $level(before))}] \
+                dac_ref_current_move $current_final]
 }
 
 proc model::python {module args} {
@@ -659,6 +666,20 @@ proc model::run {{loop 1}} {
 
     lassign [model::aperture $held] setup hold
 
+    # The loop sees the ring settle with the DAC's reference after the bypass opens
+    set reference {}
+    if {$loop} {
+        set settling [model::dac_settling $held $band $code]
+        dict for {name value} $settling {
+            if {$name ne "dac_ref_current_move"} {
+                bench::say $name [format %.4f $value]
+            }
+        }
+        set reference [list --dac-ref-tau-us=[dict get $settling dac_ref_tau_us] \
+                           --dac-ref-move=[dict get $settling dac_ref_current_move] \
+                           --band=$band --fine=$code]
+    }
+
     set params [file join $dir params.json]
     # Values are joined to their options with =, because argparse reads a negative number
     # with an exponent (-4.4e-06) as an option of its own.
@@ -670,7 +691,8 @@ proc model::run {{loop 1}} {
                     --pushing-low-ghz=$pushed(low) --pushing-high-ghz=$pushed(high) \
                     --pushing-step-mv=$vcc_step_mv \
                     --iq-phase-deg=[bench::figure $clock iq_phase_deg] \
-                    --i-duty-error=[bench::figure $clock i_duty_error] --out $params]
+                    --i-duty-error=[bench::figure $clock i_duty_error] {*}$reference \
+                    --out $params]
     set blocks [bench::figures $output]
     set eyes [bench::figures [model::python model.eye summary --params $params]]
     foreach name {eye_pd_mv eye_prbs_mv pulse_main_mv cursor_m1_mv cursor_p1_mv cursor_p2_mv
@@ -685,9 +707,7 @@ proc model::run {{loop 1}} {
     bench::say osc_ghz [bench::figure $ring ghz]
 
     if {$loop} {
-        dict for {name value} [model::dac_settling $held $band $code] {
-            bench::say $name [format %.4f $value]
-        }
+        bench::say dac_ref_residual_ppm [bench::figure $blocks dac_ref_residual_ppm]
         model::loop_figures $params
     }
     return $params

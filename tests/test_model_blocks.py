@@ -192,6 +192,46 @@ def test_skewed_clocks_move_the_lock_but_not_the_bathtub():
     assert found[85.0]["oscillator"]["i_duty_error"] == 0.01
 
 
+# the DAC reference's settling
+
+REFERENCE_MAP = [[5, 0, 4.9], [5, 128, 5.0], [5, 255, 5.1], [6, 128, 4.8]]
+
+
+def test_dac_reference_residual_from_the_current_move():
+    # 0.2 GHz over 255 codes at 5 GHz is 156.86 ppm a code; a current 0.1 % higher at the
+    # end is 0.128 codes more, so the ring starts 20.08 ppm below its final frequency
+    reference = blocks.dac_reference(1.8, 0.001, 5, 128, REFERENCE_MAP)
+    assert reference["residual_ppm"] == pytest.approx(-20.08, abs=0.01)
+    assert reference["tau_us"] == 1.8
+    assert reference["residual_at_us"] == pytest.approx(2.048)
+    falling = blocks.dac_reference(1.8, -0.002, 5, 128, REFERENCE_MAP)
+    assert falling["residual_ppm"] == pytest.approx(40.16, abs=0.01)
+
+
+def test_dac_reference_needs_its_figures():
+    with pytest.raises(ModelError):
+        blocks.dac_reference(0.0, 0.001, 5, 128, REFERENCE_MAP)
+    with pytest.raises(ModelError):
+        blocks.dac_reference(1.8, float("nan"), 5, 128, REFERENCE_MAP)
+    with pytest.raises(ModelError):
+        blocks.dac_reference(1.8, 0.001, 6, 128, REFERENCE_MAP)
+
+
+def test_assembled_parameters_carry_the_dac_reference():
+    frequency, transfer = delay_line(0.2, 300.0)
+    ring = {"ghz": 5.0, "stage_current_a": 1.5e-3, "swing_v": 0.3, "supply_v": 2.5,
+            "temp_c": 25.0}
+    pushing = {"low_ghz": 5.001, "high_ghz": 4.999, "nominal_ghz": 5.0, "step_mv": 10.0}
+    clock = {"iq_phase_deg": 90.0, "i_duty_error": 0.0}
+    reference = {"tau_us": 1.8, "current_move": 0.001, "band": 5, "fine": 128}
+    values = blocks.assemble("typ", frequency, transfer, 1.0, 14.0, -12.0, REFERENCE_MAP, ring,
+                             pushing, clock, reference)
+    assert values["oscillator"]["dac_reference"]["residual_ppm"] == pytest.approx(-20.08, abs=0.01)
+    plain = blocks.assemble("typ", frequency, transfer, 1.0, 14.0, -12.0, REFERENCE_MAP, ring,
+                            pushing, clock)
+    assert "dac_reference" not in plain["oscillator"]
+
+
 def test_command_needs_the_clock_figures(tmp_path):
     # argparse stops on a missing required option before any file is read
     with pytest.raises(SystemExit):

@@ -431,6 +431,7 @@ proc bench::try_ngspice {deck} {
             set moved [expr {-10.0 - $::drop * 1e6 * (1 - exp(-$opened / $::tau_us))}]
         }
         append log "${sample}_uv = $moved\\n"
+        append log "${sample}_current_move = [expr {$moved * $::per_uv}]\\n"
     }
     return [list "" $log]
 }
@@ -444,12 +445,16 @@ set env(SIGNOFF_HEADER) header.spice
 set env(SIGNOFF_NETLIST) cells.spice
 set tau_us {tau_us}
 set drop {drop}
+set per_uv 2.5e-5
 puts [model::dac_settling {{idac_current 7.0e-05}} 14 128]
 """)
     assert result.returncode == 0, result.stderr
     figures = dict(zip(*[iter(result.stdout.split())] * 2))
     assert float(figures["dac_ref_tau_us"]) == pytest.approx(tau_us, rel=1e-6)
     assert float(figures["dac_ref_residual_mv"]) == pytest.approx(-0.01 - drop * 1e3, rel=1e-6)
+    # the DAC's current follows its gate line, 2.5e-5 of itself a microvolt here
+    move = 2.5e-5 * (-10.0 - drop * 1e6)
+    assert float(figures["dac_ref_current_move"]) == pytest.approx(move, rel=1e-6)
     step = -0.01 - drop * 1e3 * (1 - math.exp(-0.02 / tau_us))
     assert float(figures["dac_ref_step_mv"]) == pytest.approx(step, rel=1e-6)
 
@@ -460,6 +465,7 @@ set env(SIGNOFF_HEADER) header.spice
 set env(SIGNOFF_NETLIST) cells.spice
 set tau_us -3.0
 set drop 0.1e-3
+set per_uv 2.5e-5
 puts [model::dac_settling {idac_current 7.0e-05} 14 128]
 """)
     assert result.returncode != 0
