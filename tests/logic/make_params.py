@@ -14,11 +14,12 @@ STEP_PS = 1.0
 PEAK_AFTER_CENTRE_PS = 409.3
 CURSORS_MV = {-2: 0.0, -1: 4.9, 0: 206.2, 1: -23.7, 2: -28.2, 3: -2.6, 4: 0.0}
 
-# Oscillator map at typ, vco bench on the schematic with wire loads
+# Oscillator map at typ, the model bench's map on the schematic with the bias block (signoff sim
+# of the model bench at typ with the fine DAC on its own reference)
 POINTS = [
-    [0, 0, 6.540], [0, 128, 6.753], [0, 255, 6.973],
-    [15, 0, 4.707], [15, 128, 4.873], [15, 255, 5.044],
-    [31, 0, 3.609], [31, 128, 3.742], [31, 255, 3.879],
+    [0, 128, 6.19689], [6, 128, 5.60771], [12, 128, 5.12872], [13, 128, 5.05128],
+    [14, 0, 4.67977], [14, 128, 4.98004], [14, 255, 5.29267], [15, 128, 4.90639],
+    [18, 128, 4.72588], [24, 128, 4.37912], [31, 128, 4.01653],
 ]
 
 # Ring at a fixed band and mid code at -40, 25 and 105 C, make vco-temp on the ring with the
@@ -30,11 +31,11 @@ TEMPERATURE_GHZ = {
     "ff": [[-40, 4.9034], [25, 4.9860], [105, 4.9927]],
 }
 
-# First run of the fine DAC's filtered reference: it charges with a time constant of 1.5 to
-# 2.6 us while bypassed, and after the bypass opens its residual moves the ring 80 to 200 ppm up
-# towards its final frequency with that time constant. We take the slow end and the largest
-# residual, quoted at the first settle's end, 320 refclk cycles after bias_ready.
-DAC_REFERENCE = {"tau_us": 2.6, "residual_ppm": -200.0, "residual_at_us": 2.048}
+# Fine DAC reference after its bypass opens, model bench at typ: the gate line falls by the
+# cells' leakage drop with a time constant of 1.77 us, so the ring starts 144 ppm above its
+# final frequency and slows towards it. Quoted at the first settle's end, 320 refclk cycles
+# after bias_ready.
+DAC_REFERENCE = {"tau_us": 1.77, "residual_ppm": 144.0, "residual_at_us": 2.048}
 
 # I-to-Q phase and I duty error at the sampler clock pins, model bench at typ (clocking parent
 # with its loads and the Q clock's matched load); the duty error came out as 2.9e-5

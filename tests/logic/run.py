@@ -50,6 +50,12 @@ def residue_scale(params, share):
     return 5.0 / (low + share * (high - low))
 
 
+def beyond_fine_reach(params, margin):
+    """Map step that takes the ring faster than fine code 0 can pull back, from band 14 at mid code."""
+    oscillator = loop.Oscillator(params)
+    return oscillator.frequency_ghz(14, 128) / oscillator.frequency_ghz(14, 0) * (1 + margin)
+
+
 def short_fine_reach(params, factor):
     """Oscillator parameters whose fine codes reach factor of their measured span."""
     oscillator = dict(params["oscillator"])
@@ -90,6 +96,11 @@ def cases(params):
                                         dac_reference={"tau_us": 1.5, "residual_ppm": -200.0,
                                                        "residual_at_us": 2.048},
                                         track_from_us=9.0, end_us=12.0), {"kind": "stay"}),
+        ("dac_reference_power_up_falling", dict(locked_run, wake_delay_us=0.0, bias_delay_us=0.0,
+                                                seed=101,
+                                                dac_reference={"tau_us": 2.6, "residual_ppm": 200.0,
+                                                               "residual_at_us": 2.048},
+                                                track_from_us=9.0, end_us=12.0), {"kind": "stay"}),
         ("input_lost_noise", dict(locked_run, end_us=40.0, seed=79, stop_at_failure=True,
                                   events=[{"kind": "silent", "state": "lock", "after_us": 1.0,
                                            "offsets_mv": [0.0, 0.0, 0.0, 0.0]}]),
@@ -138,11 +149,10 @@ def cases(params):
             {"kind": "wake_low", "state": "band", "after_us": 1.6, "low_us": 0.03},
             {"kind": "stop", "state": "lock", "after_us": 0.5}]),
          {"kind": "wake", "trainings": 4}),
-        # The ring 4.5 % fast once the first search has ended, three band steps and beyond the
-        # fine reach, and 3 % slow once the data lock has begun, which the next reference lock
-        # can still reach.
+        # The ring 1.5 % beyond the fine reach fast once the first search has ended, and 3 %
+        # slow once the data lock has begun, which the next reference lock can still reach.
         ("band_far_reference", dict(params=PARAMS, ppm=100.0, end_us=30.0, seed=95,
-                                    map_step_after_search=1.045),
+                                    map_step_after_search=beyond_fine_reach(params, 0.015)),
          {"kind": "caught", "reasons": {REFERENCE_TIMEOUT}, "check": "reference_check"}),
         ("band_far_data", dict(params=PARAMS, ppm=100.0, end_us=16.0, track_from_us=13.5, seed=97,
                                events=[{"kind": "map_step", "state": "data", "after_us": 0.1, "factor": 0.97}]),

@@ -1,6 +1,6 @@
 # bias
 
-The bias cell turns the bench reference current into every bias net of the slice. IREF (100 uA, flowing into the iref pin from VCC) lands on an sg13_hv_nmos diode, so the pin sits at 1.4 to 1.8 V and the source needs at least 0.6 V of compliance. Two hv NMOS copies of it sink 100 uA from an sg13_hv_pmos diode on VCC and 20 uA for the bandgap amplifier. The PMOS mirror then sources 250 uA into the vbn replica, 100 uA into the vbm replica, 70 uA into the fine DAC's reference diode (idac) and 20 uA into the reference of the ready checks. The PMOS devices are 2 um long because their drains sit at very different voltages.
+The bias cell turns the bench reference current into every bias net of the slice. IREF (100 uA, flowing into the iref pin from VCC) lands on an sg13_hv_nmos diode, so the pin sits at 1.4 to 1.8 V and the source needs at least 0.6 V of compliance. Two hv NMOS copies of it sink 100 uA from an sg13_hv_pmos diode on VCC and 20 uA for the bandgap amplifier. The PMOS mirror then sources 250 uA into the vbn replica, 100 uA into the vbm replica and 20 uA into the reference of the ready checks. The fine DAC's 70 uA (idac) comes from a second unit replica on vbn, whose 250 uA an hv PMOS diode of the replica source's size turns round and a 28/100 copy sources. A copy taken straight off the PMOS mirror's gate made every whole-slice transient more than twice as slow (doc/notes/dac-reference-lane-slowdown.md). The PMOS devices are 2 um long because their drains sit at very different voltages.
 
 The bias nets run from VCC and IREF alone, so vbn, vbm and vshift are already in place when VCC comes up before VDD. Only the ready checks run from VDD.
 
@@ -10,7 +10,7 @@ The bias nets run from VCC and IREF alone, so vbn, vbm and vshift are already in
 |---|---|---|
 | vbn | bases of about 150 HBT unit sources | replica unit (npn13G2 Nx=1, 800 ohm rppd) fed with 250 uA, an npn beta helper drives the net, 5 pF MIM |
 | vbm | gates of about 800 sg13_lv NMOS tail units | 100 uA into two unit NMOS with 2 kohm between gate and drain, 2 pF MIM |
-| idac | the fine DAC's reference diode (255 long cells) | 70 uA from a copy in the PMOS mirror; the diode and its filter sit in vco_dac |
+| idac | the fine DAC's reference diode (255 long cells) | 70 uA, 28/100 of a unit replica's current; the diode and its filter sit in vco_dac |
 | vcm | rx_term centre tap | rppd divider 750 ohm, 1.25 kohm, 10.5 kohm from VCC, 5 pF MIM |
 | vshift | gates of the cml2cmos shift sources and tails | replica loop, 2 pF MIM |
 | ready | the logic | sg13_lv CMOS on VDD, high once the checks below pass |

@@ -5,7 +5,8 @@ the bias block sources a copy of IREF from a sg13_hv PMOS (w = 28 µm, l = 2 µm
 mirror's gate into a diode of 255 long-channel cells in vco_dac, whose gates hang on that diode
 through 36 kΩ of rhigh and 29.4 pF of MIM, with an NMOS bypass. The vco bench met every vco row
 with it at the four corners, but the lane at typ reached its 75-minute limit before its
-whole-slice run ended, so it is not in the slice.
+whole-slice run ended. The reference now takes its current from a unit replica of its own, and
+the whole-slice run is as fast as it was without the reference.
 
 ## What was run
 
@@ -21,15 +22,25 @@ at a time. A run that was stopped is given with the time it had run.
 | with an ideal 255-cell diode (a 7.3 kΩ resistor) | | | over 230, stopped |
 | with an ideal 70 µA source in place of the bias block's PMOS copy | 928 | 3,678 | 120 |
 | both ideal | 928 | 3,721 | 128 |
+| an lv PMOS copy (w = 16 µm, l = 1 µm) of the vbn check's diode on VDD | 928 | 4,081 | 120 |
+| an npn13G2 copy of the unit on vbn (3.2 kΩ) into an hv PMOS diode on VCC and its 1:1 copy | 928 | 4,011 | 116 |
+| an hv NMOS copy of IREF on the iref node (w = 2.8 µm) into an hv PMOS diode and its copy | | | over 380, stopped |
+| an npn13G2 unit replica on vbn (800 Ω) into an hv PMOS diode (w = 100 µm) and a 28/100 copy | 928 | 3,992 | 128 |
+
+The last four rows edit only the bias block's lines in the deck of the reference, so their new
+nodes start from zero, without start-up switches.
 
 ## Cause
 
-The PMOS copy of IREF in the bias block alone makes the whole-slice run slow: with it replaced by
-an ideal source the deck runs as fast as the main line's, and nothing in vco_dac changes that.
-Why that one device slows every time point was not found.
+Every source hung on the IREF mirror's gate nodes, the PMOS gate pg or the NMOS gate iref, made
+the deck crawl, and every source fed from vbn ran at the main line's speed, with an hv PMOS
+diode and copy or with an lv one. Why a copy on the IREF mirror slows every time point of the
+whole slice was not found.
 
 ## Fix
 
-Not made yet. The reference current needs another source before the reference can go into the
-slice, for example an npn13G2 copy of the bias block's unit or a sg13_lv PMOS copy behind an
-npn13G2 cascode, and the lane must then run at every corner within its time.
+The bias block takes the reference current from a unit replica of its own on vbn (npn13G2,
+800 Ω, 250 µA like the vbn loop's replica), whose collector feeds an hv PMOS diode of the same
+size as the unit replica's source, and a 28/100 copy of that diode sources the 70 µA. The
+current stays a fixed fraction of IREF, because the vbn loop sets the unit's current to 2.5 IREF
+and the replica has the same device and resistor. It costs 250 µA from VCC, 0.06 pJ/bit.

@@ -1,8 +1,8 @@
 # Fine DAC reference
 
 The 255 long-channel cells of vco_dac no longer take their gate voltage from vbm. The bias block
-sources a copy of IREF into a diode of 255 cells of the same size inside vco_dac, and the cells'
-gates hang on that diode through an RC filter with a time constant of 1.5 to 2.6 µs. vbm carries
+sources a fixed fraction of IREF into a diode of 255 cells of the same size inside vco_dac, and
+the cells' gates hang on that diode through an RC filter with a time constant of 1.5 to 2.6 µs. vbm carries
 the gates of about 700 data-path tails and moved 1.3 mV in the running slice, and 1 mV on vbm
 moved the ring +319 to +1,054 ppm, up to five times the 278 ppm that 72 identical digits may cost
 (design review U5). A switch shorts the filter from reset until the sequencer's settle state
@@ -12,7 +12,7 @@ ends, so the reference is settled when the band search starts counting (design r
 
 | Block | Port | Direction | Meaning |
 |---|---|---|---|
-| bias | idac | out | 70 µA from VCC, a copy in the IREF mirror (sg13_hv PMOS, w = 28 µm, l = 2 µm) |
+| bias | idac | out | 70 µA from VCC: a unit replica on vbn (250 µA, 2.5 IREF) into an sg13_hv PMOS diode, and a 28/100 copy of it |
 | vco_dac | idac | in | the reference diode |
 | vco_dac | bypass | in | CMOS level, high shorts the filter resistor |
 | clocking | idac, dac_bypass | in | passed to vco_dac; vbm is no longer a port |
