@@ -57,57 +57,61 @@ The model's ring carries the drift over temperature and the DAC reference's sett
 and 105 °C at a fixed band and mid code from `make vco-temp` (doc/notes/vco-temperature-slope.md),
 one curve each for tt, ss and ff, as a ratio to 25 °C that scales the whole map. Its slope is
 272, 190 and 361 ppm/°C at -40 °C and -178, -229 and -125 ppm/°C at 105 °C (tt, ss, ff). The
-reference term puts the ring 200 ppm below its final frequency when the first settle ends
-2.05 µs after bias_ready, decaying with a time constant of 2.6 µs from bias_ready. Both figures
-are the slow and large ends of the first run of the fine DAC's filtered reference (1.5 to 2.6 µs,
-80 to 200 ppm after the bypass opens) and sit in tests/logic/make_params.py to be updated when
-that reference's note lands. A parameter file without these entries, such as the model bench's,
+reference term comes from the model bench at typ: after the bypass opens the DAC's gate line
+falls by the cells' leakage drop with a time constant of 1.77 µs, so the ring starts 144 ppm
+above its final frequency when the first settle ends, 2.05 µs after bias_ready, and slows
+towards it. The model bench passes its own corner's figures to the loop (1.46 to 2.63 µs and
+53 to 249 ppm over the corners). dac_reference_power_up keeps a reference that settles from
+below (200 ppm, 1.5 µs), and dac_reference_power_up_falling one from above at the slow end
+(200 ppm, 2.6 µs). A parameter file without these entries, such as the model bench's,
 gives the ring without them.
 
 ## Results
 
-Run of `make logic` (`python3 tests/logic/run.py`, two workers) on commit 24c175b, Icarus 13.0,
-cocotb 2.1.0, from the model with the logic bench's parameters: 31 cases, `failures = 0`, in
-336 CPU seconds (187 s of wall clock). The same cases on commit 7a19510, which started the
-tracking 0.3 µs after lock, gave the same locks, reasons and phase errors over fewer bits, in
-290 CPU seconds.
+Run of `python3 tests/logic/run.py` (two workers) on commit 923e47f, Icarus 13.0, cocotb 2.1.0,
+from the model with the logic bench's parameters: 32 cases, `failures = 0`, in 260 CPU seconds
+(194 s of wall clock). The typical map is the model bench's at typ, whose fine codes reach
+6.4 % down and 6.3 % up from mid code on band 14. The map before it came from an older vco
+bench run with half that reach, and on it a 4.5 % step after the search was beyond the fine
+reach; band_far_reference now takes the reach from the map and adds 1.5 % (an 8.0 % step).
 
 | Case | Input | Result |
 |---|---|---|
-| lock_plus_100ppm | PRBS7, +100 ppm | LOCKED 8.92 µs, 0 errors in 24,992 bits, 0.069 UI, +100 ppm |
-| lock_minus_100ppm | PRBS7, -100 ppm | LOCKED 8.92 µs, 0 errors in 24,992 bits, 0.069 UI, -100 ppm |
-| cid72_plus_100ppm | PRBS7 with three runs of 72 identical digits, +100 ppm | LOCKED 8.93 µs, 0 errors, 0.050 UI |
-| sj_7p8mhz_015uipp | 0.15 UIpp SJ at 7.8 MHz, +100 ppm | LOCKED 8.92 µs, 0 errors, 0.159 UI |
-| sj_10mhz_015uipp | 0.15 UIpp SJ at 10 MHz, -100 ppm | LOCKED 8.92 µs, 0 errors, 0.140 UI |
+| lock_plus_100ppm | PRBS7, +100 ppm | LOCKED 8.92 µs, 0 errors in 24,992 bits, 0.058 UI, +101 ppm |
+| lock_minus_100ppm | PRBS7, -100 ppm | LOCKED 8.92 µs, 0 errors in 24,992 bits, 0.054 UI, -100 ppm |
+| cid72_plus_100ppm | PRBS7 with three runs of 72 identical digits, +100 ppm | LOCKED 8.92 µs, 0 errors, 0.053 UI |
+| sj_7p8mhz_015uipp | 0.15 UIpp SJ at 7.8 MHz, +100 ppm | LOCKED 8.92 µs, 0 errors, 0.145 UI |
+| sj_10mhz_015uipp | 0.15 UIpp SJ at 10 MHz, -100 ppm | LOCKED 8.92 µs, 0 errors, 0.141 UI |
 | band_out_of_range | map 1.4 times too fast | FAILED 9.10 µs, band out of range after 3 searches |
-| fine_out_of_reach | 5 GHz half a band step off, 5 % of the fine reach | FAILED 11.47 µs, reference lock time-out |
-| dead_input_1010 | 0 V, offsets +5, -5, +5, -5 mV | FAILED 16.51 µs, no signal |
+| fine_out_of_reach | 5 GHz half a band step off, 5 % of the fine reach | FAILED 11.48 µs, reference lock time-out |
+| dead_input_1010 | 0 V, offsets +5, -5, +5, -5 mV | FAILED 16.52 µs, no signal |
 | dead_input_random | 0 V, no offsets, 1.23 mV noise | FAILED 16.51 µs, no signal |
-| dead_input_zero | 0 V, all offsets -5 mV | FAILED 16.53 µs, no signal |
+| dead_input_zero | 0 V, all offsets -5 mV | FAILED 16.51 µs, no signal |
 | dead_oscillator | no lane_clk | FAILED 2.97 µs, oscillator dead |
-| bias_not_ready | bias_ready never high | FAILED 2.08 µs, bias not ready |
+| bias_not_ready | bias_ready never high | FAILED 2.07 µs, bias not ready |
 | reset_before_lane_clk | wake 3 µs after the port reset | LOCKED 8.92 µs, no unknown output |
-| band_residue_00pct to 75pct | 5 GHz at 0, 25, 50 and 75 % of the step from band 14 to 13 | LOCKED 8.49 to 8.92 µs, bands 14, 14, 13, 13 |
-| random_cid72_monitor | random bits (not PRBS7) with three runs of 72 identical digits after lock, +100 ppm | LOCKED 8.93 µs and held to 13 µs, 0 errors in 35,008 bits, 0.072 UI |
-| prbs_test_mode_clean | PRBS7 with the monitor's PRBS test mode on | LOCKED 8.93 µs and held, 0 errors, 0 PRBS errors |
-| dac_reference_power_up | wake and bias_ready at the port reset, reference time constant 1.5 µs, 200 ppm at the bypass opening | LOCKED 8.73 µs, 0 errors in 29,984 bits, 0.050 UI, +100 ppm |
-| input_lost_noise | input silent 1 µs after lock, random decisions from noise | left LOCKED 0.89 µs after, slipping windows; FAILED 24.85 µs, no signal, after a new training |
+| band_residue_00pct to 75pct | 5 GHz at 0, 25, 50 and 75 % of the step from band 14 to 13 | LOCKED 8.48 to 8.93 µs, bands 14, 14, 13, 13 |
+| random_cid72_monitor | random bits (not PRBS7) with three runs of 72 identical digits after lock, +100 ppm | LOCKED 8.92 µs and held to 13 µs, 0 errors in 35,008 bits, 0.064 UI |
+| prbs_test_mode_clean | PRBS7 with the monitor's PRBS test mode on | LOCKED 8.92 µs and held, 0 errors, 0 PRBS errors |
+| dac_reference_power_up | wake and bias_ready at the port reset, reference time constant 1.5 µs, 200 ppm below at the bypass opening | LOCKED 8.74 µs, 0 errors in 29,984 bits, 0.061 UI, +100 ppm |
+| dac_reference_power_up_falling | as dac_reference_power_up, 2.6 µs, 200 ppm above | LOCKED 8.31 µs, 0 errors in 29,984 bits, 0.047 UI, +100 ppm |
+| input_lost_noise | input silent 1 µs after lock, random decisions from noise | left LOCKED 1.02 µs after, slipping windows; FAILED 24.87 µs, no signal, after a new training |
 | input_lost_quiet | input silent 1 µs after lock, every sampler -5 mV | held LOCKED, status 0xB681 (quiet, locked) |
-| step_plus_300ppm | transmitter from +100 to +300 ppm 0.5 µs after lock | left LOCKED 1.87 µs after the step (slipping), locked again at 25.45 µs, left at the end of its frequency window (58.2 µs); FAILED, lost lock |
+| step_plus_300ppm | transmitter from +100 to +300 ppm 0.5 µs after lock | left LOCKED 41.81 µs (slipping), locked again at 48.26 µs, left again at 81.03 µs; FAILED, lost lock |
 | refclk_stop_reference | refclk stopped 0.3 µs into the reference lock | status 0x399E read without refclk: failed, reason 7, state 6; fine 128 |
-| refclk_stop_locked | refclk stopped 0.5 µs after lock for 1 µs, then a new wake | status 0x369E without refclk: failed, reason 7, state 10; locked again 7.2 µs after the wake |
+| refclk_stop_locked | refclk stopped 0.5 µs after lock for 1 µs, then a new wake | failed, reason 7; locked again at 18.56 µs after the wake |
 | refclk_absent_at_wake | refclk never started | status 0x401E: failed, reason 7, state 0, band 16; watchdog flag 0.23 µs after wake |
-| wake_each_state | wake low for 0.4 µs in bias, settle, lane_clk check, release, band search, reference lock, reference check, data lock, lock check and LOCKED | idle and stopped every time, 7 searches for the 7 trainings that reached one, locked 7.2 µs after the last wake |
-| wake_glitch_band | wake low for 20, 50 and 30 ns during three band searches | 4 searches, locked 7.2 µs after the last glitch |
-| band_far_reference | ring 4.5 % fast from the end of the first search | reference check failed three times (fine code pinned in all 64 words); FAILED 11.45 µs, reference lock time-out |
-| band_far_data | ring 3 % slow from 0.1 µs into the data lock | lock check failed (count 4 off); the next reference lock reached the ring and it locked at 12.73 µs with 0 errors |
-| temperature_ramp | ff drift, -40 to -34 °C at 0.2 °C/µs after lock (72 ppm/µs) | LOCKED 8.49 µs and held through the ramp, 0 errors in 300,032 bits, 0.096 UI |
+| wake_each_state | wake low for 0.4 µs in bias, settle, lane_clk check, release, band search, reference lock, reference check, data lock, lock check and LOCKED | idle and stopped every time, locked again at 42.73 µs |
+| wake_glitch_band | wake low for 20, 50 and 30 ns during three band searches | locked at 14.27 µs |
+| band_far_reference | ring 8.0 % fast from the end of the first search (the fine reach down and 1.5 %) | reference check failed three times; FAILED 11.47 µs, reference lock time-out |
+| band_far_data | ring 3 % slow from 0.1 µs into the data lock | lock check failed; the next reference lock reached the ring and it locked at 12.73 µs with 0 errors |
+| temperature_ramp | ff drift, -40 to -34 °C at 0.2 °C/µs after lock (72 ppm/µs) | LOCKED 8.49 µs and held through the ramp, 0 errors in 300,032 bits, 0.080 UI |
 
 Lock from wake now takes 8.5 to 8.9 µs, against 7.4 µs before the first settle waited for the
 DAC reference. The cases run in two Icarus processes, each case one after another in its own,
 so each starts at a different phase of refclk, and a change in the list can move a case's
-figures slightly. At mid code the typical map gives band 14 about 127.1 counts and band 13
-about 129.6, and a window reads within one count, so the search takes either of them.
+figures slightly. At mid code the typical map gives band 14 about 127.5 counts and band 13
+about 129.3, and a window reads within one count, so the search takes either of them.
 
 The refclk frequency window (32.8 µs) completes only in step_plus_300ppm, which runs 58 µs;
 the other locks last under 35 µs. `make logic-temperature` holds lock for 1,160 µs with every
