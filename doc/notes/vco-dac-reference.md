@@ -58,13 +58,15 @@ step. It averages each line over every period of the 5 GHz clock, so ripple at t
 bit rates does not count (the ring's own vring filter takes it out), and takes the period mean
 furthest from the line's mean over the four periods before the run. Before the averaging,
 vbn swings 0.13 mV from peak to peak within the run.
-`signoff sim signoff/teal.toml cid --corner typ` on commit 78ae228:
+`signoff sim signoff/teal.toml cid --corner typ` on commit 03ad847:
 
 | Line | Level before the run (V) | Largest move within the run (mV) | Limit, 278 ppm over the move (ppm/mV) |
 |---|---|---|---|
-| vbn | 1.02030 | +0.0102 | ±27,000 |
-| DAC gate line | 0.51217 | -0.0000866 | ±3,200,000 |
+| vbn | 1.0203 | +0.0103 | ±27,000 |
+| DAC gate line | 0.51129 | -0.000254 | ±1,090,000 |
 
+The first run of the reference, with its current copied straight off the IREF mirror, moved the
+gate line by -0.0000866 mV and gave ±3,200,000 ppm/mV; the limit follows the current source.
 The limits stand in the project rows vbn_pushing and dac_ref_pushing. They come from typ alone,
 because CI runs the cid bench at typ alone. The DAC's line hardly moves, because the filter
 passes almost nothing of the 72 UI and the diode's own node moved only -0.0028 mV. VCC keeps its
@@ -74,38 +76,38 @@ current move as the bias block alone moves with VCC, so it holds the bias block'
 
 ## Figures
 
-`signoff sim signoff/teal.toml vco --corner C`, schematic, typ on commit 78ae228, slow_hot and
-slow_cold on f5f9cad and fast_cold on e0de75c (the vco bench and its cells are the same on all
-three). The gate line's level is the vco bench's, with the filter open.
+`signoff sim signoff/teal.toml vco --corner C` on commit 03ad847, schematic. The gate line's level
+is the vco bench's, with the filter open.
 
 | Corner | low / high (GHz) | gap (MHz) | iq (deg) | start (ns) | fine up / down (%) | Largest band step (%) | Gate line (V) | VCC (ppm/mV) | vbn (ppm/mV) | DAC gate line (ppm/mV) | CPU minutes |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 3.952 / 6.719 | 0 | 90.06 | 0.64 | 6.27 / 6.00 | 1.42 | 0.513 | +3.49 | -645 | +333 | 8.1 |
-| slow_hot | 3.377 / 5.639 | 0 | 90.07 | 1.25 | 5.24 / 5.18 | 1.61 | 0.585 | +5.68 | -254 | +245 | 5.3 |
-| slow_cold | 3.227 / 5.711 | 0 | 90.83 | 0.57 | 6.73 / 6.44 | 1.77 | 0.555 | +2.32 | -587 | +461 | 9.1 |
-| fast_cold | 4.637 / 7.980 | 0 | 90.01 | 0.41 | 7.27 / 6.90 | 1.23 | 0.450 | +7.48 | -914 | +467 | 8.6 |
+| typ | 3.765 / 6.571 | 0 | 90.02 | 0.67 | 6.28 / 6.03 | 1.53 | 0.513 | +3.51 | -472 | +391 | 8.0 |
+| slow_hot | 3.221 / 5.519 | 0 | 90.07 | 1.30 | 5.21 / 5.17 | 1.72 | 0.585 | +5.92 | -260 | +245 | 5.4 |
+| slow_cold | 3.069 / 5.583 | 0 | 90.79 | 0.60 | 6.74 / 6.44 | 1.96 | 0.555 | +3.12 | -614 | +461 | 7.2 |
+| fast_cold | 4.414 / 7.796 | 0 | 89.99 | 0.42 | 7.29 / 6.89 | 1.30 | 0.450 | +4.45 | -945 | +528 | 6.9 |
 
 Every vco row is met at every corner, vbn_pushing about 30 times inside its limit at fast_cold
-and more at the others. With the DAC on vbm the whole local run of b088a79 gave fine reaches of
-5.03 / 4.88, 3.74 / 3.68, 6.21 / 5.95 and 6.84 / 6.59 % and VCC pushing of +2.74, +2.58, +2.04
-and +3.66 ppm/mV. The reach grew most at slow_hot, where the cells carried 0.19 µA on vbm and
-now carry 0.27 µA.
+and dac_ref_pushing about 2,000 times inside its own. The reach grew most at slow_hot, where the
+cells carried 0.19 µA on vbm and now carry 0.27 µA (3.74 / 3.68 % with the DAC on vbm in the
+whole local run of b088a79).
 
-The time constant and the step after opening come from runs of the DAC alone on 70 µA at fine
-code 128, its bypass closed from the start and opened at 10 ns, with the gate line sampled at
-equal spacing 6 µs on. The model bench makes this run at its own corner with the bias block's
-current (model::dac_settling, figures dac_ref_tau_us, dac_ref_step_mv and dac_ref_residual_mv),
-and the same procedure was run by hand at the other corners (tclsh around model::dac_settling on
-commit e0de75c, with each corner's kit header). The residual is the level the line heads for
-after opening, against the level before it, and the ppm figure takes it at the vco bench's
-pushing of that corner.
+The time constant and the step after opening come from a run of the DAC alone on the bias
+block's current at the oscillator's codes, its bypass closed from the start and opened at
+10 ns, with the gate line and the DAC's output current sampled at equal spacing 6 µs on. The
+model bench makes this run at its own corner (model::dac_settling, figures dac_ref_tau_us,
+dac_ref_step_mv and dac_ref_residual_mv). The residual is the level the line heads for after
+opening, against the level before it. The DAC's current moves with it, and since the current is
+linear in the code, the model takes its relative move as a move of the fine code at the map's
+slope (dac_ref_residual_ppm, model/blocks.py). The ring then starts that far above its final
+frequency when the bypass opens and settles with the filter's time constant.
+`signoff sim signoff/teal.toml model --corner C` on commit 03ad847:
 
-| Corner | Time constant (µs) | Step at opening (µV) | Residual after opening (mV) | Residual (ppm) | Source |
-|---|---|---|---|---|---|
-| typ | 1.77 | -11 | -0.40 | -132 | model bench |
-| slow_hot | 1.97 | -9 | -0.28 | -69 | hand run |
-| slow_cold | 2.63 | -4 | -0.12 | -55 | model bench |
-| fast_cold | 1.46 | -15 | -0.48 | -224 | hand run |
+| Corner | Time constant (µs) | Step at opening (µV) | Residual after opening (mV) | Ring at opening against its final frequency (ppm) |
+|---|---|---|---|---|
+| typ | 1.77 | -11 | -0.39 | +144 |
+| slow_hot | 1.97 | -9 | -0.27 | +63 |
+| slow_cold | 2.63 | -5 | -0.12 | +53 |
+| fast_cold | 1.46 | -15 | -0.48 | +249 |
 
 ## Bypass timing
 
@@ -124,88 +126,72 @@ below, which opens the bypass at that time, the line was within 0.01 mV (-40 °C
 The stress bench's power-up run holds vco_dac, inside the clocking parent, on the bias block's
 idac output. VCC and IREF rise in 1 µs and VDD from 1.4 to 2.4 µs. The bypass follows VDD and
 opens at 3.448 µs, the earliest end of the first settle state, and the run goes on for 4 µs. The
-bench prints the gate line just before opening, its step 20 ns after, its move at the end of
-the run, the filter's time constant from three samples at equal spacing after the step, and
-the level the line heads for. `signoff sim signoff/teal.toml stress --corner typ` (2.625 V) on
-commit f5f9cad:
+bench prints the gate line just before opening, its step 20 ns after, the filter's time
+constant from three samples at equal spacing after the step, and the level the line heads for.
+`signoff sim signoff/teal.toml stress --corner C` (2.625 V) on commit 03ad847; slow_hot and
+slow_cold are the same points at 2.625 V and gave the same figures:
 
-| Temperature | Gate line before opening (V) | Step 20 ns after (µV) | Move over 4 µs (mV) | Time constant (µs) | Residual after opening (mV) | Leakage drop at the end (mV) |
-|---|---|---|---|---|---|---|
-| -40 °C | 0.50257 | -8.2 | -0.225 | 2.02 | -0.260 | 0.234 |
-| 105 °C | 0.53097 | -17.7 | -0.511 | 1.51 | -0.549 | 0.605 |
+| Corner | Temperature | Gate line before opening (V) | Step 20 ns after (µV) | Time constant (µs) | Residual after opening (mV) |
+|---|---|---|---|---|---|
+| typ | -40 °C | 0.50197 | -8.3 | 2.02 | -0.259 |
+| typ | 105 °C | 0.53039 | -17.8 | 1.51 | -0.541 |
+| slow_hot, slow_cold | -40 °C | 0.55303 | -2.3 | 2.69 | +0.368 |
+| slow_hot, slow_cold | 105 °C | 0.58175 | -6.2 | 2.02 | +0.564 |
+| fast_cold | -40 °C | 0.45046 | -15.5 | 1.46 | -0.477 |
+| fast_cold | 105 °C | 0.47796 | -39.8 | 1.10 | -1.242 |
 
-The step at opening is the switch's charge. What follows is the leakage drop building up across
-the resistor, so the whole residual is about the final drop, 0.26 mV at -40 °C and 0.55 mV at
-105 °C, of which the 4 µs show 87 to 93 %. At the vco bench's pushing at typ (+333 ppm/mV) that
-is about 87 and 183 ppm, far below a band step. It settles with the filter's time constant
-while the band search and the reference lock run, which the model does not carry yet (Known
-limits). The 105 °C figure is above the 0.2 mV that the review
-expected, because the gate leakage grows with temperature. Every other figure of the run was as
-before: no HBT past its safe operating area, sg13_lv at most 1.255 V (1.222 V in the power-up
-run), npn13G2 emitters at most 2.42 mA. The bench took 11.0 CPU minutes for both temperatures,
-of which the longer power-up run took about 22 s of analysis at each.
+The step at opening is the switch's charge. At typ and fast_cold what follows is the leakage
+drop building up across the resistor. At the slow process corners the line rises instead: the
+bypass, closed only once VDD is up, has not yet brought the line up to the diode in the 1 µs
+before it opens, so the line goes on charging through the resistor. The largest residual,
+-1.24 mV at fast_cold and 105 °C, is about 660 ppm at that corner's pushing on the gate line
+(+528 ppm/mV), a twentieth of a band step, and it settles with the filter's time constant
+while the band search and the reference lock run. The logic bench locks through 200 ppm from
+either side (dac_reference_power_up and dac_reference_power_up_falling). Every other figure of
+the stress runs was as before: no HBT past its safe operating area, sg13_lv at most 1.315 V
+(fast_cold, -40 °C), npn13G2 emitters at most 2.48 mA.
 
 ## Model and lane
 
-`signoff sim signoff/teal.toml model --corner C`, model with block runs on the schematic, typ and
-slow_cold on commit e0de75c. The figures in brackets are the whole local run of b088a79, before
-the longer first settle and the DAC's reference.
+`signoff sim signoff/teal.toml model --corner C` and `... lane --corner C` on commit 03ad847,
+model with block runs on the schematic, and the lane on the schematic:
 
-| Corner | vcc_pushing_bias (ppm/mV) | lock_time (µs) | phase_error (UI) | jitter_tolerance (UIpp) | ber_estimate | Band | CPU minutes |
-|---|---|---|---|---|---|---|---|
-| typ | -0.70 | 8.495 (6.95) | 0.153 (0.152) | 0.40 (0.40) | 1e-300 | 17 | 5.2 |
-| slow_cold | -28.1 | 8.495 (6.96) | 0.169 (0.148) | 0.40 (0.35) | 1e-300 | 4 | 7.6 |
+| Corner | vcc_pushing_bias (ppm/mV) | lock_time (µs) | phase_error (UI) | jitter_tolerance (UIpp) | ber_estimate | Band | Lane errors / bits | Lane eye (mV) | Lane rate (GBd) | Lane energy (pJ/bit) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ | +0.30 | 8.924 | 0.159 | 0.45 | 1e-300 | 14 | 0 / 256 | 296.8 | 10.0010 | 18.79 |
+| slow_hot | +3.81 | 8.918 | 0.171 | 0.45 | 1e-300 | 3 | 0 / 256 | 264.3 | 10.0003 | 17.03 |
+| slow_cold | -13.4 | 8.495 | 0.152 | 0.40 | 1e-300 | 3 | 0 / 256 | 323.3 | 9.9964 | 16.53 |
+| fast_cold | +1.31 | 8.489 | 0.164 | 0.45 | 1e-300 | 27 | 0 / 256 | 303.2 | 10.0006 | 20.56 |
 
-The lock takes 1.5 µs longer because of the first settle of 320 refclk cycles, which the
-logic bench already showed (8.49 to 8.93 µs). To part the DAC's reference from that, the model
-bench also ran at slow_cold on commit 91413d3, the first settle already long and the DAC still
-on vbm: lock_time 8.489 µs, phase_error 0.152 UI, jitter_tolerance 0.40 UIpp, and the VCC
-pushing with the bias block -18.3 ppm/mV. The oscillator maps of the two runs agree within
-0.15 % at every point, so the fine step is the same, but the phase error rose from 0.152 to
-0.169 UI with the new reference. We have not traced that difference. The larger VCC pushing
-with the bias block (-28.1 against -18.3 ppm/mV) is worth far less than it at the model's 1 mV
-of ripple, and both runs are inside the 0.2 UI row.
-
-`signoff sim signoff/teal.toml lane --corner typ` on commit 78ae228 gave no figure. Its
-operating points and the logic on the model went through (band 16, fine 107), but the bench's
-75-minute limit cut the whole-slice transient after about 56 CPU minutes in it, with five other
-lane transients running on the eight cores. To see where the time went, the lane deck of that run was run by hand with its stop
-time cut short, against the lane deck that the same bench writes on commit 91413d3 (the DAC on
-vbm, band 16 fine 124 against band 16 fine 107). The deck of 91413d3 ran 12 ns in 6.6 CPU
-minutes and 5 ns in 3.0. The new deck ran 1.5 ns in 1.4 CPU minutes with twice the Newton
-iterations a time point (2,612 against 1,221 for 352 and 334 points), and then crawled: it had
-not reached 3 ns after 8 CPU minutes, while the start-up switches still held the slice. With the
-hold on the DAC's bypass_n left out, the same deck stopped at 1.66 ns with the time step too
-small in the first CTLE stage's npn13G2 (xctle.xstage1.xq3), the time-step fragility that the
-lane bench already retries on a stall. So the crawl is most likely that fragility landing
-somewhere else in the changed deck, but we have not found its place, and the bench retries a
-stall, not a crawl. The lane rows of the README are still
-from b088a79.
+Every row is met at every corner (energy is judged at typ, 18.79 against 19 and 20 pJ/bit).
+The unit replica costs 250 µA from VCC, about 0.06 pJ/bit, and the lane at typ drew 18.79 pJ/bit
+against 18.67 with the DAC on vbm. The lane at typ took 25.8 CPU minutes, about as long as the
+main line's, since the reference's current no longer comes from the IREF mirror
+(doc/notes/dac-reference-lane-slowdown.md).
 
 ## Known limits
 
-- The model bench measures the reference's settling after the bypass opens but does not pass it
-  to the model's oscillator yet. The time constant and the residual above are what it should
-  take. Before the opening the line sits on the diode through the closed bypass, so the ring's
-  offset is flat until the opening and decays with the filter's time constant after it.
-- A wake at power-up locks about 1.5 µs later than with settle_cycles alone (8.5 µs in the model
-  bench against 7.0 µs before), which leaves 1.5 µs of the 10 µs lock row.
+- Before the opening the line sits on the diode through the closed bypass, but the model's term
+  follows the decay back from bias_ready, so it puts the ring up to four times the residual off
+  before the opening. Nothing measures the ring then, since the band search starts when the
+  bypass opens, and from the opening on the term follows the measured decay.
+- A wake at power-up locks about 1.5 µs later than with settle_cycles alone (8.5 to 8.9 µs in
+  the model bench against 7.0 µs before), which leaves 1.1 µs of the 10 µs lock row.
 - The vco bench holds vbn and the DAC's reference current with bench replicas, so its VCC
   pushing leaves out the bias block's own share. The model bench's figure (vcc_pushing_bias)
-  holds it, at typ and slow_cold so far.
+  holds it.
 - The line moves that set the pushing limits come from typ alone, with the CML demux tree and
   the converters left out of the cid deck.
 - The leakage drop moves with the code: -0.56, -0.40 and -0.24 mV at codes 0, 128 and 255 at
-  typ (hand runs of model::dac_settling on e0de75c), because an off cell's drain falls to vss
-  and its gate leaks more. The cells' gate therefore sits 0.32 mV higher at full scale than at
-  code 0, which bends the DAC's characteristic. We have not measured its INL.
+  typ (hand runs of model::dac_settling on e0de75c, with the first current source), because an
+  off cell's drain falls to vss and its gate leaks more. The cells' gate therefore sits 0.32 mV
+  higher at full scale than at code 0, which bends the DAC's characteristic. We have not
+  measured its INL.
 
 ## Runs
 
-On this design: `signoff sim signoff/teal.toml vco --corner C` at the four corners, `... cid
---corner typ`, `... stress --corner typ` (both temperatures), `... model --corner typ` and
-`... model --corner slow_cold`, and `... lane --corner typ`, each once; the lane was cut by its
-time limit and gave no figure. By hand: the DAC's settling at slow_hot and fast_cold and at
-codes 0 and 255, the model at slow_cold on 91413d3, and the cut-short lane decks above. Not run:
-the cid bench at the slow corners and fast_cold, the stress bench at the corners other than typ,
-the model and lane at the other corners, `make vco-temp` and the crossed corners.
+On commit 03ad847: `signoff sim signoff/teal.toml B --corner C` for vco, stress, model and lane at
+the four corners and cid at typ, each once, and the crossed corners and `make vco-temp`
+(doc/notes/crossed-corners.md, doc/notes/vco-temperature-slope.md). By hand, on the first
+current source: the DAC's settling at codes 0 and 255. Not run: the cid bench at the slow
+corners and fast_cold.
