@@ -350,16 +350,25 @@ around the project's model through mode changes.
        the ring +319 to +1,054 ppm at typ), and no bench measures the ring's drift through 72
        identical digits, whose share of the phase budget is 278 ppm (0.02 UI over 72 UI).
      - major
-     - No circuit change here, and the DAC still takes vbm. The drift is measured first: the
-       ``cid`` bench sends 72 identical digits inside PRBS7 through the transmitter,
-       channel, termination and CTLE into the samplers, with the clocking parent and its clock
-       loads on the real bias block at a 1 ps step, and measures the ring's phase against a line
-       fitted over the pattern before the run (``doc/notes/ring-identical-digits.md``). The
-       samplers', latches' and dividers' tails draw the same current whatever the data, so vbm
-       stayed within its PRBS7 wander through the run.
-     - Project row cid_drift (±0.02 UI) at typ; ``make cid`` for typ and both slow corners.
-       Schematic: -0.0025 UI at typ, +0.0017 UI at slow_hot and -0.0028 UI at slow_cold, 10 to
-       12 CPU minutes a corner.
+     - The bias block sources 70 µA (output idac), 28/100 of a unit replica's current on vbn,
+       into a 255-cell diode in vco_dac, whose gate reaches the cells through 36 kΩ of rhigh
+       and 29.4 pF of MIM with the cells' own gate, 1.46 to 2.63 µs over the corners. vbm no
+       longer reaches the ring (``doc/notes/vco-dac-reference.md``). A first copy of the
+       current straight off the IREF mirror made every whole-slice transient more than twice
+       as slow (``doc/notes/dac-reference-lane-slowdown.md``). The ``cid`` bench sends 72
+       identical digits inside PRBS7 through the transmitter, channel, termination and CTLE
+       into the samplers, with the clocking parent and its clock loads on the real bias block
+       at a 1 ps step, measures the ring's phase against a line fitted over the pattern before
+       the run (``doc/notes/ring-identical-digits.md``), and measures how far vbn and the DAC's
+       gate line move within the run: +0.0103 mV and -0.000254 mV at typ. Each pushing limit
+       is 278 ppm over that move.
+     - Project rows cid_drift (±0.02 UI) at typ, -0.0072 UI; vbn_pushing (±27,000 ppm/mV),
+       dac_ref_pushing (±1,090,000 ppm/mV) and vcc_pushing on the ``vco`` bench, -260 to
+       -945 ppm/mV on vbn and +245 to +528 ppm/mV on the DAC's gate line over the four
+       corners; vcc_pushing_bias on the ``model`` bench, with the bias block's own share,
+       -13.4 to +3.8 ppm/mV; the ``lane`` at the four corners with the reference in the slice
+       (signoff sim of each bench on commit 03ad847).
+
    * - U6
      - cw1 to cw4 in vco_core carry the route to the clock buffers, which no extracted view
        of the core will hold.
@@ -399,15 +408,24 @@ files. No simulation was run.
      - A reference filtered over 1 µs is still rising through the band search and the
        reference lock.
      - major
-     - The sequencer drives dac_bypass high from reset until the settle state ends, and the
+     - The filter resistor is shorted by an NMOS switch (with a half-size dummy) on
+       dac_bypass, which the sequencer drives high from reset until the settle state ends. The
        first settle after reset lasts until bias_ready has been high for 320 refclk cycles
-       (2.05 µs), so a wake at power-up locks about 1.5 µs later. The model's ring carries the
-       reference's settling after the bypass opens. The filtered reference itself is not in
-       the slice: built on a side branch, it met the vco rows but made the whole-slice run start
-       more than twice as slowly, through the bias block's PMOS copy of IREF that feeds it
-       (``doc/notes/dac-reference-lane-slowdown.md``), and the fine DAC still takes vbm (U5).
-     - Logic bench case dac_reference_power_up; ``make reset-test`` checks dac_bypass against
-       lane_rst; pending row ``review4_dac_reference``.
+       (2.05 µs), so a wake at power-up locks about 1.5 µs later. Opening the bypass costs the
+       gate leakage's drop across the resistor, which builds up with the filter's time
+       constant, plus 2 to 40 µV of switch charge: -0.12 to -0.48 mV over the corners in the
+       model bench, and from +0.56 to -1.24 mV at 2.625 V, -40 and 105 °C in the stress bench's
+       power-up run, where at the slow process corners the line is still charging when the
+       bypass opens. The model bench turns its residual into the ring's offset at the opening
+       (+53 to +249 ppm) and the model's ring settles from it with the measured time constant
+       (``doc/notes/vco-dac-reference.md``).
+     - ``stress`` power-up run with vco_dac on the bias block and the bypass opening at the end
+       of the first settle (dac_ref_step_mv, dac_ref_residual_mv, dac_ref_tau_us); the
+       ``model`` bench's run of the DAC alone at its corner (dac_ref_tau_us,
+       dac_ref_residual_mv, dac_ref_residual_ppm) feeding its loop; logic bench cases
+       dac_reference_power_up and dac_reference_power_up_falling; ``make reset-test`` checks
+       dac_bypass against lane_rst.
+
    * - V4
      - The ring at 3.7 times its power adds 2.0 pJ/bit, and a dummy latch load that balances I
        and Q would cost another 1.25 pJ/bit, which with the one measured cut of the demux tree
@@ -443,8 +461,9 @@ Logic through mode changes
 
 These rows carry the logic's side of U3, V1, V6 and S2 after the lock monitor, the wake and
 refclk handling and the model's temperature and reference terms (``rtl/README.md``,
-``doc/notes/logic-bench.md``). The bench figures are from ``make logic`` on commit 24c175b,
-31 cases, all passing, on the model with the logic bench's typical parameters.
+``doc/notes/logic-bench.md``). The bench figures are from ``python3 tests/logic/run.py`` on
+commit 923e47f, 32 cases, all passing, on the model with the logic bench's typical parameters
+(the model bench's map at typ and its DAC reference).
 
 .. list-table::
    :header-rows: 1
