@@ -461,9 +461,10 @@ Logic through mode changes
 
 These rows carry the logic's side of U3, V1, V6 and S2 after the lock monitor, the wake and
 refclk handling and the model's temperature and reference terms (``rtl/README.md``,
-``doc/notes/logic-bench.md``). The bench figures are from ``python3 tests/logic/run.py`` on
-commit 923e47f, 32 cases, all passing, on the model with the logic bench's typical parameters
-(the model bench's map at typ and its DAC reference).
+``doc/notes/logic-bench.md``). The bench figures are from ``make logic`` on commit 24c175b,
+31 cases, all passing, on the model with the logic bench's typical parameters. On commit
+923e47f, with the model bench's map at typ and its DAC reference in those parameters, 32 cases
+all passed again (figures in ``doc/notes/logic-bench.md``).
 
 .. list-table::
    :header-rows: 1
