@@ -87,8 +87,11 @@ The model gives the pulse response and eyes at the sampler input from an .ac and
 the front end with the bias block at the corner, and closes the logic's loops in Icarus around
 an oscillator of the measured map, I-to-Q phase, duty error, pushing and phase noise. It assumes
 sampler offsets of ±10 mV (the specification's budget taken as 3 sigma), 0.01 UI rms of random
-jitter and 1 mV of VCC ripple at 10 MHz (doc/notes/model-design.md). Lock from wake takes 8.48
-to 8.92 µs, since the first settle after reset waits for the fine DAC's reference. With the ring
+jitter and 1 mV of VCC ripple at 10 MHz (doc/notes/model-design.md). The fine DAC takes its gate
+from its own filtered reference, and the model's ring settles from the offset that the
+reference leaves when its filter bypass opens, as the model bench measures it at its corner
+(doc/notes/vco-dac-reference.md). Lock from wake takes 8.48 to 8.92 µs, since the first settle
+after reset waits for that reference. With the ring
 at 3.7 times its power its estimated phase noise is -89.0 to -90.3 dBc/Hz at 1 MHz, and the
 phase error, judged from 10 µs, is 0.153 to 0.166 UI against 0.2
 (doc/notes/phase-budget.md). A seeded transient-noise run of the clocking parent at typ reads 7
@@ -97,14 +100,16 @@ row holds only on the estimate (signoff/pending, ring_noise_check). The BER esti
 tolerance are met at every corner.
 
 The logic bench (`python3 tests/logic/run.py`, about five CPU minutes in two processes) runs
-31 cases around the model with one typical parameter file: lock from wake at ±100 ppm, 72
+32 cases around the model with one typical parameter file, the model bench's map and DAC
+reference at typ: lock from wake at ±100 ppm, 72
 identical digits, sinusoidal jitter, a target outside the band range, dead inputs (0, 1010,
 random bits), a dead oscillator, bias never ready, the search residue over a band step and reset
 released before lane_clk runs, and the mode changes: random data with 72 identical digits under
-the lock monitor, wake at power-up with the DAC reference settling, the input lost after lock,
+the lock monitor, wake at power-up with the DAC reference settling from below and from above,
+the input lost after lock,
 the transmitter stepped to +300 ppm, refclk stopped or absent, wake dropped in every state and
 glitched during the band search, a band left far from the target, and a temperature ramp while
-locked. Every case passes on commit 24c175b (doc/notes/logic-bench.md). The register map,
+locked. Every case passes on commit 923e47f (doc/notes/logic-bench.md). The register map,
 training sequence and lock monitor are in rtl/README.md. `make logic-temperature`, outside CI,
 holds the lock from -40 to 105 °C and back on the model (doc/notes/logic-temperature-span.md).
 
