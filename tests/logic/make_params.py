@@ -23,12 +23,12 @@ POINTS = [
 ]
 
 # Ring at a fixed band and mid code at -40, 25 and 105 C, make vco-temp on the ring with the
-# temperature slope in its main sources and the 11.9 fF band bank (tt band 13, ss band 3, ff
-# band 28)
+# temperature slope in its main sources, the 11.9 fF band bank and the fine DAC on its own
+# reference (tt band 13, ss band 3, ff band 28)
 TEMPERATURE_GHZ = {
-    "tt": [[-40, 4.9305], [25, 4.9876], [105, 4.9698]],
-    "ss": [[-40, 4.9182], [25, 4.9493], [105, 4.9059]],
-    "ff": [[-40, 4.9034], [25, 4.9860], [105, 4.9927]],
+    "tt": [[-40, 4.9548], [25, 5.0480], [105, 5.0500]],
+    "ss": [[-40, 4.9443], [25, 5.0088], [105, 4.9832]],
+    "ff": [[-40, 4.9212], [25, 5.0430], [105, 5.0696]],
 }
 
 # Fine DAC reference after its bypass opens, model bench at typ: the gate line falls by the

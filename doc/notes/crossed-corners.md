@@ -228,19 +228,52 @@ still opening at 3 ns), schematic:
 The logic took band 28 and the lane carried PRBS7 with no error and an eye within 12 mV of the
 slow_hot one. The run took 29 CPU minutes. `make crossed-slice` repeats the stress and lane runs.
 
+## With the fine DAC's own reference
+
+With the fine DAC on its own filtered reference, fed from a unit replica in the bias block
+(commit 03ad847, doc/notes/vco-dac-reference.md), the vco, cml2cmos and bias benches ran again
+at all six crossings, and the stress bench and the lane at ff_bcs_hot (`signoff sim
+benches/crossed.toml BENCH --corner NAME`, one run each, schematic):
+
+| Figure | Limit | ss_bcs_cold | ff_wcs_hot | ff_bcs_hot | slow_hot_vcc_high | fast_cold_vcc_low | sf_cold |
+|---|---|---|---|---|---|---|---|
+| vco low_ghz (GHz) | ≤ 4.75 | 4.415 | 3.222 | 4.640 | 3.222 | 4.413 | 3.069 |
+| vco high_ghz (GHz) | ≥ 5.25 | 7.738 | 5.557 | 7.676 | 5.533 | 7.784 | 5.594 |
+| vco gap_mhz (MHz) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| vco iq_phase_deg (deg) | 88 to 92 | 90.08 | 90.04 | 89.66 | 90.03 | 90.06 | 90.82 |
+| vco start_ns (ns) | ≤ 2 | 0.42 | 1.31 | 1.04 | 1.30 | 0.42 | 0.60 |
+| vco fine_up / fine_down (%) | ≥ 3.0 | 7.11 / 6.74 | 5.31 / 5.17 | 5.37 / 5.23 | 5.39 / 5.25 | 7.19 / 6.80 | 6.77 / 6.42 |
+| vco vcc_pushing (ppm/mV) | ±50 | +3.10 | +5.30 | +4.30 | +3.94 | +4.26 | +2.72 |
+| vco vbn_pushing (ppm/mV) | ±27,000 | -867 | -241 | -283 | -254 | -820 | -574 |
+| vco dac_ref_pushing (ppm/mV) | ±1,090,000 | +579 | +262 | +261 | +252 | +577 | +483 |
+| cml2cmos mid_v (V) | 0.8 to 0.9 | 0.882 | 0.828 | 0.863 | 0.882 | 0.864 | 0.850 |
+| cml2cmos tail_room_v (V) | ≥ 0.2 | 0.317 | 0.440 | 0.432 | 0.337 | 0.439 | 0.375 |
+| cml2cmos duty_pct (%) | 45 to 55 | 50.9 | 48.6 | 48.1 | 50.0 | 49.2 | 49.5 |
+| cml2cmos delay_ps (ps) | ≤ 650 | 482 | 425 | 402 | 463 | 386 | 498 |
+| bias idac_ua (µA) | | 68.6 | 68.6 | 69.0 | 68.9 | 69.0 | 68.4 |
+
+The fine reach grew at the hot crossings, from 3.8 to 5.2 % and more, because the DAC's cells
+carry 0.27 µA at every corner where they carried 0.19 µA on vbm when hot. The bias block's
+reference current stays within 2.3 % of its 70 µA at every crossing.
+
+The stress bench at ff_bcs_hot (2.625 V) found no HBT past its safe operating area, sg13_lv at
+most 1.192 V (-40 °C) and 1.174 V (105 °C), and npn13G2 emitters at most 2.46 and 2.20 mA. The
+lane at ff_bcs_hot took band 29 and compared 256 bits with no error and no edge error, at
+10.002 GBd, with a 250.0 mV eye at the sampler input, 1.3 % from the model's, and 18.07 pJ/bit.
+It took 28.2 CPU minutes.
+
 ## Not run
 
 The lane and the stress bench ran at ff_bcs_hot alone. The deserialiser did not run at sf_cold,
-and the deser, front, cmos_deser, bias and sampler benches were not run again at the crossings
-on the final clocking core. The fine DAC's own filtered reference is not in the slice, so none
-of these runs hold it.
+and the deser, front, cmos_deser and sampler benches were not run again at the crossings on the
+final clocking core.
 
 ## What failed
 
 On the final clocking core two things failed at the crossings and both are mended: the bands
 missed 4.75 GHz at ff_bcs_hot (the 11.9 fF band bank), and the vco bench lost its operating
-point at slow_hot_vcc_high (gmin at 1e-10 S beside the shunts). Nothing else failed at any
-crossing it ran at.
+point at slow_hot_vcc_high (gmin at 1e-10 S beside the shunts). With the fine DAC's own
+reference nothing failed at any crossing it ran at.
 
 ## CPU time
 
@@ -254,4 +287,6 @@ crossing it ran at.
 | hand runs of the cml2cmos deck and the loads operating point | 8 and 6 | 7.9 |
 | vco on 4804060, four locked corners and six crossings | 10 | 62.0 (3.9 to 8.7 a run) |
 | hand runs of the vco deck, operating points and single points | 17 and 15 | about 15 |
-| Total | | about 129 |
+| vco, cml2cmos and bias on 03ad847, six crossings each | 18 | 40.1 |
+| stress and lane at ff_bcs_hot on 03ad847 | 2 | 37.5 |
+| Total | | about 207 |

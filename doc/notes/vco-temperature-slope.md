@@ -92,10 +92,29 @@ steps larger at the slow corners. `make vco-temp` on 9599330, schematic:
 The drift is still inside what the search leaves at every corner, but at ff only just. The
 ff curve is the one that rises most from -40 to 25 C, and its cold end is the bound case.
 
+## With the fine DAC's own reference
+
+The fine DAC now takes its gate from its own diode on a fixed 70 µA (doc/notes/vco-dac-reference.md),
+which the bench's replica gives as an ideal source. On vbm the cells were a copy of a short
+device's diode, and the ratio of the two geometries moved with temperature against the ring's
+own drift. On their own diode the cells carry a fixed current, so the drift at mid code grew,
+and so did the fine reach, since the cells now carry 0.27 µA at every corner. `make vco-temp` on
+03ad847, schematic, with the reach and band step taken at their worst over the three
+temperatures:
+
+| Corner | Band | f at -40 / 25 / 105 C (GHz) | Drift | Reach at 105 C, down / up | Worst band step | Left | Met |
+|---|---|---|---|---|---|---|---|
+| tt, 2.5 V | 13 | 4.955 / 5.048 / 5.050 | 1.89 % | 5.30 / 5.43 % | 1.59 % | 2.90 % | yes |
+| ss, 2.375 V, wcs | 3 | 4.944 / 5.009 / 4.983 | 1.29 % | 5.22 / 5.24 % | 1.89 % | 2.53 % | yes |
+| ff, 2.625 V, bcs | 28 | 4.921 / 5.043 / 5.070 | 2.94 % | 5.29 / 5.50 % | 1.28 % | 3.22 % | yes |
+
+The drift is inside what the search leaves at every corner, by 0.28 % at ff, where the ring
+rises 2.4 % from -40 to 25 C. The model's ring carries these curves (tests/logic/make_params.py),
+and `make logic-temperature` on them held lock from -40 to 105 C and back on each
+(doc/notes/logic-temperature-span.md).
+
 ## What this does not cover
 
-The DAC's full scale follows its gate reference over temperature, so a change of that
-reference moves the hot reach and the drift at codes away from mid code, and `make vco-temp`
-must then be run again. vbn and vbm come from the vco bench's replicas, so the bias block's own
-behaviour over temperature is not in these runs, and the model has no temperature ramp while
-locked.
+vbn and vbm come from the vco bench's replicas and the DAC's current from an ideal source, so
+the bias block's own behaviour over temperature is not in these runs. The DAC's current is a
+fixed fraction of IREF, whose own temperature behaviour is the system's.
