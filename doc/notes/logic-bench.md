@@ -55,8 +55,9 @@ timing of the runs.
 The model's ring carries the drift over temperature and the DAC reference's settling
 (model/loop.py). The temperature term is the parabola through the ring's frequencies at -40, 25
 and 105 °C at a fixed band and mid code from `make vco-temp` (doc/notes/vco-temperature-slope.md),
-one curve each for tt, ss and ff, as a ratio to 25 °C that scales the whole map. Its slope is
-272, 190 and 361 ppm/°C at -40 °C and -178, -229 and -125 ppm/°C at 105 °C (tt, ss, ff). The
+one curve each for tt, ss and ff, as a ratio to 25 °C that scales the whole map. With the fine
+DAC on its own reference its slope is 409, 316 and 509 ppm/°C at -40 °C and -149, -208 and
+-103 ppm/°C at 105 °C (tt, ss, ff). The
 reference term comes from the model bench at typ: after the bypass opens the DAC's gate line
 falls by the cells' leakage drop with a time constant of 1.77 µs, so the ring starts 144 ppm
 above its final frequency when the first settle ends, 2.05 µs after bias_ready, and slows
@@ -70,7 +71,9 @@ gives the ring without them.
 
 Run of `python3 tests/logic/run.py` (two workers) on commit 923e47f, Icarus 13.0, cocotb 2.1.0,
 from the model with the logic bench's parameters: 32 cases, `failures = 0`, in 260 CPU seconds
-(194 s of wall clock). The typical map is the model bench's at typ, whose fine codes reach
+(194 s of wall clock). On commit 634ba96, with the temperature curves of the fine DAC's own
+reference, the 32 cases passed again with the same figures but for temperature_ramp (298 CPU
+seconds). The typical map is the model bench's at typ, whose fine codes reach
 6.4 % down and 6.3 % up from mid code on band 14. The map before it came from an older vco
 bench run with half that reach, and on it a 4.5 % step after the search was beyond the fine
 reach; band_far_reference now takes the reach from the map and adds 1.5 % (an 8.0 % step).
@@ -105,7 +108,7 @@ reach; band_far_reference now takes the reach from the map and adds 1.5 % (an 8.
 | wake_glitch_band | wake low for 20, 50 and 30 ns during three band searches | locked at 14.27 µs |
 | band_far_reference | ring 8.0 % fast from the end of the first search (the fine reach down and 1.5 %) | reference check failed three times; FAILED 11.47 µs, reference lock time-out |
 | band_far_data | ring 3 % slow from 0.1 µs into the data lock | lock check failed; the next reference lock reached the ring and it locked at 12.73 µs with 0 errors |
-| temperature_ramp | ff drift, -40 to -34 °C at 0.2 °C/µs after lock (72 ppm/µs) | LOCKED 8.49 µs and held through the ramp, 0 errors in 300,032 bits, 0.080 UI |
+| temperature_ramp | ff drift, -40 to -34 °C at 0.2 °C/µs after lock (about 100 ppm/µs) | LOCKED 8.49 µs and held through the ramp, 0 errors in 300,032 bits, 0.093 UI |
 
 Lock from wake now takes 8.5 to 8.9 µs, against 7.4 µs before the first settle waited for the
 DAC reference. The cases run in two Icarus processes, each case one after another in its own,
