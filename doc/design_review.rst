@@ -128,11 +128,12 @@ logic and model cases wait for those parts.
        their current falls against the cross tails as the die warms and cancels the ring's
        own rise (``doc/notes/vco-temperature-slope.md``). At a fixed band and mid code the
        drift from -40 to 105 °C went from 2.66, 1.11 and 3.88 % (tt, ss, ff) to
-       1.10, 0.91 and 1.66 %, inside the fine reach left after the search at every process corner.
-       Lock is held at a fixed band, with no band step in service.
-     - ``make vco-temp`` (not in CI) on the schematic with the vco bench's loads; pending
-       row ``review2_temperature_drift`` for the model run with a temperature ramp while
-       locked and for a run on the DAC with its own reference.
+       1.10, 0.91 and 1.66 %. With the 11.9 fF band bank and the fine DAC on its own
+       reference it is 1.89, 1.29 and 2.94 %, against 2.90, 2.53 and 3.22 % of fine reach left
+       after the search, so inside it at every process corner. Lock is held at a fixed band,
+       with no band step in service.
+     - ``make vco-temp`` (not in CI) on the schematic with the vco bench's loads, on
+       634ba96's cells; ``make logic-temperature`` on those curves (logic rows below).
    * - S3
      - A dead input with opposite sampler offsets reads 1010…, passes a transition count and
        ends in LOCKED.
@@ -524,8 +525,8 @@ all passed again (figures in ``doc/notes/logic-bench.md``).
      - major
      - The integrator tracks the drift. The model's ring carries the drift of ``make vco-temp``
        as a parabola through -40, 25 and 105 °C for tt, ss and ff.
-     - temperature_ramp in CI (ff curve, -40 to -34 °C at 0.2 °C/µs, 72 ppm/µs, 0 errors in
-       300,032 bits); ``make logic-temperature`` (not in CI), -40 to 105 °C and back at
-       0.25 °C/µs on the tt, ss and ff curves, 0 wrong bits in 11.6 million each, peak phase
-       error 0.108 to 0.119 UI, on the typical map only
-       (``doc/notes/logic-temperature-span.md``).
+     - temperature_ramp in CI (ff curve, -40 to -34 °C at 0.2 °C/µs, about 100 ppm/µs, 0
+       errors in 300,032 bits on 634ba96); ``make logic-temperature`` (not in CI), -40 to
+       105 °C and back at 0.25 °C/µs on the tt, ss and ff curves of the fine DAC's own
+       reference, 0 wrong bits in 11.6 million each, peak phase error 0.087 to 0.093 UI, on
+       the typical map only (``doc/notes/logic-temperature-span.md``, run on 634ba96).

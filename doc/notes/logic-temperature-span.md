@@ -47,9 +47,22 @@ The band bank grew for the crossed corners, and `make vco-temp` was run again on
 | ss | 0.88 % | 8.92 µs, band 13 | 11,601,152 | 0 | 0.112 UI | never |
 | ff | 1.79 % | 8.49 µs, band 13 | 11,601,152 | 0 | 0.123 UI | never |
 
+## On the model bench's map, with the fine DAC's own reference
+
+The logic bench's typical parameters now take the model bench's map at typ and its DAC
+reference, and the ring's drift with the fine DAC on its own reference (1.89, 1.29 and 2.94 %,
+doc/notes/vco-temperature-slope.md). The ring then moves up to 127 ppm/µs on the ff curve at
+-40 °C (509 ppm/°C), 102 on tt and 79 on ss at their steepest ends. `make logic-temperature
+JOBS=4` on 634ba96, 40.4 CPU minutes (14 minutes of wall clock):
+
+| Curve | Drift, -40 to 105 °C | Lock | Bits checked | Wrong bits | Peak phase error | Lost lock |
+|---|---|---|---|---|---|---|
+| tt | 1.89 % | 8.49 µs, band 12 | 11,601,152 | 0 | 0.087 UI | never |
+| ss | 1.29 % | 8.92 µs, band 13 | 11,601,152 | 0 | 0.092 UI | never |
+| ff | 2.94 % | 8.49 µs, band 12 | 11,601,152 | 0 | 0.093 UI | never |
+
 ## What this does not cover
 
 The runs use the typical map and bathtub with each corner's drift curve, not the slow and fast
 maps, and the ring's drift away from mid code is taken as the mid code's. The drift is the
-schematic's with the vco bench's bias replicas, and the DAC's own reference over temperature is
-not in it.
+schematic's with the vco bench's bias replicas and an ideal reference current for the DAC.
