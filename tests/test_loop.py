@@ -117,8 +117,9 @@ def test_map_with_no_slope_fails():
 
 
 def test_map_of_the_typical_file_meets_its_own_point():
-    # band 14 at code 153 ran at 4.999 GHz in the vco bench at typ, and is not in the file
-    assert loop.Oscillator(params()).frequency_ghz(14, 153) == pytest.approx(4.999, abs=0.01)
+    # band 12 at code 255 ran at 5.447 GHz in the vco bench at typ, and the file holds band 12
+    # at code 128 alone
+    assert loop.Oscillator(params()).frequency_ghz(12, 255) == pytest.approx(5.447, abs=0.01)
 
 
 def test_period_jitter_from_phase_noise():
@@ -243,7 +244,7 @@ def test_garbled_parameter_file_fails(tmp_path):
     lambda values: values.pop("pulse"),
     lambda values: values["oscillator"].pop("points"),
     lambda values: values["oscillator"]["points"].append([14, 0, "fast"]),
-    lambda values: values["oscillator"]["points"].append([0, 0, 6.0]),
+    lambda values: values["oscillator"]["points"].append([14, 0, 6.0]),
     lambda values: values.__setitem__("sampler_offsets_mv", [0.0, 0.0]),
     lambda values: values.__setitem__("noise_mv_rms", float("nan")),
     lambda values: values["oscillator"].pop("iq_phase_deg"),

@@ -184,4 +184,4 @@ def test_every_case_has_a_seed_or_the_default_and_a_rule():
         assert scenario["name"] not in names
         names.add(scenario["name"])
         assert expect is not None
-    assert len(names) == 31
+    assert len(names) == 32
