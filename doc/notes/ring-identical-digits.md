@@ -156,4 +156,25 @@ The drift is still four times inside the 0.02 UI share. It is larger than the -0
 the DAC on vbm gave on band 15, but the bias lines do not account for it: at the vco bench's
 pushing at typ (-645 ppm/mV on vbn, +333 ppm/mV on the DAC's line) the two moves above are worth
 about 7 ppm, against about 67 ppm for a drift of 0.0048 UI over the whole run. We have not traced
-the rest. The slow corners and fast_cold have not been run with the new reference.
+the rest.
+
+With the reference's current from its own unit replica in the bias block, the bench ran at typ
+and at both slow corners (`signoff sim signoff/teal.toml cid --corner C` on commit 03ad847,
+schematic):
+
+| Figure | typ | slow_hot | slow_cold |
+|---|---|---|---|
+| Band, fine | 14, 128 | 3, 128 | 3, 128 |
+| Ring (GHz) | 4.9838 | 4.9913 | 4.9535 |
+| drift_ui | -0.0072 | -0.0183 | -0.0128 |
+| wander_ui | -0.0024 | -0.0086 | -0.0062 |
+| vbn move within the run (mV) | +0.0103 | +0.0111 | -0.0165 |
+| DAC gate line move within the run (mV) | -0.000254 | -0.001346 | -0.000330 |
+| CPU minutes | 7.7 | 7.6 | 8.4 |
+
+Every corner is inside the 0.02 UI share, slow_hot by only 0.0017 UI, where the DAC on vbm gave
++0.0017 UI. The bias lines do not account for it: at the vco bench's pushing at slow_hot
+(-260 ppm/mV on vbn, +245 ppm/mV on the DAC's line) the two moves are worth about 3 ppm, against
+about 250 ppm for a drift of 0.0183 UI over the run, and the wander that PRBS7 itself gives is
+half the drift there. We have not traced the rest. The row holds at typ alone, where CI runs
+the bench, and fast_cold has not been run with the new reference.

@@ -191,7 +191,6 @@ main line's, since the reference's current no longer comes from the IREF mirror
 ## Runs
 
 On commit 03ad847: `signoff sim signoff/teal.toml B --corner C` for vco, stress, model and lane at
-the four corners and cid at typ, each once, and the crossed corners and `make vco-temp`
+the four corners and cid at typ, slow_hot and slow_cold (doc/notes/ring-identical-digits.md), each once, and the crossed corners and `make vco-temp`
 (doc/notes/crossed-corners.md, doc/notes/vco-temperature-slope.md). By hand, on the first
-current source: the DAC's settling at codes 0 and 255. Not run: the cid bench at the slow
-corners and fast_cold.
+current source: the DAC's settling at codes 0 and 255. Not run: the cid bench at fast_cold.
