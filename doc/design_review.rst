@@ -363,7 +363,8 @@ around the project's model through mode changes.
        the run (``doc/notes/ring-identical-digits.md``), and measures how far vbn and the DAC's
        gate line move within the run: +0.0103 mV and -0.000254 mV at typ. Each pushing limit
        is 278 ppm over that move.
-     - Project rows cid_drift (±0.02 UI) at typ, -0.0072 UI; vbn_pushing (±27,000 ppm/mV),
+     - Project rows cid_drift (±0.02 UI) at typ, -0.0072 UI (-0.0183 UI at slow_hot and
+       -0.0128 UI at slow_cold by ``make cid``); vbn_pushing (±27,000 ppm/mV),
        dac_ref_pushing (±1,090,000 ppm/mV) and vcc_pushing on the ``vco`` bench, -260 to
        -945 ppm/mV on vbn and +245 to +528 ppm/mV on the DAC's gate line over the four
        corners; vcc_pushing_bias on the ``model`` bench, with the bias block's own share,
