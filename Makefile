@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLIST := build/netlist/rx_slice.spice
 CELLS := $(wildcard cells/*.spice) $(wildcard top/*.spice)
 
-.PHONY: all netlist test lane-typ lane-shift cid signoff plots clean logic synth reset-test jtol-sweep crossed crossed-slice \
+.PHONY: all netlist layout test lane-typ lane-shift cid signoff plots clean logic synth reset-test jtol-sweep crossed crossed-slice \
 	vco-temp ring-noise logic-temperature
 
 all: netlist
@@ -20,6 +20,16 @@ $(NETLIST): xschem/rx_slice.sch $(wildcard xschem/*.sym)
 	  -o $(CURDIR)/$(@D) rx_slice.sch
 	@grep -q '^\.subckt rx_slice ' $@ || { echo "netlist of rx_slice is missing or cut off"; rm -f $@; exit 1; }
 	@grep -q '^\.ends' $@ || { echo "netlist of rx_slice has no .ends"; rm -f $@; exit 1; }
+
+# oscillator core from the kit's PCells; the GDS is built, never committed
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/gds/vco_core.gds
+
+build/gds/vco_core.gds: layout/vco_core.py
+	@mkdir -p $(@D)
+	klayout -zz -r layout/vco_core.py
 
 test: netlist synth reset-test
 	$(PYTHON) -m pytest -q tests
