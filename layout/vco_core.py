@@ -144,8 +144,8 @@ CENTRE = STAGE_WIDTH + CHANNEL / 2
 SWITCH_X = 21.0
 P_UNIT_X = 3.6
 N_UNIT_X = 49.6
-P_SPINE = (0.0, 2.0)
-N_SPINE = (66.9, 68.9)
+P_SPINE = (0.0, 1.64)
+N_SPINE = (67.26, 68.9)
 BAND_LINE = [-2.0 - 1.0 * bit for bit in range(BITS)]
 VRING_LINE = -7.2
 ITUNE_LINE = -8.2
@@ -317,7 +317,7 @@ def core(cell, y_cap_top):
     rows["b1"] = y_h - 4.3
     rows["b2"] = y_h - 5.5
     rows["n"] = y_h + 4.6
-    rows["p"] = y_h + 6.0
+    rows["p"] = y_h + 7.5
 
     # emitters of each pair joined and taken down to their tail
     for left, right, resistor in ((q3, q4, r11), (q1, q2, r5)):
@@ -360,8 +360,8 @@ def core(cell, y_cap_top):
         vias(cell, top.left, top.right, rows["vcc"], "Metal1", "Metal3")
 
     # node lines, spines and the stubs into the channel
-    hwire(cell, "Metal3", rows["p"], P_SPINE[0] + 0.3, STAGE_WIDTH + 1.3, 0.8)
-    hwire(cell, "Metal3", rows["n"], 19.0, STAGE_WIDTH + 2.3, 0.8)
+    hwire(cell, "Metal3", rows["p"], P_SPINE[0] + 0.3, STAGE_WIDTH + 1.3, 0.5)
+    hwire(cell, "Metal3", rows["n"], 22.5, STAGE_WIDTH + 2.3, 0.5)
     hwire(cell, "Metal3", rows["b1"], 45.0, STAGE_WIDTH + 3.3, 0.8)
     hwire(cell, "Metal3", rows["b2"], 64.5, STAGE_WIDTH + 4.3, 0.8)
     for offset, line in ((1.0, "p"), (2.0, "n"), (3.0, "b1"), (4.0, "b2")):

@@ -128,6 +128,21 @@ def gap_mhz(ranges, window=WINDOW_GHZ):
     return max(widest, 0.0) * 1e3
 
 
+def uncovered_mhz(ranges, window=WINDOW_GHZ):
+    """All of the window that no band range reaches, summed over every hole, in MHz."""
+    low, high = window
+    uncovered = 0.0
+    reached = low
+    for start, stop in sorted(ranges.values()):
+        if start > reached:
+            uncovered += min(start, high) - reached
+        reached = max(reached, stop)
+        if reached >= high:
+            break
+    uncovered += max(high - reached, 0.0)
+    return uncovered * 1e3
+
+
 def fine_reach(rows):
     """Smallest fine reach up and down from mid code, and the largest band
     step at mid code, over the bands that have a mid-code row (percent)."""
@@ -250,6 +265,7 @@ def figures(table_path, wave_path=None, push_path=None):
         "low_ghz": low,
         "high_ghz": high,
         "gap_mhz": gap_mhz(ranges),
+        "uncovered_mhz": uncovered_mhz(ranges),
         # worst over the points the bench ran, not over the whole map
         "start_ns": max(row["start_ns"] for row in rows),
         "fine_up_pct": up,

@@ -52,6 +52,31 @@ def test_window_ends_count_as_gaps():
     assert vco_map.gap_mhz({0: (3.0, 4.0)}) == pytest.approx(500)
 
 
+# two holes, 5.000 to 5.030 and 5.200 to 5.220 GHz
+TWO_HOLES = [(10, 5.22, 5.45), (11, 5.03, 5.20), (12, 4.80, 5.00), (13, 4.60, 4.90)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_uncovered_sums_every_hole(tmp_path, order):
+    rows = vco_map.read_table(write_table(tmp_path / "map.txt", band_rows(TWO_HOLES[::order])))
+    ranges = vco_map.band_ranges(rows)
+    assert vco_map.uncovered_mhz(ranges) == pytest.approx(50, abs=1e-6)
+    assert vco_map.gap_mhz(ranges) == pytest.approx(30, abs=1e-6)
+
+
+def test_uncovered_of_a_covered_window_is_zero(tmp_path):
+    rows = vco_map.read_table(write_table(tmp_path / "map.txt", band_rows(COVERED)))
+    assert vco_map.uncovered_mhz(vco_map.band_ranges(rows)) == 0
+
+
+def test_uncovered_counts_window_ends():
+    assert vco_map.uncovered_mhz({0: (4.80, 5.30)}) == pytest.approx(50)
+    assert vco_map.uncovered_mhz({0: (4.70, 5.10)}) == pytest.approx(150)
+    assert vco_map.uncovered_mhz({0: (4.80, 4.90), 1: (5.00, 5.20)}) == pytest.approx(200)
+    assert vco_map.uncovered_mhz({0: (3.0, 4.0)}) == pytest.approx(500)
+    assert vco_map.uncovered_mhz({0: (5.5, 6.0)}) == pytest.approx(500)
+
+
 def test_fine_code_order_within_a_band(tmp_path):
     # a band whose fine 255 end is the lower one still spans both ends
     rows = vco_map.read_table(write_table(tmp_path / "map.txt", [(3, 0, 5.3), (3, 255, 4.7)]))
@@ -185,6 +210,7 @@ def test_main_prints_figures(tmp_path, capsys, monkeypatch):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert math.isclose(float(printed["iq_phase_deg"]), 90, abs_tol=0.5)
     assert float(printed["gap_mhz"]) == pytest.approx(100)
+    assert float(printed["uncovered_mhz"]) == pytest.approx(100)
     assert float(printed["low_ghz"]) == pytest.approx(3.61)
     assert float(printed["high_ghz"]) == pytest.approx(6.98)
 
