@@ -54,9 +54,10 @@ cid: netlist
 signoff: netlist
 	signoff run signoff/teal.toml
 
-plots:
+plots: layout
 	$(PYTHON) scripts/plot_channel.py
 	$(PYTHON) scripts/plot_schematic.py
+	$(PYTHON) scripts/plot_layout.py
 
 # logic: self-checking bench around the closed-loop model, synthesis and reset test
 RTL := $(addprefix rtl/,rx_word.sv rx_bbpd.sv rx_ref_pd.sv rx_loop_filter.sv rx_band_search.sv \
