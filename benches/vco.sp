@@ -10,9 +10,7 @@ TEAL oscillator band and fine-code map
 * node solve every point at the four corners; KLU failed at typ instead.
 * With the shunts alone the operating point at ss, wcs, 105 C and VCC at 2.625 V still ends
 * in NaN on every node once all the clock loads hang on the parent. gmin at 1e-10 S solves it.
-* On the extracted core at typ, band 8 at fine 128 with VCC 10 mV up found no operating point
-* with 10 Gohm shunts, and 1 Gohm solves it.
-.option rshunt=1e9 gmin=1e-10
+.option rshunt=1e10 gmin=1e-10
 
 * supplies
 * The clocking parent has its own VCC source so i(vccosc) is its current alone.
