@@ -15,7 +15,6 @@ LAYERS = {
     "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
 }
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
 
 # every coordinate on the kit's 5 nm grid
@@ -83,7 +82,6 @@ def label(cell, name, text, x, y, width=1.0, height=1.0):
 UNIT = dict(w="2.76u", l="2.76u")
 FIXED = dict(w="12u", l="12u")
 PITCH = 4.3
-SWITCH_FINGER = 3.7
 BITS = 5
 
 
@@ -161,7 +159,7 @@ def band_heights():
 
 
 def cap_block(cell):
-    """Band units, switches, bleeds and fixed caps of one stage. Returns the block's height."""
+    """Band units, switches, bleeds and fixed caps of one stage: returns the block's top and the fixed caps' y."""
     y = 0.0
     for bit, height in enumerate(band_heights()):
         band(cell, bit, y, height)
@@ -246,7 +244,7 @@ def band(cell, bit, y_band, height):
 
 
 def core(cell, y_cap_top):
-    """Loads, ring pairs, tails and the fine-tune copy of one stage. Returns the rows' heights."""
+    """Loads, ring pairs, tails and the fine-tune copy of one stage: returns the y of its lines and straps."""
     rows = {}
     y_vss = y_cap_top + 1.0
     rows["vss"] = y_vss + 1.5

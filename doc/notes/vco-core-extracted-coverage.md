@@ -4,7 +4,7 @@ The coverage row (vco_core_coverage, the specification's band range on the extra
 
 ## Cause
 
-The schematic estimates the core's wiring at 12 fF a ring node (cw1 to cw4). The extracted core carries 44 to 48 fF a node. About 13 fF of that is the MIM top plates' fringe to their own bottom plates, which counts only while a band switch is on. The rest counts at band 0 as well, where the node capacitance is smallest. Its parts below are worked out from the lengths drawn and Magic's area and fringe capacitance of each layer, and they add up to the extracted 23 fF to ground and 1.7 fF to VCC:
+The schematic estimates the core's wiring at 12 fF a ring node (cw1 to cw4). The extracted core carries 44 to 48 fF a node. About 14 fF of that is the MIM top plates' fringe to their own bottom plates, which counts in full only while that bit's switch is on. The rest counts at band 0 as well, where the node capacitance is smallest. Its parts below are worked out from the lengths drawn and Magic's area and fringe capacitance of each layer, and they add up to about the extracted 23 fF to ground and 1.7 fF to VCC:
 
 | Part | About (fF) |
 |---|---|
@@ -25,8 +25,11 @@ The layout cannot give back 20 fF a node. The spines, node lines and crossings a
 
 The circuit must take the wiring into its node budget instead. The direct change is to shrink the four fixed caps xcfip to xcfqn by the wiring beyond the estimate. A copy with the fixed caps at 11 x 11 um (183 fF instead of 218 fF), drawn by the same script and run like the comparison above with `selft=0` carried over, gave:
 
-| Corner | Band 31 at fine 0 (GHz) | Band 0 at fine 255 (GHz) | uncovered_mhz |
-|---|---|---|---|
-| slow_hot | 3.242 | 5.294 | 0 |
+| Corner | Band 31 at fine 0 (GHz) | Band 0 at fine 255 (GHz) | uncovered_mhz | CPU (min) |
+|---|---|---|---|---|
+| typ | 3.780 | 6.312 | 0 | 12.2 |
+| slow_hot | 3.242 | 5.294 | 0 | 7.5 |
+| slow_cold | 3.099 | 5.473 | 0 | 9.0 |
+| fast_cold | 4.418 | 7.571 | 0 | 13.1 |
 
-At 5.294 GHz the top keeps only 0.8 % above 5.25 GHz, against the 2 % the schematic was sized for, and the bottom rises by about 5 %. The crossing ff_bcs_hot, where band 31 sat at 4.640 GHz on the schematic (doc/notes/crossed-corners.md), would then be within about 1 % of 4.75 GHz on an estimate from these shifts, not from a run. The fixed caps, the band unit and the cw estimates in `cells/vco_core.spice` belong to the ring's design (doc/notes/vco-design.md), so the change is proposed here and not made. Whichever way it goes, the wire loads cw1 to cw4 should become the extracted figure, and the bench must be rerun at the four corners and at the crossings.
+At 5.294 GHz the top at slow_hot keeps only 0.8 % above 5.25 GHz, against the 2 % the schematic was sized for. The bottom rises by 3.7 to 5 % from the extracted core with 218 fF caps, to about where the schematic had it. The crossing ff_bcs_hot, where band 31 sat at 4.640 GHz on the schematic (doc/notes/crossed-corners.md), would then be 1 to 2 % below 4.75 GHz. That is an estimate from these shifts, and the crossings were not run. The fixed caps, the band unit and the cw estimates in `cells/vco_core.spice` belong to the ring's design (doc/notes/vco-design.md), so the change is proposed here and not made. Whichever way it goes, the wire loads cw1 to cw4 should become the extracted figure, and the bench must be rerun at the four corners and at the crossings.

@@ -19,7 +19,7 @@ Each stage is a cap block with its core above it. From the bottom up:
 | Pair row | cross pair outside, main pair by the channel, emitters joined on Metal2 |
 | Node lines and loads | N and P lines on Metal3, the two 54 ohm loads, then the VCC strap |
 
-The top plates of each node's units are strung on TopMetal1 rows into a TopMetal1 spine on the outer edge of its column, which climbs to the node's line in the core. Ground runs on a Metal3 strap under each core and one under the cap blocks, joined through the switch columns. The ring bias filter cap (35 x 35 um), the 270 ohm feed and the hold current path sit below the cap blocks. The fine-tune diode sits on the VCC strap at the centre.
+The top plates of each node's units are strung on TopMetal1 rows into a TopMetal1 spine on the far side of its column from the switches, and the spine climbs to the node's line in the core. Ground runs on a Metal3 strap under each core and one under the cap blocks, joined through the switch columns. The ring bias filter cap (35 x 35 um), the 270 ohm feed and the hold current path sit below the cap blocks. The fine-tune diode sits above the VCC strap at the centre.
 
 | Layer | Use |
 |---|---|
@@ -29,13 +29,13 @@ The top plates of each node's units are strung on TopMetal1 rows into a TopMetal
 | Metal5 | band unit bottom plates and their straps to the switches |
 | TopMetal1 | MIM top plates and the node spines |
 
-The supply straps are 3 um of Metal3, and the copy's supply comes down on two 1 um Metal4 runs. That is well above the 5.5 mA of a stage's loads and the 3.5 mA of a cross tail.
+The supply and ground straps are 3 um of Metal3 for a stage's 5.5 mA of loads and up to 3.5 mA of cross tail, and the copy's supply comes down on two 1 um Metal4 runs. No current-density rule was checked, since signoff runs none.
 
 The ports are labelled on metal in the top cell: ip, in, qp and qn on the TopMetal1 spines, the band bits, vcc and vss on Metal3, vbias and itune on Metal1. vdd has no device in the core and is a labelled Metal3 pad only.
 
 ## Area
 
-The cell measures 154.0 x 180.0 um, 27,718 um², which is the area signoff reports (`vco_core.area_um2`). About 60 % of it is MIM: 124 band units, four fixed caps and the filter cap.
+The cell measures 154.0 x 180.0 um, 27,718 um², which is the area signoff reports (`vco_core.area_um2`). The two cap blocks (124 band units, four fixed caps, the switches and bleeds) and the filter cap take about 40 % of it.
 
 ## What DRC and LVS needed
 
@@ -51,7 +51,7 @@ DRC is the kit's KLayout deck as signoff runs it (`signoff run signoff/vco_core.
 
 DRC has been clean since the script's first commit, 18f9fb6.
 
-LVS cannot match the schematic as committed. `cells/vco_core.spice` still holds the wire-load estimates cw1 to cw5, which are ideal capacitors, and signoff refuses them ("the schematic holds ideal elements, which can't be drawn"). On a copy of the project with those five lines deleted and nothing else changed, LVS matches 190 devices and 14 ports (after signoff merges the parallel devices), with no other change to the layout. The switches, drawn as one PCell of 2m fingers each, match the schematic's m = 2^k devices, and the MIM top plates are on the node side as the schematic orders them.
+LVS cannot match the schematic as committed. `cells/vco_core.spice` still holds the wire-load estimates cw1 to cw5, which are ideal capacitors, and signoff refuses them ("the schematic holds ideal elements, which can't be drawn"). On a copy of the project with those five lines deleted and nothing else changed, LVS matches 190 devices and 14 ports. Each band switch is drawn as one PCell of 2^(k+1) fingers and matches the schematic's m = 2^k devices, and the MIM top plates are on the node side as the schematic orders them.
 
 The fix is to delete cw1 to cw5 from `cells/vco_core.spice` when the layout key goes into `signoff/teal.toml`, so the slice simulates the extraction in their place. The route from the core to the clock buffers stays estimated in `top/clocking.spice` (cwip to cwtune), which the drawn core does not hold (design review U6).
 
@@ -72,12 +72,12 @@ The wiring capacitance per node, summed from the extracted netlist (`signoff ext
 
 | Node | Total (fF) | To vss | To its band bottom plates | To the other node of its stage |
 |---|---|---|---|---|
-| ip | 47.8 | 23.6 | 13.3 | 3.4 |
-| in | 43.8 | 21.1 | 13.2 | 3.4 |
-| qp | 45.9 | 22.6 | 13.3 | 3.4 |
-| qn | 45.5 | 22.1 | 13.2 | 3.4 |
+| ip | 47.8 | 23.6 | 13.8 | 3.4 |
+| in | 43.8 | 21.1 | 13.8 | 3.4 |
+| qp | 45.9 | 22.6 | 13.8 | 3.4 |
+| qn | 45.5 | 22.1 | 13.8 | 3.4 |
 
-The schematic carries 12 fF a node for the same wiring. About 13 fF of the extracted figure is the fringe of the MIM top plates to their own bottom plates, which the kit's cap_cmim model leaves to extraction. It matters only with a band switch on. The two I nodes carry 2 fF more than their Q twins, from the crossing tracks in the channel. The whole extracted wiring is 728 fF (`vco_core.wiring_fF`), most of it on the band lines and the bias lines. itune and vring carry 63 and 61 fF, against the 3 fF estimate on itune.
+The schematic carries 12 fF a node for the same wiring. About 14 fF of the extracted figure is the fringe of the MIM top plates to their own bottom plates, which the kit's cap_cmim model leaves to extraction. It counts in full only while that bit's switch is on. ip carries 1.9 fF more than its twin qp and in 1.7 fF less than qn, because the four crossings of the channel are not the same length. The whole extracted wiring is 728 fF (`vco_core.wiring_fF`), most of it on the band lines and the bias lines. itune and vring carry 63 and 61 fF, against the 3 fF estimate on itune.
 
 ## Runs and CPU time
 
@@ -88,10 +88,10 @@ The schematic carries 12 fF a node for the same wiring. About 13 fF of the extra
 | `signoff run -j 2 signoff/vco_core.toml` | copy without cw1 to cw5, e591484 | DRC and LVS pass, spec fails: typ found no operating point at its first point, slow_hot and slow_cold measured but uncovered | 27.3 min (1289 s wall on two cores) |
 | the bench at slow_hot, slow_cold, fast_cold within that run | same | 16, 18 and 45 points | 6.0, 5.5 and 15.6 min |
 | `signoff sim ... --corner typ`, 10 Gohm shunts | same copy | map complete, pushing step found no operating point | 13.6 min, 38 points |
-| `signoff sim ... --corner typ --schematic` | project | every figure as in the README | 6.9 min |
+| `signoff sim ... --corner typ --schematic` | copy of the project at 18f9fb6 | every figure as in the README | 6.9 min |
 
 The bench's CPU time grows with the number of bands that reach the window. fast_cold has the most, and with the extraction's 540 capacitors a point costs about 20 s against about 10 s on the schematic.
 
 ## Operating points of the extracted core
 
-signoff's Magic netlist carries no `selft=0` on the npn13G2 instances, so the extracted core runs with the kit's default self-heating while the schematic runs without it. With self-heating on, the operating point is found only after dynamic gmin stepping fails on a NaN from the VBIC temperature limiting, and at typ it failed outright on one point in each of two runs: the pushing point (band 8, fine 128, VCC 10 mV up) with 10 Gohm node shunts, and band 31 at fine 0 with 1 Gohm. A failed operating point voids the whole corner. The same extraction with `selft=0` added to its 13 npn13G2 lines, given to signoff as its `extracted` netlist in a copy, is the comparison run in doc/notes/vco-core-extracted-coverage.md. It moves band 0's top by less than 1 %, so the coverage failure is the wiring's and not the self-heating's.
+signoff's Magic netlist carries no `selft=0` on the npn13G2 instances, so the extracted core runs with the kit's default self-heating while the schematic runs without it. Both reach their operating points only after dynamic gmin stepping fails, on 39 of 40 points at typ either way. On the extracted core the VBIC temperature limiting also received a NaN, and at typ the operating point failed outright on one point in each of two runs: the pushing point (band 8, fine 128, VCC 10 mV up) with 10 Gohm node shunts, and band 31 at fine 0 with 1 Gohm. A failed operating point voids the whole corner. The same extraction with `selft=0` added to its 13 npn13G2 lines, given to signoff as its `extracted` netlist in a copy, found every operating point in the runs of doc/notes/vco-core-extracted-coverage.md. It moves band 0's top by less than 1 %, so the coverage failure is the wiring's and not the self-heating's. Carrying the schematic's `selft=0` into the simulated netlist needs the project's own extraction (`extracted` in the cell's entry, made from Magic's by a build step), which is proposed and not made.
