@@ -84,7 +84,7 @@ The schematic carries 12 fF a node for the same wiring. About 14 fF of the extra
 | Run | Where | Result | CPU |
 |---|---|---|---|
 | `signoff run signoff/vco_core.toml --only drc` | project | DRC clean | 15 to 34 s |
-| `signoff run signoff/vco_core.toml` | project as committed | LVS fails on cw1 to cw5, so pex and the bench cannot run | |
+| `signoff run -j 1 signoff/vco_core.toml` | project at 17efda2 | DRC passes, LVS fails on cw1 to cw5, pex passes and the bench runs on Magic's netlist at the four corners, and spec errors because typ lost the pushing point's operating point again; SIGNOFF FAIL, run before the pending rows for LVS and coverage were added | 41.4 min (2496 s wall) |
 | `signoff run -j 2 signoff/vco_core.toml` | copy without cw1 to cw5, e591484 | DRC and LVS pass, spec fails: typ found no operating point at its first point, slow_hot and slow_cold measured but uncovered | 27.3 min (1289 s wall on two cores) |
 | the bench at slow_hot, slow_cold, fast_cold within that run | same | 16, 18 and 45 points | 6.0, 5.5 and 15.6 min |
 | `signoff sim ... --corner typ`, 10 Gohm shunts | same copy | map complete, pushing step found no operating point | 13.6 min, 38 points |
