@@ -149,8 +149,8 @@ proc model::node_values {log} {
     return $values
 }
 
-proc model::operating_point {name title body {options ""}} {
-    set deck [model::deck $name $title "$body.control\noption sparse $options\nop\nprint all\n.endc\n"]
+proc model::operating_point {name title body} {
+    set deck [model::deck $name $title "$body.control\noption sparse\nop\nprint all\n.endc\n"]
     return [model::node_values [bench::ngspice $deck]]
 }
 
@@ -187,14 +187,9 @@ proc model::bias_loads {bias} {
 
 # The nodes of the bias block and the front end, as a start for their joint operating point,
 # which does not converge from scratch (the VBIC temperature limiting receives a NaN)
-#
-# At slow_hot and fast_cold ngspice's dynamic gmin stepping failed on the front end after about
-# 95 CPU seconds before true gmin stepping solved it. With 10 Gohm shunts on every node both
-# corners solve in 2 s, at the same point within 2 mV. At typ the samplers' outputs, which
-# nothing here loads, then settle in the other state.
 proc model::front_nodeset {bias} {
     set body "[model::supplies vcc 0][model::bias_sources $bias {vbn vbm vcm}][model::front_end vcc]"
-    set front [model::operating_point front_op "front end on the bias values" $body rshunt=1e10]
+    set front [model::operating_point front_op "front end on the bias values" $body]
     bench::require $front {ctp ctn cki_p} "front end operating point"
     set text ""
     foreach values [list $bias $front] {

@@ -175,6 +175,18 @@ minutes to about 3 and their whole-slice run from 43.5 to 40.7 ns with the start
 opening at 2 ns (doc/notes/ci-time.md). A machine with 2 cores would need about two hours,
 which is over the hard limit (signoff/pending, ci_time).
 
+### Oscillator core layout
+
+The oscillator core is drawn by one KLayout script (layout/vco_core.py), 154.0 by 180.0 µm, with
+the two stages mirrored about the ring's axis (doc/notes/vco-core-layout.md). It is clean in the
+kit's DRC deck. LVS matches the layout, 190 devices and 14 ports, once the schematic's wire-load
+estimates cw1 to cw5 are taken out, which happens when the slice simulates the extraction. On
+the extraction the ring's nodes carry 44 to 48 fF of wiring against the 12 fF estimate, and the
+top of the band range falls about 7.6 %, so 294 MHz at slow_hot and 141 MHz at slow_cold of the
+4.75 to 5.25 GHz window are no longer reached (doc/notes/vco-core-extracted-coverage.md). The
+slice still simulates the schematic, and CI does not run signoff/vco_core.toml yet
+(signoff/pending, vco_core_layout).
+
 ## Running it
 
 The whole lane at the typical corner, printing its figures (about 35 minutes on one core):
@@ -198,7 +210,12 @@ ff_bcs_hot, neither of them part of CI either:
     make crossed-slice
 
 `make test` runs the synthesis check, the reset test in Icarus and the unit tests, `make logic`
-the logic bench, `make logic-temperature` the temperature span on the model, and `make plots` redraws the channel loss plot and the schematic picture.
+the logic bench, `make logic-temperature` the temperature span on the model, `make layout` draws
+the oscillator core into build/gds/vco_core.gds, and `make plots` redraws the channel loss plot,
+the schematic picture and the core's layout picture. The core's own sign-off, outside CI:
+
+    make layout
+    signoff run signoff/vco_core.toml
 
 ## Tools
 
@@ -223,4 +240,5 @@ cut while it stands.
 | teal/ | waveform measurements in Python |
 | tests/ | unit tests, the logic bench (tests/logic), planted faults and test inputs |
 | doc/ | the design review table, design notes and plots |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the KLayout script of the oscillator core |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |

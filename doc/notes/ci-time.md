@@ -76,16 +76,16 @@ transmission gate of cmos_demux4 during traffic (8.4 ns), so the reset edge now 
 CMOS side less settled than it was a nanosecond later. The other corners moved by 4 mV or less.
 The block runs took 6.3 to 8.9 minutes a corner before.
 
-## The model's front-end start
+## The model's first joint operating point
 
-The model bench first solves the front end alone on the bias values, as the start for the joint
-operating point. At slow_hot and fast_cold ngspice's dynamic gmin stepping failed there after
-about 95 CPU seconds, and true gmin stepping then solved it, in the model bench, in the lane's
-own model runs and in the CTLE fault's reruns alike. With 10 GΩ shunts on every node the same
-deck solves in 2 s at every corner, at the same point within 2 mV at slow_hot, slow_cold and
-fast_cold. At typ the four samplers' outputs, which nothing in that deck loads, settle in the
-other state. The model bench at typ and slow_hot on commit 824a722 gave the same eye within
-0.1 mV and took 234 and 346 CPU seconds against 291 and 456.
+At slow_hot and fast_cold the model bench spends about 85 s before its front end's .ac run,
+in its own runs, in the lane's block runs and in the CTLE fault's reruns alike. The time goes to
+the first attempt of the joint operating point of the bias block and the front end
+(model::front_run), which goes straight to ngspice's transient start and fails there, before
+the second attempt, with the default solver, converges. The start deck before it
+(model_front_op) takes under 2 s at every corner. A try of 10 GΩ shunts on that start deck
+(824a722) changed nothing in the time and was taken out again; the attempt order has not been
+changed yet.
 
 ## Where it stands
 
