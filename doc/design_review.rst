@@ -454,7 +454,7 @@ files. No simulation was run.
        transient operating point first, and the start-up switches open at 2 ns, so a lane
        corner's block runs take about 3 minutes instead of 6 to 9 (``doc/notes/ci-time.md``).
      - The README's CPU table of every bench, corner and fault, from the whole CI run of
-       4d084a7: 37.5 minutes on 8 cores and 236 CPU minutes; pending row ``ci_time`` for the
+       081a655: 33.9 minutes on 8 cores and 219 CPU minutes; pending row ``ci_time`` for the
        30 minutes and 200 CPU minutes aimed at.
 
 

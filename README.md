@@ -18,11 +18,9 @@ oscillator run from VCC = 2.5 V, the CMOS side from VDD = 1.2 V.
 ## Results
 
 Every figure below comes from the whole local run of `bash .ci/run` on a clean clone of commit
-4d084a7 (`signoff run signoff/teal.toml`). In that run every row but the flow's was met, and the
-CTLE fault's reruns of the model bench at typ and slow_hot ended without figures (the loop lost
-or never reached lock on the faulty front end and the bench stopped); the loop's figures now
-fail the rows in that case instead (model/loop.py). The transistor figures are on the schematic
-with estimated wire loads, and every npn13G2 is simulated without self-heating
+081a655 (`signoff run signoff/teal.toml`), in which every row but the flow's was met and all
+three faults were caught. The transistor figures are on the schematic with estimated wire
+loads, and every npn13G2 is simulated without self-heating
 (doc/notes/lane-converter-timestep.md). The model rows come from the model bench, whose block
 parameters are simulated at the same corner in the same run.
 
@@ -31,12 +29,15 @@ parameters are simulated at the same corner in the same run.
 | channel_loss (dB) | 14 to 14.5 | 14.20 | | | | channel deck | yes |
 | sampler_offset, 30 samples, mean ± 3σ (mV) | ±10 | -6.53 / +6.50 | | | | schematic, mismatch | yes |
 | vco_low (GHz) | ≤ 4.75 | 3.765 | 3.221 | 3.069 | 4.414 | schematic | yes |
-| vco_high (GHz) | ≥ 5.25 | 6.422 | 5.358 | 5.527 | 7.742 | schematic | yes |
+| vco_high (GHz) | ≥ 5.25 | 6.571 | 5.519 | 5.583 | 7.796 | schematic | yes |
 | vco_gap (MHz) | 0 | 0 | 0 | 0 | 0 | schematic | yes |
-| vco_iq_phase (deg, Q lags I, at the sampler clock pins) | 88 to 92 | 90.01 | 90.04 | 90.81 | 90.02 | schematic | yes |
-| vco_start (ns) | ≤ 2 | 0.66 | 1.21 | 0.60 | 0.42 | schematic | yes |
-| vco_fine_up / down (%) | ≥ 3.0 | 5.03 / 4.88 | 3.73 / 3.69 | 6.20 / 5.96 | 6.88 / 6.55 | schematic | yes |
-| vcc_pushing (ppm/mV) | ±50 | +2.67 | +2.70 | +1.08 | +2.52 | schematic | yes |
+| vco_iq_phase (deg, Q lags I, at the sampler clock pins) | 88 to 92 | 90.02 | 90.07 | 90.79 | 89.99 | schematic | yes |
+| vco_start (ns) | ≤ 2 | 0.67 | 1.30 | 0.60 | 0.42 | schematic | yes |
+| vco_fine_up / down (%) | ≥ 3.0 | 6.28 / 6.03 | 5.21 / 5.17 | 6.74 / 6.44 | 7.29 / 6.89 | schematic | yes |
+| vcc_pushing, held bias (ppm/mV) | ±50 | +3.51 | +5.92 | +3.12 | +4.45 | schematic | yes |
+| vcc_pushing_bias, with the bias block (ppm/mV) | ±50 | +0.30 | +3.81 | -13.4 | +1.31 | schematic and model | yes |
+| vbn_pushing (ppm/mV) | ±27,000 | -472 | -260 | -614 | -945 | schematic | yes |
+| dac_ref_pushing, DAC gate line (ppm/mV) | ±1,090,000 | +391 | +245 | +461 | +528 | schematic | yes |
 | cml2cmos mid-level (V) | 0.8 to 0.9 | 0.870 | 0.854 | 0.858 | 0.884 | schematic | yes |
 | cml2cmos tail room (V) | ≥ 0.2 | 0.383 | 0.356 | 0.335 | 0.419 | schematic | yes |
 | cml2cmos duty (%) | 45 to 55 | 49.8 | 49.9 | 50.9 | 49.7 | schematic | yes |
@@ -45,20 +46,20 @@ parameters are simulated at the same corner in the same run.
 | deser L2 margin (ps) | ≥ 100 | 121.5 | 128.0 | 123.3 | 115.7 | schematic | yes |
 | deser L2 chain errors | 0 | 0 | 0 | 0 | 0 | schematic | yes |
 | hbt_soa at 2.625 V, -40 / 105 °C (devices) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic | yes |
-| lv_overstress at 2.625 V, -40 / 105 °C (V) | ≤ 1.32 | 1.257 / 1.246 | 1.250 / 1.193 | 1.250 / 1.193 | 1.320 / 1.308 | schematic | yes, by 0.4 mV at fast_cold |
-| hbt_emitter at 2.625 V, -40 / 105 °C (mA) | ≤ 3.5 | 2.42 / 2.14 | 2.38 / 2.11 | 2.38 / 2.11 | 2.53 / 2.17 | schematic | yes |
-| cid_drift, 72 identical digits (UI) | ±0.02 | -0.0061 | | | | schematic | yes |
+| lv_overstress at 2.625 V, -40 / 105 °C (V) | ≤ 1.32 | 1.257 / 1.240 | 1.227 / 1.193 | 1.227 / 1.193 | 1.315 / 1.309 | schematic | yes |
+| hbt_emitter at 2.625 V, -40 / 105 °C (mA) | ≤ 3.5 | 2.41 / 2.14 | 2.38 / 2.11 | 2.38 / 2.11 | 2.48 / 2.17 | schematic | yes |
+| cid_drift, 72 identical digits (UI) | ±0.02 | -0.0072 | | | | schematic | yes |
 | lane: PRBS7 errors / compared bits | 0 / ≥ 254 | 0 / 256 | 0 / 256 | 0 / 256 | 0 / 256 | schematic | yes |
-| lane: rate (GBd) | 9.98 to 10.02 | 10.0064 | 10.0037 | 10.0067 | 10.0137 | schematic | yes |
-| lane: edge errors / checked | 0 | 0 / 109 | 0 / 112 | 0 / 113 | 0 / 107 | schematic | yes |
-| lane: eye height at the sampler input (mV) | ≥ 60 at the slow corners | 299.4 | 264.1 | 323.8 | 305.4 | schematic | yes |
-| lane: energy (pJ/bit, held at typ) | ≤ 20 | 18.67 | 16.93 | 16.43 | 20.43 | schematic | yes |
-| model_agreement, lane eye against the model (%) | ≤ 20 | 6.3 | 1.5 | 6.8 | 2.6 | schematic and model | yes |
-| lock_time (µs) | ≤ 10 (stretch 5) | 8.92 | 8.49 | 8.48 | 8.92 | model | yes (stretch no) |
-| phase_error (UI) | ≤ 0.2 | 0.153 | 0.166 | 0.165 | 0.160 | model | yes, on the model's noise estimate |
+| lane: rate (GBd) | 9.98 to 10.02 | 10.0010 | 10.0003 | 9.9964 | 10.0006 | schematic | yes |
+| lane: edge errors / checked | 0 | 0 / 108 | 0 / 112 | 0 / 113 | 0 / 107 | schematic | yes |
+| lane: eye height at the sampler input (mV) | ≥ 60 at the slow corners | 296.8 | 264.3 | 323.3 | 303.2 | schematic | yes |
+| lane: energy (pJ/bit, held at typ) | ≤ 20 | 18.79 | 17.03 | 16.53 | 20.56 | schematic | yes |
+| model_agreement, lane eye against the model (%) | ≤ 20 | 5.0 | 1.3 | 7.2 | 2.6 | schematic and model | yes |
+| lock_time (µs) | ≤ 10 (stretch 5) | 8.92 | 8.92 | 8.50 | 8.49 | model | yes (stretch no) |
+| phase_error (UI) | ≤ 0.2 | 0.159 | 0.171 | 0.152 | 0.164 | model | yes, on the model's noise estimate |
 | ber_estimate | ≤ 1e-12 | 1e-300 | 1e-300 | 1e-300 | 1e-300 | model | yes |
-| jitter_tolerance (UIpp) | ≥ 0.15 | 0.45 | 0.35 | 0.40 | 0.45 | model | yes |
-| logic_failures / logic_cases | 0 / ≥ 8 | 0 / 31 | | | | logic bench, Icarus | yes |
+| jitter_tolerance (UIpp) | ≥ 0.15 | 0.45 | 0.45 | 0.40 | 0.45 | model | yes |
+| logic_failures / logic_cases | 0 / ≥ 8 | 0 / 32 | | | | logic bench, Icarus | yes |
 | setup_slack, hold_slack, route_violations | | | | | | flow | not built |
 
 The lane runs PRBS7 from the bench transmitter through the channel, the CTLE, the four
@@ -74,13 +75,13 @@ follows it, much as a phase loop would hold the ring on the data. The transmitte
 ring wander slower than those five unit intervals. The ring's wander through 72 identical digits is measured on
 transistors by the cid bench (doc/notes/ring-identical-digits.md), and the model carries the
 ring's phase noise and pushing. The lane reads the sent bits back from the transmitter's
-source and measures its launch jitter, 1.20 to 1.47 ps rms from the 5 ps time step, which stays
+source and measures its launch jitter, 1.20 to 1.46 ps rms from the 5 ps time step, which stays
 in the lane. In the runs above every lane compared 256 bits with no error and no edge error,
-and sampled 0.027 to 0.031 UI ahead of the model's lock point. At fast_cold the logic took
-band 27 and the ring ran 1,370 ppm above 5 GHz at its codes, the largest rate error of the four
-corners (the row allows 2,000 ppm). A lane of a few hundred bits proves no low error rate; the
-BER figures come from the model. The lane also ran once at the crossed corner ff_bcs_hot, where
-the front end's eye is smallest, with no error in 256 bits and a 252 mV eye
+and sampled 0.022 to 0.026 UI ahead of the model's lock point. At slow_cold the logic took
+band 2 fine 109 and the ring ran 360 ppm below 5 GHz at its codes, the largest rate error of the
+four corners (the row allows 2,000 ppm). A lane of a few hundred bits proves no low error rate;
+the BER figures come from the model. The lane also ran once at the crossed corner ff_bcs_hot,
+where the front end's eye is smallest, with no error in 256 bits and a 250 mV eye
 (doc/notes/crossed-corners.md).
 
 The model gives the pulse response and eyes at the sampler input from an .ac and .noise run of
@@ -114,11 +115,14 @@ training sequence and lock monitor are in rtl/README.md. `make logic-temperature
 holds the lock from -40 to 105 °C and back on the model (doc/notes/logic-temperature-span.md).
 
 The stress bench makes two runs at 2.625 V for each corner and temperature: the whole slice
-started as the lane starts with 50 bits of PRBS7 on the band nearest 5 GHz, and a 2.6 µs
-power-up of the bias block with one of each tail and converter, VCC rising in 1 µs before VDD
+started as the lane starts with 50 bits of PRBS7 on the band nearest 5 GHz, and a 7.5 µs
+power-up of the bias block with one of each tail and converter and the fine DAC, VCC rising in
+1 µs before VDD
 (doc/notes/stress-bench.md). Every point completed. No HBT leaves the safe operating area, no
-emitter carries more than 2.52 mA, and no sg13_lv device sees more than 1.315 V (fast_cold,
--40 °C), 5 mV inside the limit (doc/notes/stress-demux4-stack.md).
+emitter carries more than 2.48 mA, and no sg13_lv device sees more than 1.315 V (fast_cold,
+-40 °C), 5 mV inside the limit (doc/notes/stress-demux4-stack.md). In the power-up run the fine
+DAC's filter bypass opens at the end of the first settle, and its gate line moves by -1.24 to
++0.56 mV after it over the corners and temperatures (doc/notes/vco-dac-reference.md).
 
 ### Energy by block group
 
@@ -129,51 +133,52 @@ clocking core.
 | Group | Blocks | pJ/bit at typ | Plan at typ |
 |---|---|---|---|
 | CTLE | two ctle_stage | 1.72 | 1.75 |
-| Samplers and latches | four samplers, two edge latches | 3.84 | 3.85 |
-| Oscillator | vco_core, vco_dac, two clk_buf | 4.06 | 4.0 |
+| Samplers and latches | four samplers, two edge latches | 3.85 | 3.85 |
+| Oscillator | vco_core, vco_dac, two clk_buf | 4.07 | 4.0 |
 | Dividers | two cml_div2 | 1.02 | 1.0 |
-| CML demux tree | twelve cml_demux, three clk_buf_slow | 6.25 | 5.5 |
+| CML demux tree | twelve cml_demux, three clk_buf_slow | 6.26 | 5.5 |
 | Converters, VCC side | seventeen cml2cmos | 1.14 | 1.14 |
-| Bias | bias | 0.27 | 0.3 |
+| Bias | bias | 0.35 | 0.3 |
 | CMOS side | all of VDD | 0.34 | 0.4 |
 | Rest | pads, meters' closure | 0.03 | |
-| Total | | 18.67 | 17.9 |
+| Total | | 18.79 | 17.9 |
 
 The ring at 3.7 times its power added 2.04 pJ/bit to the oscillator group. The deserialiser's
 three clock buffers now draw 1.5 mA each instead of 2.5 (clk_buf_slow,
-doc/notes/deser-clock-buffers.md), which took 0.71 pJ/bit off the demux tree. The slice draws
-18.67 pJ/bit at typ against the 20 pJ/bit row, and the demux tree is still 0.75 pJ/bit over its
-share (signoff/pending, energy_plan).
+doc/notes/deser-clock-buffers.md), which took 0.71 pJ/bit off the demux tree. The bias block's
+unit replica for the fine DAC's reference added 0.08 pJ/bit. The slice draws 18.79 pJ/bit at
+typ against the 20 pJ/bit row, and the demux tree is still 0.76 pJ/bit over its share
+(signoff/pending, energy_plan).
 
 ### CPU time
 
-The whole local run of 4d084a7 took 37.5 minutes on 8 cores: 29.3 in the spec check, 7.4 in the
-faults and under a minute for the installs, the build and the tests. Its processes used 236
+The whole local run of 081a655 took 33.9 minutes on 8 cores: 27.4 in the spec check, 5.9 in the
+faults and under a minute for the installs, the build and the tests. Its processes used 219
 CPU minutes. signoff starts the four lane corners first and runs each fault's corners two at a
 time after the spec check, so the slowest lane corner and two rounds of the model bench set the
 time. Wall-clock minutes of each run in that run, with eight runs sharing the eight cores:
 
 | Bench | Minutes | Runs |
 |---|---|---|
-| lane | 22.5 to 29.4 a corner (block runs about 3, one whole-slice run of 40.7 ns); fast_cold is the slowest | 4 corners |
-| cid | 6.7 | typ; slow_hot and slow_cold by `make cid` |
-| stress | 3.5 to 6.5 a point | 8 (4 corners, -40 and 105 °C) |
-| vco | 3.4 to 6.1 a corner | 4 corners |
-| model | 2.5 to 5.3 a corner, three oscillator points and three loop simulations at once | 4 corners, and 4 more under the CTLE fault (2.0 to 3.8) |
-| deser | 3.0 to 3.7 a corner | 4 corners |
-| logic | 3.5, in two processes | once, and once under the logic fault (2.3) |
-| cml2cmos | 1.1 to 1.7 a corner | 4 corners, and 4 more under the cml2cmos fault |
+| lane | 20.8 to 27.0 a corner (block runs about 3, one whole-slice run of 40.7 ns); fast_cold is the slowest | 4 corners |
+| cid | 6.6 | typ; slow_hot and slow_cold by `make cid` |
+| stress | 3.3 to 5.5 a point | 8 (4 corners, -40 and 105 °C) |
+| vco | 4.6 to 6.3 a corner | 4 corners |
+| model | 2.2 to 5.0 a corner, three oscillator points and three loop simulations at once | 4 corners, and 4 more under the CTLE fault (1.6 to 3.3) |
+| deser | 2.8 to 3.5 a corner | 4 corners |
+| logic | 2.9, in two processes | once, and once under the logic fault (2.0) |
+| cml2cmos | 1.1 to 1.3 a corner | 4 corners, and 4 more under the cml2cmos fault (0.9 to 1.1) |
 | sampler | 0.1 to 0.3 a sample | 30 samples at typ |
 
-A second whole local run, on a clean clone of 25bf0e0 with the model bench giving the CTLE
-fault's figures, gave the same figures for every row, caught all three faults and took 39.1
-minutes (31.4 in the spec check, with the lane corners at 23.9 to 31.3 minutes, and 7.1 in the
-faults) and 250 CPU minutes. It ended with SIGNOFF OPEN, every open item on the pending list.
-
-The lane corners fit beside the other benches because their block runs went from 6 to 9
-minutes to about 3 and their whole-slice run from 43.5 to 40.7 ns with the start-up switches
-opening at 2 ns (doc/notes/ci-time.md). A machine with 2 cores would need about two hours,
-which is over the hard limit (signoff/pending, ci_time).
+The earlier whole local runs took 37.5, 39.1 and 39.6 minutes (4d084a7, 25bf0e0, 7c9804e) and
+236 to 257 CPU minutes, without the fine DAC's own reference and its runs (two more vco
+pushing points, the stress bench's longer power-up run and the model bench's run of the DAC
+alone). We have not traced why this run used fewer CPU minutes. A run of 5e63529 just before,
+which differed in a solver option of the model's front-end start deck, took 34.0 minutes and
+221 CPU minutes. At slow_hot and fast_cold the model bench still spends about 85 s on a first attempt at
+its joint operating point that fails, in its own runs, the lane's and the CTLE fault's
+(doc/notes/ci-time.md). A machine with 2 cores would need close to two hours, which is about
+CI's hard limit (signoff/pending, ci_time).
 
 ### Oscillator core layout
 

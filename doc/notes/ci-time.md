@@ -102,6 +102,12 @@ caught all three faults and took 39.1 minutes (31.4 in the spec check, 7.1 in th
 CPU minutes. The same work took 1.6 minutes longer than the first run, so the 40 minutes hold with
 little room.
 
+With the fine DAC on its own reference, whole runs on clean clones of 5e63529 and 081a655 took
+34.0 and 33.9 minutes (27.4 in the spec check and 5.9 in the faults on 081a655) and 221 and 219
+CPU minutes, every row but the flow's met and all three faults caught. The lane corners took
+20.8 to 27.0 minutes, fast_cold the slowest. We have not traced why these runs used fewer CPU
+minutes than 7c9804e's 257, with more runs in them.
+
 The aims are not met: 30 minutes on eight cores and 200 CPU minutes, which would keep a
 two-core machine near CI's two hours. The lane's whole-slice run is the floor for one corner.
 Its points are set by the truncation error at about 4.4 ps and by the 5 ps cap, with 4.7 Newton
