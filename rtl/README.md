@@ -49,9 +49,8 @@ dac_bypass is high from reset until the settle time ends, so the fine DAC's refe
 counts. The filtered reference that this serves needs 1 to 1.9 µs to charge from power-up,
 so the first settle after reset also waits until bias_ready has been high for 320 refclk cycles
 (2.05 µs, parameter REFERENCE_CYCLES). A wake long after power-up sees only settle_cycles. Either
-edge of wake closes the bypass again. The slice does not hold that filter yet, and its fine DAC
-still takes its gate bias from vbm (signoff/pending, review4_dac_reference), so dac_bypass has no
-load there today.
+edge of wake closes the bypass again. In the slice dac_bypass drives the switch across the
+fine DAC's filter resistor in vco_dac (doc/notes/vco-dac-reference.md).
 
 The band search counts lane_clk edges over 64 refclk cycles (409.6 ns) at mid fine code. At
 5 GHz that is 128 counts, so one count is 0.8 %. Five binary steps find the slowest band that
