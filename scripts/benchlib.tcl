@@ -188,6 +188,22 @@ proc bench::measure {args} {
     return [bench::figures $output]
 }
 
+# Exponential settling from three samples at equal spacing: the ratio of the later move to the
+# earlier one, or "" when the moves do not decay towards a level
+proc bench::decay_ratio {first middle last} {
+    set early [expr {$middle - $first}]
+    set late [expr {$last - $middle}]
+    if {$early == 0 || $late / $early <= 0 || $late / $early >= 1} {
+        return ""
+    }
+    return [expr {$late / $early}]
+}
+
+# The level that samples at equal spacing head for, at the decay ratio of their moves
+proc bench::settled_level {middle last ratio} {
+    return [expr {$last + ($last - $middle) * $ratio / (1 - $ratio)}]
+}
+
 proc bench::say {name value} {
     puts "$name = $value"
     flush stdout

@@ -597,15 +597,14 @@ proc model::dac_settling {bias band fine} {
         set level($sample) [expr {[bench::figure $figures ${sample}_uv] * 1e-6}]
         set current($sample) [bench::figure $figures ${sample}_current_move]
     }
-    set early [expr {$level(middle) - $level(after)}]
-    set late [expr {$level(end) - $level(middle)}]
-    if {$early == 0 || $late / $early <= 0 || $late / $early >= 1} {
+    set ratio [bench::decay_ratio $level(after) $level(middle) $level(end)]
+    if {$ratio eq ""} {
+        set early [expr {$level(middle) - $level(after)}]
+        set late [expr {$level(end) - $level(middle)}]
         bench::fail "DAC reference moved $early V then $late V after opening, no time constant"
     }
-    set ratio [expr {$late / $early}]
-    set final [expr {$level(end) + $late * $ratio / (1 - $ratio)}]
-    set current_late [expr {$current(end) - $current(middle)}]
-    set current_final [expr {$current(end) + $current_late * $ratio / (1 - $ratio)}]
+    set final [bench::settled_level $level(middle) $level(end) $ratio]
+    set current_final [bench::settled_level $current(middle) $current(end) $ratio]
     return [dict create dac_ref_tau_us [expr {-($middle_us - $after_us) / log($ratio)}] \
                 dac_ref_step_mv [expr {1e3 * ($level(after) - $level(before))}] \
                 dac_ref_residual_mv [expr {1e3 * ($final - $level(before))}] \

@@ -186,14 +186,14 @@ bench::say dac_ref_v $dac(dac_ref_before)
 bench::say dac_ref_step_mv [expr {1e3 * ($dac(dac_ref_after) - $dac(dac_ref_before))}]
 bench::say dac_ref_residual_mv [expr {1e3 * ($dac(dac_ref_end) - $dac(dac_ref_before))}]
 bench::say dac_ref_drop_end_mv [expr {1e3 * ($dac(dac_diode_end) - $dac(dac_ref_end))}]
-set early [expr {$dac(dac_ref_middle) - $dac(dac_ref_after)}]
-set late [expr {$dac(dac_ref_end) - $dac(dac_ref_middle)}]
-if {$early != 0 && $late / $early > 0 && $late / $early < 1} {
-    set ratio [expr {$late / $early}]
+set ratio [bench::decay_ratio $dac(dac_ref_after) $dac(dac_ref_middle) $dac(dac_ref_end)]
+if {$ratio ne ""} {
     bench::say dac_ref_tau_us [expr {-$half_us / log($ratio)}]
-    set final [expr {$dac(dac_ref_end) + $late * $ratio / (1 - $ratio)}]
+    set final [bench::settled_level $dac(dac_ref_middle) $dac(dac_ref_end) $ratio]
     bench::say dac_ref_residual_final_mv [expr {1e3 * ($final - $dac(dac_ref_before))}]
 } else {
+    set early [expr {$dac(dac_ref_middle) - $dac(dac_ref_after)}]
+    set late [expr {$dac(dac_ref_end) - $dac(dac_ref_middle)}]
     puts stderr "stress: DAC reference moved $early V then $late V after opening, no time constant"
 }
 

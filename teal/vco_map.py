@@ -113,36 +113,27 @@ def band_ranges(rows):
     return ranges
 
 
-def gap_mhz(ranges, window=WINDOW_GHZ):
-    """Widest stretch of the window that no band range reaches, in MHz."""
+def holes(ranges, window=WINDOW_GHZ):
+    """Widths of the stretches of the window that no band range reaches, in GHz."""
     low, high = window
-    widest = 0.0
     reached = low
     for start, stop in sorted(ranges.values()):
-        if stop < reached:
-            continue
         if start > reached:
-            widest = max(widest, min(start, high) - reached)
+            yield min(start, high) - reached
         reached = max(reached, stop)
         if reached >= high:
-            break
-    widest = max(widest, high - reached)
-    return max(widest, 0.0) * 1e3
+            return
+    yield high - reached
+
+
+def gap_mhz(ranges, window=WINDOW_GHZ):
+    """Widest stretch of the window that no band range reaches, in MHz."""
+    return max(holes(ranges, window), default=0.0) * 1e3
 
 
 def uncovered_mhz(ranges, window=WINDOW_GHZ):
     """All of the window that no band range reaches, summed over every hole, in MHz."""
-    low, high = window
-    uncovered = 0.0
-    reached = low
-    for start, stop in sorted(ranges.values()):
-        if start > reached:
-            uncovered += min(start, high) - reached
-        reached = max(reached, stop)
-        if reached >= high:
-            break
-    uncovered += max(high - reached, 0.0)
-    return uncovered * 1e3
+    return sum(holes(ranges, window)) * 1e3
 
 
 def fine_reach(rows):
