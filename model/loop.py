@@ -30,7 +30,10 @@ Samplers. One oscillator period T starting at s gives data samples at s (I) and
 s + (1/2 + e) T (Ib), e being the measured duty error of I, and edge samples at s + p T / 360 (Q)
 and s + (p / 360 + 1/2) T (Qb), p being the measured lag of Q behind I at the sampler clock pins.
 Quadrature clocks with no duty error put them at s, s + T/2, s + T/4 and s + 3T/4. Sixteen
-periods make one lane_clk cycle of 32 data and 32 edge bits, bit 0 oldest.
+periods make one lane_clk cycle of 32 data and 32 edge bits, bit 0 oldest. Edge lane k carries
+the sample between data k and k + 1, but edge lane 31 carries the previous cycle's last edge
+sample, the one between that cycle's data 31 and this cycle's data 0, as the deserialiser
+delivers it.
 
 Phase error. The centre of a received bit is where the data sampler sits when the edge
 samplers sit on the mean crossings: half a UI before the crossing of an isolated
@@ -420,10 +423,12 @@ class Lane:
         self.ui_ps = params["ui_ps"]
         self.edge_fraction = params["oscillator"]["iq_phase_deg"] / 360.0
         self.falling_fraction = 0.5 + params["oscillator"]["i_duty_error"]
+        self.carried_edge = 0
 
     def cycle(self, band, fine):
         """One lane_clk cycle at the given codes. Returns the start of the cycle, its length,
-        the data and edge lanes as integers, and the data sample times."""
+        the data and edge lanes as integers, and the data and edge sample times of this cycle.
+        Edge lane 31 holds the previous cycle's last edge sample, not the one at edge_times[31]."""
         start = self.osc.time_ps
         lengths = self.osc.periods(PERIODS_PER_LANE, band, fine)
         starts = start + np.concatenate([[0.0], np.cumsum(lengths[:-1])])
@@ -443,12 +448,14 @@ class Lane:
         edge_mv = edge_mv + self.offset_edge + self.random.normal(0.0, self.noise_mv, 32)
         data_bits = (data_mv > 0).astype(np.int64)
         edge_bits = (edge_mv > 0).astype(np.int64)
+        edge_lanes = edge_bits.copy()
+        edge_lanes[31], self.carried_edge = self.carried_edge, int(edge_bits[31])
         weights = 1 << np.arange(32, dtype=np.int64)
         return {
             "start_ps": start,
             "length_ps": float(lengths.sum()),
             "data": int((data_bits * weights).sum()),
-            "edge": int((edge_bits * weights).sum()),
+            "edge": int((edge_lanes * weights).sum()),
             "data_bits": data_bits,
             "data_times": data_times,
             "edge_times": edge_times,

@@ -2,6 +2,8 @@
 //
 // The 64 data pairs of a word (the previous word's last bit with this word's first, then the
 // pairs inside it) vote early or late where the bits differ, by the edge sample between them.
+// Edge lane 31 of each lane word holds the edge before that lane word's data lane 0, so
+// edge_word[31] belongs to the first pair and edge_word[63] to the pair across the two halves.
 // The net vote is +1 when the clock is early (slow down), -1 when late and 0 on a tie. On
 // request the window sums transitions, equal neighbours whose edge sample matches or differs,
 // the words with the reference detector in its inner zone, the net vote of each detector, the
@@ -31,7 +33,7 @@ module rx_bbpd #(
     output logic [12:0]       prbs_window
 );
 
-    logic        last_data, last_edge;
+    logic        last_data;
     logic [63:0] left, right, between;
     logic [63:0] differ, early, late, match, mismatch;
     logic [6:0]  early_count, late_count, differ_count, match_count, mismatch_count;
@@ -50,7 +52,7 @@ module rx_bbpd #(
     // pairs and votes
     assign left    = {data_word[62:0], last_data};
     assign right   = data_word;
-    assign between = {edge_word[62:0], last_edge};
+    assign between = {edge_word[62:32], edge_word[63], edge_word[30:0], edge_word[31]};
 
     always_comb begin
         differ   = left ^ right;
@@ -72,11 +74,9 @@ module rx_bbpd #(
     always_ff @(posedge word_clk or negedge word_rst_n) begin
         if (!word_rst_n) begin
             last_data <= 1'b0;
-            last_edge <= 1'b0;
             vote      <= 2'sd0;
         end else begin
             last_data <= data_word[63];
-            last_edge <= edge_word[63];
             if (!word_valid || early_count == late_count)
                 vote <= 2'sd0;
             else if (early_count > late_count)

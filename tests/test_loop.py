@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from model import loop
+from teal import lane as lane_figures
 
 PARAMS = "tests/cases/logic_params.json"
 
@@ -225,6 +226,26 @@ def test_ib_data_samples_carry_the_duty_error(duty_error):
     # a 2 % duty error of a 2 UI period moves the Ib samples by 0.04 UI, I stays on its edge
     assert (data[1] - data[0] - period / 2) / (period / 2) == pytest.approx(2 * duty_error)
     assert np.allclose(np.diff(data[0::2]), period)
+
+
+def test_edge_lane_31_carries_the_previous_cycles_last_edge():
+    values = copy.deepcopy(params())
+    values["noise_mv_rms"] = 0.0
+    values["rj_ui_rms"] = 0.0
+    values["oscillator"]["phase_noise_dbc_hz_1mhz"] = -300.0
+    transmitter = loop.Transmitter(values, bits=2000)
+    lane = loop.Lane(values, transmitter, loop.Oscillator(values), offsets_mv=[0.0] * 4)
+    cycles = [lane.cycle(14, 128) for _ in range(6)]
+    lanes = np.concatenate([(cycle["edge"] >> np.arange(32)) & 1 for cycle in cycles])
+    times = np.concatenate([cycle["edge_times"] for cycle in cycles])
+    sampled = (transmitter.signal_mv(times) > 0).astype(int)
+
+    # the lane's edge compare reads the lanes back in sampling order
+    serial = lane_figures.serial_edges(lanes)
+    assert np.array_equal(serial, sampled[:len(serial)])
+    assert np.array_equal(lanes[63::32], sampled[31:-32:32])
+    # lane 31 is not this cycle's own last edge sample
+    assert np.any(lanes[31::32] != sampled[31::32])
 
 
 def test_missing_parameter_file_fails(tmp_path):

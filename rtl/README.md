@@ -27,7 +27,7 @@ reset and wake alone, so a missing refclk is still counted and reported.
 |---|---|---|---|
 | bias_ready | in | async | the bias block's outputs have settled |
 | lane_clk | in | | 312.5 MHz from cmos_clkdiv |
-| data_lanes, edge_lanes | in | lane_clk | the 32 data and 32 edge lanes |
+| data_lanes, edge_lanes | in | lane_clk | the 32 data and 32 edge lanes, bit 0 oldest; edge lane k lies between data lanes k and k + 1, and edge lane 31 between the previous lane word's data lane 31 and this one's data lane 0 |
 | lane_rst | out | async | holds cmos_clkdiv; high while rst_n is low or neither wake nor the wake bit is high |
 | dac_bypass | out | refclk | high shorts the fine DAC's reference filter, from reset or any wake edge to the end of settle |
 | band | out | refclk | oscillator band code |

@@ -89,8 +89,9 @@ data bit 7 and this cycle's data bit 0.
 
 In the CMOS 1:4 stages lane s + 8 j takes q j of stream s. Edge stream 7 is
 the exception: q1 to q3 go to edge lanes 7, 15 and 23, and q0 goes to edge
-lane 31 but holds edge 31 of the previous word. The logic must pair edge lane
-31 with the previous word's data lane 31 and this word's data lane 0. The
+lane 31 but holds edge 31 of the previous word. rx_bbpd pairs edge lane 31
+with the previous word's data lane 31 and this word's data lane 0, and the
+model's lanes carry the same order. The
 offsets hold whatever state the dividers start in, because every divider
 state moves all streams together by a whole number of cycles.
 

@@ -4,11 +4,12 @@ The logic bench runs rx_logic in Icarus and closes its loops around the Python e
 model/loop.py through cocotb. Every lane_clk cycle the environment advances the oscillator by
 16 periods at the band and fine codes that the logic drives, computes the sampler input at the
 32 data and 32 edge instants from the pulse response, adds noise and the sampler offsets,
-decides the bits and drives them onto the lanes at the next falling edge of lane_clk. refclk
-runs at 156.25 MHz throughout, and lane_clk only runs while lane_rst is low and the
-oscillator is alive. The parameter file is tests/cases/logic_params.json, written by
-tests/logic/make_params.py from the typical-corner figures of the CTLE and vco benches (the
-file says which). Its supply ripple is zero (doc/notes/logic-supply-ripple.md gives the
+decides the bits and drives them onto the lanes at the next falling edge of lane_clk. Edge lane
+31 carries the previous cycle's last edge sample, as the deserialiser delivers it
+(doc/notes/deser-timing.md). refclk runs at 156.25 MHz throughout, and lane_clk only runs
+while lane_rst is low and the oscillator is alive. The parameter file is
+tests/cases/logic_params.json, written by tests/logic/make_params.py from the typical-corner
+figures of the CTLE and vco benches (the file says which). Its supply ripple is zero (doc/notes/logic-supply-ripple.md gives the
 reason and the effect).
 
 `make logic` (or `python3 tests/logic/run.py` from the project root) prints one line per case,
