@@ -465,8 +465,9 @@ These rows carry the logic's side of U3, V1, V6 and S2 after the lock monitor, t
 refclk handling and the model's temperature and reference terms (``rtl/README.md``,
 ``doc/notes/logic-bench.md``). The bench figures are from ``make logic`` on commit 24c175b,
 31 cases, all passing, on the model with the logic bench's typical parameters. On commit
-923e47f, with the model bench's map at typ and its DAC reference in those parameters, 32 cases
-all passed again (figures in ``doc/notes/logic-bench.md``).
+3a362e9, with the model bench's map at typ and its DAC reference in those parameters and edge
+lane 31 in the deserialiser's order, 32 cases all passed (figures in
+``doc/notes/logic-bench.md``).
 
 .. list-table::
    :header-rows: 1
@@ -531,3 +532,9 @@ all passed again (figures in ``doc/notes/logic-bench.md``).
        105 °C and back at 0.25 °C/µs on the tt, ss and ff curves of the fine DAC's own
        reference, 0 wrong bits in 11.6 million each, peak phase error 0.087 to 0.093 UI, on
        the typical map only (``doc/notes/logic-temperature-span.md``, run on 634ba96).
+   * - W1
+     - rx_bbpd read edge lane 31 as the edge after its lane word, not before, so every data
+       lock check read slipping.
+     - blocker
+     - Pairing in the deserialiser's order, which the model's lanes carry.
+     - Logic bench, 32 cases; ``model`` lock_time, four corners.

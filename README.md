@@ -22,7 +22,10 @@ Every figure below comes from the whole local run of `bash .ci/run` on a clean c
 three faults were caught. The transistor figures are on the schematic with estimated wire
 loads, and every npn13G2 is simulated without self-heating
 (doc/notes/lane-converter-timestep.md). The model rows come from the model bench, whose block
-parameters are simulated at the same corner in the same run.
+parameters are simulated at the same corner in the same run. After that run the logic and the
+model took the deserialiser's order of edge lane 31, and `signoff sim signoff/teal.toml model`
+at each corner on commit 3a362e9 gave every model row again with the same figures to the
+table's precision (lock_time 8.924, 8.918, 8.495 and 8.489 µs).
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Source | Met |
 |---|---|---|---|---|---|---|---|
@@ -110,7 +113,7 @@ the lock monitor, wake at power-up with the DAC reference settling from below an
 the input lost after lock,
 the transmitter stepped to +300 ppm, refclk stopped or absent, wake dropped in every state and
 glitched during the band search, a band left far from the target, and a temperature ramp while
-locked. Every case passes on commit 923e47f (doc/notes/logic-bench.md). The register map,
+locked. Every case passes on commit 3a362e9 (doc/notes/logic-bench.md). The register map,
 training sequence and lock monitor are in rtl/README.md. `make logic-temperature`, outside CI,
 holds the lock from -40 to 105 °C and back on the model (doc/notes/logic-temperature-span.md).
 

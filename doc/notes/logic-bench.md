@@ -70,11 +70,9 @@ gives the ring without them.
 
 ## Results
 
-Run of `python3 tests/logic/run.py` (two workers) on commit 923e47f, Icarus 13.0, cocotb 2.1.0,
-from the model with the logic bench's parameters: 32 cases, `failures = 0`, in 260 CPU seconds
-(194 s of wall clock). On commit 634ba96, with the temperature curves of the fine DAC's own
-reference, the 32 cases passed again with the same figures but for temperature_ramp (298 CPU
-seconds). The typical map is the model bench's at typ, whose fine codes reach
+Run of `python3 tests/logic/run.py --workers 4` on commit 3a362e9, Icarus 13.0, cocotb 2.1.0,
+from the model with the logic bench's parameters: 32 cases, `failures = 0`, in 213 CPU seconds
+(66 s of wall clock). The typical map is the model bench's at typ, whose fine codes reach
 6.4 % down and 6.3 % up from mid code on band 14. The map before it came from an older vco
 bench run with half that reach, and on it a 4.5 % step after the search was beyond the fine
 reach; band_far_reference now takes the reach from the map and adds 1.5 % (an 8.0 % step).
@@ -85,7 +83,7 @@ reach; band_far_reference now takes the reach from the map and adds 1.5 % (an 8.
 | lock_minus_100ppm | PRBS7, -100 ppm | LOCKED 8.92 µs, 0 errors in 24,992 bits, 0.054 UI, -100 ppm |
 | cid72_plus_100ppm | PRBS7 with three runs of 72 identical digits, +100 ppm | LOCKED 8.92 µs, 0 errors, 0.053 UI |
 | sj_7p8mhz_015uipp | 0.15 UIpp SJ at 7.8 MHz, +100 ppm | LOCKED 8.92 µs, 0 errors, 0.145 UI |
-| sj_10mhz_015uipp | 0.15 UIpp SJ at 10 MHz, -100 ppm | LOCKED 8.92 µs, 0 errors, 0.141 UI |
+| sj_10mhz_015uipp | 0.15 UIpp SJ at 10 MHz, -100 ppm | LOCKED 8.92 µs, 0 errors, 0.136 UI |
 | band_out_of_range | map 1.4 times too fast | FAILED 9.10 µs, band out of range after 3 searches |
 | fine_out_of_reach | 5 GHz half a band step off, 5 % of the fine reach | FAILED 11.48 µs, reference lock time-out |
 | dead_input_1010 | 0 V, offsets +5, -5, +5, -5 mV | FAILED 16.52 µs, no signal |
@@ -134,7 +132,9 @@ band_far_data cases ended in FAILED with "data lock time-out". Of the locks that
 lock_plus_100ppm, random_cid72_monitor, input_lost_noise and temperature_ramp came after 12.3 to
 12.7 µs, over the 10 µs limit, and prbs_test_mode_clean and lock_minus_100ppm left LOCKED 0.5
 and 1.4 µs after lock with the sampling phase half a unit interval off. The sixteen other cases
-passed, among them every case that must end in FAILED.
+passed, among them every case that must end in FAILED. On a copy of commit 3a362e9 the patch
+still applies at line 80, and lock_plus_100ppm and cid72_plus_100ppm, the two cases run there,
+never reached LOCKED.
 
 ## Model command lines
 
