@@ -31,9 +31,9 @@ table's precision (lock_time 8.924, 8.918, 8.495 and 8.489 µs).
 |---|---|---|---|---|---|---|---|
 | channel_loss (dB) | 14 to 14.5 | 14.20 | | | | channel deck | yes |
 | sampler_offset, 30 samples, mean ± 3σ (mV) | ±10 | -6.53 / +6.50 | | | | schematic, mismatch | yes |
-| vco_low (GHz) | ≤ 4.75 | 3.765 | 3.221 | 3.069 | 4.414 | schematic | yes |
-| vco_high (GHz) | ≥ 5.25 | 6.571 | 5.519 | 5.583 | 7.796 | schematic | yes |
-| vco_gap (MHz) | 0 | 0 | 0 | 0 | 0 | schematic | yes |
+| vco_low (GHz) | ≤ 4.75 | 3.765 | 3.221 | 3.069 | 4.414 | schematic | schematic only; the band range fails on the extracted core at slow_hot and slow_cold |
+| vco_high (GHz) | ≥ 5.25 | 6.571 | 5.519 | 5.583 | 7.796 | schematic | schematic only; fails on the extracted core at slow_hot and slow_cold |
+| vco_gap (MHz) | 0 | 0 | 0 | 0 | 0 | schematic | schematic only; the band range fails on the extracted core at slow_hot and slow_cold |
 | vco_iq_phase (deg, Q lags I, at the sampler clock pins) | 88 to 92 | 90.02 | 90.07 | 90.79 | 89.99 | schematic | yes |
 | vco_start (ns) | ≤ 2 | 0.67 | 1.30 | 0.60 | 0.42 | schematic | yes |
 | vco_fine_up / down (%) | ≥ 3.0 | 6.28 / 6.03 | 5.21 / 5.17 | 6.74 / 6.44 | 7.29 / 6.89 | schematic | yes |
@@ -58,7 +58,7 @@ table's precision (lock_time 8.924, 8.918, 8.495 and 8.489 µs).
 | lane: eye height at the sampler input (mV) | ≥ 60 at the slow corners | 296.8 | 264.3 | 323.3 | 303.2 | schematic | yes |
 | lane: energy (pJ/bit, held at typ) | ≤ 20 | 18.79 | 17.03 | 16.53 | 20.56 | schematic | yes |
 | model_agreement, lane eye against the model (%) | ≤ 20 | 5.0 | 1.3 | 7.2 | 2.6 | schematic and model | yes |
-| lock_time (µs) | ≤ 10 (stretch 5) | 8.92 | 8.92 | 8.50 | 8.49 | model | yes (stretch no) |
+| lock_time (µs) | ≤ 10 (stretch 5) | 8.92 | 8.92 | 8.50 | 8.49 | model, schematic core's map | yes (stretch no) on the schematic core's map; on the drawn core the lock fails at slow_hot and slow_cold, band out of range |
 | phase_error (UI) | ≤ 0.2 | 0.159 | 0.171 | 0.152 | 0.164 | model | yes, on the model's noise estimate |
 | ber_estimate | ≤ 1e-12 | 1e-300 | 1e-300 | 1e-300 | 1e-300 | model | yes |
 | jitter_tolerance (UIpp) | ≥ 0.15 | 0.45 | 0.45 | 0.40 | 0.45 | model | yes |
@@ -94,10 +94,13 @@ sampler offsets of ±10 mV (the specification's budget taken as 3 sigma), 0.01 U
 jitter and 1 mV of VCC ripple at 10 MHz (doc/notes/model-design.md). The fine DAC takes its gate
 from its own filtered reference, and the model's ring settles from the offset that the
 reference leaves when its filter bypass opens, as the model bench measures it at its corner
-(doc/notes/vco-dac-reference.md). Lock from wake takes 8.48 to 8.92 µs, since the first settle
-after reset waits for that reference. With the ring
-at 3.7 times its power its estimated phase noise is -89.0 to -90.3 dBc/Hz at 1 MHz, and the
-phase error, judged from 10 µs, is 0.153 to 0.166 UI against 0.2
+(doc/notes/vco-dac-reference.md). On the schematic core's map lock from wake takes 8.48 to
+8.92 µs, since the first settle after reset waits for that reference. On the drawn core the lock
+fails at slow_hot and slow_cold with band out of range, because band 0 counts below 127 (about
+4.96 GHz) at mid fine code there. That follows from the drawn core's coverage figures
+(doc/notes/vco-core-extracted-coverage.md); no logic run on the drawn core's map was made.
+With the ring at 3.7 times its power its estimated phase noise is -89.0 to -90.3 dBc/Hz at
+1 MHz, and the phase error, judged from 10 µs, is 0.153 to 0.166 UI against 0.2
 (doc/notes/phase-budget.md). A seeded transient-noise run of the clocking parent at typ reads 7
 to 12 dB more ring noise than that estimate, and with it the loop gives 0.25 to 0.32 UI, so the
 row holds only on the estimate (signoff/pending, ring_noise_check). The BER estimate and jitter
