@@ -231,9 +231,8 @@ def test_ib_data_samples_carry_the_duty_error(duty_error):
 def test_edge_lane_31_carries_the_previous_cycles_last_edge():
     values = copy.deepcopy(params())
     values["noise_mv_rms"] = 0.0
-    values["rj_ui_rms"] = 0.0
     values["oscillator"]["phase_noise_dbc_hz_1mhz"] = -300.0
-    transmitter = loop.Transmitter(values, bits=2000)
+    transmitter = quiet_transmitter()
     lane = loop.Lane(values, transmitter, loop.Oscillator(values), offsets_mv=[0.0] * 4)
     cycles = [lane.cycle(14, 128) for _ in range(6)]
     lanes = np.concatenate([(cycle["edge"] >> np.arange(32)) & 1 for cycle in cycles])
