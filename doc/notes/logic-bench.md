@@ -9,8 +9,8 @@ decides the bits and drives them onto the lanes at the next falling edge of lane
 (doc/notes/deser-timing.md). refclk runs at 156.25 MHz throughout, and lane_clk only runs
 while lane_rst is low and the oscillator is alive. The parameter file is
 tests/cases/logic_params.json, written by tests/logic/make_params.py from the typical-corner
-figures of the CTLE and vco benches (the file says which). Its supply ripple is zero (doc/notes/logic-supply-ripple.md gives the
-reason and the effect).
+figures of the CTLE and vco benches (the file says which). Its supply ripple is zero
+(doc/notes/logic-supply-ripple.md gives the reason and the effect).
 
 `make logic` (or `python3 tests/logic/run.py` from the project root) prints one line per case,
 then `failures = N` and `cases = N`. A case that fails is counted and listed with its reasons.
@@ -72,7 +72,9 @@ gives the ring without them.
 
 Run of `python3 tests/logic/run.py --workers 4` on commit 3a362e9, Icarus 13.0, cocotb 2.1.0,
 from the model with the logic bench's parameters: 32 cases, `failures = 0`, in 213 CPU seconds
-(66 s of wall clock). The typical map is the model bench's at typ, whose fine codes reach
+(66 s of wall clock). Its summary lines give the figures in the table below, except the status
+words and the causes of the failed checks, which that line does not print and which come from
+the run on commit 923e47f. The typical map is the model bench's at typ, whose fine codes reach
 6.4 % down and 6.3 % up from mid code on band 14. The map before it came from an older vco
 bench run with half that reach, and on it a 4.5 % step after the search was beyond the fine
 reach; band_far_reference now takes the reach from the map and adds 1.5 % (an 8.0 % step).
